@@ -1,0 +1,45 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= .venv/bin/python
+ISOQUART ?= .venv/bin/isoquart
+CELLS = input_combiner output_combiner
+BUILD = build
+
+export PDK_ROOT
+
+.PHONY: all netlists layout schematics test signoff clean
+
+all: netlists layout
+
+# SCHEMATICS
+schematics: design/sizes.toml
+	$(ISOQUART) schematic
+
+# NETLISTS
+# xschem exits with no netlist when HOME has no .xschem, so it is made first
+netlists: schematics $(CELLS:%=$(BUILD)/netlist/%.spice)
+
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizes.toml
+	@mkdir -p $(HOME)/.xschem $(BUILD)/netlist
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(BUILD)/netlist -N $*.spice $< > $(BUILD)/netlist/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# LAYOUT
+layout: $(CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/sizes.tcl: design/sizes.toml
+	$(ISOQUART) export-sizes --tcl $@
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/combiner.tcl $(BUILD)/layout/sizes.tcl
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1
+	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.magic.log"; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/multiplier.toml
+
+clean:
+	rm -rf $(BUILD)

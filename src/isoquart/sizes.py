@@ -1,0 +1,138 @@
+"""Reading design/sizes.toml, the one place that holds every size of the block."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = ("sky130A",)
+DEVICE_MODELS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
+LOAD_MODELS = {"res_high_po_0p69": 0.69, "res_high_po_1p41": 1.41,
+               "res_high_po_2p85": 2.85, "res_high_po_5p73": 5.73}
+MIN_FINGER_W = 0.42
+MIN_L = 0.15
+CELLS = ("input_combiner", "output_combiner")
+
+
+class SizesError(ValueError):
+    """A sizes file that can't be used."""
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    w: float
+    l: float
+    fingers: int
+
+    @property
+    def finger_w(self):
+        return self.w / self.fingers
+
+
+@dataclass(frozen=True)
+class Load:
+    model: str
+    w: float
+    segment_l: float
+    segments: int
+
+
+@dataclass(frozen=True)
+class Combiner:
+    name: str
+    device: Device
+    load: Load
+
+
+@dataclass(frozen=True)
+class Sizes:
+    kit: str
+    cells: dict
+
+    def __getitem__(self, name):
+        return self.cells[name]
+
+
+def _number(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizesError(f"{where}.{key}: expected a number, found {value!r}")
+    if value <= 0:
+        raise SizesError(f"{where}.{key}: must be positive, found {value}")
+    return float(value)
+
+
+def _count(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SizesError(f"{where}.{key}: expected a whole number of 1 or more, found {value!r}")
+    return value
+
+
+def _table(parent, key, where):
+    value = parent.get(key)
+    if not isinstance(value, dict):
+        raise SizesError(f"{where}: no [{where}.{key}] table")
+    return value
+
+
+def _device(table, where):
+    model = table.get("model")
+    if model not in DEVICE_MODELS:
+        raise SizesError(f"{where}.model: {model!r} is not one of {', '.join(DEVICE_MODELS)}")
+    device = Device(model, _number(table, "w", where), _number(table, "l", where),
+                    _count(table, "fingers", where))
+    if device.finger_w < MIN_FINGER_W:
+        raise SizesError(f"{where}: finger width {device.finger_w:.3f} um is under the "
+                         f"{MIN_FINGER_W} um minimum of {model}")
+    if device.l < MIN_L:
+        raise SizesError(f"{where}.l: {device.l} um is under the {MIN_L} um minimum")
+    return device
+
+
+def _load(table, where):
+    model = table.get("model")
+    if model not in LOAD_MODELS:
+        raise SizesError(f"{where}.model: {model!r} is not one of {', '.join(LOAD_MODELS)}")
+    load = Load(model, _number(table, "w", where), _number(table, "segment_l", where),
+                _count(table, "segments", where))
+    if abs(load.w - LOAD_MODELS[model]) > 1e-9:
+        raise SizesError(f"{where}.w: {model} is {LOAD_MODELS[model]} um wide, found {load.w}")
+    return load
+
+
+def parse(text, where="sizes"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{where}: not valid TOML ({error})") from None
+    kit = data.get("kit")
+    if kit not in KITS:
+        raise SizesError(f"{where}: kit {kit!r} is not on this machine (known: {', '.join(KITS)})")
+    cells = {}
+    for name in CELLS:
+        cell = _table(data, name, name)
+        cells[name] = Combiner(name, _device(_table(cell, "device", name), f"{name}.device"),
+                               _load(_table(cell, "load", name), f"{name}.load"))
+    return Sizes(kit, cells)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizesError(f"{path}: can't read the sizes ({error.strerror})") from None
+    return parse(text, str(path))
+
+
+def tcl(sizes):
+    """A Tcl dict of every size, for the Magic layout generators."""
+    lines = [f"# Written by `isoquart export-sizes` from design/sizes.toml.",
+             f"set sizes [dict create]"]
+    for name, cell in sizes.cells.items():
+        for group, part in (("device", cell.device), ("load", cell.load)):
+            for key, value in vars(part).items():
+                lines.append(f"dict set sizes {name} {group} {key} {value}")
+    return "\n".join(lines) + "\n"
