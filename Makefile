@@ -6,12 +6,20 @@ BUILD = build
 
 export PDK_ROOT
 
-.PHONY: all netlists layout schematics test signoff clean
+.PHONY: all venv netlists layout schematics test signoff clean
 
 all: netlists layout
 
+# TOOL
+venv: $(ISOQUART)
+
+$(ISOQUART): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	@touch $@
+
 # SCHEMATICS
-schematics: design/sizes.toml
+schematics: $(ISOQUART) design/sizes.toml
 	$(ISOQUART) schematic
 
 # NETLISTS
@@ -27,7 +35,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizes.toml
 # LAYOUT
 layout: $(CELLS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/sizes.tcl: design/sizes.toml
+$(BUILD)/layout/sizes.tcl: $(ISOQUART) design/sizes.toml
 	$(ISOQUART) export-sizes --tcl $@
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/combiner.tcl $(BUILD)/layout/sizes.tcl
@@ -35,7 +43,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/combiner.tcl $(BUILD)/layout/sizes.tc
 	    ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.magic.log"; exit 1; }
 
-test:
+test: $(ISOQUART)
 	$(PYTHON) -m pytest -q
 
 signoff: all
