@@ -36,6 +36,22 @@ def test_estimate_against_ngspice(cell, netlists, terms, tmp_path):
     assert abs(drop_hand - drop_simulated) <= TOLERANCE * drop_simulated, (hand, simulated)
 
 
+def test_segment_against_ngspice(tmp_path):
+    deck = f"""* one load segment
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+v1 top 0 1
+xr top 0 0 sky130_fd_pr__res_high_po_2p85 l=15.19 mult=1
+.control
+op
+print -1/i(v1)
+.endc
+.end
+"""
+    simulated = ngspice_op(tmp_path, deck, ["-1/i(v1)"])["-1/i(v1)"]
+    assert estimate.segment_resistance("res_high_po_2p85", 15.19) == pytest.approx(simulated, rel=0.01)
+
+
 def test_load_matches_model_formula(netlists):
     # one 15.19 um segment of res_high_po_2p85: 115.1 Ohm head + 325 * 15.437 / 2.849 body
     assert estimate.segment_resistance("res_high_po_2p85", 15.19) == pytest.approx(1876.1, abs=1.0)

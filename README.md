@@ -1,0 +1,51 @@
+# isoquart
+
+We build a quarter-square four-quadrant analog multiplier on sky130, the phase detector of a clock-recovery loop, and isoquart, the Python tool that sizes it. The core is the parallel structure of Hsiao and Wu (Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.A): six combiners, each a pair of nfet_01v8 devices in parallel into one res_high_po load. Four input combiners form the squares of the port sums and differences, and two output combiners subtract them, so the differential output is the product of the two ports. The tool is meant to be trusted from 1.62 to 1.98 V and from -40 to 125 C.
+
+The two combiners are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. The core, the PNP-referenced bias with its gain loop, the benches and the sizing search follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
+
+## Cells
+
+| cell | contains | sizes |
+|---|---|---|
+| input_combiner | two nfet_01v8 (gates a and b) and one res_high_po load from vdd to out | design/sizes.toml |
+| output_combiner | the same, with long-channel output devices | design/sizes.toml |
+
+Each cell has the ports a, b, out, vdd and vss. Every size of the block is held once, in design/sizes.toml. `isoquart schematic` writes it into the xschem schematics, and the Magic generators in layout/ read it through `isoquart export-sizes`.
+
+## Required tools
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off; its last line decides, and only SIGNOFF PASS is signed off |
+| xschem, ngspice | schematics, netlists and simulation |
+| magic, netgen | layout, extraction and LVS |
+| sky130A under PDK_ROOT (default /opt/pdk) | the process kit |
+| Python 3.11 with venv | the isoquart tool and its tests (pytest from PyPI) |
+
+No package that the architecture names has been replaced by another so far. Each is installed under its own name.
+
+## On a fresh machine
+
+Run the main job (installs the tool, builds every netlist and layout from source, then signs off):
+
+    make signoff
+
+Run the tests (installs the tool and pytest, then runs them):
+
+    make test
+
+CI runs `bash .ci/run`, which does both and prints signoff/pending. Built files land in build/ and are never committed. xschem needs ~/.xschem to exist when HOME is empty, and the Makefile makes it.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| src/isoquart | the sizing tool |
+| design | sizes and, later, fits and targets |
+| xschem | schematics and symbols |
+| layout | Magic Tcl generators |
+| benches | ngspice decks |
+| signoff | the sign-off configuration, the copy of the locked specification and the open items |
+| tests | pytest, with our own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
+| doc | design notes and the design review table |
