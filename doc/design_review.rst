@@ -1,0 +1,340 @@
+Design review findings
+======================
+
+The multiplier is the parallel structure of six combiners (*Parallel
+Structure for CMOS Four-Quadrant Analog Multipliers*, Sections II.A and
+II.B). A slow gain loop around a one-eighth replica of the core sets vcm,
+which holds the multiplication constant K within its spread over the
+corner, supply and temperature grid. The review of the first plan found
+nine faults (R1 to R9) and the review of the revised plan found five more
+(S1 to S5), as listed in *Design review of the multiplier architecture*. The
+plan now carries a fix for every one of them. This note keeps each finding
+with the test or run that will cover it and with its state in the project.
+
+The input and output loads are named in words here. The equations call
+them R1 and R5, which have nothing to do with the findings R1 and R5.
+
+State of the project
+--------------------
+
+The repository holds the hand sizes and the two combiner cells
+(input_combiner and output_combiner). The load values below are hand
+figures at tt and 27 C, and no fit has checked them yet.
+
+.. list-table:: Hand sizes (design/sizes.toml)
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - part
+     - device
+     - size
+   * - input devices
+     - nfet_01v8
+     - W 4 um, L 1 um, 2 fingers
+   * - output devices
+     - nfet_01v8
+     - W 1 um, L 2 um, 2 fingers
+   * - input load
+     - res_high_po, 2.85 um wide
+     - 4 segments of 15.19 um, near 7.5 kOhm
+   * - output load
+     - res_high_po, 2.85 um wide
+     - 2 segments of 16.28 um, near 4 kOhm
+
+The only tests are those of the combiners. They compare a hand square-law
+estimate of each combiner's output at tt, with both gates at 0.8 V, against
+an ngspice operating point of the built netlist. They also check that a
+repeat build gives the same netlist, that a missing or garbled netlist
+fails with a clear error, and that the sizes reader and the schematic
+writer behave. They work at one bias point of one corner and cover none
+of the findings below. No other test or run named in the tables exists
+yet, and each entry names the part of the work that will add it.
+
+The failing cases are the review's figures. They were worked by hand from
+the kit's model files, and a few were also reproduced by exploratory
+ngspice runs of the first plan. Those runs are not kept in the repository,
+and no figure below has been repeated here.
+
+Findings
+--------
+
+.. list-table:: Findings of the design review and their state
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The first plan aimed at K of 1.5 per volt. At ss, 125 C and 1.62 V
+       that asks about 60 uA of each input device, and a 10 kOhm input load
+       then drops 1.2 V, which leaves n1 to n4 near 0.42 V, below the 0.45 V
+       threshold of the output devices. At ff, -40 C and 1.98 V the output
+       devices carry more current and outn leaves saturation. The
+       exploratory runs found no vcm that reached 1.5 per volt at tt or at
+       the hot, low-supply ss point.
+     - high
+     - The node conditions of the paper (*Parallel Structure for CMOS
+       Four-Quadrant Analog Multipliers*, Section II.B) become hard limits
+       of the sizing at every grid point. The lowest input node must stay 0.15 V
+       above the output-device threshold with the input devices saturated,
+       and the output devices must stay saturated at 1.98 V and -40 C. The
+       target drops to K near 0.75 per volt, with the input load near 7.5
+       kOhm, a quiescent drop near 0.5 V and less than 30 uA per output
+       device at tt. The hand sizes carry the 7.5 kOhm input load, and that
+       figure is not yet checked.
+     - Not built yet. The sizing search will add a test with one case just
+       past each node limit. The multiplier core and its dc, thd, ac and
+       predict benches will add the linearity row at ss_hot_low, sf_hot_low
+       and ff_cold_high.
+   * - R2
+     - The first plan gave each pole its own budget and left out the
+       resistor tempco and the MIM's dw. At ss_hot_low_rc_high the kit's
+       terms give an output load of 6.0 kOhm, an input load of 12.0 kOhm and
+       114.5 fF of MIM, and the two poles together fall to about 165 to 170
+       MHz against the 200 MHz limit.
+     - high
+     - The sizing works on both poles together at ss_hot_low_rc_high with
+       the kit's resistor and MIM terms, against a budget of 210 MHz. At tt
+       this puts the output pole near 320 MHz (output load near 4 kOhm) and
+       the input pole near 700 MHz (input load near 7.5 kOhm). The hand
+       sizes carry both load values, and the poles they give are not yet
+       checked.
+     - Not built yet. The design equations and isoquart predict will add a
+       test of the two-pole prediction against an ac run. The multiplier
+       core and its dc, thd, ac and predict benches will add the bandwidth
+       row at ss_hot_low_rc_high, and the whole multiplier layout will give
+       it after extraction.
+   * - R3
+     - K goes as R1^2 R5 K1 K5 Vov1^2, so a bias of the form delta VEB over
+       R cannot cancel the resistor term. The resistor corner alone moves K
+       by +28 % and -27 %. The first plan also used -1.47e-3 per K for the
+       res_xhigh_po tempco, where the model gives -2.47e-3. With supply and
+       temperature, K reaches about 1.7 times typical at ss_hot_low_rc_high
+       and about 0.55 times at ff_cold_high_rc_low. At a fixed vcm the
+       exploratory runs gave 1.60, 2.50 and 0.92 per volt at tt, with res
+       and cap high, and with them low.
+     - high
+     - A slow gain loop sets vcm from a one-eighth replica of the core. Its
+       references are resistor ratios of one PNP bandgap voltage VR, so K =
+       c / (a b VR) and the resistor corner cancels.
+     - Not built yet. The device and passive fits (isoquart fit) will add a
+       unit test of the res_xhigh_po tempco against an ngspice operating
+       point at 125 C. The bias cell with the bandgap, replica and gain
+       loop, and the startup bench will add the k_floor and k_ceiling rows
+       and both spread goals over the grid.
+   * - R4
+     - The first fits held only MOS terms, while K follows R1^2 R5. The
+       resistor corners alone put the predicted K 22 to 37 % away from
+       simulation, beyond the 10 % of the k_prediction row.
+     - high
+     - The fits also cover the poly resistors (sheet and head resistance,
+       both tempcos and mismatch, at res typ, low and high), cap_mim_m3_1
+       (capacitance per area and dw) and VEB of the PNP. Predict takes a
+       named corner, supply and temperature. The row is measured on the core
+       at the vcm that the tool predicts.
+     - Not built yet. The device and passive fits (isoquart fit) will add
+       unit tests of one res_xhigh_po and one MIM against ngspice. The
+       design equations and isoquart predict, with the predict bench of the
+       multiplier core, will add the k_prediction row.
+   * - R5
+     - The first offset figure (14.6 mV from 40 samples) used ideal
+       resistors. The mismatch of res_high_po at widths of 0.69 to 1 um adds
+       2 to 4 mV sigma, which puts 3 sigma over the 15 mV limit. Output
+       devices of 8 um2, large enough to win that back, add about 44 fF to
+       every input node and bring the tt bandwidth down to about 160 MHz.
+     - high
+     - The loads are 2.85 um wide, and their 13 fF to substrate is budgeted
+       on n1 to n4. The input and output loads are lowered as findings R1
+       and R2 require, and the tool's offset sigma contains the resistor
+       terms. The hand sizes carry the 2.85 um width with an input load near
+       7.5 kOhm and an output load near 4 kOhm. The offset they give is not
+       yet checked.
+     - Not built yet. The design equations and isoquart predict will add a
+       test of the predicted sigma against the 40 mismatch samples. The
+       multiplier core and its dc, thd, ac and predict benches will add the
+       offset row over the same samples, and the whole multiplier layout
+       will give it after extraction.
+   * - R6
+     - A self-biased delta VEB cell puts an nfet_01v8 gate-source voltage on
+       top of VEB and needs about 2.3 V at ss and -40 C. A pfet_01v8_lvt
+       amplifier pair accepts at most 0.75 V at its gates there, against a
+       VEB of about 0.84 V. An nfet_01v8 pair needs 0.65 V, while VEB falls
+       to 0.56 V at 125 C.
+     - medium
+     - The bandgap is amplifier based, with an nfet_01v8_lvt input pair or
+       with matched dividers into a pfet_01v8_lvt pair. The tool checks the
+       headroom of the amplifier and of the start-up at 1.62 V and at both
+       temperature extremes.
+     - Not built yet. The bias cell with the bandgap, replica and gain loop,
+       and the startup bench will add the startup row (vdd ramped in 1 us
+       and in 100 us at every corner) and the tool's headroom test.
+   * - R7
+     - A run of the first plan gave 2.2 % linearity at tt and -40 C once vcm
+       was lowered to hold K. For the cubic error of this structure the THD
+       is about 1.3 times the end-point linearity, which gives about 2.9 %
+       against the 2 % limit, and ss_cold_low is worse. The THD had no
+       budget at all.
+     - high
+     - Linearity is budgeted at 1.4 % and THD at 1.8 % at every corner. The
+       tool checks the inversion level of the input devices at the cold
+       corners, where the loop lowers vcm.
+     - Not built yet. The sizing search will add the inversion check. The
+       multiplier core and its dc, thd, ac and predict benches will add the
+       linearity and thd rows at ss_cold_low, ff_cold_high, fs_cold_high and
+       ff_cold_high_rc_low. The rows measure at the loop's vcm only once the
+       bias cell with the bandgap, replica and gain loop exists.
+   * - R8
+     - The output current follows the gate drive and the mobility. An output
+       device set to 40 uA at tt carries about 150 uA at ff, 1.98 V and -40
+       C, which brings the block close to the 1 mA limit. Another hand
+       estimate with other current splits put the worst point at 0.65 to
+       0.75 mA.
+     - medium
+     - Each output device carries less than 30 uA at tt. The supply current
+       is budgeted at the worst point of the grid with full-scale inputs,
+       replica and bias included (600 uA at tt, 900 uA at the worst point).
+     - Not built yet. The multiplier core and its dc, thd, ac and predict
+       benches will add the supply_current row at every corner. The row
+       includes the bias only once the bias cell with the bandgap, replica
+       and gain loop exists.
+   * - R9
+     - Whether the planted fault is caught depends on the sizing. Halving
+       one output resistor gave a 7.5 % linearity error in an exploratory
+       run with ideal resistors, about 5 % by one hand estimate, and near 2
+       % at tt by a first-order estimate that counts the even part of the
+       input stage. The last figure sits at the linearity limit.
+     - low
+     - The patch stays a halved resistor length. Its catch is measured at
+       the final sizes, and the design is never weakened to make the fault
+       easier to see.
+     - Not built yet. The planted output-resistor fault will add the fault
+       entry of the sign-off run, on the whole multiplier layout.
+   * - S1
+     - Dividing the widths by eight cannot be drawn. Output devices near 1.2
+       um wide would become 0.15 um, under the 0.42 um minimum width of
+       nfet_01v8 and of its model bins.
+     - high
+     - Each replica input device is one finger of an eight-finger core
+       device, each replica output device is a series stack of eight core
+       units, and each replica load is a series string of narrow units. The
+       weaker channel-length modulation of the stacks is carried in the K
+       budget. The hand sizes do not carry this fix yet, because they draw
+       the input devices in two fingers.
+     - Not built yet. The bias cell with the bandgap, replica and gain loop,
+       and the startup bench will add DRC and LVS of the replica cell and
+       the k_floor and k_ceiling rows.
+   * - S2
+     - The loop holds K by raising Vov1, so the quiescent drop across the
+       input load grows as R1 R5 K1 K5 falls. At ss_hot_low the drop reaches
+       about 0.8 V, and the lowest full-scale input node is only 0.06 to
+       0.11 V above the output-device threshold, with the input devices out
+       of saturation. With res low at 125 C and 1.62 V the drop reaches
+       about 1.0 V.
+     - medium
+     - The sizing works at the point of smallest R1 R5 K1 K5 (res low, 125
+       C, 1.62 V), which puts the drop near 0.38 V at tt. The node is
+       checked at every grid point, and res low at 125 C and 1.62 V joins
+       the corner crossings run.
+     - Not built yet. The sizing search will add the node cases to its test.
+       The multiplier core and its dc, thd, ac and predict benches will add
+       the linearity and thd rows at the hot corners. The corner crossings
+       study, run outside CI, does not exist yet either.
+   * - S3
+     - The lock vcm stays near 0.85 to 0.90 V at every temperature, while
+       the hot peak of K(vcm) falls to 0.89 to 0.90 V, and no fixed vcm
+       clamp can sit between the two. While VR rises, the target is above
+       every reachable K and vcm runs to the clamp. It latches there
+       whenever the clamp sits beyond the crossing on the falling side, and
+       the DC benches would accept that point.
+     - medium
+     - A headroom clamp acts on the replica's lowest input node, vcm is held
+       low until VR settles, and the DC benches compare their vcm with the
+       settled vcm of the startup bench.
+     - Not built yet. The bias cell with the bandgap, replica and gain loop,
+       and the startup bench will add the startup row and the vcm comparison
+       in the dc bench. Cases 2 and 3 of the second reading below add rules
+       to this fix.
+   * - S4
+     - The loop writes the replica and amplifier offsets into K, as
+       K = (vor - Vos) / (vxr vyr). With vor near 30 mV and Vos near 3 mV
+       sigma, K moves by 10 % at one sigma and 31 % at three. The K rows run without
+       mismatch, and the sign-off run would not see the spread.
+     - medium
+     - The replica and amplifier inputs are chopped together a decade above
+       the loop crossover, or their area is sized to the budget. The
+       closed-loop K is measured over the 40 mismatch samples.
+     - Not built yet. The bias cell with the bandgap, replica and gain loop,
+       and the startup bench will add the k_mismatch row (sigma over mean, a
+       stretch row). Case 1 of the second reading below closes the area
+       route and leaves chopping.
+   * - S5
+     - Strings of eight core load units 2.85 um wide take about 7,400 um2
+       for the replica loads alone, above the 5,000 um2 area row.
+     - low
+     - The replica loads are drawn at 0.69 um, about 87 um2 for a 60 kOhm
+       load. Their larger head share moves the replica's K against the
+       core's by about 0.2 % at 125 C.
+     - Not built yet. The whole multiplier layout will add the area row.
+
+Second reading of the revised plan
+----------------------------------
+
+A second reading of the revised plan found four cases in the gain loop and
+its start-up. None of them can be run yet, because the bias cell, the gain
+loop, the chopping and the startup bench do not exist. Each case carries a
+rule that the part must keep when it is built.
+
+.. list-table:: Cases of the second reading
+   :header-rows: 1
+   :widths: 5 45 10 40
+
+   * - case
+     - what can go wrong
+     - status
+     - rule for the part
+   * - 1
+     - The k_mismatch row allows 5 % of a vor near 30 mV (1.5 mV sigma),
+       while a replica matched like the core gives about 3 mV. A replica
+       input device is one finger of eight, which gives it about 2.8 times
+       the threshold sigma of the core device. A larger finger would enlarge
+       the core device with it and load the 700 MHz input pole. Area cannot
+       close the gap and only chopping is left. No port, cell or current
+       budget provides a chop clock, and a DC sweep holds the choppers in
+       one phase.
+     - not built yet
+     - Chopping is decided when the bias is designed. The chop clock
+       generator is part of the bias cell and of its current budget. The dc
+       bench takes K at the vcm averaged over settled chop phases.
+   * - 2
+     - The loop is most likely to lock on the wrong side at res low, 125 C
+       and 1.62 V. The K rows reach that point but the startup corners do
+       not, and start-up is therefore not run there at all. A DC solution
+       can land on either side of the K(vcm) peak, and the spread goals
+       could pass while the real block settles on the falling side.
+     - not built yet
+     - The startup bench also runs at every K point. The K figure of a point
+       fails when its DC vcm differs from the settled vcm of the startup
+       bench.
+   * - 3
+     - The headroom clamp trips at 0.15 V above the output-device threshold,
+       which is the same margin that the node budget allows in normal
+       operation. A comparator that trips 10 to 20 mV early then takes vcm
+       away from the loop or makes the loop hunt. Mismatch runs only at tt,
+       where the headroom is ample, and the early trip would not show there.
+     - not built yet
+     - The clamp level stays. The node budget is raised above it by the 3
+       sigma error of the comparator and of its threshold reference plus the
+       loop ripple. The clamp must be off at every grid point.
+   * - 4
+     - A start-up that only removes the zero-current state can leave the
+       low-voltage bandgap with its PNPs off. At -40 C VEB is 0.84 V. With
+       both branches near 0.5 V the parallel resistors carry the current and
+       the amplifier's offset decides where the cell rests. VR then stays
+       low and vcm is held low for good.
+     - not built yet
+     - The start-up stays active until the PNPs themselves conduct. The
+       startup bench runs at the cold corners with the bandgap amplifier's 3
+       sigma offset applied in both signs.
