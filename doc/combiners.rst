@@ -1,0 +1,129 @@
+Combiner cells
+==============
+
+The multiplier is built from six combiners of two kinds. Each combiner is a
+pair of nfet_01v8 devices in parallel whose drains share one res_high_po
+load returned to vdd (*Parallel Structure for CMOS Four-Quadrant Analog
+Multipliers*, Section II.B). The input combiner forms the sum of two gate
+drives, and the output combiner, with long-channel devices, squares the
+input nodes.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - a
+     - input
+     - gate of the first device
+   * - b
+     - input
+     - gate of the second device
+   * - out
+     - output
+     - shared drain and bottom of the load
+   * - vdd
+     - supply
+     - top of the load
+   * - vss
+     - ground
+     - sources, bodies, load substrate and the tap ring
+
+Sizes
+-----
+
+The sizes are the hand starting point of the architecture, held in
+design/sizes.toml. The load values are those of the kit's res_high_po
+model formula at tt and 27 C, head resistance included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - load
+   * - input_combiner
+     - 2 x nfet_01v8, W 4 um, L 1 um, each in 2 fingers of 2 um
+     - 4 segments of res_high_po, 2.85 um wide and 15.19 um long (7.50 kOhm)
+   * - output_combiner
+     - 2 x nfet_01v8, W 1 um, L 2 um, each in 2 fingers of 0.5 um
+     - 2 segments of res_high_po, 2.85 um wide and 16.28 um long (4.00 kOhm)
+
+Layout
+------
+
+The Magic generator (layout/combiner.tcl) draws each finger with the kit's
+nfet_01v8 generator in one shared-diffusion row, in the order dummy A B B A
+dummy. The dummies have gate, source and drain on vss. Gate a is contacted
+above the row and gate b below it, on mirrored metal2 tracks of equal
+length. The drains join on a metal2 track along the middle of the row.
+A p+ tap ring surrounds the devices and shares one side with the guard ring
+of the load, which the kit's res_high_po generator draws below the devices.
+The segments are linked in series on metal1. The ports a, b and out are
+labelled on metal2, vdd and vss on metal1.
+
+Note that the two gates are not loaded exactly alike. The a fingers sit
+next to the dummies, so extraction gives 1.80 fF from a to vss against
+1.72 fF from b, and 0.43 fF from a to out against 0.46 fF from b. The core
+must therefore route x and y so that each port sees a and b equally often,
+which the port_delay_match row will measure once the core is laid out.
+
+Sign-off figures
+----------------
+
+The figures below come from the `signoff run signoff/multiplier.toml` of
+.ci/run on a clean clone at commit 359091b. DRC (Magic's full rules and the
+kit's KLayout deck), LVS and extraction passed for both cells. Wire
+resistance is not extracted, because the cells use the default parasitics
+of "c".
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - wiring capacitance (fF)
+     - LVS
+   * - input_combiner
+     - 375.4
+     - 14.07
+     - 6 devices and 5 ports match
+   * - output_combiner
+     - 215.5
+     - 12.25
+     - 4 devices and 5 ports match
+
+Operating point
+---------------
+
+The tests of tests/test_combiners.py hold a hand square-law estimate of the
+output node against an ngspice operating point of the schematic netlist, at
+tt, 27 C and 1.8 V with both gates at 0.8 V. The hand terms (threshold and
+u Cox at each length) are rounded from one device's operating point, so the
+comparison checks the netlist's wiring, widths, lengths and load rather than
+the square law itself. The values below are from a pytest run at commit
+359091b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - hand estimate (V)
+     - ngspice (V)
+     - load drop difference
+   * - input_combiner
+     - 1.440
+     - 1.441
+     - 0.5 %
+   * - output_combiner
+     - 1.772
+     - 1.772
+     - 3 %
+
+Both devices of the output combiner sit only 0.25 V above threshold at this
+bias, so its load drop is small (28 mV). In the core its gates see the
+input nodes near 1.3 V instead.
