@@ -5,6 +5,9 @@ import sys
 from pathlib import Path
 
 from . import schematic, sizes
+from .fits import FitError
+from .kit import KitError
+from .spice import SweepError
 from .sizes import SizesError
 
 
@@ -19,6 +22,25 @@ def _export_sizes(args):
     text = sizes.tcl(sizes.load(args.sizes))
     Path(args.tcl).parent.mkdir(parents=True, exist_ok=True)
     Path(args.tcl).write_text(text)
+    return 0
+
+
+def _fit(args):
+    from . import fit, fits
+
+    temps = [float(t) for t in args.temp] if args.temp else None
+    tables = fit.run(args.kit, args.device or None, typical_only=args.typical, temps=temps,
+                     jobs=args.jobs, runs=args.runs)
+    if args.compare:
+        differences = []
+        for device, table in tables.items():
+            differences += fit.compare(table, fits.load(args.out, device))
+        for line in differences:
+            print(f"differs: {line}")
+        print(f"fit: {len(tables)} tables compared with {args.out}, {len(differences)} differences")
+        return 1 if differences else 0
+    for path in fit.write(tables, args.out):
+        print(f"wrote {path}")
     return 0
 
 
@@ -37,10 +59,21 @@ def main(argv=None):
     command.add_argument("--tcl", required=True)
     command.set_defaults(run=_export_sizes)
 
+    command = commands.add_parser("fit", help="fit the devices from ngspice sweeps of the kit")
+    command.add_argument("--kit", default="sky130A")
+    command.add_argument("--device", action="append", help="only this device (repeatable)")
+    command.add_argument("--typical", action="store_true", help="only the typical corner of each kind")
+    command.add_argument("--temp", action="append", help="only this temperature in C (repeatable)")
+    command.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+    command.add_argument("--runs", default="build/fits", help="run folders")
+    command.add_argument("--out", default="design/fits")
+    command.add_argument("--compare", action="store_true", help="compare with the tables in --out, write nothing")
+    command.set_defaults(run=_fit)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except SizesError as error:
+    except (SizesError, FitError, KitError, SweepError) as error:
         print(f"isoquart: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,48 @@
+"""Where the process kit's models are, and which library section gives a corner."""
+
+import os
+from pathlib import Path
+
+KITS = {"sky130A": "libs.tech/combined/sky130.lib.spice"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVE_CORNERS = {"typ": "tt", "low": "ll", "high": "hh"}  # res and cap together, MOS at tt
+
+
+class KitError(ValueError):
+    """A kit, corner or model file that can't be used."""
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def library(kit):
+    """The kit's combined model library, which loads several times faster than libs.tech/ngspice."""
+    if kit not in KITS:
+        raise KitError(f"kit {kit!r} is not on this machine (known: {', '.join(KITS)})")
+    path = pdk_root() / kit / KITS[kit]
+    if not path.is_file():
+        raise KitError(f"kit {kit}: no model library at {path}")
+    return path
+
+
+def model_file(kit):
+    """The model library as named in fit tables, relative to PDK_ROOT."""
+    return f"{kit}/{KITS[kit]}" if kit in KITS else str(library(kit))
+
+
+def section(process="tt", passives="typ", mismatch=False):
+    """The library section for a MOS process corner or a res and cap corner (never both moved)."""
+    if process not in PROCESSES:
+        raise KitError(f"unknown process corner {process!r} (known: {', '.join(PROCESSES)})")
+    if passives not in PASSIVE_CORNERS:
+        raise KitError(f"unknown res and cap corner {passives!r} (known: {', '.join(PASSIVE_CORNERS)})")
+    if process != "tt" and passives != "typ":
+        raise KitError(f"the kit has no section for process {process} with res and cap {passives}")
+    name = process if passives == "typ" else PASSIVE_CORNERS[passives]
+    return f"{name}_mm" if mismatch else name
+
+
+def header(kit, temp, process="tt", passives="typ", mismatch=False):
+    """The model and temperature lines of a deck."""
+    return f".lib {library(kit)} {section(process, passives, mismatch)}\n.temp {temp:g}\n"

@@ -1,0 +1,96 @@
+"""Running ngspice decks, one process and one thread each, in their own run folders."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class SweepError(RuntimeError):
+    """A sweep that did not run or whose output can't be read."""
+
+
+@dataclass
+class Sweep:
+    name: str                     # also the run folder's name
+    deck: str                     # whole deck, title line first
+    outputs: list = field(default_factory=list)  # files the deck writes
+    seed: int | None = None       # fixed seed of a mismatch sweep
+
+
+def run_one(sweep, root):
+    """Run one sweep in ROOT/NAME and return that folder."""
+    if shutil.which("ngspice") is None:
+        raise SweepError("ngspice is not on PATH")
+    folder = Path(root) / sweep.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    init = SPICEINIT + (f"set rndseed={sweep.seed}\n" if sweep.seed is not None else "")
+    (folder / ".spiceinit").write_text(init)
+    (folder / "deck.sp").write_text(sweep.deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True, env=environment)
+    log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
+    if result.returncode != 0 or "Error" in log.replace("Error=", ""):
+        lines = [line for line in log.splitlines() if "rror" in line][:5]
+        raise SweepError(f"sweep {sweep.name} failed (exit {result.returncode}): "
+                         + ("; ".join(lines) or result.stderr.strip()[-300:]))
+    for output in sweep.outputs:
+        if not (folder / output).is_file():
+            raise SweepError(f"sweep {sweep.name} wrote no {output}")
+    return folder
+
+
+def run(sweeps, root, jobs=None, progress=True):
+    """Run SWEEPS in parallel, JOBS at a time, and return their folders by name."""
+    jobs = jobs or os.cpu_count() or 1
+    names = [sweep.name for sweep in sweeps]
+    if len(set(names)) != len(names):
+        raise SweepError("two sweeps share a name")
+    folders, done = {}, 0
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run_one, sweep, root): sweep.name for sweep in sweeps}
+        for future in as_completed(futures):
+            folders[futures[future]] = future.result()
+            done += 1
+            if progress:
+                print(f"\rfit: {done}/{len(sweeps)} sweeps", end="", file=sys.stderr, flush=True)
+    if progress and sweeps:
+        print(file=sys.stderr)
+    return folders
+
+
+def read_table(path, columns, rows=None):
+    """The numbers of a wrdata file: every line exactly COLUMNS finite numbers, and ROWS lines if given."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SweepError(f"{path}: can't read the sweep ({error.strerror})") from None
+    table = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != columns:
+            raise SweepError(f"{path}:{number}: {len(words)} columns, expected {columns}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SweepError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SweepError(f"{path}:{number}: a value that is not finite")
+        table.append(values)
+    if not table:
+        raise SweepError(f"{path}: no data")
+    if rows is not None and len(table) != rows:
+        raise SweepError(f"{path}: {len(table)} rows, expected {rows} (truncated?)")
+    return table
