@@ -6,7 +6,7 @@ BUILD = build
 
 export PDK_ROOT
 
-.PHONY: all venv netlists layout schematics test signoff clean
+.PHONY: all venv fits fits-check netlists layout schematics test signoff clean
 
 all: netlists layout
 
@@ -17,6 +17,16 @@ $(ISOQUART): pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	@touch $@
+
+# FITS
+# the whole set is rebuilt outside CI; CI reruns the typical corner at 27 C and compares
+JOBS ?= $(shell nproc)
+
+fits: $(ISOQUART)
+	$(ISOQUART) fit --jobs $(JOBS) --runs $(BUILD)/fits --out design/fits
+
+fits-check: $(ISOQUART)
+	$(ISOQUART) fit --typical --temp 27 --jobs $(JOBS) --runs $(BUILD)/fits-check --out design/fits --compare
 
 # SCHEMATICS
 schematics: $(ISOQUART) design/sizes.toml

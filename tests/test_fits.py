@@ -162,6 +162,15 @@ def test_compare_finds_a_moved_term(tmp_path):
     assert fit.compare(TABLE, committed) == []
     moved = {**TABLE, "entries": [dict(TABLE["entries"][0], vt=0.601)]}
     assert any("vt = 0.601" in line for line in fit.compare(moved, committed))
+    drifted = {**TABLE, "mismatch": {"a_vt": 0.0036, "sigma": [0.004, 0.002]}}
+    fits.write(tmp_path / "with", drifted)
+    with_mismatch = fits.load(tmp_path / "with", "nfet_test")
+    assert fit.compare(drifted, with_mismatch) == []
+    moved = {**drifted, "mismatch": {"a_vt": 0.0037, "sigma": [0.004, 0.002]}}
+    assert any("a_vt = 0.0037" in line for line in fit.compare(moved, with_mismatch))
+    moved = {**drifted, "mismatch": {"a_vt": 0.0036, "sigma": [0.004, 0.003]}}
+    assert any("sigma: 1 = 0.003" in line for line in fit.compare(moved, with_mismatch))
+    assert any("mismatch is not in the committed table" in line for line in fit.compare(drifted, committed))
     missing = {**TABLE, "entries": [dict(TABLE["entries"][0], temp=-40)]}
     with pytest.raises(FitError, match="no fit at temp = -40"):
         fit.compare(missing, committed)
@@ -172,3 +181,15 @@ def test_unknown_device():
         fit.plan("sky130A", ["nokit_device"])
     with pytest.raises(KitError, match="nokit"):
         fit.plan("nokit")
+
+
+def test_seed_fixes_mismatch_draws(tmp_path):
+    deck = ("* draws\n.param spread = agauss(0, 1, 1)\nv1 a 0 {spread}\nr1 a 0 1k\n"
+            ".control\nop\nprint v(a)\n.endc\n.end\n")
+    values = []
+    for run, seed in enumerate((11, 11, 12)):
+        folder = spice.run_one(Sweep(f"draw{run}", deck, seed=seed), tmp_path)
+        log = (folder / "ngspice.log").read_text()
+        values.append(next(line for line in log.splitlines() if line.startswith("v(a) = ")))
+    assert values[0] == values[1]
+    assert values[0] != values[2]

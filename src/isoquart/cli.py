@@ -44,6 +44,19 @@ def _fit(args):
     return 0
 
 
+def _fit_report(args):
+    from . import fitreport
+
+    text = fitreport.report(args.fits)
+    if args.check:
+        stale = Path(args.out).read_text() != text if Path(args.out).exists() else True
+        print(f"{args.out} is {'stale' if stale else 'in step with ' + args.fits}")
+        return 1 if stale else 0
+    Path(args.out).write_text(text)
+    print(f"wrote {args.out}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="isoquart")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -69,6 +82,12 @@ def main(argv=None):
     command.add_argument("--out", default="design/fits")
     command.add_argument("--compare", action="store_true", help="compare with the tables in --out, write nothing")
     command.set_defaults(run=_fit)
+
+    command = commands.add_parser("fit-report", help="write the fit tables as reStructuredText")
+    command.add_argument("--fits", default="design/fits")
+    command.add_argument("--out", default="doc/fit_tables.rst")
+    command.add_argument("--check", action="store_true", help="change nothing, fail if the file is stale")
+    command.set_defaults(run=_fit_report)
 
     args = parser.parse_args(argv)
     try:

@@ -32,9 +32,13 @@ def run_one(sweep, root):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    init = SPICEINIT + (f"set rndseed={sweep.seed}\n" if sweep.seed is not None else "")
-    (folder / ".spiceinit").write_text(init)
-    (folder / "deck.sp").write_text(sweep.deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = sweep.deck
+    if sweep.seed is not None:
+        # ngspice 45 ignores rndseed for the kit's AGAUSS mismatch draws; the seed option fixes them
+        title, _, rest = deck.partition("\n")
+        deck = f"{title}\n.option seed={sweep.seed}\n{rest}"
+    (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=folder,
                             capture_output=True, text=True, env=environment)

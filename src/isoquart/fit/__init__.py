@@ -30,6 +30,8 @@ def plan(kit, devices=None, typical_only=False, temps=None):
     """The sweeps of every device asked for, with the corners and temperatures each covers."""
     kits.library(kit)
     available = fitters()
+    if not available:
+        raise FitError("no fitter module is installed")
     devices = devices or list(available)
     unknown = [device for device in devices if device not in available]
     if unknown:
@@ -62,6 +64,13 @@ def run(kit, devices=None, typical_only=False, temps=None, jobs=None, runs="buil
 def compare(table, committed, tolerance=COMPARE_TOLERANCE):
     """Every entry of a rerun TABLE against the committed one at the same keys; the differences."""
     differences = []
+    for key, value in table.items():
+        if key in ("entries", "written_by"):
+            continue
+        if key not in committed.data:
+            differences.append(f"{table['device']}: {key} is not in the committed table")
+        else:
+            differences += _differ({key: value}, {key: committed[key]}, table["device"], tolerance)
     for entry in table["entries"]:
         keys = {key: entry[key] for key in committed.keys}
         old = committed.entry(**keys)
@@ -77,6 +86,12 @@ def _differ(new, old, where, tolerance):
         elif isinstance(value, dict):
             found += _differ(value, old[key], f"{where} {key}", tolerance) if isinstance(old[key], dict) \
                 else [f"{where}: {key} differs in form"]
+        elif isinstance(value, (list, tuple)):
+            reference = old[key]
+            if not isinstance(reference, list) or len(reference) != len(value):
+                found.append(f"{where}: {key} differs in length")
+            else:
+                found += _differ(dict(enumerate(value)), dict(enumerate(reference)), f"{where} {key}", tolerance)
         elif isinstance(value, (int, float)) and not isinstance(value, bool):
             reference = old[key]
             if not isinstance(reference, (int, float)) or not math.isclose(
