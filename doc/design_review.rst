@@ -17,9 +17,10 @@ them R1 and R5, which have nothing to do with the findings R1 and R5.
 State of the project
 --------------------
 
-The repository holds the hand sizes and the two combiner cells
-(input_combiner and output_combiner). The load values below are hand
-figures at tt and 27 C, and no fit has checked them yet.
+The repository holds the hand sizes, the two combiner cells
+(input_combiner and output_combiner) and the device and passive fits
+(design/fits, described in the fits note). The load values below are hand
+figures at tt and 27 C from the kit's model formula.
 
 .. list-table:: Hand sizes (design/sizes.toml)
    :header-rows: 1
@@ -41,14 +42,16 @@ figures at tt and 27 C, and no fit has checked them yet.
      - res_high_po, 2.85 um wide
      - 2 segments of 16.28 um, near 4 kOhm
 
-The only tests are those of the combiners. They compare a hand square-law
-estimate of each combiner's output at tt, with both gates at 0.8 V, against
-an ngspice operating point of the built netlist. They also check that a
-repeat build gives the same netlist, that a missing or garbled netlist
-fails with a clear error, and that the sizes reader and the schematic
-writer behave. They work at one bias point of one corner and cover none
-of the findings below. No other test or run named in the tables exists
-yet, and each entry names the part of the work that will add it.
+The tests of the combiners compare a hand square-law estimate of each
+combiner's output at tt, with both gates at 0.8 V, against an ngspice
+operating point of the built netlist. They also check that a repeat build
+gives the same netlist, that a missing or garbled netlist fails with a
+clear error, and that the sizes reader and the schematic writer behave.
+They cover none of the findings below. The tests of the fits hold one
+point of each kind of term against a hand calculation or a second
+simulation, and they cover parts of R3, R4 and R6 as the table says. No
+other test or run named in the tables exists yet, and each entry names the
+part of the work that will add it.
 
 The failing cases are the review's figures. They were worked by hand from
 the kit's model files, and a few were also reproduced by exploratory
@@ -120,11 +123,15 @@ Findings
      - A slow gain loop sets vcm from a one-eighth replica of the core. Its
        references are resistor ratios of one PNP bandgap voltage VR, so K =
        c / (a b VR) and the resistor corner cancels.
-     - Not built yet. The device and passive fits (isoquart fit) will add a
-       unit test of the res_xhigh_po tempco against an ngspice operating
-       point at 125 C. The bias cell with the bandgap, replica and gain
-       loop, and the startup bench will add the k_floor and k_ceiling rows
-       and both spread goals over the grid.
+     - The fits hold res_xhigh_po at 125 C against the model text and an
+       ngspice operating point (tests/test_fit_passives.py). The case
+       against the model text fails and is kept as an expected failure,
+       because ngspice drops the body tempco of this model, so ngspice sees
+       a flat body where the model text gives -2.47e-3 per K. The loads are
+       res_high_po, whose tempco ngspice applies. Not built yet: the bias
+       cell with the bandgap, replica and gain loop, and the startup bench
+       will add the k_floor and k_ceiling rows and both spread goals over
+       the grid.
    * - R4
      - The first fits held only MOS terms, while K follows R1^2 R5. The
        resistor corners alone put the predicted K 22 to 37 % away from
@@ -135,10 +142,12 @@ Findings
        (capacitance per area and dw) and VEB of the PNP. Predict takes a
        named corner, supply and temperature. The row is measured on the core
        at the vcm that the tool predicts.
-     - Not built yet. The device and passive fits (isoquart fit) will add
-       unit tests of one res_xhigh_po and one MIM against ngspice. The
-       design equations and isoquart predict, with the predict bench of the
-       multiplier core, will add the k_prediction row.
+     - The fits cover both poly resistors, cap_mim_m3_1 and the PNP at
+       every corner and temperature, with one res_xhigh_po, one res_high_po
+       and one MIM held against ngspice or the model formula
+       (tests/test_fit_passives.py). Not built yet: the design equations
+       and isoquart predict, with the predict bench of the multiplier core,
+       will add the k_prediction row.
    * - R5
      - The first offset figure (14.6 mV from 40 samples) used ideal
        resistors. The mismatch of res_high_po at widths of 0.69 to 1 um adds
@@ -168,9 +177,13 @@ Findings
        with matched dividers into a pfet_01v8_lvt pair. The tool checks the
        headroom of the amplifier and of the start-up at 1.62 V and at both
        temperature extremes.
-     - Not built yet. The bias cell with the bandgap, replica and gain loop,
-       and the startup bench will add the startup row (vdd ramped in 1 us
-       and in 100 us at every corner) and the tool's headroom test.
+     - The fits cover nfet_01v8_lvt and pfet_01v8_lvt and the PNP's VEB at
+       every corner and temperature. The fitted vt of pfet_01v8_lvt is not
+       a physical threshold, so a headroom check must use its tangent
+       threshold. Not built yet: the bias cell with the bandgap, replica
+       and gain loop, and the startup bench will add the startup row (vdd
+       ramped in 1 us and in 100 us at every corner) and the tool's
+       headroom test.
    * - R7
      - A run of the first plan gave 2.2 % linearity at tt and -40 C once vcm
        was lowered to hold K. For the cubic error of this structure the THD

@@ -193,3 +193,13 @@ def test_seed_fixes_mismatch_draws(tmp_path):
         values.append(next(line for line in log.splitlines() if line.startswith("v(a) = ")))
     assert values[0] == values[1]
     assert values[0] != values[2]
+
+
+# GENERATED FIT TABLES OF THE DOCUMENTATION
+def test_fit_report_in_step_with_tables():
+    from pathlib import Path
+
+    from isoquart import fitreport
+
+    root = Path(__file__).resolve().parents[1]
+    assert fitreport.report(root / "design" / "fits") == (root / "doc" / "fit_tables.rst").read_text()

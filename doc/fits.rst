@@ -1,0 +1,137 @@
+Device and passive fits
+=======================
+
+The sizing tool works from device terms fitted to the kit's models, never
+from the models directly. `isoquart fit` (or `make fits`) sweeps every
+device that the multiplier uses with ngspice at each corner and temperature
+and writes one table per device to design/fits. Each table names
+`isoquart fit` in its first field and the kit's model library
+(sky130A/libs.tech/combined/sky130.lib.spice) in another.
+
+Every sweep is one ngspice process with one thread, in its own run folder
+under build/fits, and the sweeps run in parallel up to a job count that
+defaults to the cores. Mismatch sweeps use the kit's `_mm` sections, where
+each instance draws its own deviation, with a fixed seed per device. The
+seed is passed as `.option seed`, because ngspice 45 ignores `rndseed` for
+these draws.
+
+What is fitted
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - corners
+     - terms
+   * - nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt
+     - tt, ss, ff, sf, fs at -40, 27 and 125 C, L 0.5, 1, 2 and 4 um
+     - vt, kprime, theta and lambda of the square law with mobility
+       degradation, the tangent threshold, gate and drain-junction
+       capacitance per width, and Pelgrom terms for vt and beta
+   * - res_high_po, res_xhigh_po
+     - res typ, low and high at -40, 27 and 125 C
+     - body sheet resistance, head resistance per width, width and length
+       biases, tc1 and tc2 of body and head, poly-to-substrate capacitance
+       per area, and body and head mismatch
+   * - cap_mim_m3_1
+     - cap typ, low and high at -40, 27 and 125 C
+     - capacitance per area, the width bias dw, and mismatch
+   * - pnp_05v5_W3p40L3p40
+     - tt, ss, ff, sf, fs, ll and hh at -40, 27 and 125 C
+     - VEB from 0.1 to 100 uA, saturation current and ideality, and the
+       delta VEB of a 1 to 8 pair
+
+The MOS law is Id = kprime (W/L) (Vgs - vt)^2 / (1 + theta (Vgs - vt))
+(1 + lambda Vds) in magnitudes, so the multiplier's K of one device is
+kprime W / L as in *Parallel Structure for CMOS Four-Quadrant Analog
+Multipliers*, Section II.B. It is fitted over 0.1 to 0.6 V of overdrive
+above the tangent threshold (where the steepest tangent of the root of Id
+at 0.9 V of drain voltage crosses zero), at drain voltages of 0.9, 1.35 and
+1.8 V, on one 2 um finger. The resistor form is R = rsh (l + dl) / (w + dw)
++ heads rhead / (w + dw_head), fitted over widths of 0.69 to 5.73 um and
+lengths of 2 to 40 um with 0.1 V across. The tempcos are referred to 27 C.
+Each entry stores its fit error, which is held against the limit in its
+table (5 % rms of Id for MOS, 0.1 % rms of R or C for the passives, 1 mV rms
+of VEB for the PNP). Sizes outside the fitted ranges are refused by the
+reader (src/isoquart/fits.py), which never extrapolates.
+
+Checks
+------
+
+Each kind of term is held at one point against a hand calculation or a
+second simulation in the tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - held against
+     - test
+   * - nfet_01v8 and pfet_01v8 drain current
+     - a fresh ngspice operating point (W 4 um in 2 fingers, L 1 um)
+     - tests/test_fit_mos.py
+   * - gate and drain capacitance per width
+     - Cox from the kit's toxe with overlaps, and the junction terms of the
+       model card
+     - tests/test_fit_mos.py
+   * - res_xhigh_po at 125 C
+     - the model formula with the body tempco of the model text, and an
+       ngspice operating point
+     - tests/test_fit_passives.py
+   * - res_high_po at another size
+     - an ngspice operating point
+     - tests/test_fit_passives.py
+   * - cap_mim_m3_1 at cap high
+     - the model formula with the ca and dw of the high corner
+     - tests/test_fit_passives.py
+   * - PNP delta VEB
+     - kT/q ln 8 at 27 and 125 C, up to 10 uA
+     - tests/test_fit_passives.py
+
+CI reruns every device at its typical corner and 27 C, mismatch included,
+and compares the result with the committed tables to 0.1 % (`make
+fits-check`). The full set is rebuilt by `make fits` outside CI.
+
+Known limits of the fits
+------------------------
+
+- ngspice drops the body tempco of res_xhigh_po, because the model gives
+  its body resistance as an expression (the kit's upstream issue "ngspice
+  does not apply tc1, tc2 to resistors with equation for r"). The fitted
+  body is flat over temperature, while the model text gives about -2.47e-3
+  per K (finding R3). The test against the model text at 125 C is kept as
+  an expected failure, and the table carries a note. The loads of the
+  multiplier are res_high_po, whose tempco ngspice does apply.
+- The fitted vt of pfet_01v8_lvt is not a physical threshold. Its root of
+  Id keeps steepening up to about 1.2 V of gate drive, and the law follows
+  that with theta near -0.45, which puts vt 0.09 to 0.25 V below the
+  tangent threshold. Headroom checks must use vt_tangent for this device.
+- theta is negative in every pfet_01v8 entry and in nfet_01v8_lvt at L 2
+  and 4 um. kprime and theta are strongly correlated, so kprime is only
+  meaningful together with its theta.
+- The kit's sf section gives fast nfets and slow pfets, against its own
+  header comment (nfet_01v8 vt_tangent 0.541 V at sf against 0.603 V at fs,
+  L 1 um, 27 C). The tables are keyed by the section names.
+- The kit draws only threshold mismatch for these devices, so a_beta comes
+  from the coupling of vt and mobility in the extraction rather than from
+  the kit. The 40 samples of this seed give threshold sigmas about 10 %
+  under the kit's matching constant (3.96 against 4.52 mV for nfet_01v8 at
+  1/1 um), and any 40-sample sigma has about 11 % standard error.
+- The PNP moves with the process and res sections (VEB at 10 uA and 27 C
+  moves by -4.5 to +3.8 mV), so it is fitted at seven corners. Its delta
+  VEB runs 1 to 2.5 % above kT/q ln 8 up to 10 uA and 10.6 % above at
+  100 uA, from series resistance and leakage.
+- The voltage coefficients of res_xhigh_po (about -0.08 % at 1 V across
+  10 um) are not in the resistor form.
+
+Run
+---
+
+The tables were made by `isoquart fit --jobs 8` on 2026-12-23 (commit
+c07c45a). The full set is 115 sweeps. It took 60 s on 8 jobs (432 s of
+processor time) and 278 s on 2 jobs, and both runs wrote the same tables
+byte for byte. The tables below are generated from them by `isoquart
+fit-report`.
+
+.. include:: fit_tables.rst
