@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= .venv/bin/python
 ISOQUART ?= .venv/bin/isoquart
 CELLS = input_combiner output_combiner
+NETLISTS = $(CELLS) multiplier_core
 BUILD = build
 
 export PDK_ROOT
@@ -34,7 +35,9 @@ schematics: $(ISOQUART) design/sizes.toml
 
 # NETLISTS
 # xschem exits with no netlist when HOME has no .xschem, so it is made first
-netlists: schematics $(CELLS:%=$(BUILD)/netlist/%.spice)
+netlists: schematics $(NETLISTS:%=$(BUILD)/netlist/%.spice)
+
+$(BUILD)/netlist/multiplier_core.spice: xschem/input_combiner.sch xschem/output_combiner.sch
 
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizes.toml
 	@mkdir -p $(HOME)/.xschem $(BUILD)/netlist

@@ -3,7 +3,7 @@
 MOS devices
 ~~~~~~~~~~~
 
-.. list-table:: nfet_01v8 at L 1 um, W 2 um
+.. list-table:: nfet_01v8 at L 1 um, one 2 um finger
    :header-rows: 1
 
    * - process
@@ -107,9 +107,9 @@ MOS devices
      - 0.555
      - 1.25
 
-The worst fit error of nfet_01v8 over every process, temperature and length is 1.94 % (process fs, temp 125, l 0.5).
+The worst fit error of nfet_01v8 over every process, temperature, length and width is 2.16 % (process ss, temp 125, l 2.0, w 0.5), and 0.85 % over the high overdrive range (process ss, temp 125, l 1.0, w 0.5).
 
-.. list-table:: pfet_01v8 at L 1 um, W 2 um
+.. list-table:: pfet_01v8 at L 1 um, one 2 um finger
    :header-rows: 1
 
    * - process
@@ -213,9 +213,9 @@ The worst fit error of nfet_01v8 over every process, temperature and length is 1
      - 0.366
      - 0.95
 
-The worst fit error of pfet_01v8 over every process, temperature and length is 1.82 % (process sf, temp 125, l 0.5).
+The worst fit error of pfet_01v8 over every process, temperature, length and width is 1.85 % (process sf, temp 125, l 0.5, w 4.0), and 0.95 % over the high overdrive range (process fs, temp 27, l 0.5, w 0.5).
 
-.. list-table:: nfet_01v8_lvt at L 1 um, W 2 um
+.. list-table:: nfet_01v8_lvt at L 1 um, one 2 um finger
    :header-rows: 1
 
    * - process
@@ -319,9 +319,9 @@ The worst fit error of pfet_01v8 over every process, temperature and length is 1
      - 0.467
      - 1.65
 
-The worst fit error of nfet_01v8_lvt over every process, temperature and length is 2.01 % (process fs, temp 125, l 0.5).
+The worst fit error of nfet_01v8_lvt over every process, temperature, length and width is 2.01 % (process fs, temp 125, l 0.5, w 2.0), and 1.02 % over the high overdrive range (process ff, temp 125, l 2.0, w 0.5).
 
-.. list-table:: pfet_01v8_lvt at L 1 um, W 2 um
+.. list-table:: pfet_01v8_lvt at L 1 um, one 2 um finger
    :header-rows: 1
 
    * - process
@@ -425,7 +425,91 @@ The worst fit error of nfet_01v8_lvt over every process, temperature and length 
      - 0.369
      - 0.63
 
-The worst fit error of pfet_01v8_lvt over every process, temperature and length is 2.89 % (process sf, temp -40, l 0.5).
+The worst fit error of pfet_01v8_lvt over every process, temperature, length and width is 3.36 % (process sf, temp -40, l 0.5, w 0.5), and 1.85 % over the high overdrive range (process fs, temp -40, l 2.0, w 0.5).
+
+.. list-table:: nfet_01v8 at L 2 um, one 0.5 um finger, high overdrive law
+   :header-rows: 1
+
+   * - process
+     - temp (C)
+     - vt (V)
+     - kprime (uA/V2)
+     - theta (1/V)
+     - lambda (1/V)
+     - gate range (V)
+     - fit error (%)
+   * - tt
+     - 27
+     - 0.544
+     - 106.6
+     - 0.323
+     - 0.060
+     - 0.95 to 1.75
+     - 0.46
+   * - tt
+     - -40
+     - 0.611
+     - 153.8
+     - 0.324
+     - 0.059
+     - 1.00 to 1.80
+     - 0.41
+   * - tt
+     - 125
+     - 0.476
+     - 82.9
+     - 0.491
+     - 0.062
+     - 0.88 to 1.68
+     - 0.57
+   * - ss
+     - -40
+     - 0.633
+     - 136.8
+     - 0.338
+     - 0.075
+     - 1.02 to 1.82
+     - 0.42
+   * - ss
+     - 125
+     - 0.495
+     - 72.3
+     - 0.493
+     - 0.077
+     - 0.90 to 1.70
+     - 0.52
+   * - ff
+     - -40
+     - 0.589
+     - 172.4
+     - 0.332
+     - 0.044
+     - 0.98 to 1.78
+     - 0.36
+   * - ff
+     - 125
+     - 0.456
+     - 93.9
+     - 0.513
+     - 0.047
+     - 0.86 to 1.66
+     - 0.50
+   * - sf
+     - 125
+     - 0.433
+     - 82.7
+     - 0.475
+     - 0.062
+     - 0.84 to 1.64
+     - 0.57
+   * - fs
+     - -40
+     - 0.653
+     - 153.4
+     - 0.336
+     - 0.059
+     - 1.04 to 1.84
+     - 0.41
 
 .. list-table:: MOS mismatch at tt and 27 C, 40 samples of each area
    :header-rows: 1

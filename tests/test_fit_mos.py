@@ -11,6 +11,7 @@ from isoquart.spice import SweepError
 from conftest import PDK_ROOT, ngspice_op
 
 KIT = "sky130A"
+FINGER = 2.0  # um, the width of the entries held against hand figures
 EPSILON_OX = 3.9 * 8.854e-12  # F/m
 
 # nshort_model.28 (L 1 to 2 um, W 1 to 3 um) of nfet_01v8 at tt
@@ -43,13 +44,13 @@ def runs(tmp_path_factory):
 @pytest.fixture(scope="module")
 def nfet(runs):
     folder = runs[mos.sweep_name("nfet_01v8", "tt", 27)]
-    return {entry["l"]: entry for entry in mos.fit_sweep(folder, "nfet_01v8", "tt", 27)}
+    return {entry["l"]: entry for entry in mos.fit_sweep(folder, "nfet_01v8", "tt", 27) if entry["w"] == FINGER}
 
 
 @pytest.fixture(scope="module")
 def pfet(runs):
     folder = runs[mos.sweep_name("pfet_01v8", "tt", 27)]
-    return {entry["l"]: entry for entry in mos.fit_sweep(folder, "pfet_01v8", "tt", 27)}
+    return {entry["l"]: entry for entry in mos.fit_sweep(folder, "pfet_01v8", "tt", 27) if entry["w"] == FINGER}
 
 
 def _device(name, drain, gate, source, model, w, l, fingers):
@@ -95,7 +96,7 @@ def test_gate_capacitance_by_hand(nfet):
 
 def test_drain_junction_by_hand(nfet):
     # one finger: ad = 0.29 W, pd = 2 (W + 0.29), the gate edge taken out of the sidewall
-    w, v = mos.WIDTH, mos.CAP_DRAIN
+    w, v = FINGER, mos.CAP_DRAIN
     area = CJ * 0.29 * w * 1e-12 / (1 + v / PB) ** MJ
     sidewall = CJSW * (2 * (w + 0.29) - w) * 1e-6 / (1 + v / PBSW) ** MJSW
     edge = CJSWG * w * 1e-6 / (1 + v / PBSWG) ** MJSWG
@@ -179,7 +180,7 @@ def _synthetic(amplitude):
     """|Id| of one length along the gate grid, the law with the middle drain voltage raised beyond lambda."""
     terms = {"vt": 0.55, "kprime": 1e-4, "theta": 0.1, "lambda": 0.05}
     grid = mos._grid(mos.GATE_STEP)
-    return [[mos.current(terms, mos.WIDTH, 1.0, gate, drain) * (1 + amplitude * (j == 1)) + 1e-12 for gate in grid]
+    return [[mos.current(terms, FINGER, 1.0, gate, drain) * (1 + amplitude * (j == 1)) + 1e-12 for gate in grid]
             for j, drain in enumerate(mos.DRAINS)]
 
 
@@ -191,12 +192,12 @@ def _error(amplitude):
 def _write_sweep(folder, curves):
     grid = mos._grid(mos.GATE_STEP)
     folder.mkdir()
-    rows = [[gate] + [-curve[i] for _ in mos.LENGTHS for curve in curves] + [1e-15] * len(mos.LENGTHS)
+    rows = [[gate] + [-curve[i] for _ in mos.SHAPES for curve in curves] + [1e-15] * len(mos.SHAPES)
             for i, gate in enumerate(grid)]
     (folder / "currents.txt").write_text("".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in rows))
     gates = mos._grid(mos.CAP_STEP)
     (folder / "capacitances.txt").write_text(
-        "".join(" ".join(f"{v:.9e}" for v in [mos.CAP_FREQUENCY] + [1e-14] * len(mos.LENGTHS)) + "\n"
+        "".join(" ".join(f"{v:.9e}" for v in [mos.CAP_FREQUENCY] + [1e-14] * len(mos.SHAPES)) + "\n"
                 for _ in gates))
 
 

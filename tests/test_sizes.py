@@ -70,7 +70,7 @@ def test_committed_schematics_in_step_with_sizes():
 
 
 def test_writer_changes_only_sizes(tmp_path):
-    for path in (ROOT / "xschem").glob("*_combiner.sch"):
+    for path in (ROOT / "xschem").glob("*.sch"):
         shutil.copy(path, tmp_path)
     before = (tmp_path / "input_combiner.sch").read_text()
     (tmp_path / "sizes.toml").write_text(SIZES.replace("w = 4.0 ", "w = 6.0 ").replace("segment_l = 15.19", "segment_l = 12.5"))
@@ -83,7 +83,7 @@ def test_writer_changes_only_sizes(tmp_path):
 
 
 def test_writer_refuses_wrong_segment_count(tmp_path):
-    for path in (ROOT / "xschem").glob("*_combiner.sch"):
+    for path in (ROOT / "xschem").glob("*.sch"):
         shutil.copy(path, tmp_path)
     (tmp_path / "sizes.toml").write_text(SIZES.replace("segments = 4", "segments = 3"))
     assert main(["schematic", "--sizes", str(tmp_path / "sizes.toml"), "--folder", str(tmp_path)]) == 2
@@ -92,7 +92,7 @@ def test_writer_refuses_wrong_segment_count(tmp_path):
 
 
 def test_check_mode_reports_stale(tmp_path):
-    for path in (ROOT / "xschem").glob("*_combiner.sch"):
+    for path in (ROOT / "xschem").glob("*.sch"):
         shutil.copy(path, tmp_path)
     (tmp_path / "sizes.toml").write_text(SIZES.replace("l = 1.0", "l = 1.5"))
     assert main(["schematic", "--sizes", str(tmp_path / "sizes.toml"), "--folder", str(tmp_path), "--check"]) == 1
@@ -103,3 +103,21 @@ def test_tcl_export():
     text = sizes.tcl(sizes.parse(SIZES))
     assert "dict set sizes input_combiner device w 4.0" in text
     assert "dict set sizes output_combiner load segments 2" in text
+
+
+def test_writer_sets_core_loads(tmp_path):
+    for path in (ROOT / "xschem").glob("*.sch"):
+        shutil.copy(path, tmp_path)
+    (tmp_path / "sizes.toml").write_text(SIZES.replace("w = 6.92", "w = 8.5"))
+    assert main(["schematic", "--sizes", str(tmp_path / "sizes.toml"), "--folder", str(tmp_path)]) == 0
+    text = (tmp_path / "multiplier_core.sch").read_text()
+    assert text.count("W=8.5") == 2 and text.count("L=6.92") == 2
+
+
+def test_core_load_limits():
+    with pytest.raises(SizesError, match="2.0 um minimum"):
+        sizes.parse(SIZES.replace("w = 6.92", "w = 1.9"))
+    with pytest.raises(SizesError, match="is not one of"):
+        sizes.parse(SIZES.replace('model = "cap_mim_m3_1"', 'model = "cap_mim_nokit"'))
+    with pytest.raises(SizesError, match=r"no \[multiplier_core\] table"):
+        sizes.parse(SIZES.split("[multiplier_core.load_cap]")[0])

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import schematic, sizes
+from .equations import DesignError
 from .fits import FitError
 from .kit import KitError
 from .spice import SweepError
@@ -57,6 +58,31 @@ def _fit_report(args):
     return 0
 
 
+def _predict(args):
+    from . import equations, predict
+
+    if args.grid:
+        design = sizes.load(args.sizes)
+        targets = equations.targets(args.targets)
+        cores = [equations.build(design, point, args.fits, targets) for point in equations.grid(args.limits)]
+        weakest = equations.weakest(cores).point.name
+        rows = [(core.point, *predict.figures(core)) for core in cores]
+        print(predict.table(rows, weakest))
+        missed = sum(1 for *_, misses in rows if misses)
+        print(f"predict: {len(rows)} points, {missed} with a missed limit, weakest {weakest}")
+        return 0
+    if not args.corner:
+        print("isoquart: predict needs --corner or --grid", file=sys.stderr)
+        return 2
+    base = equations.corner(args.limits, args.corner)
+    point = equations.Point(base.name, base.process, base.passives,
+                            args.vdd if args.vdd is not None else base.vdd,
+                            args.temp if args.temp is not None else base.temp)
+    found, misses = predict.one(args.sizes, args.fits, args.targets, point)
+    print(predict.text(point, found, misses))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="isoquart")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -83,6 +109,17 @@ def main(argv=None):
     command.add_argument("--compare", action="store_true", help="compare with the tables in --out, write nothing")
     command.set_defaults(run=_fit)
 
+    command = commands.add_parser("predict", help="the design equations at a corner, or over the grid")
+    command.add_argument("--corner", help="a corner of the specification")
+    command.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
+    command.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+    command.add_argument("--grid", action="store_true", help="every process and passive corner, supply and temperature")
+    command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--targets", default="design/multiplier.toml")
+    command.add_argument("--fits", default="design/fits")
+    command.add_argument("--limits", default="signoff/multiplier.limits.toml")
+    command.set_defaults(run=_predict)
+
     command = commands.add_parser("fit-report", help="write the fit tables as reStructuredText")
     command.add_argument("--fits", default="design/fits")
     command.add_argument("--out", default="doc/fit_tables.rst")
@@ -92,7 +129,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (SizesError, FitError, KitError, SweepError) as error:
+    except (SizesError, FitError, KitError, SweepError, DesignError) as error:
         print(f"isoquart: {error}", file=sys.stderr)
         return 2
 

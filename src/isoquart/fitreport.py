@@ -8,6 +8,8 @@ MOS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 MOS_POINTS = (("tt", 27), ("tt", -40), ("tt", 125), ("ss", -40), ("ss", 125),
               ("ff", -40), ("ff", 125), ("sf", 125), ("fs", -40))
 MOS_LENGTH = 1.0
+MOS_FINGER = 2.0
+OUTPUT_SHAPE = (0.5, 2.0)  # finger width and length of the output devices
 RESISTORS = ("res_high_po", "res_xhigh_po")
 PASSIVE_POINTS = (("typ", 27), ("typ", -40), ("typ", 125), ("low", 27), ("high", 27))
 MIM = "cap_mim_m3_1"
@@ -36,16 +38,32 @@ def mos(folder):
         table = fits.load(folder, device)
         rows = []
         for process, temp in MOS_POINTS:
-            e = table.entry(process=process, temp=temp, l=MOS_LENGTH)
+            e = table.entry(process=process, temp=temp, l=MOS_LENGTH, w=MOS_FINGER)
             rows.append([process, temp, f"{e['vt']:.3f}", f"{e['vt_tangent']:.3f}", f"{e['kprime'] * 1e6:.1f}",
                          f"{e['theta']:.3f}", f"{e['lambda']:.3f}", f"{e['cgate_per_w'] * 1e15:.2f}",
                          f"{e['cdrain_per_w'] * 1e15:.3f}", f"{e['fit_error'] * 100:.2f}"])
         error, where = _worst(table)
-        parts.append(_table(f"{device} at L {MOS_LENGTH:g} um, W 2 um",
+        parts.append(_table(f"{device} at L {MOS_LENGTH:g} um, one {MOS_FINGER:g} um finger",
                             ["process", "temp (C)", "vt (V)", "vt_tangent (V)", "kprime (uA/V2)", "theta (1/V)",
                              "lambda (1/V)", "gate (fF/um)", "drain (fF/um)", "fit error (%)"], rows))
-        parts.append(f"The worst fit error of {device} over every process, temperature and length is "
-                     f"{error * 100:.2f} % ({where}).\n")
+        high = fits.worst([{**entry["high"], **{key: entry[key] for key in table.keys}}
+                           for entry in table["entries"]], "fit_error")
+        parts.append(f"The worst fit error of {device} over every process, temperature, length and width is "
+                     f"{error * 100:.2f} % ({where}), and {high['fit_error'] * 100:.2f} % over the high "
+                     f"overdrive range (process {high['process']}, temp {high['temp']}, l {high['l']}, "
+                     f"w {high['w']}).\n")
+    table = fits.load(folder, MOS[0])
+    width, length = OUTPUT_SHAPE
+    rows = []
+    for process, temp in MOS_POINTS:
+        e = table.entry(process=process, temp=temp, l=length, w=width)
+        high = e["high"]
+        rows.append([process, temp, f"{high['vt']:.3f}", f"{high['kprime'] * 1e6:.1f}", f"{high['theta']:.3f}",
+                     f"{high['lambda']:.3f}", f"{high['gate_low']:.2f} to {high['gate_high']:.2f}",
+                     f"{high['fit_error'] * 100:.2f}"])
+    parts.append(_table(f"{MOS[0]} at L {length:g} um, one {width:g} um finger, high overdrive law",
+                        ["process", "temp (C)", "vt (V)", "kprime (uA/V2)", "theta (1/V)", "lambda (1/V)",
+                         "gate range (V)", "fit error (%)"], rows))
     rows = []
     for device in MOS:
         m = fits.load(folder, device)["mismatch"]

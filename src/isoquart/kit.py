@@ -46,3 +46,39 @@ def section(process="tt", passives="typ", mismatch=False):
 def header(kit, temp, process="tt", passives="typ", mismatch=False):
     """The model and temperature lines of a deck."""
     return f".lib {library(kit)} {section(process, passives, mismatch)}\n.temp {temp:g}\n"
+
+
+PASSIVE_FILES = {"low": ("res_low", "cap_low", "res_low__cap_low"),
+                 "high": ("res_high", "cap_high", "res_high__cap_high")}
+
+
+def corner_header(kit, temp, process, passives):
+    """Model lines for any process with any res and cap corner; the kit's sections move only one of them."""
+    if process == "tt" or passives == "typ":
+        return header(kit, temp, process if passives == "typ" else "tt", passives)
+    if passives not in PASSIVE_FILES:
+        raise KitError(f"unknown res and cap corner {passives!r} (known: {', '.join(PASSIVE_CORNERS)})")
+    if process not in PROCESSES:
+        raise KitError(f"unknown process corner {process!r} (known: {', '.join(PROCESSES)})")
+    path = library(kit)
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+            continue
+        if inside and words[:1] == [".endl"]:
+            break
+        if inside:
+            lines.append(line)
+    if not lines:
+        raise KitError(f"{path}: no section {process}")
+    res, cap, rescap = PASSIVE_FILES[passives]
+    text = "\n".join(lines)
+    for old, new in (("parameters_res_nom", f"parameters_{res}"), ("parameters_cap_nom", f"parameters_{cap}"),
+                     ("rescap/res_typical__cap_typical", f"rescap/{rescap}")):
+        if old not in text:
+            raise KitError(f"{path}: section {process} has no {old} to replace")
+        text = text.replace(old, new)
+    text = text.replace(".include ", f".include {path.parent}/")
+    return f"* section {process} with res and cap {passives}\n{text}\n.temp {temp:g}\n"

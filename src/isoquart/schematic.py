@@ -50,16 +50,40 @@ def write_cell(text, combiner, where):
     return text
 
 
+def write_core(text, capacitor, where):
+    """The core schematic text with the size of its two output loads written into it."""
+    loads = 0
+
+    def size(match):
+        nonlocal loads
+        symbol, body = match["symbol"], match["body"]
+        if symbol.endswith(f"/{capacitor.model}.sym"):
+            loads += 1
+            body = _set(body, "W", _number(capacitor.w), where)
+            body = _set(body, "L", _number(capacitor.l), where)
+        elif symbol.startswith("sky130_fd_pr/"):
+            raise SizesError(f"{where}: {symbol} has no entry in the sizes")
+        return f"C {{{symbol}}} {match['place']}{{{body}}}"
+
+    text = INSTANCE.sub(size, text)
+    if loads != 2:
+        raise SizesError(f"{where}: expected 2 {capacitor.model} loads, found {loads}")
+    return text
+
+
 def write(sizes, folder, check=False):
-    """Write every combiner's sizes into FOLDER/CELL.sch; with check, only list the stale ones."""
+    """Write the sizes into FOLDER/CELL.sch of every cell; with check, only list the stale ones."""
     stale = []
-    for name, combiner in sizes.cells.items():
+    jobs = [(name, lambda text, where, part=combiner: write_cell(text, part, where))
+            for name, combiner in sizes.cells.items()]
+    jobs.append(("multiplier_core", lambda text, where: write_core(text, sizes.load_cap, where)))
+    for name, writer in jobs:
         path = Path(folder) / f"{name}.sch"
         try:
             text = path.read_text()
         except OSError as error:
             raise SizesError(f"{path}: can't read the schematic ({error.strerror})") from None
-        new = write_cell(text, combiner, str(path))
+        new = writer(text, str(path))
         if new != text:
             stale.append(str(path))
             if not check:

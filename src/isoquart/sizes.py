@@ -11,6 +11,8 @@ LOAD_MODELS = {"res_high_po_0p69": 0.69, "res_high_po_1p41": 1.41,
                "res_high_po_2p85": 2.85, "res_high_po_5p73": 5.73}
 MIN_FINGER_W = 0.42
 MIN_L = 0.15
+CAP_MODELS = ("cap_mim_m3_1",)
+MIN_CAP_SIDE = 2.0  # um, smallest side of cap_mim_m3_1
 CELLS = ("input_combiner", "output_combiner")
 
 
@@ -46,9 +48,17 @@ class Combiner:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    model: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
 class Sizes:
     kit: str
     cells: dict
+    load_cap: Capacitor
 
     def __getitem__(self, name):
         return self.cells[name]
@@ -70,10 +80,11 @@ def _count(table, key, where):
     return value
 
 
-def _table(parent, key, where):
+def _table(parent, key, prefix=""):
     value = parent.get(key)
     if not isinstance(value, dict):
-        raise SizesError(f"{where}: no [{where}.{key}] table")
+        name = f"{prefix}.{key}" if prefix else key
+        raise SizesError(f"no [{name}] table")
     return value
 
 
@@ -112,10 +123,21 @@ def parse(text, where="sizes"):
         raise SizesError(f"{where}: kit {kit!r} is not on this machine (known: {', '.join(KITS)})")
     cells = {}
     for name in CELLS:
-        cell = _table(data, name, name)
+        cell = _table(data, name)
         cells[name] = Combiner(name, _device(_table(cell, "device", name), f"{name}.device"),
                                _load(_table(cell, "load", name), f"{name}.load"))
-    return Sizes(kit, cells)
+    table = _table(_table(data, "multiplier_core"), "load_cap", "multiplier_core")
+    return Sizes(kit, cells, _capacitor(table, "multiplier_core.load_cap"))
+
+
+def _capacitor(table, where):
+    model = table.get("model")
+    if model not in CAP_MODELS:
+        raise SizesError(f"{where}.model: {model!r} is not one of {', '.join(CAP_MODELS)}")
+    capacitor = Capacitor(model, _number(table, "w", where), _number(table, "l", where))
+    if min(capacitor.w, capacitor.l) < MIN_CAP_SIDE:
+        raise SizesError(f"{where}: a side under the {MIN_CAP_SIDE} um minimum of {model}")
+    return capacitor
 
 
 def load(path):
@@ -135,4 +157,6 @@ def tcl(sizes):
         for group, part in (("device", cell.device), ("load", cell.load)):
             for key, value in vars(part).items():
                 lines.append(f"dict set sizes {name} {group} {key} {value}")
+    for key, value in vars(sizes.load_cap).items():
+        lines.append(f"dict set sizes multiplier_core load_cap {key} {value}")
     return "\n".join(lines) + "\n"

@@ -15,11 +15,13 @@ POLARITY = {"nfet_01v8": 1, "pfet_01v8": -1, "nfet_01v8_lvt": 1, "pfet_01v8_lvt"
 
 # SWEEP GRID
 LENGTHS = (0.5, 1.0, 2.0, 4.0)    # um
-WIDTH = 2.0                       # um, one finger
+WIDTHS = (0.5, 1.0, 2.0, 4.0)     # um, one finger, for the narrow-width effect
+SHAPES = tuple((w, l) for w in WIDTHS for l in LENGTHS)
 DRAINS = (0.9, 1.35, 1.8)         # |Vds| in V, all in saturation over the fitted range
 GATE_STEP = 0.01                  # V
 GATE_TOP = 1.98                   # V, the highest supply
 OVERDRIVE = (0.1, 0.6)            # V above the tangent threshold
+OVERDRIVE_HIGH = (0.4, 1.2)       # V, the output devices' range, cut at GATE_TOP
 LIMIT = 0.05                      # relative rms error of Id over the fitted range
 
 # CAPACITANCE BIAS
@@ -47,9 +49,9 @@ def _grid(step, top=GATE_TOP):
     return [round(i * step, 6) for i in range(int(top / step + 1e-9) + 1)]
 
 
-def _tag(length, drain):
-    """Instance name of length LENGTH and drain voltage DRAIN, both indices."""
-    return f"m{length}{drain}"
+def _tag(shape, drain):
+    """Instance name of shape SHAPE and drain voltage DRAIN, both indices."""
+    return f"m{shape}_{drain}"
 
 
 def _probe(device, name, value):
@@ -70,22 +72,22 @@ def nominal_deck(kit, device, process, temp):
     sign = POLARITY[device]
     lines = [f"* {device} {process} {temp:g} C\n", kits.header(kit, temp, process=process),
              "vg g 0 dc 0 ac 1\n"]
-    for i, length in enumerate(LENGTHS):
+    for i, (width, length) in enumerate(SHAPES):
         for j, drain in enumerate(DRAINS):
             tag = _tag(i, j)
             lines.append(f"vg{tag} g{tag} g 0\nvd{tag} d{tag} 0 {sign * drain:g}\n")
             lines.append(INSTANCE.format(name=tag, drain=f"d{tag}", gate=f"g{tag}", device=device,
-                                         w=WIDTH, l=length))
-    currents = [f"i(vd{_tag(i, j)})" for i in range(len(LENGTHS)) for j in range(len(DRAINS))]
-    junctions = [_probe(device, _tag(i, 0), "capbd") for i in range(len(LENGTHS))]
-    capacitances = [f"c{i}" for i in range(len(LENGTHS))]
+                                         w=width, l=length))
+    currents = [f"i(vd{_tag(i, j)})" for i in range(len(SHAPES)) for j in range(len(DRAINS))]
+    junctions = [_probe(device, _tag(i, 0), "capbd") for i in range(len(SHAPES))]
+    capacitances = [f"c{i}" for i in range(len(SHAPES))]
     gates = " ".join(f"{sign * gate:g}" for gate in _grid(CAP_STEP))
     lines += [".control\n", "set wr_singlescale\n",
               f"dc vg 0 {sign * GATE_TOP:g} {sign * GATE_STEP:g}\n",
               f"wrdata currents.txt {' '.join(currents + junctions)}\n",
               "set appendwrite\n", f"foreach gate {gates}\n", "alter vg dc = $gate\n",
               f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}\n"]
-    lines += [f"let c{i} = -imag(i(vg{_tag(i, 0)}))/(2*pi*{CAP_FREQUENCY:g})\n" for i in range(len(LENGTHS))]
+    lines += [f"let c{i} = -imag(i(vg{_tag(i, 0)}))/(2*pi*{CAP_FREQUENCY:g})\n" for i in range(len(SHAPES))]
     lines += [f"wrdata capacitances.txt {' '.join(capacitances)}\n", "end\n", ".endc\n", ".end\n"]
     return "".join(lines)
 
@@ -140,17 +142,17 @@ def _currents(device, table, count):
 
 
 def _read_nominal(folder, device):
-    count = len(LENGTHS) * len(DRAINS)
-    grid, table = _read_gate_sweep(folder / "currents.txt", device, count + len(LENGTHS))
+    count = len(SHAPES) * len(DRAINS)
+    grid, table = _read_gate_sweep(folder / "currents.txt", device, count + len(SHAPES))
     columns = _currents(device, table, count)
-    currents = [columns[i * len(DRAINS):(i + 1) * len(DRAINS)] for i in range(len(LENGTHS))]
-    junctions = [[row[1 + count + i] for row in table] for i in range(len(LENGTHS))]
+    currents = [columns[i * len(DRAINS):(i + 1) * len(DRAINS)] for i in range(len(SHAPES))]
+    junctions = [[row[1 + count + i] for row in table] for i in range(len(SHAPES))]
     gates = _grid(CAP_STEP)
     path = folder / "capacitances.txt"
-    ac = spice.read_table(path, 1 + len(LENGTHS), rows=len(gates))
+    ac = spice.read_table(path, 1 + len(SHAPES), rows=len(gates))
     if any(abs(row[0] / CAP_FREQUENCY - 1) > 1e-9 for row in ac):
         raise SweepError(f"{path}: a frequency other than {CAP_FREQUENCY:g} Hz")
-    capacitances = [[row[1 + i] for row in ac] for i in range(len(LENGTHS))]
+    capacitances = [[row[1 + i] for row in ac] for i in range(len(SHAPES))]
     return grid, currents, junctions, gates, capacitances
 
 
@@ -267,15 +269,19 @@ def _sample(grid, values, x):
     return total
 
 
-def fit_law(grid, curves, drains, free=(0, 1, 2, 3), theta=0.0, where="fit"):
+def fit_law(grid, curves, drains, free=(0, 1, 2, 3), theta=0.0, where="fit", overdrive=OVERDRIVE, cut=False):
     """Fit p = (vt, k, theta, lambda) to CURVES, |Id| along GRID at each of DRAINS; p, error and window."""
     # the window sits above the tangent threshold of the first curve, because a window anchored on the
     # fitted vt lets vt run down into moderate inversion on the pfets
     anchor, k = tangent(grid, curves[0])
-    low, high = anchor + OVERDRIVE[0], anchor + OVERDRIVE[1]
+    low, high = anchor + overdrive[0], anchor + overdrive[1]
+    if cut:
+        high = min(high, grid[-1] - 1e-6)
     if high > grid[-1]:
         raise FitError(f"{where}: the fitted range ends at {high:.3f} V, past the sweep's {grid[-1]:g} V")
-    count = round((high - low) / GATE_STEP)
+    if high - low < 0.2:
+        raise FitError(f"{where}: the fitted range {low:.3f} to {high:.3f} V is under 0.2 V")
+    count = int((high - low) / GATE_STEP + 1e-6)
     gates = [low + i * GATE_STEP for i in range(count + 1)]
     points = [(gate, vds, _sample(grid, curve, gate)) for curve, vds in zip(curves, drains) for gate in gates]
     if any(measured <= 0 for *_, measured in points):
@@ -288,18 +294,24 @@ def fit_sweep(folder, device, process, temp):
     """The table entries of one nominal sweep, one per length, each within LIMIT."""
     grid, currents, junctions, gates, capacitances = _read_nominal(folder, device)
     entries = []
-    for length, curves, junction, capacitance in zip(LENGTHS, currents, junctions, capacitances):
-        where = f"{device} {process} {temp:g} C L {length:g}"
+    for (width, length), curves, junction, capacitance in zip(SHAPES, currents, junctions, capacitances):
+        where = f"{device} {process} {temp:g} C W {width:g} L {length:g}"
         (vt, k, theta, lam), error, (low, high) = fit_law(grid, curves, DRAINS, where=where)
         fits.check_error(error, LIMIT, where)
+        strong, strong_error, (strong_low, strong_high) = fit_law(
+            grid, curves, DRAINS, where=f"{where} high overdrive", overdrive=OVERDRIVE_HIGH, cut=True)
+        fits.check_error(strong_error, LIMIT, f"{where} high overdrive")
         tangent_vt = low - OVERDRIVE[0]
         bias = tangent_vt + CAP_OVERDRIVE
-        entries.append({"process": process, "temp": temp, "l": length, "vt": vt,
-                        "kprime": k * length / WIDTH, "theta": theta, "lambda": lam,
+        entries.append({"process": process, "temp": temp, "l": length, "w": width, "vt": vt,
+                        "kprime": k * length / width, "theta": theta, "lambda": lam,
                         "vt_tangent": tangent_vt, "gate_low": low, "gate_high": high,
-                        "cgate_per_w": _sample(gates, capacitance, bias) / WIDTH,
-                        "cdrain_per_w": _sample(grid, junction, bias) / WIDTH,
-                        "fit_error": error})
+                        "cgate_per_w": _sample(gates, capacitance, bias) / width,
+                        "cdrain_per_w": _sample(grid, junction, bias) / width,
+                        "fit_error": error,
+                        "high": {"vt": strong[0], "kprime": strong[1] * length / width, "theta": strong[2],
+                                 "lambda": strong[3], "gate_low": strong_low, "gate_high": strong_high,
+                                 "fit_error": strong_error}})
     return entries
 
 
@@ -351,10 +363,13 @@ def fit(kit, device, corners, temps, folders):
     for process in corners:
         for temp in temps:
             entries += fit_sweep(folders[sweep_name(device, process, temp)], device, process, temp)
-    table = {"device": device, "kind": "mos", "keys": ["process", "temp", "l"],
+    table = {"device": device, "kind": "mos", "keys": ["process", "temp", "l", "w"],
              "model_file": kits.model_file(kit), "polarity": "n" if POLARITY[device] > 0 else "p",
              "law": "Id = kprime (W/L) (Vgs - vt)^2 / (1 + theta (Vgs - vt)) (1 + lambda Vds), magnitudes",
-             "fit_range": {"overdrive": list(OVERDRIVE), "drain": list(DRAINS), "width": WIDTH, "fingers": 1,
+             "fit_range": {"overdrive": list(OVERDRIVE), "high_overdrive": list(OVERDRIVE_HIGH),
+                           "high": "the same law over the high overdrive range, cut at the top of the gate "
+                                   "sweep, for devices driven far above threshold such as the output devices",
+                           "drain": list(DRAINS), "widths": list(WIDTHS), "fingers": 1,
                            "gate": [0.0, GATE_TOP], "gate_step": GATE_STEP,
                            "window": "|Vgs| from gate_low to gate_high of each entry, the overdrive range "
                                      "above vt_tangent, where the steepest tangent of sqrt(Id) at "

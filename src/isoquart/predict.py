@@ -1,0 +1,80 @@
+"""isoquart predict: the design equations at one point of the grid, or over all of it."""
+
+from . import equations, sizes as sizes_module
+from .equations import DesignError
+
+SPEC_BANDWIDTH = 200    # MHz
+SPEC_OFFSET = 15        # mV, 3 sigma
+SPEC_CURRENT = 1000     # uA, whole block
+
+
+def figures(core):
+    """Every predicted figure of the core at its point, with the names of the limits it misses."""
+    found, misses = {}, []
+    try:
+        vcm, vcm_peak, k_peak = core.lock()
+    except DesignError:
+        vcm_peak, k_peak = core.peak()
+        return {"k_peak": k_peak, "vcm_peak": vcm_peak}, ["k_target"]
+    target = core.targets.k_target
+    found.update(vcm=vcm, vcm_peak=vcm_peak, k_peak=k_peak, k_margin_pct=(k_peak / target - 1) * 100,
+                 k=core.k(vcm), k_paper=core.k_paper(vcm), k_odd=core.k_odd(vcm))
+    lowest, threshold_margin, saturation_margin = core.input_node_limits(vcm)
+    out, output_margin = core.output_node_limit(vcm)
+    swing_low, swing_high = core.swing_bound()
+    p1, p2 = core.poles()
+    found.update(lowest_input_node=lowest, input_threshold_margin=threshold_margin,
+                 input_saturation_margin=saturation_margin, lowest_output_node=out,
+                 output_saturation_margin=output_margin, swing_low=swing_low, swing_high=swing_high,
+                 pole_input_mhz=p1 / 1e6, pole_output_mhz=p2 / 1e6, bw_mhz=core.bandwidth() / 1e6,
+                 idd_ua=core.supply_current(vcm) * 1e6, offset_3sigma_mv=3 * core.offset_sigma(vcm) * 1e3,
+                 inversion=core.inversion(vcm))
+    checks = [("input_threshold_margin", threshold_margin < 0), ("input_saturation_margin", saturation_margin < 0),
+              ("output_saturation_margin", output_margin < 0),
+              ("swing_high", vcm + core.targets.full_scale / 2 > swing_high),
+              ("bw_mhz", found["bw_mhz"] < core.targets.bandwidth_budget),
+              ("offset_3sigma_mv", found["offset_3sigma_mv"] > SPEC_OFFSET),
+              ("idd_ua", found["idd_ua"] > SPEC_CURRENT)]
+    misses += [name for name, missed in checks if missed]
+    return found, misses
+
+
+UNITS = {"vcm": "V", "vcm_peak": "V", "k_peak": "1/V", "k_margin_pct": "%", "k": "1/V", "k_paper": "1/V",
+         "k_odd": "1/V", "lowest_input_node": "V", "input_threshold_margin": "V", "input_saturation_margin": "V",
+         "lowest_output_node": "V", "output_saturation_margin": "V", "swing_low": "V", "swing_high": "V",
+         "pole_input_mhz": "MHz", "pole_output_mhz": "MHz", "bw_mhz": "MHz", "idd_ua": "uA",
+         "offset_3sigma_mv": "mV", "inversion": ""}
+
+GRID_COLUMNS = ("vcm", "k_peak", "k_paper", "lowest_input_node", "input_threshold_margin",
+                "input_saturation_margin", "output_saturation_margin", "bw_mhz", "idd_ua", "offset_3sigma_mv",
+                "inversion")
+
+
+def one(sizes_path, fits_folder, targets_path, point):
+    core = equations.build(sizes_module.load(sizes_path), point, fits_folder, equations.targets(targets_path))
+    return figures(core)
+
+
+def text(point, found, misses):
+    lines = [f"point = {point.name} ({point.process}, res and cap {point.passives}, {point.vdd:g} V, "
+             f"{point.temp:g} C)"]
+    for name, value in found.items():
+        mark = "  MISS" if name in misses else ""
+        lines.append(f"{name} = {value:.4g} {UNITS[name]}{mark}".rstrip())
+    if "k_target" in misses:
+        lines.append("k_target = unreachable  MISS")
+    return "\n".join(lines)
+
+
+def table(rows, weakest_name):
+    """A reStructuredText-ready plain table of the grid; a missed limit is marked with !."""
+    header = ["point"] + list(GRID_COLUMNS) + ["misses"]
+    lines = [" | ".join(header)]
+    for point, found, misses in rows:
+        cells = [point.name + (" (weakest)" if point.name == weakest_name else "")]
+        for name in GRID_COLUMNS:
+            value = found.get(name)
+            cells.append("-" if value is None else f"{value:.3g}{'!' if name in misses else ''}")
+        cells.append(", ".join(misses) or "none")
+        lines.append(" | ".join(cells))
+    return "\n".join(lines)
