@@ -7,7 +7,7 @@ BUILD = build
 
 export PDK_ROOT
 
-.PHONY: all venv fits fits-check netlists layout schematics test signoff clean
+.PHONY: all venv fits fits-check docs netlists layout schematics test signoff clean
 
 all: netlists layout
 
@@ -55,6 +55,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/combiner.tcl $(BUILD)/layout/sizes.tc
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.magic.log"; exit 1; }
+
+# GENERATED TABLES OF THE NOTES
+docs: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice
+	$(ISOQUART) fit-report --out doc/fit_tables.rst
+	$(ISOQUART) predict --grid --rst doc/predict_grid.rst
+	$(ISOQUART) k-check --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check --rst doc/k_check.rst
 
 test: $(ISOQUART)
 	$(PYTHON) -m pytest -q

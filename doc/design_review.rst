@@ -49,7 +49,9 @@ gives the same netlist, that a missing or garbled netlist fails with a
 clear error, and that the sizes reader and the schematic writer behave.
 They cover none of the findings below. The tests of the fits hold one
 point of each kind of term against a hand calculation or a second
-simulation, and they cover parts of R3, R4 and R6 as the table says. No
+simulation, and they cover parts of R3, R4 and R6 as the table says. The
+tests of the design equations and the K comparison on the core schematic
+cover parts of R1, R2, R4, R5, R7, R8 and S2. No
 other test or run named in the tables exists yet, and each entry names the
 part of the work that will add it.
 
@@ -88,10 +90,13 @@ Findings
        kOhm, a quiescent drop near 0.5 V and less than 30 uA per output
        device at tt. The hand sizes carry the 7.5 kOhm input load, and that
        figure is not yet checked.
-     - Not built yet. The sizing search will add a test with one case just
-       past each node limit. The multiplier core and its dc, thd, ac and
-       predict benches will add the linearity row at ss_hot_low, sf_hot_low
-       and ff_cold_high.
+     - The equations check both node limits at every grid point
+       (isoquart predict --grid), with a case just past each limit in
+       tests/test_equations.py. With the hand sizes the grid misses the input
+       node at 125 C and the output devices leave saturation at ff_cold_high
+       (the equations note). Not built yet: the sizing search that closes
+       these, and the linearity row at ss_hot_low, sf_hot_low and
+       ff_cold_high, which the multiplier core and its benches will add.
    * - R2
      - The first plan gave each pole its own budget and left out the
        resistor tempco and the MIM's dw. At ss_hot_low_rc_high the kit's
@@ -105,11 +110,12 @@ Findings
        the input pole near 700 MHz (input load near 7.5 kOhm). The hand
        sizes carry both load values, and the poles they give are not yet
        checked.
-     - Not built yet. The design equations and isoquart predict will add a
-       test of the two-pole prediction against an ac run. The multiplier
-       core and its dc, thd, ac and predict benches will add the bandwidth
-       row at ss_hot_low_rc_high, and the whole multiplier layout will give
-       it after extraction.
+     - The two-pole prediction is held against an ac run of the core
+       schematic at tt and at ss_hot_low_rc_high (tests/test_equations_sim.py,
+       224 MHz predicted against 226 MHz simulated at ss_hot_low_rc_high with
+       the 5 fF wiring budget). Not built yet: the bandwidth row of the
+       sign-off run, which the ac bench and the whole multiplier layout will
+       give after extraction.
    * - R3
      - K goes as R1^2 R5 K1 K5 Vov1^2, so a bias of the form delta VEB over
        R cannot cancel the resistor term. The resistor corner alone moves K
@@ -145,9 +151,11 @@ Findings
      - The fits cover both poly resistors, cap_mim_m3_1 and the PNP at
        every corner and temperature, with one res_xhigh_po, one res_high_po
        and one MIM held against ngspice or the model formula
-       (tests/test_fit_passives.py). Not built yet: the design equations
-       and isoquart predict, with the predict bench of the multiplier core,
-       will add the k_prediction row.
+       (tests/test_fit_passives.py). The tool's K is held against ngspice on
+       the core schematic at every corner (isoquart k-check and
+       tests/test_predict.py), within 10 % but at ff_cold_high (12.4 %, a
+       listed miss). Not built yet: the predict bench of the sign-off run on
+       the extracted core.
    * - R5
      - The first offset figure (14.6 mV from 40 samples) used ideal
        resistors. The mismatch of res_high_po at widths of 0.69 to 1 um adds
@@ -161,11 +169,12 @@ Findings
        terms. The hand sizes carry the 2.85 um width with an input load near
        7.5 kOhm and an output load near 4 kOhm. The offset they give is not
        yet checked.
-     - Not built yet. The design equations and isoquart predict will add a
-       test of the predicted sigma against the 40 mismatch samples. The
-       multiplier core and its dc, thd, ac and predict benches will add the
-       offset row over the same samples, and the whole multiplier layout
-       will give it after extraction.
+     - The tool's offset sigma, with the resistor terms, is held against 40
+       mismatch samples of the core schematic at tt
+       (tests/test_equations_sim.py). It reads 2.82 mV against 3.48 mV, low
+       by about 14 % over 240 samples. Not built yet: the offset row of the
+       sign-off run, which the dc bench and the whole multiplier layout will
+       give after extraction.
    * - R6
      - A self-biased delta VEB cell puts an nfet_01v8 gate-source voltage on
        top of VEB and needs about 2.3 V at ss and -40 C. A pfet_01v8_lvt
@@ -194,8 +203,10 @@ Findings
      - Linearity is budgeted at 1.4 % and THD at 1.8 % at every corner. The
        tool checks the inversion level of the input devices at the cold
        corners, where the loop lowers vcm.
-     - Not built yet. The sizing search will add the inversion check. The
-       multiplier core and its dc, thd, ac and predict benches will add the
+     - The equations give the inversion level of the input devices at
+       every grid point (isoquart predict). Not built yet: the sizing
+       search's check of it, and the rows themselves. The multiplier core and
+       its dc, thd, ac and predict benches will add the
        linearity and thd rows at ss_cold_low, ff_cold_high, fs_cold_high and
        ff_cold_high_rc_low. The rows measure at the loop's vcm only once the
        bias cell with the bandgap, replica and gain loop exists.
@@ -209,10 +220,10 @@ Findings
      - Each output device carries less than 30 uA at tt. The supply current
        is budgeted at the worst point of the grid with full-scale inputs,
        replica and bias included (600 uA at tt, 900 uA at the worst point).
-     - Not built yet. The multiplier core and its dc, thd, ac and predict
-       benches will add the supply_current row at every corner. The row
-       includes the bias only once the bias cell with the bandgap, replica
-       and gain loop exists.
+     - The equations give the core's current at full scale over the grid,
+       held against ngspice at tt within 0.5 % (tests/test_equations_sim.py).
+       Not built yet: the supply_current row, which the dc bench will add at
+       every corner, with the bias once the bias cell exists.
    * - R9
      - Whether the planted fault is caught depends on the sizing. Halving
        one output resistor gave a 7.5 % linearity error in an exploratory
@@ -251,10 +262,11 @@ Findings
        C, 1.62 V), which puts the drop near 0.38 V at tt. The node is
        checked at every grid point, and res low at 125 C and 1.62 V joins
        the corner crossings run.
-     - Not built yet. The sizing search will add the node cases to its test.
-       The multiplier core and its dc, thd, ac and predict benches will add
-       the linearity and thd rows at the hot corners. The corner crossings
-       study, run outside CI, does not exist yet either.
+     - The equations find the point of smallest R1 R5 K1 K5 over the grid
+       and check the node there (isoquart predict --grid marks it). With the
+       hand sizes it is ss, 1.62 V, 125 C, where the input node misses. Not
+       built yet: the sizing search, the linearity and thd rows at the hot
+       corners, and the corner crossings study outside CI.
    * - S3
      - The lock vcm stays near 0.85 to 0.90 V at every temperature, while
        the hot peak of K(vcm) falls to 0.89 to 0.90 V, and no fixed vcm

@@ -25,10 +25,12 @@ What is fitted
      - corners
      - terms
    * - nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt
-     - tt, ss, ff, sf, fs at -40, 27 and 125 C, L 0.5, 1, 2 and 4 um
+     - tt, ss, ff, sf, fs at -40, 27 and 125 C, L 0.5, 1, 2 and 4 um,
+       fingers of 0.5, 1, 2 and 4 um
      - vt, kprime, theta and lambda of the square law with mobility
-       degradation, the tangent threshold, gate and drain-junction
-       capacitance per width, and Pelgrom terms for vt and beta
+       degradation over two overdrive ranges, the tangent threshold, gate and
+       drain-junction capacitance per width, and Pelgrom terms for vt and
+       beta
    * - res_high_po, res_xhigh_po
      - res typ, low and high at -40, 27 and 125 C
      - body sheet resistance, head resistance per width, width and length
@@ -48,7 +50,13 @@ kprime W / L as in *Parallel Structure for CMOS Four-Quadrant Analog
 Multipliers*, Section II.B. It is fitted over 0.1 to 0.6 V of overdrive
 above the tangent threshold (where the steepest tangent of the root of Id
 at 0.9 V of drain voltage crosses zero), at drain voltages of 0.9, 1.35 and
-1.8 V, on one 2 um finger. The resistor form is R = rsh (l + dl) / (w + dw)
+1.8 V, on one finger of each width. A second set of the same terms (the
+entry's "high" law) is fitted over 0.4 to 1.2 V of overdrive, cut at the top
+of the 1.98 V gate sweep, for devices driven far above threshold. The output
+devices of the multiplier run there, and the law of the lower range
+extrapolated to them put the core's K 38 to 96 % above ngspice. The finger
+width is a key of its own because the kit's narrow-width effect moves the
+current of a 0.5 um finger by 1 to 13 % against a 2 um one, by corner. The resistor form is R = rsh (l + dl) / (w + dw)
 + heads rhead / (w + dw_head), fitted over widths of 0.69 to 5.73 um and
 lengths of 2 to 40 um with 0.1 V across. The tempcos are referred to 27 C.
 Each entry stores its fit error, which is held against the limit in its
@@ -105,11 +113,12 @@ Known limits of the fits
   multiplier are res_high_po, whose tempco ngspice does apply.
 - The fitted vt of pfet_01v8_lvt is not a physical threshold. Its root of
   Id keeps steepening up to about 1.2 V of gate drive, and the law follows
-  that with theta near -0.45, which puts vt 0.09 to 0.25 V below the
-  tangent threshold. Headroom checks must use vt_tangent for this device.
-- theta is negative in every pfet_01v8 entry and in nfet_01v8_lvt at L 2
-  and 4 um. kprime and theta are strongly correlated, so kprime is only
-  meaningful together with its theta.
+  that with a negative theta, which puts vt up to 0.26 V below the tangent
+  threshold and at -0.13 V at fs, 125 C, L 0.5 um and a 1 um finger.
+  Headroom checks must use vt_tangent for this device.
+- theta is negative in all but four pfet_01v8 entries (down to -0.44) and
+  in nfet_01v8_lvt at L 1 to 4 um. kprime and theta are strongly
+  correlated, so kprime is only meaningful together with its theta.
 - The kit's sf section gives fast nfets and slow pfets, against its own
   header comment (nfet_01v8 vt_tangent 0.541 V at sf against 0.603 V at fs,
   L 1 um, 27 C). The tables are keyed by the section names.
@@ -129,9 +138,10 @@ Run
 ---
 
 The tables were made by `isoquart fit --jobs 8` on 2026-12-23 (commit
-c07c45a). The full set is 115 sweeps. It took 60 s on 8 jobs (432 s of
-processor time) and 278 s on 2 jobs, and both runs wrote the same tables
-byte for byte. The tables below are generated from them by `isoquart
-fit-report`.
+3431c4e, repeated byte for byte on the commit that adds this note). The full
+set is 115 sweeps. It took 84 s on 8 jobs (544 s of processor time) and 282 s on
+2 jobs, and both
+runs wrote the same tables byte for byte. The tables below are generated
+from them by `isoquart fit-report`.
 
 .. include:: fit_tables.rst

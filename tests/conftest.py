@@ -12,12 +12,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = ("input_combiner", "output_combiner")
+NETLISTS = CELLS + ("multiplier_core",)
 
 
 def build_netlists(folder):
-    """Netlist both combiners with xschem into FOLDER/netlist, as `make netlists` does."""
+    """Netlist the combiners and the core with xschem into FOLDER/netlist, as `make netlists` does."""
     (Path.home() / ".xschem").mkdir(exist_ok=True)
-    run = subprocess.run(["make", "-s", f"BUILD={folder}"] + [f"{folder}/netlist/{cell}.spice" for cell in CELLS],
+    run = subprocess.run(["make", "-s", f"BUILD={folder}"] + [f"{folder}/netlist/{cell}.spice" for cell in NETLISTS],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     return Path(folder) / "netlist"

@@ -69,7 +69,12 @@ def _predict(args):
         rows = [(core.point, *predict.figures(core)) for core in cores]
         print(predict.table(rows, weakest))
         missed = sum(1 for *_, misses in rows if misses)
-        print(f"predict: {len(rows)} points, {missed} with a missed limit, weakest {weakest}")
+        summary = f"{len(rows)} points, {missed} with a missed limit, weakest {weakest}"
+        print(f"predict: {summary}")
+        if args.rst:
+            Path(args.rst).write_text(f".. Written by `isoquart predict --grid` from {args.sizes} and {args.fits}. "
+                                      f"Do not edit by hand.\n\n{predict.rst_table(rows, weakest)}\n"
+                                      f"The grid has {summary}.\n")
         return 0
     if not args.corner:
         print("isoquart: predict needs --corner or --grid", file=sys.stderr)
@@ -80,6 +85,23 @@ def _predict(args):
                             args.temp if args.temp is not None else base.temp)
     found, misses = predict.one(args.sizes, args.fits, args.targets, point)
     print(predict.text(point, found, misses))
+    return 0
+
+
+def _k_check(args):
+    from . import equations, kcheck
+
+    rows = kcheck.run(sizes.load(args.sizes), equations.corners(args.limits), args.fits,
+                      equations.targets(args.targets), Path(args.netlist).resolve(), args.runs, jobs=args.jobs,
+                      progress=True)
+    for row in rows:
+        print(f"{row.point.name} vcm = {row.vcm:.4f} V tool = {row.k_tool:.4f} ngspice = {row.k_sim:.4f} "
+              f"distance = {row.error_pct:+.2f} %")
+    if args.rst:
+        Path(args.rst).write_text(f".. Written by `isoquart k-check` from {args.netlist}. Do not edit by hand.\n\n"
+                                  + kcheck.table(rows))
+    missed = [row.point.name for row in rows if abs(row.error_pct) > kcheck.LIMIT_PCT]
+    print(f"k-check: {len(rows)} corners, past {kcheck.LIMIT_PCT:g} %: {', '.join(missed) or 'none'}")
     return 0
 
 
@@ -114,11 +136,23 @@ def main(argv=None):
     command.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
     command.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
     command.add_argument("--grid", action="store_true", help="every process and passive corner, supply and temperature")
+    command.add_argument("--rst", help="with --grid, also write the table here")
     command.add_argument("--sizes", default="design/sizes.toml")
     command.add_argument("--targets", default="design/multiplier.toml")
     command.add_argument("--fits", default="design/fits")
     command.add_argument("--limits", default="signoff/multiplier.limits.toml")
     command.set_defaults(run=_predict)
+
+    command = commands.add_parser("k-check", help="the tool's K against ngspice on the core at every corner")
+    command.add_argument("--netlist", default="build/netlist/multiplier_core.spice")
+    command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--targets", default="design/multiplier.toml")
+    command.add_argument("--fits", default="design/fits")
+    command.add_argument("--limits", default="signoff/multiplier.limits.toml")
+    command.add_argument("--runs", default="build/k-check")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--rst", help="also write the table here")
+    command.set_defaults(run=_k_check)
 
     command = commands.add_parser("fit-report", help="write the fit tables as reStructuredText")
     command.add_argument("--fits", default="design/fits")

@@ -383,19 +383,22 @@ class Core:
         return device.current(vcm, node) / specific
 
     # GAIN LOOP
-    def k_curve(self):
-        vcm, step, curve = self.input_device.vt, self.targets.vcm_step, []
-        while vcm < self.vdd:
+    def k_curve(self, start=None, stop=None, step=None):
+        vcm, step, curve = start or self.input_device.vt, step or self.targets.vcm_step, []
+        stop = min(stop or self.vdd, self.vdd)
+        while vcm < stop:
             curve.append((vcm, self.k(vcm)))
             vcm += step
         return curve
 
     def peak(self):
-        """The vcm where K peaks, and the peak K."""
-        curve = self.k_curve()
+        """The vcm where K peaks, and the peak K: a coarse scan, then vcm_step around its best point."""
+        coarse = 4 * self.targets.vcm_step
+        curve = self.k_curve(step=coarse)
         if not curve:
             raise DesignError(f"{self.point.name}: the input threshold lies above the supply")
-        return max(curve, key=lambda item: item[1])
+        best = max(curve, key=lambda item: item[1])[0]
+        return max(self.k_curve(best - coarse, best + coarse), key=lambda item: item[1])
 
     def lock(self, target=None):
         """The vcm on the rising side of K(vcm) where K meets the target, with the peak's margin."""

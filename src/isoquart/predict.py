@@ -78,3 +78,22 @@ def table(rows, weakest_name):
         cells.append(", ".join(misses) or "none")
         lines.append(" | ".join(cells))
     return "\n".join(lines)
+
+
+def rst_table(rows, weakest_name):
+    """The grid as a reStructuredText list-table; a missed limit is marked with !."""
+    header = ["point", "vcm (V)", "K peak (1/V)", "lowest input node (V)", "threshold margin (V)",
+              "saturation margin (V)", "output margin (V)", "bandwidth (MHz)", "core idd (uA)",
+              "offset 3 sigma (mV)", "inversion"]
+    columns = ("vcm", "k_peak", "lowest_input_node", "input_threshold_margin", "input_saturation_margin",
+               "output_saturation_margin", "bw_mhz", "idd_ua", "offset_3sigma_mv", "inversion")
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines += [f"   {'*' if i == 0 else ' '} - {name}" for i, name in enumerate(header)]
+    for point, found, misses in rows:
+        name = f"``{point.name}``" + (" (weakest)" if point.name == weakest_name else "")
+        cells = [name] + ["-" if found.get(column) is None else
+                          f"{found[column]:.3g}{' !' if column in misses else ''}" for column in columns]
+        if "k_target" in misses:
+            cells[1] = "unreachable !"
+        lines += [f"   {'*' if i == 0 else ' '} - {cell}" for i, cell in enumerate(cells)]
+    return "\n".join(lines) + "\n"

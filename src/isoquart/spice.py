@@ -53,7 +53,7 @@ def run_one(sweep, root):
     return folder
 
 
-def run(sweeps, root, jobs=None, progress=True):
+def run(sweeps, root, jobs=None, progress=True, label="ngspice"):
     """Run SWEEPS in parallel, JOBS at a time, and return their folders by name."""
     jobs = jobs or os.cpu_count() or 1
     names = [sweep.name for sweep in sweeps]
@@ -66,7 +66,7 @@ def run(sweeps, root, jobs=None, progress=True):
             folders[futures[future]] = future.result()
             done += 1
             if progress:
-                print(f"\rfit: {done}/{len(sweeps)} sweeps", end="", file=sys.stderr, flush=True)
+                print(f"\r{label}: {done}/{len(sweeps)} runs", end="", file=sys.stderr, flush=True)
     if progress and sweeps:
         print(file=sys.stderr)
     return folders

@@ -51,7 +51,7 @@ def run(kit, devices=None, typical_only=False, temps=None, jobs=None, runs="buil
     """Fit the devices and return their tables."""
     planned = plan(kit, devices, typical_only, temps)
     sweeps = [sweep for *_, device_sweeps in planned for sweep in device_sweeps]
-    folders = spice.run(sweeps, runs, jobs=jobs, progress=progress)
+    folders = spice.run(sweeps, runs, jobs=jobs, progress=progress, label="fit")
     tables = {}
     for device, module, corners, device_temps, device_sweeps in planned:
         mine = {sweep.name: folders[sweep.name] for sweep in device_sweeps}

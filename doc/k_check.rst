@@ -1,0 +1,55 @@
+.. Written by `isoquart k-check` from build/netlist/multiplier_core.spice. Do not edit by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vcm (V)
+     - tool K (1/V)
+     - ngspice K (1/V)
+     - distance
+   * - ``tt``
+     - 0.8325
+     - 0.7500
+     - 0.8213
+     - -8.7 %
+   * - ``ss_cold_low``
+     - 0.8094
+     - 0.7500
+     - 0.7606
+     - -1.4 %
+   * - ``ss_hot_low``
+     - 0.9466
+     - 0.7500
+     - 0.7346
+     - +2.1 %
+   * - ``ff_cold_high``
+     - 0.7631
+     - 0.7500
+     - 0.6674
+     - +12.4 % (miss)
+   * - ``ff_hot_high``
+     - 0.9025
+     - 0.7500
+     - 0.7703
+     - -2.6 %
+   * - ``sf_hot_low``
+     - 0.8703
+     - 0.7500
+     - 0.7636
+     - -1.8 %
+   * - ``fs_cold_high``
+     - 0.8236
+     - 0.7500
+     - 0.7261
+     - +3.3 %
+   * - ``ss_hot_low_rc_high``
+     - 0.8838
+     - 0.7500
+     - 0.7929
+     - -5.4 %
+   * - ``ff_cold_high_rc_low``
+     - 0.8031
+     - 0.7500
+     - 0.7262
+     - +3.3 %

@@ -1,0 +1,201 @@
+import math
+import shutil
+
+import pytest
+
+from isoquart import equations, predict, sizes
+from isoquart.equations import Core, DesignError, Load, Mos, Point
+from isoquart.sizes import SizesError
+
+from conftest import ROOT
+
+LIMITS = ROOT / "signoff" / "multiplier.limits.toml"
+TARGETS = ROOT / "design" / "multiplier.toml"
+FITS = ROOT / "design" / "fits"
+SIZES = ROOT / "design" / "sizes.toml"
+
+
+def _core(name="tt", **changes):
+    point = equations.corner(LIMITS, name)
+    return equations.build(sizes.load(SIZES), point, FITS, equations.targets(TARGETS))
+
+
+def _ideal(r1=7500.0, r5=4000.0, vdd=1.8, margin=0.15):
+    """A core of ideal square-law devices with no mobility degradation or channel-length modulation."""
+    first = Mos(4.0, 1.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, 3.6e-3, 1e-3)
+    second = Mos(1.0, 2.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, 3.6e-3, 1e-3)
+    targets = equations.Targets(0.75, 0.2, margin, 210, 5e-15, 5e-15, 1.3, 0.005)
+    return Core(Point("ideal", "tt", "typ", vdd, 27), first, second, Load(1, r1, 0.0, 0.0, 0.0, 0.0, 1),
+                Load(1, r5, 0.0, 0.0, 0.0, 0.0, 1), 100e-15, targets)
+
+
+# THE PAPER'S CONSTANT
+def test_numeric_k_equals_paper_for_square_law():
+    # with ideal devices, all saturated, the four-point K is exactly 8 R5 K5 (R1 K1 Vov1)^2
+    core = _ideal()
+    vcm = 0.75
+    assert core.input_node_limits(vcm)[2] > 0 and core.output_node_limit(vcm)[1] > 0
+    assert core.k(vcm) == pytest.approx(core.k_paper(vcm), rel=1e-6)
+    assert core.k_odd(vcm) == pytest.approx(core.k_paper(vcm), rel=1e-6)
+    # by hand: 8 x 4000 x 5e-5 x (7500 x 4e-4 x 0.25)^2
+    assert core.k_paper(vcm) == pytest.approx(8 * 4000 * 5e-5 * (7500 * 4e-4 * 0.25) ** 2, rel=1e-9)
+
+
+def test_output_polarity():
+    core = _ideal()
+    assert core.output(0.75, 0.2, 0.2) > 0 > core.output(0.75, 0.2, -0.2)
+
+
+# NODE LIMITS JUST PAST EACH ONE
+def _load_at_zero(margin_of, vcm=0.75, low=1000.0, high=60000.0):
+    """The input load at which MARGIN_OF(core) crosses zero."""
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if margin_of(_ideal(r1=middle), vcm) > 0:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+@pytest.mark.parametrize("limit, index", [("input_threshold_margin", 1), ("input_saturation_margin", 2)])
+def test_input_node_limit_just_past(limit, index):
+    r1 = _load_at_zero(lambda core, vcm: core.input_node_limits(vcm)[index])
+    inside, past = _ideal(r1=0.999 * r1), _ideal(r1=1.001 * r1)
+    assert inside.input_node_limits(0.75)[index] > 0 > past.input_node_limits(0.75)[index]
+
+
+def test_output_node_limit_just_past():
+    def margin(r5):
+        return _ideal(r5=r5).output_node_limit(0.75)[1]
+    low, high = 1000.0, 60000.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if margin(middle) > 0 else (low, middle)
+    assert margin(0.999 * low) > 0 > margin(1.001 * high)
+
+
+def test_figures_mark_a_missed_node_limit():
+    core = _core("ff_cold_high")
+    found, misses = predict.figures(core)
+    assert ("output_saturation_margin" in misses) == (found["output_saturation_margin"] < 0)
+    assert ("input_threshold_margin" in misses) == (found["input_threshold_margin"] < 0)
+
+
+# PICKS IN BOTH ORDERS
+def test_weakest_in_both_orders():
+    strong, weak = _ideal(r1=9000.0), _ideal(r1=6000.0)
+    assert equations.weakest([strong, weak]) is weak
+    assert equations.weakest([weak, strong]) is weak
+    with pytest.raises(DesignError):
+        equations.weakest([])
+
+
+def test_output_limit_takes_the_lower_output():
+    # one port high and the other low, in both orders, must give the same lowest output
+    core = _ideal()
+    assert core.output_node_limit(0.75)[0] == pytest.approx(
+        min(min(core.nodes(0.75, 0.2, -0.2)[4:]), min(core.nodes(0.75, -0.2, 0.2)[4:])))
+
+
+def test_supply_current_takes_the_largest():
+    core = _ideal()
+    currents = []
+    for vx, vy in ((0.2, 0.2), (0.2, -0.2), (-0.2, 0.2), (-0.2, -0.2)):
+        n = core.nodes(0.75, vx, vy)
+        currents.append(sum(1.8 - v for v in n[:4]) / 7500 + sum(1.8 - v for v in n[4:]) / 4000)
+    assert core.supply_current(0.75) == pytest.approx(max(currents))
+
+
+def test_lock_on_the_rising_side():
+    core = _core()
+    vcm, vcm_peak, k_peak = core.lock()
+    assert vcm < vcm_peak and core.k(vcm) == pytest.approx(0.75, rel=1e-3)
+    assert core.k(vcm - 0.01) < 0.75 < core.k(vcm + 0.01)
+
+
+def test_unreachable_target():
+    core = _core()
+    with pytest.raises(DesignError, match="under the target"):
+        core.lock(target=100.0)
+
+
+# BANDWIDTH BY HAND
+def test_two_poles_by_hand():
+    core = _ideal()
+    p1, p2 = core.poles()
+    input_cap = 2 * 5e-16 * 4.0 * 0.5 + 6e-15 * 1.0 + 5e-15
+    output_cap = 2 * 5e-16 * 1.0 * 0.5 + 100e-15 + 5e-15
+    assert p1 == pytest.approx(1 / (2 * math.pi * 7500 * input_cap))
+    assert p2 == pytest.approx(1 / (2 * math.pi * 4000 * output_cap))
+    f = core.bandwidth()
+    assert (1 + (f / p1) ** 2) * (1 + (f / p2) ** 2) == pytest.approx(2, rel=1e-6)
+
+
+# BAD INPUTS
+def test_unknown_corner():
+    with pytest.raises(DesignError, match="unknown corner 'nokit_corner'"):
+        equations.corner(LIMITS, "nokit_corner")
+
+
+def test_missing_fit(tmp_path):
+    for path in FITS.glob("*.json"):
+        if path.name != "res_high_po.json":
+            shutil.copy(path, tmp_path)
+    point = equations.corner(LIMITS, "tt")
+    with pytest.raises(DesignError, match="res_high_po.json: can't read"):
+        equations.build(sizes.load(SIZES), point, tmp_path, equations.targets(TARGETS))
+
+
+def test_grid_point_without_fit(tmp_path):
+    point = Point("odd", "tt", "typ", 1.8, 85)
+    with pytest.raises(DesignError, match="no fit at temp = 85"):
+        equations.build(sizes.load(SIZES), point, FITS, equations.targets(TARGETS))
+
+
+def test_garbled_sizes(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(SIZES.read_text()[:200] + "\n[[[")
+    with pytest.raises(SizesError, match="not valid TOML"):
+        sizes.load(path)
+
+
+def test_sizes_of_unknown_kit(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(SIZES.read_text().replace('kit = "sky130A"', 'kit = "nokit"'))
+    with pytest.raises(SizesError, match="nokit"):
+        sizes.load(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("k_target = 0.75\n", "full_scale must be a positive number"),
+    ("[[[", "not valid TOML"),
+])
+def test_bad_targets(tmp_path, text, message):
+    path = tmp_path / "targets.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match=message):
+        equations.targets(path)
+
+
+def test_bad_limits(tmp_path):
+    with pytest.raises(DesignError, match="can't read"):
+        equations.corners(tmp_path / "none.toml")
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "odd"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\nres = "high"\ncap = "low"\n')
+    with pytest.raises(DesignError, match="moves res and cap apart"):
+        equations.corners(path)
+
+
+def test_grid_covers_the_hot_low_res_low_point():
+    names = [point.name for point in equations.grid(LIMITS)]
+    assert "ff_rc_low_1.62V_125C" in names and len(names) == 63
+
+
+# GENERATED GRID OF THE NOTES
+def test_grid_table_in_step():
+    design, targets = sizes.load(SIZES), equations.targets(TARGETS)
+    cores = [equations.build(design, point, FITS, targets) for point in equations.grid(LIMITS)]
+    rows = [(core.point, *predict.figures(core)) for core in cores]
+    text = predict.rst_table(rows, equations.weakest(cores).point.name)
+    assert text in (ROOT / "doc" / "predict_grid.rst").read_text()

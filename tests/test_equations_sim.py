@@ -1,0 +1,169 @@
+import statistics
+
+import pytest
+
+from isoquart import equations, kit, sizes, spice
+
+from conftest import ROOT, build_netlists
+
+KIT = "sky130A"
+LIMITS = ROOT / "signoff" / "multiplier.limits.toml"
+CORNERS = ("tt", "ss_hot_low_rc_high")
+INPUT_CORNERS = ((1, 1), (1, -1), (-1, 1), (-1, -1))  # signs of vx and vy at full scale
+NODES = ("n1", "n2", "n3", "n4", "outp", "outn")
+FREQUENCIES = {"bandwidth": lambda core: core.bandwidth(),
+               "pole_input": lambda core: core.poles()[0],
+               "pole_output": lambda core: core.poles()[1]}
+SAMPLES = 40
+SEED = 4409
+
+NODE_TOLERANCE = 0.03  # of the load drop vdd - node
+CURRENT_TOLERANCE = 0.05
+# Covers the Elmore delays of the load strings, which overstate their delay most at rc high, the Miller
+# effect of the output devices, which the tool leaves out, and junction capacitances moving with bias. The
+# deck carries only the wiring budget, so wiring beyond it is left to the extracted benches.
+BANDWIDTH_TOLERANCE = 0.15
+# 40 samples give a sigma with about 11 % standard error, so a factor of 2 still lies far outside.
+OFFSET_TOLERANCE = 0.30
+
+
+# DECKS
+def instance(tag, vdd, vcm, vx, vy, ac=False):
+    """One core with its own supply and input sources; AC drives x differentially."""
+    xp, xn = (" ac 0.5", " ac -0.5") if ac else ("", "")
+    return (f"vdd{tag} vdd{tag} 0 {vdd}\n"
+            f"vxp{tag} xp{tag} 0 {vcm + vx / 2}{xp}\n"
+            f"vxn{tag} xn{tag} 0 {vcm - vx / 2}{xn}\n"
+            f"vyp{tag} yp{tag} 0 {vcm + vy / 2}\n"
+            f"vyn{tag} yn{tag} 0 {vcm - vy / 2}\n"
+            f"x{tag} xp{tag} xn{tag} yp{tag} yn{tag} vcm outp{tag} outn{tag} vdd{tag} 0 multiplier_core")
+
+
+def core_deck(core, vcm, netlist, operating_points):
+    """AC from x with y at full scale, and with OPERATING_POINTS the four full-scale input corners."""
+    point, targets = core.point, core.targets
+    a = targets.full_scale
+    lines = [f"* multiplier core at {point.name}",
+             kit.corner_header(KIT, point.temp, point.process, point.passives) + f".include {netlist}",
+             f"vcm vcm 0 {vcm}"]
+    control = []
+
+    if operating_points:
+        lines.append("* FULL-SCALE CORNERS")
+        lines += [instance(k, core.vdd, vcm, sx * a, sy * a) for k, (sx, sy) in enumerate(INPUT_CORNERS, 1)]
+        control += ["op"] + [f"let idd{k} = -i(vdd{k})" for k in range(1, 5)]
+        control += [f"let {name} = v(x1.{name})" for name in NODES[:4]]
+        control += ["let outp = v(outp1)", "let outn = v(outn1)",
+                    "print " + " ".join(NODES) + " idd1 idd2 idd3 idd4"]
+
+    # the schematic has no wiring, so the tool's wiring budget goes on the inner nodes by their flat names
+    lines.append("* AC FROM X")
+    lines.append(instance("ac", core.vdd, vcm, 0.0, a, ac=True))
+    lines += [f"cwire{k} xac.n{k} 0 {targets.wiring_input}" for k in range(1, 5)]
+    lines += [f"cwire{side} out{side}ac 0 {targets.wiring_output}" for side in ("p", "n")]
+    control += ["ac dec 100 1e6 1e10",
+                "let gain = mag(v(outpac) - v(outnac))",
+                "let input_stage = mag(v(xac.n1))",
+                "let output_stage = gain / input_stage"]
+    # input pole from x to n1, output pole from n1 to the output
+    for name, vector in (("bandwidth", "gain"), ("pole_input", "input_stage"), ("pole_output", "output_stage")):
+        control += [f"let level = {vector}[0] / sqrt(2)", f"meas ac {name} when {vector} = level fall=1"]
+    return "\n".join(lines + [".control"] + control + [".endc", ".end", ""])
+
+
+def offset_deck(core, vcm, netlist):
+    """SAMPLES cores at zero input, each instance drawing its own mismatch."""
+    point = core.point
+    lines = [f"* multiplier core offset over {SAMPLES} mismatch samples",
+             kit.header(KIT, point.temp, point.process, point.passives, mismatch=True) + f".include {netlist}",
+             f"vdd vdd 0 {core.vdd}", f"vcm vcm 0 {vcm}"]
+    lines += [f"x{k} vcm vcm vcm vcm vcm outp{k} outn{k} vdd 0 multiplier_core" for k in range(1, SAMPLES + 1)]
+    control = ["op"] + [f"let offset{k} = v(outp{k}) - v(outn{k})" for k in range(1, SAMPLES + 1)]
+    control.append("print " + " ".join(f"offset{k}" for k in range(1, SAMPLES + 1)))
+    return "\n".join(lines + [".control"] + control + [".endc", ".end", ""])
+
+
+def printed(folder):
+    """The `name = value` lines of a run's log."""
+    values = {}
+    for line in (folder / "ngspice.log").read_text(errors="replace").splitlines():
+        name, equals, rest = line.partition("=")
+        if equals and len(name.split()) == 1 and rest.split():
+            try:
+                values[name.strip()] = float(rest.split()[0])
+            except ValueError:
+                continue
+    return values
+
+
+# FIXTURES
+@pytest.fixture(scope="module")
+def cores():
+    design = sizes.load(ROOT / "design" / "sizes.toml")
+    targets = equations.targets(ROOT / "design" / "multiplier.toml")
+    found = {}
+    for name in CORNERS:
+        core = equations.build(design, equations.corner(LIMITS, name), ROOT / "design" / "fits", targets)
+        found[name] = (core, core.lock()[0])
+    return found
+
+
+@pytest.fixture(scope="module")
+def simulated(cores, tmp_path_factory):
+    """Every deck once, in parallel."""
+    build = tmp_path_factory.mktemp("build")
+    netlist = build_netlists(build) / "multiplier_core.spice"
+    sweeps = [spice.Sweep(name, core_deck(core, vcm, netlist, operating_points=name == "tt"))
+              for name, (core, vcm) in cores.items()]
+    core, vcm = cores["tt"]
+    sweeps.append(spice.Sweep("offset", offset_deck(core, vcm, netlist), seed=SEED))
+    folders = spice.run(sweeps, tmp_path_factory.mktemp("runs"), progress=False)
+    return {name: printed(folder) for name, folder in folders.items()}
+
+
+def figure(simulated, run, name):
+    values = simulated[run]
+    assert name in values, f"run {run} printed no {name}"
+    return values[name]
+
+
+# NODE VOLTAGES
+@pytest.mark.parametrize("index, name", list(enumerate(NODES)))
+def test_node_voltage(cores, simulated, index, name):
+    core, vcm = cores["tt"]
+    a = core.targets.full_scale
+    tool = core.nodes(vcm, a, a)[index]
+    ngspice = figure(simulated, "tt", name)
+    assert abs(tool - ngspice) <= NODE_TOLERANCE * (core.vdd - ngspice), (tool, ngspice)
+
+
+def test_lowest_input_node(cores, simulated):
+    core, vcm = cores["tt"]
+    tool = core.input_node_limits(vcm)[0]
+    ngspice = min(figure(simulated, "tt", name) for name in NODES[:4])
+    assert abs(tool - ngspice) <= NODE_TOLERANCE * (core.vdd - ngspice), (tool, ngspice)
+
+
+# BANDWIDTH
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", FREQUENCIES)
+def test_bandwidth(cores, simulated, corner, name):
+    core, _ = cores[corner]
+    tool = FREQUENCIES[name](core)
+    ngspice = figure(simulated, corner, name)
+    assert tool == pytest.approx(ngspice, rel=BANDWIDTH_TOLERANCE), (tool, ngspice)
+
+
+# SUPPLY CURRENT
+def test_supply_current(cores, simulated):
+    core, vcm = cores["tt"]
+    ngspice = max(figure(simulated, "tt", f"idd{k}") for k in range(1, 5))
+    assert core.supply_current(vcm) == pytest.approx(ngspice, rel=CURRENT_TOLERANCE)
+
+
+# OFFSET
+def test_offset_sigma(cores, simulated):
+    core, vcm = cores["tt"]
+    offsets = [figure(simulated, "offset", f"offset{k}") for k in range(1, SAMPLES + 1)]
+    assert len(set(offsets)) == SAMPLES, "the instances share one mismatch draw"
+    assert core.offset_sigma(vcm) == pytest.approx(statistics.stdev(offsets), rel=OFFSET_TOLERANCE)

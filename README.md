@@ -2,7 +2,7 @@
 
 We build a quarter-square four-quadrant analog multiplier on sky130, the phase detector of a clock-recovery loop, and isoquart, the Python tool that sizes it. The core is the parallel structure of Hsiao and Wu (Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.A): six combiners, each a pair of nfet_01v8 devices in parallel into one res_high_po load. Four input combiners form the squares of the port sums and differences, and two output combiners subtract them, so the differential output is the product of the two ports. The tool is meant to be trusted from 1.62 to 1.98 V and from -40 to 125 C.
 
-The two combiners are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The core, the PNP-referenced bias with its gain loop, the benches, the design equations and the sizing search follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
+The two combiners are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, supply and temperature (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The PNP-referenced bias with its gain loop, the benches, the sizing search and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
 
 ## Cells
 
@@ -35,7 +35,18 @@ Run the tests (installs the tool and pytest, then runs them):
 
     make test
 
-CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), and prints signoff/pending. `make fits` rebuilds every fit table, in about a minute on 8 cores. Built files land in build/ and are never committed. xschem needs ~/.xschem to exist when HOME is empty, and the Makefile makes it.
+CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), and prints signoff/pending. `make fits` rebuilds every fit table, in under two minutes on 8 cores. `make docs` rewrites the generated tables of the notes.
+
+## The sizing tool
+
+| command | does |
+|---|---|
+| `isoquart fit` | fits every device from ngspice sweeps into design/fits |
+| `isoquart predict --corner NAME [--vdd V] [--temp T]` | the design equations at one point |
+| `isoquart predict --grid` | the same over every corner, supply and temperature, with missed limits marked |
+| `isoquart k-check` | the tool's K against ngspice on the core netlist at every corner |
+| `isoquart schematic` | writes design/sizes.toml into the xschem schematics |
+| `isoquart fit-report` | the fit tables of doc/fits.rst | Built files land in build/ and are never committed. xschem needs ~/.xschem to exist when HOME is empty, and the Makefile makes it.
 
 ## Layout of the repository
 
