@@ -117,7 +117,8 @@ def test_worst_in_both_orders():
 # TABLES
 def test_write_and_read(tmp_path):
     path = fits.write(tmp_path, TABLE)
-    assert next(iter(json.loads(path.read_text()))) == "written_by"
+    first = next(iter(json.loads(path.read_text()).items()))
+    assert first == ("written_by", "isoquart fit from sky130A/libs.tech/combined/sky130.lib.spice")
     table = fits.load(tmp_path, "nfet_test")
     assert table.entry(process="tt", temp=125, l=1.0)["vt"] == 0.52
 
@@ -140,11 +141,11 @@ def test_bad_table_files(tmp_path):
     (tmp_path / "garbled.json").write_text('{"written_by": "isoquart fit", "entries": [')
     with pytest.raises(FitError, match="not valid JSON"):
         fits.load(tmp_path, "garbled")
-    (tmp_path / "other.json").write_text(json.dumps({**TABLE, "written_by": "someone else"}))
+    (tmp_path / "other.json").write_text(json.dumps({**TABLE, "written_by": "isoquart size"}))
     with pytest.raises(FitError, match="not a table written by"):
         fits.load(tmp_path, "other")
     broken = {**TABLE, "entries": [{"process": "tt", "temp": 27}]}
-    (tmp_path / "short.json").write_text(json.dumps({"written_by": "isoquart fit", **broken}))
+    (tmp_path / "short.json").write_text(json.dumps({"written_by": "isoquart fit from kit", **broken}))
     with pytest.raises(FitError, match="entry 0 has no l"):
         fits.load(tmp_path, "short")
 

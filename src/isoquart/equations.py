@@ -19,6 +19,15 @@ class DesignError(ValueError):
     """A target, limit or corner that can't be used."""
 
 
+def _toml(path, what):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise DesignError(f"{path}: can't read {what} ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+
 # GRID
 @dataclass(frozen=True)
 class Point:
@@ -31,12 +40,7 @@ class Point:
 
 def corners(limits_path):
     """The corners of the locked specification."""
-    try:
-        data = tomllib.loads(Path(limits_path).read_text())
-    except OSError as error:
-        raise DesignError(f"{limits_path}: can't read the specification ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{limits_path}: not valid TOML ({error})") from None
+    data = _toml(limits_path, "the specification")
     found = []
     for corner in data.get("corner", []):
         res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
@@ -81,12 +85,7 @@ class Targets:
 
 
 def targets(path):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise DesignError(f"{path}: can't read the targets ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    data = _toml(path, "the targets")
     values = {}
     for name in Targets.__dataclass_fields__:
         value = data.get(name)

@@ -44,7 +44,7 @@ def write(folder, table):
     for key in ("device", "kind", "keys", "model_file", "entries"):
         if key not in table:
             raise FitError(f"fit table has no {key}")
-    data = {"written_by": WRITTEN_BY, **_clean(table)}
+    data = {"written_by": f"{WRITTEN_BY} from {table['model_file']}", **_clean(table)}
     path = Path(folder) / f"{table['device']}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1) + "\n")
@@ -55,7 +55,7 @@ class Table:
     """One device's fit table."""
 
     def __init__(self, data, where):
-        if not isinstance(data, dict) or data.get("written_by") != WRITTEN_BY:
+        if not isinstance(data, dict) or not str(data.get("written_by", "")).startswith(f"{WRITTEN_BY} from "):
             raise FitError(f"{where}: not a table written by {WRITTEN_BY}")
         for key in ("device", "kind", "keys", "model_file", "entries"):
             if key not in data:

@@ -19,56 +19,41 @@ def _set(body, key, value, where):
     return pattern.sub(lambda match: f"{match.group(1)}{key}={value}", body, count=1)
 
 
-def write_cell(text, combiner, where):
-    """The schematic text with the sizes of one combiner written into it."""
-    devices = loads = 0
+def _write(text, where, parts):
+    """Set the attributes of every kit instance by its model; PARTS maps a model to (attributes, count, kind)."""
+    counts = dict.fromkeys(parts, 0)
 
     def size(match):
-        nonlocal devices, loads
         symbol, body = match["symbol"], match["body"]
         name = re.search(r"name=(\S+)", body)
         label = f"{where}: {name[1] if name else 'an instance'}"
-        if symbol.endswith(f"/{combiner.device.model}.sym"):
-            devices += 1
-            device = combiner.device
-            body = _set(body, "W", _number(device.w), label)
-            body = _set(body, "L", _number(device.l), label)
-            body = _set(body, "nf", str(device.fingers), label)
-        elif symbol.endswith(f"/{combiner.load.model}.sym"):
-            loads += 1
-            body = _set(body, "L", _number(combiner.load.segment_l), label)
+        model = symbol.removeprefix("sky130_fd_pr/").removesuffix(".sym")
+        if symbol.startswith("sky130_fd_pr/") and model in parts:
+            counts[model] += 1
+            for key, value in parts[model][0].items():
+                body = _set(body, key, value, label)
         elif symbol.startswith("sky130_fd_pr/"):
             raise SizesError(f"{label}: {symbol} has no entry in the sizes")
         return f"C {{{symbol}}} {match['place']}{{{body}}}"
 
     text = INSTANCE.sub(size, text)
-    if devices != 2:
-        raise SizesError(f"{where}: expected 2 {combiner.device.model} devices, found {devices}")
-    if loads != combiner.load.segments:
-        raise SizesError(f"{where}: expected {combiner.load.segments} {combiner.load.model} "
-                         f"segments, found {loads}")
+    for model, (_, count, kind) in parts.items():
+        if counts[model] != count:
+            raise SizesError(f"{where}: expected {count} {model} {kind}, found {counts[model]}")
     return text
+
+
+def write_cell(text, combiner, where):
+    """The schematic text with the sizes of one combiner written into it."""
+    device, load = combiner.device, combiner.load
+    return _write(text, where, {
+        device.model: ({"W": _number(device.w), "L": _number(device.l), "nf": str(device.fingers)}, 2, "devices"),
+        load.model: ({"L": _number(load.segment_l)}, load.segments, "segments")})
 
 
 def write_core(text, capacitor, where):
     """The core schematic text with the size of its two output loads written into it."""
-    loads = 0
-
-    def size(match):
-        nonlocal loads
-        symbol, body = match["symbol"], match["body"]
-        if symbol.endswith(f"/{capacitor.model}.sym"):
-            loads += 1
-            body = _set(body, "W", _number(capacitor.w), where)
-            body = _set(body, "L", _number(capacitor.l), where)
-        elif symbol.startswith("sky130_fd_pr/"):
-            raise SizesError(f"{where}: {symbol} has no entry in the sizes")
-        return f"C {{{symbol}}} {match['place']}{{{body}}}"
-
-    text = INSTANCE.sub(size, text)
-    if loads != 2:
-        raise SizesError(f"{where}: expected 2 {capacitor.model} loads, found {loads}")
-    return text
+    return _write(text, where, {capacitor.model: ({"W": _number(capacitor.w), "L": _number(capacitor.l)}, 2, "loads")})
 
 
 def write(sizes, folder, check=False):
