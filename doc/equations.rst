@@ -10,8 +10,8 @@ and the resistor and MIM terms from its res and cap corner.
 
 Each combiner node is solved exactly, by bisection of
 out = vdd - R (Ia + Ib), with the fitted law of each device (mobility
-degradation, channel-length modulation and the square-law triode shape below
-saturation). The input devices use the law fitted over 0.1 to 0.6 V of
+degradation, channel-length modulation, the square-law triode shape below
+saturation, and an exponential weak-inversion tail). The input devices use the law fitted over 0.1 to 0.6 V of
 overdrive and the output devices the law fitted over 0.4 to 1.2 V, because
 their gates sit on the input nodes near 1.3 V. Both laws are taken at the
 drawn finger width, since the kit's narrow-width effect moves the current of
@@ -89,11 +89,13 @@ dd23574 with the hand sizes, and tests/test_predict.py repeats it in CI.
 
 .. include:: k_check.rst
 
-ff_cold_high misses by 12.4 %. At 1.98 V and -40 C the output devices leave
-saturation with the hand sizes (finding R1), and there the tool has only the
-square law's triode shape. This corner stays a listed miss of the test. The
-sizing search must bring the output devices back into saturation at this
-corner, which will also take the prediction back into the fitted region.
+ff_cold_high misses by 12.4 %. At 1.98 V and -40 C the loop holds K with
+vcm at 0.76 V, so at full scale the low input devices sit barely above
+threshold, where the tool has only the square law, and the output devices
+sit at the edge of saturation (3 mV of margin). This corner stays a listed
+miss of the test. The sizing search must keep the input devices in strong
+inversion there (finding R7), which will also take the prediction back into
+the fitted region.
 
 Second simulations
 ------------------
@@ -132,7 +134,7 @@ carries the tool's wiring budget of 5 fF on each node.
      - 15 %
    * - input pole at ss_hot_low_rc_high
      - 568.9 MHz
-     - 661.8 MHz
+     - 661.2 MHz
      - -14.0 %
      - 15 %
    * - offset sigma at tt, 40 samples
@@ -165,9 +167,12 @@ supply current is that of the core alone, without the replica and the bias.
 Known limits
 ------------
 
-- Below threshold the fitted law carries no current, so an input device
-  driven under its threshold (xn at vcm - 0.1 V at the cold corners) is
-  seen as off. At ss_cold_low this puts n2 16 mV off at full scale.
+- Below 2 n kT/q of overdrive (n = 1.3) an exponential of equal value and
+  slope stands in for weak inversion, but moderate inversion is only the
+  square law's. An input device driven near its threshold (xn at
+  vcm - 0.1 V at the cold corners) carries too little current there. At
+  ff_cold_high this puts n2 17 mV high at full scale, which is most of the
+  miss of that corner.
 - The output-device Miller effect is left out of the input pole.
 - The wiring budget of 5 fF per node stands in for extraction until the core
   is laid out.

@@ -19,10 +19,10 @@
      - 0.7606
      - -1.4 %
    * - ``ss_hot_low``
-     - 0.9466
+     - 0.9461
      - 0.7500
-     - 0.7346
-     - +2.1 %
+     - 0.7336
+     - +2.2 %
    * - ``ff_cold_high``
      - 0.7631
      - 0.7500
@@ -34,20 +34,20 @@
      - 0.7703
      - -2.6 %
    * - ``sf_hot_low``
-     - 0.8703
+     - 0.8698
      - 0.7500
-     - 0.7636
-     - -1.8 %
+     - 0.7609
+     - -1.4 %
    * - ``fs_cold_high``
      - 0.8236
      - 0.7500
      - 0.7261
      - +3.3 %
    * - ``ss_hot_low_rc_high``
-     - 0.8838
+     - 0.8832
      - 0.7500
-     - 0.7929
-     - -5.4 %
+     - 0.7892
+     - -5.0 %
    * - ``ff_cold_high_rc_low``
      - 0.8031
      - 0.7500

@@ -37,16 +37,16 @@
      - 6.95
      - 20.4
    * - ``tt_1.62V_125C``
-     - 0.9
-     - 0.929
-     - 0.498
-     - -0.128 !
-     - -0.0117 !
-     - 0.834
+     - 0.899
+     - 0.93
+     - 0.502
+     - -0.124 !
+     - -0.00707 !
+     - 0.83
      - 286
-     - 421
-     - 3.9
-     - 28.9
+     - 419
+     - 3.92
+     - 28.8
    * - ``tt_1.8V_-40C``
      - 0.785
      - 3.01
@@ -136,16 +136,16 @@
      - 5.81
      - 23.7
    * - ``ss_1.62V_125C`` (weakest)
-     - 0.947
+     - 0.946
      - 0.79
-     - 0.447
-     - -0.197 !
-     - -0.0923 !
-     - 0.94
+     - 0.448
+     - -0.196 !
+     - -0.0907 !
+     - 0.938
      - 285
-     - 445
-     - 2.87
-     - 33.1
+     - 444
+     - 2.88
+     - 33
    * - ``ss_1.8V_-40C``
      - 0.817
      - 2.59
@@ -169,16 +169,16 @@
      - 7.19
      - 25.8
    * - ``ss_1.8V_125C``
-     - 0.963
-     - 0.914
-     - 0.519
-     - -0.126 !
-     - -0.0369 !
-     - 0.972
+     - 0.962
+     - 0.915
+     - 0.522
+     - -0.123 !
+     - -0.0331 !
+     - 0.968
      - 285
-     - 491
-     - 3.85
-     - 35.8
+     - 490
+     - 3.87
+     - 35.7
    * - ``ss_1.98V_-40C``
      - 0.824
      - 2.99
@@ -216,9 +216,9 @@
      - 0.751
      - 2.92
      - 1.06
-     - 0.319
-     - 0.815
-     - 0.268
+     - 0.318
+     - 0.814
+     - 0.269
      - 311
      - 327
      - 11.5
@@ -238,8 +238,8 @@
      - 0.864
      - 1.06
      - 0.54
-     - -0.0661 !
-     - 0.0501
+     - -0.066 !
+     - 0.0502
      - 0.757
      - 288
      - 410
@@ -251,7 +251,7 @@
      - 1.2
      - 0.465
      - 0.955
-     - 0.143
+     - 0.144
      - 311
      - 405
      - 13.7
@@ -335,15 +335,15 @@
      - 20.4
    * - ``sf_1.62V_125C``
      - 0.87
-     - 0.972
-     - 0.486
-     - -0.0978 !
-     - -0.0259 !
-     - 0.791
+     - 0.974
+     - 0.487
+     - -0.0961 !
+     - -0.0237 !
+     - 0.789
      - 288
      - 429
-     - 4.2
-     - 29.3
+     - 4.21
+     - 29.2
    * - ``sf_1.8V_-40C``
      - 0.753
      - 3.16
@@ -434,15 +434,15 @@
      - 20.3
    * - ``fs_1.62V_125C``
      - 0.929
-     - 0.886
-     - 0.513
-     - -0.156 !
-     - 0.00555
-     - 0.875
+     - 0.887
+     - 0.516
+     - -0.152 !
+     - 0.00974
+     - 0.872
      - 285
-     - 412
-     - 3.61
-     - 28.5
+     - 411
+     - 3.62
+     - 28.4
    * - ``fs_1.8V_-40C``
      - 0.817
      - 2.86
@@ -468,9 +468,9 @@
    * - ``fs_1.8V_125C``
      - 0.95
      - 1.03
-     - 0.595
-     - -0.0735 !
-     - 0.067
+     - 0.596
+     - -0.073 !
+     - 0.0675
      - 0.914
      - 285
      - 463
@@ -513,13 +513,13 @@
      - 0.781
      - 2.72
      - 1.05
-     - 0.264
-     - 0.809
-     - 0.363
+     - 0.263
+     - 0.808
+     - 0.366
      - 242
-     - 265
+     - 266
      - 10.4
-     - 9.63
+     - 9.67
    * - ``ss_rc_high_1.62V_27C``
      - 0.816
      - 1.61
@@ -532,23 +532,23 @@
      - 7.19
      - 16.9
    * - ``ss_rc_high_1.62V_125C``
-     - 0.884
-     - 0.991
-     - 0.541
-     - -0.103 !
-     - 0.0647
-     - 0.793
+     - 0.883
+     - 0.992
+     - 0.544
+     - -0.101 !
+     - 0.0679
+     - 0.791
      - 224
      - 351
-     - 4.2
-     - 24.5
+     - 4.21
+     - 24.4
    * - ``ss_rc_high_1.8V_-40C``
      - 0.787
      - 3.25
      - 1.19
-     - 0.409
+     - 0.408
      - 0.947
-     - 0.252
+     - 0.253
      - 242
      - 329
      - 12.5
@@ -585,7 +585,7 @@
      - 242
      - 399
      - 14.7
-     - 11.6
+     - 11.7
    * - ``ss_rc_high_1.98V_27C``
      - 0.835
      - 2.18
@@ -631,16 +631,16 @@
      - 6.14
      - 27.3
    * - ``ff_rc_low_1.62V_125C``
-     - 0.94
-     - 0.803
-     - 0.447
-     - -0.159 !
-     - -0.12 !
-     - 0.934
+     - 0.939
+     - 0.804
+     - 0.449
+     - -0.157 !
+     - -0.117 !
+     - 0.93
      - 380
-     - 536
-     - 3.05
-     - 37.4
+     - 534
+     - 3.07
+     - 37.3
    * - ``ff_rc_low_1.8V_-40C``
      - 0.796
      - 2.59
@@ -664,16 +664,16 @@
      - 7.53
      - 29.7
    * - ``ff_rc_low_1.8V_125C``
-     - 0.959
-     - 0.92
-     - 0.508
-     - -0.0979 !
-     - -0.0771 !
-     - 0.973
+     - 0.958
+     - 0.922
+     - 0.51
+     - -0.0966 !
+     - -0.0753 !
+     - 0.97
      - 380
      - 595
-     - 4
-     - 40.7
+     - 4.01
+     - 40.6
    * - ``ff_rc_low_1.98V_-40C``
      - 0.803
      - 2.95
@@ -698,7 +698,7 @@
      - 32.1
    * - ``ff_rc_low_1.98V_125C``
      - 0.981
-     - 1.03
+     - 1.04
      - 0.565
      - -0.0412 !
      - -0.0429 !

@@ -199,3 +199,17 @@ def test_grid_table_in_step():
     rows = [(core.point, *predict.figures(core)) for core in cores]
     text = predict.rst_table(rows, equations.weakest(cores).point.name)
     assert text in (ROOT / "doc" / "predict_grid.rst").read_text()
+
+
+# WEAK-INVERSION TAIL
+def test_tail_meets_the_square_law():
+    device = Mos(4.0, 1.0, 2, 0.5, 1e-4, 0.2, 0.0, 6e-15, 5e-16, 3.6e-3, 1e-3, edge=0.067)
+    edge, step = 0.5 + 0.067, 1e-7
+    assert device.saturated(edge - step) == pytest.approx(device.saturated(edge + step), rel=1e-4)
+    below = (device.saturated(edge - step) - device.saturated(edge - 3 * step)) / (2 * step)
+    above = (device.saturated(edge + 3 * step) - device.saturated(edge + step)) / (2 * step)
+    assert below == pytest.approx(above, rel=1e-3)
+    # without mobility degradation, one n kT/q lower the current falls by e
+    plain = Mos(4.0, 1.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, 3.6e-3, 1e-3, edge=0.067)
+    assert plain.saturated(edge - 0.0335) / plain.saturated(edge) == pytest.approx(math.exp(-1), rel=1e-9)
+    assert Mos(4.0, 1.0, 2, 0.5, 1e-4, 0.2, 0.0, 6e-15, 5e-16, 3.6e-3, 1e-3).saturated(0.45) == 0.0

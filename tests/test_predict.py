@@ -8,8 +8,8 @@ from conftest import ROOT
 
 LIMITS = ROOT / "signoff" / "multiplier.limits.toml"
 KNOWN_MISSES = {
-    "ff_cold_high": "+12.4 % with the hand sizes: the output devices leave saturation at 1.98 V and -40 C, "
-                    "where the tool's triode shape is only the square law's",
+    "ff_cold_high": "+12.4 % with the hand sizes: at 1.98 V and -40 C the low input devices sit barely above "
+                    "threshold at full scale, where the tool has only the square law",
 }
 
 

@@ -110,6 +110,7 @@ class Mos:
     cdrain_per_w: float
     a_vt: float
     a_beta: float
+    edge: float = 0.0  # 2 n kT/q, where the square law hands over to the weak-inversion exponential
 
     @property
     def gain_factor(self):
@@ -117,19 +118,24 @@ class Mos:
         return self.kprime * self.w / self.l
 
     def saturated(self, vgs):
-        vov = vgs - self.vt
-        if vov <= 0:
-            return 0.0
-        return self.gain_factor * vov * vov / (1 + self.theta * vov)
+        """The fitted law above EDGE, and below it an exponential of equal value and slope."""
+        vov, edge = vgs - self.vt, self.edge
+        if vov >= edge or edge <= 0:
+            if vov <= 0:
+                return 0.0
+            return self.gain_factor * vov * vov / (1 + self.theta * vov)
+        knee = self.gain_factor * edge * edge / (1 + self.theta * edge)
+        rate = (2 + self.theta * edge) / (edge * (1 + self.theta * edge))  # the law's own slope at the edge
+        return knee * math.exp(rate * (vov - edge))
 
     def current(self, vgs, vds):
         """Saturation law with the square-law triode shape below Vds = Vov."""
-        vov = vgs - self.vt
-        if vov <= 0 or vds <= 0:
+        if vds <= 0:
             return 0.0
         current = self.saturated(vgs) * (1 + self.lam * vds)
-        if vds < vov:
-            ratio = vds / vov
+        knee = max(vgs - self.vt, self.edge)
+        if knee > 0 and vds < knee:
+            ratio = vds / knee
             current *= ratio * (2 - ratio)
         return current
 
@@ -190,14 +196,15 @@ class Load:
         return math.sqrt(variance) / self.resistance
 
 
-def mos(folder, device, point, high=False):
+def mos(folder, device, point, high=False, slope_factor=0.0):
     """Device terms of one sizes.Device at POINT from the fit tables; HIGH takes the high-overdrive law."""
     table = fits.load(folder, device.model)
     entry = table.entry(process=point.process, temp=point.temp, l=device.l, w=device.finger_w)
     law = entry["high"] if high else entry
     mismatch = table["mismatch"]
     return Mos(device.w, device.l, device.fingers, law["vt"], law["kprime"], law["theta"], law["lambda"],
-               entry["cgate_per_w"], entry["cdrain_per_w"], mismatch["a_vt"], mismatch["a_beta"])
+               entry["cgate_per_w"], entry["cdrain_per_w"], mismatch["a_vt"], mismatch["a_beta"],
+               2 * slope_factor * BOLTZMANN_OVER_Q * (point.temp + 273.15))
 
 
 def load(folder, part, point):
@@ -419,8 +426,9 @@ class Core:
 def build(sizes, point, fit_folder, design_targets):
     """The core at POINT from the sizes, the fits and the targets."""
     try:
-        first = mos(fit_folder, sizes["input_combiner"].device, point)
-        second = mos(fit_folder, sizes["output_combiner"].device, point, high=True)  # gates near 1.3 V
+        slope = design_targets.slope_factor
+        first = mos(fit_folder, sizes["input_combiner"].device, point, slope_factor=slope)
+        second = mos(fit_folder, sizes["output_combiner"].device, point, high=True, slope_factor=slope)
         input_load = load(fit_folder, sizes["input_combiner"].load, point)
         output_load = load(fit_folder, sizes["output_combiner"].load, point)
         load_cap = capacitor(fit_folder, sizes.load_cap, point)
