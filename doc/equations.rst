@@ -85,7 +85,7 @@ corner of the specification, at the vcm that the tool predicts for K of 0.75
 per volt, and measures K by the same four-point figure. The specification
 asks for 10 % after extraction. The core has no layout yet, so the table
 below is on the schematic netlist. It comes from `make docs` at commit
-dd23574 with the hand sizes, and tests/test_predict.py repeats it in CI.
+b721b60 with the hand sizes, and tests/test_predict.py repeats it in CI.
 
 .. include:: k_check.rst
 
@@ -153,7 +153,7 @@ a_vt, whose 40 samples fall about 10 % under the kit's matching constant.
 The hand sizes over the grid
 ----------------------------
 
-The table below comes from `make docs` at commit dd23574. The hand sizes hold
+The table below comes from `make docs` at commit b721b60. The hand sizes hold
 K at every point, but the loop raises vcm to 0.86 to 0.98 V at 125 C, and
 the lowest input node then falls under the output-device threshold plus
 0.15 V at every process at 125 C and 1.62 V (finding S2). At 125 C the input
