@@ -1,11 +1,11 @@
 import os
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from isoquart import spice
 from isoquart.estimate import Terms
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,19 +36,8 @@ def terms():
 
 
 def ngspice_op(folder, deck, names):
-    """Run DECK in FOLDER with one thread and return the printed values of NAMES."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    values = {}
-    for line in run.stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        if key.strip() in names:
-            values[key.strip()] = float(value.split()[0])
+    """Run DECK in FOLDER as the tool runs its sweeps and return the printed values of NAMES."""
+    values = spice.printed(spice.run_one(spice.Sweep(folder.name, deck), folder.parent))
     missing = [name for name in names if name not in values]
-    assert not missing, f"ngspice printed no {', '.join(missing)}:\n{run.stdout[-2000:]}"
-    return values
+    assert not missing, f"ngspice printed no {', '.join(missing)} in {folder}/ngspice.log"
+    return {name: values[name] for name in names}

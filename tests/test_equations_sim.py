@@ -83,19 +83,6 @@ def offset_deck(core, vcm, netlist):
     return "\n".join(lines + [".control"] + control + [".endc", ".end", ""])
 
 
-def printed(folder):
-    """The `name = value` lines of a run's log."""
-    values = {}
-    for line in (folder / "ngspice.log").read_text(errors="replace").splitlines():
-        name, equals, rest = line.partition("=")
-        if equals and len(name.split()) == 1 and rest.split():
-            try:
-                values[name.strip()] = float(rest.split()[0])
-            except ValueError:
-                continue
-    return values
-
-
 # FIXTURES
 @pytest.fixture(scope="module")
 def cores():
@@ -118,7 +105,7 @@ def simulated(cores, tmp_path_factory):
     core, vcm = cores["tt"]
     sweeps.append(spice.Sweep("offset", offset_deck(core, vcm, netlist), seed=SEED))
     folders = spice.run(sweeps, tmp_path_factory.mktemp("runs"), progress=False)
-    return {name: printed(folder) for name, folder in folders.items()}
+    return {name: spice.printed(folder) for name, folder in folders.items()}
 
 
 def figure(simulated, run, name):

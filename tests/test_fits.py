@@ -204,3 +204,10 @@ def test_fit_report_in_step_with_tables():
 
     root = Path(__file__).resolve().parents[1]
     assert fitreport.report(root / "design" / "fits") == (root / "doc" / "fit_tables.rst").read_text()
+
+
+def test_printed_values(tmp_path):
+    (tmp_path / "ngspice.log").write_text("v(out) = 1.44e+00\nk = nan-ish\nDoing analysis at TEMP = 27\n-1/i(v1) = 7504\n")
+    assert spice.printed(tmp_path) == {"v(out)": 1.44, "-1/i(v1)": 7504.0}
+    with pytest.raises(SweepError, match="can't read"):
+        spice.printed(tmp_path / "none")

@@ -98,3 +98,21 @@ def read_table(path, columns, rows=None):
     if rows is not None and len(table) != rows:
         raise SweepError(f"{path}: {len(table)} rows, expected {rows} (truncated?)")
     return table
+
+
+def printed(folder):
+    """The `name = value` lines of a run's log, by name; a value that is not a number is left out."""
+    path = Path(folder) / "ngspice.log"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise SweepError(f"{path}: can't read the run ({error.strerror})") from None
+    values = {}
+    for line in text.splitlines():
+        name, equals, rest = line.partition("=")
+        if equals and len(name.split()) == 1 and rest.split():
+            try:
+                values[name.strip()] = float(rest.split()[0])
+            except ValueError:
+                continue
+    return values
