@@ -7,9 +7,15 @@ BUILD = build
 
 export PDK_ROOT
 
-.PHONY: all venv fits fits-check docs netlists layout schematics test signoff clean
+.PHONY: all pdk venv fits fits-check tables tables-check docs netlists layout schematics test signoff clean
 
-all: netlists layout
+all: netlists layout tables
+
+# KIT
+pdk:
+	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || { \
+	    echo "PDK_ROOT=$(PDK_ROOT) holds no sky130A kit; set PDK_ROOT to the folder that holds sky130A,"; \
+	    echo "for example: make PDK_ROOT=/opt/pdk"; exit 1; }
 
 # TOOL
 venv: $(ISOQUART)
@@ -23,11 +29,25 @@ $(ISOQUART): pyproject.toml
 # the whole set is rebuilt outside CI; CI reruns the typical corner at 27 C and compares
 JOBS ?= $(shell nproc)
 
-fits: $(ISOQUART)
-	$(ISOQUART) fit --jobs $(JOBS) --runs $(BUILD)/fits --out design/fits
+fits: $(ISOQUART) | pdk
+	$(ISOQUART) fit --jobs $(JOBS) --runs $(BUILD)/fits --out design/fits --table-runs $(BUILD)/table-runs \
+	    --tables $(TABLES)
 
-fits-check: $(ISOQUART)
+fits-check: $(ISOQUART) | pdk
 	$(ISOQUART) fit --typical --temp 27 --jobs $(JOBS) --runs $(BUILD)/fits-check --out design/fits --compare
+
+# DRAIN-CURRENT TABLES
+# built here and never committed; CI reruns nfet_01v8 at tt and 27 C and compares
+TABLES = $(BUILD)/tables
+
+tables: $(TABLES)/index.json
+
+$(TABLES)/index.json: $(ISOQUART) src/isoquart/fit/tables.py | pdk
+	$(ISOQUART) fit --tables-only --jobs $(JOBS) --table-runs $(BUILD)/table-runs --tables $(TABLES)
+
+tables-check: tables
+	$(ISOQUART) fit --tables-only --typical --temp 27 --device nfet_01v8 --jobs $(JOBS) \
+	    --table-runs $(BUILD)/tables-check --tables $(TABLES) --compare
 
 # SCHEMATICS
 schematics: $(ISOQUART) design/sizes.toml
@@ -39,7 +59,7 @@ netlists: schematics $(NETLISTS:%=$(BUILD)/netlist/%.spice)
 
 $(BUILD)/netlist/multiplier_core.spice: xschem/input_combiner.sch xschem/output_combiner.sch
 
-$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizes.toml
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizes.toml | pdk
 	@mkdir -p $(HOME)/.xschem $(BUILD)/netlist
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(BUILD)/netlist -N $*.spice $< > $(BUILD)/netlist/$*.xschem.log 2>&1
@@ -51,18 +71,24 @@ layout: $(CELLS:%=$(BUILD)/layout/%.gds)
 $(BUILD)/layout/sizes.tcl: $(ISOQUART) design/sizes.toml
 	$(ISOQUART) export-sizes --tcl $@
 
-$(BUILD)/layout/%.gds: layout/%.tcl layout/combiner.tcl $(BUILD)/layout/sizes.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/combiner.tcl $(BUILD)/layout/sizes.tcl | pdk
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.magic.log"; exit 1; }
 
 # GENERATED TABLES OF THE NOTES
-docs: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice
+docs: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice tables
 	$(ISOQUART) fit-report --out doc/fit_tables.rst
+	$(ISOQUART) k-check --peak --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-peak \
+	    --rst doc/k_check_peak.rst --write design/peak_error.toml
 	$(ISOQUART) predict --grid --rst doc/predict_grid.rst
 	$(ISOQUART) k-check --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check --rst doc/k_check.rst
+	$(ISOQUART) k-check --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-between \
+	    --temp -20 --temp 76 --rst doc/k_check_between.rst
+	$(ISOQUART) k-check --sizes tests/cases/moderate_inversion.toml --netlist tests/cases/moderate_inversion_core.spice \
+	    --runs $(BUILD)/k-check-moderate --rst doc/k_check_moderate.rst
 
-test: $(ISOQUART)
+test: $(ISOQUART) tables
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -3,13 +3,15 @@ Design review findings
 
 The multiplier is the parallel structure of six combiners (*Parallel
 Structure for CMOS Four-Quadrant Analog Multipliers*, Sections II.A and
-II.B). A slow gain loop around a one-eighth replica of the core sets vcm,
-which holds the multiplication constant K within its spread over the
-corner, supply and temperature grid. The review of the first plan found
-nine faults (R1 to R9) and the review of the revised plan found five more
-(S1 to S5), as listed in *Design review of the multiplier architecture*. The
-plan now carries a fix for every one of them. This note keeps each finding
-with the test or run that will cover it and with its state in the project.
+II.B). A slow gain loop around a replica of the core at 1/N of its
+current sets vcm, which holds the multiplication constant K within its
+spread over the corner, supply and temperature grid. The review of the
+first plan found nine faults (R1 to R9), the review of the revised plan
+found five more (S1 to S5), and the review of the third revision found six
+more (T1 to T6), as listed in *Design review of the multiplier
+architecture*. The plan now carries a fix for every one of them. This note
+keeps each finding with the test or run that will cover it and with its
+state in the project.
 
 The input and output loads are named in words here. The equations call
 them R1 and R5, which have nothing to do with the findings R1 and R5.
@@ -18,9 +20,13 @@ State of the project
 --------------------
 
 The repository holds the hand sizes, the two combiner cells
-(input_combiner and output_combiner) and the device and passive fits
-(design/fits, described in the fits note). The load values below are hand
-figures at tt and 27 C from the kit's model formula.
+(input_combiner and output_combiner), the schematic of the multiplier core,
+the device and passive fits (design/fits, described in the fits note) and
+the design equations (described in the equations note). The node solver of
+the tool reads drain-current tables of nfet_01v8 and nfet_01v8_lvt swept in
+ngspice, and the schematics draw each finger of a device as its own kit
+device, as the layout extracts it. The load values below are hand figures
+at tt and 27 C from the kit's model formula.
 
 .. list-table:: Hand sizes (design/sizes.toml)
    :header-rows: 1
@@ -50,15 +56,16 @@ clear error, and that the sizes reader and the schematic writer behave.
 They cover none of the findings below. The tests of the fits hold one
 point of each kind of term against a hand calculation or a second
 simulation, and they cover parts of R3, R4 and R6 as the table says. The
-tests of the design equations and the K comparison on the core schematic
-cover parts of R1, R2, R4, R5, R7, R8 and S2. No
-other test or run named in the tables exists yet, and each entry names the
-part of the work that will add it.
+tests of the design equations and the K comparisons on the core schematic
+cover parts of R1, R2, R4, R5, R7, R8, S2, T2, T4, T5 and T6. No other test
+or run named in the tables exists yet, and each entry names the part of the
+work that will add it.
 
-The failing cases are the review's figures. They were worked by hand from
-the kit's model files, and a few were also reproduced by exploratory
-ngspice runs of the first plan. Those runs are not kept in the repository,
-and no figure below has been repeated here.
+The failing cases of R1 to R9 and S1 to S5 are the review's figures. They
+were worked by hand from the kit's model files, and a few were also
+reproduced by exploratory ngspice runs of the first plan. Those runs are
+not kept in the repository, and none of these figures has been repeated
+here.
 
 Findings
 --------
@@ -249,7 +256,8 @@ Findings
        the input devices in two fingers.
      - Not built yet. The bias cell with the bandgap, replica and gain loop,
        and the startup bench will add DRC and LVS of the replica cell and
-       the k_floor and k_ceiling rows.
+       the k_floor and k_ceiling rows. Finding T1 below replaces this fix
+       with an exact-fraction replica.
    * - S2
      - The loop holds K by raising Vov1, so the quiescent drop across the
        input load grows as R1 R5 K1 K5 falls. At ss_hot_low the drop reaches
@@ -303,6 +311,7 @@ Findings
        load. Their larger head share moves the replica's K against the
        core's by about 0.2 % at 125 C.
      - Not built yet. The whole multiplier layout will add the area row.
+       Finding T1 below replaces these strings with N core loads in series.
 
 Second reading of the revised plan
 ----------------------------------
@@ -363,3 +372,147 @@ rule that the part must keep when it is built.
      - The start-up stays active until the PNPs themselves conduct. The
        startup bench runs at the cold corners with the bandgap amplifier's 3
        sigma offset applied in both signs.
+
+Review of the third revision
+----------------------------
+
+After the fits and the design equations were in place, the plan was
+revised a third time. The replica became a stack of core units in place of
+the chopping that the second reading had left as the only route, the
+sizing was to maximise the lock margin and could pick nfet_01v8_lvt output
+devices, and the tool was to answer between the fitted temperatures. A
+fresh reviewer tested this revision with ngspice runs on the kit's models
+and the project's schematics, and a sizing probe with the tool's own
+equations added the last finding (*Design review of the multiplier
+architecture*, Review of the third revision). The plan now carries a fix
+for each of the six findings. The failing cases give the review's figures.
+The reviewer's runs are not kept in the repository, and where the project
+has run a comparison of its own, the last column says so.
+
+.. list-table:: Findings of the review of the third revision and their state
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - A series stack of eight core units does not carry one eighth of a
+       unit's current. At tt and 27 C a stack of eight input units (W 4 um,
+       L 1 um) carries 0.78 to 0.87 of one eighth for gates from 0.8 to
+       1.1 V, and a stack of output units carries 0.77 to 0.95. With the
+       replica locked at 0.75 per volt the core's K is 0.99 per volt at tt,
+       and at ss and at ff with res low, both at 1.62 V and 125 C, the
+       replica's K peaks below the target. With the target recentred the
+       core's K still runs from +2.7 to -24.1 % of typical over the 28 K
+       points. The replica's lowest input node also sits 121 to 158 mV above
+       the core's, so the headroom clamp stays off while the core's node is
+       only 26 mV above threshold.
+     - high
+     - The replica is an exact fraction of the core. Each replica device is
+       one finger of the matching N-finger core device, with equal finger
+       width and length, and each replica load is N core loads in series.
+       With the core's two-finger devices N is 2, and one finger of a
+       two-finger device carries exactly half its current. The replica's
+       current, the core's over N, is part of the supply budget.
+     - Not built yet. The replica is part of the bias work, with the
+       bandgap and the gain loop, and the closed loop will add K at the 28 K
+       points (the k_floor and k_ceiling rows and both spread goals) and the
+       tool test of the replica's and the core's nodes and K against
+       ngspice at one point. The sizing search will keep every finger count
+       a multiple of N.
+   * - T2
+     - The offset row was to take its 40 samples at tt only, where the
+       offset is smallest. At the hand sizes the tool's 3 sigma is 8.5 mV
+       at tt, but 15.9, 13.8 and 13.4 mV at ff_cold_high, fs_cold_high and
+       ff_cold_high_rc_low, because the output-stage gain gm5 R5 doubles at
+       the cold fast corners. Scaled by the tool's measured low reading
+       these become about 19.6, 17.0 and 16.5 mV, against the 15 mV limit.
+       Output devices of nfet_01v8_lvt match worse (a_vt of 4.72 against
+       3.60 mV um) and give 21.7 mV at ff_cold_high.
+     - high
+     - The offset row of the locked specification runs its 40 samples at
+       all nine corners. The sizing holds 10 mV at 3 sigma at every grid
+       point after the tool's sigma is scaled by its measured error.
+     - The tool's offset sigma is held against 40 mismatch samples of the
+       core schematic at tt and at ff_cold_high
+       (tests/test_equations_sim.py), and the distances are in the
+       equations note. Not built yet: the offset row of the sign-off run
+       over 40 samples at all nine corners, which needs the dc bench.
+   * - T3
+     - No replica area closes the K mismatch. With the device sigma divided
+       by the root of eight and load strings 0.69 um wide, the stacked
+       replica gives 1.94 mV at tt, which is 6.7 % of K with a 0.5 mV
+       amplifier, and 4.75 mV at ff_cold_high, which is 16 %, because the
+       output load term grows with the output drop. An exact-fraction
+       replica matches about as well as the core, near 3.5 mV or 12 to 17 %
+       of K.
+     - medium
+     - The loop is built in two steps. It is first closed without chopping,
+       and the k_mismatch row measures the spread at tt and ff_cold_high, as
+       the locked specification asks. Then the replica's x and y references
+       are chopped with two clock bits (four phases), the replica output is
+       demodulated by their product and the error amplifier's input is
+       chopped too. The chop clock runs a decade above the loop crossover,
+       and its generator is part of the bias cell and of the current budget.
+     - Not built yet. The closed loop and its chopping will add the
+       k_mismatch row at tt and ff_cold_high.
+   * - T4
+     - At the hand sizes the tool put the peak of K(vcm) 4.5 to 7.7 % above
+       the peak that ngspice finds at the 1.62 V, 125 C grid points. At ss
+       it gave 0.790 against 0.751 per volt, and at ff with res low 0.804
+       against 0.747 per volt, where ngspice finds no lock at 0.75 per volt.
+       At the lock vcm the error in K is only 2.2 %, so the k_prediction row
+       cannot see it.
+     - medium
+     - The node solver uses a device law that holds across inversion, the
+       lock margin is derated by the measured peak error, and the tool's K
+       peak is compared with ngspice at the four 1.62 V, 125 C grid points.
+     - The tool's K peak is compared with ngspice at the 1.62 V, 125 C grid
+       points (isoquart k-check --peak), and the lock margin is derated by
+       the largest overstatement found (design/peak_error.toml). The figures
+       are in the equations note.
+   * - T5
+     - The third revision let the tool answer between the fitted
+       temperatures by interpolating the fitted terms. Linear interpolation
+       of every term gives K errors of +7.5 % at tt, 1.8 V and -20 C,
+       +15.3 % at ff, 1.98 V and -20 C, and +6.3 % at ss, 1.62 V and 76 C.
+       K' and theta are fitted together and follow no law in temperature,
+       as the high-overdrive theta of 0.324, 0.323 and 0.491 at -40, 27 and
+       125 C shows.
+     - medium
+     - The node solver reads drain-current tables swept at seven or more
+       temperatures and interpolates in current, never in the fitted terms.
+       K is held against ngspice at -20 and 76 C at every corner (the
+       k_prediction_between row of the locked specification).
+     - The node solver takes each device's drain current from tables swept
+       at seven temperatures (-40, -15, 5, 27, 55, 90 and 125 C) and
+       interpolates in current rather than in the fitted terms. K is held
+       against ngspice at -20 and 76 C at every corner (isoquart k-check
+       --temp -20 --temp 76), and tests/test_predict.py repeats it. Not
+       built yet: the k_prediction_between row of the sign-off run, which
+       waits for the predict bench.
+   * - T6
+     - A deterministic search with the tool's device law of the time met
+       every grid point at K of 0.75 per volt, with a smallest margin of
+       1.6 % (the threshold margin was 16 mV at ss, 1.62 V and 125 C). It
+       chose input devices of W 20 um and L 0.5 um in ten fingers and
+       nfet_01v8_lvt output devices. ngspice then put K 12 to 20 % off at
+       six of the nine corners, with the input devices at an inversion level
+       of 0.3 to 1.7, where the tool is least accurate. The fits existed at
+       only four lengths and four finger widths, so the search ended on
+       their edges.
+     - high
+     - The node solver reads drain-current tables from weak to strong
+       inversion before the sizing search is trusted. The K target is the
+       largest K for which every budget holds at every grid point with 10 %
+       of margin, and the tables cover the lengths and finger widths that
+       the search may pick.
+     - The drain-current tables cover lengths from 0.5 to 8 um and finger
+       widths from 0.42 to 4 um, with every model bin edge as a grid point.
+       The moderate-inversion sizes of the search are a case in tests/cases,
+       held against ngspice at every corner. Not built yet: the sizing
+       search, which is the next part of the work, and the sizing's margins
+       held against ngspice at the weakest grid points.

@@ -6,13 +6,13 @@ S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=2
-W=1
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+W=0.5
+nf=1
+mult=2
+ad=0.0725
+pd=0.79
+as=0.145
+ps=1.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -24,13 +24,13 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=M2
 L=2
-W=1
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+W=0.5
+nf=1
+mult=2
+ad=0.0725
+pd=0.79
+as=0.145
+ps=1.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8

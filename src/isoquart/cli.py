@@ -1,6 +1,7 @@
 """The isoquart command."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -10,6 +11,10 @@ from .fits import FitError
 from .kit import KitError
 from .spice import SweepError
 from .sizes import SizesError
+from .tables import TableError
+
+LIMITS = "signoff/multiplier.limits.toml"
+NETLIST = "build/netlist/multiplier_core.spice"
 
 
 def _schematic(args):
@@ -27,21 +32,43 @@ def _export_sizes(args):
 
 
 def _fit(args):
-    from . import fit, fits
+    from . import equations, fit, fits
+    from .fit import tables as table_fit
 
     temps = [float(t) for t in args.temp] if args.temp else None
-    tables = fit.run(args.kit, args.device or None, typical_only=args.typical, temps=temps,
-                     jobs=args.jobs, runs=args.runs)
+    for temp in temps or []:
+        equations.check_range(equations.VDD_RANGE[0], temp)
+    found = 0
+    if not args.tables_only:
+        tables = fit.run(args.kit, args.device or None, typical_only=args.typical, temps=temps,
+                         jobs=args.jobs, runs=args.runs)
+        if args.compare:
+            differences = []
+            for device, table in tables.items():
+                differences += fit.compare(table, fits.load(args.out, device))
+            for line in differences:
+                print(f"differs: {line}")
+            print(f"fit: {len(tables)} tables compared with {args.out}, {len(differences)} differences")
+            return 1 if differences else 0
+        for path in fit.write(tables, args.out):
+            print(f"wrote {path}")
+        found = len(tables)
+    devices = [device for device in args.device or table_fit.DEVICES if device in table_fit.DEVICES]
+    if args.device and not devices:
+        if args.tables_only:
+            raise FitError(f"no drain-current table for {', '.join(args.device)} "
+                           f"(known: {', '.join(table_fit.DEVICES)})")
+        return 0
+    index, arrays = table_fit.run(args.kit, devices, typical_only=args.typical, temps=temps, jobs=args.jobs,
+                                  runs=args.table_runs)
     if args.compare:
-        differences = []
-        for device, table in tables.items():
-            differences += fit.compare(table, fits.load(args.out, device))
+        differences = table_fit.compare(index, arrays, args.tables)
         for line in differences:
             print(f"differs: {line}")
-        print(f"fit: {len(tables)} tables compared with {args.out}, {len(differences)} differences")
+        print(f"fit: {len(arrays)} drain-current tables compared with {args.tables}, {len(differences)} differences")
         return 1 if differences else 0
-    for path in fit.write(tables, args.out):
-        print(f"wrote {path}")
+    print(f"wrote {table_fit.write(args.tables, index, arrays)} with {len(arrays)} tables"
+          + (f" and {found} fit tables" if found else ""))
     return 0
 
 
@@ -58,42 +85,85 @@ def _fit_report(args):
     return 0
 
 
+def _targets(args):
+    from . import equations
+
+    return equations.targets(args.targets), equations.peak_error(args.derate)
+
+
 def _predict(args):
     from . import equations, predict
 
+    design_targets, derate = _targets(args)
     if args.grid:
+        if args.vdd is not None or args.temp is not None:
+            print("isoquart: --grid runs every supply and temperature of the grid; leave out --vdd and --temp",
+                  file=sys.stderr)
+            return 2
+        points = equations.grid(args.limits)
+        if args.corner:
+            chosen = equations.corner(args.limits, args.corner)
+            points = [p for p in points if (p.process, p.passives) == (chosen.process, chosen.passives)]
         design = sizes.load(args.sizes)
-        targets = equations.targets(args.targets)
-        cores = [equations.build(design, point, args.fits, targets) for point in equations.grid(args.limits)]
+        cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate) for point in points]
         weakest = equations.weakest(cores).point.name
         rows = [(core.point, *predict.figures(core)) for core in cores]
-        print(predict.table(rows, weakest))
         missed = sum(1 for *_, misses in rows if misses)
         summary = f"{len(rows)} points, {missed} with a missed limit, weakest {weakest}"
+        print(predict.table(rows, weakest))
         print(f"predict: {summary}")
         if args.rst:
-            Path(args.rst).write_text(f".. Written by `isoquart predict --grid` from {args.sizes} and {args.fits}. "
-                                      f"Do not edit by hand.\n\n{predict.rst_table(rows, weakest)}\n"
+            Path(args.rst).write_text(f".. Written by `isoquart predict --grid` from {args.sizes}, {args.fits} and "
+                                      f"{args.tables}. Do not edit by hand.\n\n{predict.rst_table(rows, weakest)}\n"
                                       f"The grid has {summary}.\n")
         return 0
     if not args.corner:
-        print("isoquart: predict needs --corner or --grid", file=sys.stderr)
+        print("isoquart: predict needs --corner NAME (a corner or a grid point) or --grid", file=sys.stderr)
         return 2
-    base = equations.corner(args.limits, args.corner)
-    point = equations.Point(base.name, base.process, base.passives,
-                            args.vdd if args.vdd is not None else base.vdd,
-                            args.temp if args.temp is not None else base.temp)
-    found, misses = predict.one(args.sizes, args.fits, args.targets, point)
-    print(predict.text(point, found, misses))
+    point = equations.at(equations.corner(args.limits, args.corner), args.vdd, args.temp)
+    core = equations.build(sizes.load(args.sizes), point, args.fits, design_targets, args.tables, derate)
+    found, misses = predict.figures(core)
+    print(predict.text(point, found, misses, design_targets.k_target))
+    if args.rst:
+        Path(args.rst).write_text(f".. Written by `isoquart predict --corner {args.corner}` from {args.sizes}, "
+                                  f"{args.fits} and {args.tables}. Do not edit by hand.\n\n"
+                                  + predict.rst_point(point, found, misses))
     return 0
 
 
 def _k_check(args):
     from . import equations, kcheck
 
-    rows = kcheck.run(sizes.load(args.sizes), equations.corners(args.limits), args.fits,
-                      equations.targets(args.targets), Path(args.netlist).resolve(), args.runs, jobs=args.jobs,
-                      progress=True)
+    netlist = Path(args.netlist)
+    if not netlist.is_file():
+        print(f"isoquart: no core netlist at {netlist}; `make netlists` writes it", file=sys.stderr)
+        return 2
+    design_targets = equations.targets(args.targets)
+    design = sizes.load(args.sizes)
+    if args.peak:
+        rows = kcheck.run_peak(design, kcheck.peak_points(args.limits), args.fits, design_targets,
+                               netlist.resolve(), args.runs, jobs=args.jobs, table_folder=args.tables,
+                               progress=True)
+        for row in rows:
+            print(f"{row.point.name} tool peak = {row.k_tool:.4f} at {row.vcm_tool:.3f} V, ngspice peak = "
+                  f"{row.k_sim:.4f} at {row.vcm_sim:.3f} V, distance = {row.error_pct:+.2f} %, "
+                  f"derated lock margin = {row.margin_pct:+.1f} %")
+        if args.rst:
+            Path(args.rst).write_text(f".. Written by `isoquart k-check --peak` from {args.netlist}. "
+                                      "Do not edit by hand.\n\n" + kcheck.peak_table(rows))
+        if args.write:
+            Path(args.write).write_text(kcheck.peak_file(rows, args.netlist))
+            print(f"wrote {args.write}")
+        print(f"k-check: {len(rows)} peaks, largest overstatement {100 * kcheck.worst_overstatement(rows):.2f} %")
+        return 0
+    if args.write:
+        print("isoquart: --write goes with --peak", file=sys.stderr)
+        return 2
+    points = equations.corners(args.limits)
+    if args.temp:
+        points = [equations.at(point, temp=float(temp)) for temp in args.temp for point in points]
+    rows = kcheck.run(design, points, args.fits, design_targets, netlist.resolve(), args.runs, jobs=args.jobs,
+                      progress=True, table_folder=args.tables)
     for row in rows:
         print(f"{row.point.name} vcm = {row.vcm:.4f} V tool = {row.k_tool:.4f} ngspice = {row.k_sim:.4f} "
               f"distance = {row.error_pct:+.2f} %")
@@ -101,71 +171,106 @@ def _k_check(args):
         Path(args.rst).write_text(f".. Written by `isoquart k-check` from {args.netlist}. Do not edit by hand.\n\n"
                                   + kcheck.table(rows))
     missed = [row.point.name for row in rows if abs(row.error_pct) > kcheck.LIMIT_PCT]
-    print(f"k-check: {len(rows)} corners, past {kcheck.LIMIT_PCT:g} %: {', '.join(missed) or 'none'}")
+    print(f"k-check: {len(rows)} points, past {kcheck.LIMIT_PCT:g} %: {', '.join(missed) or 'none'}")
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="isoquart")
-    commands = parser.add_subparsers(dest="command", required=True)
+def _design_options(command):
+    from . import equations, tables
 
-    command = commands.add_parser("schematic", help="write design/sizes.toml into the xschem schematics")
-    command.add_argument("--sizes", default="design/sizes.toml")
-    command.add_argument("--folder", default="xschem")
+    command.add_argument("--sizes", default="design/sizes.toml", help="the sizes")
+    command.add_argument("--targets", default="design/multiplier.toml", help="targets and budgets of the sizing")
+    command.add_argument("--fits", default="design/fits", help="the fit tables")
+    command.add_argument("--tables", default=tables.FOLDER, help="the drain-current tables (make tables)")
+    command.add_argument("--derate", default=equations.PEAK_FILE,
+                         help="the measured peak error that derates the lock margin (k-check --peak --write)")
+    command.add_argument("--limits", default=LIMITS, help="the locked specification, for its corners")
+
+
+def parser():
+    from . import tables
+
+    formatter = argparse.ArgumentDefaultsHelpFormatter
+    top = argparse.ArgumentParser(prog="isoquart", description="Sizing tool of the sky130 quarter-square "
+                                  "multiplier, trusted from 1.62 to 1.98 V and -40 to 125 C.")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    command = commands.add_parser("schematic", help="write design/sizes.toml into the xschem schematics",
+                                  formatter_class=formatter)
+    command.add_argument("--sizes", default="design/sizes.toml", help="the sizes")
+    command.add_argument("--folder", default="xschem", help="the schematics")
     command.add_argument("--check", action="store_true", help="change nothing, fail if a schematic is stale")
     command.set_defaults(run=_schematic)
 
-    command = commands.add_parser("export-sizes", help="write the sizes as a Tcl dict for the layout")
-    command.add_argument("--sizes", default="design/sizes.toml")
-    command.add_argument("--tcl", required=True)
+    command = commands.add_parser("export-sizes", help="write the sizes as a Tcl dict for the layout",
+                                  formatter_class=formatter)
+    command.add_argument("--sizes", default="design/sizes.toml", help="the sizes")
+    command.add_argument("--tcl", required=True, help="the Tcl file to write")
     command.set_defaults(run=_export_sizes)
 
-    command = commands.add_parser("fit", help="fit the devices from ngspice sweeps of the kit")
-    command.add_argument("--kit", default="sky130A")
-    command.add_argument("--device", action="append", help="only this device (repeatable)")
+    command = commands.add_parser("fit", help="fit the devices and sweep the drain-current tables in ngspice",
+                                  formatter_class=formatter)
+    command.add_argument("--kit", default="sky130A", help="the process kit under PDK_ROOT")
+    command.add_argument("--device", action="append", help="only this device (repeatable); default: all")
     command.add_argument("--typical", action="store_true", help="only the typical corner of each kind")
-    command.add_argument("--temp", action="append", help="only this temperature in C (repeatable)")
-    command.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
-    command.add_argument("--runs", default="build/fits", help="run folders")
-    command.add_argument("--out", default="design/fits")
-    command.add_argument("--compare", action="store_true", help="compare with the tables in --out, write nothing")
+    command.add_argument("--temp", action="append", help="only this temperature in C (repeatable); default: all")
+    command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
+    command.add_argument("--runs", default="build/fits", help="run folders of the fits")
+    command.add_argument("--out", default="design/fits", help="the fit tables")
+    command.add_argument("--tables-only", action="store_true", help="only the drain-current tables")
+    command.add_argument("--tables", default=tables.FOLDER, help="the drain-current tables")
+    command.add_argument("--table-runs", default="build/table-runs", help="run folders of the tables")
+    command.add_argument("--compare", action="store_true",
+                         help="compare with the tables in --out (or --tables with --tables-only), write nothing")
     command.set_defaults(run=_fit)
 
-    command = commands.add_parser("predict", help="the design equations at a corner, or over the grid")
-    command.add_argument("--corner", help="a corner of the specification")
-    command.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
-    command.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
-    command.add_argument("--grid", action="store_true", help="every process and passive corner, supply and temperature")
-    command.add_argument("--rst", help="with --grid, also write the table here")
-    command.add_argument("--sizes", default="design/sizes.toml")
-    command.add_argument("--targets", default="design/multiplier.toml")
-    command.add_argument("--fits", default="design/fits")
-    command.add_argument("--limits", default="signoff/multiplier.limits.toml")
+    command = commands.add_parser("predict", help="the design equations at one point, or over the grid",
+                                  formatter_class=formatter)
+    command.add_argument("--corner", help="a corner of the specification or a grid point as the grid names it; "
+                                          "with --grid, only that corner's process and res and cap rows")
+    command.add_argument("--vdd", type=float, help="supply in V, 1.62 to 1.98; default: the corner's")
+    command.add_argument("--temp", type=float, help="temperature in C, -40 to 125; default: the corner's")
+    command.add_argument("--grid", action="store_true",
+                         help="every process and res and cap corner at 1.62, 1.8 and 1.98 V and -40, 27 and 125 C")
+    command.add_argument("--rst", help="also write the figures as a reStructuredText table here")
+    _design_options(command)
     command.set_defaults(run=_predict)
 
-    command = commands.add_parser("k-check", help="the tool's K against ngspice on the core at every corner")
-    command.add_argument("--netlist", default="build/netlist/multiplier_core.spice")
-    command.add_argument("--sizes", default="design/sizes.toml")
-    command.add_argument("--targets", default="design/multiplier.toml")
-    command.add_argument("--fits", default="design/fits")
-    command.add_argument("--limits", default="signoff/multiplier.limits.toml")
-    command.add_argument("--runs", default="build/k-check")
-    command.add_argument("--jobs", type=int, default=None)
+    command = commands.add_parser("k-check", help="the tool's K against ngspice on the core netlist",
+                                  formatter_class=formatter)
+    command.add_argument("--netlist", default=NETLIST, help="the core netlist (make netlists)")
+    command.add_argument("--temp", action="append",
+                         help="run every corner at this temperature in C instead of its own (repeatable)")
+    command.add_argument("--peak", action="store_true",
+                         help="compare K's peak over vcm at the 1.62 V, 125 C grid points")
+    command.add_argument("--write", help="with --peak, write the derate file here")
+    command.add_argument("--runs", default="build/k-check", help="run folders")
+    command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
     command.add_argument("--rst", help="also write the table here")
+    _design_options(command)
     command.set_defaults(run=_k_check)
 
-    command = commands.add_parser("fit-report", help="write the fit tables as reStructuredText")
-    command.add_argument("--fits", default="design/fits")
-    command.add_argument("--out", default="doc/fit_tables.rst")
+    command = commands.add_parser("fit-report", help="write the fit tables as reStructuredText",
+                                  formatter_class=formatter)
+    command.add_argument("--fits", default="design/fits", help="the fit tables")
+    command.add_argument("--out", default="doc/fit_tables.rst", help="the file to write")
     command.add_argument("--check", action="store_true", help="change nothing, fail if the file is stale")
     command.set_defaults(run=_fit_report)
+    return top
 
-    args = parser.parse_args(argv)
+
+def main(argv=None):
+    args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (SizesError, FitError, KitError, SweepError, DesignError) as error:
+    except (SizesError, FitError, KitError, SweepError, DesignError, TableError) as error:
         print(f"isoquart: {error}", file=sys.stderr)
         return 2
+    except BrokenPipeError:
+        # a reader such as head closed the pipe; the rest of the output is not wanted
+        devnull = os.open(os.devnull, os.O_WRONLY)
+        os.dup2(devnull, sys.stdout.fileno())
+        return 0
 
 
 if __name__ == "__main__":

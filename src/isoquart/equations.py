@@ -5,14 +5,19 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import fits
+from . import fits, tables
 from .fits import FitError
 from .sizes import SizesError
+from .tables import TableError
 
 VDDS = (1.62, 1.8, 1.98)
 TEMPS = (-40, 27, 125)
+VDD_RANGE = (1.62, 1.98)   # V, where the tool is trusted
+TEMP_RANGE = (-40.0, 125.0)  # C
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 BISECTIONS = 60
+ROOT_STEPS = 100           # Illinois steps of one node, far more than it takes
+ROOT_TOLERANCE = 1e-10     # V
 
 
 class DesignError(ValueError):
@@ -38,6 +43,25 @@ class Point:
     temp: float
 
 
+def check_range(vdd, temp):
+    """A supply and a temperature inside the range where the tool is trusted, or a DesignError."""
+    if not isinstance(vdd, (int, float)) or not VDD_RANGE[0] - 1e-9 <= vdd <= VDD_RANGE[1] + 1e-9:
+        raise DesignError(f"supply {vdd} V is outside the tool's range of {VDD_RANGE[0]:g} to {VDD_RANGE[1]:g} V")
+    if not isinstance(temp, (int, float)) or not TEMP_RANGE[0] - 1e-9 <= temp <= TEMP_RANGE[1] + 1e-9:
+        raise DesignError(f"temperature {temp} C is outside the tool's range of {TEMP_RANGE[0]:g} to "
+                          f"{TEMP_RANGE[1]:g} C")
+
+
+def at(point, vdd=None, temp=None):
+    """POINT moved to another supply or temperature, named after both when it moves."""
+    vdd = point.vdd if vdd is None else vdd
+    temp = point.temp if temp is None else temp
+    check_range(vdd, temp)
+    if (vdd, temp) == (point.vdd, point.temp):
+        return point
+    return Point(f"{point.name}_{vdd:g}V_{temp:g}C", point.process, point.passives, vdd, temp)
+
+
 def corners(limits_path):
     """The corners of the locked specification."""
     data = _toml(limits_path, "the specification")
@@ -53,11 +77,13 @@ def corners(limits_path):
 
 
 def corner(limits_path, name):
-    for point in corners(limits_path):
+    """A corner of the specification, or a point of the grid by the name that the grid prints."""
+    for point in corners(limits_path) + grid(limits_path):
         if point.name == name:
             return point
     known = ", ".join(point.name for point in corners(limits_path))
-    raise DesignError(f"unknown corner {name!r} (known: {known})")
+    raise DesignError(f"unknown corner {name!r} (known: {known}, or a grid point such as "
+                      f"{grid(limits_path)[0].name})")
 
 
 def grid(limits_path):
@@ -98,7 +124,11 @@ def targets(path):
 # DEVICES
 @dataclass(frozen=True)
 class Mos:
-    """One device of the fitted square law at a corner: W and L in um, terms in volts and amperes."""
+    """The fitted square law of one device at a point: the paper's forms and the designer's first view.
+
+    W and L in um, terms in volts and amperes. The node solver takes its currents from the drain-current
+    tables instead; a Mos stands in for a table device only in the ideal cores of the tests.
+    """
     w: float
     l: float
     fingers: int
@@ -110,7 +140,6 @@ class Mos:
     cdrain_per_w: float
     a_vt: float
     a_beta: float
-    edge: float = 0.0  # 2 n kT/q, where the square law hands over to the weak-inversion exponential
 
     @property
     def gain_factor(self):
@@ -118,24 +147,19 @@ class Mos:
         return self.kprime * self.w / self.l
 
     def saturated(self, vgs):
-        """The fitted law above EDGE, and below it an exponential of equal value and slope."""
-        vov, edge = vgs - self.vt, self.edge
-        if vov >= edge or edge <= 0:
-            if vov <= 0:
-                return 0.0
-            return self.gain_factor * vov * vov / (1 + self.theta * vov)
-        knee = self.gain_factor * edge * edge / (1 + self.theta * edge)
-        rate = (2 + self.theta * edge) / (edge * (1 + self.theta * edge))  # the law's own slope at the edge
-        return knee * math.exp(rate * (vov - edge))
+        vov = vgs - self.vt
+        if vov <= 0:
+            return 0.0
+        return self.gain_factor * vov * vov / (1 + self.theta * vov)
 
     def current(self, vgs, vds):
         """Saturation law with the square-law triode shape below Vds = Vov."""
         if vds <= 0:
             return 0.0
         current = self.saturated(vgs) * (1 + self.lam * vds)
-        knee = max(vgs - self.vt, self.edge)
-        if knee > 0 and vds < knee:
-            ratio = vds / knee
+        overdrive = vgs - self.vt
+        if overdrive > 0 and vds < overdrive:
+            ratio = vds / overdrive
             current *= ratio * (2 - ratio)
         return current
 
@@ -159,6 +183,94 @@ class Mos:
     @property
     def sigma_beta(self):
         return self.a_beta / math.sqrt(self.w * self.l)
+
+
+def pair_current(device, va, vb):
+    """The current of two devices on one drain as a function of the drain voltage."""
+    if hasattr(device, "log_row"):
+        row_a, row_b = device.log_row(va), device.log_row(vb)
+        return lambda vds: device.row_current(row_a, vds) + device.row_current(row_b, vds)
+    return lambda vds: device.current(va, vds) + device.current(vb, vds)
+
+
+MOS_TERMS = ("vt", "kprime", "theta", "lambda", "cgate_per_w", "cdrain_per_w")
+
+
+def _bracket(values, x, what):
+    """The two fitted values around X and the weight of the upper one; X outside them is refused."""
+    if not values[0] - 1e-9 <= x <= values[-1] + 1e-9:
+        raise FitError(f"{what} is outside the fitted {values[0]:g} to {values[-1]:g}")
+    upper = next((i for i, value in enumerate(values) if value >= x - 1e-9), len(values) - 1)
+    if upper == 0 or abs(values[upper] - x) <= 1e-9:
+        return upper, upper, 0.0
+    lower = upper - 1
+    return lower, upper, (x - values[lower]) / (values[upper] - values[lower])
+
+
+def fitted_terms(table, process, temp, l, w):
+    """The fitted terms at any temperature, length and finger width inside the fits, linear in temperature
+    and in the logarithms of length and width."""
+    temps = sorted(float(value) for value in table.values("temp"))
+    lengths = sorted(float(value) for value in table.values("l"))
+    widths = sorted(float(value) for value in table.values("w"))
+    found = dict.fromkeys(MOS_TERMS, 0.0)
+    axes = [_bracket(temps, temp, f"{temp:g} C"),
+            _bracket([math.log(v) for v in lengths], math.log(l), f"length {l:g} um"),
+            _bracket([math.log(v) for v in widths], math.log(w), f"finger width {w:g} um")]
+    for corner in range(8):
+        weight, keys = 1.0, []
+        for axis, (lower, upper, share) in enumerate(axes):
+            high = corner >> axis & 1
+            weight *= share if high else 1 - share
+            keys.append(upper if high else lower)
+        if weight == 0:
+            continue
+        entry = table.entry(process=process, temp=temps[keys[0]], l=lengths[keys[1]], w=widths[keys[2]])
+        for name in MOS_TERMS:
+            found[name] += weight * entry[name]
+    return found
+
+
+def mos(folder, device, point):
+    """The fitted square law of one sizes.Device at POINT."""
+    table = fits.load(folder, device.model)
+    terms = fitted_terms(table, point.process, point.temp, device.l, device.finger_w)
+    mismatch = table["mismatch"]
+    return Mos(device.w, device.l, device.fingers, terms["vt"], terms["kprime"], terms["theta"], terms["lambda"],
+               terms["cgate_per_w"], terms["cdrain_per_w"], mismatch["a_vt"], mismatch["a_beta"])
+
+
+def channel(table_folder, device, point):
+    """The drain-current table of one sizes.Device at POINT."""
+    return tables.open_tables(table_folder).device(device.model, point.process, point.temp, device.l,
+                                                   device.finger_w, device.fingers)
+
+
+def at_temperature(table, keys, temp):
+    """A passive fit entry at any temperature: each value through the three fitted temperatures by a
+    quadratic, which is the kit's own law, value (1 + tc1 d + tc2 d^2)."""
+    temps = sorted(float(value) for value in table.values("temp"))
+    if not temps[0] - 1e-9 <= temp <= temps[-1] + 1e-9:
+        raise FitError(f"{table.device}: {temp:g} C is outside the fitted {temps[0]:g} to {temps[-1]:g} C")
+    entries = [table.entry(**keys, temp=value) for value in temps]
+    exact = [entry for value, entry in zip(temps, entries) if abs(value - temp) <= 1e-9]
+    if exact:
+        return exact[0]
+    found = {}
+    for name, value in entries[0].items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            found[name] = value
+            continue
+        total = 0.0
+        for i, entry in enumerate(entries):
+            weight = 1.0
+            for j, other in enumerate(temps):
+                if j != i:
+                    weight *= (temp - other) / (temps[i] - other)
+            total += weight * entry[name]
+        found[name] = total
+    found["temp"] = temp
+    return found
 
 
 @dataclass(frozen=True)
@@ -196,22 +308,11 @@ class Load:
         return math.sqrt(variance) / self.resistance
 
 
-def mos(folder, device, point, high=False, slope_factor=0.0):
-    """Device terms of one sizes.Device at POINT from the fit tables; HIGH takes the high-overdrive law."""
-    table = fits.load(folder, device.model)
-    entry = table.entry(process=point.process, temp=point.temp, l=device.l, w=device.finger_w)
-    law = entry["high"] if high else entry
-    mismatch = table["mismatch"]
-    return Mos(device.w, device.l, device.fingers, law["vt"], law["kprime"], law["theta"], law["lambda"],
-               entry["cgate_per_w"], entry["cdrain_per_w"], mismatch["a_vt"], mismatch["a_beta"],
-               2 * slope_factor * BOLTZMANN_OVER_Q * (point.temp + 273.15))
-
-
 def load(folder, part, point):
     """A sizes.Load at POINT from the poly resistor table."""
     family = part.model.rsplit("_", 1)[0]
     table = fits.load(folder, family)
-    entry = table.entry(corner=point.passives, temp=point.temp)
+    entry = at_temperature(table, {"corner": point.passives}, point.temp)
     typical = table.entry(corner="typ", temp=27)
     w, l = part.w, part.segment_l
     body = entry["rsh"] * (l + entry["dl"]) / (w + entry["dw"])
@@ -222,38 +323,63 @@ def load(folder, part, point):
 
 
 def capacitor(folder, part, point):
-    entry = fits.load(folder, part.model).entry(corner=point.passives, temp=point.temp)
+    entry = at_temperature(fits.load(folder, part.model), {"corner": point.passives}, point.temp)
     return entry["ca"] * (part.w + entry["dw"]) * (part.l + entry["dw"])
 
 
 # CORE
 @dataclass
 class Core:
-    """The six combiners at one point of the grid."""
+    """The six combiners at one point of the grid.
+
+    The devices give the currents of the node solver (drain-current tables); the laws are the fitted
+    square laws of the same devices, for the paper's forms, the capacitances and the mismatch terms.
+    """
     point: Point
-    input_device: Mos
-    output_device: Mos
+    input_device: object
+    output_device: object
     input_load: Load
     output_load: Load
     load_cap: float
     targets: Targets
+    input_law: Mos = None
+    output_law: Mos = None
+    peak_error: float = 0.0  # measured overstatement of K's peak at the hot, low-supply points
     _cache: dict = field(default_factory=dict, repr=False)
+
+    def __post_init__(self):
+        self.input_law = self.input_law or self.input_device
+        self.output_law = self.output_law or self.output_device
 
     @property
     def vdd(self):
         return self.point.vdd
 
     def node(self, device, load, va, vb):
-        """Solve out = vdd - R (Ia + Ib) for one combiner by bisection."""
-        resistance = load.resistance
-        low, high = 0.0, self.vdd
-        for _ in range(BISECTIONS):
-            middle = 0.5 * (low + high)
-            if self.vdd - resistance * (device.current(va, middle) + device.current(vb, middle)) > middle:
-                low = middle
+        """Solve out = vdd - R (Ia + Ib) for one combiner, by regula falsi with the Illinois step."""
+        resistance, vdd = load.resistance, self.vdd
+        current = pair_current(device, va, vb)
+        low, high = 0.0, vdd
+        f_low, f_high = vdd, -resistance * current(vdd)
+        if f_high >= 0:
+            return vdd
+        side = 0
+        for _ in range(ROOT_STEPS):
+            middle = (low * f_high - high * f_low) / (f_high - f_low)
+            f_middle = vdd - resistance * current(middle) - middle
+            if f_middle > 0:
+                low, f_low = middle, f_middle
+                if side == 1:
+                    f_high /= 2
+                side = 1
             else:
-                high = middle
-        return 0.5 * (low + high)
+                high, f_high = middle, f_middle
+                if side == -1:
+                    f_low /= 2
+                side = -1
+            if high - low < ROOT_TOLERANCE or f_middle == 0:
+                return middle
+        raise DesignError(f"{self.point.name}: a combiner node did not converge in {ROOT_STEPS} steps")
 
     def nodes(self, vcm, vx, vy):
         """n1 to n4, outp and outn with xp, xn = vcm +- vx/2 and yp, yn = vcm +- vy/2."""
@@ -280,30 +406,29 @@ class Core:
 
     def k_paper(self, vcm):
         """8 R5 K5 (R1 K1 Vov1)^2 (Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.B)."""
-        vov = vcm - self.input_device.vt
-        return (8 * self.output_load.resistance * self.output_device.gain_factor
-                * (self.input_load.resistance * self.input_device.gain_factor * vov) ** 2)
+        vov = vcm - self.input_law.vt
+        return (8 * self.output_load.resistance * self.output_law.gain_factor
+                * (self.input_load.resistance * self.input_law.gain_factor * vov) ** 2)
 
     def k_odd(self, vcm, amplitude=None):
         """2 R5 K5 (g(v/2) - g(-v/2))^2 / v^2, g the load drop of one input device with mobility degradation."""
         a = amplitude or self.targets.full_scale
 
         def drop(v):
-            return self.input_load.resistance * self.input_device.saturated(vcm + v)
+            return self.input_load.resistance * self.input_law.saturated(vcm + v)
 
         odd = drop(a / 2) - drop(-a / 2)
-        return 2 * self.output_load.resistance * self.output_device.gain_factor * odd * odd / (a * a)
+        return 2 * self.output_load.resistance * self.output_law.gain_factor * odd * odd / (a * a)
 
     def supply_current(self, vcm):
         """Largest core current over the four full-scale input corners."""
         a = self.targets.full_scale
-        worst = 0.0
+        currents = []
         for vx, vy in ((a, a), (a, -a), (-a, a), (-a, -a)):
             n = self.nodes(vcm, vx, vy)
-            current = (sum(self.vdd - v for v in n[:4]) / self.input_load.resistance
-                       + sum(self.vdd - v for v in n[4:]) / self.output_load.resistance)
-            worst = max(worst, current)
-        return worst
+            currents.append(sum(self.vdd - v for v in n[:4]) / self.input_load.resistance
+                            + sum(self.vdd - v for v in n[4:]) / self.output_load.resistance)
+        return max(currents)
 
     # NODE LIMITS
     def input_node_limits(self, vcm):
@@ -317,35 +442,35 @@ class Core:
     def output_node_limit(self, vcm):
         """Margin of the lowest output node to output-device saturation, one port high and the other low."""
         a = self.targets.full_scale
-        worst = None
+        found = []
         for vx, vy in ((a, -a), (-a, a)):
             n = self.nodes(vcm, vx, vy)
             for out, gates in ((n[4], (n[2], n[3])), (n[5], (n[0], n[1]))):
-                margin = out - (max(gates) - self.output_device.vt)
-                if worst is None or margin < worst[1]:
-                    worst = (out, margin)
-        return worst
+                found.append((out - (max(gates) - self.output_device.vt), out))
+        margin, out = min(found)
+        return out, margin
 
     def swing_bound(self):
         """Input range: from the input-device threshold up to the gate level where the inputs leave saturation."""
-        low, high = self.input_device.vt, self.vdd
-        if self.node(self.input_device, self.input_load, high, high) >= high - self.input_device.vt:
-            return self.input_device.vt, high
+        vt = self.input_device.vt
+        low, high = vt, self.vdd
+        if self.node(self.input_device, self.input_load, high, high) >= high - vt:
+            return vt, high
         bottom = low
         for _ in range(BISECTIONS):
             middle = 0.5 * (bottom + high)
-            if self.node(self.input_device, self.input_load, middle, middle) >= middle - self.input_device.vt:
+            if self.node(self.input_device, self.input_load, middle, middle) >= middle - vt:
                 bottom = middle
             else:
                 high = middle
-        return self.input_device.vt, bottom
+        return vt, bottom
 
     # BANDWIDTH
     def poles(self):
         """Input and output poles in Hz from Elmore time constants."""
-        input_cap = (2 * self.input_device.drain_capacitance + self.output_device.gate_capacitance
+        input_cap = (2 * self.input_law.drain_capacitance + self.output_law.gate_capacitance
                      + self.targets.wiring_input)
-        output_cap = 2 * self.output_device.drain_capacitance + self.load_cap + self.targets.wiring_output
+        output_cap = 2 * self.output_law.drain_capacitance + self.load_cap + self.targets.wiring_output
         input_delay = self.input_load.resistance * input_cap + self.input_load.self_delay()
         output_delay = self.output_load.resistance * output_cap + self.output_load.self_delay()
         return 1 / (2 * math.pi * input_delay), 1 / (2 * math.pi * output_delay)
@@ -372,27 +497,30 @@ class Core:
         i1, i5 = first.current(vcm, node), second.current(node, out)
         r1, r5 = self.input_load.resistance, self.output_load.resistance
         to_output = r5 * gm5
-        variance = 8 * (to_output * r1 * gm1 * first.sigma_vt) ** 2
-        variance += 8 * (to_output * r1 * i1 * first.sigma_beta) ** 2
+        variance = 8 * (to_output * r1 * gm1 * self.input_law.sigma_vt) ** 2
+        variance += 8 * (to_output * r1 * i1 * self.input_law.sigma_beta) ** 2
         variance += 4 * (to_output * (self.vdd - node) * self.input_load.sigma) ** 2
-        variance += 4 * (r5 * gm5 * second.sigma_vt) ** 2
-        variance += 4 * (r5 * i5 * second.sigma_beta) ** 2
+        variance += 4 * (r5 * gm5 * self.output_law.sigma_vt) ** 2
+        variance += 4 * (r5 * i5 * self.output_law.sigma_beta) ** 2
         variance += 2 * ((self.vdd - out) * self.output_load.sigma) ** 2
         return math.sqrt(variance)
 
     def inversion(self, vcm):
         """Inversion coefficient of the input devices at zero input."""
-        device = self.input_device
         node = self.nodes(vcm, 0.0, 0.0)[0]
         thermal = BOLTZMANN_OVER_Q * (self.point.temp + 273.15)
-        specific = 2 * self.targets.slope_factor * 2 * device.gain_factor * thermal ** 2
-        return device.current(vcm, node) / specific
+        specific = 2 * self.targets.slope_factor * 2 * self.input_law.gain_factor * thermal ** 2
+        return self.input_device.current(vcm, node) / specific
 
     # GAIN LOOP
+    def vcm_top(self):
+        """The highest vcm whose full-scale inputs stay within the supply."""
+        return self.vdd - self.targets.full_scale / 2
+
     def k_curve(self, start=None, stop=None, step=None):
         vcm, step, curve = start or self.input_device.vt, step or self.targets.vcm_step, []
-        stop = min(stop or self.vdd, self.vdd)
-        while vcm < stop:
+        stop = min(stop or self.vcm_top(), self.vcm_top())
+        while vcm <= stop + 1e-12:
             curve.append((vcm, self.k(vcm)))
             vcm += step
         return curve
@@ -404,10 +532,16 @@ class Core:
         if not curve:
             raise DesignError(f"{self.point.name}: the input threshold lies above the supply")
         best = max(curve, key=lambda item: item[1])[0]
-        return max(self.k_curve(best - coarse, best + coarse), key=lambda item: item[1])
+        return max(self.k_curve(max(best - coarse, self.input_device.vt), best + coarse),
+                   key=lambda item: item[1])
+
+    def lock_margin(self, k_peak, target=None):
+        """K's peak over the target, derated by the tool's measured peak error, as a fraction."""
+        target = target or self.targets.k_target
+        return k_peak * (1 - self.peak_error) / target - 1
 
     def lock(self, target=None):
-        """The vcm on the rising side of K(vcm) where K meets the target, with the peak's margin."""
+        """The vcm on the rising side of K(vcm) where K meets the target, with the peak."""
         target = target or self.targets.k_target
         vcm_peak, k_peak = self.peak()
         if k_peak < target:
@@ -420,23 +554,48 @@ class Core:
                 low = middle
             else:
                 high = middle
+            if high - low < 1e-7:
+                break
         return 0.5 * (low + high), vcm_peak, k_peak
 
 
-def build(sizes, point, fit_folder, design_targets):
-    """The core at POINT from the sizes, the fits and the targets."""
+PEAK_FILE = "design/peak_error.toml"
+PEAK_WRITER = "isoquart k-check --peak"
+
+
+def peak_error(path=PEAK_FILE):
+    """The derate of the lock margin: the tool's largest overstatement of K's peak, measured by k-check."""
+    path = Path(path)
     try:
-        slope = design_targets.slope_factor
-        first = mos(fit_folder, sizes["input_combiner"].device, point, slope_factor=slope)
-        second = mos(fit_folder, sizes["output_combiner"].device, point, high=True, slope_factor=slope)
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: can't read the peak error ({error.strerror}); "
+                          f"`{PEAK_WRITER} --write {path}` measures it") from None
+    if not text.startswith(f"# Written by `{PEAK_WRITER}"):
+        raise DesignError(f"{path}: not written by {PEAK_WRITER}")
+    data = _toml(path, "the peak error")
+    value = data.get("derate")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < 0.5:
+        raise DesignError(f"{path}: derate must be a number from 0 to 0.5, found {value!r}")
+    return float(value)
+
+
+def build(sizes, point, fit_folder, design_targets, table_folder=tables.FOLDER, derate=0.0):
+    """The core at POINT from the sizes, the fits, the drain-current tables and the targets."""
+    check_range(point.vdd, point.temp)
+    try:
+        first, second = sizes["input_combiner"].device, sizes["output_combiner"].device
+        input_law, output_law = mos(fit_folder, first, point), mos(fit_folder, second, point)
+        input_device, output_device = channel(table_folder, first, point), channel(table_folder, second, point)
         input_load = load(fit_folder, sizes["input_combiner"].load, point)
         output_load = load(fit_folder, sizes["output_combiner"].load, point)
         load_cap = capacitor(fit_folder, sizes.load_cap, point)
-    except FitError as error:
+    except (FitError, TableError) as error:
         raise DesignError(f"{point.name}: {error}") from None
     except KeyError as error:
         raise SizesError(f"the sizes have no cell {error}") from None
-    return Core(point, first, second, input_load, output_load, load_cap, design_targets)
+    return Core(point, input_device, output_device, input_load, output_load, load_cap, design_targets,
+                input_law, output_law, derate)
 
 
 def weakest(cores):
@@ -444,4 +603,4 @@ def weakest(cores):
     if not cores:
         raise DesignError("no grid point to pick the weakest from")
     return min(cores, key=lambda core: (core.input_load.resistance * core.output_load.resistance
-                                        * core.input_device.gain_factor * core.output_device.gain_factor))
+                                        * core.input_law.gain_factor * core.output_law.gain_factor))

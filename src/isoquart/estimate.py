@@ -103,7 +103,8 @@ def output_voltage(circuit, terms, vdd, va, vb):
             raise NetlistError(f"{circuit.name}: no hand terms for L = {device.params['l']} um")
 
     def current(out):
-        return sum(square_law(terms[d.params["l"]], d.params["w"], d.params["l"], gate[d.nodes[1]], out)
+        return sum(d.params.get("m", 1.0) * square_law(terms[d.params["l"]], d.params["w"], d.params["l"],
+                                                        gate[d.nodes[1]], out)
                    for d in devices)
 
     low, high = 0.0, vdd

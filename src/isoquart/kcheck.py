@@ -53,11 +53,13 @@ def read_k(folder):
         raise SweepError(f"{path}: k_measured is not a number: {found[0]!r}") from None
 
 
-def run(sizes, points, fit_folder, design_targets, netlist, runs, kit="sky130A", jobs=None, progress=False):
+def run(sizes, points, fit_folder, design_targets, netlist, runs, kit="sky130A", jobs=None, progress=False,
+        table_folder=None):
     """A Row for every point: the tool's vcm and K, and ngspice's K at that vcm."""
     predicted, sweeps = {}, []
     for point in points:
-        core = equations.build(sizes, point, fit_folder, design_targets)
+        core = equations.build(sizes, point, fit_folder, design_targets,
+                               **({"table_folder": table_folder} if table_folder else {}))
         vcm = core.lock()[0]
         predicted[point.name] = (vcm, core.k(vcm))
         sweeps.append(spice.Sweep(f"k_{point.name}", deck(kit, point, netlist, vcm, design_targets.full_scale)))
@@ -73,4 +75,117 @@ def table(rows):
         miss = " (miss)" if abs(row.error_pct) > LIMIT_PCT else ""
         lines += [f"   * - ``{row.point.name}``", f"     - {row.vcm:.4f}", f"     - {row.k_tool:.4f}",
                   f"     - {row.k_sim:.4f}", f"     - {row.error_pct:+.1f} %{miss}"]
+    return "\n".join(lines) + "\n"
+
+
+# PEAK OF K AGAINST VCM
+PEAK_VDD = 1.62
+PEAK_TEMP = 125
+PEAK_WINDOW = 0.12   # V each side of the tool's peak
+PEAK_STEP = 0.002    # V
+
+
+@dataclass(frozen=True)
+class PeakRow:
+    point: equations.Point
+    vcm_tool: float
+    k_tool: float
+    vcm_sim: float
+    k_sim: float
+    margin_pct: float  # the tool's derated lock margin
+
+    @property
+    def error_pct(self):
+        return (self.k_tool - self.k_sim) / self.k_sim * 100
+
+
+def peak_points(limits_path):
+    """The grid points at the lowest supply and the highest temperature, where the lock margin is least."""
+    return [point for point in equations.grid(limits_path) if point.vdd == PEAK_VDD and point.temp == PEAK_TEMP]
+
+
+def peak_deck(kit, point, netlist, start, stop, amplitude):
+    """K of four core copies over a DC sweep of vcm, the inputs riding on vcm."""
+    lines = [f"* core K against vcm at {point.name}\n",
+             kits.corner_header(kit, point.temp, point.process, point.passives),
+             f".include {netlist}\n", f"vdd vdd 0 {point.vdd:g}\n", f"vcm vcm 0 {start:.6f}\n"]
+    for i, (sx, sy) in enumerate(SIGNS, 1):
+        for name, level in ((f"xp{i}", sx * amplitude / 2), (f"xn{i}", -sx * amplitude / 2),
+                            (f"yp{i}", sy * amplitude / 2), (f"yn{i}", -sy * amplitude / 2)):
+            lines.append(f"v{name} {name} vcm {level:.6f}\n")
+        lines.append(f"x{i} xp{i} xn{i} yp{i} yn{i} vcm outp{i} outn{i} vdd 0 multiplier_core\n")
+    difference = " + ".join(f"{'-' if sx * sy < 0 else ''}(v(outp{i}) - v(outn{i}))"
+                            for i, (sx, sy) in enumerate(SIGNS, 1))
+    lines += [".control\n", "set wr_singlescale\n", f"dc vcm {start:.6f} {stop:.6f} {PEAK_STEP:g}\n",
+              f"let k = ({difference}) / {4 * amplitude * amplitude:g}\n", "wrdata curve.txt k\n", ".endc\n", ".end\n"]
+    return "".join(lines)
+
+
+def peak_of(curve, where="curve"):
+    """The greatest K of a curve of (vcm, k), refined by a parabola through its neighbours; a peak at either
+    end of the curve is refused, because the true peak may lie outside it."""
+    if len(curve) < 3:
+        raise SweepError(f"{where}: fewer than three points")
+    best = max(range(len(curve)), key=lambda i: curve[i][1])
+    if best in (0, len(curve) - 1):
+        raise SweepError(f"{where}: K is greatest at the end of the scan (vcm {curve[best][0]:.3f} V)")
+    (x0, y0), (x1, y1), (x2, y2) = curve[best - 1:best + 2]
+    bend = y0 - 2 * y1 + y2
+    if bend >= 0:
+        return x1, y1
+    shift = 0.5 * (y0 - y2) / bend
+    return x1 + shift * (x2 - x1), y1 - 0.25 * (y0 - y2) * shift
+
+
+def run_peak(sizes, points, fit_folder, design_targets, netlist, runs, kit="sky130A", jobs=None,
+             table_folder=None, progress=False):
+    """A PeakRow for every point: the tool's K peak and ngspice's over a window around it, and the tool's
+    lock margin derated by the largest overstatement that these points give."""
+    predicted, sweeps = {}, []
+    for point in points:
+        core = equations.build(sizes, point, fit_folder, design_targets,
+                               **({"table_folder": table_folder} if table_folder else {}))
+        vcm, k_peak = core.peak()
+        predicted[point.name] = (vcm, k_peak)
+        start = max(vcm - PEAK_WINDOW, core.input_device.vt)
+        stop = min(vcm + PEAK_WINDOW, core.vcm_top())
+        sweeps.append(spice.Sweep(f"peak_{point.name}", peak_deck(kit, point, netlist, start, stop,
+                                                                  design_targets.full_scale), ["curve.txt"]))
+    folders = spice.run(sweeps, runs, jobs=jobs, progress=progress)
+    rows = []
+    for point in points:
+        folder = folders[f"peak_{point.name}"]
+        curve = [tuple(row) for row in spice.read_table(folder / "curve.txt", 2)]
+        vcm_sim, k_sim = peak_of(curve, str(folder / "curve.txt"))
+        rows.append((point, *predicted[point.name], vcm_sim, k_sim))
+    derate = worst_overstatement([PeakRow(*row, 0.0) for row in rows])
+    return [PeakRow(*row, (row[2] * (1 - derate) / design_targets.k_target - 1) * 100) for row in rows]
+
+
+def worst_overstatement(rows):
+    """The largest amount by which the tool's peak exceeds ngspice's, as a fraction; never below zero."""
+    if not rows:
+        raise SweepError("no peak to derate from")
+    return max(0.0, max(row.k_tool / row.k_sim - 1 for row in rows))
+
+
+def peak_file(rows, netlist):
+    """The derate file that the tool reads, with every point's figures."""
+    lines = [f"# Written by `{equations.PEAK_WRITER}` from {netlist}. Do not edit by hand.",
+             "# The lock margin is derated by the tool's largest overstatement of K's peak at these points.",
+             f"derate = {worst_overstatement(rows):.4f}", ""]
+    for row in rows:
+        lines += ["[[point]]", f'name = "{row.point.name}"', f"vcm_tool = {row.vcm_tool:.4f}",
+                  f"k_tool = {row.k_tool:.4f}", f"vcm_ngspice = {row.vcm_sim:.4f}", f"k_ngspice = {row.k_sim:.4f}", ""]
+    return "\n".join(lines)
+
+
+def peak_table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - point", "     - tool peak vcm (V)", "     - tool K peak (1/V)", "     - ngspice peak vcm (V)",
+             "     - ngspice K peak (1/V)", "     - distance", "     - derated lock margin"]
+    for row in rows:
+        lines += [f"   * - ``{row.point.name}``", f"     - {row.vcm_tool:.3f}", f"     - {row.k_tool:.4f}",
+                  f"     - {row.vcm_sim:.3f}", f"     - {row.k_sim:.4f}", f"     - {row.error_pct:+.1f} %",
+                  f"     - {row.margin_pct:+.1f} %"]
     return "\n".join(lines) + "\n"

@@ -1,6 +1,5 @@
 """isoquart predict: the design equations at one point of the grid, or over all of it."""
 
-from . import equations, sizes as sizes_module
 from .equations import DesignError
 
 SPEC_BANDWIDTH = 200    # MHz
@@ -15,10 +14,10 @@ def figures(core):
         vcm, vcm_peak, k_peak = core.lock()
     except DesignError:
         vcm_peak, k_peak = core.peak()
-        return {"k_peak": k_peak, "vcm_peak": vcm_peak}, ["k_target"]
-    target = core.targets.k_target
-    found.update(vcm=vcm, vcm_peak=vcm_peak, k_peak=k_peak, k_margin_pct=(k_peak / target - 1) * 100,
-                 k=core.k(vcm), k_paper=core.k_paper(vcm), k_odd=core.k_odd(vcm))
+        return {"k_peak": k_peak, "vcm_peak": vcm_peak, "k_margin_pct": core.lock_margin(k_peak) * 100}, \
+            ["vcm", "k_margin_pct"]
+    found.update(vcm=vcm, vcm_peak=vcm_peak, k_peak=k_peak, k_margin_pct=core.lock_margin(k_peak) * 100,
+                 k_paper=core.k_paper(vcm), k_odd=core.k_odd(vcm))
     lowest, threshold_margin, saturation_margin = core.input_node_limits(vcm)
     out, output_margin = core.output_node_limit(vcm)
     swing_low, swing_high = core.swing_bound()
@@ -29,7 +28,8 @@ def figures(core):
                  pole_input_mhz=p1 / 1e6, pole_output_mhz=p2 / 1e6, bw_mhz=core.bandwidth() / 1e6,
                  idd_ua=core.supply_current(vcm) * 1e6, offset_3sigma_mv=3 * core.offset_sigma(vcm) * 1e3,
                  inversion=core.inversion(vcm))
-    checks = [("input_threshold_margin", threshold_margin < 0), ("input_saturation_margin", saturation_margin < 0),
+    checks = [("k_margin_pct", found["k_margin_pct"] < 0),
+              ("input_threshold_margin", threshold_margin < 0), ("input_saturation_margin", saturation_margin < 0),
               ("output_saturation_margin", output_margin < 0),
               ("swing_high", vcm + core.targets.full_scale / 2 > swing_high),
               ("bw_mhz", found["bw_mhz"] < core.targets.bandwidth_budget),
@@ -39,31 +39,46 @@ def figures(core):
     return found, misses
 
 
-UNITS = {"vcm": "V", "vcm_peak": "V", "k_peak": "1/V", "k_margin_pct": "%", "k": "1/V", "k_paper": "1/V",
+UNITS = {"vcm": "V", "vcm_peak": "V", "k_peak": "1/V", "k_margin_pct": "%", "k_paper": "1/V",
          "k_odd": "1/V", "lowest_input_node": "V", "input_threshold_margin": "V", "input_saturation_margin": "V",
          "lowest_output_node": "V", "output_saturation_margin": "V", "swing_low": "V", "swing_high": "V",
          "pole_input_mhz": "MHz", "pole_output_mhz": "MHz", "bw_mhz": "MHz", "idd_ua": "uA",
          "offset_3sigma_mv": "mV", "inversion": ""}
 
-GRID_COLUMNS = ("vcm", "k_peak", "k_paper", "lowest_input_node", "input_threshold_margin",
-                "input_saturation_margin", "output_saturation_margin", "bw_mhz", "idd_ua", "offset_3sigma_mv",
-                "inversion")
+# every figure that can miss a limit has a column
+GRID_COLUMNS = ("vcm", "k_peak", "k_margin_pct", "k_paper", "lowest_input_node", "input_threshold_margin",
+                "input_saturation_margin", "output_saturation_margin", "swing_high", "bw_mhz", "idd_ua",
+                "offset_3sigma_mv", "inversion")
+HEADERS = {"vcm": "vcm (V)", "k_peak": "K peak (1/V)", "k_margin_pct": "lock margin (%)",
+           "k_paper": "K paper form (1/V)", "lowest_input_node": "lowest input node (V)",
+           "input_threshold_margin": "threshold margin (V)", "input_saturation_margin": "saturation margin (V)",
+           "output_saturation_margin": "output margin (V)", "swing_high": "swing top (V)",
+           "bw_mhz": "bandwidth (MHz)", "idd_ua": "core idd (uA)", "offset_3sigma_mv": "offset 3 sigma (mV)",
+           "inversion": "inversion"}
 
 
-def one(sizes_path, fits_folder, targets_path, point):
-    core = equations.build(sizes_module.load(sizes_path), point, fits_folder, equations.targets(targets_path))
-    return figures(core)
-
-
-def text(point, found, misses):
+def text(point, found, misses, k_target):
     lines = [f"point = {point.name} ({point.process}, res and cap {point.passives}, {point.vdd:g} V, "
-             f"{point.temp:g} C)"]
+             f"{point.temp:g} C)",
+             f"k_target = {k_target:g} 1/V (held by the gain loop at vcm)"]
+    if "vcm" in misses:
+        lines.append("vcm = none, K never reaches the target  MISS")
     for name, value in found.items():
         mark = "  MISS" if name in misses else ""
         lines.append(f"{name} = {value:.4g} {UNITS[name]}{mark}".rstrip())
-    if "k_target" in misses:
-        lines.append("k_target = unreachable  MISS")
     return "\n".join(lines)
+
+
+def rst_point(point, found, misses):
+    """The figures of one point as a reStructuredText list-table; a missed limit is marked with !."""
+    lines = [f"Figures at ``{point.name}`` ({point.process}, res and cap {point.passives}, {point.vdd:g} V, "
+             f"{point.temp:g} C).", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - figure", "     - value", "     - unit"]
+    if "vcm" in misses:
+        lines += ["   * - vcm", "     - unreachable !", "     - V"]
+    for name, value in found.items():
+        lines += [f"   * - {name}", f"     - {value:.4g}{' !' if name in misses else ''}", f"     - {UNITS[name]}"]
+    return "\n".join(lines) + "\n"
 
 
 def table(rows, weakest_name):
@@ -74,7 +89,10 @@ def table(rows, weakest_name):
         cells = [point.name + (" (weakest)" if point.name == weakest_name else "")]
         for name in GRID_COLUMNS:
             value = found.get(name)
-            cells.append("-" if value is None else f"{value:.3g}{'!' if name in misses else ''}")
+            if name == "vcm" and value is None and name in misses:
+                cells.append("unreachable!")
+            else:
+                cells.append("-" if value is None else f"{value:.3g}{'!' if name in misses else ''}")
         cells.append(", ".join(misses) or "none")
         lines.append(" | ".join(cells))
     return "\n".join(lines)
@@ -82,18 +100,14 @@ def table(rows, weakest_name):
 
 def rst_table(rows, weakest_name):
     """The grid as a reStructuredText list-table; a missed limit is marked with !."""
-    header = ["point", "vcm (V)", "K peak (1/V)", "lowest input node (V)", "threshold margin (V)",
-              "saturation margin (V)", "output margin (V)", "bandwidth (MHz)", "core idd (uA)",
-              "offset 3 sigma (mV)", "inversion"]
-    columns = ("vcm", "k_peak", "lowest_input_node", "input_threshold_margin", "input_saturation_margin",
-               "output_saturation_margin", "bw_mhz", "idd_ua", "offset_3sigma_mv", "inversion")
+    header = ["point"] + [HEADERS[column] for column in GRID_COLUMNS]
     lines = [".. list-table::", "   :header-rows: 1", ""]
     lines += [f"   {'*' if i == 0 else ' '} - {name}" for i, name in enumerate(header)]
     for point, found, misses in rows:
         name = f"``{point.name}``" + (" (weakest)" if point.name == weakest_name else "")
         cells = [name] + ["-" if found.get(column) is None else
-                          f"{found[column]:.3g}{' !' if column in misses else ''}" for column in columns]
-        if "k_target" in misses:
+                          f"{found[column]:.3g}{' !' if column in misses else ''}" for column in GRID_COLUMNS]
+        if "vcm" in misses:
             cells[1] = "unreachable !"
         lines += [f"   {'*' if i == 0 else ' '} - {cell}" for i, cell in enumerate(cells)]
     return "\n".join(lines) + "\n"

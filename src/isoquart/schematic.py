@@ -8,12 +8,15 @@ from .sizes import SizesError
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]*)\} (?P<place>[^{]*)\{(?P<body>[^}]*)\}", re.M)
 
 
+DIFFUSION = 0.29  # um, source and drain extension of the kit's formula
+
+
 def _number(value):
-    return f"{value:g}"
+    return f"{value:.6g}"
 
 
 def _set(body, key, value, where):
-    pattern = re.compile(rf"(^|\s){key}=\S*", re.M)
+    pattern = re.compile(rf'(^|\s){key}=("[^"]*"|\S*)', re.M)
     if not pattern.search(body):
         raise SizesError(f"{where}: no {key}= attribute to write")
     return pattern.sub(lambda match: f"{match.group(1)}{key}={value}", body, count=1)
@@ -43,11 +46,25 @@ def _write(text, where, parts):
     return text
 
 
+def finger_attributes(device):
+    """Each finger as its own device, as the layout extracts; the diffusion is shared as in the layout.
+
+    The kit's models take their bin and threshold shift from the total width, so a device of nf fingers
+    does not carry nf times the current of one finger, while the extracted fingers do.
+    """
+    fingers, w = device.fingers, device.finger_w
+    drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
+    return {"W": _number(w), "L": _number(device.l), "nf": "1", "mult": str(fingers),
+            "ad": _number(drains * w * DIFFUSION / fingers), "as": _number(sources * w * DIFFUSION / fingers),
+            "pd": _number(2 * drains * (w + DIFFUSION) / fingers),
+            "ps": _number(2 * sources * (w + DIFFUSION) / fingers)}
+
+
 def write_cell(text, combiner, where):
     """The schematic text with the sizes of one combiner written into it."""
     device, load = combiner.device, combiner.load
     return _write(text, where, {
-        device.model: ({"W": _number(device.w), "L": _number(device.l), "nf": str(device.fingers)}, 2, "devices"),
+        device.model: (finger_attributes(device), 2, "devices"),
         load.model: ({"L": _number(load.segment_l)}, load.segments, "segments")})
 
 

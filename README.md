@@ -1,6 +1,6 @@
 # isoquart
 
-We build a quarter-square four-quadrant analog multiplier on sky130, the phase detector of a clock-recovery loop, and isoquart, the Python tool that sizes it. The core is the parallel structure of Hsiao and Wu (Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.A): six combiners, each a pair of nfet_01v8 devices in parallel into one res_high_po load. Four input combiners form the squares of the port sums and differences, and two output combiners subtract them, so the differential output is the product of the two ports. The tool is meant to be trusted from 1.62 to 1.98 V and from -40 to 125 C.
+We build a quarter-square four-quadrant analog multiplier on sky130, the phase detector of a clock-recovery loop, and isoquart, the Python tool that sizes it. The core is the parallel structure of Hsiao and Wu, six combiners joined as in Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.A. Each combiner is a pair of nfet_01v8 devices in parallel into one res_high_po load, and the multiplication constant, the node limits and the minimum supply of the design follow Section II.B of the same paper. Four input combiners form the squares of the port sums and differences, and two output combiners subtract them, so the differential output is the product of the two ports. The tool is meant to be trusted from 1.62 to 1.98 V and from -40 to 125 C.
 
 The two combiners are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, supply and temperature (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The PNP-referenced bias with its gain loop, the benches, the sizing search and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
 
@@ -13,6 +13,8 @@ The two combiners are built so far, from schematic to layout, and go through DRC
 
 Each cell has the ports a, b, out, vdd and vss. Every size of the block is held once, in design/sizes.toml. `isoquart schematic` writes it into the xschem schematics, and the Magic generators in layout/ read it through `isoquart export-sizes`.
 
+The schematics draw each finger of a device as its own kit device (nf = 1, mult = the finger count), with the diffusion areas of the shared layout. This is because the kit's models take their bin and threshold shift from the total width of a multi-finger device, while the layout extracts every finger as its own device.
+
 ## Required tools
 
 | tool | use |
@@ -21,7 +23,7 @@ Each cell has the ports a, b, out, vdd and vss. Every size of the block is held 
 | xschem, ngspice | schematics, netlists and simulation |
 | magic, netgen | layout, extraction and LVS |
 | sky130A under PDK_ROOT (default /opt/pdk) | the process kit |
-| Python 3.11 with venv | the isoquart tool and its tests (pytest from PyPI) |
+| Python 3.11 with venv | the isoquart tool and its tests (numpy and pytest from PyPI) |
 
 No package that the architecture names has been replaced by another so far. Each is installed under its own name.
 
@@ -37,26 +39,33 @@ Run the tests (installs the tool and pytest, then runs them):
 
 CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), and prints signoff/pending. `make fits` rebuilds every fit table, in under two minutes on 8 cores. `make docs` rewrites the generated tables of the notes.
 
+The drain-current tables that the tool's node solver reads are built into build/tables by the Makefile (`make tables`), so `make signoff` and `make test` build them first. CI also reruns the tables of nfet_01v8 at tt and 27 C and compares them with the built ones (`make tables-check`).
+
 ## The sizing tool
 
 | command | does |
 |---|---|
-| `isoquart fit` | fits every device from ngspice sweeps into design/fits |
-| `isoquart predict --corner NAME [--vdd V] [--temp T]` | the design equations at one point |
-| `isoquart predict --grid` | the same over every corner, supply and temperature, with missed limits marked |
-| `isoquart k-check` | the tool's K against ngspice on the core netlist at every corner |
+| `isoquart fit` | fits every device from ngspice sweeps into design/fits, and sweeps the drain-current tables of nfet_01v8 and nfet_01v8_lvt into build/tables |
+| `isoquart fit --tables-only` | builds only the drain-current tables (what `make tables` runs, about 1.5 min on 8 cores) |
+| `isoquart predict --corner NAME [--vdd V] [--temp T] [--rst FILE]` | the design equations at one point, where NAME is a corner of the specification or a grid point named as the grid prints it (for example tt_1.62V_-40C) |
+| `isoquart predict --grid [--corner NAME] [--rst FILE]` | the same over every corner, supply and temperature with missed limits marked, or only the rows of one corner's process and res and cap corner |
+| `isoquart k-check [--temp T ...] [--peak]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, and with --peak the K peak at the 1.62 V, 125 C grid points |
 | `isoquart schematic` | writes design/sizes.toml into the xschem schematics |
-| `isoquart fit-report` | the fit tables of doc/fits.rst | Built files land in build/ and are never committed. xschem needs ~/.xschem to exist when HOME is empty, and the Makefile makes it.
+| `isoquart fit-report` | the fit tables of doc/fits.rst |
+| `isoquart export-sizes` | the sizes as a Tcl dict for the Magic generators |
+
+Predict answers at supplies from 1.62 to 1.98 V and temperatures from -40 to 125 C, and it refuses a point outside that range. The --temp option of k-check may be given more than once. `isoquart COMMAND --help` lists every option with its default.
+
+Built files land in build/ and are never committed. xschem needs ~/.xschem to exist when HOME is empty, and the Makefile makes it.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | src/isoquart | the sizing tool |
-| design | sizes, the fit tables in design/fits and, later, targets |
+| design | the sizes, the targets of the sizing and the fit tables in design/fits |
 | xschem | schematics and symbols |
 | layout | Magic Tcl generators |
-| benches | ngspice decks |
 | signoff | the sign-off configuration, the copy of the locked specification and the open items |
 | tests | pytest, with our own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
 | doc | design notes and the design review table |
