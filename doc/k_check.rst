@@ -9,47 +9,47 @@
      - ngspice K (1/V)
      - distance
    * - ``tt``
-     - 0.8325
+     - 0.8226
      - 0.7500
-     - 0.8213
-     - -8.7 %
+     - 0.7507
+     - -0.1 %
    * - ``ss_cold_low``
-     - 0.8094
+     - 0.8089
      - 0.7500
-     - 0.7606
-     - -1.4 %
+     - 0.7427
+     - +1.0 %
    * - ``ss_hot_low``
-     - 0.9461
+     - 0.9538
      - 0.7500
-     - 0.7336
-     - +2.2 %
+     - 0.7439
+     - +0.8 %
    * - ``ff_cold_high``
-     - 0.7631
+     - 0.7701
      - 0.7500
-     - 0.6674
-     - +12.4 % (miss)
+     - 0.7616
+     - -1.5 %
    * - ``ff_hot_high``
-     - 0.9025
+     - 0.8957
      - 0.7500
-     - 0.7703
-     - -2.6 %
+     - 0.7469
+     - +0.4 %
    * - ``sf_hot_low``
-     - 0.8698
+     - 0.8666
      - 0.7500
-     - 0.7609
-     - -1.4 %
+     - 0.7514
+     - -0.2 %
    * - ``fs_cold_high``
-     - 0.8236
+     - 0.8278
      - 0.7500
-     - 0.7261
-     - +3.3 %
+     - 0.7504
+     - -0.1 %
    * - ``ss_hot_low_rc_high``
-     - 0.8832
+     - 0.8762
      - 0.7500
-     - 0.7892
-     - -5.0 %
+     - 0.7418
+     - +1.1 %
    * - ``ff_cold_high_rc_low``
-     - 0.8031
+     - 0.8054
      - 0.7500
-     - 0.7262
-     - +3.3 %
+     - 0.7591
+     - -1.2 %

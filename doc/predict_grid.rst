@@ -1,4 +1,4 @@
-.. Written by `isoquart predict --grid` from design/sizes.toml and design/fits. Do not edit by hand.
+.. Written by `isoquart predict --grid` from design/sizes.toml, design/fits and build/tables. Do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -6,706 +6,898 @@
    * - point
      - vcm (V)
      - K peak (1/V)
+     - lock margin (%)
+     - K paper form (1/V)
      - lowest input node (V)
      - threshold margin (V)
      - saturation margin (V)
      - output margin (V)
+     - swing top (V)
      - bandwidth (MHz)
      - core idd (uA)
      - offset 3 sigma (mV)
      - inversion
    * - ``tt_1.62V_-40C``
-     - 0.778
-     - 2.54
+     - 0.779
+     - 2.58
+     - 242
+     - 1
      - 1.03
-     - 0.272
-     - 0.78
-     - 0.352
+     - 0.277
+     - 0.778
+     - 0.367
+     - 1.01
      - 310
-     - 309
-     - 10.3
+     - 312
+     - 10.2
      - 11.7
    * - ``tt_1.62V_27C``
-     - 0.823
-     - 1.5
-     - 0.821
-     - 0.127
-     - 0.462
-     - 0.542
+     - 0.815
+     - 1.53
+     - 102
+     - 0.913
+     - 0.843
+     - 0.144
+     - 0.499
+     - 0.522
+     - 1.01
      - 302
-     - 334
-     - 6.95
-     - 20.4
+     - 328
+     - 7.19
+     - 19.2
    * - ``tt_1.62V_125C``
-     - 0.899
-     - 0.93
-     - 0.502
-     - -0.124 !
-     - -0.00707 !
-     - 0.83
+     - 0.895
+     - 0.889
+     - 17.8
+     - 0.787
+     - 0.538
+     - -0.0911 !
+     - 0.0463
+     - 0.827
+     - 1.01
      - 286
-     - 419
-     - 3.92
+     - 413
+     - 3.99
      - 28.8
    * - ``tt_1.8V_-40C``
-     - 0.785
-     - 3.01
-     - 1.18
-     - 0.416
-     - 0.917
-     - 0.245
+     - 0.787
+     - 3.05
+     - 303
+     - 1.11
+     - 1.17
+     - 0.414
+     - 0.907
+     - 0.263
+     - 1.03
      - 310
-     - 380
-     - 12.3
-     - 12.9
+     - 383
+     - 12.4
+     - 13
    * - ``tt_1.8V_27C``
-     - 0.833
-     - 1.76
-     - 0.95
-     - 0.256
-     - 0.581
-     - 0.498
+     - 0.823
+     - 1.75
+     - 132
+     - 0.969
+     - 0.981
+     - 0.283
+     - 0.63
+     - 0.465
+     - 1.04
      - 302
-     - 387
-     - 8.46
-     - 22.1
+     - 379
+     - 8.77
+     - 20.6
    * - ``tt_1.8V_125C``
      - 0.92
-     - 1.07
-     - 0.581
-     - -0.0447 !
-     - 0.0517
-     - 0.87
+     - 0.98
+     - 29.9
+     - 0.886
+     - 0.603
+     - -0.0267 !
+     - 0.0861
+     - 0.882
+     - 1.04
      - 286
-     - 472
-     - 4.88
-     - 32
+     - 471
+     - 4.76
+     - 32.5
    * - ``tt_1.98V_-40C``
-     - 0.791
-     - 3.46
-     - 1.32
-     - 0.56
-     - 1.05
-     - 0.123
+     - 0.797
+     - 3.48
+     - 361
+     - 1.25
+     - 1.29
+     - 0.54
+     - 1.02
+     - 0.154
+     - 1.06
      - 310
-     - 460
-     - 14.4
-     - 14
+     - 464
+     - 14.5
+     - 14.7
    * - ``tt_1.98V_27C``
-     - 0.842
-     - 2.01
-     - 1.08
-     - 0.384
-     - 0.7
-     - 0.445
+     - 0.833
+     - 1.96
+     - 159
+     - 1.05
+     - 1.11
+     - 0.407
+     - 0.744
+     - 0.411
+     - 1.07
      - 302
-     - 446
-     - 9.99
-     - 23.9
+     - 440
+     - 10.3
+     - 22.5
    * - ``tt_1.98V_125C``
-     - 0.939
-     - 1.21
-     - 0.664
-     - 0.0381
-     - 0.115
-     - 0.904
+     - 0.942
+     - 1.06
+     - 40.4
+     - 0.981
+     - 0.673
+     - 0.0432
+     - 0.134
+     - 0.931
+     - 1.07
      - 286
-     - 527
-     - 5.84
-     - 35.2
+     - 529
+     - 5.56
+     - 36.1
    * - ``ss_1.62V_-40C``
      - 0.809
-     - 2.18
-     - 0.994
-     - 0.211
-     - 0.727
-     - 0.443
+     - 2.2
+     - 191
+     - 0.913
+     - 0.995
+     - 0.224
+     - 0.731
+     - 0.447
+     - 1.03
      - 309
-     - 296
-     - 8.97
-     - 13.9
+     - 298
+     - 9
+     - 13.6
    * - ``ss_1.62V_27C``
-     - 0.861
-     - 1.28
-     - 0.761
-     - 0.0461
-     - 0.381
-     - 0.641
+     - 0.854
+     - 1.29
+     - 71.5
+     - 0.847
+     - 0.779
+     - 0.0608
+     - 0.413
+     - 0.621
+     - 1.04
      - 301
-     - 340
-     - 5.81
-     - 23.7
+     - 334
+     - 5.98
+     - 22.7
    * - ``ss_1.62V_125C`` (weakest)
-     - 0.946
-     - 0.79
-     - 0.448
-     - -0.196 !
-     - -0.0907 !
-     - 0.938
+     - 0.954
+     - 0.754
+     - -0.153 !
+     - 0.76
+     - 0.454
+     - -0.195 !
+     - -0.0799 !
+     - 0.978
+     - 1.03 !
      - 285
-     - 444
-     - 2.88
-     - 33
+     - 451
+     - 2.63
+     - 34.5
    * - ``ss_1.8V_-40C``
      - 0.817
-     - 2.59
-     - 1.13
-     - 0.35
-     - 0.86
-     - 0.357
-     - 309
-     - 360
-     - 10.9
-     - 15.3
-   * - ``ss_1.8V_27C``
-     - 0.872
-     - 1.51
-     - 0.884
-     - 0.17
-     - 0.493
-     - 0.615
-     - 301
-     - 390
-     - 7.19
-     - 25.8
-   * - ``ss_1.8V_125C``
-     - 0.962
-     - 0.915
-     - 0.522
-     - -0.123 !
-     - -0.0331 !
-     - 0.968
-     - 285
-     - 490
-     - 3.87
-     - 35.7
-   * - ``ss_1.98V_-40C``
-     - 0.824
-     - 2.99
-     - 1.27
-     - 0.49
-     - 0.991
-     - 0.257
-     - 309
-     - 432
-     - 12.8
-     - 16.7
-   * - ``ss_1.98V_27C``
-     - 0.883
-     - 1.73
+     - 2.61
+     - 245
      - 1.01
-     - 0.292
-     - 0.605
-     - 0.581
-     - 301
-     - 444
-     - 8.58
-     - 27.9
-   * - ``ss_1.98V_125C``
-     - 0.983
-     - 1.04
-     - 0.591
-     - -0.0541 !
-     - 0.0143
-     - 1.02
-     - 285
-     - 546
-     - 4.73
-     - 39.3
-   * - ``ff_1.62V_-40C``
-     - 0.751
-     - 2.92
+     - 1.13
+     - 0.358
+     - 0.857
+     - 0.362
      - 1.06
-     - 0.318
-     - 0.814
-     - 0.269
-     - 311
-     - 327
-     - 11.5
-     - 10.2
-   * - ``ff_1.62V_27C``
-     - 0.789
-     - 1.73
-     - 0.863
-     - 0.191
-     - 0.52
-     - 0.454
-     - 303
-     - 335
-     - 7.98
-     - 17.9
-   * - ``ff_1.62V_125C``
-     - 0.864
-     - 1.06
-     - 0.54
-     - -0.066 !
-     - 0.0502
-     - 0.757
-     - 288
-     - 410
-     - 4.71
-     - 26.3
-   * - ``ff_1.8V_-40C``
-     - 0.757
-     - 3.43
-     - 1.2
-     - 0.465
-     - 0.955
-     - 0.144
-     - 311
-     - 405
-     - 13.7
-     - 11.2
-   * - ``ff_1.8V_27C``
-     - 0.799
-     - 2.01
-     - 0.994
-     - 0.322
-     - 0.642
-     - 0.396
-     - 303
-     - 393
-     - 9.6
-     - 19.5
-   * - ``ff_1.8V_125C``
-     - 0.883
-     - 1.22
-     - 0.625
-     - 0.0191
-     - 0.116
-     - 0.784
-     - 288
-     - 463
-     - 5.74
-     - 29.2
-   * - ``ff_1.98V_-40C``
-     - 0.763
-     - 3.93
-     - 1.35
-     - 0.611
-     - 1.09
-     - 0.00327
-     - 311
-     - 492
-     - 15.9 !
-     - 12.2
-   * - ``ff_1.98V_27C``
-     - 0.808
-     - 2.29
-     - 1.12
-     - 0.452
-     - 0.763
-     - 0.328
-     - 303
-     - 457
-     - 11.2
-     - 21.1
-   * - ``ff_1.98V_125C``
-     - 0.902
-     - 1.37
-     - 0.709
-     - 0.103
-     - 0.18
-     - 0.81
-     - 288
-     - 519
-     - 6.76
-     - 32.2
-   * - ``sf_1.62V_-40C``
-     - 0.747
-     - 2.68
-     - 1.03
-     - 0.312
-     - 0.777
-     - 0.28
-     - 311
-     - 325
-     - 10.9
-     - 11.8
-   * - ``sf_1.62V_27C``
-     - 0.791
-     - 1.58
-     - 0.818
-     - 0.166
-     - 0.459
-     - 0.481
-     - 304
-     - 344
-     - 7.39
-     - 20.4
-   * - ``sf_1.62V_125C``
-     - 0.87
-     - 0.974
-     - 0.487
-     - -0.0961 !
-     - -0.0237 !
-     - 0.789
-     - 288
-     - 429
-     - 4.21
-     - 29.2
-   * - ``sf_1.8V_-40C``
-     - 0.753
-     - 3.16
-     - 1.18
-     - 0.458
-     - 0.917
-     - 0.166
-     - 311
-     - 399
-     - 12.9
-     - 12.9
-   * - ``sf_1.8V_27C``
-     - 0.8
-     - 1.84
-     - 0.949
-     - 0.297
-     - 0.58
-     - 0.432
-     - 304
-     - 399
-     - 8.93
-     - 22.1
-   * - ``sf_1.8V_125C``
-     - 0.89
-     - 1.12
-     - 0.568
-     - -0.0152 !
-     - 0.0372
-     - 0.824
-     - 288
-     - 482
-     - 5.19
-     - 32.3
-   * - ``sf_1.98V_-40C``
-     - 0.759
-     - 3.61
-     - 1.32
-     - 0.603
-     - 1.06
-     - 0.0375
-     - 311
-     - 481
-     - 15.1 !
-     - 14
-   * - ``sf_1.98V_27C``
-     - 0.81
-     - 2.1
-     - 1.08
-     - 0.428
-     - 0.702
-     - 0.372
-     - 304
-     - 459
-     - 10.5
-     - 23.8
-   * - ``sf_1.98V_125C``
-     - 0.908
-     - 1.26
-     - 0.653
-     - 0.0699
-     - 0.104
-     - 0.854
-     - 288
-     - 536
-     - 6.17
-     - 35.4
-   * - ``fs_1.62V_-40C``
-     - 0.81
-     - 2.4
-     - 1.04
-     - 0.232
-     - 0.782
-     - 0.423
-     - 309
-     - 294
-     - 9.7
-     - 11.7
-   * - ``fs_1.62V_27C``
-     - 0.854
-     - 1.43
-     - 0.825
-     - 0.0886
-     - 0.466
-     - 0.601
-     - 301
-     - 324
-     - 6.5
-     - 20.3
-   * - ``fs_1.62V_125C``
-     - 0.929
-     - 0.887
-     - 0.516
-     - -0.152 !
-     - 0.00974
-     - 0.872
-     - 285
-     - 411
-     - 3.62
-     - 28.4
-   * - ``fs_1.8V_-40C``
-     - 0.817
-     - 2.86
-     - 1.18
-     - 0.375
-     - 0.918
-     - 0.322
      - 309
      - 362
+     - 10.9
+     - 15.1
+   * - ``ss_1.8V_27C``
+     - 0.862
+     - 1.49
+     - 97.2
+     - 0.897
+     - 0.914
+     - 0.196
+     - 0.54
+     - 0.582
+     - 1.06
+     - 301
+     - 380
+     - 7.42
+     - 24.3
+   * - ``ss_1.8V_125C``
+     - 0.968
+     - 0.833
+     - 10.4
+     - 0.81
+     - 0.538
+     - -0.111 !
+     - -0.0102 !
+     - 1.01
+     - 1.07 !
+     - 285
+     - 495
+     - 3.66
+     - 37.1
+   * - ``ss_1.98V_-40C``
+     - 0.828
+     - 2.98
+     - 295
+     - 1.13
+     - 1.25
+     - 0.48
+     - 0.969
+     - 0.274
+     - 1.08
+     - 309
+     - 435
+     - 12.9
+     - 17.1
+   * - ``ss_1.98V_27C``
+     - 0.873
+     - 1.67
+     - 121
+     - 0.965
+     - 1.04
+     - 0.319
+     - 0.653
+     - 0.544
+     - 1.09
+     - 301
+     - 435
+     - 8.83
+     - 26.4
+   * - ``ss_1.98V_125C``
+     - 0.993
+     - 0.903
+     - 19.6
+     - 0.9
+     - 0.596
+     - -0.0528 !
+     - 0.023
+     - 1.08
+     - 1.1
+     - 285
+     - 555
+     - 4.34
+     - 41.2
+   * - ``ff_1.62V_-40C``
+     - 0.752
+     - 2.98
+     - 295
+     - 1.11
+     - 1.05
+     - 0.32
+     - 0.81
+     - 0.289
+     - 0.986
+     - 311
+     - 330
+     - 11.4
+     - 10.3
+   * - ``ff_1.62V_27C``
+     - 0.781
+     - 1.76
+     - 133
+     - 0.993
+     - 0.887
+     - 0.209
+     - 0.561
+     - 0.435
+     - 0.988
+     - 303
+     - 330
+     - 8.29
+     - 16.7
+   * - ``ff_1.62V_125C``
+     - 0.856
+     - 1.02
+     - 35.6
+     - 0.865
+     - 0.579
+     - -0.0298 !
+     - 0.11
+     - 0.736
+     - 0.982
+     - 288
+     - 400
+     - 4.88
+     - 25.9
+   * - ``ff_1.8V_-40C``
+     - 0.76
+     - 3.5
+     - 364
+     - 1.24
+     - 1.19
+     - 0.456
+     - 0.939
+     - 0.17
+     - 1.01
+     - 311
+     - 409
+     - 13.7
+     - 11.6
+   * - ``ff_1.8V_27C``
+     - 0.789
+     - 2.02
+     - 167
+     - 1.06
+     - 1.02
+     - 0.346
+     - 0.69
+     - 0.366
+     - 1.01
+     - 303
+     - 388
+     - 9.99
+     - 18
+   * - ``ff_1.8V_125C``
+     - 0.879
+     - 1.13
+     - 49.1
+     - 0.968
+     - 0.653
+     - 0.044
+     - 0.161
+     - 0.775
+     - 1.02
+     - 288
+     - 458
+     - 5.76
+     - 29.2
+   * - ``ff_1.98V_-40C``
+     - 0.77
+     - 3.99
+     - 428
+     - 1.4
+     - 1.31
+     - 0.583
+     - 1.06
+     - 0.044
+     - 1.03
+     - 311
+     - 497
+     - 16 !
+     - 13.2
+   * - ``ff_1.98V_27C``
+     - 0.8
+     - 2.25
+     - 198
+     - 1.16
+     - 1.15
+     - 0.47
+     - 0.803
+     - 0.298
+     - 1.04
+     - 303
+     - 454
+     - 11.7
+     - 19.9
+   * - ``ff_1.98V_125C``
+     - 0.896
+     - 1.21
+     - 60.8
+     - 1.05
+     - 0.745
+     - 0.136
+     - 0.236
+     - 0.792
+     - 1.05
+     - 288
+     - 511
+     - 6.75
+     - 31.8
+   * - ``sf_1.62V_-40C``
+     - 0.748
+     - 2.72
+     - 261
+     - 1.01
+     - 1.03
+     - 0.316
+     - 0.775
+     - 0.296
+     - 0.977
+     - 311
+     - 328
+     - 10.8
+     - 11.8
+   * - ``sf_1.62V_27C``
+     - 0.782
+     - 1.59
+     - 111
+     - 0.906
+     - 0.844
+     - 0.188
+     - 0.502
+     - 0.458
+     - 0.979
+     - 304
+     - 337
+     - 7.66
+     - 19.1
+   * - ``sf_1.62V_125C``
+     - 0.867
+     - 0.916
+     - 21.4
+     - 0.803
+     - 0.524
+     - -0.0631 !
+     - 0.0297
+     - 0.787
+     - 0.974
+     - 288
+     - 422
+     - 4.25
+     - 29.3
+   * - ``sf_1.8V_-40C``
+     - 0.756
+     - 3.19
+     - 322
+     - 1.12
+     - 1.16
+     - 0.451
+     - 0.901
+     - 0.188
+     - 1
+     - 311
+     - 403
+     - 13
+     - 13.2
+   * - ``sf_1.8V_27C``
+     - 0.79
+     - 1.82
+     - 141
+     - 0.964
+     - 0.981
+     - 0.324
+     - 0.631
+     - 0.398
+     - 1.01
+     - 304
+     - 391
+     - 9.26
+     - 20.5
+   * - ``sf_1.8V_125C``
+     - 0.89
+     - 1.01
+     - 33.2
+     - 0.897
+     - 0.592
+     - 0.00449
+     - 0.074
+     - 0.837
+     - 1.01
+     - 288
+     - 480
+     - 5.05
+     - 32.9
+   * - ``sf_1.98V_-40C``
+     - 0.767
+     - 3.63
+     - 380
+     - 1.26
+     - 1.28
+     - 0.574
+     - 1.01
+     - 0.0754
+     - 1.02
+     - 311
+     - 486
+     - 15.2 !
+     - 15
+   * - ``sf_1.98V_27C``
+     - 0.801
+     - 2.03
+     - 168
+     - 1.05
+     - 1.1
+     - 0.447
+     - 0.742
+     - 0.341
+     - 1.03
+     - 304
+     - 454
+     - 10.8
+     - 22.5
+   * - ``sf_1.98V_125C``
+     - 0.909
+     - 1.08
+     - 43.4
+     - 0.98
+     - 0.671
+     - 0.084
+     - 0.134
+     - 0.873
+     - 1.04
+     - 288
+     - 536
+     - 5.92
+     - 36
+   * - ``fs_1.62V_-40C``
+     - 0.811
+     - 2.44
+     - 223
+     - 0.999
+     - 1.03
+     - 0.238
+     - 0.781
+     - 0.437
+     - 1.04
+     - 309
+     - 296
+     - 9.65
+     - 11.6
+   * - ``fs_1.62V_27C``
+     - 0.848
+     - 1.45
+     - 92.7
+     - 0.919
+     - 0.841
+     - 0.1
+     - 0.496
+     - 0.586
+     - 1.04
+     - 301
+     - 319
+     - 6.72
+     - 19.3
+   * - ``fs_1.62V_125C``
+     - 0.924
+     - 0.859
+     - 13.8
+     - 0.77
+     - 0.553
+     - -0.119 !
+     - 0.0632
+     - 0.866
+     - 1.04
+     - 285
+     - 403
+     - 3.73
+     - 28.4
+   * - ``fs_1.8V_-40C``
+     - 0.818
+     - 2.9
+     - 284
+     - 1.1
+     - 1.17
+     - 0.376
+     - 0.911
+     - 0.338
+     - 1.07
+     - 309
+     - 365
      - 11.7
      - 12.9
    * - ``fs_1.8V_27C``
-     - 0.865
+     - 0.855
      - 1.68
-     - 0.951
-     - 0.215
-     - 0.582
-     - 0.563
+     - 122
+     - 0.973
+     - 0.981
+     - 0.24
+     - 0.628
+     - 0.533
+     - 1.07
      - 301
-     - 376
-     - 8
-     - 22.2
+     - 368
+     - 8.28
+     - 20.7
    * - ``fs_1.8V_125C``
      - 0.95
-     - 1.03
-     - 0.596
-     - -0.073 !
-     - 0.0675
-     - 0.914
-     - 285
-     - 463
-     - 4.57
-     - 31.7
-   * - ``fs_1.98V_-40C``
-     - 0.824
-     - 3.3
-     - 1.32
-     - 0.517
-     - 1.05
-     - 0.207
-     - 309
-     - 439
-     - 13.8
-     - 14.1
-   * - ``fs_1.98V_27C``
-     - 0.875
-     - 1.93
-     - 1.08
-     - 0.341
-     - 0.698
-     - 0.516
-     - 301
-     - 434
-     - 9.49
-     - 24.1
-   * - ``fs_1.98V_125C``
-     - 0.97
-     - 1.16
-     - 0.676
-     - 0.00717
-     - 0.127
-     - 0.952
-     - 285
-     - 517
-     - 5.51
-     - 34.9
-   * - ``ss_rc_high_1.62V_-40C``
-     - 0.781
-     - 2.72
-     - 1.05
-     - 0.263
-     - 0.808
-     - 0.366
-     - 242
-     - 266
-     - 10.4
-     - 9.67
-   * - ``ss_rc_high_1.62V_27C``
-     - 0.816
-     - 1.61
-     - 0.854
-     - 0.139
-     - 0.519
-     - 0.522
-     - 236
-     - 281
-     - 7.19
-     - 16.9
-   * - ``ss_rc_high_1.62V_125C``
-     - 0.883
-     - 0.992
-     - 0.544
-     - -0.101 !
-     - 0.0679
-     - 0.791
-     - 224
-     - 351
-     - 4.21
-     - 24.4
-   * - ``ss_rc_high_1.8V_-40C``
-     - 0.787
-     - 3.25
-     - 1.19
-     - 0.408
-     - 0.947
-     - 0.253
-     - 242
-     - 329
-     - 12.5
-     - 10.6
-   * - ``ss_rc_high_1.8V_27C``
-     - 0.825
-     - 1.9
-     - 0.984
-     - 0.27
-     - 0.64
-     - 0.472
-     - 236
-     - 329
-     - 8.75
-     - 18.4
-   * - ``ss_rc_high_1.8V_125C``
-     - 0.902
-     - 1.15
-     - 0.629
-     - -0.0153 !
-     - 0.134
-     - 0.82
-     - 224
-     - 396
-     - 5.22
-     - 27.1
-   * - ``ss_rc_high_1.98V_-40C``
-     - 0.794
-     - 3.76
-     - 1.34
-     - 0.553
-     - 1.09
-     - 0.125
-     - 242
-     - 399
-     - 14.7
-     - 11.7
-   * - ``ss_rc_high_1.98V_27C``
-     - 0.835
-     - 2.18
-     - 1.11
-     - 0.399
-     - 0.76
-     - 0.412
-     - 236
-     - 381
-     - 10.3
-     - 19.9
-   * - ``ss_rc_high_1.98V_125C``
-     - 0.921
-     - 1.3
-     - 0.716
-     - 0.0714
-     - 0.203
-     - 0.846
-     - 224
-     - 443
-     - 6.23
-     - 29.8
-   * - ``ff_rc_low_1.62V_-40C``
-     - 0.788
-     - 2.21
-     - 0.988
-     - 0.249
-     - 0.708
-     - 0.382
-     - 411
-     - 370
-     - 9.55
-     - 16
-   * - ``ff_rc_low_1.62V_27C``
-     - 0.847
-     - 1.3
-     - 0.744
-     - 0.0718
-     - 0.344
-     - 0.614
-     - 401
-     - 419
-     - 6.14
-     - 27.3
-   * - ``ff_rc_low_1.62V_125C``
-     - 0.939
-     - 0.804
-     - 0.449
-     - -0.157 !
-     - -0.117 !
-     - 0.93
-     - 380
-     - 534
-     - 3.07
-     - 37.3
-   * - ``ff_rc_low_1.8V_-40C``
-     - 0.796
-     - 2.59
-     - 1.13
-     - 0.389
-     - 0.841
-     - 0.291
-     - 411
-     - 449
-     - 11.5
-     - 17.6
-   * - ``ff_rc_low_1.8V_27C``
-     - 0.859
-     - 1.51
-     - 0.866
-     - 0.194
-     - 0.454
-     - 0.588
-     - 401
-     - 480
-     - 7.53
-     - 29.7
-   * - ``ff_rc_low_1.8V_125C``
-     - 0.958
-     - 0.922
-     - 0.51
-     - -0.0966 !
-     - -0.0753 !
-     - 0.97
-     - 380
-     - 595
-     - 4.01
-     - 40.6
-   * - ``ff_rc_low_1.98V_-40C``
-     - 0.803
-     - 2.95
-     - 1.27
-     - 0.529
-     - 0.972
-     - 0.188
-     - 411
-     - 537
-     - 13.4
-     - 19.2
-   * - ``ff_rc_low_1.98V_27C``
+     - 0.953
+     - 26.3
      - 0.87
-     - 1.72
-     - 0.987
-     - 0.315
-     - 0.564
-     - 0.554
-     - 401
-     - 546
-     - 8.92
-     - 32.1
-   * - ``ff_rc_low_1.98V_125C``
-     - 0.981
-     - 1.04
-     - 0.565
-     - -0.0412 !
-     - -0.0429 !
+     - 0.616
+     - -0.0552 !
+     - 0.101
+     - 0.923
+     - 1.07
+     - 285
+     - 461
+     - 4.49
+     - 32.2
+   * - ``fs_1.98V_-40C``
+     - 0.828
+     - 3.33
+     - 341
+     - 1.23
+     - 1.3
+     - 0.504
      - 1.03
+     - 0.232
+     - 1.09
+     - 309
+     - 443
+     - 13.9
+     - 14.6
+   * - ``fs_1.98V_27C``
+     - 0.865
+     - 1.88
+     - 149
+     - 1.05
+     - 1.11
+     - 0.367
+     - 0.745
+     - 0.48
+     - 1.1
+     - 301
+     - 426
+     - 9.82
+     - 22.5
+   * - ``fs_1.98V_125C``
+     - 0.974
+     - 1.03
+     - 37
+     - 0.973
+     - 0.679
+     - 0.00804
+     - 0.14
+     - 0.982
+     - 1.11
+     - 285
+     - 522
+     - 5.23
+     - 36.1
+   * - ``ss_rc_high_1.62V_-40C``
+     - 0.783
+     - 2.76
+     - 265
+     - 0.953
+     - 1.04
+     - 0.27
+     - 0.804
+     - 0.381
+     - 1.01
+     - 242
+     - 268
+     - 10.3
+     - 9.77
+   * - ``ss_rc_high_1.62V_27C``
+     - 0.811
+     - 1.64
+     - 118
+     - 0.883
+     - 0.868
+     - 0.15
+     - 0.545
+     - 0.512
+     - 1.01
+     - 236
+     - 278
+     - 7.38
+     - 16
+   * - ``ss_rc_high_1.62V_125C``
+     - 0.876
+     - 0.971
+     - 28.7
+     - 0.765
+     - 0.579
+     - -0.07 !
+     - 0.123
+     - 0.772
+     - 1
+     - 224
+     - 342
+     - 4.36
+     - 24
+   * - ``ss_rc_high_1.8V_-40C``
+     - 0.79
+     - 3.29
+     - 336
+     - 1.06
+     - 1.18
+     - 0.406
+     - 0.933
+     - 0.275
+     - 1.03
+     - 242
+     - 332
+     - 12.4
+     - 11
+   * - ``ss_rc_high_1.8V_27C``
+     - 0.818
+     - 1.9
+     - 152
+     - 0.94
+     - 1.01
+     - 0.288
+     - 0.676
+     - 0.452
+     - 1.04
+     - 236
+     - 324
+     - 8.99
+     - 17.2
+   * - ``ss_rc_high_1.8V_125C``
+     - 0.899
+     - 1.08
+     - 43.1
+     - 0.861
+     - 0.649
+     - 0.000414
+     - 0.17
+     - 0.816
+     - 1.04
+     - 224
+     - 392
+     - 5.19
+     - 27.2
+   * - ``ss_rc_high_1.98V_-40C``
+     - 0.8
+     - 3.79
+     - 401
+     - 1.21
+     - 1.3
+     - 0.53
+     - 1.05
+     - 0.163
+     - 1.06
+     - 242
+     - 403
+     - 14.7
+     - 12.5
+   * - ``ss_rc_high_1.98V_27C``
+     - 0.829
+     - 2.14
+     - 183
+     - 1.02
+     - 1.13
+     - 0.412
+     - 0.79
+     - 0.393
+     - 1.06
+     - 236
+     - 377
+     - 10.6
+     - 19
+   * - ``ss_rc_high_1.98V_125C``
+     - 0.918
+     - 1.17
+     - 55.6
+     - 0.947
+     - 0.731
+     - 0.0822
+     - 0.233
+     - 0.847
+     - 1.07
+     - 224
+     - 440
+     - 6.08
+     - 30.1
+   * - ``ff_rc_low_1.62V_-40C``
+     - 0.786
+     - 2.25
+     - 198
+     - 1.05
+     - 0.993
+     - 0.261
+     - 0.718
+     - 0.383
+     - 1.01
+     - 411
+     - 371
+     - 9.68
+     - 15.5
+   * - ``ff_rc_low_1.62V_27C``
+     - 0.838
+     - 1.31
+     - 73.5
+     - 0.951
+     - 0.773
+     - 0.0948
+     - 0.391
+     - 0.586
+     - 1.02
+     - 401
+     - 409
+     - 6.41
+     - 25.8
+   * - ``ff_rc_low_1.62V_125C``
+     - unreachable !
+     - 0.745
+     - -1.25 !
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - ``ff_rc_low_1.8V_-40C``
+     - 0.795
+     - 2.62
+     - 247
+     - 1.16
+     - 1.13
+     - 0.395
+     - 0.843
+     - 0.293
+     - 1.04
+     - 411
+     - 451
+     - 11.7
+     - 17.2
+   * - ``ff_rc_low_1.8V_27C``
+     - 0.846
+     - 1.49
+     - 96.8
+     - 1.01
+     - 0.908
+     - 0.23
+     - 0.518
+     - 0.543
+     - 1.05
+     - 401
+     - 466
+     - 7.88
+     - 27.5
+   * - ``ff_rc_low_1.8V_125C``
+     - 0.971
+     - 0.814
+     - 7.85
+     - 0.908
+     - 0.515
+     - -0.0944 !
+     - -0.0697 !
+     - 1.03
+     - 1.05 !
      - 380
-     - 664
-     - 4.84
-     - 44.8
+     - 608
+     - 3.71
+     - 42.8
+   * - ``ff_rc_low_1.98V_-40C``
+     - 0.805
+     - 2.96
+     - 292
+     - 1.3
+     - 1.25
+     - 0.519
+     - 0.957
+     - 0.198
+     - 1.06
+     - 411
+     - 541
+     - 13.7
+     - 19.4
+   * - ``ff_rc_low_1.98V_27C``
+     - 0.857
+     - 1.65
+     - 118
+     - 1.08
+     - 1.03
+     - 0.352
+     - 0.629
+     - 0.503
+     - 1.08
+     - 401
+     - 533
+     - 9.31
+     - 29.9
+   * - ``ff_rc_low_1.98V_125C``
+     - 0.997
+     - 0.872
+     - 15.5
+     - 1.01
+     - 0.569
+     - -0.0402 !
+     - -0.0418 !
+     - 1.1
+     - 1.09 !
+     - 380
+     - 680
+     - 4.38
+     - 47.5
 
-The grid has 63 points, 17 with a missed limit, weakest ss_1.62V_125C.
+The grid has 63 points, 15 with a missed limit, weakest ss_1.62V_125C.

@@ -3,8 +3,9 @@ import shutil
 
 import pytest
 
-from isoquart import equations, predict, sizes
+from isoquart import equations, fits, predict, sizes
 from isoquart.equations import Core, DesignError, Load, Mos, Point
+from isoquart.fits import FitError
 from isoquart.sizes import SizesError
 
 from conftest import ROOT
@@ -134,7 +135,7 @@ def test_two_poles_by_hand():
 
 # BAD INPUTS
 def test_unknown_corner():
-    with pytest.raises(DesignError, match="unknown corner 'nokit_corner'"):
+    with pytest.raises(DesignError, match="unknown corner 'nokit_corner'.*grid point"):
         equations.corner(LIMITS, "nokit_corner")
 
 
@@ -147,10 +148,86 @@ def test_missing_fit(tmp_path):
         equations.build(sizes.load(SIZES), point, tmp_path, equations.targets(TARGETS))
 
 
-def test_grid_point_without_fit(tmp_path):
-    point = Point("odd", "tt", "typ", 1.8, 85)
-    with pytest.raises(DesignError, match="no fit at temp = 85"):
-        equations.build(sizes.load(SIZES), point, FITS, equations.targets(TARGETS))
+# RANGE OF THE TOOL
+@pytest.mark.parametrize("vdd, temp", [(1.62, -40), (1.98, 125), (1.7, 85), (1.8, -20)])
+def test_answers_inside_the_range(vdd, temp):
+    core = equations.build(sizes.load(SIZES), equations.at(equations.corner(LIMITS, "tt"), vdd, temp), FITS,
+                           equations.targets(TARGETS))
+    assert core.lock()[0] > core.input_device.vt
+
+
+@pytest.mark.parametrize("vdd, temp, message", [
+    (1.619, 27, "supply 1.619"), (1.981, 27, "supply 1.981"), (1.8, -40.1, "temperature -40.1"),
+    (1.8, 125.1, "temperature 125.1"), (1.5, 27, "supply 1.5"), (1.8, 130, "temperature 130")])
+def test_refused_outside_the_range(vdd, temp, message):
+    with pytest.raises(DesignError, match=message):
+        equations.at(equations.corner(LIMITS, "tt"), vdd, temp)
+    with pytest.raises(DesignError, match=message):
+        equations.build(sizes.load(SIZES), Point("odd", "tt", "typ", vdd, temp), FITS, equations.targets(TARGETS))
+
+
+def test_grid_point_names_pass_back():
+    for point in equations.grid(LIMITS)[:5]:
+        assert equations.corner(LIMITS, point.name) == point
+
+
+def test_missing_tables(tmp_path):
+    with pytest.raises(DesignError, match="make tables"):
+        equations.build(sizes.load(SIZES), equations.corner(LIMITS, "tt"), FITS, equations.targets(TARGETS),
+                        table_folder=tmp_path)
+
+
+# TERMS BETWEEN THE FITTED TEMPERATURES
+def test_fitted_terms_between_temperatures():
+    table = fits.load(FITS, "nfet_01v8")
+    cold, warm = (table.entry(process="ff", temp=t, l=1.0, w=2.0) for t in (-40, 27))
+    middle = equations.fitted_terms(table, "ff", -6.5, 1.0, 2.0)
+    for name in ("vt", "kprime", "cgate_per_w"):
+        assert middle[name] == pytest.approx(0.5 * (cold[name] + warm[name]), rel=1e-9)
+    assert equations.fitted_terms(table, "ff", 27, 1.0, 2.0)["vt"] == pytest.approx(warm["vt"], rel=1e-12)
+    with pytest.raises(FitError, match="length 8"):
+        equations.fitted_terms(table, "ff", 27, 8.0, 2.0)
+
+
+def test_resistor_between_temperatures_follows_the_kit_law():
+    # value(T) = value(27 C) (1 + tc1 d + tc2 d^2), worked by hand from the typical entry at 27 C
+    table = fits.load(FITS, "res_high_po")
+    typical = table.entry(corner="typ", temp=27)
+    entry = equations.at_temperature(table, {"corner": "typ"}, 76)
+    d = 76 - 27
+    assert entry["rsh"] == pytest.approx(typical["rsh"] * (1 + typical["tc1"] * d + typical["tc2"] * d * d),
+                                         rel=1e-4)
+    with pytest.raises(FitError, match="outside the fitted"):
+        equations.at_temperature(table, {"corner": "typ"}, 126)
+
+
+# LOCK MARGIN AND ITS DERATE
+def test_lock_margin_is_derated():
+    core = _ideal()
+    assert core.lock_margin(0.9) == pytest.approx(0.9 / 0.75 - 1)
+    core.peak_error = 0.1
+    assert core.lock_margin(0.9) == pytest.approx(0.9 * 0.9 / 0.75 - 1)
+    # just past the target once derated
+    assert core.lock_margin(0.75 / 0.9 * 1.001) > 0 > core.lock_margin(0.75 / 0.9 * 0.999)
+
+
+def test_committed_derate_reads():
+    assert 0 <= equations.peak_error(ROOT / "design" / "peak_error.toml") < 0.1
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "can't read"),
+    ("derate = 0.01\n", "not written by"),
+    ("# Written by `isoquart k-check --peak`\nderate = 0.6\n", "from 0 to 0.5"),
+    ("# Written by `isoquart k-check --peak`\nderate = 'x'\n", "from 0 to 0.5"),
+    ("# Written by `isoquart k-check --peak`\n[[[\n", "not valid TOML"),
+])
+def test_bad_derate(tmp_path, text, message):
+    path = tmp_path / "peak_error.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(DesignError, match=message):
+        equations.peak_error(path)
 
 
 def test_garbled_sizes(tmp_path):
@@ -195,21 +272,10 @@ def test_grid_covers_the_hot_low_res_low_point():
 # GENERATED GRID OF THE NOTES
 def test_grid_table_in_step():
     design, targets = sizes.load(SIZES), equations.targets(TARGETS)
-    cores = [equations.build(design, point, FITS, targets) for point in equations.grid(LIMITS)]
+    derate = equations.peak_error(ROOT / "design" / "peak_error.toml")
+    cores = [equations.build(design, point, FITS, targets, derate=derate) for point in equations.grid(LIMITS)]
     rows = [(core.point, *predict.figures(core)) for core in cores]
     text = predict.rst_table(rows, equations.weakest(cores).point.name)
     assert text in (ROOT / "doc" / "predict_grid.rst").read_text()
 
 
-# WEAK-INVERSION TAIL
-def test_tail_meets_the_square_law():
-    device = Mos(4.0, 1.0, 2, 0.5, 1e-4, 0.2, 0.0, 6e-15, 5e-16, 3.6e-3, 1e-3, edge=0.067)
-    edge, step = 0.5 + 0.067, 1e-7
-    assert device.saturated(edge - step) == pytest.approx(device.saturated(edge + step), rel=1e-4)
-    below = (device.saturated(edge - step) - device.saturated(edge - 3 * step)) / (2 * step)
-    above = (device.saturated(edge + 3 * step) - device.saturated(edge + step)) / (2 * step)
-    assert below == pytest.approx(above, rel=1e-3)
-    # without mobility degradation, one n kT/q lower the current falls by e
-    plain = Mos(4.0, 1.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, 3.6e-3, 1e-3, edge=0.067)
-    assert plain.saturated(edge - 0.0335) / plain.saturated(edge) == pytest.approx(math.exp(-1), rel=1e-9)
-    assert Mos(4.0, 1.0, 2, 0.5, 1e-4, 0.2, 0.0, 6e-15, 5e-16, 3.6e-3, 1e-3).saturated(0.45) == 0.0

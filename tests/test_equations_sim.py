@@ -9,6 +9,7 @@ from conftest import ROOT, build_netlists
 KIT = "sky130A"
 LIMITS = ROOT / "signoff" / "multiplier.limits.toml"
 CORNERS = ("tt", "ss_hot_low_rc_high")
+OFFSET_CORNERS = ("tt", "ff_cold_high")  # the output-stage gain, and with it the offset, peaks at the cold fast corner
 INPUT_CORNERS = ((1, 1), (1, -1), (-1, 1), (-1, -1))  # signs of vx and vy at full scale
 NODES = ("n1", "n2", "n3", "n4", "outp", "outn")
 FREQUENCIES = {"bandwidth": lambda core: core.bandwidth(),
@@ -89,7 +90,7 @@ def cores():
     design = sizes.load(ROOT / "design" / "sizes.toml")
     targets = equations.targets(ROOT / "design" / "multiplier.toml")
     found = {}
-    for name in CORNERS:
+    for name in CORNERS + OFFSET_CORNERS:
         core = equations.build(design, equations.corner(LIMITS, name), ROOT / "design" / "fits", targets)
         found[name] = (core, core.lock()[0])
     return found
@@ -100,10 +101,8 @@ def simulated(cores, tmp_path_factory):
     """Every deck once, in parallel."""
     build = tmp_path_factory.mktemp("build")
     netlist = build_netlists(build) / "multiplier_core.spice"
-    sweeps = [spice.Sweep(name, core_deck(core, vcm, netlist, operating_points=name == "tt"))
-              for name, (core, vcm) in cores.items()]
-    core, vcm = cores["tt"]
-    sweeps.append(spice.Sweep("offset", offset_deck(core, vcm, netlist), seed=SEED))
+    sweeps = [spice.Sweep(name, core_deck(*cores[name], netlist, operating_points=name == "tt")) for name in CORNERS]
+    sweeps += [spice.Sweep(f"offset_{name}", offset_deck(*cores[name], netlist), seed=SEED) for name in OFFSET_CORNERS]
     folders = spice.run(sweeps, tmp_path_factory.mktemp("runs"), progress=False)
     return {name: spice.printed(folder) for name, folder in folders.items()}
 
@@ -149,8 +148,12 @@ def test_supply_current(cores, simulated):
 
 
 # OFFSET
-def test_offset_sigma(cores, simulated):
-    core, vcm = cores["tt"]
-    offsets = [figure(simulated, "offset", f"offset{k}") for k in range(1, SAMPLES + 1)]
+@pytest.mark.parametrize("corner", OFFSET_CORNERS)
+def test_offset_sigma(cores, simulated, corner):
+    core, vcm = cores[corner]
+    offsets = [figure(simulated, f"offset_{corner}", f"offset{k}") for k in range(1, SAMPLES + 1)]
     assert len(set(offsets)) == SAMPLES, "the instances share one mismatch draw"
-    assert core.offset_sigma(vcm) == pytest.approx(statistics.stdev(offsets), rel=OFFSET_TOLERANCE)
+    tool, samples = core.offset_sigma(vcm), statistics.stdev(offsets)
+    print(f"{corner}: tool {tool * 1e3:.3f} mV, {SAMPLES} samples {samples * 1e3:.3f} mV, "
+          f"{(tool / samples - 1) * 100:+.1f} %")
+    assert tool == pytest.approx(samples, rel=OFFSET_TOLERANCE)

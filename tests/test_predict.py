@@ -1,35 +1,127 @@
+import subprocess
+import sys
+import tomllib
+
 import pytest
 
 from isoquart import equations, kcheck, sizes, spice
+from isoquart.cli import parser
 from isoquart.kit import KitError
 from isoquart.spice import SweepError
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 LIMITS = ROOT / "signoff" / "multiplier.limits.toml"
-KNOWN_MISSES = {
-    "ff_cold_high": "+12.4 % with the hand sizes: at 1.98 V and -40 C the low input devices sit barely above "
-                    "threshold at full scale, where the tool has only the square law",
-}
+SIZES = ROOT / "design" / "sizes.toml"
+FITS = ROOT / "design" / "fits"
+TARGETS = ROOT / "design" / "multiplier.toml"
+PEAK = ROOT / "design" / "peak_error.toml"
+BETWEEN = (-20, 76)
+CORNERS = [point.name for point in equations.corners(LIMITS)]
+AIM_PCT = 3.0  # our own aim, under the specification's 10 %
+
+
+def _report(rows):
+    for row in rows:
+        print(f"{row.point.name}: tool {row.k_tool:.4f}, ngspice {row.k_sim:.4f}, {row.error_pct:+.2f} %")
 
 
 @pytest.fixture(scope="module")
 def rows(netlists, tmp_path_factory):
-    found = kcheck.run(sizes.load(ROOT / "design" / "sizes.toml"), equations.corners(LIMITS), ROOT / "design" / "fits",
-                       equations.targets(ROOT / "design" / "multiplier.toml"), netlists / "multiplier_core.spice",
+    points = equations.corners(LIMITS)
+    points += [equations.at(point, temp=temp) for temp in BETWEEN for point in equations.corners(LIMITS)]
+    found = kcheck.run(sizes.load(SIZES), points, FITS, equations.targets(TARGETS), netlists / "multiplier_core.spice",
                        tmp_path_factory.mktemp("k"))
+    _report(found)
     return {row.point.name: row for row in found}
 
 
-# K AGAINST NGSPICE AT EVERY CORNER
-@pytest.mark.parametrize("name", [
-    pytest.param(point.name, marks=pytest.mark.xfail(strict=False, reason=KNOWN_MISSES[point.name]))
-    if point.name in KNOWN_MISSES else point.name
-    for point in equations.corners(LIMITS)])
-def test_k_against_ngspice(rows, name):
-    row = rows[name]
+@pytest.fixture(scope="module")
+def moderate(tmp_path_factory):
+    found = kcheck.run(sizes.load(CASES / "moderate_inversion.toml"), equations.corners(LIMITS), FITS,
+                       equations.targets(TARGETS), CASES / "moderate_inversion_core.spice",
+                       tmp_path_factory.mktemp("moderate"))
+    _report(found)
+    return {row.point.name: row for row in found}
+
+
+@pytest.fixture(scope="module")
+def peaks(netlists, tmp_path_factory):
+    return kcheck.run_peak(sizes.load(SIZES), kcheck.peak_points(LIMITS), FITS, equations.targets(TARGETS),
+                           netlists / "multiplier_core.spice", tmp_path_factory.mktemp("peak"))
+
+
+# K AGAINST NGSPICE AT EVERY CORNER, AND BETWEEN THE SWEPT TEMPERATURES
+def _name(corner, temp=None):
+    point = equations.corner(LIMITS, corner)
+    return point.name if temp is None else equations.at(point, temp=temp).name
+
+
+@pytest.mark.parametrize("temp", [None, *BETWEEN])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_k_against_ngspice(rows, corner, temp):
+    row = rows[_name(corner, temp)]
     assert row.k_tool == pytest.approx(0.75, rel=1e-3)
-    assert abs(row.error_pct) <= kcheck.LIMIT_PCT, f"{name}: tool {row.k_tool:.4f}, ngspice {row.k_sim:.4f}"
+    assert abs(row.error_pct) <= kcheck.LIMIT_PCT, f"tool {row.k_tool:.4f}, ngspice {row.k_sim:.4f}"
+    assert abs(row.error_pct) <= AIM_PCT, f"past our aim: tool {row.k_tool:.4f}, ngspice {row.k_sim:.4f}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_moderate_inversion_case(moderate, corner):
+    row = moderate[corner]
+    assert row.k_tool == pytest.approx(0.75, rel=1e-3)
+    assert abs(row.error_pct) <= AIM_PCT, f"tool {row.k_tool:.4f}, ngspice {row.k_sim:.4f}"
+
+
+def test_moderate_inversion_case_is_near_moderate_inversion():
+    # the case is only a case if its input devices sit below strong inversion somewhere
+    design, targets = sizes.load(CASES / "moderate_inversion.toml"), equations.targets(TARGETS)
+    levels = []
+    for point in equations.corners(LIMITS):
+        core = equations.build(design, point, FITS, targets)
+        levels.append(core.inversion(core.lock()[0]))
+    assert min(levels) < 3
+
+
+# K PEAK AT THE HOT, LOW-SUPPLY POINTS
+def test_peaks_against_ngspice(peaks):
+    assert len(peaks) == 7
+    for row in peaks:
+        print(f"{row.point.name}: tool {row.k_tool:.4f} at {row.vcm_tool:.3f} V, ngspice {row.k_sim:.4f} at "
+              f"{row.vcm_sim:.3f} V, {row.error_pct:+.2f} %, derated lock margin {row.margin_pct:+.1f} %")
+        assert abs(row.error_pct) <= AIM_PCT
+        assert abs(row.vcm_tool - row.vcm_sim) < 0.02
+
+
+def test_committed_derate_in_step(peaks):
+    assert equations.peak_error(PEAK) == pytest.approx(kcheck.worst_overstatement(peaks), abs=2e-4)
+    committed = tomllib.loads(PEAK.read_text())["point"]
+    assert [entry["name"] for entry in committed] == [row.point.name for row in peaks]
+
+
+def test_worst_overstatement_in_both_orders():
+    point = equations.corner(LIMITS, "tt")
+    high = kcheck.PeakRow(point, 0.9, 0.80, 0.9, 0.78, 0.0)
+    low = kcheck.PeakRow(point, 0.9, 0.79, 0.9, 0.78, 0.0)
+    under = kcheck.PeakRow(point, 0.9, 0.70, 0.9, 0.78, 0.0)
+    assert kcheck.worst_overstatement([high, low]) == kcheck.worst_overstatement([low, high]) == \
+        pytest.approx(0.80 / 0.78 - 1)
+    assert kcheck.worst_overstatement([under]) == 0.0
+    with pytest.raises(SweepError, match="no peak"):
+        kcheck.worst_overstatement([])
+
+
+def test_peak_of_a_curve():
+    curve = [(0.80 + 0.01 * i, 1 - (0.80 + 0.01 * i - 0.853) ** 2) for i in range(11)]
+    vcm, k = kcheck.peak_of(curve)
+    assert vcm == pytest.approx(0.853, abs=1e-9) and k == pytest.approx(1.0, abs=1e-12)
+    assert kcheck.peak_of(list(reversed(curve)))[1] == pytest.approx(1.0, abs=1e-12)
+    with pytest.raises(SweepError, match="end of the scan"):
+        kcheck.peak_of(curve[:4])
+    with pytest.raises(SweepError, match="end of the scan"):
+        kcheck.peak_of(list(reversed(curve[:4])))
+    with pytest.raises(SweepError, match="fewer than three"):
+        kcheck.peak_of(curve[:2])
 
 
 # THE MEASUREMENT ITSELF
@@ -50,6 +142,25 @@ def test_deck_measures_a_known_product(tmp_path, k):
     assert kcheck.read_k(folder) == pytest.approx(k, rel=1e-6)
 
 
+PEAKED_CORE = """.subckt multiplier_core xp xn yp yn vcm outp outn vdd vss
+boutp outp vss v = v(vcm) + 0.5 * (0.75 - (v(vcm) - 0.9) * (v(vcm) - 0.9)) * (v(xp) - v(xn)) * (v(yp) - v(yn))
+boutn outn vss v = v(vcm) - 0.5 * (0.75 - (v(vcm) - 0.9) * (v(vcm) - 0.9)) * (v(xp) - v(xn)) * (v(yp) - v(yn))
+.ends
+"""
+
+
+def test_peak_deck_measures_a_known_peak(tmp_path):
+    # K of 0.75 - (vcm - 0.9)^2 peaks at 0.9 V; a swapped sign or a factor of 2 lands far from it
+    netlist = tmp_path / "ideal.spice"
+    netlist.write_text(PEAKED_CORE)
+    point = equations.corner(LIMITS, "tt")
+    deck = kcheck.peak_deck("sky130A", point, netlist, 0.78, 1.02, 0.2)
+    folder = spice.run_one(spice.Sweep("peak", deck, ["curve.txt"]), tmp_path)
+    curve = [tuple(row) for row in spice.read_table(folder / "curve.txt", 2)]
+    vcm, k = kcheck.peak_of(curve)
+    assert vcm == pytest.approx(0.9, abs=1e-6) and k == pytest.approx(0.75, rel=1e-6)
+
+
 def test_deck_of_unknown_kit(tmp_path):
     with pytest.raises(KitError, match="nokit"):
         kcheck.deck("nokit", equations.corner(LIMITS, "tt"), tmp_path / "core.spice", 0.8, 0.2)
@@ -66,6 +177,58 @@ def test_bad_run_output(tmp_path, log, message):
         (tmp_path / "ngspice.log").write_text(log)
     with pytest.raises(SweepError, match=message):
         kcheck.read_k(tmp_path)
+
+
+# THE COMMAND
+def _run(*words):
+    return subprocess.run([sys.executable, "-m", "isoquart.cli", *words], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("words, message", [
+    (("predict", "--corner", "tt", "--vdd", "1.5"), "supply 1.5 V is outside"),
+    (("predict", "--corner", "tt", "--temp", "130"), "temperature 130.0 C is outside"),
+    (("predict", "--corner", "tt", "--temp", "-40.5"), "temperature -40.5 C is outside"),
+    (("predict", "--grid", "--vdd", "1.8"), "leave out --vdd"),
+    (("predict",), "needs --corner"),
+    (("k-check", "--netlist", "build/none.spice"), "make netlists"),
+    (("k-check", "--write", "x.toml"), "goes with --peak"),
+    (("predict", "--corner", "tt", "--tables", "build/none"), "make tables"),
+])
+def test_command_refuses(words, message):
+    run = _run(*words)
+    assert run.returncode == 2 and message in run.stderr and "Traceback" not in run.stderr, run.stderr
+
+
+def test_command_answers_between_temperatures(tmp_path):
+    run = _run("predict", "--corner", "tt", "--vdd", "1.7", "--temp", "85", "--rst", str(tmp_path / "one.rst"))
+    assert run.returncode == 0, run.stderr
+    assert "point = tt_1.7V_85C" in run.stdout and "k_target = 0.75 1/V (held" in run.stdout
+    assert "\nk = " not in run.stdout
+    assert "``tt_1.7V_85C``" in (tmp_path / "one.rst").read_text()
+
+
+def test_grid_of_one_corner_and_a_point_passed_back():
+    run = _run("predict", "--grid", "--corner", "ff_cold_high")
+    assert run.returncode == 0, run.stderr
+    names = [line.split(" | ")[0] for line in run.stdout.splitlines()[1:] if " | " in line]
+    assert len(names) == 9 and all(name.startswith("ff_1") for name in names)
+    again = _run("predict", "--corner", names[0].split()[0])
+    assert again.returncode == 0 and f"point = {names[0].split()[0]}" in again.stdout
+
+
+def test_grid_into_a_closed_pipe():
+    run = subprocess.run(f"{sys.executable} -m isoquart.cli predict --grid | head -1", shell=True, cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0 and "Traceback" not in run.stderr, run.stderr
+
+
+def test_every_option_has_help():
+    top = parser()
+    commands = next(action for action in top._actions if action.dest == "command").choices
+    for name, command in commands.items():
+        for action in command._actions:
+            assert action.help, f"{name} {action.option_strings} has no help"
+    assert "(default: build/tables)" in " ".join(_run("predict", "--help").stdout.split())
 
 
 def test_table_marks_the_miss():

@@ -76,9 +76,12 @@ def test_writer_changes_only_sizes(tmp_path):
     (tmp_path / "sizes.toml").write_text(SIZES.replace("w = 4.0 ", "w = 6.0 ").replace("segment_l = 15.19", "segment_l = 12.5"))
     assert main(["schematic", "--sizes", str(tmp_path / "sizes.toml"), "--folder", str(tmp_path)]) == 0
     after = (tmp_path / "input_combiner.sch").read_text()
-    assert after.count("W=6") == 2 and after.count("L=12.5") == 4
+    # 6 um in two fingers: each finger its own device of 3 um, with the shared diffusion of the layout
+    assert after.count("W=3\n") == 2 and after.count("mult=2\n") == 2 and after.count("L=12.5") == 4
+    assert after.count("ad=0.435\n") == 2 and after.count("as=0.87\n") == 2
+    assert after.count("pd=3.29\n") == 2 and after.count("ps=6.58\n") == 2
     changed = [(a, b) for a, b in zip(before.splitlines(), after.splitlines()) if a != b]
-    assert len(changed) == 6 and len(before.splitlines()) == len(after.splitlines())
+    assert len(changed) == 14 and len(before.splitlines()) == len(after.splitlines())
     assert main(["schematic", "--sizes", str(tmp_path / "sizes.toml"), "--folder", str(tmp_path), "--check"]) == 0
 
 
@@ -97,6 +100,18 @@ def test_check_mode_reports_stale(tmp_path):
     (tmp_path / "sizes.toml").write_text(SIZES.replace("l = 1.0", "l = 1.5"))
     assert main(["schematic", "--sizes", str(tmp_path / "sizes.toml"), "--folder", str(tmp_path), "--check"]) == 1
     assert "L=1\n" in (tmp_path / "input_combiner.sch").read_text()
+
+
+@pytest.mark.parametrize("fingers, drains, sources", [(1, 1, 1), (2, 1, 2), (3, 2, 2), (10, 5, 6)])
+def test_finger_attributes(fingers, drains, sources):
+    # the kit's formula for nf fingers of width w, shared out over the fingers, worked by hand
+    device = sizes.Device("nfet_01v8", 2.0 * fingers, 1.0, fingers)
+    found = schematic.finger_attributes(device)
+    assert (found["W"], found["nf"], found["mult"]) == ("2", "1", str(fingers))
+    assert float(found["ad"]) == pytest.approx(drains * 2.0 * 0.29 / fingers, rel=1e-5)
+    assert float(found["as"]) == pytest.approx(sources * 2.0 * 0.29 / fingers, rel=1e-5)
+    assert float(found["pd"]) == pytest.approx(2 * drains * 2.29 / fingers, rel=1e-5)
+    assert float(found["ps"]) == pytest.approx(2 * sources * 2.29 / fingers, rel=1e-5)
 
 
 def test_tcl_export():
