@@ -3,19 +3,28 @@ Design equations
 
 The equations module (src/isoquart/equations.py) turns the design equations
 of *Parallel Structure for CMOS Four-Quadrant Analog Multipliers*
-(Section II.B) into plain functions of the fitted device terms
-(design/fits) and the sizes (design/sizes.toml). It works at a named corner,
-supply and temperature, where the MOS terms come from the corner's process
-and the resistor and MIM terms from its res and cap corner.
+(Section II.B) into plain functions of the devices and the sizes
+(design/sizes.toml). It answers at any corner, at any supply from 1.62 to
+1.98 V and at any temperature from -40 to 125 C, and refuses a point
+outside that range. The MOS currents come from the corner's process and
+the resistor and MIM terms from its res and cap corner.
 
-Each combiner node is solved exactly, by bisection of
-out = vdd - R (Ia + Ib), with the fitted law of each device (mobility
-degradation, channel-length modulation, the square-law triode shape below
-saturation, and an exponential weak-inversion tail). The input devices use the law fitted over 0.1 to 0.6 V of
-overdrive and the output devices the law fitted over 0.4 to 1.2 V, because
-their gates sit on the input nodes near 1.3 V. Both laws are taken at the
-drawn finger width, since the kit's narrow-width effect moves the current of
-a 0.5 um finger by 1 to 13 % over the corners.
+Each combiner node is solved exactly, by regula falsi on
+out = vdd - R (Ia + Ib), with the drain current of each device taken from
+the drain-current tables (build/tables, described in the fits note). The
+tables are interpolated in gate and drain voltage, length, finger width and
+temperature, so the solver holds from weak to strong inversion and between
+the swept temperatures. Currents are interpolated, never fitted terms. The
+fitted square-law terms stay for the paper's forms of K, the device
+capacitances and the mismatch terms. Between their fitted temperatures they
+are taken linearly, and the resistor and MIM terms follow the kit's own
+quadratic law through the three fitted temperatures. The weak-inversion
+tail and the high-overdrive law of the square-law solver are retired.
+
+Thresholds for the node limits are taken from the interpolated table as the
+tangent threshold (the steepest tangent of the root of Id against the gate
+voltage at 0.9 V of drain voltage crossing zero), which is what vt_tangent
+of the fits gives.
 
 Figures
 -------
@@ -29,10 +38,10 @@ Figures
      - four-point figure at full scale, (V(a, a) - V(a, -a) - V(-a, a) +
        V(-a, -a)) / 4a^2 with a = 0.2 V, from the solved nodes
    * - K, paper form
-     - 8 R5 K5 (R1 K1 Vov1)^2 with K = kprime W / L
+     - 8 R5 K5 (R1 K1 Vov1)^2 with K = kprime W / L of the fitted law
    * - K, odd-part form
      - 2 R5 K5 (g(a/2) - g(-a/2))^2 / a^2, g the load drop of one input
-       device with mobility degradation
+       device with the fitted law
    * - lowest input node
      - both ports at +0.2 V, held against the output-device threshold plus
        0.15 V and against input-device saturation
@@ -51,13 +60,19 @@ Figures
      - the largest core current over the four full-scale input corners
    * - offset sigma
      - small-signal sum of the threshold and current-factor mismatch of the
-       twelve devices and the body and head mismatch of the six loads
+       twelve devices and the body and head mismatch of the six loads, with
+       gm and currents from the tables
    * - inversion level
      - drain current of an input device over 2 n (2 kprime) (W/L) (kT/q)^2,
        with n = 1.3
    * - lock
      - the vcm on the rising side of K(vcm) where K meets the 0.75 per volt
-       target, and the margin to the peak of K(vcm)
+       target, scanned up to vdd - 0.1 V so that no input leaves the supply
+   * - lock margin
+     - K's peak over the target, derated by the tool's largest measured
+       overstatement of the peak at the 1.62 V, 125 C grid points
+       (design/peak_error.toml, written by `isoquart k-check --peak
+       --write`)
    * - weakest point
      - the grid point with the smallest R1 R5 K1 K5, where holding K makes
        the input-node drop largest
@@ -65,8 +80,10 @@ Figures
 `isoquart predict --corner NAME [--vdd V] [--temp T]` prints every figure at
 one point, and `isoquart predict --grid` prints them over the grid of the
 specification's process and passive corners at 1.62, 1.8 and 1.98 V and
--40, 27 and 125 C, with every missed limit marked. The grid holds 63 points,
-among them res low at 125 C and 1.62 V.
+-40, 27 and 125 C, with every missed limit marked in its own column. The
+grid holds 63 points, among them res low at 125 C and 1.62 V, and a grid
+point's name can be passed back to `--corner`. The target that the loop
+holds is printed as k_target, apart from the predictions.
 
 The core
 --------
@@ -75,7 +92,8 @@ xschem/multiplier_core.sch holds the four input and two output combiners of
 the architecture and the two cap_mim_m3_1 loads of 100 fF, each with its top
 plate (c0) on its output. Its vcm port reaches no device in the core. It is
 the reference that the level above passes down to the benches, which ride
-their input sources on it.
+their input sources on it. Every device is drawn as its single fingers, as
+the fits note explains.
 
 K against ngspice
 -----------------
@@ -83,26 +101,70 @@ K against ngspice
 `isoquart k-check` drives the core's schematic netlist with ngspice at every
 corner of the specification, at the vcm that the tool predicts for K of 0.75
 per volt, and measures K by the same four-point figure. The specification
-asks for 10 % after extraction. The core has no layout yet, so the table
-below is on the schematic netlist. It comes from `make docs` at commit
-b721b60 with the hand sizes, and tests/test_predict.py repeats it in CI.
+asks for 10 % after extraction, and we aim at 3 %. The core has no layout
+yet, so the tables below are on the schematic netlist. All of them come
+from `make docs` at commit fff4f66 with the hand sizes, and
+tests/test_predict.py repeats them in CI against both limits.
+
+At the corners of the specification the largest distance is 1.5 %, at
+ff_cold_high, which the square-law solver missed by 12.4 %.
 
 .. include:: k_check.rst
 
-ff_cold_high misses by 12.4 %. At 1.98 V and -40 C the loop holds K with
-vcm at 0.76 V, so at full scale the low input devices sit barely above
-threshold, where the tool has only the square law, and the output devices
-sit at the edge of saturation (3 mV of margin). This corner stays a listed
-miss of the test. The sizing search must keep the input devices in strong
-inversion there (finding R7), which will also take the prediction back into
-the fitted region.
+Between the swept temperatures, at -20 and 76 C with every corner's process,
+res and cap corner and supply, the largest distance is 1.2 %. Corners that
+share a process and supply give the same point here.
+
+.. include:: k_check_between.rst
+
+The remaining distance follows the process corner and not the temperature.
+It is +0.8 to +1.1 % at ss and -0.9 to -1.5 % at ff, and near zero at tt,
+sf and fs. The kit's ss and ff sections also move res_high_po (a 2 kOhm
+segment reads 0.38 % low at ss and 0.39 % high at ff against tt in an
+exploratory operating point, not kept), while the resistor fits follow only
+the res and cap corner. K goes as R1^2 R5, which accounts for about 1.2 %.
+
+The peak of K
+-------------
+
+The lock margin is smallest where the loop's drop is largest, at 1.62 V and
+125 C. `isoquart k-check --peak` scans K against vcm in ngspice over 0.12 V
+each side of the tool's peak in steps of 2 mV at the seven 1.62 V, 125 C
+grid points, and refines both peaks by a parabola. The square-law solver
+overstated the peak there by 4.5 to 7.7 % (finding T4 of *Design review of
+the multiplier architecture*). The table below comes from the same
+`make docs` run. The largest overstatement, 0.65 % at ss, is the derate of
+the lock margin that the tool reads.
+
+.. include:: k_check_peak.rst
+
+With the hand sizes the derated lock margin is below zero at ss and at ff
+with res low. At ff with res low the tool's peak is 0.745 per volt and
+ngspice's 0.748, so both find no lock at 0.75 per volt, as the review
+found.
+
+A case near moderate inversion
+------------------------------
+
+The sizing probe of finding T6 put the input devices near moderate
+inversion (nfet_01v8, W 20 um in ten fingers, L 0.5 um, four 2.85 um
+res_high_po segments of 9.717 um) with nfet_01v8_lvt output devices (W 1 um,
+L 4 um, one finger, two segments of 16.302 um). There the square-law solver
+was 12 to 20 % off ngspice at six of nine corners. The sizes and a
+hand-written core netlist of the same form as the schematic's are a case in
+tests/cases, and the table below comes from the same `make docs` run. The
+largest distance is 1.2 %, and the pattern of the process corners is the one
+above.
+
+.. include:: k_check_moderate.rst
 
 Second simulations
 ------------------
 
 Every other kind of figure is held at one point against ngspice on the same
 netlist (tests/test_equations_sim.py), at the tool's lock vcm. The AC deck
-carries the tool's wiring budget of 5 fF on each node.
+carries the tool's wiring budget of 5 fF on each node. The figures below
+are from one run of that test's decks at commit fff4f66.
 
 .. list-table::
    :header-rows: 1
@@ -113,66 +175,86 @@ carries the tool's wiring budget of 5 fF on each node.
      - distance
      - tolerance
    * - lowest input node n1 at tt, both ports at +0.2 V
-     - 0.9497 V
-     - 0.9378 V
-     - +1.4 % of the drop
+     - 0.98118 V
+     - 0.98118 V
+     - under 0.001 % of the drop
      - 3 %
    * - supply current at tt, largest of the four corners
-     - 387.1 uA
-     - 388.9 uA
-     - -0.5 %
+     - 379.2 uA
+     - 379.2 uA
+     - under 0.1 %
      - 5 %
    * - bandwidth at tt
      - 302.2 MHz
-     - 304.8 MHz
+     - 304.9 MHz
      - -0.9 %
      - 15 %
    * - bandwidth at ss_hot_low_rc_high
      - 223.6 MHz
-     - 225.6 MHz
-     - -0.9 %
+     - 225.5 MHz
+     - -0.8 %
      - 15 %
    * - input pole at ss_hot_low_rc_high
      - 568.9 MHz
-     - 661.2 MHz
-     - -14.0 %
+     - 654.5 MHz
+     - -13.1 %
      - 15 %
    * - offset sigma at tt, 40 samples
-     - 2.82 mV
-     - 3.48 mV
-     - -19 %
+     - 2.92 mV
+     - 3.87 mV
+     - -24.5 %
+     - 30 %
+   * - offset sigma at ff_cold_high, 40 samples
+     - 5.34 mV
+     - 6.93 mV
+     - -22.9 %
      - 30 %
 
 The input pole at ss_hot_low_rc_high sits close to its tolerance, because
 the Elmore delay of the load strings overstates their delay most where res
 and cap are high. The bandwidth, which the specification binds, agrees
-within 1 %. The offset sigma is low by about 14 % over 240 samples of six
-seeds, which is three standard errors. Most of it comes from the fitted
-a_vt, whose 40 samples fall about 10 % under the kit's matching constant.
+within 1 %. The offset sigma reads low by about a quarter at both corners
+(finding T2). Most of it comes from the fitted a_vt, whose 40 samples fall
+about 10 % under the kit's matching constant, and a 40-sample sigma has
+about 11 % standard error of its own. The sizing must scale the tool's sigma
+by this measured error.
 
 The hand sizes over the grid
 ----------------------------
 
-The table below comes from `make docs` at commit b721b60. The hand sizes hold
-K at every point, but the loop raises vcm to 0.86 to 0.98 V at 125 C, and
-the lowest input node then falls under the output-device threshold plus
-0.15 V at every process at 125 C and 1.62 V (finding S2). At 125 C the input
-devices also leave saturation at 1.62 V for tt, ss and sf, at 1.8 V for ss,
-and at every supply for ff with res low. The core's offset passes 15 mV at
-three sigma at 1.98 V and -40 C for ff and sf. These are the cases that the sizing search must close. The
-supply current is that of the core alone, without the replica and the bias.
+The table below comes from the same `make docs` run. The hand sizes hold K
+at 62 of 63 points. At ff with res low, 1.62 V and 125 C the target is out
+of reach, and at ss, 1.62 V and 125 C the derated lock margin is -0.2 %. The
+lowest input node falls under the output-device threshold plus 0.15 V at
+125 C, at 1.62 V for every process with a lock (finding S2) and also at
+1.8 or 1.98 V for tt, ss, fs and ff with res low. The input devices leave
+saturation at 125 C at 1.62 and 1.8 V for ss and at 1.8 and 1.98 V for ff
+with res low. The core's offset passes 15 mV at three sigma at 1.98 V and
+-40 C for ff and sf. These are the cases that the sizing search must close.
+The supply current is that of the core alone, without the replica and the
+bias.
 
 .. include:: predict_grid.rst
+
+Speed
+-----
+
+In one run at commit fff4f66 on 8 cores, `isoquart predict --grid` (63
+points, each with its lock, peak and every figure) took 5.6 s, while one
+ngspice operating point of the core at tt (one deck, mostly the kit's model
+load) took 3.3 s, best of three. The whole grid costs about 1.7 operating
+points. This was measured once outside the tests and is not a timed test.
 
 Known limits
 ------------
 
-- Below 2 n kT/q of overdrive (n = 1.3) an exponential of equal value and
-  slope stands in for weak inversion, but moderate inversion is only the
-  square law's. An input device driven near its threshold (xn at
-  vcm - 0.1 V at the cold corners) carries too little current there. At
-  ff_cold_high this puts n2 17 mV high at full scale, which is most of the
-  miss of that corner.
+- The resistor fits do not follow the MOS process sections, which move
+  res_high_po by about 0.4 % at ss and ff. This is most of the remaining
+  K distance.
+- The fitted square-law terms, and with them the device capacitances and
+  the paper's forms, exist only for lengths and finger widths from 0.5 to
+  4 um. The tables reach 8 um and 0.42 um, so a size between 4 and 8 um or
+  under 0.5 um is refused for its capacitances until the fits grow.
 - The output-device Miller effect is left out of the input pole.
 - The wiring budget of 5 fF per node stands in for extraction until the core
   is laid out.

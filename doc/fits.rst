@@ -54,8 +54,8 @@ at 0.9 V of drain voltage crosses zero), at drain voltages of 0.9, 1.35 and
 entry's "high" law) is fitted over 0.4 to 1.2 V of overdrive, cut at the top
 of the 1.98 V gate sweep, for devices driven far above threshold. The output
 devices of the multiplier run there, and the law of the lower range
-extrapolated to them put the core's K 38 to 96 % above ngspice. The finger
-width is a key of its own because the kit's narrow-width effect moves the
+extrapolated to them put the core's K 38 to 96 % above ngspice. The
+finger width is a key of its own because the kit's narrow-width effect moves the
 current of a 0.5 um finger by 1 to 13 % against a 2 um one, by corner. The resistor form is R = rsh (l + dl) / (w + dw)
 + heads rhead / (w + dw_head), fitted over widths of 0.69 to 5.73 um and
 lengths of 2 to 40 um with 0.1 V across. The tempcos are referred to 27 C.
@@ -63,6 +63,71 @@ Each entry stores its fit error, which is held against the limit in its
 table (5 % rms of Id for MOS, 0.1 % rms of R or C for the passives, 1 mV rms
 of VEB for the PNP). Sizes outside the fitted ranges are refused by the
 reader (src/isoquart/fits.py), which never extrapolates.
+
+Drain-current tables
+--------------------
+
+The square law gives the paper's forms and the designer's first view, but
+the node solver of the tool needs the drain current from weak to strong
+inversion. `isoquart fit` therefore also sweeps nfet_01v8 and
+nfet_01v8_lvt, the two types that the core may use, into drain-current
+tables, and `isoquart fit --tables-only` (or `make tables`) builds only
+these. They are built into build/tables by the Makefile and never
+committed, because they hold about 170 MB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - points
+   * - gate voltage
+     - 0 to 2.0 V in steps of 20 mV
+   * - drain voltage
+     - 0.05 to 2.0 V in steps of 50 mV
+   * - length
+     - 0.5, 0.55, 0.6, 0.75, 0.9, 1.0, 1.4, 2.0, 2.8, 3.4, 4.0, 5.7 and 8.0 um
+   * - finger width
+     - 0.42, 0.48, 0.55, 0.64, 0.7, 0.85, 1.0, 1.4, 2.0, 3.0, 3.5 and 4.0 um
+   * - process
+     - tt, ss, ff, sf and fs
+   * - temperature
+     - -40, -15, 5, 27, 55, 90 and 125 C
+
+Each sweep is one ngspice run of every length and width at one device,
+process and temperature, with a nested DC sweep over both voltages, so the
+set is 70 runs (about 1.5 min on 8 cores). Every shape is one finger with
+source and bulk at 0 V. The table stores ln(Id / Vds), which stays smooth
+from weak inversion to the triode region, and the reader
+(src/isoquart/tables.py) interpolates it by cubic Lagrange polynomials in
+the gate and drain voltage, the logarithms of length and width, and
+temperature. Below the first drain point the current is taken as linear in
+Vds. A size or temperature outside the tables is refused.
+
+The models of both devices are binned, and their bins meet at lengths of
+0.6 (nfet_01v8_lvt), 0.9, 1, 2 and 4 um and finger widths of 0.55, 0.7, 1
+and 3 um. Every edge is a grid point, and no interpolation reaches across
+one, because the models are continuous at an edge but not smooth. In
+exploratory ngspice runs outside the repository (not kept), interpolation
+across the edges put the current of a 0.5 um finger 2 to 5 % off ngspice,
+and within the bins the error stayed under 0.3 % at most sizes and 2.3 %
+at worst (nfet_01v8_lvt between 2.8 and 4 um in strong inversion, before
+3.4 um joined the grid). The test of the tables holds three sizes and
+temperatures that lie off every grid line against direct ngspice
+operating points within 2 %, at five biases from weak inversion to the
+triode region.
+
+A device of n fingers carries n times the current of one finger. The
+kit's models scale the threshold shift of a process corner by the total
+width of a device with nf fingers, so in ngspice an nf device is not nf
+single fingers away from tt. In the test of the tables, a W 20 um, nf 10
+nfet_01v8 at ff and -40 C carries 7.7 % less current than ten 2 um fingers
+at 0.55 V of gate drive, while the layout extracts every finger as its own
+device. The schematics therefore draw each finger as its own kit device
+(nf = 1 and mult the finger count, with the diffusion areas of the shared
+layout), so that the schematic simulates as the layout does.
+
+CI sweeps nfet_01v8 again at tt and 27 C and compares it with the built
+table (`make tables-check`).
 
 Checks
 ------

@@ -138,7 +138,7 @@ def test_missing_tables(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text[:40], "not valid JSON"),
-    (lambda text: text.replace(tables.WRITTEN_BY, "someone"), "not an index written by"),
+    (lambda text: text.replace(tables.WRITTEN_BY, "another tool"), "not an index written by"),
     (lambda text: text.replace('"lengths"', '"lengthz"'), "no lengths"),
     (lambda text: json.dumps({**json.loads(text), "widths": [1.0, 0.5]}), "widths are not rising"),
 ])
@@ -217,3 +217,19 @@ def test_compare_finds_a_difference(tmp_path):
     changed[3, 4, 50, 10] += 1e-3
     found = table_fit.compare(index, {name: changed}, folder)
     assert len(found) == 1 and "nfet_01v8 tt 27 C" in found[0]
+
+
+# FINGERS OF THE KIT'S MODELS
+def test_fingers_drawn_as_the_layout_extracts(tmp_path):
+    # the kit scales a corner's threshold shift by the total width of an nf device, so at ff nf = 10 is not
+    # ten fingers; mult = 10 of one finger is, and so are the extracted fingers of the layout
+    forms = {"one": "W=2 L=0.5 nf=1 m=1", "nf": "W=20 L=0.5 nf=10 m=1", "mult": "W=2 L=0.5 nf=1 mult=10 m=10"}
+    lines = ["* fingers of nfet_01v8\n", kit.header("sky130A", -40, "ff"), "vg g 0 0.55\nvd d 0 1.0\n"]
+    for name, form in forms.items():
+        lines.append(f"vd{name} d{name} d 0\nx{name} d{name} g 0 0 sky130_fd_pr__nfet_01v8 {form}\n")
+    lines.append(".control\nop\n" + "".join(f"let i{name} = -i(vd{name})\n" for name in forms)
+                 + "print " + " ".join(f"i{name}" for name in forms) + "\n.endc\n.end\n")
+    printed = spice.printed(spice.run_one(spice.Sweep("fingers", "".join(lines)), tmp_path))
+    assert printed["imult"] == pytest.approx(10 * printed["ione"], rel=1e-6)
+    assert abs(printed["inf"] / (10 * printed["ione"]) - 1) > 0.02
+    print(f"nf = 10 carries {100 * (printed['inf'] / (10 * printed['ione']) - 1):+.1f} % against ten fingers")

@@ -22,19 +22,25 @@ class Row:
         return (self.k_tool - self.k_sim) / self.k_sim * 100
 
 
-def deck(kit, point, netlist, vcm, amplitude):
-    """Four copies of the core at the four full-scale sign pairs, K by the same four-point formula."""
-    lines = [f"* core K at {point.name}\n", kits.corner_header(kit, point.temp, point.process, point.passives),
+def _cores(kit, point, netlist, vcm, amplitude, title):
+    """Four copies of the core at the four full-scale sign pairs, the inputs riding on vcm, and the
+    expression of K by the four-point formula."""
+    lines = [f"* {title}\n", kits.corner_header(kit, point.temp, point.process, point.passives),
              f".include {netlist}\n", f"vdd vdd 0 {point.vdd:g}\n", f"vcm vcm 0 {vcm:.6f}\n"]
     for i, (sx, sy) in enumerate(SIGNS, 1):
         for name, level in ((f"xp{i}", sx * amplitude / 2), (f"xn{i}", -sx * amplitude / 2),
                             (f"yp{i}", sy * amplitude / 2), (f"yn{i}", -sy * amplitude / 2)):
-            lines.append(f"v{name} {name} 0 {vcm + level:.6f}\n")
+            lines.append(f"v{name} {name} vcm {level:.6f}\n")
         lines.append(f"x{i} xp{i} xn{i} yp{i} yn{i} vcm outp{i} outn{i} vdd 0 multiplier_core\n")
     difference = " + ".join(f"{'-' if sx * sy < 0 else ''}(v(outp{i}) - v(outn{i}))"
                             for i, (sx, sy) in enumerate(SIGNS, 1))
-    lines += [".control\n", "op\n", f"let k = ({difference}) / {4 * amplitude * amplitude:g}\n",
-              "echo k_measured = $&k\n", ".endc\n", ".end\n"]
+    return lines, f"({difference}) / {4 * amplitude * amplitude:g}"
+
+
+def deck(kit, point, netlist, vcm, amplitude):
+    """K of the core at one vcm."""
+    lines, k = _cores(kit, point, netlist, vcm, amplitude, f"core K at {point.name}")
+    lines += [".control\n", "op\n", f"let k = {k}\n", "echo k_measured = $&k\n", ".endc\n", ".end\n"]
     return "".join(lines)
 
 
@@ -105,19 +111,10 @@ def peak_points(limits_path):
 
 
 def peak_deck(kit, point, netlist, start, stop, amplitude):
-    """K of four core copies over a DC sweep of vcm, the inputs riding on vcm."""
-    lines = [f"* core K against vcm at {point.name}\n",
-             kits.corner_header(kit, point.temp, point.process, point.passives),
-             f".include {netlist}\n", f"vdd vdd 0 {point.vdd:g}\n", f"vcm vcm 0 {start:.6f}\n"]
-    for i, (sx, sy) in enumerate(SIGNS, 1):
-        for name, level in ((f"xp{i}", sx * amplitude / 2), (f"xn{i}", -sx * amplitude / 2),
-                            (f"yp{i}", sy * amplitude / 2), (f"yn{i}", -sy * amplitude / 2)):
-            lines.append(f"v{name} {name} vcm {level:.6f}\n")
-        lines.append(f"x{i} xp{i} xn{i} yp{i} yn{i} vcm outp{i} outn{i} vdd 0 multiplier_core\n")
-    difference = " + ".join(f"{'-' if sx * sy < 0 else ''}(v(outp{i}) - v(outn{i}))"
-                            for i, (sx, sy) in enumerate(SIGNS, 1))
+    """K of the core over a DC sweep of vcm."""
+    lines, k = _cores(kit, point, netlist, start, amplitude, f"core K against vcm at {point.name}")
     lines += [".control\n", "set wr_singlescale\n", f"dc vcm {start:.6f} {stop:.6f} {PEAK_STEP:g}\n",
-              f"let k = ({difference}) / {4 * amplitude * amplitude:g}\n", "wrdata curve.txt k\n", ".endc\n", ".end\n"]
+              f"let k = {k}\n", "wrdata curve.txt k\n", ".endc\n", ".end\n"]
     return "".join(lines)
 
 

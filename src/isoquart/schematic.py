@@ -49,8 +49,8 @@ def _write(text, where, parts):
 def finger_attributes(device):
     """Each finger as its own device, as the layout extracts; the diffusion is shared as in the layout.
 
-    The kit's models take their bin and threshold shift from the total width, so a device of nf fingers
-    does not carry nf times the current of one finger, while the extracted fingers do.
+    The kit's models scale a corner's threshold shift by the total width, so away from tt a device of nf
+    fingers does not carry nf times the current of one finger, while the extracted fingers do.
     """
     fingers, w = device.fingers, device.finger_w
     drains, sources = (fingers + 1) // 2, (fingers + 2) // 2

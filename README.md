@@ -2,7 +2,7 @@
 
 We build a quarter-square four-quadrant analog multiplier on sky130, the phase detector of a clock-recovery loop, and isoquart, the Python tool that sizes it. The core is the parallel structure of Hsiao and Wu, six combiners joined as in Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.A. Each combiner is a pair of nfet_01v8 devices in parallel into one res_high_po load, and the multiplication constant, the node limits and the minimum supply of the design follow Section II.B of the same paper. Four input combiners form the squares of the port sums and differences, and two output combiners subtract them, so the differential output is the product of the two ports. The tool is meant to be trusted from 1.62 to 1.98 V and from -40 to 125 C.
 
-The two combiners are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, supply and temperature (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The PNP-referenced bias with its gain loop, the benches, the sizing search and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
+The two combiners are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, at any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, with the drain current of every device taken from tables swept in ngspice (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The PNP-referenced bias with its gain loop, the benches, the sizing search and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
 
 ## Cells
 
@@ -13,7 +13,7 @@ The two combiners are built so far, from schematic to layout, and go through DRC
 
 Each cell has the ports a, b, out, vdd and vss. Every size of the block is held once, in design/sizes.toml. `isoquart schematic` writes it into the xschem schematics, and the Magic generators in layout/ read it through `isoquart export-sizes`.
 
-The schematics draw each finger of a device as its own kit device (nf = 1, mult = the finger count), with the diffusion areas of the shared layout. This is because the kit's models take their bin and threshold shift from the total width of a multi-finger device, while the layout extracts every finger as its own device.
+The schematics draw each finger of a device as its own kit device (nf = 1, mult = the finger count), with the diffusion areas of the shared layout. The kit's models scale a process corner's threshold shift by the total width of a multi-finger device, while the layout extracts every finger as its own device, so this keeps the schematic's simulation in step with the layout's.
 
 ## Required tools
 
@@ -29,15 +29,15 @@ No package that the architecture names has been replaced by another so far. Each
 
 ## On a fresh machine
 
-Run the main job (installs the tool, builds every netlist and layout from source, then signs off):
+Run the main job (installs the tool, builds every netlist, layout and drain-current table from source, then signs off):
 
     make signoff
 
-Run the tests (installs the tool and pytest, then runs them):
+Run the tests (installs the tool with numpy and pytest, builds the drain-current tables, then runs them):
 
     make test
 
-CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), and prints signoff/pending. `make fits` rebuilds every fit table, in under two minutes on 8 cores. `make docs` rewrites the generated tables of the notes.
+CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), and prints signoff/pending. `make fits` rebuilds every fit table and the drain-current tables, in about three minutes on 8 cores. `make docs` rewrites the generated tables of the notes.
 
 The drain-current tables that the tool's node solver reads are built into build/tables by the Makefile (`make tables`), so `make signoff` and `make test` build them first. CI also reruns the tables of nfet_01v8 at tt and 27 C and compares them with the built ones (`make tables-check`).
 
@@ -63,7 +63,7 @@ Built files land in build/ and are never committed. xschem needs ~/.xschem to ex
 | folder | holds |
 |---|---|
 | src/isoquart | the sizing tool |
-| design | the sizes, the targets of the sizing and the fit tables in design/fits |
+| design | the sizes, the targets of the sizing, the measured peak error that derates the lock margin, and the fit tables in design/fits |
 | xschem | schematics and symbols |
 | layout | Magic Tcl generators |
 | signoff | the sign-off configuration, the copy of the locked specification and the open items |
