@@ -256,19 +256,13 @@ def at_temperature(table, keys, temp):
     exact = [entry for value, entry in zip(temps, entries) if abs(value - temp) <= 1e-9]
     if exact:
         return exact[0]
+    first, found_weights = tables.weights(temps, temp, f"{temp:g} C", order=len(temps))
     found = {}
     for name, value in entries[0].items():
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             found[name] = value
             continue
-        total = 0.0
-        for i, entry in enumerate(entries):
-            weight = 1.0
-            for j, other in enumerate(temps):
-                if j != i:
-                    weight *= (temp - other) / (temps[i] - other)
-            total += weight * entry[name]
-        found[name] = total
+        found[name] = sum(w * entries[first + i][name] for i, w in enumerate(found_weights))
     found["temp"] = temp
     return found
 

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import equations, kit as kits, spice
+from . import equations, kit as kits, spice, tables
 from .spice import SweepError
 
 SIGNS = ((1, 1), (1, -1), (-1, 1), (-1, -1))
@@ -60,12 +60,11 @@ def read_k(folder):
 
 
 def run(sizes, points, fit_folder, design_targets, netlist, runs, kit="sky130A", jobs=None, progress=False,
-        table_folder=None):
+        table_folder=tables.FOLDER):
     """A Row for every point: the tool's vcm and K, and ngspice's K at that vcm."""
     predicted, sweeps = {}, []
     for point in points:
-        core = equations.build(sizes, point, fit_folder, design_targets,
-                               **({"table_folder": table_folder} if table_folder else {}))
+        core = equations.build(sizes, point, fit_folder, design_targets, table_folder)
         vcm = core.lock()[0]
         predicted[point.name] = (vcm, core.k(vcm))
         sweeps.append(spice.Sweep(f"k_{point.name}", deck(kit, point, netlist, vcm, design_targets.full_scale)))
@@ -135,13 +134,12 @@ def peak_of(curve, where="curve"):
 
 
 def run_peak(sizes, points, fit_folder, design_targets, netlist, runs, kit="sky130A", jobs=None,
-             table_folder=None, progress=False):
+             table_folder=tables.FOLDER, progress=False):
     """A PeakRow for every point: the tool's K peak and ngspice's over a window around it, and the tool's
     lock margin derated by the largest overstatement that these points give."""
     predicted, sweeps = {}, []
     for point in points:
-        core = equations.build(sizes, point, fit_folder, design_targets,
-                               **({"table_folder": table_folder} if table_folder else {}))
+        core = equations.build(sizes, point, fit_folder, design_targets, table_folder)
         vcm, k_peak = core.peak()
         predicted[point.name] = (vcm, k_peak)
         start = max(vcm - PEAK_WINDOW, core.input_device.vt)
