@@ -123,7 +123,7 @@ def _predict(args):
     point = equations.at(equations.corner(args.limits, args.corner), args.vdd, args.temp)
     core = equations.build(sizes.load(args.sizes), point, args.fits, design_targets, args.tables, derate)
     found, misses = predict.figures(core)
-    print(predict.text(point, found, misses, design_targets.k_target))
+    print(predict.text(point, found, misses, core.k_target))
     if args.rst:
         Path(args.rst).write_text(f".. Written by `isoquart predict --corner {args.corner}` from {args.sizes}, "
                                   f"{args.fits} and {args.tables}. Do not edit by hand.\n\n"

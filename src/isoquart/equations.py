@@ -100,14 +100,28 @@ def grid(limits_path):
 # TARGETS
 @dataclass(frozen=True)
 class Targets:
-    k_target: float
-    full_scale: float
-    node_margin: float
-    bandwidth_budget: float
-    wiring_input: float
-    wiring_output: float
+    """Targets and budgets of the sizing, hand-written in design/multiplier.toml."""
+    full_scale: float          # V, differential amplitude of each port
+    node_margin: float         # V, clamp level of the lowest replica input node over the output threshold
+    clamp_error: float         # V, 3 sigma of the clamp comparator and its threshold reference
+    loop_ripple: float         # V, of the input nodes
+    bandwidth_budget: float    # MHz
+    wiring_input: float        # F
+    wiring_output: float       # F
+    supply_budget: float       # uA, core, replica, bias and chop clock
+    bias_current: float        # uA, bias and chop clock
+    offset_budget: float       # mV, 3 sigma
+    offset_sigma_scale: float  # the tool's offset sigma against mismatch samples
+    inversion_min: float       # of the input devices at the cold corners
+    cold: float                # C, the cold corners' temperature
+    margin: float              # every margin at every grid point, as a fraction
     slope_factor: float
-    vcm_step: float
+    vcm_step: float            # V, scan of K against vcm
+
+    @property
+    def node_budget(self):
+        """The lowest input node's headroom over the output threshold: clamp level, clamp error, ripple."""
+        return self.node_margin + self.clamp_error + self.loop_ripple
 
 
 def targets(path):
@@ -115,6 +129,9 @@ def targets(path):
     values = {}
     for name in Targets.__dataclass_fields__:
         value = data.get(name)
+        if name == "cold" and isinstance(value, (int, float)) and not isinstance(value, bool):
+            values[name] = float(value)
+            continue
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise DesignError(f"{path}: {name} must be a positive number, found {value!r}")
         values[name] = float(value)
@@ -339,7 +356,10 @@ class Core:
     input_law: Mos = None
     output_law: Mos = None
     peak_error: float = 0.0  # measured overstatement of K's peak at the hot, low-supply points
+    k_target: float = 0.0    # 1/V, held by the gain loop
     _cache: dict = field(default_factory=dict, repr=False)
+    _solved: dict = field(default_factory=dict, repr=False)
+    _curve: list = field(default_factory=list, repr=False)
 
     def __post_init__(self):
         self.input_law = self.input_law or self.input_device
@@ -350,7 +370,17 @@ class Core:
         return self.point.vdd
 
     def node(self, device, load, va, vb):
-        """Solve out = vdd - R (Ia + Ib) for one combiner, by regula falsi with the Illinois step."""
+        """Solve out = vdd - R (Ia + Ib) for one combiner, by regula falsi with the Illinois step.
+
+        The pair current is symmetric in its gates, so one solve serves both orders; the four full-scale
+        input corners then take three input and two output solves.
+        """
+        key = (id(device), id(load), min(va, vb), max(va, vb))
+        if key not in self._solved:
+            self._solved[key] = self._node(device, load, *key[2:])
+        return self._solved[key]
+
+    def _node(self, device, load, va, vb):
         resistance, vdd = load.resistance, self.vdd
         current = pair_current(device, va, vb)
         low, high = 0.0, vdd
@@ -511,46 +541,73 @@ class Core:
         """The highest vcm whose full-scale inputs stay within the supply."""
         return self.vdd - self.targets.full_scale / 2
 
-    def k_curve(self, start=None, stop=None, step=None):
+    def k_curve(self, start=None, stop=None, step=None, fall=None):
+        """K against vcm; with FALL, the scan ends once K has dropped below FALL times its highest value."""
         vcm, step, curve = start or self.input_device.vt, step or self.targets.vcm_step, []
         stop = min(stop or self.vcm_top(), self.vcm_top())
+        highest = -math.inf
         while vcm <= stop + 1e-12:
             curve.append((vcm, self.k(vcm)))
+            highest = max(highest, curve[-1][1])
+            if fall and 0 < highest and curve[-1][1] < fall * highest:
+                break
             vcm += step
         return curve
 
     def peak(self):
-        """The vcm where K peaks, and the peak K: a coarse scan, then vcm_step around its best point."""
-        coarse = 4 * self.targets.vcm_step
-        curve = self.k_curve(step=coarse)
-        if not curve:
-            raise DesignError(f"{self.point.name}: the input threshold lies above the supply")
-        best = max(curve, key=lambda item: item[1])[0]
-        return max(self.k_curve(max(best - coarse, self.input_device.vt), best + coarse),
-                   key=lambda item: item[1])
+        """The vcm where K peaks, and the peak K: a coarse scan, then vcm_step around its best point.
+
+        The coarse scan stops once K has fallen to half its highest value, because past the peak the
+        input nodes run out of headroom and K only falls.
+        """
+        if not self._curve:
+            coarse = 4 * self.targets.vcm_step
+            curve = self.k_curve(step=coarse, fall=0.5)
+            if not curve:
+                raise DesignError(f"{self.point.name}: the input threshold lies above the supply")
+            best = max(curve, key=lambda item: item[1])[0]
+            fine = self.k_curve(max(best - coarse, self.input_device.vt), best + coarse)
+            self._curve[:] = sorted(set(curve + fine))
+        return max(self._curve, key=lambda item: item[1])
 
     def lock_margin(self, k_peak, target=None):
         """K's peak over the target, derated by the tool's measured peak error, as a fraction."""
-        target = target or self.targets.k_target
+        target = target or self.k_target
         return k_peak * (1 - self.peak_error) / target - 1
 
     def lock(self, target=None):
-        """The vcm on the rising side of K(vcm) where K meets the target, with the peak."""
-        target = target or self.targets.k_target
+        """The vcm on the rising side of K(vcm) where K meets the target, with the peak.
+
+        The crossing is bracketed on the scanned curve below the peak, then found by regula falsi.
+        """
+        target = target or self.k_target
         vcm_peak, k_peak = self.peak()
         if k_peak < target:
             raise DesignError(f"{self.point.name}: K peaks at {k_peak:.3f}/V at vcm {vcm_peak:.3f} V, "
                               f"under the target of {target:g}/V")
-        low, high = self.input_device.vt, vcm_peak
-        for _ in range(BISECTIONS):
-            middle = 0.5 * (low + high)
-            if self.k(middle) < target:
-                low = middle
-            else:
-                high = middle
-            if high - low < 1e-7:
+        rising = [item for item in self._curve if item[0] <= vcm_peak]
+        below = [item for item in rising if item[1] < target]
+        low, f_low = below[-1] if below else (self.input_device.vt, self.k(self.input_device.vt))
+        high, f_high = next(item for item in rising if item[0] > low and item[1] >= target)
+        f_low, f_high, side = f_low - target, f_high - target, 0
+        for _ in range(ROOT_STEPS):
+            if f_high == 0 or high - low < 1e-7:
                 break
-        return 0.5 * (low + high), vcm_peak, k_peak
+            middle = (low * f_high - high * f_low) / (f_high - f_low)
+            f_middle = self.k(middle) - target
+            if f_middle < 0:
+                low, f_low = middle, f_middle
+                if side == 1:
+                    f_high /= 2
+                side = 1
+            else:
+                high, f_high = middle, f_middle
+                if side == -1:
+                    f_low /= 2
+                side = -1
+            if abs(f_middle) < 1e-9:
+                return middle, vcm_peak, k_peak
+        return high if f_high == 0 else 0.5 * (low + high), vcm_peak, k_peak
 
 
 PEAK_FILE = "design/peak_error.toml"
@@ -589,7 +646,7 @@ def build(sizes, point, fit_folder, design_targets, table_folder=tables.FOLDER, 
     except KeyError as error:
         raise SizesError(f"the sizes have no cell {error}") from None
     return Core(point, input_device, output_device, input_load, output_load, load_cap, design_targets,
-                input_law, output_law, derate)
+                input_law, output_law, derate, sizes.k_target)
 
 
 def weakest(cores):

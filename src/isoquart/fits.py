@@ -103,12 +103,19 @@ def _same(a, b):
     return a == b
 
 
+_LOADED = {}
+
+
 def load(folder, device):
+    """The fit table of DEVICE in FOLDER; a file read before and unchanged since is not parsed again."""
     path = Path(folder) / f"{device}.json"
     try:
-        data = json.loads(path.read_text())
+        status = path.stat()
+        key = (str(path.resolve()), status.st_mtime_ns, status.st_size)
+        if key not in _LOADED:
+            _LOADED[key] = Table(json.loads(path.read_text()), str(path))
     except OSError as error:
         raise FitError(f"{path}: can't read the fits ({error.strerror})") from None
     except json.JSONDecodeError as error:
         raise FitError(f"{path}: not valid JSON ({error.msg} at line {error.lineno})") from None
-    return Table(data, str(path))
+    return _LOADED[key]

@@ -154,7 +154,7 @@ def run_peak(sizes, points, fit_folder, design_targets, netlist, runs, kit="sky1
         vcm_sim, k_sim = peak_of(curve, str(folder / "curve.txt"))
         rows.append((point, *predicted[point.name], vcm_sim, k_sim))
     derate = worst_overstatement([PeakRow(*row, 0.0) for row in rows])
-    return [PeakRow(*row, (row[2] * (1 - derate) / design_targets.k_target - 1) * 100) for row in rows]
+    return [PeakRow(*row, (row[2] * (1 - derate) / sizes.k_target - 1) * 100) for row in rows]
 
 
 def worst_overstatement(rows):

@@ -55,10 +55,23 @@ class Capacitor:
 
 
 @dataclass(frozen=True)
+class Replica:
+    """The core at 1/n of its current: one finger of each n-finger core device, n core loads in series."""
+    n: int
+    input_device: Device
+    input_load: Load
+    output_device: Device
+    output_load: Load
+
+
+@dataclass(frozen=True)
 class Sizes:
     kit: str
+    k_target: float
     cells: dict
     load_cap: Capacitor
+    replica: Replica = None
+    margins: dict = None  # smallest margin of each kind over the grid, as the search found it
 
     def __getitem__(self, name):
         return self.cells[name]
@@ -127,7 +140,39 @@ def parse(text, where="sizes"):
         cells[name] = Combiner(name, _device(_table(cell, "device", name), f"{name}.device"),
                                _load(_table(cell, "load", name), f"{name}.load"))
     table = _table(_table(data, "multiplier_core"), "load_cap", "multiplier_core")
-    return Sizes(kit, cells, _capacitor(table, "multiplier_core.load_cap"))
+    k_target = _number(data, "k_target", where)
+    replica = _replica(_table(data, "replica"), cells, f"{where}: replica") if "replica" in data else None
+    margins = data.get("margins", {})
+    if not isinstance(margins, dict):
+        raise SizesError(f"{where}: margins must be a table")
+    return Sizes(kit, k_target, cells, _capacitor(table, "multiplier_core.load_cap"), replica, margins)
+
+
+def fraction(cells, n):
+    """The replica of the core cells at 1/n of their current; every core finger count must divide by n."""
+    parts = []
+    for name in CELLS:
+        device, load = cells[name].device, cells[name].load
+        if device.fingers % n:
+            raise SizesError(f"{name}: {device.fingers} fingers do not divide by the replica's n of {n}")
+        parts += [Device(device.model, device.w / n, device.l, device.fingers // n),
+                  Load(load.model, load.w, load.segment_l, load.segments * n)]
+    return Replica(n, *parts)
+
+
+def _replica(table, cells, where):
+    n = _count(table, "n", where)
+    found = Replica(n, _device(_table(table, "input_device", "replica"), "replica.input_device"),
+                    _load(_table(table, "input_load", "replica"), "replica.input_load"),
+                    _device(_table(table, "output_device", "replica"), "replica.output_device"),
+                    _load(_table(table, "output_load", "replica"), "replica.output_load"))
+    expected = fraction(cells, n)
+    for name in ("input_device", "input_load", "output_device", "output_load"):
+        have, want = getattr(found, name), getattr(expected, name)
+        if any(abs(a - b) > 1e-9 if isinstance(a, float) else a != b for a, b in zip(vars(have).values(),
+                                                                                      vars(want).values())):
+            raise SizesError(f"{where}.{name}: {have} is not an exact 1/{n} fraction of the core ({want})")
+    return found
 
 
 def _capacitor(table, where):
@@ -159,4 +204,45 @@ def tcl(sizes):
                 lines.append(f"dict set sizes {name} {group} {key} {value}")
     for key, value in vars(sizes.load_cap).items():
         lines.append(f"dict set sizes multiplier_core load_cap {key} {value}")
+    if sizes.replica:
+        lines.append(f"dict set sizes replica n {sizes.replica.n}")
+        for group in ("input_device", "input_load", "output_device", "output_load"):
+            for key, value in vars(getattr(sizes.replica, group)).items():
+                lines.append(f"dict set sizes replica {group} {key} {value}")
     return "\n".join(lines) + "\n"
+
+
+WRITER = "isoquart size"
+
+
+def _value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, float):
+        found = f"{value:.6g}"
+        return found if any(mark in found for mark in ".en") else found + ".0"
+    return str(value)
+
+
+def _section(name, part):
+    return [f"[{name}]"] + [f"{key} = {_value(value)}" for key, value in vars(part).items()] + [""]
+
+
+def text(design, source):
+    """design/sizes.toml as `isoquart size` writes it; SOURCE names what it was sized from."""
+    lines = [f"# Written by `{WRITER}` from {source}. Do not edit by hand.",
+             "# Lengths and widths in um. A load is a string of equal res_high_po segments in series.", "",
+             f'kit = "{design.kit}"', f"k_target = {_value(design.k_target)}  # 1/V, held by the gain loop", ""]
+    for name in CELLS:
+        lines += _section(f"{name}.device", design[name].device) + _section(f"{name}.load", design[name].load)
+    lines += _section("multiplier_core.load_cap", design.load_cap)
+    if design.replica:
+        lines += ["[replica]", f"n = {design.replica.n}", ""]
+        for group in ("input_device", "input_load", "output_device", "output_load"):
+            lines += _section(f"replica.{group}", getattr(design.replica, group))
+    if design.margins:
+        lines += ["# smallest margin of each kind over the grid, as a fraction of its limit, and where", "[margins]"]
+        for name, (value, point) in design.margins.items():
+            lines.append(f'{name} = {{ value = {value:.4f}, point = "{point}" }}')
+        lines.append("")
+    return "\n".join(lines).rstrip("\n") + "\n"
