@@ -25,9 +25,12 @@ def _ideal(r1=7500.0, r5=4000.0, vdd=1.8, margin=0.15):
     """A core of ideal square-law devices with no mobility degradation or channel-length modulation."""
     first = Mos(4.0, 1.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, 3.6e-3, 1e-3)
     second = Mos(1.0, 2.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, 3.6e-3, 1e-3)
-    targets = equations.Targets(0.75, 0.2, margin, 210, 5e-15, 5e-15, 1.3, 0.005)
+    targets = equations.Targets(full_scale=0.2, node_margin=margin, clamp_error=0.0, loop_ripple=0.0,
+                                bandwidth_budget=210, wiring_input=5e-15, wiring_output=5e-15, supply_budget=900,
+                                bias_current=60, offset_budget=10, offset_sigma_scale=1.0, linearity_budget=1.4,
+                                inversion_min=1.0, cold=-40, margin=0.1, slope_factor=1.3, vcm_step=0.005)
     return Core(Point("ideal", "tt", "typ", vdd, 27), first, second, Load(1, r1, 0.0, 0.0, 0.0, 0.0, 1),
-                Load(1, r5, 0.0, 0.0, 0.0, 0.0, 1), 100e-15, targets)
+                Load(1, r5, 0.0, 0.0, 0.0, 0.0, 1), 100e-15, targets, k_target=0.75)
 
 
 # THE PAPER'S CONSTANT

@@ -10,6 +10,7 @@ from .equations import DesignError
 from .fits import FitError
 from .kit import KitError
 from .spice import SweepError
+from .size import SearchError
 from .sizes import SizesError
 from .tables import TableError
 
@@ -109,13 +110,23 @@ def _predict(args):
         weakest = equations.weakest(cores).point.name
         rows = [(core.point, *predict.figures(core)) for core in cores]
         missed = sum(1 for *_, misses in rows if misses)
-        summary = f"{len(rows)} points, {missed} with a missed limit, weakest {weakest}"
+        margin_rows = predict.margin_rows(cores, design.replica.n if design.replica else 1)
+        short = predict.margin_short(margin_rows, design_targets.margin)
+        summary = (f"{len(rows)} points, {missed} with a missed limit, {len(short)} margins under "
+                   f"{100 * design_targets.margin:g} %, weakest {weakest}")
         print(predict.table(rows, weakest))
+        print(predict.margin_table(margin_rows, design_targets.margin))
         print(f"predict: {summary}")
         if args.rst:
             Path(args.rst).write_text(f".. Written by `isoquart predict --grid` from {args.sizes}, {args.fits} and "
                                       f"{args.tables}. Do not edit by hand.\n\n{predict.rst_table(rows, weakest)}\n"
-                                      f"The grid has {summary}.\n")
+                                      f"The grid has {summary}. The margins of each point, in % of each limit, "
+                                      f"are below (! marks one under {100 * design_targets.margin:g} %).\n\n"
+                                      f"{predict.rst_margins(margin_rows, design_targets.margin)}")
+        if args.check and (missed or short):
+            for point, name, value in short:
+                print(f"predict: {name} margin {100 * value:+.1f} % at {point}", file=sys.stderr)
+            return 1
         return 0
     if not args.corner:
         print("isoquart: predict needs --corner NAME (a corner or a grid point) or --grid", file=sys.stderr)
@@ -128,6 +139,38 @@ def _predict(args):
         Path(args.rst).write_text(f".. Written by `isoquart predict --corner {args.corner}` from {args.sizes}, "
                                   f"{args.fits} and {args.tables}. Do not edit by hand.\n\n"
                                   + predict.rst_point(point, found, misses))
+    return 0
+
+
+def _size(args):
+    import time
+
+    from . import equations, size
+
+    design_targets, derate = _targets(args)
+    space = size.space(args.targets)
+    started = time.monotonic()
+    progress = (lambda text: print(f"size: {text}", file=sys.stderr)) if args.verbose else None
+    with size.Search(space, design_targets, args.fits, args.tables, derate, args.limits, jobs=args.jobs,
+                     progress=progress) as search:
+        best, evaluation = search.run()
+    seconds = time.monotonic() - started
+    design = size.result(space, best, evaluation, design_targets.margin)
+    source = f"{args.targets}, {args.fits}, {args.tables} and {args.derate}"
+    text = sizes.text(design, source)
+    for name, (value, point) in design.margins.items():
+        print(f"{name} = {100 * value:+.1f} % at {point}")
+    print(f"size: K = {design.k_target:g} 1/V, {search.evaluations} evaluations in {seconds:.0f} s on "
+          f"{args.jobs} processes")
+    if args.check:
+        stale = not Path(args.out).is_file() or Path(args.out).read_text() != text
+        print(f"{args.out} is {'stale' if stale else 'what the search writes'}")
+        return 1 if stale else 0
+    Path(args.out).write_text(text)
+    print(f"wrote {args.out}")
+    if args.rst:
+        Path(args.rst).write_text(size.rst(design, args.targets, search.evaluations))
+        print(f"wrote {args.rst}")
     return 0
 
 
@@ -233,8 +276,20 @@ def parser():
     command.add_argument("--grid", action="store_true",
                          help="every process and res and cap corner at 1.62, 1.8 and 1.98 V and -40, 27 and 125 C")
     command.add_argument("--rst", help="also write the figures as a reStructuredText table here")
+    command.add_argument("--check", action="store_true",
+                         help="with --grid, fail if a point misses a limit or holds a margin by less than required")
     _design_options(command)
     command.set_defaults(run=_predict)
+
+    command = commands.add_parser("size", help="search the core's sizes and the K target over the grid",
+                                  formatter_class=formatter)
+    command.add_argument("--out", default="design/sizes.toml", help="the sizes to write")
+    command.add_argument("--rst", help="also write the chosen K and the smallest margins here")
+    command.add_argument("--check", action="store_true", help="write nothing, fail if --out differs from the result")
+    command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel evaluations")
+    command.add_argument("--verbose", action="store_true", help="print the search's progress")
+    _design_options(command)
+    command.set_defaults(run=_size)
 
     command = commands.add_parser("k-check", help="the tool's K against ngspice on the core netlist",
                                   formatter_class=formatter)
@@ -263,7 +318,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (SizesError, FitError, KitError, SweepError, DesignError, TableError) as error:
+    except (SizesError, FitError, KitError, SweepError, DesignError, TableError, SearchError) as error:
         print(f"isoquart: {error}", file=sys.stderr)
         return 2
     except BrokenPipeError:

@@ -18,6 +18,7 @@ BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 BISECTIONS = 60
 ROOT_STEPS = 100           # Illinois steps of one node, far more than it takes
 ROOT_TOLERANCE = 1e-10     # V
+LINEARITY_STEPS = 21       # points of each linearity sweep
 
 
 class DesignError(ValueError):
@@ -112,6 +113,7 @@ class Targets:
     bias_current: float        # uA, bias and chop clock
     offset_budget: float       # mV, 3 sigma
     offset_sigma_scale: float  # the tool's offset sigma against mismatch samples
+    linearity_budget: float    # %, end-point linearity at every grid point
     inversion_min: float       # of the input devices at the cold corners
     cold: float                # C, the cold corners' temperature
     margin: float              # every margin at every grid point, as a fraction
@@ -444,6 +446,24 @@ class Core:
         odd = drop(a / 2) - drop(-a / 2)
         return 2 * self.output_load.resistance * self.output_law.gain_factor * odd * odd / (a * a)
 
+    def linearity(self, vcm, steps=LINEARITY_STEPS):
+        """End-point linearity in % of the output span, the worst of four sweeps: each port over full
+        scale with the other at plus and minus full scale (Parallel Structure for CMOS Four-Quadrant
+        Analog Multipliers, Section II.D)."""
+        a = self.targets.full_scale
+        ramp = [-a + 2 * a * i / (steps - 1) for i in range(steps)]
+        worst = 0.0
+        for other in (a, -a):
+            for sweep in (lambda v: self.output(vcm, v, other), lambda v: self.output(vcm, other, v)):
+                found = [sweep(v) for v in ramp]
+                span = found[-1] - found[0]
+                if span == 0:
+                    raise DesignError(f"{self.point.name}: the output does not move over a sweep at vcm {vcm:.3f} V")
+                for i, value in enumerate(found):
+                    line = found[0] + span * i / (steps - 1)
+                    worst = max(worst, abs(value - line) / abs(span) * 100)
+        return worst
+
     def supply_current(self, vcm):
         """Largest core current over the four full-scale input corners."""
         a = self.targets.full_scale
@@ -456,10 +476,11 @@ class Core:
 
     # NODE LIMITS
     def input_node_limits(self, vcm):
-        """Margins of the lowest input node, both ports at full scale: above vt5 + margin, inputs saturated."""
+        """Margins of the lowest input node, both ports at full scale: above vt5 and the node budget, inputs
+        saturated."""
         a = self.targets.full_scale
         lowest = min(self.nodes(vcm, a, a)[:4])
-        threshold = lowest - (self.output_device.vt + self.targets.node_margin)
+        threshold = lowest - (self.output_device.vt + self.targets.node_budget)
         saturation = lowest - (vcm + a / 2 - self.input_device.vt)
         return lowest, threshold, saturation
 

@@ -1,5 +1,6 @@
 """isoquart predict: the design equations at one point of the grid, or over all of it."""
 
+from . import margins
 from .equations import DesignError
 
 SPEC_BANDWIDTH = 200    # MHz
@@ -109,5 +110,39 @@ def rst_table(rows, weakest_name):
                           f"{found[column]:.3g}{' !' if column in misses else ''}" for column in GRID_COLUMNS]
         if "vcm" in misses:
             cells[1] = "unreachable !"
+        lines += [f"   {'*' if i == 0 else ' '} - {cell}" for i, cell in enumerate(cells)]
+    return "\n".join(lines) + "\n"
+
+
+def margin_rows(cores, replica_n):
+    """Each point's margins as fractions of their limits."""
+    return [(core.point, margins.of(core, replica_n)[0]) for core in cores]
+
+
+def margin_short(rows, required):
+    """Every (point, margin, value) under REQUIRED, in grid order."""
+    return [(point.name, name, found[name]) for point, found in rows for name in margins.NAMES
+            if found.get(name) is not None and found[name] < required]
+
+
+def margin_table(rows, required):
+    """The margins of every point in %, a value under REQUIRED marked with !."""
+    lines = [" | ".join(["point"] + list(margins.NAMES))]
+    for point, found in rows:
+        cells = [point.name] + ["-" if found.get(name) is None else
+                                f"{100 * found[name]:+.1f}{'!' if found[name] < required else ''}"
+                                for name in margins.NAMES]
+        lines.append(" | ".join(cells))
+    return "\n".join(lines)
+
+
+def rst_margins(rows, required):
+    """The margins of every point in % as a reStructuredText list-table, a value under REQUIRED marked !."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines += [f"   {'*' if i == 0 else ' '} - {name}" for i, name in enumerate(["point", *margins.NAMES])]
+    for point, found in rows:
+        cells = [f"``{point.name}``"] + ["-" if found.get(name) is None else
+                                         f"{100 * found[name]:+.1f}{' !' if found[name] < required else ''}"
+                                         for name in margins.NAMES]
         lines += [f"   {'*' if i == 0 else ' '} - {cell}" for i, cell in enumerate(cells)]
     return "\n".join(lines) + "\n"
