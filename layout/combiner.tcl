@@ -66,10 +66,12 @@ proc combiner::via {x y metal1_along metal2_along} {
     }
 }
 
+# The metal1 of a gate contact is stretched along the gate, not across it, because across it
+# it comes within 0.14 um of the source metal at L 0.5.
 proc combiner::contact {x y} {
     set half [/ [grid [dict get $sky130::ruleset contact_size]] 2.0]
     box values [round [- $x $half]] [round [- $y $half]] [round [+ $x $half]] [round [+ $y $half]]
-    sky130::mcon_draw horz
+    sky130::mcon_draw vert
 }
 
 proc combiner::pin {name index layer area} {

@@ -1,0 +1,34 @@
+# Layout case: wide fingers at the shortest length and narrow fingers at the longest, on short segments of the middle widths.
+# Lengths and widths in um. A load is a string of equal res_high_po segments in series.
+
+kit = "sky130A"
+k_target = 0.75  # 1/V, held by the gain loop
+
+[input_combiner.device]
+model = "nfet_01v8_lvt"
+w = 64.0
+l = 0.5
+fingers = 16
+
+[input_combiner.load]
+model = "res_high_po_1p41"
+w = 1.41
+segment_l = 2.0
+segments = 12
+
+[output_combiner.device]
+model = "nfet_01v8_lvt"
+w = 1.0
+l = 4.0
+fingers = 2
+
+[output_combiner.load]
+model = "res_high_po_2p85"
+w = 2.85
+segment_l = 2.0
+segments = 1
+
+[multiplier_core.load_cap]
+model = "cap_mim_m3_1"
+w = 6.92
+l = 6.92
