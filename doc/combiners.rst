@@ -57,14 +57,30 @@ Layout
 ------
 
 The Magic generator (layout/combiner.tcl) draws each finger with the kit's
-nfet_01v8 generator in one shared-diffusion row, in the order dummy A B B A
-dummy. The dummies have gate, source and drain on vss. Gate a is contacted
-above the row and gate b below it, on mirrored metal2 tracks of equal
-length. The drains join on a metal2 track along the middle of the row.
-A p+ tap ring surrounds the devices and shares one side with the guard ring
-of the load, which the kit's res_high_po generator draws below the devices.
-The segments are linked in series on metal1. The ports a, b and out are
-labelled on metal2, vdd and vss on metal1.
+generator of the model in the sizes (nfet_01v8 or nfet_01v8_lvt) in one
+shared-diffusion row, in the order dummy A B B A dummy for two fingers per
+device, with one more A B B A group for every two more fingers. The dummies
+have gate, source and drain on vss. Gate a is contacted above the row and
+gate b below it, on mirrored metal2 tracks of equal length. The drains join
+on a metal2 track along the middle of the row. A p+ tap ring surrounds the
+devices and shares one side with the guard ring of the load, which the kit's
+res_high_po generator draws below the devices. The segments are linked in
+series on metal1. The ports a, b and out are labelled on metal2, vdd and vss
+on metal1.
+
+The generator draws every size that the sizing may choose. The size cases
+tests/cases/layout_*.toml pass DRC, LVS and extraction and cover both device
+models, lengths and finger widths from 0.5 to 4 um, 1 to 16 fingers per
+device, and every load model in 1 to 12 segments of 2 to 30 um. Two limits
+come from the drawing:
+
+- At L 0.5 the metal1 of a gate via stands 0.15 um from the source metal
+  beside it. A shorter gate fails the metal1 spacing of 0.14 um.
+- The kit grows each gate and diffusion about its centre on the 5 nm grid,
+  which draws finger widths and lengths to the nearest 10 nm. A size half
+  way between two steps (0.505 um) comes out 0.99 % off, just inside the
+  1 % of LVS. The sizing should therefore write these sizes in steps of
+  10 nm.
 
 Note that the two gates are not loaded exactly alike. The a fingers sit
 next to the dummies, so extraction gives 1.80 fF from a to vss against
@@ -75,8 +91,8 @@ which the port_delay_match row will measure once the core is laid out.
 Sign-off figures
 ----------------
 
-The figures below come from the `signoff run signoff/multiplier.toml` of
-.ci/run on a clean clone at commit 359091b. DRC (Magic's full rules and the
+The figures below come from `signoff run signoff/multiplier.toml` at commit
+f324e45 with the sizes of design/sizes.toml. DRC (Magic's full rules and the
 kit's KLayout deck), LVS and extraction passed for both cells. Wire
 resistance is not extracted, because the cells use the default parasitics
 of "c".
@@ -94,7 +110,7 @@ of "c".
      - 6 devices and 5 ports match
    * - output_combiner
      - 215.5
-     - 12.25
+     - 12.24
      - 4 devices and 5 ports match
 
 Operating point
