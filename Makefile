@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= .venv/bin/python
 ISOQUART ?= .venv/bin/isoquart
 CELLS = input_combiner output_combiner
-NETLISTS = $(CELLS) multiplier_core
+NETLISTS = $(CELLS) multiplier_core replica
 BUILD = build
 
 export PDK_ROOT

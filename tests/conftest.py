@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = ("input_combiner", "output_combiner")
-NETLISTS = CELLS + ("multiplier_core",)
+NETLISTS = CELLS + ("multiplier_core", "replica")
 
 
 def build_netlists(folder):

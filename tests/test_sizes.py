@@ -1,9 +1,10 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from isoquart import schematic, sizes
+from isoquart import netlist, schematic, sizes
 from isoquart.cli import main
 from isoquart.sizes import SizesError
 
@@ -65,41 +66,159 @@ def test_length_limit():
 
 
 # SCHEMATIC WRITER
+def _schematics(tmp_path, monkeypatch, text):
+    """A copy of the schematics and TEXT as design/sizes.toml, in TMP_PATH as the working folder."""
+    monkeypatch.chdir(tmp_path)
+    shutil.copytree(ROOT / "xschem", "xschem")
+    Path("design").mkdir()
+    Path("design/sizes.toml").write_text(text)
+    return Path("xschem"), "design/sizes.toml"
+
+
+def _netlist(folder, cell):
+    (Path.home() / ".xschem").mkdir(exist_ok=True)
+    run = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(folder / "xschemrc"), "--tcl",
+                          "set top_is_subckt 1; set undo_type memory", "-o", str(folder), "-N", f"{cell}.spice",
+                          str(folder / f"{cell}.sch")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return netlist.read(folder / f"{cell}.spice", cell)
+
+
+def _string(circuit, node):
+    """The segments from NODE up to vdd, which must be one series string."""
+    segments = [i for i in circuit.instances if "res_high_po" in i.model]
+    chain, here = [], node
+    while here != "vdd":
+        step = [s for s in segments if here in s.nodes[:2] and s not in chain]
+        assert len(step) == 1, f"{circuit.name}: no single segment from {here} towards vdd"
+        chain.append(step[0])
+        here = next(n for n in step[0].nodes[:2] if n != here)
+    return chain
+
+
 def test_committed_schematics_in_step_with_sizes():
     assert schematic.write(sizes.load(ROOT / "design" / "sizes.toml"), ROOT / "xschem", check=True) == []
 
 
-def test_writer_changes_only_sizes(tmp_path):
-    for path in (ROOT / "xschem").glob("*.sch"):
-        shutil.copy(path, tmp_path)
-    before = (tmp_path / "input_combiner.sch").read_text()
-    (tmp_path / "sizes.toml").write_text(SIZES.replace("w = 4.0 ", "w = 6.0 ").replace("segment_l = 15.19", "segment_l = 12.5"))
-    assert main(["schematic", "--sizes", str(tmp_path / "sizes.toml"), "--folder", str(tmp_path)]) == 0
-    after = (tmp_path / "input_combiner.sch").read_text()
-    # 6 um in two fingers: each finger its own device of 3 um, with the shared diffusion of the layout
-    assert after.count("W=3\n") == 2 and after.count("mult=2\n") == 2 and after.count("L=12.5") == 4
-    assert after.count("ad=0.435\n") == 2 and after.count("as=0.87\n") == 2
-    assert after.count("pd=3.29\n") == 2 and after.count("ps=6.58\n") == 2
-    changed = [(a, b) for a, b in zip(before.splitlines(), after.splitlines()) if a != b]
-    assert len(changed) == 14 and len(before.splitlines()) == len(after.splitlines())
-    assert main(["schematic", "--sizes", str(tmp_path / "sizes.toml"), "--folder", str(tmp_path), "--check"]) == 0
+def test_generated_schematics_say_so():
+    for cell in ("input_combiner", "output_combiner", "replica"):
+        first, second = (ROOT / "xschem" / f"{cell}.sch").read_text().splitlines()[:2]
+        assert first.startswith("v {xschem version=")
+        assert second.startswith("T {Written by `isoquart schematic` from design/sizes.toml. Do not edit by hand.}")
 
 
-def test_writer_refuses_wrong_segment_count(tmp_path):
-    for path in (ROOT / "xschem").glob("*.sch"):
-        shutil.copy(path, tmp_path)
-    (tmp_path / "sizes.toml").write_text(SIZES.replace("segments = 4", "segments = 3"))
-    assert main(["schematic", "--sizes", str(tmp_path / "sizes.toml"), "--folder", str(tmp_path)]) == 2
-    with pytest.raises(SizesError, match="expected 3 res_high_po_2p85 segments, found 4"):
-        schematic.write(sizes.load(tmp_path / "sizes.toml"), tmp_path)
+def test_check_mode_reports_stale(tmp_path, monkeypatch, capsys):
+    folder, path = _schematics(tmp_path, monkeypatch, SIZES.replace("l = 1.0", "l = 1.5"))
+    before = {p.name: p.read_text() for p in folder.glob("*.sch")}
+    assert main(["schematic", "--sizes", path, "--folder", str(folder), "--check"]) == 1
+    assert {p.name: p.read_text() for p in folder.glob("*.sch")} == before
+    assert set(capsys.readouterr().out.splitlines()) == {f"stale {folder / 'input_combiner.sch'}",
+                                                         f"stale {folder / 'replica.sch'}"}
+    assert main(["schematic", "--sizes", path, "--folder", str(folder)]) == 0
+    assert main(["schematic", "--sizes", path, "--folder", str(folder), "--check"]) == 0
 
 
-def test_check_mode_reports_stale(tmp_path):
-    for path in (ROOT / "xschem").glob("*.sch"):
-        shutil.copy(path, tmp_path)
-    (tmp_path / "sizes.toml").write_text(SIZES.replace("l = 1.0", "l = 1.5"))
-    assert main(["schematic", "--sizes", str(tmp_path / "sizes.toml"), "--folder", str(tmp_path), "--check"]) == 1
-    assert "L=1\n" in (tmp_path / "input_combiner.sch").read_text()
+def test_model_change_reaches_symbol(tmp_path, monkeypatch):
+    folder, path = _schematics(tmp_path, monkeypatch, SIZES.replace('model = "nfet_01v8"', 'model = "nfet_01v8_lvt"'))
+    assert main(["schematic", "--sizes", path, "--folder", str(folder)]) == 0
+    for cell, devices in (("input_combiner", 2), ("output_combiner", 2), ("replica", 12)):
+        text = (folder / f"{cell}.sch").read_text()
+        assert text.count("C {sky130_fd_pr/nfet_01v8_lvt.sym}") == devices and "nfet_01v8.sym" not in text
+        assert text.count("model=nfet_01v8_lvt\n") == devices
+        models = {i.model for i in _netlist(folder, cell).instances if i.name.startswith("XM")}
+        assert models == {"sky130_fd_pr__nfet_01v8_lvt"}
+
+
+def test_segment_change_redraws_string(tmp_path, monkeypatch):
+    text = (SIZES.replace("segment_l = 15.19\nsegments = 4", "segment_l = 15.19\nsegments = 3")
+            .replace("segment_l = 15.19\nsegments = 8", "segment_l = 15.19\nsegments = 6")
+            .replace('"res_high_po_2p85"\nw = 2.85\nsegment_l = 16.28',
+                     '"res_high_po_1p41"\nw = 1.41\nsegment_l = 12.5'))
+    folder, path = _schematics(tmp_path, monkeypatch, text)
+    assert main(["schematic", "--sizes", path, "--folder", str(folder)]) == 0
+    combiner = _netlist(folder, "input_combiner")
+    chain = _string(combiner, "out")
+    assert len(chain) == 3 == sum("res_high_po" in i.model for i in combiner.instances)
+    assert {(s.model, s.params["l"]) for s in chain} == {("sky130_fd_pr__res_high_po_2p85", 15.19)}
+    replica = _netlist(folder, "replica")
+    for node, count, model in (("n1", 6, "2p85"), ("n2", 6, "2p85"), ("n3", 6, "2p85"), ("n4", 6, "2p85"),
+                               ("outn", 4, "1p41"), ("outp", 4, "1p41")):
+        chain = _string(replica, node)
+        assert len(chain) == count and {s.model for s in chain} == {f"sky130_fd_pr__res_high_po_{model}"}
+    assert sum("res_high_po" in i.model for i in replica.instances) == 4 * 6 + 2 * 4
+    assert (folder / "output_combiner.sch").read_text().count("C {sky130_fd_pr/res_high_po_1p41.sym}") == 2
+
+
+def test_replica_is_an_exact_fraction(netlists):
+    circuits = netlist.parse((netlists / "multiplier_core.spice").read_text() +
+                             (netlists / "replica.spice").read_text())
+    n = sizes.load(ROOT / "design" / "sizes.toml").replica.n
+
+    def parts(instances):
+        fingers, segments = {}, {}
+        for i in instances:
+            if i.model in circuits:
+                inner = parts(circuits[i.model].instances)
+                for found, more in zip((fingers, segments), inner):
+                    for key, count in more.items():
+                        found[key] = found.get(key, 0) + count
+            elif "nfet" in i.model:
+                key = (i.model, i.params["w"], i.params["l"])
+                fingers[key] = fingers.get(key, 0) + int(i.params["mult"])
+            elif "res_high_po" in i.model:
+                key = (i.model, i.params["l"])
+                segments[key] = segments.get(key, 0) + int(i.params["mult"])
+        return fingers, segments
+
+    core_fingers, core_segments = parts(circuits["multiplier_core"].instances)
+    replica_fingers, replica_segments = parts(circuits["replica"].instances)
+    assert sum(core_fingers.values()) == 24 and sum(core_segments.values()) == 20
+    assert core_fingers == {key: n * count for key, count in replica_fingers.items()}
+    assert replica_segments == {key: n * count for key, count in core_segments.items()}
+    assert not any("m" in i.params for c in ("multiplier_core", "replica") for i in circuits[c].instances
+                   if i.model in circuits)
+
+
+def test_replica_wiring(netlists):
+    replica = netlist.read(netlists / "replica.spice", "replica")
+    assert replica.ports == ["xp", "xn", "yp", "yn", "outp", "outn", "n1", "vdd", "vss"]
+    gates = {}
+    for device in (i for i in replica.instances if "nfet" in i.model):
+        assert device.nodes[2:] == ["vss", "vss"]
+        gates.setdefault(device.nodes[0], set()).add(device.nodes[1])
+    assert gates == {"n1": {"xp", "yp"}, "n2": {"xn", "yn"}, "n3": {"xp", "yn"}, "n4": {"xn", "yp"},
+                     "outn": {"n1", "n2"}, "outp": {"n3", "n4"}}
+
+
+def test_missing_schematic_folder(tmp_path):
+    with pytest.raises(SizesError, match="no schematic folder"):
+        schematic.write(sizes.parse(SIZES), tmp_path / "none")
+
+
+def test_garbled_sizes_refused(tmp_path, monkeypatch, capsys):
+    folder, path = _schematics(tmp_path, monkeypatch, SIZES.replace("[replica.output_load]", "[replica.output_load"))
+    assert main(["schematic", "--sizes", path, "--folder", str(folder)]) == 2
+    assert "not valid TOML" in capsys.readouterr().err
+
+
+def test_replica_not_a_fraction_refused(tmp_path, monkeypatch, capsys):
+    text = SIZES.replace("segment_l = 16.28\nsegments = 4", "segment_l = 16.28\nsegments = 3")
+    folder, path = _schematics(tmp_path, monkeypatch, text)
+    before = (folder / "replica.sch").read_text()
+    assert main(["schematic", "--sizes", path, "--folder", str(folder)]) == 2
+    error = capsys.readouterr().err
+    assert "replica.output_load" in error and "is not an exact 1/2 fraction" in error
+    assert (folder / "replica.sch").read_text() == before
+
+
+def test_writer_sets_core_loads(tmp_path, monkeypatch):
+    folder, path = _schematics(tmp_path, monkeypatch, SIZES.replace("w = 6.92", "w = 8.5"))
+    before = (folder / "multiplier_core.sch").read_text()
+    assert main(["schematic", "--sizes", path, "--folder", str(folder)]) == 0
+    after = (folder / "multiplier_core.sch").read_text()
+    assert after.count("W=8.5 L=6.92") == 2
+    assert [a for a in after.splitlines() if a not in before.splitlines()] == [
+        line.replace("W=6.92", "W=8.5") for line in before.splitlines() if "W=6.92" in line]
 
 
 @pytest.mark.parametrize("fingers, drains, sources", [(1, 1, 1), (2, 1, 2), (3, 2, 2), (10, 5, 6)])
@@ -118,15 +237,6 @@ def test_tcl_export():
     text = sizes.tcl(sizes.parse(SIZES))
     assert "dict set sizes input_combiner device w 4.0" in text
     assert "dict set sizes output_combiner load segments 2" in text
-
-
-def test_writer_sets_core_loads(tmp_path):
-    for path in (ROOT / "xschem").glob("*.sch"):
-        shutil.copy(path, tmp_path)
-    (tmp_path / "sizes.toml").write_text(SIZES.replace("w = 6.92", "w = 8.5"))
-    assert main(["schematic", "--sizes", str(tmp_path / "sizes.toml"), "--folder", str(tmp_path)]) == 0
-    text = (tmp_path / "multiplier_core.sch").read_text()
-    assert text.count("W=8.5") == 2 and text.count("L=6.92") == 2
 
 
 def test_core_load_limits():

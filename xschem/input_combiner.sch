@@ -1,9 +1,41 @@
 v {xschem version=3.4.5 file_version=1.2}
+T {Written by `isoquart schematic` from design/sizes.toml. Do not edit by hand.} -120 -500 0 0 0.4 0.4 {}
 G {}
 K {}
 V {}
 S {}
 E {}
+N 20 -60 20 -30 {}
+N 20 -60 220 -60 {}
+N 220 -60 360 -60 {}
+N 220 -60 220 -30 {}
+N 380 -330 400 -330 {}
+N 380 -250 400 -250 {}
+N 380 -170 400 -170 {}
+N 380 -90 400 -90 {}
+N 360 -300 360 -280 {}
+N 360 -220 360 -200 {}
+N 360 -140 360 -120 {}
+N 400 -330 400 -250 {}
+N 400 -250 400 -170 {}
+N 400 -170 400 -90 {}
+N 400 -90 400 60 {}
+N 20 30 20 60 {}
+N 20 60 50 60 {}
+N 50 60 190 60 {}
+N 190 60 220 60 {}
+N 220 60 400 60 {}
+N 220 30 220 60 {}
+N 20 0 50 0 {}
+N 50 0 50 60 {}
+N 190 0 220 0 {}
+N 190 0 190 60 {}
+N -120 0 -20 0 {}
+N 260 0 300 0 {}
+N -120 -60 20 -60 {}
+N 360 -400 360 -360 {}
+N -120 -400 360 -400 {}
+N -120 60 20 60 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=1
 W=2
@@ -18,11 +50,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=out}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 1 {name=M2
 L=1
 W=2
 nf=1
@@ -36,44 +64,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 180 -30 0 0 {name=l5 sig_type=std_logic lab=out}
-C {lab_pin.sym} 140 0 0 0 {name=l6 sig_type=std_logic lab=b}
-C {lab_pin.sym} 180 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 400 -400 0 0 {name=R1
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 -330 0 1 {name=R1
 L=15.19
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 -430 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 -370 0 0 {name=l10 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 380 -400 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 400 -300 0 0 {name=R2
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 -250 0 1 {name=R2
 L=15.19
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 -330 0 0 {name=l12 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 400 -270 0 0 {name=l13 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 380 -300 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 400 -200 0 0 {name=R3
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 -170 0 1 {name=R3
 L=15.19
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 -230 0 0 {name=l15 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 400 -170 0 0 {name=l16 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 380 -200 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 400 -100 0 0 {name=R4
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 -90 0 1 {name=R4
 L=15.19
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 -130 0 0 {name=l18 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 400 -70 0 0 {name=l19 sig_type=std_logic lab=out}
-C {lab_pin.sym} 380 -100 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {ipin.sym} -300 -200 0 0 {name=p1 lab=a}
-C {ipin.sym} -300 -160 0 0 {name=p2 lab=b}
-C {opin.sym} -300 -120 0 0 {name=p3 lab=out}
-C {iopin.sym} -300 -80 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -300 -40 0 0 {name=p5 lab=vss}
+C {ipin.sym} -120 0 0 0 {name=p1 lab=a}
+C {ipin.sym} 300 0 0 1 {name=p2 lab=b}
+C {opin.sym} -120 -60 0 1 {name=p3 lab=out}
+C {iopin.sym} -120 -400 0 1 {name=p4 lab=vdd}
+C {iopin.sym} -120 60 0 1 {name=p5 lab=vss}

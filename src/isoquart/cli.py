@@ -18,7 +18,7 @@ NETLIST = "build/netlist/multiplier_core.spice"
 
 
 def _schematic(args):
-    stale = schematic.write(sizes.load(args.sizes), args.folder, check=args.check)
+    stale = schematic.write(sizes.load(args.sizes), args.folder, check=args.check, source=args.sizes)
     for path in stale:
         print(f"{'stale' if args.check else 'wrote'} {path}")
     return 1 if args.check and stale else 0
