@@ -1,6 +1,6 @@
 import pytest
 
-from isoquart import estimate, netlist
+from isoquart import estimate, kit, netlist
 from isoquart.netlist import NetlistError
 
 from conftest import CELLS, PDK_ROOT, build_netlists, ngspice_op
@@ -57,6 +57,36 @@ def test_load_matches_model_formula(netlists):
     assert estimate.segment_resistance("res_high_po_2p85", 15.19) == pytest.approx(1876.1, abs=1.0)
     _, resistance = estimate.combiner(netlist.read(netlists / "input_combiner.spice", "input_combiner"))
     assert resistance == pytest.approx(4 * 1876.1, abs=4.0)
+
+
+# REPLICA AGAINST CORE
+def test_replica_output_matches_core(netlists, tmp_path):
+    vcm, half = 0.85, 0.1
+    deck = f"""* replica against core
+{kit.corner_header("sky130A", 27, "tt", "typ")}.include {netlists / "multiplier_core.spice"}
+.include {netlists / "replica.spice"}
+vdd vdd 0 {VDD}
+vcm vcm 0 {vcm}
+vxp xp vcm {half}
+vxn xn vcm {-half}
+vyp yp vcm {half}
+vyn yn vcm {-half}
+xcore xp xn yp yn vcm outp_core outn_core vdd 0 multiplier_core
+xreplica xp xn yp yn outp_replica outn_replica n1_replica vdd 0 replica
+.control
+op
+let core = v(outp_core) - v(outn_core)
+let replica = v(outp_replica) - v(outn_replica)
+let n1_core = v(xcore.n1)
+let n1 = v(n1_replica)
+print core replica n1_core n1
+.endc
+.end
+"""
+    found = ngspice_op(tmp_path / "replica", deck, ["core", "replica", "n1_core", "n1"])
+    assert found["core"] > 0.01
+    assert found["replica"] == pytest.approx(found["core"], rel=0.01)
+    assert found["n1"] == pytest.approx(found["n1_core"], abs=1e-3)
 
 
 # REPEAT BUILD
