@@ -2,7 +2,7 @@
 
 We build a quarter-square four-quadrant analog multiplier on sky130, the phase detector of a clock-recovery loop, and isoquart, the Python tool that sizes it. The core is the parallel structure of Hsiao and Wu, six combiners joined as in Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.A. Each combiner is a pair of nfet_01v8 devices in parallel into one res_high_po load, and the multiplication constant, the node limits and the minimum supply of the design follow Section II.B of the same paper. Four input combiners form the squares of the port sums and differences, and two output combiners subtract them, so the differential output is the product of the two ports. The tool is meant to be trusted from 1.62 to 1.98 V and from -40 to 125 C.
 
-The two combiners are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, at any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, with the drain current of every device taken from tables swept in ngspice (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The PNP-referenced bias with its gain loop, the benches, the sizing search and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
+The two combiners are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, at any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, with the drain current of every device taken from tables swept in ngspice (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The replica of the core, which the gain loop will drive, has its schematic too. The PNP-referenced bias with its gain loop, the benches, the sizing search and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
 
 ## Cells
 
@@ -10,8 +10,12 @@ The two combiners are built so far, from schematic to layout, and go through DRC
 |---|---|---|
 | input_combiner | two nfet_01v8 (gates a and b) and one res_high_po load from vdd to out | design/sizes.toml |
 | output_combiner | the same, with long-channel output devices | design/sizes.toml |
+| multiplier_core | four input and two output combiners, the two MIM loads | design/sizes.toml (the MIM loads) |
+| replica | the core at 1/n of its current, drawn from kit devices, without MIM loads | design/sizes.toml ([replica]) |
 
-Each cell has the ports a, b, out, vdd and vss. Every size of the block is held once, in design/sizes.toml. `isoquart schematic` writes it into the xschem schematics, and the Magic generators in layout/ read it through `isoquart export-sizes`.
+Each combiner has the ports a, b, out, vdd and vss. The replica has the ports xp, xn, yp, yn, outp, outn, vdd and vss of the core, and n1, the input node whose gates are xp and yp, for the headroom clamp. Each replica device is one finger of the n-finger core device, and each replica load is n core loads in series, so its node voltages are those of the core.
+
+Every size of the block is held once, in design/sizes.toml. `isoquart schematic` draws the two combiner cells and the replica whole from it (device model, width, length and fingers, load model, segment length and segment count), and sets the MIM loads in the hand-drawn core schematic. A drawn schematic says so in its first text, and is not edited by hand. The Magic generators in layout/ read the sizes through `isoquart export-sizes`.
 
 The schematics draw each finger of a device as its own kit device (nf = 1, mult = the finger count), with the diffusion areas of the shared layout. The kit's models scale a process corner's threshold shift by the total width of a multi-finger device, while the layout extracts every finger as its own device, so this keeps the schematic's simulation in step with the layout's.
 
@@ -50,7 +54,7 @@ The drain-current tables that the tool's node solver reads are built into build/
 | `isoquart predict --corner NAME [--vdd V] [--temp T] [--rst FILE]` | the design equations at one point, where NAME is a corner of the specification or a grid point named as the grid prints it (for example tt_1.62V_-40C) |
 | `isoquart predict --grid [--corner NAME] [--rst FILE]` | the same over every corner, supply and temperature with missed limits marked, or only the rows of one corner's process and res and cap corner |
 | `isoquart k-check [--temp T ...] [--peak]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, and with --peak the K peak at the 1.62 V, 125 C grid points |
-| `isoquart schematic` | writes design/sizes.toml into the xschem schematics |
+| `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml and sets the core's MIM loads, or with --check lists the stale ones |
 | `isoquart fit-report` | the fit tables of doc/fits.rst |
 | `isoquart export-sizes` | the sizes as a Tcl dict for the Magic generators |
 
