@@ -129,6 +129,24 @@ def test_model_change_reaches_symbol(tmp_path, monkeypatch):
         assert models == {"sky130_fd_pr__nfet_01v8_lvt"}
 
 
+def test_device_sizes_reach_attributes(tmp_path, monkeypatch):
+    text = SIZES
+    for old, new in (("w = 4.0\nl = 1.0\nfingers = 2", "w = 6.0\nl = 1.0\nfingers = 2"),
+                     ("w = 2.0\nl = 1.0\nfingers = 1", "w = 3.0\nl = 1.0\nfingers = 1"),
+                     ("w = 1.0\nl = 2.0\nfingers = 2", "w = 2.0\nl = 2.0\nfingers = 4"),
+                     ("w = 0.5\nl = 2.0\nfingers = 1", "w = 1.0\nl = 2.0\nfingers = 2")):
+        assert old in text
+        text = text.replace(old, new)
+    folder, path = _schematics(tmp_path, monkeypatch, text)
+    assert main(["schematic", "--sizes", path, "--folder", str(folder)]) == 0
+    # 6 um in two fingers: each finger its own device of 3 um, with the shared diffusion of the layout
+    combiner = (folder / "input_combiner.sch").read_text()
+    assert combiner.count("W=3\nnf=1\nmult=2\nad=0.435\npd=3.29\nas=0.87\nps=6.58\n") == 2
+    assert (folder / "output_combiner.sch").read_text().count("L=2\nW=0.5\nnf=1\nmult=4\n") == 2
+    replica = (folder / "replica.sch").read_text()
+    assert replica.count("L=1\nW=3\nnf=1\nmult=1\n") == 8 and replica.count("L=2\nW=0.5\nnf=1\nmult=2\n") == 4
+
+
 def test_segment_change_redraws_string(tmp_path, monkeypatch):
     text = (SIZES.replace("segment_l = 15.19\nsegments = 4", "segment_l = 15.19\nsegments = 3")
             .replace("segment_l = 15.19\nsegments = 8", "segment_l = 15.19\nsegments = 6")
