@@ -7,7 +7,7 @@ BUILD = build
 
 export PDK_ROOT
 
-.PHONY: all pdk venv fits fits-check tables tables-check docs netlists layout schematics test signoff clean
+.PHONY: all pdk venv fits fits-check tables tables-check sizes sizes-check docs netlists layout schematics test signoff clean
 
 all: netlists layout tables
 
@@ -49,6 +49,15 @@ tables-check: tables
 	$(ISOQUART) fit --tables-only --typical --temp 27 --device nfet_01v8 --jobs $(JOBS) \
 	    --table-runs $(BUILD)/tables-check --tables $(TABLES) --compare
 
+# SIZING
+# the search takes minutes (doc/sizing.rst), so CI checks the committed sizes over the grid instead
+sizes: $(ISOQUART) tables
+	$(ISOQUART) size --jobs $(JOBS) --rst doc/sizing_search.rst
+	$(ISOQUART) schematic
+
+sizes-check: $(ISOQUART) tables
+	$(ISOQUART) predict --grid --check > $(BUILD)/predict_grid.txt
+
 # SCHEMATICS
 schematics: $(ISOQUART) design/sizes.toml
 	$(ISOQUART) schematic
@@ -81,7 +90,9 @@ docs: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice tables
 	$(ISOQUART) fit-report --out doc/fit_tables.rst
 	$(ISOQUART) k-check --peak --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-peak \
 	    --rst doc/k_check_peak.rst --write design/peak_error.toml
-	$(ISOQUART) predict --grid --rst doc/predict_grid.rst
+	$(ISOQUART) predict --grid --rst doc/predict_grid.rst > $(BUILD)/predict_grid.txt
+	$(ISOQUART) k-check --margins --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-margins \
+	    --rst doc/sizing_check.rst
 	$(ISOQUART) k-check --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check --rst doc/k_check.rst
 	$(ISOQUART) k-check --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-between \
 	    --temp -20 --temp 76 --rst doc/k_check_between.rst

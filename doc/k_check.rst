@@ -9,47 +9,47 @@
      - ngspice K (1/V)
      - distance
    * - ``tt``
-     - 0.8226
-     - 0.7500
-     - 0.7507
-     - -0.1 %
+     - 0.7988
+     - 0.1800
+     - 0.1800
+     - -0.0 %
    * - ``ss_cold_low``
-     - 0.8089
-     - 0.7500
-     - 0.7427
-     - +1.0 %
+     - 0.7957
+     - 0.1800
+     - 0.1758
+     - +2.4 %
    * - ``ss_hot_low``
-     - 0.9538
-     - 0.7500
-     - 0.7439
-     - +0.8 %
+     - 0.9333
+     - 0.1800
+     - 0.1759
+     - +2.3 %
    * - ``ff_cold_high``
-     - 0.7701
-     - 0.7500
-     - 0.7616
-     - -1.5 %
+     - 0.7492
+     - 0.1800
+     - 0.1854
+     - -2.9 %
    * - ``ff_hot_high``
-     - 0.8957
-     - 0.7500
-     - 0.7469
-     - +0.4 %
+     - 0.8469
+     - 0.1800
+     - 0.1832
+     - -1.7 %
    * - ``sf_hot_low``
-     - 0.8666
-     - 0.7500
-     - 0.7514
-     - -0.2 %
+     - 0.8368
+     - 0.1800
+     - 0.1800
+     - -0.0 %
    * - ``fs_cold_high``
-     - 0.8278
-     - 0.7500
-     - 0.7504
-     - -0.1 %
+     - 0.8152
+     - 0.1800
+     - 0.1799
+     - +0.0 %
    * - ``ss_hot_low_rc_high``
-     - 0.8762
-     - 0.7500
-     - 0.7418
-     - +1.1 %
+     - 0.8560
+     - 0.1800
+     - 0.1768
+     - +1.8 %
    * - ``ff_cold_high_rc_low``
-     - 0.8054
-     - 0.7500
-     - 0.7591
-     - -1.2 %
+     - 0.7877
+     - 0.1800
+     - 0.1852
+     - -2.8 %

@@ -9,92 +9,92 @@
      - ngspice K (1/V)
      - distance
    * - ``tt_1.8V_-20C``
-     - 0.7954
-     - 0.7500
-     - 0.7506
-     - -0.1 %
+     - 0.7773
+     - 0.1800
+     - 0.1800
+     - +0.0 %
    * - ``ss_cold_low_1.62V_-20C``
-     - 0.8193
-     - 0.7500
-     - 0.7440
-     - +0.8 %
+     - 0.8042
+     - 0.1800
+     - 0.1760
+     - +2.2 %
    * - ``ss_hot_low_1.62V_-20C``
-     - 0.8193
-     - 0.7500
-     - 0.7440
-     - +0.8 %
+     - 0.8042
+     - 0.1800
+     - 0.1760
+     - +2.2 %
    * - ``ff_cold_high_1.98V_-20C``
-     - 0.7771
-     - 0.7500
-     - 0.7593
-     - -1.2 %
+     - 0.7547
+     - 0.1800
+     - 0.1851
+     - -2.7 %
    * - ``ff_hot_high_1.98V_-20C``
-     - 0.7771
-     - 0.7500
-     - 0.7593
-     - -1.2 %
+     - 0.7547
+     - 0.1800
+     - 0.1851
+     - -2.7 %
    * - ``sf_hot_low_1.62V_-20C``
-     - 0.7558
-     - 0.7500
-     - 0.7506
-     - -0.1 %
+     - 0.7336
+     - 0.1800
+     - 0.1800
+     - +0.0 %
    * - ``fs_cold_high_1.98V_-20C``
-     - 0.8367
-     - 0.7500
-     - 0.7505
-     - -0.1 %
+     - 0.8231
+     - 0.1800
+     - 0.1800
+     - +0.0 %
    * - ``ss_hot_low_rc_high_1.62V_-20C``
-     - 0.7888
-     - 0.7500
-     - 0.7432
-     - +0.9 %
+     - 0.7717
+     - 0.1800
+     - 0.1760
+     - +2.3 %
    * - ``ff_cold_high_rc_low_1.98V_-20C``
-     - 0.8179
-     - 0.7500
-     - 0.7570
-     - -0.9 %
+     - 0.7986
+     - 0.1800
+     - 0.1849
+     - -2.7 %
    * - ``tt_1.8V_76C``
-     - 0.8685
-     - 0.7500
-     - 0.7510
-     - -0.1 %
+     - 0.8320
+     - 0.1800
+     - 0.1800
+     - +0.0 %
    * - ``ss_cold_low_1.62V_76C``
-     - 0.8983
-     - 0.7500
-     - 0.7433
-     - +0.9 %
+     - 0.8759
+     - 0.1800
+     - 0.1766
+     - +1.9 %
    * - ``ss_hot_low_1.62V_76C``
-     - 0.8983
-     - 0.7500
-     - 0.7433
-     - +0.9 %
+     - 0.8759
+     - 0.1800
+     - 0.1766
+     - +1.9 %
    * - ``ff_cold_high_1.98V_76C``
-     - 0.8362
-     - 0.7500
-     - 0.7502
-     - -0.0 %
+     - 0.8004
+     - 0.1800
+     - 0.1839
+     - -2.1 %
    * - ``ff_hot_high_1.98V_76C``
-     - 0.8362
-     - 0.7500
-     - 0.7502
-     - -0.0 %
+     - 0.8004
+     - 0.1800
+     - 0.1839
+     - -2.1 %
    * - ``sf_hot_low_1.62V_76C``
-     - 0.8250
-     - 0.7500
-     - 0.7509
-     - -0.1 %
+     - 0.7833
+     - 0.1800
+     - 0.1800
+     - +0.0 %
    * - ``fs_cold_high_1.98V_76C``
-     - 0.9122
-     - 0.7500
-     - 0.7511
-     - -0.1 %
+     - 0.8841
+     - 0.1800
+     - 0.1800
+     - +0.0 %
    * - ``ss_hot_low_rc_high_1.62V_76C``
-     - 0.8446
-     - 0.7500
-     - 0.7457
-     - +0.6 %
+     - 0.8125
+     - 0.1800
+     - 0.1766
+     - +1.9 %
    * - ``ff_cold_high_rc_low_1.98V_76C``
-     - 0.9214
-     - 0.7500
-     - 0.7493
-     - +0.1 %
+     - 0.8802
+     - 0.1800
+     - 0.1838
+     - -2.1 %

@@ -11,51 +11,51 @@
      - distance
      - derated lock margin
    * - ``tt_1.62V_125C``
-     - 0.938
-     - 0.8892
-     - 0.939
-     - 0.8903
-     - -0.1 %
-     - +17.8 %
+     - 0.996
+     - 0.3506
+     - 0.997
+     - 0.3507
+     - -0.0 %
+     - +93.1 %
    * - ``ss_1.62V_125C``
-     - 0.960
-     - 0.7538
-     - 0.962
-     - 0.7489
-     - +0.7 %
-     - -0.2 %
+     - 1.030
+     - 0.2952
+     - 1.030
+     - 0.2928
+     - +0.8 %
+     - +62.6 %
    * - ``ff_1.62V_125C``
-     - 0.917
-     - 1.0239
-     - 0.918
-     - 1.0274
-     - -0.3 %
-     - +35.6 %
+     - 0.967
+     - 0.4112
+     - 0.966
+     - 0.4150
+     - -0.9 %
+     - +126.5 %
    * - ``sf_1.62V_125C``
-     - 0.917
-     - 0.9164
-     - 0.916
-     - 0.9176
-     - -0.1 %
-     - +21.4 %
+     - 0.973
+     - 0.3641
+     - 0.972
+     - 0.3641
+     - -0.0 %
+     - +100.5 %
    * - ``fs_1.62V_125C``
-     - 0.965
-     - 0.8590
-     - 0.962
-     - 0.8605
-     - -0.2 %
-     - +13.8 %
+     - 1.024
+     - 0.3364
+     - 1.022
+     - 0.3366
+     - -0.1 %
+     - +85.3 %
    * - ``ss_rc_high_1.62V_125C``
-     - 0.930
-     - 0.9714
-     - 0.931
-     - 0.9655
-     - +0.6 %
-     - +28.7 %
+     - 0.990
+     - 0.3836
+     - 0.991
+     - 0.3804
+     - +0.9 %
+     - +111.3 %
    * - ``ff_rc_low_1.62V_125C``
-     - 0.957
-     - 0.7454
-     - 0.958
-     - 0.7484
-     - -0.4 %
-     - -1.3 %
+     - 1.017
+     - 0.2975
+     - 1.014
+     - 0.3003
+     - -0.9 %
+     - +63.9 %

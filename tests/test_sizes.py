@@ -9,13 +9,16 @@ from isoquart.cli import main
 from isoquart.sizes import SizesError
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = (ROOT / "design" / "sizes.toml").read_text()
+SIZES = (ROOT / "tests" / "cases" / "hand_sizes.toml").read_text()
+CORE_ONLY = SIZES.split("[replica]")[0]
 
 
 def test_committed_sizes_read():
     design = sizes.load(ROOT / "design" / "sizes.toml")
-    assert design["input_combiner"].device.w == 4.0
-    assert design["output_combiner"].load.segments == 2
+    assert design.replica == sizes.fraction(design.cells, design.replica.n)
+    assert (ROOT / "design" / "sizes.toml").read_text().startswith("# Written by `isoquart size`")
+    hand = sizes.parse(SIZES)
+    assert hand["input_combiner"].device.w == 4.0 and hand["output_combiner"].load.segments == 2
 
 
 def test_missing_file(tmp_path):
@@ -39,10 +42,12 @@ def test_missing_table():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("w = 4.0 ", "w = -4.0 ", "positive"),
+    ("w = 4.0\nl = 1.0", "w = -4.0\nl = 1.0", "positive"),
     ("fingers = 2\n\n[input_combiner.load]", "fingers = 0\n\n[input_combiner.load]", "whole number"),
     ("fingers = 2\n\n[input_combiner.load]", "fingers = true\n\n[input_combiner.load]", "whole number"),
-    ("w = 4.0 ", 'w = "4" ', "expected a number"),
+    ("w = 4.0\nl = 1.0", 'w = "4"\nl = 1.0', "expected a number"),
+    ("k_target = 0.75", "k_target = 0", "positive"),
+    ("n = 2", "n = 0", "whole number"),
     ('model = "nfet_01v8"', 'model = "nfet_nokit"', "is not one of"),
     ("w = 2.85\nsegment_l = 15.19", "w = 2.8\nsegment_l = 15.19", "2.85 um wide"),
 ])
@@ -54,15 +59,27 @@ def test_bad_values(old, new, message):
 
 def test_finger_width_limit():
     # 0.84 um in 2 fingers is exactly the 0.42 um minimum; 0.83 is just under it
-    sizes.parse(SIZES.replace("w = 1.0", "w = 0.84"))
+    sizes.parse(CORE_ONLY.replace("w = 1.0", "w = 0.84"))
     with pytest.raises(SizesError, match="finger width 0.415"):
-        sizes.parse(SIZES.replace("w = 1.0", "w = 0.83"))
+        sizes.parse(CORE_ONLY.replace("w = 1.0", "w = 0.83"))
+
+
+def test_replica_must_be_the_exact_fraction():
+    with pytest.raises(SizesError, match="not an exact 1/2 fraction"):
+        sizes.parse(SIZES.replace("w = 1.0", "w = 1.2", 1))
+    with pytest.raises(SizesError, match="do not divide"):
+        sizes.parse(SIZES.replace("n = 2", "n = 4"))
+
+
+def test_sizes_text_reads_back():
+    design = sizes.parse(SIZES)
+    assert sizes.parse(sizes.text(design, "a test")) == design
 
 
 def test_length_limit():
-    sizes.parse(SIZES.replace("l = 2.0", "l = 0.15"))
+    sizes.parse(CORE_ONLY.replace("l = 2.0", "l = 0.15"))
     with pytest.raises(SizesError, match="under the 0.15 um minimum"):
-        sizes.parse(SIZES.replace("l = 2.0", "l = 0.14"))
+        sizes.parse(CORE_ONLY.replace("l = 2.0", "l = 0.14"))
 
 
 # SCHEMATIC WRITER
@@ -108,7 +125,10 @@ def test_generated_schematics_say_so():
 
 
 def test_check_mode_reports_stale(tmp_path, monkeypatch, capsys):
-    folder, path = _schematics(tmp_path, monkeypatch, SIZES.replace("l = 1.0", "l = 1.5"))
+    folder, path = _schematics(tmp_path, monkeypatch, SIZES)
+    assert main(["schematic", "--sizes", path, "--folder", str(folder)]) == 0
+    Path(path).write_text(SIZES.replace("l = 1.0", "l = 1.5"))
+    capsys.readouterr()
     before = {p.name: p.read_text() for p in folder.glob("*.sch")}
     assert main(["schematic", "--sizes", path, "--folder", str(folder), "--check"]) == 1
     assert {p.name: p.read_text() for p in folder.glob("*.sch")} == before
@@ -190,7 +210,10 @@ def test_replica_is_an_exact_fraction(netlists):
 
     core_fingers, core_segments = parts(circuits["multiplier_core"].instances)
     replica_fingers, replica_segments = parts(circuits["replica"].instances)
-    assert sum(core_fingers.values()) == 24 and sum(core_segments.values()) == 20
+    design = sizes.load(ROOT / "design" / "sizes.toml")
+    first, second = design["input_combiner"], design["output_combiner"]
+    assert sum(core_fingers.values()) == 8 * first.device.fingers + 4 * second.device.fingers
+    assert sum(core_segments.values()) == 4 * first.load.segments + 2 * second.load.segments
     assert core_fingers == {key: n * count for key, count in replica_fingers.items()}
     assert replica_segments == {key: n * count for key, count in core_segments.items()}
     assert not any("m" in i.params for c in ("multiplier_core", "replica") for i in circuits[c].instances

@@ -183,6 +183,25 @@ def _k_check(args):
         return 2
     design_targets = equations.targets(args.targets)
     design = sizes.load(args.sizes)
+    if args.margins:
+        from . import margincheck
+
+        derate = equations.peak_error(args.derate)
+        cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate)
+                 for point in equations.grid(args.limits)]
+        chosen = margincheck.weakest(cores, design.replica.n if design.replica else 1)
+        for value, name, core in chosen:
+            print(f"{core.point.name}: smallest margin {100 * value:+.1f} % ({name})")
+        rows = margincheck.run(design, [core.point for _, _, core in chosen], args.fits, design_targets,
+                               netlist.resolve(), args.runs, jobs=args.jobs, progress=True,
+                               table_folder=args.tables, derate=derate)
+        for row in rows:
+            print(f"{row.point.name} {row.figure} tool = {row.tool:.4g} ngspice = {row.sim:.4g} "
+                  f"distance = {row.error_pct:+.2f} %")
+        if args.rst:
+            Path(args.rst).write_text(f".. Written by `isoquart k-check --margins` from {args.netlist}. "
+                                      "Do not edit by hand.\n\n" + margincheck.table(rows))
+        return 0
     if args.peak:
         rows = kcheck.run_peak(design, kcheck.peak_points(args.limits), args.fits, design_targets,
                                netlist.resolve(), args.runs, jobs=args.jobs, table_folder=args.tables,
@@ -298,6 +317,9 @@ def parser():
                          help="run every corner at this temperature in C instead of its own (repeatable)")
     command.add_argument("--peak", action="store_true",
                          help="compare K's peak over vcm at the 1.62 V, 125 C grid points")
+    command.add_argument("--margins", action="store_true",
+                         help="compare the sizing's nodes, current, bandwidth and K peak at the three weakest grid "
+                              "points")
     command.add_argument("--write", help="with --peak, write the derate file here")
     command.add_argument("--runs", default="build/k-check", help="run folders")
     command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")

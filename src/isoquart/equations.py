@@ -340,6 +340,17 @@ def capacitor(folder, part, point):
     return entry["ca"] * (part.w + entry["dw"]) * (part.l + entry["dw"])
 
 
+def endpoint_linearity(inputs, outputs, where="sweep"):
+    """Largest distance of OUTPUTS from the line through their end points, in % of the output span."""
+    if len(inputs) != len(outputs) or len(inputs) < 3:
+        raise DesignError(f"{where}: a linearity sweep needs three or more points and one output per input")
+    span = outputs[-1] - outputs[0]
+    run = inputs[-1] - inputs[0]
+    if span == 0 or run == 0:
+        raise DesignError(f"{where}: the output does not move over the sweep")
+    return max(abs(y - outputs[0] - span * (x - inputs[0]) / run) for x, y in zip(inputs, outputs)) / abs(span) * 100
+
+
 # CORE
 @dataclass
 class Core:
@@ -452,17 +463,11 @@ class Core:
         Analog Multipliers, Section II.D)."""
         a = self.targets.full_scale
         ramp = [-a + 2 * a * i / (steps - 1) for i in range(steps)]
-        worst = 0.0
+        sweeps = []
         for other in (a, -a):
-            for sweep in (lambda v: self.output(vcm, v, other), lambda v: self.output(vcm, other, v)):
-                found = [sweep(v) for v in ramp]
-                span = found[-1] - found[0]
-                if span == 0:
-                    raise DesignError(f"{self.point.name}: the output does not move over a sweep at vcm {vcm:.3f} V")
-                for i, value in enumerate(found):
-                    line = found[0] + span * i / (steps - 1)
-                    worst = max(worst, abs(value - line) / abs(span) * 100)
-        return worst
+            sweeps.append([self.output(vcm, v, other) for v in ramp])
+            sweeps.append([self.output(vcm, other, v) for v in ramp])
+        return max(endpoint_linearity(ramp, found, f"{self.point.name} at vcm {vcm:.3f} V") for found in sweeps)
 
     def supply_current(self, vcm):
         """Largest core current over the four full-scale input corners."""

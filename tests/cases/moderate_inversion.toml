@@ -2,6 +2,7 @@
 # Lengths and widths in um. A load is a string of equal res_high_po segments in series.
 
 kit = "sky130A"
+k_target = 0.75  # 1/V, the target of the probe that found these sizes
 
 [input_combiner.device]
 model = "nfet_01v8"
