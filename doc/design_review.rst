@@ -19,16 +19,19 @@ them R1 and R5, which have nothing to do with the findings R1 and R5.
 State of the project
 --------------------
 
-The repository holds the hand sizes, the two combiner cells
-(input_combiner and output_combiner), the schematic of the multiplier core,
-the device and passive fits (design/fits, described in the fits note) and
-the design equations (described in the equations note). The node solver of
-the tool reads drain-current tables of nfet_01v8 and nfet_01v8_lvt swept in
-ngspice, and the schematics draw each finger of a device as its own kit
-device, as the layout extracts it. The load values below are hand figures
-at tt and 27 C from the kit's model formula.
+The repository holds the two combiner cells (input_combiner and
+output_combiner), the schematics of the multiplier core and of its replica,
+the device and passive fits (design/fits, described in the fits note), the
+design equations (described in the equations note) and the sizing search
+(described in the sizing note). The node solver of the tool reads
+drain-current tables of nfet_01v8 and nfet_01v8_lvt swept in ngspice, and
+the schematics draw each finger of a device as its own kit device, as the
+layout extracts it. The search chose K of 0.18 per volt, far below the 0.75
+per volt of the starting point, because the lowest input node at ss, 1.62 V
+and 125 C binds K once every budget must hold by 10 %. The load values
+below are at tt and 27 C from the resistor fits.
 
-.. list-table:: Hand sizes (design/sizes.toml)
+.. list-table:: Searched sizes (design/sizes.toml, written by isoquart size)
    :header-rows: 1
    :widths: 20 30 50
 
@@ -37,16 +40,20 @@ at tt and 27 C from the kit's model formula.
      - size
    * - input devices
      - nfet_01v8
-     - W 4 um, L 1 um, 2 fingers
+     - W 6.3 um, L 2.82 um, 6 fingers
    * - output devices
      - nfet_01v8
-     - W 1 um, L 2 um, 2 fingers
+     - W 1 um, L 3 um, 2 fingers
    * - input load
-     - res_high_po, 2.85 um wide
-     - 4 segments of 15.19 um, near 7.5 kOhm
+     - res_high_po, 1.41 um wide
+     - 2 segments of 20.51 um, 10.0 kOhm
    * - output load
      - res_high_po, 2.85 um wide
-     - 2 segments of 16.28 um, near 4 kOhm
+     - 1 segment of 27.17 um, 3.24 kOhm
+   * - replica
+     - one finger in two
+     - input devices 3 fingers, output devices 1 finger, loads of 4 and 2
+       segments
 
 The tests of the combiners compare a hand square-law estimate of each
 combiner's output at tt, with both gates at 0.8 V, against an ngspice
@@ -59,7 +66,10 @@ simulation, and they cover parts of R3, R4 and R6 as the table says. The
 tests of the design equations and the K comparisons on the core schematic
 cover parts of R1, R2, R4, R5, R7, R8, S2, T2, T4, T5 and T6. No other test
 or run named in the tables exists yet, and each entry names the part of the
-work that will add it.
+work that will add it. The tests of the sizing search and the sizing's
+margins held against ngspice at the three weakest grid points
+(tests/test_size.py and tests/test_margincheck.py) cover parts of R2, R7,
+R8, S2, T1, T2, T6 and case 3.
 
 The failing cases of R1 to R9 and S1 to S5 are the review's figures. They
 were worked by hand from the kit's model files, and a few were also
@@ -95,15 +105,17 @@ Findings
        and the output devices must stay saturated at 1.98 V and -40 C. The
        target drops to K near 0.75 per volt, with the input load near 7.5
        kOhm, a quiescent drop near 0.5 V and less than 30 uA per output
-       device at tt. The hand sizes carry the 7.5 kOhm input load, and that
-       figure is not yet checked.
+       device at tt. The sizing search replaced the hand sizes and the K
+       target, and holds both node conditions by 10 % or more at every
+       grid point.
      - The equations check both node limits at every grid point
        (isoquart predict --grid), with a case just past each limit in
-       tests/test_equations.py. With the hand sizes the grid misses the input
-       node at 125 C, while the output devices stay saturated at every
-       point (the equations note). Not built yet: the sizing search that closes
-       these, and the linearity row at ss_hot_low, sf_hot_low and
-       ff_cold_high, which the multiplier core and its benches will add.
+       tests/test_equations.py. The sizing search holds both by 10 % or more
+       at every grid point, and its figures of the lowest input and output
+       nodes agree with ngspice within 1 % at the three weakest points (the
+       sizing note). Not built yet: the linearity row at ss_hot_low,
+       sf_hot_low and ff_cold_high, which the multiplier core and its
+       benches will add.
    * - R2
      - The first plan gave each pole its own budget and left out the
        resistor tempco and the MIM's dw. At ss_hot_low_rc_high the kit's
@@ -114,13 +126,18 @@ Findings
      - The sizing works on both poles together at ss_hot_low_rc_high with
        the kit's resistor and MIM terms, against a budget of 210 MHz. At tt
        this puts the output pole near 320 MHz (output load near 4 kOhm) and
-       the input pole near 700 MHz (input load near 7.5 kOhm). The hand
-       sizes carry both load values, and the poles they give are not yet
-       checked.
+       the input pole near 700 MHz (input load near 7.5 kOhm). The sizing
+       search holds the budget with both poles together at every grid point,
+       with the kit's resistor and MIM terms at each one.
      - The two-pole prediction is held against an ac run of the core
-       schematic at tt and at ss_hot_low_rc_high (tests/test_equations_sim.py,
-       224 MHz predicted against 226 MHz simulated at ss_hot_low_rc_high with
-       the 5 fF wiring budget). Not built yet: the bandwidth row of the
+       schematic at tt and at ss_hot_low_rc_high (tests/test_equations_sim.py).
+       At the hand sizes it gave 224 MHz against 226 MHz simulated at
+       ss_hot_low_rc_high with the 5 fF wiring budget. At the searched sizes
+       it reads 14 % under ngspice there and 23 % at tt, because the input
+       devices' gate-to-drain transcapacitance feeds the gate forward to
+       the input nodes and the tool has no such path. This is a listed miss
+       on the safe side, and the search holds 210 MHz by 13.8 % with the
+       tool's lower figure. Not built yet: the bandwidth row of the
        sign-off run, which the ac bench and the whole multiplier layout will
        give after extraction.
    * - R3
@@ -160,8 +177,9 @@ Findings
        and one MIM held against ngspice or the model formula
        (tests/test_fit_passives.py). The tool's K is held against ngspice on
        the core schematic at every corner (isoquart k-check and
-       tests/test_predict.py) within 1.5 %, where the square-law solver
-       missed ff_cold_high by 12.4 %. Not built yet: the predict bench of the sign-off run on
+       tests/test_predict.py) within 2.9 % at the searched sizes and 1.5 %
+       at the hand sizes, where the square-law solver missed ff_cold_high by
+       12.4 %. Not built yet: the predict bench of the sign-off run on
        the extracted core.
    * - R5
      - The first offset figure (14.6 mV from 40 samples) used ideal
@@ -173,12 +191,13 @@ Findings
      - The loads are 2.85 um wide, and their 13 fF to substrate is budgeted
        on n1 to n4. The input and output loads are lowered as findings R1
        and R2 require, and the tool's offset sigma contains the resistor
-       terms. The hand sizes carry the 2.85 um width with an input load near
-       7.5 kOhm and an output load near 4 kOhm. The offset they give is not
-       yet checked.
+       terms. The sizing search chooses the load widths among 1.41, 2.85
+       and 5.73 um under the offset budget, and picked 1.41 um for the input
+       loads and 2.85 um for the output loads.
      - The tool's offset sigma, with the resistor terms, is held against 40
        mismatch samples of the core schematic at tt and at ff_cold_high
-       (tests/test_equations_sim.py). It reads 2.92 against 3.87 mV at tt,
+       (tests/test_equations_sim.py). It reads 2.92 against 3.87 mV at tt
+       at the hand sizes and 1.07 against 1.37 mV at the searched sizes,
        low by about a quarter (finding T2). Not built yet: the offset row of the
        sign-off run, which the dc bench and the whole multiplier layout will
        give after extraction.
@@ -211,8 +230,15 @@ Findings
        tool checks the inversion level of the input devices at the cold
        corners, where the loop lowers vcm.
      - The equations give the inversion level of the input devices at
-       every grid point (isoquart predict). Not built yet: the sizing
-       search's check of it, and the rows themselves. The multiplier core and
+       every grid point (isoquart predict), and the end-point linearity of
+       the four full-scale sweeps. The sizing search holds both: the
+       inversion coefficient stays above 11 at -40 C and the linearity under
+       0.69 % at every grid point, against a budget of 1.4 %. The tool's
+       linearity agrees with an ngspice sweep within 0.03 percentage points
+       at the three weakest points (the sizing note). A first search without
+       the linearity put the input devices near an inversion coefficient of
+       1 at -40 C, where the tool's linearity reached 5 to 6 %. Not built
+       yet: the rows themselves. The multiplier core and
        its dc, thd, ac and predict benches will add the
        linearity and thd rows at ss_cold_low, ff_cold_high, fs_cold_high and
        ff_cold_high_rc_low. The rows measure at the loop's vcm only once the
@@ -228,8 +254,10 @@ Findings
        is budgeted at the worst point of the grid with full-scale inputs,
        replica and bias included (600 uA at tt, 900 uA at the worst point).
      - The equations give the core's current at full scale over the grid,
-       held against ngspice at tt within 0.5 % (tests/test_equations_sim.py).
-       Not built yet: the supply_current row, which the dc bench will add at
+       held against ngspice at tt within 0.5 % (tests/test_equations_sim.py)
+       and within 0.3 % at the three weakest grid points of the sizing. The
+       search holds core, replica and 60 uA of bias under 900 uA by 25 % at
+       every grid point. Not built yet: the supply_current row, which the dc bench will add at
        every corner, with the bias once the bias cell exists.
    * - R9
      - Whether the planted fault is caught depends on the sizing. Halving
@@ -252,8 +280,7 @@ Findings
        device, each replica output device is a series stack of eight core
        units, and each replica load is a series string of narrow units. The
        weaker channel-length modulation of the stacks is carried in the K
-       budget. The hand sizes do not carry this fix yet, because they draw
-       the input devices in two fingers.
+       budget. Finding T1 replaced this fix before the sizes carried it.
      - Not built yet. The bias cell with the bandgap, replica and gain loop,
        and the startup bench will add DRC and LVS of the replica cell and
        the k_floor and k_ceiling rows. Finding T1 below replaces this fix
@@ -272,9 +299,11 @@ Findings
        the corner crossings run.
      - The equations find the point of smallest R1 R5 K1 K5 over the grid
        and check the node there (isoquart predict --grid marks it). With the
-       hand sizes it is ss, 1.62 V, 125 C, where the input node misses. Not
-       built yet: the sizing search, the linearity and thd rows at the hot
-       corners, and the corner crossings study outside CI.
+       hand sizes it is ss, 1.62 V, 125 C, where the input node misses. The
+       sizing search holds the node there by 21 %, and this node is what
+       binds K at 0.18 per volt (the sizing note). Not built yet: the
+       linearity and thd rows at the hot corners, and the corner crossings
+       study outside CI.
    * - S3
      - The lock vcm stays near 0.85 to 0.90 V at every temperature, while
        the hot peak of K(vcm) falls to 0.89 to 0.90 V, and no fixed vcm
@@ -358,10 +387,13 @@ rule that the part must keep when it is built.
        operation. A comparator that trips 10 to 20 mV early then takes vcm
        away from the loop or makes the loop hunt. Mismatch runs only at tt,
        where the headroom is ample, and the early trip would not show there.
-     - not built yet
+     - the node budget is raised; the clamp is not built yet
      - The clamp level stays. The node budget is raised above it by the 3
        sigma error of the comparator and of its threshold reference plus the
-       loop ripple. The clamp must be off at every grid point.
+       loop ripple. The clamp must be off at every grid point. The sizing
+       budgets 20 mV of clamp error and 5 mV of ripple, so the node must
+       clear the output threshold by 0.175 V, and the search holds that by
+       21 % at every grid point.
    * - 4
      - A start-up that only removes the zero-current state can leave the
        low-voltage bandgap with its PNPs off. At -40 C VEB is 0.84 V. With
@@ -417,12 +449,16 @@ has run a comparison of its own, the last column says so.
        With the core's two-finger devices N is 2, and one finger of a
        two-finger device carries exactly half its current. The replica's
        current, the core's over N, is part of the supply budget.
-     - Not built yet. The replica is part of the bias work, with the
-       bandgap and the gain loop, and the closed loop will add K at the 28 K
-       points (the k_floor and k_ceiling rows and both spread goals) and the
-       tool test of the replica's and the core's nodes and K against
-       ngspice at one point. The sizing search will keep every finger count
-       a multiple of N.
+     - The sizing search keeps every finger count a multiple of n (2), and
+       design/sizes.toml holds the replica's sizes, which the sizes reader
+       checks to be the exact fraction. xschem/replica.sch is written at
+       those sizes, and at tt, vcm 0.85 V and both ports at +0.2 V its
+       outputs and n1 agree with the core's in ngspice
+       (tests/test_combiners.py). The supply margin counts the replica as
+       the core's current over n. Not built yet: the replica's layout and
+       the closed loop, which will add K at the 28 K points (the k_floor and
+       k_ceiling rows and both spread goals) and the tool test of the
+       replica's and the core's nodes and K against ngspice.
    * - T2
      - The offset row was to take its 40 samples at tt only, where the
        offset is smallest. At the hand sizes the tool's 3 sigma is 8.5 mV
@@ -438,9 +474,13 @@ has run a comparison of its own, the last column says so.
        point after the tool's sigma is scaled by its measured error.
      - The tool's offset sigma is held against 40 mismatch samples of the
        core schematic at tt and at ff_cold_high
-       (tests/test_equations_sim.py). It reads 2.92 against 3.87 mV at tt
-       and 5.34 against 6.93 mV at ff_cold_high, about a quarter low at
-       both, which the sizing must scale by. Not built yet: the offset row of the sign-off run
+       (tests/test_equations_sim.py). At the hand sizes it read 2.92
+       against 3.87 mV at tt and 5.34 against 6.93 mV at ff_cold_high,
+       about a quarter low at both. The sizing search scales the tool's sigma by 1.33 and holds
+       10 mV at 3 sigma by 17.8 % at every grid point, the least at ff, 1.98
+       V and -40 C. At the searched sizes the samples give 1.37 and 2.71 mV
+       against the tool's 1.07 and 2.06 mV, ratios of 1.27 and 1.32 that stay
+       under the scale. Not built yet: the offset row of the sign-off run
        over 40 samples at all nine corners, which needs the dc bench.
    * - T3
      - No replica area closes the K mismatch. With the device sigma divided
@@ -517,6 +557,12 @@ has run a comparison of its own, the last column says so.
      - The drain-current tables cover lengths from 0.5 to 8 um and finger
        widths from 0.42 to 4 um, with every model bin edge as a grid point.
        The moderate-inversion sizes of the search are a case in tests/cases,
-       held against ngspice at every corner within 1.2 %. Not built yet: the sizing
-       search, which is the next part of the work, and the sizing's margins
-       held against ngspice at the weakest grid points.
+       held against ngspice at every corner within 1.2 %. The sizing search
+       (isoquart size) is deterministic, chooses the largest K for which
+       every margin holds by 10 % at every grid point, and chose 0.18 per
+       volt. Its lengths and finger widths stay inside the fitted 0.5 to
+       4 um, and the input devices sit at an inversion coefficient above 11.
+       Its nodes, current, linearity and K peak agree with ngspice within
+       1 % at the three weakest grid points, and its bandwidth reads 14 to
+       40 % under ngspice, a listed miss on the safe side (the sizing
+       note).

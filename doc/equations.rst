@@ -44,7 +44,8 @@ Figures
        device with the fitted law
    * - lowest input node
      - both ports at +0.2 V, held against the output-device threshold plus
-       0.15 V and against input-device saturation
+       the node budget of design/multiplier.toml (0.175 V) and against
+       input-device saturation
    * - lowest output node
      - one port high and the other low, in both orders, held against
        output-device saturation
@@ -65,9 +66,15 @@ Figures
    * - inversion level
      - drain current of an input device over 2 n (2 kprime) (W/L) (kT/q)^2,
        with n = 1.3
+   * - linearity
+     - end-point linearity in % of the output span, the worst of four sweeps
+       of 21 points: each port over full scale with the other at plus and
+       minus full scale (the paper's Section II.D)
    * - lock
-     - the vcm on the rising side of K(vcm) where K meets the 0.75 per volt
-       target, scanned up to vdd - 0.1 V so that no input leaves the supply
+     - the vcm on the rising side of K(vcm) where K meets the target of
+       design/sizes.toml, bracketed on a scan of K up to vdd - 0.1 V (which
+       ends once K has fallen to half its highest value) and found by
+       regula falsi
    * - lock margin
      - K's peak over the target, derated by the tool's largest measured
        overstatement of the peak at the 1.62 V, 125 C grid points
@@ -80,10 +87,13 @@ Figures
 `isoquart predict --corner NAME [--vdd V] [--temp T]` prints every figure at
 one point, and `isoquart predict --grid` prints them over the grid of the
 specification's process and passive corners at 1.62, 1.8 and 1.98 V and
--40, 27 and 125 C, with every missed limit marked in its own column. The
+-40, 27 and 125 C, with every missed limit marked in its own column,
+followed by every margin of the sizing (described in the sizing note). The
 grid holds 63 points, among them res low at 125 C and 1.62 V, and a grid
 point's name can be passed back to `--corner`. The target that the loop
-holds is printed as k_target, apart from the predictions.
+holds is printed as k_target, apart from the predictions, and `--k` puts
+another target in place of the sizes' own. With `--check`, the grid fails
+where a point misses a limit or holds a margin by less than required.
 
 The core
 --------
@@ -99,30 +109,34 @@ K against ngspice
 -----------------
 
 `isoquart k-check` drives the core's schematic netlist with ngspice at every
-corner of the specification, at the vcm that the tool predicts for K of 0.75
-per volt, and measures K by the same four-point figure. The specification
-asks for 10 % after extraction, and we aim at 3 %. The core has no layout
-yet, so the tables below are on the schematic netlist. All of them come
-from `make docs` at commit fff4f66 with the hand sizes, and
-tests/test_predict.py repeats them in CI against both limits.
+corner of the specification, at the vcm that the tool predicts for the K
+target of the sizes (0.18 per volt), and measures K by the same four-point
+figure. The specification asks for 10 % after extraction, and we aim at
+3 %. The core has no layout yet, so the tables below are on the schematic
+netlist. All of them come from `make docs` at commit 86c2216 with the
+searched sizes, and tests/test_predict.py repeats them in CI against both
+limits.
 
-At the corners of the specification the largest distance is 1.5 %, at
-ff_cold_high, which the square-law solver missed by 12.4 %.
+At the corners of the specification the largest distance is 2.9 %, at
+ff_cold_high.
 
 .. include:: k_check.rst
 
 Between the swept temperatures, at -20 and 76 C with every corner's process,
-res and cap corner and supply, the largest distance is 1.2 %. Corners that
+res and cap corner and supply, the largest distance is 2.7 %. Corners that
 share a process and supply give the same point here.
 
 .. include:: k_check_between.rst
 
 The remaining distance follows the process corner and not the temperature.
-It is +0.8 to +1.1 % at ss and -0.9 to -1.5 % at ff, and near zero at tt,
+It is +1.8 to +2.3 % at ss and -1.7 to -2.9 % at ff, and near zero at tt,
 sf and fs. The kit's ss and ff sections also move res_high_po (a 2 kOhm
-segment reads 0.38 % low at ss and 0.39 % high at ff against tt in an
-exploratory operating point, not kept), while the resistor fits follow only
-the res and cap corner. K goes as R1^2 R5, which accounts for about 1.2 %.
+segment of res_high_po_2p85 reads 0.38 % low at ss and 0.39 % high at ff
+against tt in an exploratory operating point, not kept), while the resistor
+fits follow only the res and cap corner. K goes as R1^2 R5, which accounts
+for about 1.2 % of it. The rest has not been traced. At the hand sizes
+(commit fff4f66) the distance was 1.5 % at the corners and 1.2 % between
+them.
 
 The peak of K
 -------------
@@ -133,15 +147,15 @@ each side of the tool's peak in steps of 2 mV at the seven 1.62 V, 125 C
 grid points, and refines both peaks by a parabola. The square-law solver
 overstated the peak there by 4.5 to 7.7 % (finding T4 of *Design review of
 the multiplier architecture*). The table below comes from the same
-`make docs` run. The largest overstatement, 0.65 % at ss, is the derate of
-the lock margin that the tool reads.
+`make docs` run. The largest overstatement, 0.86 % at ss with res high, is
+the derate of the lock margin that the tool reads, and the sizing search
+ran with it (the sizing note).
 
 .. include:: k_check_peak.rst
 
-With the hand sizes the derated lock margin is below zero at ss and at ff
-with res low. At ff with res low the tool's peak is 0.745 per volt and
-ngspice's 0.748, so both find no lock at 0.75 per volt, as the review
-found.
+At the searched sizes the derated lock margin is 62.6 % or more at every
+one of these points. At the hand sizes it was below zero at ss and at ff
+with res low.
 
 A case near moderate inversion
 ------------------------------
@@ -164,7 +178,7 @@ Second simulations
 Every other kind of figure is held at one point against ngspice on the same
 netlist (tests/test_equations_sim.py), at the tool's lock vcm. The AC deck
 carries the tool's wiring budget of 5 fF on each node. The figures below
-are from one run of that test's decks at commit fff4f66.
+are from one run of that test's decks with the sizes of commit 86c2216.
 
 .. list-table::
    :header-rows: 1
@@ -175,75 +189,88 @@ are from one run of that test's decks at commit fff4f66.
      - distance
      - tolerance
    * - lowest input node n1 at tt, both ports at +0.2 V
-     - 0.98118 V
-     - 0.98118 V
-     - under 0.001 % of the drop
+     - 1.22322 V
+     - 1.22317 V
+     - under 0.01 % of the drop
      - 3 %
    * - supply current at tt, largest of the four corners
-     - 379.2 uA
-     - 379.2 uA
+     - 239.3 uA
+     - 239.3 uA
      - under 0.1 %
      - 5 %
    * - bandwidth at tt
-     - 302.2 MHz
-     - 304.9 MHz
-     - -0.9 %
+     - 313.5 MHz
+     - 406.9 MHz
+     - -23.0 % (miss)
      - 15 %
    * - bandwidth at ss_hot_low_rc_high
-     - 223.6 MHz
-     - 225.5 MHz
-     - -0.8 %
+     - 239.1 MHz
+     - 277.8 MHz
+     - -13.9 %
      - 15 %
-   * - input pole at ss_hot_low_rc_high
-     - 568.9 MHz
-     - 654.5 MHz
-     - -13.1 %
+   * - input pole at tt and at ss_hot_low_rc_high
+     - 536.7 and 437.3 MHz
+     - none below 10 GHz
+     - (miss)
+     - 15 %
+   * - output pole at tt
+     - 447.3 MHz
+     - 430.3 MHz
+     - +4.0 %
+     - 15 %
+   * - output pole at ss_hot_low_rc_high
+     - 325.4 MHz
+     - 313.5 MHz
+     - +3.8 %
      - 15 %
    * - offset sigma at tt, 40 samples
-     - 2.92 mV
-     - 3.87 mV
-     - -24.5 %
+     - 1.071 mV
+     - 1.365 mV
+     - -21.5 %
      - 30 %
    * - offset sigma at ff_cold_high, 40 samples
-     - 5.34 mV
-     - 6.93 mV
-     - -22.9 %
+     - 2.059 mV
+     - 2.712 mV
+     - -24.1 %
      - 30 %
 
-The input pole at ss_hot_low_rc_high sits close to its tolerance, because
-the Elmore delay of the load strings overstates their delay most where res
-and cap are high. The bandwidth, which the specification binds, agrees
-within 1 %. The offset sigma reads low by about a quarter at both corners
-(finding T2). Most of it comes from the fitted a_vt, whose 40 samples fall
-about 10 % under the kit's matching constant, and a 40-sample sigma has
-about 11 % standard error of its own. The sizing must scale the tool's sigma
-by this measured error.
+At the searched sizes ngspice's input nodes do not roll off below 10 GHz.
+The input devices are 2.82 um long, and their gate-to-drain
+transcapacitance feeds the gate signal forward to the node, where the tool
+has only the load and the node capacitances. The tool's bandwidth therefore
+reads low, by 23 % at tt, and its input pole has no counterpart in
+ngspice. Both are listed misses (expected failures in
+tests/test_equations_sim.py). The tool errs on the safe side, and the
+specification's bandwidth row waits for the ac bench. At the hand sizes,
+with 1 um input devices, the bandwidth agreed within 1 % and the input pole
+within 13.1 %. The output pole agrees within 4 %. The offset sigma still
+reads low by about a quarter (finding T2). Most of it comes from the fitted
+a_vt, whose 40 samples fall about 10 % under the kit's matching constant,
+and a 40-sample sigma has about 11 % standard error of its own. The sizing
+scales the tool's sigma by 1.33, which both ratios above stay under.
 
-The hand sizes over the grid
-----------------------------
+The searched sizes over the grid
+--------------------------------
 
-The table below comes from the same `make docs` run. The hand sizes hold K
-at 62 of 63 points. At ff with res low, 1.62 V and 125 C the target is out
-of reach, and at ss, 1.62 V and 125 C the derated lock margin is -0.2 %. The
-lowest input node falls under the output-device threshold plus 0.15 V at
-125 C, at 1.62 V for every process with a lock (finding S2) and also at
-1.8 or 1.98 V for tt, ss, fs and ff with res low. The input devices leave
-saturation at 125 C at 1.62 and 1.8 V for ss and at 1.8 and 1.98 V for ff
-with res low. The core's offset passes 15 mV at three sigma at 1.98 V and
--40 C for ff and sf. These are the cases that the sizing search must close.
-The supply current is that of the core alone, without the replica and the
-bias.
+The table below comes from the same `make docs` run, at the sizes that
+`isoquart size` chose (the sizing note). Every point locks at 0.18 per
+volt, no point misses a limit, and every margin holds by 10 % or more. The
+supply current in the first table is that of the core alone, without the
+replica and the bias, while the supply margin counts them. At the hand
+sizes (commit fff4f66) 15 points missed a limit.
 
 .. include:: predict_grid.rst
 
 Speed
 -----
 
-In one run at commit fff4f66 on 8 cores, `isoquart predict --grid` (63
-points, each with its lock, peak and every figure) took 5.6 s, while one
-ngspice operating point of the core at tt (one deck, mostly the kit's model
-load) took 3.3 s, best of three. The whole grid costs about 1.7 operating
-points. This was measured once outside the tests and is not a timed test.
+In one run at commit 86c2216 on 8 cores, `isoquart predict --grid` (63
+points, each with its lock, peak, every figure and every margin) took
+2.0 s, against 5.6 s at commit fff4f66 before one node solve came to serve
+both orders of a gate pair and the lock came to be found by regula falsi. One ngspice operating
+point of the core at tt (one deck, mostly the kit's model load) took 3.3 s,
+best of three, at commit fff4f66. These were measured once outside the
+tests and are not timed tests.
 
 Known limits
 ------------
@@ -255,6 +282,8 @@ Known limits
   the paper's forms, exist only for lengths and finger widths from 0.5 to
   4 um. The tables reach 8 um and 0.42 um, so a size between 4 and 8 um or
   under 0.5 um is refused for its capacitances until the fits grow.
-- The output-device Miller effect is left out of the input pole.
+- The output-device Miller effect and the input devices' gate-to-drain
+  transcapacitance are left out of the poles, which makes the bandwidth
+  read low for long input devices.
 - The wiring budget of 5 fF per node stands in for extraction until the core
   is laid out.

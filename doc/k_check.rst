@@ -9,47 +9,47 @@
      - ngspice K (1/V)
      - distance
    * - ``tt``
-     - 0.7988
-     - 0.1800
-     - 0.1800
-     - -0.0 %
+     - 0.7604
+     - 0.2400
+     - 0.2406
+     - -0.2 %
    * - ``ss_cold_low``
-     - 0.7957
-     - 0.1800
-     - 0.1758
-     - +2.4 %
+     - 0.7861
+     - 0.2400
+     - 0.2419
+     - -0.8 %
    * - ``ss_hot_low``
-     - 0.9333
-     - 0.1800
-     - 0.1759
-     - +2.3 %
+     - 0.8829
+     - 0.2400
+     - 0.2409
+     - -0.4 %
    * - ``ff_cold_high``
-     - 0.7492
-     - 0.1800
-     - 0.1854
-     - -2.9 %
+     - 0.7228
+     - 0.2400
+     - 0.2383
+     - +0.7 %
    * - ``ff_hot_high``
-     - 0.8469
-     - 0.1800
-     - 0.1832
-     - -1.7 %
+     - 0.7348
+     - 0.2400
+     - 0.2384
+     - +0.7 %
    * - ``sf_hot_low``
-     - 0.8368
-     - 0.1800
-     - 0.1800
-     - -0.0 %
+     - 0.7414
+     - 0.2400
+     - 0.2407
+     - -0.3 %
    * - ``fs_cold_high``
-     - 0.8152
-     - 0.1800
-     - 0.1799
-     - +0.0 %
+     - 0.8061
+     - 0.2400
+     - 0.2404
+     - -0.2 %
    * - ``ss_hot_low_rc_high``
-     - 0.8560
-     - 0.1800
-     - 0.1768
-     - +1.8 %
+     - 0.8030
+     - 0.2400
+     - 0.2418
+     - -0.7 %
    * - ``ff_cold_high_rc_low``
-     - 0.7877
-     - 0.1800
-     - 0.1852
-     - -2.8 %
+     - 0.7548
+     - 0.2400
+     - 0.2382
+     - +0.7 %

@@ -11,51 +11,51 @@
      - distance
      - derated lock margin
    * - ``tt_1.62V_125C``
-     - 0.996
-     - 0.3506
-     - 0.997
-     - 0.3507
-     - -0.0 %
-     - +93.1 %
-   * - ``ss_1.62V_125C``
-     - 1.030
-     - 0.2952
-     - 1.030
-     - 0.2928
-     - +0.8 %
-     - +62.6 %
-   * - ``ff_1.62V_125C``
-     - 0.967
-     - 0.4112
-     - 0.966
-     - 0.4150
-     - -0.9 %
-     - +126.5 %
-   * - ``sf_1.62V_125C``
-     - 0.973
-     - 0.3641
-     - 0.972
-     - 0.3641
-     - -0.0 %
-     - +100.5 %
-   * - ``fs_1.62V_125C``
-     - 1.024
-     - 0.3364
-     - 1.022
-     - 0.3366
+     - 0.914
+     - 0.3748
+     - 0.914
+     - 0.3753
      - -0.1 %
-     - +85.3 %
+     - +55.7 %
+   * - ``ss_1.62V_125C``
+     - 0.957
+     - 0.2900
+     - 0.956
+     - 0.2892
+     - +0.3 %
+     - +20.5 %
+   * - ``ff_1.62V_125C``
+     - 0.876
+     - 0.4680
+     - 0.876
+     - 0.4683
+     - -0.1 %
+     - +94.5 %
+   * - ``sf_1.62V_125C``
+     - 0.875
+     - 0.3916
+     - 0.872
+     - 0.3923
+     - -0.2 %
+     - +62.7 %
+   * - ``fs_1.62V_125C``
+     - 0.954
+     - 0.3581
+     - 0.955
+     - 0.3586
+     - -0.2 %
+     - +48.8 %
    * - ``ss_rc_high_1.62V_125C``
-     - 0.990
-     - 0.3836
-     - 0.991
-     - 0.3804
-     - +0.9 %
-     - +111.3 %
+     - 0.927
+     - 0.3812
+     - 0.924
+     - 0.3802
+     - +0.3 %
+     - +58.4 %
    * - ``ff_rc_low_1.62V_125C``
-     - 1.017
-     - 0.2975
-     - 1.014
-     - 0.3003
-     - -0.9 %
-     - +63.9 %
+     - 0.916
+     - 0.3359
+     - 0.915
+     - 0.3359
+     - -0.0 %
+     - +39.6 %

@@ -18,887 +18,887 @@
      - offset 3 sigma (mV)
      - inversion
    * - ``tt_1.62V_-40C``
-     - 0.761
-     - 1.02
-     - 462
-     - 0.218
-     - 1.21
-     - 0.442
-     - 0.952
-     - 0.447
-     - 1.05
-     - 321
-     - 202
-     - 3.7
-     - 13.2
-   * - ``tt_1.62V_27C``
-     - 0.787
-     - 0.602
-     - 232
-     - 0.22
-     - 1.08
-     - 0.371
-     - 0.742
-     - 0.513
-     - 1.05
-     - 314
-     - 200
-     - 2.63
-     - 18.3
-   * - ``tt_1.62V_125C``
-     - 0.874
-     - 0.351
-     - 93.1
-     - 0.245
-     - 0.774
-     - 0.13
-     - 0.276
-     - 0.736
-     - 1.04
-     - 298
-     - 252
-     - 1.6
-     - 28.6
-   * - ``tt_1.8V_-40C``
-     - 0.771
-     - 1.21
-     - 566
-     - 0.245
-     - 1.36
-     - 0.589
-     - 1.09
-     - 0.386
-     - 1.08
-     - 321
-     - 254
-     - 4.54
-     - 14.9
-   * - ``tt_1.8V_27C``
-     - 0.799
-     - 0.694
-     - 282
-     - 0.242
-     - 1.22
-     - 0.511
-     - 0.87
-     - 0.484
-     - 1.09
-     - 314
-     - 239
-     - 3.21
-     - 20.2
-   * - ``tt_1.8V_125C``
-     - 0.889
-     - 0.388
-     - 114
-     - 0.264
-     - 0.902
-     - 0.258
-     - 0.389
-     - 0.747
-     - 1.08
-     - 298
-     - 282
-     - 1.98
-     - 30.8
-   * - ``tt_1.98V_-40C``
-     - 0.782
-     - 1.39
-     - 667
-     - 0.28
-     - 1.49
-     - 0.726
-     - 1.22
-     - 0.322
-     - 1.11
-     - 321
-     - 312
-     - 5.4
-     - 17.1
-   * - ``tt_1.98V_27C``
-     - 0.814
-     - 0.783
-     - 331
-     - 0.271
-     - 1.35
-     - 0.64
-     - 0.985
-     - 0.458
-     - 1.12
-     - 314
-     - 284
-     - 3.82
-     - 22.8
-   * - ``tt_1.98V_125C``
-     - 0.905
-     - 0.423
-     - 133
-     - 0.284
-     - 1.03
-     - 0.384
-     - 0.499
-     - 0.758
-     - 1.12
-     - 298
-     - 315
-     - 2.37
-     - 33.2
-   * - ``ss_1.62V_-40C``
-     - 0.796
-     - 0.854
-     - 370
-     - 0.209
-     - 1.18
-     - 0.395
-     - 0.909
-     - 0.509
-     - 1.08
-     - 318
-     - 190
-     - 3.17
-     - 15.8
-   * - ``ss_1.62V_27C``
-     - 0.831
-     - 0.504
-     - 178
-     - 0.212
-     - 1.04
-     - 0.303
-     - 0.668
-     - 0.588
-     - 1.08
-     - 311
-     - 199
-     - 2.2
-     - 22.4
-   * - ``ss_1.62V_125C`` (weakest)
-     - 0.933
-     - 0.295
-     - 62.6
-     - 0.235
-     - 0.701
-     - 0.0371
-     - 0.163
-     - 0.842
-     - 1.08
-     - 296
-     - 269
-     - 1.3
-     - 34.3
-   * - ``ss_1.8V_-40C``
-     - 0.806
-     - 1.01
-     - 459
-     - 0.233
-     - 1.33
-     - 0.539
-     - 1.04
-     - 0.459
-     - 1.11
-     - 318
-     - 236
-     - 3.9
-     - 17.8
-   * - ``ss_1.8V_27C``
-     - 0.844
-     - 0.583
-     - 221
-     - 0.232
-     - 1.17
-     - 0.441
-     - 0.794
-     - 0.57
-     - 1.12
-     - 311
-     - 235
-     - 2.72
-     - 24.6
-   * - ``ss_1.8V_125C``
-     - 0.959
-     - 0.328
-     - 80.6
-     - 0.263
-     - 0.795
-     - 0.131
-     - 0.23
-     - 0.889
-     - 1.12
-     - 296
-     - 306
-     - 1.59
-     - 38.3
-   * - ``ss_1.98V_-40C``
-     - 0.819
-     - 1.17
-     - 544
-     - 0.266
-     - 1.46
-     - 0.674
-     - 1.17
-     - 0.409
+     - 0.746
      - 1.14
-     - 318
-     - 288
-     - 4.66
-     - 20.4
-   * - ``ss_1.98V_27C``
-     - 0.86
-     - 0.658
-     - 262
-     - 0.258
-     - 1.3
-     - 0.567
-     - 0.905
-     - 0.556
-     - 1.15
-     - 311
-     - 276
-     - 3.24
-     - 27.6
-   * - ``ss_1.98V_125C``
-     - 0.976
-     - 0.357
-     - 96.8
-     - 0.282
-     - 0.915
-     - 0.251
-     - 0.333
-     - 0.912
-     - 1.16
-     - 296
-     - 337
-     - 1.94
-     - 41
-   * - ``ff_1.62V_-40C``
-     - 0.729
-     - 1.21
-     - 564
-     - 0.229
-     - 1.23
-     - 0.484
-     - 0.988
-     - 0.386
-     - 1.02
-     - 323
-     - 218
-     - 4.26
-     - 11.1
-   * - ``ff_1.62V_27C``
-     - 0.747
-     - 0.71
-     - 291
-     - 0.23
-     - 1.12
-     - 0.428
-     - 0.8
-     - 0.444
-     - 1.02
-     - 316
-     - 205
-     - 3.06
-     - 15.2
-   * - ``ff_1.62V_125C``
-     - 0.816
-     - 0.411
-     - 126
-     - 0.249
-     - 0.85
-     - 0.227
-     - 0.391
-     - 0.629
-     - 1.01
-     - 301
-     - 238
-     - 1.94
-     - 23.5
-   * - ``ff_1.8V_-40C``
-     - 0.738
-     - 1.43
-     - 686
-     - 0.259
-     - 1.38
-     - 0.632
-     - 1.13
-     - 0.313
-     - 1.05
-     - 323
-     - 276
-     - 5.2
-     - 12.6
-   * - ``ff_1.8V_27C``
-     - 0.758
-     - 0.818
-     - 351
-     - 0.254
-     - 1.26
-     - 0.57
-     - 0.93
-     - 0.405
-     - 1.05
-     - 316
-     - 249
-     - 3.73
-     - 17
-   * - ``ff_1.8V_125C``
-     - 0.829
-     - 0.454
-     - 150
-     - 0.267
-     - 0.986
-     - 0.362
-     - 0.513
-     - 0.626
-     - 1.05
-     - 301
-     - 270
-     - 2.36
-     - 25.3
-   * - ``ff_1.98V_-40C``
-     - 0.749
-     - 1.64
-     - 803
-     - 0.297
-     - 1.52
-     - 0.772
-     - 1.25
-     - 0.237
-     - 1.08
-     - 323
-     - 340
-     - 6.18
-     - 14.6
-   * - ``ff_1.98V_27C``
-     - 0.773
-     - 0.922
-     - 408
-     - 0.285
-     - 1.39
-     - 0.701
-     - 1.05
-     - 0.368
-     - 1.09
-     - 316
-     - 298
-     - 4.41
-     - 19.2
-   * - ``ff_1.98V_125C``
-     - 0.847
-     - 0.494
-     - 172
-     - 0.292
-     - 1.11
-     - 0.482
-     - 0.616
-     - 0.634
-     - 1.09
-     - 301
-     - 306
-     - 2.79
-     - 27.7
-   * - ``sf_1.62V_-40C``
-     - 0.728
-     - 1.08
-     - 495
-     - 0.218
-     - 1.21
-     - 0.482
-     - 0.951
-     - 0.388
-     - 1.02
-     - 324
-     - 214
-     - 3.95
-     - 13.3
-   * - ``sf_1.62V_27C``
-     - 0.752
-     - 0.633
-     - 249
-     - 0.219
-     - 1.08
-     - 0.412
-     - 0.744
-     - 0.458
-     - 1.02
-     - 317
-     - 208
-     - 2.81
-     - 18.2
-   * - ``sf_1.62V_125C``
-     - 0.837
-     - 0.364
-     - 101
-     - 0.245
-     - 0.779
-     - 0.176
-     - 0.285
-     - 0.681
-     - 1.01
-     - 302
-     - 255
-     - 1.73
-     - 28.1
-   * - ``sf_1.8V_-40C``
-     - 0.738
-     - 1.27
-     - 601
-     - 0.245
-     - 1.35
-     - 0.627
-     - 1.09
-     - 0.324
-     - 1.04
-     - 324
-     - 268
-     - 4.81
-     - 15
-   * - ``sf_1.8V_27C``
-     - 0.765
-     - 0.727
-     - 300
-     - 0.242
-     - 1.22
-     - 0.551
-     - 0.871
-     - 0.427
-     - 1.05
-     - 317
-     - 249
-     - 3.41
-     - 20.2
-   * - ``sf_1.8V_125C``
-     - 0.85
-     - 0.401
-     - 121
-     - 0.261
-     - 0.913
-     - 0.31
-     - 0.405
-     - 0.685
-     - 1.05
-     - 302
-     - 285
-     - 2.12
-     - 30.1
-   * - ``sf_1.98V_-40C``
-     - 0.75
-     - 1.46
-     - 705
-     - 0.281
-     - 1.49
-     - 0.764
-     - 1.21
-     - 0.258
-     - 1.07
-     - 324
-     - 328
-     - 5.71
-     - 17.3
-   * - ``sf_1.98V_27C``
-     - 0.78
-     - 0.817
-     - 350
-     - 0.271
-     - 1.35
-     - 0.68
-     - 0.984
-     - 0.4
-     - 1.08
-     - 317
-     - 295
-     - 4.03
-     - 22.8
-   * - ``sf_1.98V_125C``
-     - 0.867
-     - 0.435
-     - 140
-     - 0.283
-     - 1.03
-     - 0.431
-     - 0.51
-     - 0.697
-     - 1.09
-     - 302
-     - 319
-     - 2.52
-     - 32.6
-   * - ``fs_1.62V_-40C``
-     - 0.794
-     - 0.961
-     - 429
-     - 0.218
-     - 1.21
-     - 0.402
-     - 0.953
-     - 0.506
-     - 1.08
-     - 318
-     - 191
-     - 3.46
-     - 13.1
-   * - ``fs_1.62V_27C``
-     - 0.821
-     - 0.571
-     - 214
-     - 0.22
-     - 1.08
-     - 0.329
-     - 0.74
-     - 0.567
-     - 1.09
-     - 310
-     - 193
-     - 2.45
-     - 18.4
-   * - ``fs_1.62V_125C``
-     - 0.91
-     - 0.336
-     - 85.3
-     - 0.243
-     - 0.774
-     - 0.0891
-     - 0.273
-     - 0.787
-     - 1.08
-     - 295
-     - 249
-     - 1.49
-     - 28.9
-   * - ``fs_1.8V_-40C``
-     - 0.804
-     - 1.15
-     - 531
-     - 0.245
-     - 1.36
-     - 0.549
-     - 1.09
-     - 0.447
-     - 1.11
-     - 318
-     - 240
-     - 4.27
-     - 14.8
-   * - ``fs_1.8V_27C``
-     - 0.833
-     - 0.662
-     - 265
-     - 0.242
-     - 1.22
-     - 0.47
-     - 0.869
-     - 0.541
-     - 1.12
-     - 310
-     - 230
-     - 3.02
-     - 20.3
-   * - ``fs_1.8V_125C``
-     - 0.928
-     - 0.375
-     - 106
-     - 0.266
-     - 0.892
+     - 376
      - 0.207
-     - 0.373
-     - 0.808
-     - 1.12
-     - 295
-     - 281
-     - 1.84
-     - 31.6
-   * - ``fs_1.98V_-40C``
-     - 0.815
-     - 1.32
-     - 630
-     - 0.279
-     - 1.5
-     - 0.688
-     - 1.22
-     - 0.386
-     - 1.14
-     - 318
-     - 296
-     - 5.11
-     - 16.9
-   * - ``fs_1.98V_27C``
-     - 0.848
-     - 0.749
-     - 313
-     - 0.27
-     - 1.35
-     - 0.6
-     - 0.985
-     - 0.517
-     - 1.15
-     - 310
-     - 274
-     - 3.6
-     - 22.8
-   * - ``fs_1.98V_125C``
-     - 0.944
-     - 0.409
-     - 125
-     - 0.285
+     - 1.13
+     - 0.463
+     - 0.902
+     - 0.36
+     - 1
+     - 388
+     - 285
+     - 3.96
+     - 9.61
+   * - ``tt_1.62V_27C``
+     - 0.755
+     - 0.661
+     - 175
+     - 0.184
      - 1.02
-     - 0.334
-     - 0.484
-     - 0.819
-     - 1.16
-     - 295
-     - 312
-     - 2.22
-     - 33.9
-   * - ``ss_rc_high_1.62V_-40C``
-     - 0.767
-     - 1.08
-     - 494
-     - 0.217
-     - 1.22
-     - 0.431
-     - 0.974
-     - 0.464
-     - 1.06
-     - 257
-     - 174
-     - 3.7
-     - 11.3
-   * - ``ss_rc_high_1.62V_27C``
-     - 0.787
-     - 0.644
-     - 255
-     - 0.218
-     - 1.1
-     - 0.369
-     - 0.779
-     - 0.516
-     - 1.06
-     - 251
-     - 170
-     - 2.66
-     - 15.6
-   * - ``ss_rc_high_1.62V_125C``
-     - 0.856
-     - 0.384
-     - 111
-     - 0.237
-     - 0.827
-     - 0.163
-     - 0.366
-     - 0.694
-     - 1.05
-     - 239
-     - 207
-     - 1.69
-     - 23.9
-   * - ``ss_rc_high_1.8V_-40C``
-     - 0.776
-     - 1.28
-     - 607
-     - 0.244
-     - 1.37
-     - 0.579
-     - 1.11
+     - 0.408
+     - 0.723
      - 0.401
-     - 1.08
-     - 257
-     - 219
-     - 4.55
-     - 12.7
-   * - ``ss_rc_high_1.8V_27C``
-     - 0.798
-     - 0.745
-     - 311
-     - 0.24
-     - 1.24
-     - 0.511
-     - 0.91
-     - 0.483
-     - 1.09
-     - 251
-     - 205
-     - 3.26
-     - 17.3
-   * - ``ss_rc_high_1.8V_125C``
-     - 0.868
-     - 0.426
-     - 135
-     - 0.253
-     - 0.964
-     - 0.3
-     - 0.491
-     - 0.694
-     - 1.08
-     - 239
-     - 233
-     - 2.08
-     - 25.5
-   * - ``ss_rc_high_1.98V_-40C``
-     - 0.788
-     - 1.48
-     - 718
-     - 0.28
-     - 1.51
-     - 0.718
-     - 1.24
-     - 0.334
-     - 1.11
-     - 257
-     - 271
-     - 5.43
-     - 14.7
-   * - ``ss_rc_high_1.98V_27C``
-     - 0.812
-     - 0.843
-     - 364
-     - 0.269
-     - 1.38
-     - 0.643
-     - 1.03
-     - 0.453
-     - 1.12
-     - 251
-     - 244
-     - 3.88
-     - 19.5
-   * - ``ss_rc_high_1.98V_125C``
-     - 0.883
-     - 0.466
-     - 156
-     - 0.273
-     - 1.09
-     - 0.427
-     - 0.602
-     - 0.7
-     - 1.12
-     - 239
-     - 262
-     - 2.49
-     - 27.6
-   * - ``ff_rc_low_1.62V_-40C``
-     - 0.764
-     - 0.904
-     - 398
-     - 0.218
-     - 1.19
-     - 0.44
-     - 0.908
-     - 0.446
-     - 1.05
-     - 412
-     - 239
-     - 3.53
-     - 16.9
-   * - ``ff_rc_low_1.62V_27C``
-     - 0.802
+     - 0.994
+     - 379
+     - 283
+     - 2.92
+     - 12.5
+   * - ``tt_1.62V_125C``
+     - 0.793
+     - 0.375
+     - 55.7
+     - 0.174
+     - 0.785
+     - 0.243
+     - 0.386
      - 0.526
+     - 0.977
+     - 361
+     - 332
+     - 1.9
+     - 17.6
+   * - ``tt_1.8V_-40C``
+     - 0.752
+     - 1.35
+     - 459
+     - 0.229
+     - 1.28
+     - 0.609
+     - 1.04
+     - 0.307
+     - 1.02
+     - 388
+     - 346
+     - 4.65
+     - 10.7
+   * - ``tt_1.8V_27C``
+     - 0.76
+     - 0.762
+     - 217
+     - 0.194
+     - 1.17
+     - 0.559
+     - 0.869
+     - 0.368
+     - 1.02
+     - 379
+     - 327
+     - 3.47
+     - 13.3
+   * - ``tt_1.8V_125C``
+     - 0.793
+     - 0.417
+     - 73.2
+     - 0.174
+     - 0.953
+     - 0.411
+     - 0.554
+     - 0.501
+     - 1.01
+     - 361
+     - 358
+     - 2.34
+     - 17.8
+   * - ``tt_1.98V_-40C``
+     - 0.76
+     - 1.54
+     - 539
+     - 0.256
+     - 1.42
+     - 0.747
+     - 1.17
+     - 0.25
+     - 1.05
+     - 388
+     - 414
+     - 5.34
+     - 12.1
+   * - ``tt_1.98V_27C``
+     - 0.767
+     - 0.858
+     - 256
+     - 0.208
+     - 1.31
+     - 0.703
+     - 1.01
+     - 0.332
+     - 1.05
+     - 379
+     - 379
+     - 4.01
+     - 14.4
+   * - ``tt_1.98V_125C``
+     - 0.796
+     - 0.457
+     - 89.9
+     - 0.177
+     - 1.11
+     - 0.569
+     - 0.71
+     - 0.479
+     - 1.04
+     - 361
+     - 390
+     - 2.76
+     - 18.4
+   * - ``ss_1.62V_-40C``
+     - 0.786
+     - 0.911
+     - 278
+     - 0.198
+     - 1.1
+     - 0.409
+     - 0.852
+     - 0.425
+     - 1.04
+     - 386
+     - 272
+     - 3.43
+     - 12.5
+   * - ``ss_1.62V_27C``
+     - 0.807
+     - 0.519
+     - 116
+     - 0.182
+     - 0.962
+     - 0.327
+     - 0.638
+     - 0.482
+     - 1.04
+     - 377
+     - 287
+     - 2.44
+     - 16.4
+   * - ``ss_1.62V_125C`` (weakest)
+     - 0.883
+     - 0.29
+     - 20.5
+     - 0.193
+     - 0.625
+     - 0.0578
+     - 0.16
+     - 0.712
+     - 1.02
+     - 359
+     - 394
+     - 1.34
+     - 25.8
+   * - ``ss_1.8V_-40C``
+     - 0.793
+     - 1.07
+     - 345
+     - 0.216
+     - 1.25
+     - 0.554
+     - 0.991
+     - 0.382
+     - 1.06
+     - 386
+     - 326
+     - 4.05
+     - 13.8
+   * - ``ss_1.8V_27C``
+     - 0.812
+     - 0.595
+     - 147
+     - 0.19
+     - 1.11
+     - 0.478
+     - 0.784
+     - 0.458
+     - 1.06
+     - 377
+     - 326
+     - 2.93
+     - 17.3
+   * - ``ss_1.8V_125C``
+     - 0.877
+     - 0.321
+     - 33.2
+     - 0.188
+     - 0.806
+     - 0.238
+     - 0.346
+     - 0.68
+     - 1.05
+     - 359
+     - 406
+     - 1.77
+     - 25.4
+   * - ``ss_1.98V_-40C``
+     - 0.801
+     - 1.22
+     - 407
+     - 0.238
+     - 1.38
+     - 0.691
+     - 1.12
+     - 0.337
+     - 1.09
+     - 386
+     - 387
+     - 4.65
+     - 15.4
+   * - ``ss_1.98V_27C``
+     - 0.819
+     - 0.668
+     - 178
+     - 0.202
+     - 1.26
+     - 0.621
+     - 0.919
+     - 0.434
+     - 1.09
+     - 377
+     - 372
+     - 3.41
+     - 18.7
+   * - ``ss_1.98V_125C``
+     - 0.877
+     - 0.349
+     - 45.1
+     - 0.188
+     - 0.972
+     - 0.404
+     - 0.512
+     - 0.659
+     - 1.09
+     - 359
+     - 430
+     - 2.17
+     - 25.7
+   * - ``ff_1.62V_-40C``
+     - 0.708
+     - 1.41
+     - 485
+     - 0.219
+     - 1.16
+     - 0.512
+     - 0.942
+     - 0.297
+     - 0.963
+     - 391
+     - 303
+     - 4.51
+     - 7.5
+   * - ``ff_1.62V_27C``
+     - 0.71
+     - 0.82
+     - 241
+     - 0.192
+     - 1.06
+     - 0.473
+     - 0.786
+     - 0.331
+     - 0.955
+     - 382
+     - 287
+     - 3.39
+     - 9.78
+   * - ``ff_1.62V_125C``
+     - 0.729
+     - 0.468
+     - 94.5
+     - 0.172
+     - 0.875
+     - 0.357
+     - 0.516
+     - 0.414
+     - 0.936
+     - 363
+     - 309
+     - 2.35
+     - 13.3
+   * - ``ff_1.8V_-40C``
+     - 0.714
+     - 1.65
+     - 588
+     - 0.245
+     - 1.3
+     - 0.657
+     - 1.08
+     - 0.233
+     - 0.986
+     - 391
+     - 372
+     - 5.28
+     - 8.42
+   * - ``ff_1.8V_27C``
+     - 0.715
+     - 0.946
+     - 293
+     - 0.204
+     - 1.21
+     - 0.624
+     - 0.932
+     - 0.288
+     - 0.981
+     - 382
+     - 337
+     - 4
+     - 10.5
+   * - ``ff_1.8V_125C``
+     - 0.731
+     - 0.523
+     - 117
+     - 0.174
+     - 1.04
+     - 0.522
+     - 0.678
+     - 0.386
+     - 0.966
+     - 363
+     - 341
+     - 2.82
+     - 13.6
+   * - ``ff_1.98V_-40C``
+     - 0.723
+     - 1.89
+     - 685
+     - 0.279
+     - 1.44
+     - 0.794
+     - 1.21
+     - 0.166
+     - 1.01
+     - 391
+     - 448
+     - 6.04
+     - 9.61
+   * - ``ff_1.98V_27C``
+     - 0.722
+     - 1.07
+     - 343
+     - 0.22
+     - 1.36
+     - 0.77
+     - 1.07
+     - 0.243
+     - 1.01
+     - 382
+     - 395
+     - 4.6
+     - 11.4
+   * - ``ff_1.98V_125C``
+     - 0.735
+     - 0.575
+     - 139
+     - 0.179
+     - 1.2
+     - 0.68
+     - 0.833
+     - 0.356
+     - 0.996
+     - 363
+     - 378
+     - 3.29
+     - 14.1
+   * - ``sf_1.62V_-40C``
+     - 0.7
+     - 1.21
+     - 402
+     - 0.203
+     - 1.14
+     - 0.5
+     - 0.908
+     - 0.311
+     - 0.956
+     - 392
+     - 297
+     - 4.19
+     - 9.48
+   * - ``sf_1.62V_27C``
+     - 0.708
+     - 0.696
      - 189
+     - 0.18
+     - 1.03
+     - 0.449
+     - 0.734
+     - 0.353
+     - 0.949
+     - 383
+     - 289
+     - 3.1
+     - 12.2
+   * - ``sf_1.62V_125C``
+     - 0.741
+     - 0.392
+     - 62.7
+     - 0.169
+     - 0.805
+     - 0.297
+     - 0.414
+     - 0.47
+     - 0.931
+     - 364
+     - 330
+     - 2.05
+     - 16.9
+   * - ``sf_1.8V_-40C``
+     - 0.707
+     - 1.42
+     - 489
+     - 0.225
+     - 1.28
+     - 0.645
+     - 1.05
+     - 0.255
+     - 0.979
+     - 392
+     - 361
+     - 4.9
+     - 10.6
+   * - ``sf_1.8V_27C``
+     - 0.713
+     - 0.799
+     - 232
+     - 0.191
+     - 1.18
+     - 0.6
+     - 0.879
+     - 0.317
+     - 0.976
+     - 383
+     - 336
+     - 3.66
+     - 13.1
+   * - ``sf_1.8V_125C``
+     - 0.742
+     - 0.436
+     - 81.1
+     - 0.17
+     - 0.971
+     - 0.463
+     - 0.578
+     - 0.445
+     - 0.963
+     - 364
+     - 358
+     - 2.49
+     - 17.2
+   * - ``sf_1.98V_-40C``
+     - 0.715
+     - 1.62
+     - 571
+     - 0.254
+     - 1.42
+     - 0.782
+     - 1.17
+     - 0.196
+     - 1
+     - 392
+     - 432
+     - 5.6
+     - 12
+   * - ``sf_1.98V_27C``
+     - 0.721
+     - 0.898
+     - 273
+     - 0.205
+     - 1.32
+     - 0.744
+     - 1.02
+     - 0.28
+     - 1
+     - 383
+     - 389
+     - 4.21
+     - 14.2
+   * - ``sf_1.98V_125C``
+     - 0.746
+     - 0.478
+     - 98.7
+     - 0.174
+     - 1.13
+     - 0.62
+     - 0.733
+     - 0.421
+     - 0.993
+     - 364
+     - 392
+     - 2.93
+     - 17.7
+   * - ``fs_1.62V_-40C``
+     - 0.792
+     - 1.08
+     - 349
+     - 0.211
+     - 1.13
+     - 0.425
+     - 0.895
+     - 0.409
+     - 1.05
+     - 385
+     - 274
+     - 3.75
+     - 9.79
+   * - ``fs_1.62V_27C``
+     - 0.802
+     - 0.628
+     - 161
+     - 0.188
+     - 1.01
+     - 0.365
+     - 0.711
+     - 0.449
+     - 1.04
+     - 376
+     - 277
+     - 2.75
+     - 12.8
+   * - ``fs_1.62V_125C``
+     - 0.845
+     - 0.358
+     - 48.8
+     - 0.179
+     - 0.762
+     - 0.186
+     - 0.356
+     - 0.584
+     - 1.02
+     - 358
+     - 336
+     - 1.75
+     - 18.5
+   * - ``fs_1.8V_-40C``
+     - 0.798
+     - 1.27
+     - 430
+     - 0.232
+     - 1.27
+     - 0.572
+     - 1.03
+     - 0.359
+     - 1.07
+     - 385
+     - 333
+     - 4.42
+     - 10.9
+   * - ``fs_1.8V_27C``
+     - 0.808
+     - 0.725
+     - 201
+     - 0.198
+     - 1.16
+     - 0.517
+     - 0.858
+     - 0.418
+     - 1.07
+     - 376
+     - 320
+     - 3.28
+     - 13.7
+   * - ``fs_1.8V_125C``
+     - 0.844
+     - 0.399
+     - 65.7
+     - 0.178
+     - 0.933
+     - 0.357
+     - 0.527
+     - 0.559
+     - 1.06
+     - 358
+     - 359
+     - 2.18
+     - 18.6
+   * - ``fs_1.98V_-40C``
+     - 0.806
+     - 1.46
+     - 507
+     - 0.259
+     - 1.41
+     - 0.711
+     - 1.17
+     - 0.305
+     - 1.09
+     - 385
+     - 398
+     - 5.08
+     - 12.2
+   * - ``fs_1.98V_27C``
+     - 0.815
+     - 0.817
+     - 239
+     - 0.211
+     - 1.31
+     - 0.662
+     - 0.996
+     - 0.385
+     - 1.09
+     - 376
+     - 369
+     - 3.81
+     - 14.7
+   * - ``fs_1.98V_125C``
+     - 0.847
+     - 0.437
+     - 81.5
+     - 0.181
+     - 1.09
+     - 0.517
+     - 0.685
+     - 0.538
+     - 1.09
+     - 358
+     - 390
+     - 2.6
+     - 19.1
+   * - ``ss_rc_high_1.62V_-40C``
+     - 0.76
+     - 1.15
+     - 378
+     - 0.202
+     - 1.14
+     - 0.45
+     - 0.919
+     - 0.386
+     - 1.02
+     - 308
+     - 244
+     - 3.91
+     - 8.84
+   * - ``ss_rc_high_1.62V_27C``
+     - 0.769
+     - 0.668
+     - 178
+     - 0.186
+     - 1.03
+     - 0.396
+     - 0.745
+     - 0.421
+     - 1.01
+     - 301
+     - 242
+     - 2.89
+     - 11.4
+   * - ``ss_rc_high_1.62V_125C``
+     - 0.803
+     - 0.381
+     - 58.4
+     - 0.178
+     - 0.806
+     - 0.239
+     - 0.42
+     - 0.534
+     - 0.994
+     - 286
+     - 283
+     - 1.91
+     - 16.1
+   * - ``ss_rc_high_1.8V_-40C``
+     - 0.766
+     - 1.36
+     - 464
      - 0.221
+     - 1.29
+     - 0.598
+     - 1.06
+     - 0.331
+     - 1.04
+     - 308
+     - 297
+     - 4.6
+     - 9.79
+   * - ``ss_rc_high_1.8V_27C``
+     - 0.773
+     - 0.77
+     - 220
+     - 0.195
+     - 1.18
+     - 0.549
+     - 0.894
+     - 0.386
+     - 1.04
+     - 301
+     - 280
+     - 3.44
+     - 12.1
+   * - ``ss_rc_high_1.8V_125C``
+     - 0.802
+     - 0.424
+     - 76
+     - 0.177
+     - 0.976
+     - 0.409
+     - 0.591
+     - 0.508
+     - 1.03
+     - 286
+     - 304
+     - 2.34
+     - 16.3
+   * - ``ss_rc_high_1.98V_-40C``
+     - 0.773
+     - 1.55
+     - 546
+     - 0.245
+     - 1.43
+     - 0.74
+     - 1.2
+     - 0.273
+     - 1.06
+     - 308
+     - 356
+     - 5.28
+     - 11
+   * - ``ss_rc_high_1.98V_27C``
+     - 0.779
+     - 0.866
+     - 260
+     - 0.208
+     - 1.33
+     - 0.697
      - 1.04
      - 0.348
-     - 0.665
-     - 0.537
      - 1.06
-     - 404
-     - 244
-     - 2.45
-     - 23.7
-   * - ``ff_rc_low_1.62V_125C``
-     - 0.918
-     - 0.297
-     - 63.9
-     - 0.251
-     - 0.683
-     - 0.0593
-     - 0.122
-     - 0.827
-     - 1.05
-     - 384
-     - 328
-     - 1.4
-     - 37.4
-   * - ``ff_rc_low_1.8V_-40C``
-     - 0.775
-     - 1.07
-     - 487
-     - 0.244
-     - 1.33
-     - 0.584
-     - 1.04
-     - 0.392
-     - 1.08
-     - 412
-     - 298
-     - 4.32
-     - 19.1
-   * - ``ff_rc_low_1.8V_27C``
-     - 0.815
-     - 0.604
-     - 233
-     - 0.242
-     - 1.18
-     - 0.484
-     - 0.788
-     - 0.517
-     - 1.09
-     - 404
-     - 289
-     - 2.99
-     - 26.1
-   * - ``ff_rc_low_1.8V_125C``
-     - 0.943
-     - 0.328
-     - 80.5
-     - 0.278
-     - 0.782
-     - 0.158
-     - 0.196
-     - 0.869
-     - 1.09
-     - 384
-     - 370
-     - 1.72
-     - 41.4
-   * - ``ff_rc_low_1.98V_-40C``
-     - 0.788
-     - 1.22
-     - 573
-     - 0.279
-     - 1.47
-     - 0.719
-     - 1.16
-     - 0.337
+     - 301
+     - 324
+     - 3.99
+     - 13.1
+   * - ``ss_rc_high_1.98V_125C``
+     - 0.805
+     - 0.463
+     - 92.3
+     - 0.18
+     - 1.14
+     - 0.569
+     - 0.749
+     - 0.483
+     - 1.06
+     - 286
+     - 333
+     - 2.77
+     - 16.7
+   * - ``ff_rc_low_1.62V_-40C``
+     - 0.737
+     - 1.06
+     - 339
+     - 0.214
      - 1.11
-     - 412
-     - 363
-     - 5.13
-     - 21.9
-   * - ``ff_rc_low_1.98V_27C``
-     - 0.832
-     - 0.679
-     - 274
-     - 0.271
-     - 1.3
-     - 0.61
-     - 0.897
-     - 0.502
-     - 1.12
-     - 404
+     - 0.465
+     - 0.865
+     - 0.348
+     - 0.989
+     - 507
      - 340
-     - 3.56
-     - 29.3
-   * - ``ff_rc_low_1.98V_125C``
-     - 0.96
-     - 0.355
-     - 95.8
-     - 0.298
-     - 0.9
-     - 0.276
-     - 0.296
-     - 0.892
+     - 3.86
+     - 11.3
+   * - ``ff_rc_low_1.62V_27C``
+     - 0.752
+     - 0.603
+     - 151
+     - 0.184
+     - 0.985
+     - 0.398
+     - 0.669
+     - 0.402
+     - 0.984
+     - 496
+     - 344
+     - 2.8
+     - 15
+   * - ``ff_rc_low_1.62V_125C``
+     - 0.807
+     - 0.336
+     - 39.6
+     - 0.177
+     - 0.709
+     - 0.192
+     - 0.273
+     - 0.574
+     - 0.969
+     - 472
+     - 426
+     - 1.72
+     - 22.1
+   * - ``ff_rc_low_1.8V_-40C``
+     - 0.745
+     - 1.24
+     - 413
+     - 0.237
+     - 1.25
+     - 0.607
+     - 0.999
+     - 0.3
+     - 1.01
+     - 507
+     - 410
+     - 4.53
+     - 12.7
+   * - ``ff_rc_low_1.8V_27C``
+     - 0.759
+     - 0.693
+     - 188
+     - 0.195
      - 1.13
-     - 384
-     - 409
-     - 2.08
-     - 44.4
+     - 0.547
+     - 0.811
+     - 0.373
+     - 1.01
+     - 496
+     - 396
+     - 3.32
+     - 16.1
+   * - ``ff_rc_low_1.8V_125C``
+     - 0.806
+     - 0.373
+     - 55.1
+     - 0.176
+     - 0.878
+     - 0.361
+     - 0.442
+     - 0.55
+     - 1
+     - 472
+     - 453
+     - 2.14
+     - 22.3
+   * - ``ff_rc_low_1.98V_-40C``
+     - 0.755
+     - 1.41
+     - 485
+     - 0.267
+     - 1.39
+     - 0.74
+     - 1.12
+     - 0.25
+     - 1.04
+     - 507
+     - 489
+     - 5.19
+     - 14.4
+   * - ``ff_rc_low_1.98V_27C``
+     - 0.767
+     - 0.779
+     - 224
+     - 0.209
+     - 1.27
+     - 0.687
+     - 0.943
+     - 0.345
+     - 1.04
+     - 496
+     - 455
+     - 3.84
+     - 17.4
+   * - ``ff_rc_low_1.98V_125C``
+     - 0.81
+     - 0.41
+     - 70.2
+     - 0.18
+     - 1.04
+     - 0.518
+     - 0.596
+     - 0.533
+     - 1.03
+     - 472
+     - 489
+     - 2.55
+     - 22.9
 
 The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, weakest ss_1.62V_125C. The margins of each point, in % of each limit, are below (! marks one under 10 %).
 
@@ -916,632 +916,632 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, weakest ss_
      - linearity
      - inversion
    * - ``tt_1.62V_-40C``
-     - +461.8
-     - +252.6
-     - +369.2
-     - +45.0
-     - +52.7
-     - +59.7
-     - +50.8
-     - +71.1
-     - +1216.3
-   * - ``tt_1.62V_27C``
-     - +231.7
-     - +211.9
-     - +217.7
-     - +52.0
-     - +49.3
-     - +60.0
-     - +65.1
-     - +99.8
-     - -
-   * - ``tt_1.62V_125C``
-     - +93.1
-     - +74.2
-     - +55.3
-     - +89.0
-     - +42.1
-     - +51.3
-     - +78.7
-     - +84.4
-     - -
-   * - ``tt_1.8V_-40C``
-     - +566.1
-     - +336.3
-     - +407.0
-     - +33.1
-     - +52.7
-     - +51.0
-     - +39.7
-     - +67.4
-     - +1387.1
-   * - ``tt_1.8V_27C``
-     - +282.5
-     - +291.9
-     - +246.5
-     - +42.1
-     - +49.3
-     - +53.4
-     - +57.3
-     - +93.1
-     - -
-   * - ``tt_1.8V_125C``
-     - +113.8
-     - +147.7
-     - +75.8
-     - +76.8
-     - +42.1
-     - +46.3
-     - +73.7
-     - +96.8
-     - -
-   * - ``tt_1.98V_-40C``
-     - +667.3
-     - +415.1
-     - +434.8
-     - +24.1
-     - +52.7
-     - +41.3
-     - +28.1
-     - +62.7
-     - +1609.8
-   * - ``tt_1.98V_27C``
-     - +331.4
-     - +365.8
-     - +267.6
-     - +35.1
-     - +49.3
-     - +46.0
-     - +49.2
-     - +87.1
-     - -
-   * - ``tt_1.98V_125C``
-     - +132.8
-     - +219.2
-     - +94.2
-     - +68.0
-     - +42.1
-     - +40.8
-     - +68.5
-     - +98.3
-     - -
-   * - ``ss_1.62V_-40C``
-     - +370.2
-     - +225.6
-     - +331.5
-     - +52.7
-     - +51.7
-     - +61.7
-     - +57.8
-     - +79.3
-     - +1481.5
-   * - ``ss_1.62V_27C``
-     - +177.9
-     - +173.0
-     - +182.1
-     - +62.8
-     - +48.3
-     - +60.1
-     - +70.7
-     - +98.6
-     - -
-   * - ``ss_1.62V_125C``
-     - +62.6
-     - +21.2
-     - +30.2
-     - +114.1
-     - +41.1
-     - +48.5
-     - +82.7
-     - +51.0
-     - -
-   * - ``ss_1.8V_-40C``
-     - +458.7
-     - +308.1
-     - +366.7
-     - +40.4
-     - +51.7
-     - +54.0
-     - +48.1
-     - +74.2
-     - +1681.4
-   * - ``ss_1.8V_27C``
-     - +220.9
-     - +252.0
-     - +209.2
-     - +52.0
-     - +48.3
-     - +54.2
-     - +63.8
-     - +94.1
-     - -
-   * - ``ss_1.8V_125C``
-     - +80.6
-     - +74.9
-     - +40.8
-     - +103.8
-     - +41.1
-     - +42.4
-     - +78.8
-     - +82.2
-     - -
-   * - ``ss_1.98V_-40C``
-     - +544.3
-     - +385.3
-     - +392.3
-     - +31.4
-     - +51.7
-     - +45.3
-     - +38.0
-     - +68.4
-     - +1941.7
-   * - ``ss_1.98V_27C``
-     - +262.2
-     - +324.2
-     - +228.9
-     - +44.5
-     - +48.3
-     - +47.3
-     - +56.8
-     - +88.1
-     - -
-   * - ``ss_1.98V_125C``
-     - +96.8
-     - +143.4
-     - +57.4
-     - +91.7
-     - +41.1
-     - +37.2
-     - +74.2
-     - +99.3
-     - -
-   * - ``ff_1.62V_-40C``
-     - +564.1
-     - +276.8
-     - +404.4
-     - +37.8
-     - +53.8
-     - +57.1
-     - +43.3
-     - +60.2
-     - +1012.3
-   * - ``ff_1.62V_27C``
-     - +291.3
-     - +244.6
-     - +250.2
-     - +43.3
-     - +50.4
-     - +59.1
-     - +59.2
-     - +97.4
-     - -
-   * - ``ff_1.62V_125C``
-     - +126.5
-     - +129.6
-     - +85.2
-     - +68.9
-     - +43.2
-     - +53.6
-     - +74.2
-     - +95.1
-     - -
-   * - ``ff_1.8V_-40C``
-     - +685.5
-     - +361.2
-     - +444.3
-     - +26.2
-     - +53.8
-     - +47.4
-     - +30.8
-     - +58.0
-     - +1161.7
-   * - ``ff_1.8V_27C``
-     - +350.6
-     - +325.5
-     - +280.7
-     - +34.0
-     - +50.4
-     - +51.9
-     - +50.4
-     - +91.3
-     - -
-   * - ``ff_1.8V_125C``
-     - +150.3
-     - +206.9
-     - +108.7
-     - +58.8
-     - +43.2
-     - +48.4
-     - +68.6
-     - +94.7
-     - -
-   * - ``ff_1.98V_-40C``
-     - +803.1
-     - +441.0
-     - +473.6
-     - +17.3
-     - +53.8
-     - +36.7
-     - +17.8
-     - +54.2
-     - +1357.2
-   * - ``ff_1.98V_27C``
-     - +407.6
-     - +400.8
-     - +303.2
-     - +27.2
-     - +50.4
-     - +43.7
-     - +41.3
-     - +85.5
-     - -
-   * - ``ff_1.98V_125C``
-     - +172.1
-     - +275.7
-     - +125.8
-     - +52.6
-     - +43.2
-     - +42.3
-     - +62.9
-     - +99.6
-     - -
-   * - ``sf_1.62V_-40C``
-     - +495.1
-     - +275.3
-     - +369.2
-     - +37.5
-     - +54.3
-     - +57.7
-     - +47.5
-     - +69.0
-     - +1225.0
-   * - ``sf_1.62V_27C``
-     - +248.6
-     - +235.7
-     - +219.0
-     - +44.6
-     - +50.9
-     - +58.7
-     - +62.7
-     - +98.3
-     - -
-   * - ``sf_1.62V_125C``
-     - +100.5
-     - +100.5
-     - +57.7
-     - +78.0
-     - +43.6
-     - +50.8
-     - +77.0
-     - +95.5
-     - -
-   * - ``sf_1.8V_-40C``
-     - +601.4
-     - +358.5
-     - +406.2
-     - +26.8
-     - +54.3
-     - +48.7
-     - +36.0
-     - +64.9
-     - +1401.1
-   * - ``sf_1.8V_27C``
-     - +300.2
-     - +315.0
-     - +247.2
-     - +35.9
-     - +50.9
-     - +51.9
-     - +54.6
-     - +91.6
-     - -
-   * - ``sf_1.8V_125C``
-     - +120.9
-     - +176.9
-     - +79.9
-     - +67.0
-     - +43.6
-     - +45.9
-     - +71.8
-     - +95.7
-     - -
-   * - ``sf_1.98V_-40C``
-     - +705.1
-     - +436.6
-     - +433.0
-     - +18.7
-     - +54.3
-     - +38.6
-     - +24.1
-     - +59.4
-     - +1631.6
-   * - ``sf_1.98V_27C``
-     - +350.2
-     - +388.4
-     - +267.9
-     - +29.7
-     - +50.9
-     - +44.2
-     - +46.3
-     - +85.5
-     - -
-   * - ``sf_1.98V_125C``
-     - +139.7
-     - +246.6
-     - +97.4
-     - +59.9
-     - +43.6
-     - +40.1
-     - +66.5
-     - +99.7
-     - -
-   * - ``fs_1.62V_-40C``
-     - +429.1
-     - +229.8
-     - +368.8
-     - +53.0
-     - +51.2
-     - +61.6
-     - +54.0
-     - +73.2
-     - +1211.5
-   * - ``fs_1.62V_27C``
-     - +214.5
-     - +188.0
-     - +216.0
-     - +60.1
-     - +47.8
-     - +61.2
-     - +67.4
-     - +98.3
-     - -
-   * - ``fs_1.62V_125C``
-     - +85.3
-     - +50.9
-     - +54.6
-     - +100.4
-     - +40.6
-     - +51.9
-     - +80.2
-     - +70.2
-     - -
-   * - ``fs_1.8V_-40C``
-     - +531.1
-     - +314.0
-     - +407.3
-     - +39.7
-     - +51.2
-     - +53.3
-     - +43.2
-     - +69.9
-     - +1378.1
-   * - ``fs_1.8V_27C``
+     - +375.7
      - +264.7
-     - +268.5
-     - +245.2
-     - +48.8
-     - +47.8
-     - +54.9
-     - +59.8
-     - +94.6
-     - -
-   * - ``fs_1.8V_125C``
-     - +106.4
-     - +118.2
-     - +71.8
-     - +87.7
-     - +40.6
-     - +46.6
-     - +75.6
-     - +98.6
-     - -
-   * - ``fs_1.98V_-40C``
-     - +629.6
-     - +393.4
-     - +436.0
-     - +29.8
-     - +51.2
-     - +43.9
-     - +32.0
-     - +65.7
-     - +1594.2
-   * - ``fs_1.98V_27C``
-     - +312.6
-     - +343.0
-     - +266.8
-     - +40.9
-     - +47.8
-     - +47.7
+     - +390.4
+     - +32.8
+     - +84.9
+     - +45.8
+     - +47.3
      - +52.1
-     - +88.5
-     - -
-   * - ``fs_1.98V_125C``
-     - +125.5
-     - +190.7
-     - +90.6
-     - +77.0
-     - +40.6
-     - +41.3
-     - +70.5
-     - +97.4
-     - -
-   * - ``ss_rc_high_1.62V_-40C``
-     - +493.6
-     - +246.5
-     - +396.4
-     - +47.4
-     - +22.5
-     - +64.4
-     - +50.7
-     - +62.1
-     - +1025.8
-   * - ``ss_rc_high_1.62V_27C``
-     - +254.6
-     - +211.1
-     - +241.6
-     - +52.6
-     - +19.8
-     - +65.0
-     - +64.6
-     - +99.2
-     - -
-   * - ``ss_rc_high_1.62V_125C``
-     - +111.3
-     - +93.1
-     - +79.2
-     - +80.5
-     - +13.8
-     - +58.8
-     - +77.5
-     - +95.7
-     - -
-   * - ``ss_rc_high_1.8V_-40C``
-     - +607.3
-     - +330.9
-     - +436.7
-     - +34.8
-     - +22.5
-     - +56.8
-     - +39.5
-     - +59.6
-     - +1172.4
-   * - ``ss_rc_high_1.8V_27C``
-     - +310.6
-     - +292.1
-     - +272.6
-     - +42.2
-     - +19.8
-     - +59.2
-     - +56.7
-     - +92.3
-     - -
-   * - ``ss_rc_high_1.8V_125C``
-     - +134.8
-     - +171.6
-     - +103.7
-     - +68.3
-     - +13.8
-     - +54.6
-     - +72.3
-     - +92.7
-     - -
-   * - ``ss_rc_high_1.98V_-40C``
-     - +717.6
-     - +410.4
-     - +466.4
-     - +25.2
-     - +22.5
-     - +48.2
-     - +27.8
-     - +55.9
-     - +1365.1
-   * - ``ss_rc_high_1.98V_27C``
-     - +364.3
-     - +367.2
-     - +295.5
-     - +34.7
-     - +19.8
-     - +52.6
-     - +48.5
-     - +86.0
-     - -
-   * - ``ss_rc_high_1.98V_125C``
-     - +156.4
-     - +244.0
-     - +123.3
-     - +60.3
-     - +13.8
-     - +49.7
-     - +66.9
-     - +97.4
-     - -
-   * - ``ff_rc_low_1.62V_-40C``
-     - +397.8
-     - +251.4
-     - +325.0
-     - +44.5
-     - +96.3
-     - +53.5
-     - +53.1
-     - +80.5
-     - +1589.0
-   * - ``ff_rc_low_1.62V_27C``
-     - +189.5
-     - +199.0
-     - +177.6
-     - +55.2
-     - +92.2
-     - +52.6
-     - +67.5
-     - +99.4
-     - -
-   * - ``ff_rc_low_1.62V_125C``
-     - +63.9
-     - +33.9
-     - +21.8
-     - +110.2
-     - +83.1
-     - +38.6
-     - +81.4
-     - +58.7
-     - -
-   * - ``ff_rc_low_1.8V_-40C``
-     - +487.1
-     - +333.6
-     - +358.7
-     - +33.4
-     - +96.3
-     - +43.7
-     - +42.6
-     - +75.4
-     - +1807.2
-   * - ``ff_rc_low_1.8V_27C``
-     - +232.5
-     - +276.9
-     - +203.1
-     - +45.7
-     - +92.2
-     - +45.1
-     - +60.2
+     - +861.3
+   * - ``tt_1.62V_27C``
+     - +174.9
+     - +232.9
+     - +245.3
+     - +36.2
+     - +80.7
+     - +46.2
+     - +61.2
      - +93.0
      - -
-   * - ``ff_rc_low_1.8V_125C``
-     - +80.5
-     - +90.3
+   * - ``tt_1.62V_125C``
+     - +55.7
+     - +138.6
+     - +97.0
+     - +51.0
+     - +71.7
+     - +37.9
+     - +74.7
+     - +71.6
+     - -
+   * - ``tt_1.8V_-40C``
+     - +459.4
+     - +347.9
+     - +437.8
+     - +24.1
+     - +84.9
+     - +35.6
+     - +38.1
+     - +48.9
+     - +970.3
+   * - ``tt_1.8V_27C``
+     - +216.6
+     - +319.2
+     - +289.4
+     - +28.7
+     - +80.7
+     - +38.8
+     - +53.9
+     - +98.9
+     - -
+   * - ``tt_1.8V_125C``
+     - +73.2
+     - +234.7
+     - +139.1
+     - +41.5
+     - +71.7
+     - +33.7
+     - +68.9
+     - +77.9
+     - -
+   * - ``tt_1.98V_-40C``
+     - +539.1
+     - +426.8
+     - +476.0
+     - +17.3
+     - +84.9
+     - +24.3
+     - +29.0
+     - +47.2
+     - +1108.6
+   * - ``tt_1.98V_27C``
+     - +256.4
+     - +401.9
+     - +327.6
+     - +22.9
+     - +80.7
+     - +30.2
+     - +46.7
+     - +96.4
+     - -
+   * - ``tt_1.98V_125C``
+     - +89.9
+     - +325.3
+     - +176.8
+     - +34.7
+     - +71.7
+     - +28.3
+     - +63.2
+     - +82.5
+     - -
+   * - ``ss_1.62V_-40C``
+     - +278.4
+     - +233.4
+     - +341.3
+     - +40.0
+     - +83.9
+     - +48.0
+     - +54.4
+     - +78.5
+     - +1146.3
+   * - ``ss_1.62V_27C``
+     - +115.5
+     - +187.0
+     - +197.2
+     - +45.9
+     - +79.7
+     - +45.5
+     - +67.5
+     - +82.5
+     - -
+   * - ``ss_1.62V_125C``
+     - +20.5
+     - +33.0
+     - +34.3
+     - +81.8
+     - +70.8
+     - +27.7
+     - +82.1
+     - +84.4
+     - -
+   * - ``ss_1.8V_-40C``
+     - +344.5
+     - +316.4
+     - +386.5
+     - +30.9
+     - +83.9
+     - +39.0
+     - +46.2
+     - +72.9
+     - +1276.7
+   * - ``ss_1.8V_27C``
+     - +147.4
+     - +273.1
+     - +238.2
+     - +37.5
+     - +79.7
+     - +38.9
+     - +61.0
+     - +90.0
+     - -
+   * - ``ss_1.8V_125C``
+     - +33.2
+     - +136.1
+     - +75.1
+     - +64.1
+     - +70.8
+     - +25.6
+     - +76.5
+     - +77.8
+     - -
+   * - ``ss_1.98V_-40C``
+     - +407.2
+     - +395.1
+     - +423.2
+     - +23.9
+     - +83.9
+     - +28.9
+     - +38.1
+     - +69.5
+     - +1442.0
+   * - ``ss_1.98V_27C``
+     - +177.7
+     - +354.7
+     - +273.4
+     - +31.3
+     - +79.7
+     - +31.3
+     - +54.6
+     - +95.6
+     - -
+   * - ``ss_1.98V_125C``
+     - +45.1
+     - +231.1
+     - +111.4
+     - +53.3
+     - +70.8
+     - +21.7
+     - +71.2
+     - +83.2
+     - -
+   * - ``ff_1.62V_-40C``
+     - +484.8
+     - +292.3
+     - +437.0
+     - +26.4
+     - +86.1
+     - +42.8
+     - +40.0
+     - +21.9
+     - +650.0
+   * - ``ff_1.62V_27C``
+     - +240.9
+     - +270.2
+     - +288.2
+     - +28.8
+     - +81.8
+     - +45.5
+     - +54.9
+     - +92.3
+     - -
+   * - ``ff_1.62V_125C``
+     - +94.5
+     - +204.3
+     - +143.8
+     - +37.0
+     - +72.8
+     - +41.9
+     - +68.8
+     - +75.1
+     - -
+   * - ``ff_1.8V_-40C``
+     - +587.6
+     - +375.4
+     - +485.9
+     - +17.9
+     - +86.1
+     - +31.3
+     - +29.8
+     - +20.0
+     - +742.1
+   * - ``ff_1.8V_27C``
+     - +293.1
+     - +356.8
+     - +335.0
+     - +21.8
+     - +81.8
+     - +37.1
+     - +46.8
+     - +87.4
+     - -
+   * - ``ff_1.8V_125C``
+     - +117.3
+     - +298.0
+     - +188.0
+     - +29.8
+     - +72.8
+     - +36.6
+     - +62.5
+     - +80.9
+     - -
+   * - ``ff_1.98V_-40C``
+     - +685.4
+     - +453.8
+     - +524.1
+     - +11.2
+     - +86.1
+     - +18.6
+     - +19.7
+     - +17.4
+     - +861.1
+   * - ``ff_1.98V_27C``
+     - +343.3
+     - +439.9
+     - +375.4
+     - +16.2
+     - +81.8
+     - +27.6
+     - +38.8
+     - +84.1
+     - -
+   * - ``ff_1.98V_125C``
+     - +138.9
+     - +388.5
+     - +228.6
+     - +24.3
+     - +72.8
+     - +30.3
+     - +56.2
+     - +84.1
+     - -
+   * - ``sf_1.62V_-40C``
+     - +402.4
+     - +285.9
+     - +396.1
+     - +27.6
+     - +86.6
+     - +43.9
+     - +44.3
+     - +47.9
+     - +848.1
+   * - ``sf_1.62V_27C``
+     - +189.0
+     - +256.6
+     - +251.5
+     - +30.9
+     - +82.3
+     - +45.2
+     - +58.8
+     - +95.4
+     - -
+   * - ``sf_1.62V_125C``
+     - +62.7
+     - +169.6
+     - +105.7
+     - +43.6
+     - +73.3
+     - +38.4
+     - +72.7
+     - +72.5
+     - -
+   * - ``sf_1.8V_-40C``
+     - +488.9
+     - +368.6
+     - +442.7
+     - +19.5
+     - +86.6
+     - +33.2
+     - +34.9
+     - +44.0
+     - +959.6
+   * - ``sf_1.8V_27C``
+     - +232.1
+     - +342.7
+     - +295.5
+     - +24.1
+     - +82.3
+     - +37.4
+     - +51.4
+     - +98.1
+     - -
+   * - ``sf_1.8V_125C``
+     - +81.1
+     - +264.4
+     - +147.5
+     - +35.5
+     - +73.3
+     - +33.7
+     - +66.9
+     - +78.9
+     - -
+   * - ``sf_1.98V_-40C``
+     - +571.4
+     - +446.6
+     - +479.4
+     - +13.2
+     - +86.6
+     - +21.3
+     - +25.5
+     - +40.8
+     - +1103.2
+   * - ``sf_1.98V_27C``
+     - +273.3
+     - +424.9
+     - +333.3
+     - +18.8
+     - +82.3
+     - +28.5
+     - +43.9
+     - +93.9
+     - -
+   * - ``sf_1.98V_125C``
+     - +98.7
+     - +354.4
+     - +185.2
+     - +29.6
+     - +73.3
+     - +28.0
+     - +61.1
+     - +83.0
+     - -
+   * - ``fs_1.62V_-40C``
+     - +349.0
+     - +243.1
+     - +384.3
+     - +38.5
+     - +83.4
+     - +47.6
+     - +50.2
+     - +56.3
+     - +878.5
+   * - ``fs_1.62V_27C``
+     - +160.8
+     - +208.7
+     - +238.8
+     - +41.9
+     - +79.2
+     - +47.1
+     - +63.4
+     - +90.7
+     - -
+   * - ``fs_1.62V_125C``
+     - +48.8
+     - +106.3
+     - +87.6
+     - +59.5
+     - +70.3
+     - +37.3
+     - +76.7
+     - +71.7
+     - -
+   * - ``fs_1.8V_-40C``
+     - +429.8
+     - +326.7
+     - +432.1
+     - +29.0
+     - +83.4
+     - +37.9
+     - +41.2
+     - +53.4
+     - +985.9
+   * - ``fs_1.8V_27C``
+     - +201.1
+     - +295.3
+     - +282.8
+     - +33.6
+     - +79.2
+     - +40.0
+     - +56.4
+     - +96.9
+     - -
+   * - ``fs_1.8V_125C``
+     - +65.7
+     - +203.9
+     - +130.0
+     - +48.2
+     - +70.3
      - +33.5
-     - +99.7
-     - +83.1
-     - +31.6
+     - +71.0
+     - +76.9
+     - -
+   * - ``fs_1.98V_-40C``
+     - +506.8
+     - +406.3
+     - +471.5
+     - +21.6
+     - +83.4
+     - +27.0
+     - +32.4
+     - +52.7
+     - +1120.6
+   * - ``fs_1.98V_27C``
+     - +239.4
+     - +378.3
+     - +321.2
+     - +27.3
+     - +79.2
+     - +31.8
+     - +49.3
+     - +98.5
+     - -
+   * - ``fs_1.98V_125C``
+     - +81.5
+     - +295.2
+     - +167.7
+     - +40.4
+     - +70.3
+     - +28.4
+     - +65.4
+     - +82.0
+     - -
+   * - ``ss_rc_high_1.62V_-40C``
+     - +378.3
+     - +257.0
+     - +410.3
+     - +35.8
+     - +46.7
+     - +52.7
+     - +48.0
+     - +50.0
+     - +784.2
+   * - ``ss_rc_high_1.62V_27C``
+     - +177.6
+     - +226.2
+     - +260.8
+     - +38.6
+     - +43.2
+     - +53.1
+     - +61.5
+     - +91.2
+     - -
+   * - ``ss_rc_high_1.62V_125C``
+     - +58.4
+     - +136.3
+     - +109.0
+     - +52.2
+     - +36.0
+     - +46.2
+     - +74.7
+     - +67.7
+     - -
+   * - ``ss_rc_high_1.8V_-40C``
+     - +464.0
+     - +341.7
+     - +461.8
+     - +26.5
+     - +46.7
+     - +43.9
+     - +38.9
+     - +48.1
+     - +878.7
+   * - ``ss_rc_high_1.8V_27C``
+     - +219.9
+     - +313.9
+     - +307.9
+     - +30.5
+     - +43.2
+     - +46.6
+     - +54.2
+     - +97.0
+     - -
+   * - ``ss_rc_high_1.8V_125C``
+     - +76.0
+     - +233.5
+     - +153.4
+     - +42.2
+     - +36.0
+     - +42.6
+     - +68.8
+     - +74.4
+     - -
+   * - ``ss_rc_high_1.98V_-40C``
+     - +545.5
+     - +422.7
+     - +504.6
+     - +19.1
+     - +46.7
+     - +34.0
+     - +29.8
+     - +48.3
+     - +998.1
+   * - ``ss_rc_high_1.98V_27C``
+     - +259.8
+     - +398.1
+     - +349.2
+     - +24.3
+     - +43.2
+     - +39.3
+     - +47.0
+     - +98.6
+     - -
+   * - ``ss_rc_high_1.98V_125C``
+     - +92.3
+     - +325.2
+     - +193.3
+     - +35.2
+     - +36.0
+     - +37.9
+     - +63.1
+     - +79.2
+     - -
+   * - ``ff_rc_low_1.62V_-40C``
+     - +339.1
+     - +265.5
+     - +352.5
+     - +31.3
+     - +141.5
+     - +36.7
+     - +48.6
+     - +62.8
+     - +1033.9
+   * - ``ff_rc_low_1.62V_27C``
+     - +150.7
+     - +227.6
+     - +211.9
+     - +36.1
+     - +136.1
+     - +36.0
+     - +62.8
+     - +91.7
+     - -
+   * - ``ff_rc_low_1.62V_125C``
+     - +39.6
+     - +109.6
+     - +62.5
+     - +57.9
+     - +124.7
+     - +22.3
      - +77.2
-     - +87.3
+     - +76.9
+     - -
+   * - ``ff_rc_low_1.8V_-40C``
+     - +413.4
+     - +346.7
+     - +394.7
+     - +23.3
+     - +141.5
+     - +24.9
+     - +39.7
+     - +57.5
+     - +1167.6
+   * - ``ff_rc_low_1.8V_27C``
+     - +187.8
+     - +312.3
+     - +251.7
+     - +29.2
+     - +136.1
+     - +27.4
+     - +55.8
+     - +98.2
+     - -
+   * - ``ff_rc_low_1.8V_125C``
+     - +55.1
+     - +206.2
+     - +101.5
+     - +47.0
+     - +124.7
+     - +17.9
+     - +71.5
+     - +81.7
      - -
    * - ``ff_rc_low_1.98V_-40C``
-     - +573.0
-     - +410.6
-     - +383.3
-     - +25.2
-     - +96.3
-     - +32.8
-     - +31.8
-     - +69.7
-     - +2088.2
+     - +484.7
+     - +423.1
+     - +427.7
+     - +17.1
+     - +141.5
+     - +11.8
+     - +31.0
+     - +53.4
+     - +1337.7
    * - ``ff_rc_low_1.98V_27C``
-     - +273.7
-     - +348.5
-     - +221.7
-     - +39.1
-     - +92.2
-     - +36.6
-     - +52.7
-     - +87.7
+     - +223.6
+     - +392.8
+     - +285.6
+     - +23.8
+     - +136.1
+     - +17.5
+     - +48.9
+     - +96.6
      - -
    * - ``ff_rc_low_1.98V_125C``
-     - +95.8
-     - +157.8
-     - +49.1
-     - +88.6
-     - +83.1
-     - +25.2
-     - +72.3
-     - +99.5
+     - +70.2
+     - +296.0
+     - +135.7
+     - +39.8
+     - +124.7
+     - +11.8
+     - +66.1
+     - +86.4
      - -

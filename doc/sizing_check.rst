@@ -8,93 +8,93 @@
      - tool
      - ngspice
      - distance
-   * - ``ss_rc_high_1.62V_125C``
-     - lowest_input_node (V)
-     - 0.8269
-     - 0.8327
-     - -0.7 %
-   * - ``ss_rc_high_1.62V_125C``
-     - lowest_output_node (V)
-     - 1.556
-     - 1.556
-     - +0.0 %
-   * - ``ss_rc_high_1.62V_125C``
-     - idd_ua (uA)
-     - 207.4
-     - 207.8
-     - -0.2 %
-   * - ``ss_rc_high_1.62V_125C``
-     - bw_mhz (MHz)
-     - 239.1
-     - 318.7
-     - -25.0 %
-   * - ``ss_rc_high_1.62V_125C``
-     - linearity_pct (%)
-     - 0.06018
-     - 0.04312
-     - +39.5 %
-   * - ``ss_rc_high_1.62V_125C``
-     - k_peak (1/V)
-     - 0.3836
-     - 0.3804
-     - +0.9 %
    * - ``ff_1.98V_-40C``
      - lowest_input_node (V)
-     - 1.519
-     - 1.516
-     - +0.2 %
+     - 1.44
+     - 1.441
+     - -0.1 %
    * - ``ff_1.98V_-40C``
      - lowest_output_node (V)
-     - 1.604
-     - 1.603
-     - +0.0 %
+     - 1.643
+     - 1.642
+     - +0.1 %
    * - ``ff_1.98V_-40C``
      - idd_ua (uA)
-     - 339.8
-     - 339.1
+     - 448.3
+     - 447.5
      - +0.2 %
    * - ``ff_1.98V_-40C``
      - bw_mhz (MHz)
-     - 323
-     - 535.5
-     - -39.7 %
+     - 390.7
+     - 427.6
+     - -8.6 %
    * - ``ff_1.98V_-40C``
      - linearity_pct (%)
-     - 0.6406
-     - 0.6277
-     - +2.1 %
+     - 1.157
+     - 1.156
+     - +0.0 %
    * - ``ff_1.98V_-40C``
      - k_peak (1/V)
-     - 1.64
-     - 1.656
-     - -1.0 %
+     - 1.89
+     - 1.888
+     - +0.1 %
+   * - ``ff_rc_low_1.98V_125C``
+     - lowest_input_node (V)
+     - 1.035
+     - 1.038
+     - -0.3 %
+   * - ``ff_rc_low_1.98V_125C``
+     - lowest_output_node (V)
+     - 1.872
+     - 1.871
+     - +0.0 %
+   * - ``ff_rc_low_1.98V_125C``
+     - idd_ua (uA)
+     - 489.2
+     - 486.7
+     - +0.5 %
+   * - ``ff_rc_low_1.98V_125C``
+     - bw_mhz (MHz)
+     - 471.8
+     - 512.6
+     - -8.0 %
+   * - ``ff_rc_low_1.98V_125C``
+     - linearity_pct (%)
+     - 0.1898
+     - 0.1903
+     - -0.3 %
+   * - ``ff_rc_low_1.98V_125C``
+     - k_peak (1/V)
+     - 0.4097
+     - 0.4092
+     - +0.1 %
    * - ``ss_1.62V_125C``
      - lowest_input_node (V)
-     - 0.7011
-     - 0.7078
-     - -0.9 %
+     - 0.6251
+     - 0.6212
+     - +0.6 %
    * - ``ss_1.62V_125C``
      - lowest_output_node (V)
-     - 1.581
-     - 1.58
-     - +0.0 %
+     - 1.583
+     - 1.583
+     - -0.0 %
    * - ``ss_1.62V_125C``
      - idd_ua (uA)
-     - 269.3
-     - 269.8
-     - -0.2 %
+     - 393.5
+     - 396.7
+     - -0.8 %
    * - ``ss_1.62V_125C``
      - bw_mhz (MHz)
-     - 296.3
-     - 425.5
-     - -30.4 %
+     - 358.6
+     - 390.4
+     - -8.1 %
    * - ``ss_1.62V_125C``
      - linearity_pct (%)
-     - 0.6864
-     - 0.6571
-     - +4.5 %
+     - 0.2186
+     - 0.2125
+     - +2.9 %
    * - ``ss_1.62V_125C``
      - k_peak (1/V)
-     - 0.2952
-     - 0.2928
-     - +0.8 %
+     - 0.29
+     - 0.2892
+     - +0.3 %

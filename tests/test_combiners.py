@@ -1,9 +1,9 @@
 import pytest
 
-from isoquart import estimate, kit, netlist
+from isoquart import estimate, kit, netlist, sizes
 from isoquart.netlist import NetlistError
 
-from conftest import CELLS, PDK_ROOT, build_netlists, ngspice_op
+from conftest import CELLS, PDK_ROOT, ROOT, build_netlists, ngspice_op
 
 VDD = 1.8
 GATE = 0.8
@@ -55,8 +55,9 @@ print -1/i(v1)
 def test_load_matches_model_formula(netlists):
     # one 15.19 um segment of res_high_po_2p85: 115.1 Ohm head + 325 * 15.437 / 2.849 body
     assert estimate.segment_resistance("res_high_po_2p85", 15.19) == pytest.approx(1876.1, abs=1.0)
+    load = sizes.load(ROOT / "design" / "sizes.toml")["input_combiner"].load
     _, resistance = estimate.combiner(netlist.read(netlists / "input_combiner.spice", "input_combiner"))
-    assert resistance == pytest.approx(4 * 1876.1, abs=4.0)
+    assert resistance == pytest.approx(load.segments * estimate.segment_resistance(load.model, load.segment_l))
 
 
 # REPLICA AGAINST CORE

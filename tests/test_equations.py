@@ -114,8 +114,9 @@ def test_supply_current_takes_the_largest():
 def test_lock_on_the_rising_side():
     core = _core()
     vcm, vcm_peak, k_peak = core.lock()
-    assert vcm < vcm_peak and core.k(vcm) == pytest.approx(0.75, rel=1e-3)
-    assert core.k(vcm - 0.01) < 0.75 < core.k(vcm + 0.01)
+    target = sizes.load(SIZES).k_target
+    assert vcm < vcm_peak and core.k(vcm) == pytest.approx(target, rel=1e-3)
+    assert core.k(vcm - 0.01) < target < core.k(vcm + 0.01)
 
 
 def test_unreachable_target():

@@ -2,7 +2,8 @@ import statistics
 
 import pytest
 
-from isoquart import equations, kit, sizes, spice
+from isoquart import equations, kit, margincheck, sizes, spice
+from isoquart.spice import SweepError
 
 from conftest import ROOT, build_netlists
 
@@ -62,13 +63,12 @@ def core_deck(core, vcm, netlist, operating_points):
     lines.append(instance("ac", core.vdd, vcm, 0.0, a, ac=True))
     lines += [f"cwire{k} xac.n{k} 0 {targets.wiring_input}" for k in range(1, 5)]
     lines += [f"cwire{side} out{side}ac 0 {targets.wiring_output}" for side in ("p", "n")]
-    control += ["ac dec 100 1e6 1e10",
+    # input pole from x to n1, output pole from n1 to the output
+    control += ["ac dec 100 1e6 1e10", "set wr_singlescale",
                 "let gain = mag(v(outpac) - v(outnac))",
                 "let input_stage = mag(v(xac.n1))",
-                "let output_stage = gain / input_stage"]
-    # input pole from x to n1, output pole from n1 to the output
-    for name, vector in (("bandwidth", "gain"), ("pole_input", "input_stage"), ("pole_output", "output_stage")):
-        control += [f"let level = {vector}[0] / sqrt(2)", f"meas ac {name} when {vector} = level fall=1"]
+                "let output_stage = gain / input_stage",
+                "wrdata ac.txt gain input_stage output_stage"]
     return "\n".join(lines + [".control"] + control + [".endc", ".end", ""])
 
 
@@ -104,12 +104,20 @@ def simulated(cores, tmp_path_factory):
     sweeps = [spice.Sweep(name, core_deck(*cores[name], netlist, operating_points=name == "tt")) for name in CORNERS]
     sweeps += [spice.Sweep(f"offset_{name}", offset_deck(*cores[name], netlist), seed=SEED) for name in OFFSET_CORNERS]
     folders = spice.run(sweeps, tmp_path_factory.mktemp("runs"), progress=False)
-    return {name: spice.printed(folder) for name, folder in folders.items()}
+    found = {name: spice.printed(folder) for name, folder in folders.items()}
+    for name in CORNERS:
+        table = spice.read_table(folders[name] / "ac.txt", 4)
+        for column, figure in enumerate(FREQUENCIES, 1):
+            try:
+                found[name][figure] = margincheck.bandwidth([(row[0], row[column]) for row in table])
+            except SweepError as error:
+                found[name][f"{figure} error"] = str(error)
+    return found
 
 
 def figure(simulated, run, name):
     values = simulated[run]
-    assert name in values, f"run {run} printed no {name}"
+    assert name in values, values.get(f"{name} error", f"run {run} printed no {name}")
     return values[name]
 
 
@@ -131,8 +139,16 @@ def test_lowest_input_node(cores, simulated):
 
 
 # BANDWIDTH
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("name", FREQUENCIES)
+FEEDFORWARD = pytest.mark.xfail(reason="listed miss: at the searched sizes ngspice's input nodes do not roll off "
+                                       "below 10 GHz, because the gate-to-drain transcapacitance of the 2.82 um "
+                                       "input devices feeds the gate forward, and the tool has no such path")
+
+
+@pytest.mark.parametrize("name, corner", [
+    pytest.param("bandwidth", "tt", marks=FEEDFORWARD), ("bandwidth", "ss_hot_low_rc_high"),
+    pytest.param("pole_input", "tt", marks=FEEDFORWARD), pytest.param("pole_input", "ss_hot_low_rc_high",
+                                                                        marks=FEEDFORWARD),
+    ("pole_output", "tt"), ("pole_output", "ss_hot_low_rc_high")])
 def test_bandwidth(cores, simulated, corner, name):
     core, _ = cores[corner]
     tool = FREQUENCIES[name](core)

@@ -93,9 +93,6 @@ def test_linearity_against_ngspice(rows):
         assert abs(row.tool - row.sim) < max(0.1, 0.1 * row.sim), row
 
 
-@pytest.mark.xfail(reason="listed miss: ngspice's input nodes do not roll off below 10 GHz, because the input "
-                          "devices' gate-to-drain transcapacitance feeds the gate forward, and the tool's two-pole "
-                          "bandwidth has no such path; it reads 25 to 40 % under ngspice", strict=True)
 def test_bandwidth_against_ngspice(rows):
     for row in (row for row in rows if row.figure == "bw_mhz"):
         assert abs(row.error_pct) < 10, row

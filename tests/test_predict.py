@@ -61,7 +61,7 @@ def _name(corner, temp=None):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_k_against_ngspice(rows, corner, temp):
     row = rows[_name(corner, temp)]
-    assert row.k_tool == pytest.approx(0.75, rel=1e-3)
+    assert row.k_tool == pytest.approx(sizes.load(SIZES).k_target, rel=1e-3)
     assert abs(row.error_pct) <= kcheck.LIMIT_PCT, f"tool {row.k_tool:.4f}, ngspice {row.k_sim:.4f}"
     assert abs(row.error_pct) <= AIM_PCT, f"past our aim: tool {row.k_tool:.4f}, ngspice {row.k_sim:.4f}"
 
@@ -69,7 +69,7 @@ def test_k_against_ngspice(rows, corner, temp):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_moderate_inversion_case(moderate, corner):
     row = moderate[corner]
-    assert row.k_tool == pytest.approx(0.75, rel=1e-3)
+    assert row.k_tool == pytest.approx(sizes.load(CASES / "moderate_inversion.toml").k_target, rel=1e-3)
     assert abs(row.error_pct) <= AIM_PCT, f"tool {row.k_tool:.4f}, ngspice {row.k_sim:.4f}"
 
 
@@ -202,7 +202,8 @@ def test_command_refuses(words, message):
 def test_command_answers_between_temperatures(tmp_path):
     run = _run("predict", "--corner", "tt", "--vdd", "1.7", "--temp", "85", "--rst", str(tmp_path / "one.rst"))
     assert run.returncode == 0, run.stderr
-    assert "point = tt_1.7V_85C" in run.stdout and "k_target = 0.75 1/V (held" in run.stdout
+    target = sizes.load(SIZES).k_target
+    assert "point = tt_1.7V_85C" in run.stdout and f"k_target = {target:g} 1/V (held" in run.stdout
     assert "\nk = " not in run.stdout
     assert "``tt_1.7V_85C``" in (tmp_path / "one.rst").read_text()
 
@@ -210,7 +211,8 @@ def test_command_answers_between_temperatures(tmp_path):
 def test_grid_of_one_corner_and_a_point_passed_back():
     run = _run("predict", "--grid", "--corner", "ff_cold_high")
     assert run.returncode == 0, run.stderr
-    names = [line.split(" | ")[0] for line in run.stdout.splitlines()[1:] if " | " in line]
+    figures = run.stdout.split("\npoint | lock")[0]
+    names = [line.split(" | ")[0] for line in figures.splitlines()[1:] if " | " in line]
     assert len(names) == 9 and all(name.startswith("ff_1") for name in names)
     again = _run("predict", "--corner", names[0].split()[0])
     assert again.returncode == 0 and f"point = {names[0].split()[0]}" in again.stdout

@@ -71,8 +71,8 @@ def test_soft_smallest_is_under_the_smallest():
 
 # SPACE
 @pytest.mark.parametrize("old, new, message", [
-    ("k_low = 0.30", "k_low = -1", "k_low: expected a positive number"),
-    ("k_start = 0.50", "k_start = 2.0", "k_start 2 is outside"),
+    ("k_low = 0.15", "k_low = -1", "k_low: expected a positive number"),
+    ("k_start = 0.30", "k_start = 2.0", "k_start 2 is outside"),
     ('models = ["nfet_01v8", "nfet_01v8_lvt"]', 'models = ["nfet_nokit"]', "expected a list of"),
     ("lengths = [0.5, 4.0]", "lengths = [4.0, 0.5]", "least, greatest"),
     ('kit = "sky130A"', 'kit = "nokit"', "nokit"),
@@ -126,40 +126,82 @@ def test_design_has_the_exact_replica():
     assert found.replica.input_device.fingers == 1 and found.replica.output_load.segments == 4
 
 
-# A SMALL SEARCH
-def _small(tmp_path, **changes):
-    """A search space of one model, fixed lengths and K, so that a search takes seconds."""
-    text = TEXT.replace('models = ["nfet_01v8", "nfet_01v8_lvt"]', 'models = ["nfet_01v8"]')
-    text = text.replace("k_low = 0.30", "k_low = 0.50").replace("k_high = 1.20", "k_high = 0.50")
-    text = text.replace("step = 1.5 ", "step = 1.04 ")
-    for key, value in changes.items():
-        text = "\n".join(f"{key} = {value}" if line.startswith(f"{key} =") else line for line in text.splitlines())
-    path = tmp_path / "multiplier.toml"
-    path.write_text(text + "\n")
-    space = size.space(path)
-    start = {key: levels[:1] for key, levels in space.start.items()}
-    return dataclasses.replace(space, start=start), equations.targets(path)
+# SEARCHES
+def _design_candidate():
+    design = sizes.load(ROOT / "design" / "sizes.toml")
+    parts = []
+    for name in ("input_combiner", "output_combiner"):
+        device, load = design[name].device, design[name].load
+        parts.append(Part(device.model, device.l, device.finger_w, device.fingers, load.model, load.segment_l,
+                          load.segments))
+    return Candidate(design.k_target, *parts)
 
 
-def _search(space, targets, jobs=1):
-    with size.Search(space, targets, FITS, TABLES, equations.peak_error(PEAK), LIMITS, jobs=jobs) as search:
-        best, evaluation = search.run()
-    return best, evaluation
+def _context(targets):
+    return dict(space=size.space(TARGETS), targets=targets, fits=FITS, tables=TABLES,
+                derate=equations.peak_error(PEAK), points=equations.grid(LIMITS))
+
+
+def test_committed_sizes_evaluate_to_their_margins():
+    size._start_worker(_context(equations.targets(TARGETS)))
+    candidate, evaluation = size.evaluate(_design_candidate())
+    found = size.result(size.space(TARGETS), candidate, evaluation, 0.1)
+    assert found.margins == sizes.load(ROOT / "design" / "sizes.toml").margins
 
 
 def test_budget_that_no_size_meets(tmp_path):
-    space, targets = _small(tmp_path, supply_budget=100)
-    best, evaluation = _search(space, targets)
-    with pytest.raises(SearchError, match=r"no size in the search space holds every margin by 10 %.*supply"):
-        size.result(space, best, evaluation, targets.margin)
+    path = tmp_path / "multiplier.toml"
+    path.write_text(TEXT.replace("supply_budget = 900", "supply_budget = 100"))
+    size._start_worker(_context(equations.targets(path)))
+    candidate, evaluation = size.evaluate(_design_candidate())
+    with pytest.raises(SearchError, match=r"no size in the search space holds every margin by 10 %: the best "
+                                          r"reaches -[0-9.]+ % \(supply\) at ff"):
+        size.result(size.space(TARGETS), candidate, evaluation, 0.1)
 
 
-def test_same_inputs_same_sizes(tmp_path):
-    space, targets = _small(tmp_path, margin=0.01, offset_budget=100, linearity_budget=100)
-    first = _search(space, targets, jobs=1)
-    second = _search(space, targets, jobs=2)
-    assert first[0] == second[0]
-    texts = [sizes.text(size.result(space, best, evaluation, targets.margin), "a test") for best, evaluation in
-             (first, second)]
+def _synthetic(candidate, points=None):
+    """Margins of a made-up smooth law with its best point inside the space, for the search's logic."""
+    import math
+
+    found = {}
+    for index, point in enumerate(equations.grid(LIMITS)):
+        if points is not None and point.name not in points:
+            continue
+        shape = (math.log(candidate.first.l / 1.5) ** 2 + math.log(candidate.second.l / 2.2) ** 2
+                 + math.log(candidate.first.finger_w / 1.3) ** 2)
+        found[point.name] = {"lock": 0.8 - candidate.k - shape - 0.001 * index,
+                             "supply": 0.6 - 0.2 * candidate.k - shape, "offset": 0.4 - shape}
+    return candidate, found
+
+
+def _search(monkeypatch, jobs):
+    monkeypatch.setattr(size, "evaluate", _synthetic)
+    space = dataclasses.replace(size.space(TARGETS), models=("nfet_01v8",), step=1.2)
+    targets = equations.targets(TARGETS)
+    with size.Search(space, targets, FITS, TABLES, 0.0, LIMITS, jobs=jobs) as search:
+        return search.run(), space
+
+
+def test_search_finds_the_largest_k(monkeypatch):
+    (best, evaluation), space = _search(monkeypatch, 1)
+    # by hand: the lock margin at the last of the 63 points, 0.8 - K - 0.062, holds 10 % up to K of 0.638
+    assert best.k == pytest.approx(0.63) and size.worst(evaluation)[0] >= 0.1
+    assert best.first.l == pytest.approx(1.5, rel=0.05) and best.second.l == pytest.approx(2.2, rel=0.05)
+
+
+def test_same_inputs_same_sizes(monkeypatch):
+    (first, evaluation), space = _search(monkeypatch, 1)
+    (second, _), _ = _search(monkeypatch, 2)
+    assert first == second
+    texts = [sizes.text(size.result(space, best, evaluation, 0.1), "a test") for best in (first, second)]
     assert texts[0] == texts[1]
     assert sizes.parse(texts[0]).replica.n == space.replica_n
+
+
+def test_no_start_candidate(monkeypatch):
+    monkeypatch.setattr(size, "evaluate", _synthetic)
+    space = size.space(TARGETS)
+    space = dataclasses.replace(space, start=dict(space.start, input_l=(5.0,)))
+    with pytest.raises(SearchError, match="no start candidate lies inside the search space"):
+        with size.Search(space, equations.targets(TARGETS), FITS, TABLES, 0.0, LIMITS) as search:
+            search.run()

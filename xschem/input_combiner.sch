@@ -31,41 +31,41 @@ N 360 -240 360 -200 {}
 N -120 -240 360 -240 {}
 N -120 60 20 60 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-L=2.82
-W=1.05
+L=1.23
+W=0.5
 nf=1
-mult=6
-ad=0.15225
-pd=1.34
-as=0.203
-ps=1.78667
+mult=12
+ad=0.0725
+pd=0.79
+as=0.0845833
+ps=0.921667
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 1 {name=M2
-L=2.82
-W=1.05
+L=1.23
+W=0.5
 nf=1
-mult=6
-ad=0.15225
-pd=1.34
-as=0.203
-ps=1.78667
+mult=12
+ad=0.0725
+pd=0.79
+as=0.0845833
+ps=0.921667
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po_1p41.sym} 360 -170 0 1 {name=R1
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 -170 0 1 {name=R1
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 360 -90 0 1 {name=R2
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 -90 0 1 {name=R2
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {ipin.sym} -120 0 0 0 {name=p1 lab=a}

@@ -137,9 +137,15 @@ N 2420 -60 2420 -30 {}
 N 2420 -60 2620 -60 {}
 N 2620 -60 2760 -60 {}
 N 2620 -60 2620 -30 {}
+N 2780 -330 2800 -330 {}
+N 2780 -250 2800 -250 {}
 N 2780 -170 2800 -170 {}
 N 2780 -90 2800 -90 {}
+N 2760 -300 2760 -280 {}
+N 2760 -220 2760 -200 {}
 N 2760 -140 2760 -120 {}
+N 2800 -330 2800 -250 {}
+N 2800 -250 2800 -170 {}
 N 2800 -170 2800 -90 {}
 N 2800 -90 2800 60 {}
 N 2420 30 2420 60 {}
@@ -158,14 +164,20 @@ N 2660 0 2680 0 {}
 N 2680 0 2680 380 {}
 N 2320 -60 2420 -60 {}
 N 2320 -60 2320 520 {}
-N 2760 -400 2760 -200 {}
+N 2760 -400 2760 -360 {}
 N 3020 -60 3020 -30 {}
 N 3020 -60 3220 -60 {}
 N 3220 -60 3360 -60 {}
 N 3220 -60 3220 -30 {}
+N 3380 -330 3400 -330 {}
+N 3380 -250 3400 -250 {}
 N 3380 -170 3400 -170 {}
 N 3380 -90 3400 -90 {}
+N 3360 -300 3360 -280 {}
+N 3360 -220 3360 -200 {}
 N 3360 -140 3360 -120 {}
+N 3400 -330 3400 -250 {}
+N 3400 -250 3400 -170 {}
 N 3400 -170 3400 -90 {}
 N 3400 -90 3400 60 {}
 N 3020 30 3020 60 {}
@@ -184,7 +196,7 @@ N 3260 0 3280 0 {}
 N 3280 0 3280 460 {}
 N 2920 -60 3020 -60 {}
 N 2920 -60 2920 560 {}
-N 3360 -400 3360 -200 {}
+N 3360 -400 3360 -360 {}
 N -240 160 -40 160 {}
 N -40 160 1160 160 {}
 N -240 200 560 200 {}
@@ -213,199 +225,199 @@ N 1600 60 1820 60 {}
 N 2200 60 2420 60 {}
 N 2800 60 3020 60 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-L=2.82
-W=1.05
+L=1.23
+W=0.5
 nf=1
-mult=3
-ad=0.203
-pd=1.78667
-as=0.203
-ps=1.78667
+mult=6
+ad=0.0725
+pd=0.79
+as=0.0966667
+ps=1.05333
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 1 {name=M2
-L=2.82
-W=1.05
+L=1.23
+W=0.5
 nf=1
-mult=3
-ad=0.203
-pd=1.78667
-as=0.203
-ps=1.78667
+mult=6
+ad=0.0725
+pd=0.79
+as=0.0966667
+ps=1.05333
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po_1p41.sym} 360 -330 0 1 {name=R1
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 -330 0 1 {name=R1
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 360 -250 0 1 {name=R2
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 -250 0 1 {name=R2
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 360 -170 0 1 {name=R3
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 -170 0 1 {name=R3
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 360 -90 0 1 {name=R4
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 -90 0 1 {name=R4
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3
-L=2.82
-W=1.05
+L=1.23
+W=0.5
 nf=1
-mult=3
-ad=0.203
-pd=1.78667
-as=0.203
-ps=1.78667
+mult=6
+ad=0.0725
+pd=0.79
+as=0.0966667
+ps=1.05333
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 1 {name=M4
-L=2.82
-W=1.05
+L=1.23
+W=0.5
 nf=1
-mult=3
-ad=0.203
-pd=1.78667
-as=0.203
-ps=1.78667
+mult=6
+ad=0.0725
+pd=0.79
+as=0.0966667
+ps=1.05333
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po_1p41.sym} 960 -330 0 1 {name=R5
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 960 -330 0 1 {name=R5
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 960 -250 0 1 {name=R6
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 960 -250 0 1 {name=R6
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 960 -170 0 1 {name=R7
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 960 -170 0 1 {name=R7
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 960 -90 0 1 {name=R8
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 960 -90 0 1 {name=R8
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5
-L=2.82
-W=1.05
+L=1.23
+W=0.5
 nf=1
-mult=3
-ad=0.203
-pd=1.78667
-as=0.203
-ps=1.78667
+mult=6
+ad=0.0725
+pd=0.79
+as=0.0966667
+ps=1.05333
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 1 {name=M6
-L=2.82
-W=1.05
+L=1.23
+W=0.5
 nf=1
-mult=3
-ad=0.203
-pd=1.78667
-as=0.203
-ps=1.78667
+mult=6
+ad=0.0725
+pd=0.79
+as=0.0966667
+ps=1.05333
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po_1p41.sym} 1560 -330 0 1 {name=R9
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 1560 -330 0 1 {name=R9
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1560 -250 0 1 {name=R10
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 1560 -250 0 1 {name=R10
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1560 -170 0 1 {name=R11
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 1560 -170 0 1 {name=R11
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1560 -90 0 1 {name=R12
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 1560 -90 0 1 {name=R12
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M7
-L=2.82
-W=1.05
+L=1.23
+W=0.5
 nf=1
-mult=3
-ad=0.203
-pd=1.78667
-as=0.203
-ps=1.78667
+mult=6
+ad=0.0725
+pd=0.79
+as=0.0966667
+ps=1.05333
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2040 0 0 1 {name=M8
-L=2.82
-W=1.05
+L=1.23
+W=0.5
 nf=1
-mult=3
-ad=0.203
-pd=1.78667
-as=0.203
-ps=1.78667
+mult=6
+ad=0.0725
+pd=0.79
+as=0.0966667
+ps=1.05333
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po_1p41.sym} 2160 -330 0 1 {name=R13
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 2160 -330 0 1 {name=R13
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2160 -250 0 1 {name=R14
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 2160 -250 0 1 {name=R14
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2160 -170 0 1 {name=R15
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 2160 -170 0 1 {name=R15
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2160 -90 0 1 {name=R16
-L=20.51
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 2160 -90 0 1 {name=R16
+L=29.41
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M9
-L=3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M9
+L=3.32
 W=0.5
 nf=1
 mult=1
@@ -415,11 +427,11 @@ as=0.145
 ps=1.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 2640 0 0 1 {name=M10
-L=3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2640 0 0 1 {name=M10
+L=3.32
 W=0.5
 nf=1
 mult=1
@@ -429,21 +441,31 @@ as=0.145
 ps=1.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po_2p85.sym} 2760 -170 0 1 {name=R17
-L=27.17
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} 2760 -330 0 1 {name=R17
+L=20.34
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2760 -90 0 1 {name=R18
-L=27.17
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} 2760 -250 0 1 {name=R18
+L=20.34
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M11
-L=3
+C {sky130_fd_pr/res_high_po_5p73.sym} 2760 -170 0 1 {name=R19
+L=20.34
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2760 -90 0 1 {name=R20
+L=20.34
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=M11
+L=3.32
 W=0.5
 nf=1
 mult=1
@@ -453,11 +475,11 @@ as=0.145
 ps=1.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 3240 0 0 1 {name=M12
-L=3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 0 0 1 {name=M12
+L=3.32
 W=0.5
 nf=1
 mult=1
@@ -467,17 +489,27 @@ as=0.145
 ps=1.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po_2p85.sym} 3360 -170 0 1 {name=R19
-L=27.17
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} 3360 -330 0 1 {name=R21
+L=20.34
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3360 -90 0 1 {name=R20
-L=27.17
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} 3360 -250 0 1 {name=R22
+L=20.34
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3360 -170 0 1 {name=R23
+L=20.34
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3360 -90 0 1 {name=R24
+L=20.34
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 520 380 0 0 {name=l1 sig_type=std_logic lab=n2}

@@ -92,6 +92,18 @@ def _targets(args):
     return equations.targets(args.targets), equations.peak_error(args.derate)
 
 
+def _design(args):
+    """The sizes, with the K target of --k in place of theirs."""
+    import dataclasses
+
+    design = sizes.load(args.sizes)
+    if args.k is None:
+        return design
+    if not args.k > 0:
+        raise SizesError(f"--k {args.k:g}: K must be positive")
+    return dataclasses.replace(design, k_target=args.k)
+
+
 def _predict(args):
     from . import equations, predict
 
@@ -105,7 +117,7 @@ def _predict(args):
         if args.corner:
             chosen = equations.corner(args.limits, args.corner)
             points = [p for p in points if (p.process, p.passives) == (chosen.process, chosen.passives)]
-        design = sizes.load(args.sizes)
+        design = _design(args)
         cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate) for point in points]
         weakest = equations.weakest(cores).point.name
         rows = [(core.point, *predict.figures(core)) for core in cores]
@@ -132,7 +144,7 @@ def _predict(args):
         print("isoquart: predict needs --corner NAME (a corner or a grid point) or --grid", file=sys.stderr)
         return 2
     point = equations.at(equations.corner(args.limits, args.corner), args.vdd, args.temp)
-    core = equations.build(sizes.load(args.sizes), point, args.fits, design_targets, args.tables, derate)
+    core = equations.build(_design(args), point, args.fits, design_targets, args.tables, derate)
     found, misses = predict.figures(core)
     print(predict.text(point, found, misses, core.k_target))
     if args.rst:
@@ -297,6 +309,7 @@ def parser():
     command.add_argument("--rst", help="also write the figures as a reStructuredText table here")
     command.add_argument("--check", action="store_true",
                          help="with --grid, fail if a point misses a limit or holds a margin by less than required")
+    command.add_argument("--k", type=float, help="K target in 1/V in place of the sizes' own")
     _design_options(command)
     command.set_defaults(run=_predict)
 

@@ -424,7 +424,8 @@ def result(space, candidate, evaluation, required):
         raise SearchError(f"no size in the search space holds every margin by {100 * required:g} %: the best "
                           f"reaches {100 * value:+.1f} % ({name}) at {point} with K of {candidate.k:g}/V")
     found = design(candidate, space)
-    return replace(found, margins={kind: (round(v, 4), p) for kind, (v, p) in smallest_by_kind(evaluation).items()})
+    return replace(found, margins={kind: (round(float(v), 4), p)
+                                   for kind, (v, p) in smallest_by_kind(evaluation).items()})
 
 
 def rst(design, targets_path, evaluations):

@@ -142,9 +142,16 @@ def parse(text, where="sizes"):
     table = _table(_table(data, "multiplier_core"), "load_cap", "multiplier_core")
     k_target = _number(data, "k_target", where)
     replica = _replica(_table(data, "replica"), cells, f"{where}: replica") if "replica" in data else None
-    margins = data.get("margins", {})
-    if not isinstance(margins, dict):
+    margins = {}
+    found = data.get("margins", {})
+    if not isinstance(found, dict):
         raise SizesError(f"{where}: margins must be a table")
+    for name, entry in found.items():
+        value = entry.get("value") if isinstance(entry, dict) else None
+        if (isinstance(value, bool) or not isinstance(value, (int, float))
+                or not isinstance(entry.get("point"), str)):
+            raise SizesError(f"{where}: margins.{name} needs a value and a point")
+        margins[name] = (float(value), entry["point"])
     return Sizes(kit, k_target, cells, _capacitor(table, "multiplier_core.load_cap"), replica, margins)
 
 

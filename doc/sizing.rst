@@ -1,0 +1,217 @@
+Sizing search
+=============
+
+`isoquart size` (src/isoquart/size.py) chooses the sizes of the core and the
+K target that the gain loop holds. It reads the targets, budgets and search
+space of design/multiplier.toml (hand-written), the fits, the drain-current
+tables and the measured peak error, and writes design/sizes.toml with the
+replica's sizes and a table of the smallest margin of each kind. The same
+inputs give the same file byte for byte, whatever the number of processes.
+`isoquart schematic` then writes every size into the xschem schematics, and
+the combiner layout generators read them through `isoquart export-sizes`.
+`make sizes` runs both.
+
+Margins
+-------
+
+Every margin is the distance to its limit as a fraction of the limit, so
+0.1 holds the limit by 10 %. They are worked out at every point of the grid
+(the specification's seven process and passive corners at 1.62, 1.8 and
+1.98 V and -40, 27 and 125 C) at the vcm where the tool's K meets the
+target, and the sizes must hold every one of them by 10 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - margin
+     - limit
+     - source
+   * - lock
+     - K's peak over vcm, derated by the tool's measured peak error, over
+       the target
+     - finding T4, design/peak_error.toml
+   * - input_node
+     - lowest input node, both ports at +0.2 V, over the output-device
+       threshold plus 0.175 V: the clamp level of 0.15 V, the clamp's
+       3 sigma error of 20 mV and 5 mV of loop ripple
+     - case 3 of the second reading
+   * - input_saturation
+     - the same node over the input devices' saturation voltage, their
+       overdrive but never under 4 kT/q
+     - the paper's condition on nodes 1 to 4
+   * - output_saturation
+     - lowest output node, one port high and the other low, over the
+       output devices' saturation voltage
+     - the paper's condition on nodes 5 and 6
+   * - bandwidth
+     - two-pole bandwidth with 5 fF of wiring on every node, over 210 MHz
+     - the bandwidth budget
+   * - supply
+     - core current at full scale times 1 + 1/n for the replica, plus
+       60 uA for bias and chop clock, under 900 uA
+     - the supply budget, finding T1
+   * - offset
+     - the tool's 3 sigma times 1.33, under 10 mV
+     - finding T2
+   * - linearity
+     - the tool's end-point linearity over the four full-scale sweeps of the
+       specification's linearity row, under 1.4 %
+     - finding R7
+   * - inversion
+     - inversion coefficient of the input devices at -40 C over 1
+     - finding R7
+
+The offset scale of 1.33 is the larger of the two ratios of 40 mismatch
+samples to the tool's sigma (3.87 against 2.92 mV at tt and 6.93 against
+5.34 mV at ff_cold_high, tests/test_equations_sim.py at the hand sizes). The
+linearity margin was added to the list of the architecture, because a first
+search without it put the input devices at an inversion coefficient near 1
+at -40 C, where the tool's linearity reached 5 to 6 % (an exploratory run,
+not kept). With the linearity held, the inversion coefficient at the cold
+corners stays above 11 and its margin never binds.
+
+Search
+------
+
+The replica is the exact 1/n fraction of the core (finding T1), with n of 2
+written in the search space. Every finger count is a multiple of n, and
+design/sizes.toml holds the replica's device of one finger in n and its load
+of n core strings in series, which the sizes reader checks.
+
+The search works on one candidate at a time: K, and for each combiner the
+device model (nfet_01v8 or nfet_01v8_lvt), length, finger width and finger
+count, and the load's resistor model, segment length and segment count.
+Lengths and widths are kept on a 10 nm grid, inside the fitted 0.5 to 4 um,
+with at most 16 fingers, 12 segments and segments of 2 to 30 um.
+
+1. A fixed start grid at K of 0.30 per volt takes every pair of device
+   models with two input lengths, input widths, output lengths, output
+   widths, input loads and output loads (256 candidates), each load in
+   res_high_po_2p85 with the fewest fingers and segments that fit.
+2. From the best start candidate of each model pair, a local refinement
+   tries every single move: K by 0.01 per volt, a length, finger width or
+   segment length by the step factor, a finger count by n at equal total
+   width, a segment count by one at equal resistance, and the other device
+   and resistor models. It takes the best move until none improves, then
+   shortens the step from 1.5 towards 1.03.
+3. The best of the four refinements is written.
+
+A candidate that holds every margin by 10 % beats every other, and among
+those the larger K wins, then the larger smallest margin. Below 10 %, the
+larger smallest margin wins. The smallest margin is scored by a smooth
+lower bound (-0.02 ln of the sum of exp(-margin / 0.02) over every margin at
+every point), because on the ridge where two margins are equal no single
+move raises the exact smallest one. A tie is broken by the candidate's own
+order, never by the order of evaluation.
+
+Each candidate is evaluated on an active set of grid points, first 1.62 V
+at 125 C and 1.98 V at -40 C of every corner. After each refinement step
+the best candidate is evaluated on the whole grid, and the worst point of
+every margin is added to the set until the set holds them all. The written
+margins are always those of the whole grid. Where no candidate holds every
+margin by 10 %, `isoquart size` fails and names the best smallest margin,
+its kind and its point.
+
+The refinement is local. Its result depends on the start grid, which is
+why each model pair is refined from its own start.
+
+The chosen sizes
+----------------
+
+The tables below come from `make sizes` and `make docs` at commit 86c2216.
+
+.. list-table:: Sizes of the core (design/sizes.toml)
+   :header-rows: 1
+
+   * - part
+     - device
+     - size
+   * - input devices
+     - nfet_01v8
+     - W 6.3 um, L 2.82 um, 6 fingers of 1.05 um
+   * - input load
+     - res_high_po, 1.41 um wide
+     - 2 segments of 20.51 um, 10.0 kOhm at tt and 27 C
+   * - output devices
+     - nfet_01v8
+     - W 1 um, L 3 um, 2 fingers of 0.5 um
+   * - output load
+     - res_high_po, 2.85 um wide
+     - 1 segment of 27.17 um, 3.24 kOhm
+   * - replica
+     - one finger in two
+     - input devices 3 fingers, 4 input segments, output devices 1 finger,
+       2 output segments
+
+.. include:: sizing_search.rst
+
+K is bound by the lowest input node at ss, 1.62 V and 125 C, where holding
+K makes the input drop largest (finding S2). `isoquart predict --grid
+--k 0.19` with these sizes holds that margin by 7.7 %, and at 0.20 per volt
+the node falls under the budget. The other margins move little between 0.18
+and 0.22 per volt.
+
+The chosen K of 0.18 per volt is far below the 0.75 per volt of the
+architecture's starting point. At 0.75 per volt the hand sizes
+(tests/cases/hand_sizes.toml) miss the input_node margin by 126 % at ss,
+1.62 V and 125 C and the offset margin by 113 % at ff, 1.98 V and -40 C
+(`isoquart predict --grid --sizes tests/cases/hand_sizes.toml`). Of the four
+refinements, the best with nfet_01v8_lvt output devices reached K of 0.23
+per volt with a smallest margin of 6.3 %, under the required 10 %. A K of
+0.18 per volt puts vor at 7.2 mV for full-scale references, so the
+replica's and amplifier's offsets weigh four times more in K than the
+architecture assumed (finding T3 and case 1 of the second reading). The
+bias work must take this into account.
+
+Against ngspice
+---------------
+
+`isoquart k-check --margins` takes the three grid points where the margins
+are least, one point per margin kind from the least kind up, and runs the
+core's schematic netlist at the tool's lock vcm. One deck holds the four
+full-scale sign pairs, each on its own supply, a fifth copy with y at
++0.2 V and a differential AC drive on x, and four copies with one port
+swept by the linearity sweep. K's peak comes from `isoquart k-check --peak`
+at the same points. The schematic has no wiring, while the tool's
+bandwidth carries 5 fF on every node. The table comes from `make docs` at
+commit 86c2216, and tests/test_margincheck.py repeats it.
+
+.. include:: sizing_check.rst
+
+The nodes, the supply current, the linearity and K's peak agree within 1 %
+(the linearity within 0.02 percentage points of the span). The bandwidth
+does not. ngspice's input nodes do not roll off below 10 GHz, because the
+gate-to-drain transcapacitance of the 2.82 um input devices feeds the gate
+signal forward to the node, and the tool's two-pole figure has no such
+path. The tool's bandwidth reads 25 to 40 % under ngspice, which is a
+listed miss (tests/test_margincheck.py marks it as an expected failure). It
+errs on the safe side, and the specification's bandwidth row waits for the
+ac bench.
+
+Run time
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - processes
+     - evaluations
+     - time
+     - run
+   * - 8
+     - 2285
+     - 70 s
+     - `isoquart size --jobs 8` at commit 86c2216, machine otherwise idle
+   * - 2
+     - 2450
+     - 309 s
+     - `taskset -c 0,1 isoquart size --jobs 2 --check` on the inputs before
+       the peak error was measured again at these sizes, while other runs
+       shared the machine
+
+An evaluation is one candidate at the points of the active set. The search
+takes more than 5 minutes on two cores, so CI does not repeat it. It checks
+with `isoquart predict --grid --check` (make sizes-check) that every grid
+point of the committed sizes meets every limit and holds every margin by
+10 %.
