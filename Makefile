@@ -56,7 +56,8 @@ sizes: $(ISOQUART) tables
 	$(ISOQUART) schematic
 
 sizes-check: $(ISOQUART) tables
-	$(ISOQUART) predict --grid --check > $(BUILD)/predict_grid.txt
+	$(ISOQUART) predict --grid --check > $(BUILD)/predict_grid.txt || { tail -1 $(BUILD)/predict_grid.txt; exit 1; }
+	@tail -1 $(BUILD)/predict_grid.txt
 
 # SCHEMATICS
 schematics: $(ISOQUART) design/sizes.toml

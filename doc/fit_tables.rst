@@ -511,7 +511,7 @@ The worst fit error of pfet_01v8_lvt over every process, temperature, length and
      - 1.04 to 1.84
      - 0.41
 
-.. list-table:: MOS mismatch at tt and 27 C, 40 samples of each area
+.. list-table:: MOS mismatch at tt and 27 C, 100 samples of each of 16 sizes, the smallest and the largest shown
    :header-rows: 1
 
    * - device
@@ -520,25 +520,25 @@ The worst fit error of pfet_01v8_lvt over every process, temperature, length and
      - sigma vt (mV) at W/L
      - sigma vt (mV) at W/L
    * - nfet_01v8
-     - 3.60
-     - 0.092
-     - 3.96 at 1/1
-     - 0.80 at 4/4
+     - 4.38
+     - 0.093
+     - 11.50 at 0.5/0.5
+     - 0.93 at 4/4
    * - pfet_01v8
-     - 5.31
-     - 0.131
-     - 5.20 at 1/1
-     - 1.35 at 4/4
+     - 5.71
+     - 0.117
+     - 9.96 at 0.5/0.5
+     - 1.58 at 4/4
    * - nfet_01v8_lvt
-     - 4.72
-     - 0.151
-     - 4.40 at 1/1
-     - 1.26 at 4/4
+     - 5.27
+     - 0.158
+     - 9.33 at 0.5/0.5
+     - 1.35 at 4/4
    * - pfet_01v8_lvt
-     - 8.82
-     - 0.863
-     - 8.34 at 1/1
-     - 2.32 at 4/4
+     - 9.88
+     - 0.960
+     - 17.79 at 0.5/0.5
+     - 2.48 at 4/4
 
 Poly resistors
 ~~~~~~~~~~~~~~

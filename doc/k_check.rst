@@ -9,47 +9,47 @@
      - ngspice K (1/V)
      - distance
    * - ``tt``
-     - 0.7604
-     - 0.2400
-     - 0.2406
-     - -0.2 %
+     - 0.7513
+     - 0.2000
+     - 0.2001
+     - -0.0 %
    * - ``ss_cold_low``
-     - 0.7861
-     - 0.2400
-     - 0.2419
-     - -0.8 %
+     - 0.7679
+     - 0.2000
+     - 0.1977
+     - +1.2 %
    * - ``ss_hot_low``
-     - 0.8829
-     - 0.2400
-     - 0.2409
-     - -0.4 %
+     - 0.8393
+     - 0.2000
+     - 0.1982
+     - +0.9 %
    * - ``ff_cold_high``
-     - 0.7228
-     - 0.2400
-     - 0.2383
-     - +0.7 %
+     - 0.7252
+     - 0.2000
+     - 0.2019
+     - -1.0 %
    * - ``ff_hot_high``
-     - 0.7348
-     - 0.2400
-     - 0.2384
-     - +0.7 %
+     - 0.7399
+     - 0.2000
+     - 0.2020
+     - -1.0 %
    * - ``sf_hot_low``
-     - 0.7414
-     - 0.2400
-     - 0.2407
-     - -0.3 %
+     - 0.7403
+     - 0.2000
+     - 0.2000
+     - -0.0 %
    * - ``fs_cold_high``
-     - 0.8061
-     - 0.2400
-     - 0.2404
-     - -0.2 %
+     - 0.7878
+     - 0.2000
+     - 0.1998
+     - +0.1 %
    * - ``ss_hot_low_rc_high``
-     - 0.8030
-     - 0.2400
-     - 0.2418
-     - -0.7 %
+     - 0.7709
+     - 0.2000
+     - 0.1982
+     - +0.9 %
    * - ``ff_cold_high_rc_low``
-     - 0.7548
-     - 0.2400
-     - 0.2382
-     - +0.7 %
+     - 0.7576
+     - 0.2000
+     - 0.2019
+     - -1.0 %

@@ -9,92 +9,92 @@
      - ngspice K (1/V)
      - distance
    * - ``tt_1.8V_-20C``
-     - 0.7537
-     - 0.2400
-     - 0.2404
-     - -0.2 %
+     - 0.7458
+     - 0.2000
+     - 0.1999
+     - +0.0 %
    * - ``ss_cold_low_1.62V_-20C``
-     - 0.7906
-     - 0.2400
-     - 0.2419
-     - -0.8 %
+     - 0.7708
+     - 0.2000
+     - 0.1979
+     - +1.1 %
    * - ``ss_hot_low_1.62V_-20C``
-     - 0.7906
-     - 0.2400
-     - 0.2419
-     - -0.8 %
+     - 0.7708
+     - 0.2000
+     - 0.1979
+     - +1.1 %
    * - ``ff_cold_high_1.98V_-20C``
-     - 0.7218
-     - 0.2400
-     - 0.2384
-     - +0.7 %
+     - 0.7242
+     - 0.2000
+     - 0.2020
+     - -1.0 %
    * - ``ff_hot_high_1.98V_-20C``
-     - 0.7218
-     - 0.2400
-     - 0.2384
-     - +0.7 %
+     - 0.7242
+     - 0.2000
+     - 0.2020
+     - -1.0 %
    * - ``sf_hot_low_1.62V_-20C``
-     - 0.7011
-     - 0.2400
-     - 0.2404
-     - -0.2 %
+     - 0.7040
+     - 0.2000
+     - 0.1999
+     - +0.0 %
    * - ``fs_cold_high_1.98V_-20C``
-     - 0.8076
-     - 0.2400
-     - 0.2405
-     - -0.2 %
+     - 0.7889
+     - 0.2000
+     - 0.1999
+     - +0.0 %
    * - ``ss_hot_low_rc_high_1.62V_-20C``
-     - 0.7618
-     - 0.2400
-     - 0.2423
-     - -0.9 %
+     - 0.7438
+     - 0.2000
+     - 0.1980
+     - +1.0 %
    * - ``ff_cold_high_rc_low_1.98V_-20C``
-     - 0.7573
-     - 0.2400
-     - 0.2383
-     - +0.7 %
+     - 0.7604
+     - 0.2000
+     - 0.2020
+     - -1.0 %
    * - ``tt_1.8V_76C``
-     - 0.7731
-     - 0.2400
-     - 0.2407
-     - -0.3 %
+     - 0.7627
+     - 0.2000
+     - 0.2001
+     - -0.0 %
    * - ``ss_cold_low_1.62V_76C``
-     - 0.8343
-     - 0.2400
-     - 0.2414
-     - -0.6 %
+     - 0.8026
+     - 0.2000
+     - 0.1982
+     - +0.9 %
    * - ``ss_hot_low_1.62V_76C``
-     - 0.8343
-     - 0.2400
-     - 0.2414
-     - -0.6 %
+     - 0.8026
+     - 0.2000
+     - 0.1982
+     - +0.9 %
    * - ``ff_cold_high_1.98V_76C``
-     - 0.7263
-     - 0.2400
-     - 0.2386
-     - +0.6 %
+     - 0.7293
+     - 0.2000
+     - 0.2021
+     - -1.0 %
    * - ``ff_hot_high_1.98V_76C``
-     - 0.7263
-     - 0.2400
-     - 0.2386
-     - +0.6 %
+     - 0.7293
+     - 0.2000
+     - 0.2021
+     - -1.0 %
    * - ``sf_hot_low_1.62V_76C``
-     - 0.7208
-     - 0.2400
-     - 0.2406
-     - -0.3 %
+     - 0.7202
+     - 0.2000
+     - 0.2000
+     - -0.0 %
    * - ``fs_cold_high_1.98V_76C``
-     - 0.8273
-     - 0.2400
-     - 0.2407
-     - -0.3 %
+     - 0.8069
+     - 0.2000
+     - 0.2001
+     - -0.0 %
    * - ``ss_hot_low_rc_high_1.62V_76C``
-     - 0.7817
-     - 0.2400
-     - 0.2421
-     - -0.9 %
+     - 0.7550
+     - 0.2000
+     - 0.1982
+     - +0.9 %
    * - ``ff_cold_high_rc_low_1.98V_76C``
-     - 0.7838
-     - 0.2400
-     - 0.2386
-     - +0.6 %
+     - 0.7905
+     - 0.2000
+     - 0.2021
+     - -1.0 %

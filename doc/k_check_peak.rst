@@ -11,51 +11,51 @@
      - distance
      - derated lock margin
    * - ``tt_1.62V_125C``
-     - 0.914
-     - 0.3748
-     - 0.914
-     - 0.3753
-     - -0.1 %
-     - +55.7 %
-   * - ``ss_1.62V_125C``
-     - 0.957
-     - 0.2900
-     - 0.956
-     - 0.2892
-     - +0.3 %
-     - +20.5 %
-   * - ``ff_1.62V_125C``
-     - 0.876
-     - 0.4680
-     - 0.876
-     - 0.4683
-     - -0.1 %
-     - +94.5 %
-   * - ``sf_1.62V_125C``
-     - 0.875
-     - 0.3916
-     - 0.872
-     - 0.3923
-     - -0.2 %
-     - +62.7 %
-   * - ``fs_1.62V_125C``
-     - 0.954
-     - 0.3581
-     - 0.955
-     - 0.3586
-     - -0.2 %
-     - +48.8 %
-   * - ``ss_rc_high_1.62V_125C``
-     - 0.927
-     - 0.3812
-     - 0.924
-     - 0.3802
-     - +0.3 %
-     - +58.4 %
-   * - ``ff_rc_low_1.62V_125C``
-     - 0.916
-     - 0.3359
      - 0.915
-     - 0.3359
+     - 0.3507
+     - 0.917
+     - 0.3508
      - -0.0 %
-     - +39.6 %
+     - +74.3 %
+   * - ``ss_1.62V_125C``
+     - 0.943
+     - 0.2919
+     - 0.944
+     - 0.2901
+     - +0.6 %
+     - +45.0 %
+   * - ``ff_1.62V_125C``
+     - 0.892
+     - 0.4167
+     - 0.890
+     - 0.4192
+     - -0.6 %
+     - +107.1 %
+   * - ``sf_1.62V_125C``
+     - 0.888
+     - 0.3672
+     - 0.887
+     - 0.3672
+     - +0.0 %
+     - +82.5 %
+   * - ``fs_1.62V_125C``
+     - 0.947
+     - 0.3348
+     - 0.946
+     - 0.3348
+     - -0.0 %
+     - +66.4 %
+   * - ``ss_rc_high_1.62V_125C``
+     - 0.913
+     - 0.3804
+     - 0.911
+     - 0.3783
+     - +0.6 %
+     - +89.1 %
+   * - ``ff_rc_low_1.62V_125C``
+     - 0.932
+     - 0.2997
+     - 0.931
+     - 0.3015
+     - -0.6 %
+     - +48.9 %

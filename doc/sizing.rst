@@ -69,7 +69,7 @@ linearity margin was added to the list of the architecture, because a first
 search without it put the input devices at an inversion coefficient near 1
 at -40 C, where the tool's linearity reached 5 to 6 % (an exploratory run,
 not kept). With the linearity held, the inversion coefficient at the cold
-corners stays above 11 and its margin never binds.
+corners stays at 7.5 or more and its margin never binds.
 
 Search
 ------
@@ -83,12 +83,15 @@ The search works on one candidate at a time: K, and for each combiner the
 device model (nfet_01v8 or nfet_01v8_lvt), length, finger width and finger
 count, and the load's resistor model, segment length and segment count.
 Lengths and widths are kept on a 10 nm grid, inside the fitted 0.5 to 4 um,
-with at most 16 fingers, 12 segments and segments of 2 to 30 um.
+with at most 16 fingers, 12 segments and segments of 2 to 30 um. The loads
+are res_high_po_2p85 or res_high_po_5p73, because finding R5 fixes them at
+2.85 um or wider.
 
 1. A fixed start grid at K of 0.30 per volt takes every pair of device
    models with two input lengths, input widths, output lengths, output
    widths, input loads and output loads (256 candidates), each load in
-   res_high_po_2p85 with the fewest fingers and segments that fit.
+   the middle one of the listed resistor models (res_high_po_5p73 of the
+   two) with the fewest fingers and segments that fit.
 2. From the best start candidate of each model pair, a local refinement
    tries every single move: K by 0.01 per volt, a length, finger width or
    segment length by the step factor, a finger count by n at equal total
@@ -119,7 +122,8 @@ why each model pair is refined from its own start.
 The chosen sizes
 ----------------
 
-The tables below come from `make sizes` and `make docs` at commit 86c2216.
+The tables below come from `isoquart size --jobs 8` and `make docs` at
+commit 1e4bbdb. All four refinements ended on the same candidate.
 
 .. list-table:: Sizes of the core (design/sizes.toml)
    :header-rows: 1
@@ -129,40 +133,45 @@ The tables below come from `make sizes` and `make docs` at commit 86c2216.
      - size
    * - input devices
      - nfet_01v8
-     - W 6.3 um, L 2.82 um, 6 fingers of 1.05 um
+     - W 6 um, L 1.23 um, 12 fingers of 0.5 um
    * - input load
-     - res_high_po, 1.41 um wide
-     - 2 segments of 20.51 um, 10.0 kOhm at tt and 27 C
-   * - output devices
-     - nfet_01v8
-     - W 1 um, L 3 um, 2 fingers of 0.5 um
-   * - output load
      - res_high_po, 2.85 um wide
-     - 1 segment of 27.17 um, 3.24 kOhm
+     - 2 segments of 29.41 um, 6.99 kOhm at tt and 27 C
+   * - output devices
+     - nfet_01v8_lvt
+     - W 1 um, L 3.32 um, 2 fingers of 0.5 um
+   * - output load
+     - res_high_po, 5.73 um wide
+     - 2 segments of 20.34 um, 2.45 kOhm
    * - replica
      - one finger in two
-     - input devices 3 fingers, 4 input segments, output devices 1 finger,
-       2 output segments
+     - input devices 6 fingers, 4 input segments, output devices 1 finger,
+       4 output segments
 
 .. include:: sizing_search.rst
 
-K is bound by the lowest input node at ss, 1.62 V and 125 C, where holding
-K makes the input drop largest (finding S2). `isoquart predict --grid
---k 0.19` with these sizes holds that margin by 7.7 %, and at 0.20 per volt
-the node falls under the budget. The other margins move little between 0.18
-and 0.22 per volt.
+The output saturation at ff, 1.98 V and -40 C and the supply current at ff
+with res low, 1.98 V and 125 C are the smallest margins. K stops at 0.24
+per volt because the supply margin falls to 9.8 % at 0.25 per volt
+(`isoquart predict --grid --k 0.25`), and at 0.26 per volt the lowest
+input node at ss, 1.62 V and 125 C misses its budget by 10.1 %, as it
+moves fastest with K (finding S2).
 
-The chosen K of 0.18 per volt is far below the 0.75 per volt of the
+The chosen K of 0.24 per volt is far below the 0.75 per volt of the
 architecture's starting point. At 0.75 per volt the hand sizes
 (tests/cases/hand_sizes.toml) miss the input_node margin by 126 % at ss,
 1.62 V and 125 C and the offset margin by 113 % at ff, 1.98 V and -40 C
-(`isoquart predict --grid --sizes tests/cases/hand_sizes.toml`). Of the four
-refinements, the best with nfet_01v8_lvt output devices reached K of 0.23
-per volt with a smallest margin of 6.3 %, under the required 10 %. A K of
-0.18 per volt puts vor at 7.2 mV for full-scale references, so the
-replica's and amplifier's offsets weigh four times more in K than the
-architecture assumed (finding T3 and case 1 of the second reading). The
+(`isoquart predict --grid --sizes tests/cases/hand_sizes.toml`). A K of
+0.24 per volt puts vor at 9.6 mV for full-scale references, so the
+replica's and amplifier's offsets weigh about three times more in K than
+the architecture assumed (finding T3 and case 1 of the second reading). The
 bias work must take this into account.
+
+The search is local. A run that also allowed res_high_po_1p41 loads, and
+so started from res_high_po_2p85 strings, ended at 0.18 per volt with
+1.41 um input loads (commit 86c2216). With the loads held to 2.85 um or
+wider as finding R5 asks, the start grid moved and the refinement found
+0.24 per volt. A wider start grid or more starts may find a larger K.
 
 Against ngspice
 ---------------
@@ -175,19 +184,17 @@ full-scale sign pairs, each on its own supply, a fifth copy with y at
 swept by the linearity sweep. K's peak comes from `isoquart k-check --peak`
 at the same points. The schematic has no wiring, while the tool's
 bandwidth carries 5 fF on every node. The table comes from `make docs` at
-commit 86c2216, and tests/test_margincheck.py repeats it.
+commit 1e4bbdb, and tests/test_margincheck.py repeats it.
 
 .. include:: sizing_check.rst
 
 The nodes, the supply current, the linearity and K's peak agree within 1 %
-(the linearity within 0.02 percentage points of the span). The bandwidth
-does not. ngspice's input nodes do not roll off below 10 GHz, because the
-gate-to-drain transcapacitance of the 2.82 um input devices feeds the gate
-signal forward to the node, and the tool's two-pole figure has no such
-path. The tool's bandwidth reads 25 to 40 % under ngspice, which is a
-listed miss (tests/test_margincheck.py marks it as an expected failure). It
-errs on the safe side, and the specification's bandwidth row waits for the
-ac bench.
+(the linearity within 0.01 percentage points of the span). The tool's
+bandwidth reads 8 to 9 % under ngspice, on the safe side. The tool has no
+path for the input devices' gate-to-drain transcapacitance, which feeds the
+gate signal forward to the input nodes. With the 2.82 um input devices of
+commit 86c2216 ngspice's input nodes did not roll off below 10 GHz at all,
+and the tool's bandwidth read 25 to 40 % low there.
 
 Run time
 --------
@@ -200,15 +207,15 @@ Run time
      - time
      - run
    * - 8
-     - 2285
-     - 70 s
-     - `isoquart size --jobs 8` at commit 86c2216, machine otherwise idle
+     - 2669
+     - 61 s
+     - `isoquart size --jobs 8 --verbose` at commit 1e4bbdb, with the peak
+       error before it was measured again at these sizes
    * - 2
-     - 2450
-     - 309 s
-     - `taskset -c 0,1 isoquart size --jobs 2 --check` on the inputs before
-       the peak error was measured again at these sizes, while other runs
-       shared the machine
+     - RUN2_EVALUATIONS
+     - RUN2_TIME
+     - `taskset -c 0,1 isoquart size --jobs 2 --check` at commit 1e4bbdb,
+       machine otherwise idle
 
 An evaluation is one candidate at the points of the active set. The search
 takes more than 5 minutes on two cores, so CI does not repeat it. It checks

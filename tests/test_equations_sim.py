@@ -72,15 +72,15 @@ def core_deck(core, vcm, netlist, operating_points):
     return "\n".join(lines + [".control"] + control + [".endc", ".end", ""])
 
 
-def offset_deck(core, vcm, netlist):
+def offset_deck(core, vcm, netlist, samples=SAMPLES):
     """SAMPLES cores at zero input, each instance drawing its own mismatch."""
     point = core.point
-    lines = [f"* multiplier core offset over {SAMPLES} mismatch samples",
+    lines = [f"* multiplier core offset over {samples} mismatch samples",
              kit.header(KIT, point.temp, point.process, point.passives, mismatch=True) + f".include {netlist}",
              f"vdd vdd 0 {core.vdd}", f"vcm vcm 0 {vcm}"]
-    lines += [f"x{k} vcm vcm vcm vcm vcm outp{k} outn{k} vdd 0 multiplier_core" for k in range(1, SAMPLES + 1)]
-    control = ["op"] + [f"let offset{k} = v(outp{k}) - v(outn{k})" for k in range(1, SAMPLES + 1)]
-    control.append("print " + " ".join(f"offset{k}" for k in range(1, SAMPLES + 1)))
+    lines += [f"x{k} vcm vcm vcm vcm vcm outp{k} outn{k} vdd 0 multiplier_core" for k in range(1, samples + 1)]
+    control = ["op"] + [f"let offset{k} = v(outp{k}) - v(outn{k})" for k in range(1, samples + 1)]
+    control += [f"print offset{k}" for k in range(1, samples + 1)]
     return "\n".join(lines + [".control"] + control + [".endc", ".end", ""])
 
 
@@ -139,9 +139,9 @@ def test_lowest_input_node(cores, simulated):
 
 
 # BANDWIDTH
-FEEDFORWARD = pytest.mark.xfail(reason="listed miss: at the searched sizes ngspice's input nodes do not roll off "
-                                       "below 10 GHz, because the gate-to-drain transcapacitance of the 2.82 um "
-                                       "input devices feeds the gate forward, and the tool has no such path")
+FEEDFORWARD = pytest.mark.xfail(reason="listed miss: ngspice's input nodes roll off far above the tool's input "
+                                       "pole, because the gate-to-drain transcapacitance of the 2.25 um input "
+                                       "devices feeds the gate forward, and the tool has no such path")
 
 
 @pytest.mark.parametrize("name, corner", [
@@ -173,3 +173,23 @@ def test_offset_sigma(cores, simulated, corner):
     print(f"{corner}: tool {tool * 1e3:.3f} mV, {SAMPLES} samples {samples * 1e3:.3f} mV, "
           f"{(tool / samples - 1) * 100:+.1f} %")
     assert tool == pytest.approx(samples, rel=OFFSET_TOLERANCE)
+
+
+# THE SIZING'S OFFSET BUDGET BY SAMPLES
+BUDGET_SAMPLES = 200  # one sigma of a sigma near 5 %
+
+
+@pytest.mark.parametrize("corner", OFFSET_CORNERS)
+def test_offset_budget_by_samples(cores, tmp_path, corner):
+    # the search scales the tool's sigma by offset_sigma_scale; the samples must hold the budget by the margin
+    core, vcm = cores[corner]
+    netlist = build_netlists(tmp_path / "build") / "multiplier_core.spice"
+    folder = spice.run_one(spice.Sweep("offset", offset_deck(core, vcm, netlist, BUDGET_SAMPLES), seed=SEED),
+                           tmp_path)
+    values = spice.printed(folder)
+    offsets = [values[f"offset{k}"] for k in range(1, BUDGET_SAMPLES + 1)]
+    sigma = statistics.stdev(offsets)
+    targets = core.targets
+    print(f"{corner}: {BUDGET_SAMPLES} samples {sigma * 1e3:.3f} mV, tool {core.offset_sigma(vcm) * 1e3:.3f} mV, "
+          f"ratio {sigma / core.offset_sigma(vcm):.3f}")
+    assert 3 * sigma * 1e3 <= targets.offset_budget * (1 - targets.margin)

@@ -31,40 +31,40 @@ N 360 -240 360 -200 {}
 N -120 -240 360 -240 {}
 N -120 60 20 60 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-L=1.23
-W=0.5
+L=2.25
+W=1.24
 nf=1
-mult=12
-ad=0.0725
-pd=0.79
-as=0.0845833
-ps=0.921667
+mult=8
+ad=0.1798
+pd=1.53
+as=0.22475
+ps=1.9125
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 1 {name=M2
-L=1.23
-W=0.5
+L=2.25
+W=1.24
 nf=1
-mult=12
-ad=0.0725
-pd=0.79
-as=0.0845833
-ps=0.921667
+mult=8
+ad=0.1798
+pd=1.53
+as=0.22475
+ps=1.9125
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_2p85.sym} 360 -170 0 1 {name=R1
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 360 -90 0 1 {name=R2
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}

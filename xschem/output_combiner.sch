@@ -31,7 +31,7 @@ N 360 -240 360 -200 {}
 N -120 -240 360 -240 {}
 N -120 60 20 60 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-L=3.32
+L=3.42
 W=0.5
 nf=1
 mult=2
@@ -45,7 +45,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 1 {name=M2
-L=3.32
+L=3.42
 W=0.5
 nf=1
 mult=2

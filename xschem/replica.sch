@@ -225,199 +225,199 @@ N 1600 60 1820 60 {}
 N 2200 60 2420 60 {}
 N 2800 60 3020 60 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-L=1.23
-W=0.5
+L=2.25
+W=1.24
 nf=1
-mult=6
-ad=0.0725
-pd=0.79
-as=0.0966667
-ps=1.05333
+mult=4
+ad=0.1798
+pd=1.53
+as=0.2697
+ps=2.295
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 1 {name=M2
-L=1.23
-W=0.5
+L=2.25
+W=1.24
 nf=1
-mult=6
-ad=0.0725
-pd=0.79
-as=0.0966667
-ps=1.05333
+mult=4
+ad=0.1798
+pd=1.53
+as=0.2697
+ps=2.295
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_2p85.sym} 360 -330 0 1 {name=R1
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 360 -250 0 1 {name=R2
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 360 -170 0 1 {name=R3
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 360 -90 0 1 {name=R4
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3
-L=1.23
-W=0.5
+L=2.25
+W=1.24
 nf=1
-mult=6
-ad=0.0725
-pd=0.79
-as=0.0966667
-ps=1.05333
+mult=4
+ad=0.1798
+pd=1.53
+as=0.2697
+ps=2.295
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 1 {name=M4
-L=1.23
-W=0.5
+L=2.25
+W=1.24
 nf=1
-mult=6
-ad=0.0725
-pd=0.79
-as=0.0966667
-ps=1.05333
+mult=4
+ad=0.1798
+pd=1.53
+as=0.2697
+ps=2.295
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_2p85.sym} 960 -330 0 1 {name=R5
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 960 -250 0 1 {name=R6
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 960 -170 0 1 {name=R7
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 960 -90 0 1 {name=R8
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5
-L=1.23
-W=0.5
+L=2.25
+W=1.24
 nf=1
-mult=6
-ad=0.0725
-pd=0.79
-as=0.0966667
-ps=1.05333
+mult=4
+ad=0.1798
+pd=1.53
+as=0.2697
+ps=2.295
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 1 {name=M6
-L=1.23
-W=0.5
+L=2.25
+W=1.24
 nf=1
-mult=6
-ad=0.0725
-pd=0.79
-as=0.0966667
-ps=1.05333
+mult=4
+ad=0.1798
+pd=1.53
+as=0.2697
+ps=2.295
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_2p85.sym} 1560 -330 0 1 {name=R9
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1560 -250 0 1 {name=R10
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1560 -170 0 1 {name=R11
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1560 -90 0 1 {name=R12
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M7
-L=1.23
-W=0.5
+L=2.25
+W=1.24
 nf=1
-mult=6
-ad=0.0725
-pd=0.79
-as=0.0966667
-ps=1.05333
+mult=4
+ad=0.1798
+pd=1.53
+as=0.2697
+ps=2.295
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2040 0 0 1 {name=M8
-L=1.23
-W=0.5
+L=2.25
+W=1.24
 nf=1
-mult=6
-ad=0.0725
-pd=0.79
-as=0.0966667
-ps=1.05333
+mult=4
+ad=0.1798
+pd=1.53
+as=0.2697
+ps=2.295
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_2p85.sym} 2160 -330 0 1 {name=R13
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2160 -250 0 1 {name=R14
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2160 -170 0 1 {name=R15
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2160 -90 0 1 {name=R16
-L=29.41
+L=29.65
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M9
-L=3.32
+L=3.42
 W=0.5
 nf=1
 mult=1
@@ -431,7 +431,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2640 0 0 1 {name=M10
-L=3.32
+L=3.42
 W=0.5
 nf=1
 mult=1
@@ -465,7 +465,7 @@ model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=M11
-L=3.32
+L=3.42
 W=0.5
 nf=1
 mult=1
@@ -479,7 +479,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 0 0 1 {name=M12
-L=3.32
+L=3.42
 W=0.5
 nf=1
 mult=1

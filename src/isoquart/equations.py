@@ -250,11 +250,38 @@ def fitted_terms(table, process, temp, l, w):
     return found
 
 
+def mismatch_terms(table, l, w):
+    """A_vt and A_beta at a finger width W and length L, bilinear in their logarithms between the fitted
+    sizes; the kit scales the mismatch of a narrow or short finger beyond 1/sqrt(W L)."""
+    areas = table["mismatch"].get("areas", [])
+    widths = sorted({float(area["w"]) for area in areas})
+    lengths = sorted({float(area["l"]) for area in areas})
+    grid = {(float(area["w"]), float(area["l"])): area for area in areas}
+    if len(widths) < 2 or len(lengths) < 2 or len(grid) != len(widths) * len(lengths):
+        raise FitError(f"{table.where}: the mismatch areas are not a grid of widths and lengths")
+    axes = [_bracket([math.log(v) for v in widths], math.log(w), f"finger width {w:g} um of the mismatch fit"),
+            _bracket([math.log(v) for v in lengths], math.log(l), f"length {l:g} um of the mismatch fit")]
+    found = {"a_vt": 0.0, "a_beta": 0.0}
+    for corner in range(4):
+        weight, keys = 1.0, []
+        for axis, (lower, upper, share) in enumerate(axes):
+            high = corner >> axis & 1
+            weight *= share if high else 1 - share
+            keys.append(upper if high else lower)
+        if weight == 0:
+            continue
+        size = (widths[keys[0]], lengths[keys[1]])
+        area = grid[size]
+        found["a_vt"] += weight * area["sigma_vt"] * math.sqrt(size[0] * size[1])
+        found["a_beta"] += weight * area["sigma_beta"] * math.sqrt(size[0] * size[1])
+    return found
+
+
 def mos(folder, device, point):
     """The fitted square law of one sizes.Device at POINT."""
     table = fits.load(folder, device.model)
     terms = fitted_terms(table, point.process, point.temp, device.l, device.finger_w)
-    mismatch = table["mismatch"]
+    mismatch = mismatch_terms(table, device.l, device.finger_w)
     return Mos(device.w, device.l, device.fingers, terms["vt"], terms["kprime"], terms["theta"], terms["lambda"],
                terms["cgate_per_w"], terms["cdrain_per_w"], mismatch["a_vt"], mismatch["a_beta"])
 

@@ -67,11 +67,12 @@ def mos(folder):
     rows = []
     for device in MOS:
         m = fits.load(folder, device)["mismatch"]
-        small, large = m["areas"][0], m["areas"][1]
+        small, large = m["areas"][0], m["areas"][-1]
         rows.append([device, f"{m['a_vt'] * 1e3:.2f}", f"{m['a_beta'] * 100:.3f}",
                      f"{small['sigma_vt'] * 1e3:.2f} at {small['w']:g}/{small['l']:g}",
                      f"{large['sigma_vt'] * 1e3:.2f} at {large['w']:g}/{large['l']:g}"])
-    parts.append(_table("MOS mismatch at tt and 27 C, 40 samples of each area",
+    parts.append(_table(f"MOS mismatch at tt and 27 C, {m['samples']} samples of each of {len(m['areas'])} sizes, "
+                        "the smallest and the largest shown",
                         ["device", "a_vt (mV um)", "a_beta (% um)", "sigma vt (mV) at W/L", "sigma vt (mV) at W/L"],
                         rows))
     return parts

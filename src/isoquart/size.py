@@ -30,7 +30,6 @@ class Space:
     k_low: float
     k_high: float
     k_step: float
-    k_start: float
     replica_n: int
     models: tuple
     load_models: tuple
@@ -87,22 +86,22 @@ def space(path):
     if not isinstance(start, dict):
         raise SearchError(f"{where}: no [search.start] table")
     levels = {}
-    for key in ("input_l", "input_w", "output_l", "output_w", "input_r", "output_r"):
+    for key in ("k", "input_l", "input_w", "output_l", "output_w", "input_r", "output_r"):
         value = start.get(key)
         if not isinstance(value, list) or not value or any(isinstance(v, bool) or not isinstance(v, (int, float))
                                                            or v <= 0 for v in value):
             raise SearchError(f"{where}.start.{key}: expected a list of positive numbers, found {value!r}")
         levels[key] = tuple(float(v) for v in value)
     found = Space(kit, load_cap, _positive(table, "k_low", where), _positive(table, "k_high", where),
-                  _positive(table, "k_step", where), _positive(table, "k_start", where),
+                  _positive(table, "k_step", where),
                   _positive(table, "replica_n", where, whole=True),
                   _names(table, "models", ("nfet_01v8", "nfet_01v8_lvt"), where),
                   _names(table, "load_models", tuple(sizes.LOAD_MODELS), where),
                   _pair(table, "lengths", where), _pair(table, "finger_widths", where),
                   _positive(table, "fingers_max", where, whole=True), _pair(table, "segment_lengths", where),
                   _positive(table, "segments_max", where, whole=True), _positive(table, "step", where), levels)
-    if not found.k_low <= found.k_start <= found.k_high:
-        raise SearchError(f"{where}: k_start {found.k_start:g} is outside k_low to k_high")
+    if not all(found.k_low <= k <= found.k_high for k in levels["k"]):
+        raise SearchError(f"{where}.start.k: {list(levels['k'])} is not inside k_low to k_high")
     if found.step <= STEP_END:
         raise SearchError(f"{where}.step: {found.step:g} is not above the last step of {STEP_END:g}")
     if found.fingers_max < found.replica_n:
@@ -191,14 +190,15 @@ def design(candidate, space):
 
 
 def start_grid(space, loads):
-    """The fixed start grid: every model pair at every level of [search.start], at k_start."""
+    """The fixed start grid: every model pair at every level of [search.start]."""
     levels = space.start
     middle = space.load_models[len(space.load_models) // 2]
     found = []
     for first_model, second_model in itertools.product(space.models, repeat=2):
-        for l1, w1, l5, w5, r1, r5 in itertools.product(levels["input_l"], levels["input_w"], levels["output_l"],
-                                                         levels["output_w"], levels["input_r"], levels["output_r"]):
-            candidate = Candidate(space.k_start, part(first_model, l1, w1, r1, space, loads, middle),
+        for k, l1, w1, l5, w5, r1, r5 in itertools.product(levels["k"], levels["input_l"], levels["input_w"],
+                                                            levels["output_l"], levels["output_w"], levels["input_r"],
+                                                            levels["output_r"]):
+            candidate = Candidate(k, part(first_model, l1, w1, r1, space, loads, middle),
                                   part(second_model, l5, w5, r5, space, loads, middle))
             if valid(candidate.first, space) and valid(candidate.second, space):
                 found.append(candidate)
@@ -376,7 +376,8 @@ class Search:
                                                      candidate))
 
     def run(self):
-        """The best of the refinements that start from the best start candidate of each model pair."""
+        """The best of the refinements that start from the best start candidate of each model pair at each
+        K of the start grid."""
         start = start_grid(self.space, self.loads)
         active = {point.name for point in self.points
                   if (point.vdd, point.temp) in ((equations.VDDS[0], equations.TEMPS[-1]),
@@ -385,10 +386,12 @@ class Search:
         evaluated = self._map(start, active)
         found = {}
         for pair in itertools.product(self.space.models, repeat=2):
-            own = {c: v for c, v in evaluated.items() if (c.first.model, c.second.model) == pair}
-            best, full = self.refine(self._best(own), set(active))
-            self.progress(f"{' and '.join(pair)}: K {best.k:g}, smallest margin {worst(full)[0]:+.3f}")
-            found[best] = full
+            for k in self.space.start["k"]:
+                own = {c: v for c, v in evaluated.items() if (c.first.model, c.second.model, c.k) == (*pair, k)}
+                best, full = self.refine(self._best(own), set(active))
+                self.progress(f"{' and '.join(pair)} from K {k:g}: K {best.k:g}, smallest margin "
+                              f"{worst(full)[0]:+.3f}")
+                found[best] = full
         best = self._best(found)
         return best, found[best]
 

@@ -31,8 +31,12 @@ CAP_DRAIN = DRAINS[0]             # |Vds| and |Vdb| in V
 CAP_FREQUENCY = 1e6               # Hz
 
 # MISMATCH
-MISMATCH_SIZES = ((1.0, 1.0), (4.0, 4.0))  # W, L in um
-SAMPLES = 40
+# The kit scales the threshold mismatch of nfet_01v8 and pfet_01v8 by factors of the finger's own width
+# and length on top of 1/sqrt(W L), so the terms are fitted at every finger width and length of the grid.
+MISMATCH_WIDTHS = (0.5, 1.0, 2.0, 4.0)
+MISMATCH_LENGTHS = (0.5, 1.0, 2.0, 4.0)
+MISMATCH_SIZES = tuple((w, l) for l in MISMATCH_LENGTHS for w in MISMATCH_WIDTHS)  # W, L in um
+SAMPLES = 100  # of each size; one sigma of a sigma near 7 %
 SEED = 1301
 MISMATCH_DRAIN = 0.9
 MISMATCH_TEMP = 27

@@ -1,6 +1,6 @@
 # isoquart
 
-We build a quarter-square four-quadrant analog multiplier on sky130, the phase detector of a clock-recovery loop, and isoquart, the Python tool that sizes it. The core is the parallel structure of Hsiao and Wu, six combiners joined as in Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.A. Each combiner is a pair of nfet_01v8 devices in parallel into one res_high_po load, and the multiplication constant, the node limits and the minimum supply of the design follow Section II.B of the same paper. Four input combiners form the squares of the port sums and differences, and two output combiners subtract them, so the differential output is the product of the two ports. The tool is meant to be trusted from 1.62 to 1.98 V and from -40 to 125 C.
+We build a quarter-square four-quadrant analog multiplier on sky130, the phase detector of a clock-recovery loop, and isoquart, the Python tool that sizes it. The core is the parallel structure of Hsiao and Wu, six combiners joined as in Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.A. Each combiner is a pair of nfet_01v8 or nfet_01v8_lvt devices in parallel into one res_high_po load, and the multiplication constant, the node limits and the minimum supply of the design follow Section II.B of the same paper. Four input combiners form the squares of the port sums and differences, and two output combiners subtract them, so the differential output is the product of the two ports. The tool is meant to be trusted from 1.62 to 1.98 V and from -40 to 125 C.
 
 The two combiners are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, at any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, with the drain current of every device taken from tables swept in ngspice (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The replica of the core, which the gain loop will drive, has its schematic too. The PNP-referenced bias with its gain loop, the benches, the sizing search and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
 
@@ -8,14 +8,14 @@ The two combiners are built so far, from schematic to layout, and go through DRC
 
 | cell | contains | sizes |
 |---|---|---|
-| input_combiner | two nfet_01v8 (gates a and b) and one res_high_po load from vdd to out | design/sizes.toml |
+| input_combiner | two nfet_01v8 or nfet_01v8_lvt (gates a and b) and one res_high_po load from vdd to out | design/sizes.toml |
 | output_combiner | the same, with long-channel output devices | design/sizes.toml |
 | multiplier_core | four input and two output combiners, the two MIM loads | design/sizes.toml (the MIM loads) |
 | replica | the core at 1/n of its current, drawn from kit devices, without MIM loads | design/sizes.toml ([replica]) |
 
 Each combiner has the ports a, b, out, vdd and vss. The replica has the ports xp, xn, yp, yn, outp, outn, vdd and vss of the core, and n1, the input node whose gates are xp and yp, for the headroom clamp. Each replica device is one finger of the n-finger core device, and each replica load is n core loads in series, so its node voltages are those of the core.
 
-Every size of the block is held once, in design/sizes.toml. `isoquart schematic` draws the two combiner cells and the replica whole from it (device model, width, length and fingers, load model, segment length and segment count), and sets the MIM loads in the hand-drawn core schematic. A drawn schematic says so in its first text, and is not edited by hand. The Magic generators in layout/ read the sizes through `isoquart export-sizes`.
+Every size of the block is held once, in design/sizes.toml, which `isoquart size` writes from the hand-written targets, budgets and search space of design/multiplier.toml (doc/sizing.rst). `isoquart schematic` draws the two combiner cells and the replica whole from it (device model, width, length and fingers, load model, segment length and segment count), and sets the MIM loads in the hand-drawn core schematic. A drawn schematic says so in its first text, and is not edited by hand. The Magic generators in layout/ read the sizes through `isoquart export-sizes`.
 
 The schematics draw each finger of a device as its own kit device (nf = 1, mult = the finger count), with the diffusion areas of the shared layout. The kit's models scale a process corner's threshold shift by the total width of a multi-finger device, while the layout extracts every finger as its own device, so this keeps the schematic's simulation in step with the layout's.
 
@@ -41,7 +41,7 @@ Run the tests (installs the tool with numpy and pytest, builds the drain-current
 
     make test
 
-CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), and prints signoff/pending. `make fits` rebuilds every fit table and the drain-current tables, in about three minutes on 8 cores. `make docs` rewrites the generated tables of the notes.
+CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), checks that every grid point of the committed sizes meets every limit and holds every margin of the sizing by 10 % (`make sizes-check`), checks that the schematics are in step with the sizes, and prints signoff/pending. The search itself (`make sizes`) takes about a minute on 8 cores and more than 5 on 2, so CI does not repeat it. `make fits` rebuilds every fit table and the drain-current tables, in about three minutes on 8 cores. `make docs` rewrites the generated tables of the notes.
 
 The drain-current tables that the tool's node solver reads are built into build/tables by the Makefile (`make tables`), so `make signoff` and `make test` build them first. CI also reruns the tables of nfet_01v8 at tt and 27 C and compares them with the built ones (`make tables-check`).
 
@@ -52,8 +52,9 @@ The drain-current tables that the tool's node solver reads are built into build/
 | `isoquart fit` | fits every device from ngspice sweeps into design/fits, and sweeps the drain-current tables of nfet_01v8 and nfet_01v8_lvt into build/tables |
 | `isoquart fit --tables-only` | builds only the drain-current tables (what `make tables` runs, about 1.5 min on 8 cores) |
 | `isoquart predict --corner NAME [--vdd V] [--temp T] [--rst FILE]` | the design equations at one point, where NAME is a corner of the specification or a grid point named as the grid prints it (for example tt_1.62V_-40C) |
-| `isoquart predict --grid [--corner NAME] [--rst FILE]` | the same over every corner, supply and temperature with missed limits marked, or only the rows of one corner's process and res and cap corner |
-| `isoquart k-check [--temp T ...] [--peak]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, and with --peak the K peak at the 1.62 V, 125 C grid points |
+| `isoquart predict --grid [--corner NAME] [--rst FILE] [--check] [--k K]` | the same over every corner, supply and temperature with missed limits and every margin of the sizing marked, or only the rows of one corner's process and res and cap corner; --check fails where a limit is missed or a margin is held by less than 10 %, and --k puts another K target in place of the sizes' own |
+| `isoquart size [--jobs N] [--rst FILE] [--check]` | searches the core's sizes and the largest K target for which every margin holds by 10 % at every grid point, and writes design/sizes.toml with the replica's sizes and the smallest margins; --check only compares |
+| `isoquart k-check [--temp T ...] [--peak] [--margins]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, with --peak the K peak at the 1.62 V, 125 C grid points, and with --margins the sizing's nodes, current, bandwidth, linearity and K peak at the three weakest grid points |
 | `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml and sets the core's MIM loads, or with --check lists the stale ones |
 | `isoquart fit-report` | the fit tables of doc/fits.rst |
 | `isoquart export-sizes` | the sizes as a Tcl dict for the Magic generators |
@@ -67,7 +68,7 @@ Built files land in build/ and are never committed. xschem needs ~/.xschem to ex
 | folder | holds |
 |---|---|
 | src/isoquart | the sizing tool |
-| design | the sizes, the targets of the sizing, the measured peak error that derates the lock margin, and the fit tables in design/fits |
+| design | the sizes (generated), the targets, budgets and search space of the sizing (hand-written), the measured peak error that derates the lock margin, and the fit tables in design/fits |
 | xschem | schematics and symbols |
 | layout | Magic Tcl generators |
 | signoff | the sign-off configuration, the copy of the locked specification and the open items |
