@@ -60,8 +60,9 @@ Bandgap and references
 - The amplifier's input pair is nfet_01v8_lvt, or pfet_01v8_lvt fed through
   matched dividers. The pfet_01v8 threshold reaches 1.13 V at ss and -40 C,
   against a VEB of 0.84 V, and rules that device out.
-- vxr and vyr sit at the 200 mV full scale of the ports. For K near 0.75 per
-  volt this puts vor near 30 mV.
+- vxr and vyr sit at the 200 mV full scale of the ports. For the K of 0.20
+  per volt that the sizing chose (the sizing note) this puts vor at 8 mV,
+  where the 0.75 per volt of the starting point put it near 30 mV.
 - The tool checks the headroom of the bandgap amplifier and of the start-up
   at 1.62 V at both -40 C and 125 C.
 
@@ -122,8 +123,8 @@ Error amplifier and loop
        under full-scale inputs
      - the loop is unstable on the falling side
    * - offset of replica and amplifier together
-     - 1.5 mV sigma or less, referred to the amplifier's input
-     - 5 % of a vor near 30 mV, from the k_mismatch row
+     - 0.4 mV sigma or less, referred to the amplifier's input
+     - 5 % of a vor of 8 mV, from the k_mismatch row
    * - current
      - bandgap and amplifier under 60 uA, with the chop clock generator
        counted in the cell's budget
@@ -131,7 +132,7 @@ Error amplifier and loop
 
 The offsets of the replica and the amplifier enter K directly, as
 K = (vor - Vos) / (vxr vyr). A replica matched like the core gives about
-3 mV sigma, twice the limit above. Area cannot close the gap, because a
+3 mV sigma, about seven times the limit above. Area cannot close the gap, because a
 larger replica finger enlarges the core's input device with it and loads
 the input pole near 700 MHz. We therefore expect to chop the replica and
 amplifier inputs together, a decade above the loop crossover, and the

@@ -26,9 +26,10 @@ design equations (described in the equations note) and the sizing search
 (described in the sizing note). The node solver of the tool reads
 drain-current tables of nfet_01v8 and nfet_01v8_lvt swept in ngspice, and
 the schematics draw each finger of a device as its own kit device, as the
-layout extracts it. The search chose K of 0.18 per volt, far below the 0.75
-per volt of the starting point, because the lowest input node at ss, 1.62 V
-and 125 C binds K once every budget must hold by 10 %. The load values
+layout extracts it. The search chose K of 0.20 per volt, far below the 0.75
+per volt of the starting point, because the supply current, the output
+saturation, the offset and the linearity cannot all hold their budgets by
+10 % at a larger K. The load values
 below are at tt and 27 C from the resistor fits.
 
 .. list-table:: Searched sizes (design/sizes.toml, written by isoquart size)
@@ -40,20 +41,20 @@ below are at tt and 27 C from the resistor fits.
      - size
    * - input devices
      - nfet_01v8
-     - W 6.3 um, L 2.82 um, 6 fingers
+     - W 9.92 um, L 2.25 um, 8 fingers
    * - output devices
-     - nfet_01v8
-     - W 1 um, L 3 um, 2 fingers
+     - nfet_01v8_lvt
+     - W 1 um, L 3.42 um, 2 fingers
    * - input load
-     - res_high_po, 1.41 um wide
-     - 2 segments of 20.51 um, 10.0 kOhm
-   * - output load
      - res_high_po, 2.85 um wide
-     - 1 segment of 27.17 um, 3.24 kOhm
+     - 2 segments of 29.65 um, 7.04 kOhm
+   * - output load
+     - res_high_po, 5.73 um wide
+     - 2 segments of 20.34 um, 2.45 kOhm
    * - replica
      - one finger in two
-     - input devices 3 fingers, output devices 1 finger, loads of 4 and 2
-       segments
+     - input devices 4 fingers, output devices 1 finger, loads of 4
+       segments each
 
 The tests of the combiners compare a hand square-law estimate of each
 combiner's output at tt, with both gates at 0.8 V, against an ngspice
@@ -133,11 +134,11 @@ Findings
        schematic at tt and at ss_hot_low_rc_high (tests/test_equations_sim.py).
        At the hand sizes it gave 224 MHz against 226 MHz simulated at
        ss_hot_low_rc_high with the 5 fF wiring budget. At the searched sizes
-       it reads 14 % under ngspice there and 23 % at tt, because the input
-       devices' gate-to-drain transcapacitance feeds the gate forward to
-       the input nodes and the tool has no such path. This is a listed miss
-       on the safe side, and the search holds 210 MHz by 13.8 % with the
-       tool's lower figure. Not built yet: the bandwidth row of the
+       it reads 12.5 % under ngspice there and 19 % at tt, because the
+       input devices' gate-to-drain transcapacitance feeds the gate forward
+       to the input nodes and the tool has no such path. This is a listed
+       miss on the safe side, and the search holds 210 MHz by 31.9 % with
+       the tool's lower figure. Not built yet: the bandwidth row of the
        sign-off run, which the ac bench and the whole multiplier layout will
        give after extraction.
    * - R3
@@ -177,7 +178,7 @@ Findings
        and one MIM held against ngspice or the model formula
        (tests/test_fit_passives.py). The tool's K is held against ngspice on
        the core schematic at every corner (isoquart k-check and
-       tests/test_predict.py) within 2.9 % at the searched sizes and 1.5 %
+       tests/test_predict.py) within 1.2 % at the searched sizes and 1.5 %
        at the hand sizes, where the square-law solver missed ff_cold_high by
        12.4 %. Not built yet: the predict bench of the sign-off run on
        the extracted core.
@@ -191,14 +192,15 @@ Findings
      - The loads are 2.85 um wide, and their 13 fF to substrate is budgeted
        on n1 to n4. The input and output loads are lowered as findings R1
        and R2 require, and the tool's offset sigma contains the resistor
-       terms. The sizing search chooses the load widths among 1.41, 2.85
-       and 5.73 um under the offset budget, and picked 1.41 um for the input
-       loads and 2.85 um for the output loads.
+       terms. The sizing search chooses each load width between 2.85 and
+       5.73 um under the offset budget, and picked 2.85 um for the input
+       loads and 5.73 um for the output loads.
      - The tool's offset sigma, with the resistor terms, is held against 40
        mismatch samples of the core schematic at tt and at ff_cold_high
        (tests/test_equations_sim.py). It reads 2.92 against 3.87 mV at tt
-       at the hand sizes and 1.07 against 1.37 mV at the searched sizes,
-       low by about a quarter (finding T2). Not built yet: the offset row of the
+       at the hand sizes with the two-size Pelgrom fit, low by about a
+       quarter (finding T2), and 1.00 against 1.41 mV at the searched sizes
+       with the mismatch fitted at every finger size. Not built yet: the offset row of the
        sign-off run, which the dc bench and the whole multiplier layout will
        give after extraction.
    * - R6
@@ -232,8 +234,9 @@ Findings
      - The equations give the inversion level of the input devices at
        every grid point (isoquart predict), and the end-point linearity of
        the four full-scale sweeps. The sizing search holds both: the
-       inversion coefficient stays above 11 at -40 C and the linearity under
-       0.69 % at every grid point, against a budget of 1.4 %. The tool's
+       inversion coefficient stays at 7.7 or more at -40 C and the
+       linearity under 1.18 % at every grid point, against a budget of
+       1.4 %. The tool's
        linearity agrees with an ngspice sweep within 0.03 percentage points
        at the three weakest points (the sizing note). A first search without
        the linearity put the input devices near an inversion coefficient of
@@ -255,9 +258,9 @@ Findings
        replica and bias included (600 uA at tt, 900 uA at the worst point).
      - The equations give the core's current at full scale over the grid,
        held against ngspice at tt within 0.5 % (tests/test_equations_sim.py)
-       and within 0.3 % at the three weakest grid points of the sizing. The
-       search holds core, replica and 60 uA of bias under 900 uA by 25 % at
-       every grid point. Not built yet: the supply_current row, which the dc bench will add at
+       and within 0.1 % at the three weakest grid points of the sizing. The
+       search holds core, replica and 60 uA of bias under 900 uA by 12 % at
+       every grid point, and the supply is what stops K at 0.20 per volt. Not built yet: the supply_current row, which the dc bench will add at
        every corner, with the bias once the bias cell exists.
    * - R9
      - Whether the planted fault is caught depends on the sizing. Halving
@@ -300,8 +303,7 @@ Findings
      - The equations find the point of smallest R1 R5 K1 K5 over the grid
        and check the node there (isoquart predict --grid marks it). With the
        hand sizes it is ss, 1.62 V, 125 C, where the input node misses. The
-       sizing search holds the node there by 21 %, and this node is what
-       binds K at 0.18 per volt (the sizing note). Not built yet: the
+       sizing search holds the node there by 79 %. Not built yet: the
        linearity and thd rows at the hot corners, and the corner crossings
        study outside CI.
    * - S3
@@ -393,7 +395,7 @@ rule that the part must keep when it is built.
        loop ripple. The clamp must be off at every grid point. The sizing
        budgets 20 mV of clamp error and 5 mV of ripple, so the node must
        clear the output threshold by 0.175 V, and the search holds that by
-       21 % at every grid point.
+       79 % at every grid point.
    * - 4
      - A start-up that only removes the zero-current state can leave the
        low-voltage bandgap with its PNPs off. At -40 C VEB is 0.84 V. With
@@ -476,11 +478,16 @@ has run a comparison of its own, the last column says so.
        core schematic at tt and at ff_cold_high
        (tests/test_equations_sim.py). At the hand sizes it read 2.92
        against 3.87 mV at tt and 5.34 against 6.93 mV at ff_cold_high,
-       about a quarter low at both. The sizing search scales the tool's sigma by 1.33 and holds
-       10 mV at 3 sigma by 17.8 % at every grid point, the least at ff, 1.98
-       V and -40 C. At the searched sizes the samples give 1.37 and 2.71 mV
-       against the tool's 1.07 and 2.06 mV, ratios of 1.27 and 1.32 that stay
-       under the scale. Not built yet: the offset row of the sign-off run
+       about a quarter low at both. Most of that was the fit's: the kit
+       scales the mismatch of a narrow or short finger beyond 1/sqrt(W L),
+       and the fits now hold it at every finger size, which brings the tool
+       within 4 % of 200 samples at the hand sizes. At the searched sizes it
+       still reads 25 and 31 % under 200 samples at tt and ff_cold_high, a
+       listed miss. The sizing search scales the tool's sigma by 1.4 and
+       holds 10 mV at 3 sigma by 24.6 % at every grid point, the least at
+       ff, 1.98 V and -40 C, and tests/test_equations_sim.py holds the 200
+       samples themselves under 9 mV at 3 sigma at tt and ff_cold_high
+       (7.8 mV at ff_cold_high). Not built yet: the offset row of the sign-off run
        over 40 samples at all nine corners, which needs the dc bench.
    * - T3
      - No replica area closes the K mismatch. With the device sigma divided
@@ -558,11 +565,11 @@ has run a comparison of its own, the last column says so.
        widths from 0.42 to 4 um, with every model bin edge as a grid point.
        The moderate-inversion sizes of the search are a case in tests/cases,
        held against ngspice at every corner within 1.2 %. The sizing search
-       (isoquart size) is deterministic, chooses the largest K for which
-       every margin holds by 10 % at every grid point, and chose 0.18 per
+       (isoquart size) is deterministic, chooses the largest K that it finds for
+       which every margin holds by 10 % at every grid point, and chose 0.20 per
        volt. Its lengths and finger widths stay inside the fitted 0.5 to
-       4 um, and the input devices sit at an inversion coefficient above 11.
-       Its nodes, current, linearity and K peak agree with ngspice within
-       1 % at the three weakest grid points, and its bandwidth reads 14 to
-       40 % under ngspice, a listed miss on the safe side (the sizing
+       4 um, and the input devices sit at an inversion coefficient of 7.7
+       or more. Its nodes, current, linearity and K peak agree with ngspice
+       within 1 % at the three weakest grid points, and its bandwidth reads
+       21 to 31 % under ngspice, a listed miss on the safe side (the sizing
        note).

@@ -110,33 +110,32 @@ K against ngspice
 
 `isoquart k-check` drives the core's schematic netlist with ngspice at every
 corner of the specification, at the vcm that the tool predicts for the K
-target of the sizes (0.18 per volt), and measures K by the same four-point
+target of the sizes (0.20 per volt), and measures K by the same four-point
 figure. The specification asks for 10 % after extraction, and we aim at
 3 %. The core has no layout yet, so the tables below are on the schematic
-netlist. All of them come from `make docs` at commit 86c2216 with the
+netlist. All of them come from `make docs` at commit 9336613 with the
 searched sizes, and tests/test_predict.py repeats them in CI against both
 limits.
 
-At the corners of the specification the largest distance is 2.9 %, at
-ff_cold_high.
+At the corners of the specification the largest distance is 1.2 %, at
+ss_cold_low.
 
 .. include:: k_check.rst
 
 Between the swept temperatures, at -20 and 76 C with every corner's process,
-res and cap corner and supply, the largest distance is 2.7 %. Corners that
+res and cap corner and supply, the largest distance is 1.1 %. Corners that
 share a process and supply give the same point here.
 
 .. include:: k_check_between.rst
 
 The remaining distance follows the process corner and not the temperature.
-It is +1.8 to +2.3 % at ss and -1.7 to -2.9 % at ff, and near zero at tt,
+It is +0.9 to +1.2 % at ss and -1.0 % at ff, and near zero at tt,
 sf and fs. The kit's ss and ff sections also move res_high_po (a 2 kOhm
 segment of res_high_po_2p85 reads 0.38 % low at ss and 0.39 % high at ff
 against tt in an exploratory operating point, not kept), while the resistor
 fits follow only the res and cap corner. K goes as R1^2 R5, which accounts
-for about 1.2 % of it. The rest has not been traced. At the hand sizes
-(commit fff4f66) the distance was 1.5 % at the corners and 1.2 % between
-them.
+for about 1.2 %. At the hand sizes (commit fff4f66) the distance was 1.5 %
+at the corners and 1.2 % between them.
 
 The peak of K
 -------------
@@ -147,14 +146,14 @@ each side of the tool's peak in steps of 2 mV at the seven 1.62 V, 125 C
 grid points, and refines both peaks by a parabola. The square-law solver
 overstated the peak there by 4.5 to 7.7 % (finding T4 of *Design review of
 the multiplier architecture*). The table below comes from the same
-`make docs` run. The largest overstatement, 0.86 % at ss with res high, is
+`make docs` run. The largest overstatement, 0.61 % at ss, is
 the derate of the lock margin that the tool reads, and the sizing search
 ran with it (the sizing note).
 
 .. include:: k_check_peak.rst
 
-At the searched sizes the derated lock margin is 62.6 % or more at every
-one of these points. At the hand sizes it was below zero at ss and at ff
+At the searched sizes the derated lock margin is 45 % or more at every one
+of these points. At the hand sizes it was below zero at ss and at ff
 with res low.
 
 A case near moderate inversion
@@ -178,7 +177,7 @@ Second simulations
 Every other kind of figure is held at one point against ngspice on the same
 netlist (tests/test_equations_sim.py), at the tool's lock vcm. The AC deck
 carries the tool's wiring budget of 5 fF on each node. The figures below
-are from one run of that test's decks with the sizes of commit 86c2216.
+are from one run of that test's decks with the sizes of commit 9336613.
 
 .. list-table::
    :header-rows: 1
@@ -189,71 +188,81 @@ are from one run of that test's decks with the sizes of commit 86c2216.
      - distance
      - tolerance
    * - lowest input node n1 at tt, both ports at +0.2 V
-     - 1.22322 V
-     - 1.22317 V
-     - under 0.01 % of the drop
+     - 1.1940 V
+     - 1.1939 V
+     - under 0.1 % of the drop
      - 3 %
    * - supply current at tt, largest of the four corners
-     - 239.3 uA
-     - 239.3 uA
+     - 316.2 uA
+     - 316.2 uA
      - under 0.1 %
      - 5 %
    * - bandwidth at tt
-     - 313.5 MHz
-     - 406.9 MHz
-     - -23.0 % (miss)
+     - 367.9 MHz
+     - 453.0 MHz
+     - -18.8 % (miss)
      - 15 %
    * - bandwidth at ss_hot_low_rc_high
-     - 239.1 MHz
-     - 277.8 MHz
-     - -13.9 %
+     - 277.0 MHz
+     - 316.5 MHz
+     - -12.5 %
      - 15 %
-   * - input pole at tt and at ss_hot_low_rc_high
-     - 536.7 and 437.3 MHz
+   * - input pole at tt
+     - 600.3 MHz
      - none below 10 GHz
      - (miss)
      - 15 %
+   * - input pole at ss_hot_low_rc_high
+     - 472.8 MHz
+     - 1372 MHz
+     - -65.5 % (miss)
+     - 15 %
    * - output pole at tt
-     - 447.3 MHz
-     - 430.3 MHz
-     - +4.0 %
+     - 546.0 MHz
+     - 537.5 MHz
+     - +1.6 %
      - 15 %
    * - output pole at ss_hot_low_rc_high
-     - 325.4 MHz
-     - 313.5 MHz
-     - +3.8 %
+     - 396.1 MHz
+     - 400.0 MHz
+     - -1.0 %
      - 15 %
    * - offset sigma at tt, 40 samples
-     - 1.071 mV
-     - 1.365 mV
-     - -21.5 %
+     - 1.001 mV
+     - 1.414 mV
+     - -29.2 %
      - 30 %
    * - offset sigma at ff_cold_high, 40 samples
-     - 2.059 mV
+     - 1.795 mV
      - 2.712 mV
-     - -24.1 %
+     - -33.8 % (miss)
      - 30 %
 
-At the searched sizes ngspice's input nodes do not roll off below 10 GHz.
-The input devices are 2.82 um long, and their gate-to-drain
+At the searched sizes ngspice's input nodes roll off far above the tool's
+input pole. The input devices are 2.25 um long, and their gate-to-drain
 transcapacitance feeds the gate signal forward to the node, where the tool
-has only the load and the node capacitances. The tool's bandwidth therefore
-reads low, by 23 % at tt, and its input pole has no counterpart in
-ngspice. Both are listed misses (expected failures in
-tests/test_equations_sim.py). The tool errs on the safe side, and the
-specification's bandwidth row waits for the ac bench. At the hand sizes,
-with 1 um input devices, the bandwidth agreed within 1 % and the input pole
-within 13.1 %. The output pole agrees within 4 %. The offset sigma still
-reads low by about a quarter (finding T2). Most of it comes from the fitted
-a_vt, whose 40 samples fall about 10 % under the kit's matching constant,
-and a 40-sample sigma has about 11 % standard error of its own. The sizing
-scales the tool's sigma by 1.33, which both ratios above stay under.
+has only the load and the node capacitances. The tool's bandwidth
+therefore reads low, by 19 % at tt, which is a listed miss together with
+the input pole (expected failures in tests/test_equations_sim.py). The
+tool errs on the safe side, and the specification's bandwidth row waits for
+the ac bench. At the hand sizes, with 1 um input devices, the bandwidth
+agreed within 1 % and the input pole within 13.1 %. The output pole agrees
+within 2 %.
+
+The device fits now hold the mismatch at every finger width and length of
+their grid (the fits note). With them the tool's offset sigma at the hand
+sizes lies within 4 % of 200 samples, where the two-size fit read a quarter
+low (finding T2). At the searched sizes it still reads 29 % low at tt and
+34 % at ff_cold_high against 40 samples, and 25 and 31 % against 200. This
+is a listed miss. The sizing scales the tool's sigma by 1.4 (the sizing
+note), and tests/test_equations_sim.py holds the 200 samples themselves
+within the sizing's offset budget.
 
 The searched sizes over the grid
 --------------------------------
 
 The table below comes from the same `make docs` run, at the sizes that
-`isoquart size` chose (the sizing note). Every point locks at 0.18 per
+`isoquart size` chose (the sizing note). Every point locks at 0.20 per
 volt, no point misses a limit, and every margin holds by 10 % or more. The
 supply current in the first table is that of the core alone, without the
 replica and the bias, while the supply margin counts them. At the hand

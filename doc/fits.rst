@@ -29,8 +29,9 @@ What is fitted
        fingers of 0.5, 1, 2 and 4 um
      - vt, kprime, theta and lambda of the square law with mobility
        degradation over two overdrive ranges, the tangent threshold, gate and
-       drain-junction capacitance per width, and Pelgrom terms for vt and
-       beta
+       drain-junction capacitance per width, and the threshold and beta
+       mismatch at every finger width and length of the grid (100 samples
+       each, at tt and 27 C)
    * - res_high_po, res_xhigh_po
      - res typ, low and high at -40, 27 and 125 C
      - body sheet resistance, head resistance per width, width and length
@@ -189,9 +190,14 @@ Known limits of the fits
   L 1 um, 27 C). The tables are keyed by the section names.
 - The kit draws only threshold mismatch for these devices, so a_beta comes
   from the coupling of vt and mobility in the extraction rather than from
-  the kit. The 40 samples of this seed give threshold sigmas about 10 %
-  under the kit's matching constant (3.96 against 4.52 mV for nfet_01v8 at
-  1/1 um), and any 40-sample sigma has about 11 % standard error.
+  the kit. The kit scales the threshold mismatch of nfet_01v8 by factors of
+  the finger's own width and length on top of 1/sqrt(W L), by about 1.5
+  times at a 0.5 um finger. The fits therefore hold sigma at all 16 sizes,
+  and the tool takes A = sigma sqrt(W L) bilinear in the logarithms of
+  finger width and length between them (equations.mismatch_terms), where
+  the two-size Pelgrom fit of before read a quarter low. Any 100-sample
+  sigma has about 7 % standard error, and a_vt and a_beta in the table
+  summarise all sizes.
 - The PNP moves with the process and res sections (VEB at 10 uA and 27 C
   moves by -4.5 to +3.8 mV), so it is fitted at seven corners. Its delta
   VEB runs 1 to 2.5 % above kT/q ln 8 up to 10 uA and 10.6 % above at

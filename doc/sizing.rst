@@ -52,7 +52,7 @@ target, and the sizes must hold every one of them by 10 %.
        60 uA for bias and chop clock, under 900 uA
      - the supply budget, finding T1
    * - offset
-     - the tool's 3 sigma times 1.33, under 10 mV
+     - the tool's 3 sigma times 1.4, under 10 mV
      - finding T2
    * - linearity
      - the tool's end-point linearity over the four full-scale sweeps of the
@@ -62,14 +62,26 @@ target, and the sizes must hold every one of them by 10 %.
      - inversion coefficient of the input devices at -40 C over 1
      - finding R7
 
-The offset scale of 1.33 is the larger of the two ratios of 40 mismatch
-samples to the tool's sigma (3.87 against 2.92 mV at tt and 6.93 against
-5.34 mV at ff_cold_high, tests/test_equations_sim.py at the hand sizes). The
-linearity margin was added to the list of the architecture, because a first
-search without it put the input devices at an inversion coefficient near 1
-at -40 C, where the tool's linearity reached 5 to 6 % (an exploratory run,
-not kept). With the linearity held, the inversion coefficient at the cold
-corners stays at 7.5 or more and its margin never binds.
+The offset scale stands for the tool's measured error against mismatch
+samples (finding T2). The device fits now hold the threshold and current
+factor mismatch at every finger width and length of the fit grid (the fits
+note), because the kit scales the threshold mismatch of a narrow or short
+nfet_01v8 finger beyond 1/sqrt(W L), by 1.5 times at 0.5 um. With them the
+tool reads 3.7 and 3.3 % above 200 samples at tt and ff_cold_high at the
+hand sizes. At the sizes that the search then chose it read low, and the
+scale was raised to the largest ratio seen, 1.39, rounded up to 1.4. At the
+final sizes 200 samples give ratios of 1.33 at tt and 1.44 at ff_cold_high
+(tests/test_equations_sim.py prints them), so the tool still reads low
+there, which is a listed miss. The samples themselves hold the budget: at
+ff_cold_high their 3 sigma is 7.8 mV, inside 10 mV by more than the 10 %
+margin, which the same test checks at tt and ff_cold_high.
+
+The linearity margin was added to the list of the architecture, because a
+first search without it put the input devices at an inversion coefficient
+near 1 at -40 C, where the tool's linearity reached 5 to 6 % (an
+exploratory run, not kept). With the linearity held, the inversion
+coefficient at the cold corners stays at 7.7 or more and its margin never
+binds.
 
 Search
 ------
@@ -87,18 +99,18 @@ with at most 16 fingers, 12 segments and segments of 2 to 30 um. The loads
 are res_high_po_2p85 or res_high_po_5p73, because finding R5 fixes them at
 2.85 um or wider.
 
-1. A fixed start grid at K of 0.30 per volt takes every pair of device
-   models with two input lengths, input widths, output lengths, output
-   widths, input loads and output loads (256 candidates), each load in
-   the middle one of the listed resistor models (res_high_po_5p73 of the
+1. A fixed start grid takes every pair of device models at K of 0.15, 0.3
+   and 0.5 per volt with two input lengths, input widths, output lengths,
+   output widths, input loads and output loads (768 candidates), each load
+   in the middle one of the listed resistor models (res_high_po_5p73 of the
    two) with the fewest fingers and segments that fit.
-2. From the best start candidate of each model pair, a local refinement
-   tries every single move: K by 0.01 per volt, a length, finger width or
-   segment length by the step factor, a finger count by n at equal total
-   width, a segment count by one at equal resistance, and the other device
-   and resistor models. It takes the best move until none improves, then
-   shortens the step from 1.5 towards 1.03.
-3. The best of the four refinements is written.
+2. From the best start candidate of each model pair at each K of the start
+   grid, a local refinement tries every single move: K by 0.01 per volt, a
+   length, finger width or segment length by the step factor, a finger count
+   by n at equal total width, a segment count by one at equal resistance,
+   and the other device and resistor models. It takes the best move until
+   none improves, then shortens the step from 1.5 towards 1.03.
+3. The best of the twelve refinements is written.
 
 A candidate that holds every margin by 10 % beats every other, and among
 those the larger K wins, then the larger smallest margin. Below 10 %, the
@@ -117,13 +129,17 @@ margin by 10 %, `isoquart size` fails and names the best smallest margin,
 its kind and its point.
 
 The refinement is local. Its result depends on the start grid, which is
-why each model pair is refined from its own start.
+why each model pair is refined from its own start at each K of the grid.
+The eight refinements that started from 0.15 and 0.3 per volt ended at
+K of 0.11 to 0.20 per volt with every margin held by 10 %, and the four that
+started from 0.5 per volt ended below 10 % (the --verbose output of the
+two-process run below).
 
 The chosen sizes
 ----------------
 
-The tables below come from `isoquart size --jobs 8` and `make docs` at
-commit 1e4bbdb. All four refinements ended on the same candidate.
+The tables below come from `isoquart size` and `make docs` at commit
+9336613.
 
 .. list-table:: Sizes of the core (design/sizes.toml)
    :header-rows: 1
@@ -133,45 +149,47 @@ commit 1e4bbdb. All four refinements ended on the same candidate.
      - size
    * - input devices
      - nfet_01v8
-     - W 6 um, L 1.23 um, 12 fingers of 0.5 um
+     - W 9.92 um, L 2.25 um, 8 fingers of 1.24 um
    * - input load
      - res_high_po, 2.85 um wide
-     - 2 segments of 29.41 um, 6.99 kOhm at tt and 27 C
+     - 2 segments of 29.65 um, 7.04 kOhm at tt and 27 C
    * - output devices
      - nfet_01v8_lvt
-     - W 1 um, L 3.32 um, 2 fingers of 0.5 um
+     - W 1 um, L 3.42 um, 2 fingers of 0.5 um
    * - output load
      - res_high_po, 5.73 um wide
      - 2 segments of 20.34 um, 2.45 kOhm
    * - replica
      - one finger in two
-     - input devices 6 fingers, 4 input segments, output devices 1 finger,
+     - input devices 4 fingers, 4 input segments, output devices 1 finger,
        4 output segments
 
 .. include:: sizing_search.rst
 
 The output saturation at ff, 1.98 V and -40 C and the supply current at ff
-with res low, 1.98 V and 125 C are the smallest margins. K stops at 0.24
-per volt because the supply margin falls to 9.8 % at 0.25 per volt
-(`isoquart predict --grid --k 0.25`), and at 0.26 per volt the lowest
-input node at ss, 1.62 V and 125 C misses its budget by 10.1 %, as it
-moves fastest with K (finding S2).
+with res low, 1.98 V and 125 C are the smallest margins. K stops at 0.20
+per volt because the supply margin falls to 9.5 % at 0.21 per volt
+(`isoquart predict --grid --k 0.21`).
 
-The chosen K of 0.24 per volt is far below the 0.75 per volt of the
+The chosen K of 0.20 per volt is far below the 0.75 per volt of the
 architecture's starting point. At 0.75 per volt the hand sizes
 (tests/cases/hand_sizes.toml) miss the input_node margin by 126 % at ss,
-1.62 V and 125 C and the offset margin by 113 % at ff, 1.98 V and -40 C
+1.62 V and 125 C and the offset margin by 179 % at ff, 1.98 V and -40 C
 (`isoquart predict --grid --sizes tests/cases/hand_sizes.toml`). A K of
-0.24 per volt puts vor at 9.6 mV for full-scale references, so the
-replica's and amplifier's offsets weigh about three times more in K than
-the architecture assumed (finding T3 and case 1 of the second reading). The
+0.20 per volt puts vor at 8 mV for full-scale references, so the
+replica's and amplifier's offsets weigh almost four times more in K than the
+architecture assumed (finding T3 and case 1 of the second reading). The
 bias work must take this into account.
 
-The search is local. A run that also allowed res_high_po_1p41 loads, and
-so started from res_high_po_2p85 strings, ended at 0.18 per volt with
-1.41 um input loads (commit 86c2216). With the loads held to 2.85 um or
-wider as finding R5 asks, the start grid moved and the refinement found
-0.24 per volt. A wider start grid or more starts may find a larger K.
+The result moved while the search was built, and each step is kept in the
+history. A search whose offset scale came from the two-size mismatch fit
+and which allowed res_high_po_1p41 loads chose 0.18 per volt with 1.41 um
+input loads (commit 86c2216). Holding the loads to 2.85 um or wider, as
+finding R5 asks, gave 0.24 per volt (commit 1e4bbdb). ngspice's samples
+then showed the tool's offset 44 % low at those sizes, because their
+0.5 um input fingers carry the kit's narrow-finger mismatch. The size-wise
+mismatch fit and the scale from samples give the 0.20 per volt of this
+note.
 
 Against ngspice
 ---------------
@@ -184,17 +202,19 @@ full-scale sign pairs, each on its own supply, a fifth copy with y at
 swept by the linearity sweep. K's peak comes from `isoquart k-check --peak`
 at the same points. The schematic has no wiring, while the tool's
 bandwidth carries 5 fF on every node. The table comes from `make docs` at
-commit 1e4bbdb, and tests/test_margincheck.py repeats it.
+commit 9336613, and tests/test_margincheck.py repeats it.
 
 .. include:: sizing_check.rst
 
 The nodes, the supply current, the linearity and K's peak agree within 1 %
-(the linearity within 0.01 percentage points of the span). The tool's
-bandwidth reads 8 to 9 % under ngspice, on the safe side. The tool has no
-path for the input devices' gate-to-drain transcapacitance, which feeds the
-gate signal forward to the input nodes. With the 2.82 um input devices of
-commit 86c2216 ngspice's input nodes did not roll off below 10 GHz at all,
-and the tool's bandwidth read 25 to 40 % low there.
+(the linearity within 0.01 percentage points of the span). The bandwidth
+does not. The tool's two-pole figure has no path for the input devices'
+gate-to-drain transcapacitance, which feeds the gate signal forward to the
+input nodes, and with 2.25 um input devices it reads 21 to 31 % under
+ngspice. This is a listed miss (an expected failure in
+tests/test_margincheck.py) on the safe side, and the specification's
+bandwidth row waits for the ac bench. With the 1.23 um input devices of
+commit 1e4bbdb the distance was 8 to 9 %.
 
 Run time
 --------
@@ -206,16 +226,16 @@ Run time
      - evaluations
      - time
      - run
-   * - 8
-     - 2669
-     - 61 s
-     - `isoquart size --jobs 8 --verbose` at commit 1e4bbdb, with the peak
-       error before it was measured again at these sizes
+   * - 7
+     - 4895
+     - 156 s
+     - `isoquart size --jobs 7` at commit 9336613, machine otherwise idle
    * - 2
-     - RUN2_EVALUATIONS
-     - RUN2_TIME
-     - `taskset -c 0,1 isoquart size --jobs 2 --check` at commit 1e4bbdb,
-       machine otherwise idle
+     - 4895
+     - 442 s
+     - `taskset -c 0,1 isoquart size --jobs 2 --check --verbose` at commit
+       9336613, machine otherwise idle, which found design/sizes.toml byte
+       for byte
 
 An evaluation is one candidate at the points of the active set. The search
 takes more than 5 minutes on two cores, so CI does not repeat it. It checks

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -6,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from isoquart import spice
+from isoquart.cli import main
 from isoquart.estimate import Terms
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,6 +29,22 @@ def build_netlists(folder):
 @pytest.fixture(scope="session")
 def netlists(tmp_path_factory):
     return build_netlists(tmp_path_factory.mktemp("build"))
+
+
+@pytest.fixture(scope="session")
+def hand_netlists(tmp_path_factory):
+    """The combiner netlists of the hand sizes (tests/cases/hand_sizes.toml), drawn and netlisted in a copy."""
+    folder = tmp_path_factory.mktemp("hand")
+    shutil.copytree(ROOT / "xschem", folder / "xschem")
+    (Path.home() / ".xschem").mkdir(exist_ok=True)
+    assert main(["schematic", "--sizes", str(CASES / "hand_sizes.toml"), "--folder", str(folder / "xschem")]) == 0
+    for cell in CELLS:
+        run = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(folder / "xschem" / "xschemrc"),
+                              "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(folder),
+                              "-N", f"{cell}.spice", str(folder / "xschem" / f"{cell}.sch")],
+                             capture_output=True, text=True)
+        assert run.returncode == 0, run.stdout + run.stderr
+    return folder
 
 
 @pytest.fixture(scope="session")

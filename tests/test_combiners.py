@@ -26,8 +26,9 @@ print v(out)
 
 # HAND ESTIMATE AGAINST NGSPICE
 @pytest.mark.parametrize("cell", CELLS)
-def test_estimate_against_ngspice(cell, netlists, terms, tmp_path):
-    path = netlists / f"{cell}.spice"
+def test_estimate_against_ngspice(cell, hand_netlists, terms, tmp_path):
+    # on the hand sizes, whose lengths the hand terms cover; the writer draws every size alike
+    path = hand_netlists / f"{cell}.spice"
     hand = estimate.output_voltage(netlist.read(path, cell), terms, VDD, GATE, GATE)
     deck = DECK.format(pdk=PDK_ROOT, netlist=path, vdd=VDD, gate=GATE, cell=cell)
     simulated = ngspice_op(tmp_path / cell, deck, ["v(out)"])["v(out)"]

@@ -283,3 +283,33 @@ def test_grid_table_in_step():
     assert text in (ROOT / "doc" / "predict_grid.rst").read_text()
 
 
+
+
+# MISMATCH BY FINGER SIZE
+def test_mismatch_terms_at_and_between_sizes():
+    table = fits.load(FITS, "nfet_01v8")
+    areas = {(area["w"], area["l"]): area for area in table["mismatch"]["areas"]}
+    at = equations.mismatch_terms(table, 1.0, 2.0)
+    assert at["a_vt"] == pytest.approx(areas[(2.0, 1.0)]["sigma_vt"] * math.sqrt(2.0))
+    # halfway in the logarithms of both, the mean of the four corners' A
+    between = equations.mismatch_terms(table, math.sqrt(2.0), math.sqrt(2.0))
+    corners = [areas[(w, l)]["sigma_vt"] * math.sqrt(w * l) for w in (1.0, 2.0) for l in (1.0, 2.0)]
+    assert between["a_vt"] == pytest.approx(sum(corners) / 4)
+    with pytest.raises(FitError, match="finger width 0.42 um"):
+        equations.mismatch_terms(table, 1.0, 0.42)
+
+
+def test_narrow_fingers_match_worse_as_the_kit_scales_them():
+    # by hand from the kit's delvto factor (0.035 * 7 / w + 0.965): 1.455 at 0.5 um against 1.026 at 4 um,
+    # and (0.001 * 56 / (w l) + 0.999) adds 1.11 against 1.013 at L 1 um; 100 samples leave about 10 %
+    table = fits.load(FITS, "nfet_01v8")
+    ratio = equations.mismatch_terms(table, 1.0, 0.5)["a_vt"] / equations.mismatch_terms(table, 1.0, 4.0)["a_vt"]
+    assert ratio == pytest.approx(1.455 * 1.11 / (1.026 * 1.013), rel=0.2)
+
+
+def test_mismatch_areas_must_be_a_grid():
+    table = fits.load(FITS, "nfet_01v8")
+    broken = fits.Table({**table.data, "mismatch": {**table["mismatch"],
+                                                    "areas": table["mismatch"]["areas"][:-1]}}, "a test")
+    with pytest.raises(FitError, match="not a grid"):
+        equations.mismatch_terms(broken, 1.0, 1.0)

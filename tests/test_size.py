@@ -71,8 +71,8 @@ def test_soft_smallest_is_under_the_smallest():
 
 # SPACE
 @pytest.mark.parametrize("old, new, message", [
-    ("k_low = 0.15", "k_low = -1", "k_low: expected a positive number"),
-    ("k_start = 0.30", "k_start = 2.0", "k_start 2 is outside"),
+    ("k_low = 0.05", "k_low = -1", "k_low: expected a positive number"),
+    ("k = [0.15, 0.3, 0.5]", "k = [0.15, 0.3, 2.0]", r"start.k: \[0.15, 0.3, 2.0\] is not inside"),
     ('models = ["nfet_01v8", "nfet_01v8_lvt"]', 'models = ["nfet_nokit"]', "expected a list of"),
     ("lengths = [0.5, 4.0]", "lengths = [4.0, 0.5]", "least, greatest"),
     ('kit = "sky130A"', 'kit = "nokit"', "nokit"),

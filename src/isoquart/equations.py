@@ -226,6 +226,19 @@ def _bracket(values, x, what):
     return lower, upper, (x - values[lower]) / (values[upper] - values[lower])
 
 
+def _corners(axes):
+    """Each corner of the cell that AXES bracket, as its weight and the index on every axis; corners of no
+    weight are left out."""
+    for corner in range(2 ** len(axes)):
+        weight, keys = 1.0, []
+        for axis, (lower, upper, share) in enumerate(axes):
+            high = corner >> axis & 1
+            weight *= share if high else 1 - share
+            keys.append(upper if high else lower)
+        if weight:
+            yield weight, keys
+
+
 def fitted_terms(table, process, temp, l, w):
     """The fitted terms at any temperature, length and finger width inside the fits, linear in temperature
     and in the logarithms of length and width."""
@@ -236,14 +249,7 @@ def fitted_terms(table, process, temp, l, w):
     axes = [_bracket(temps, temp, f"{temp:g} C"),
             _bracket([math.log(v) for v in lengths], math.log(l), f"length {l:g} um"),
             _bracket([math.log(v) for v in widths], math.log(w), f"finger width {w:g} um")]
-    for corner in range(8):
-        weight, keys = 1.0, []
-        for axis, (lower, upper, share) in enumerate(axes):
-            high = corner >> axis & 1
-            weight *= share if high else 1 - share
-            keys.append(upper if high else lower)
-        if weight == 0:
-            continue
+    for weight, keys in _corners(axes):
         entry = table.entry(process=process, temp=temps[keys[0]], l=lengths[keys[1]], w=widths[keys[2]])
         for name in MOS_TERMS:
             found[name] += weight * entry[name]
@@ -262,14 +268,7 @@ def mismatch_terms(table, l, w):
     axes = [_bracket([math.log(v) for v in widths], math.log(w), f"finger width {w:g} um of the mismatch fit"),
             _bracket([math.log(v) for v in lengths], math.log(l), f"length {l:g} um of the mismatch fit")]
     found = {"a_vt": 0.0, "a_beta": 0.0}
-    for corner in range(4):
-        weight, keys = 1.0, []
-        for axis, (lower, upper, share) in enumerate(axes):
-            high = corner >> axis & 1
-            weight *= share if high else 1 - share
-            keys.append(upper if high else lower)
-        if weight == 0:
-            continue
+    for weight, keys in _corners(axes):
         size = (widths[keys[0]], lengths[keys[1]])
         area = grid[size]
         found["a_vt"] += weight * area["sigma_vt"] * math.sqrt(size[0] * size[1])

@@ -11,13 +11,3 @@ ucox = 300e-6
 l = 2.0
 vt = 0.55
 ucox = 220e-6
-
-[[terms]]
-l = 2.82
-vt = 0.55
-ucox = 231e-6
-
-[[terms]]
-l = 3.0
-vt = 0.55
-ucox = 230e-6
