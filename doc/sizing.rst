@@ -68,8 +68,10 @@ factor mismatch at every finger width and length of the fit grid (the fits
 note), because the kit scales the threshold mismatch of a narrow or short
 nfet_01v8 finger beyond 1/sqrt(W L), by 1.5 times at 0.5 um. With them the
 tool reads 3.7 and 3.3 % above 200 samples at tt and ff_cold_high at the
-hand sizes. At the sizes that the search then chose it read low, and the
-scale was raised to the largest ratio seen, 1.39, rounded up to 1.4. At the
+hand sizes. At the sizes that the search then chose with scales of 1.0 and
+1.2 it read low, by ratios up to 1.39, and the scale was raised to 1.4.
+These runs used the offset deck of tests/test_equations_sim.py with 200
+samples and were not kept. At the
 final sizes 200 samples give ratios of 1.33 at tt and 1.44 at ff_cold_high
 (tests/test_equations_sim.py prints them), so the tool still reads low
 there, which is a listed miss. The samples themselves hold the budget: at
@@ -226,10 +228,16 @@ Run time
      - evaluations
      - time
      - run
+   * - 8
+     - 4895
+     - 175 s
+     - `isoquart size --jobs 8 --check` at commit b81ff7f, machine otherwise
+       idle, which found design/sizes.toml byte for byte
    * - 7
      - 4895
      - 156 s
-     - `isoquart size --jobs 7` at commit 9336613, machine otherwise idle
+     - `isoquart size --jobs 7` at commit 9336613, while light work shared
+       the machine
    * - 2
      - 4895
      - 442 s

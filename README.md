@@ -41,7 +41,7 @@ Run the tests (installs the tool with numpy and pytest, builds the drain-current
 
     make test
 
-CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), checks that every grid point of the committed sizes meets every limit and holds every margin of the sizing by 10 % (`make sizes-check`), checks that the schematics are in step with the sizes, and prints signoff/pending. The search itself (`make sizes`) takes about 2.5 minutes on 8 cores and 7.5 on 2, so CI does not repeat it. `make fits` rebuilds every fit table and the drain-current tables, in about three minutes on 8 cores. `make docs` rewrites the generated tables of the notes.
+CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), checks that every grid point of the committed sizes meets every limit and holds every margin of the sizing by 10 % (`make sizes-check`), checks that the schematics are in step with the sizes, and prints signoff/pending. The search itself (`make sizes`) takes about 3 minutes on 8 cores and 7.5 on 2, so CI does not repeat it. `make fits` rebuilds every fit table and the drain-current tables, in about three minutes on 8 cores. `make docs` rewrites the generated tables of the notes.
 
 The drain-current tables that the tool's node solver reads are built into build/tables by the Makefile (`make tables`), so `make signoff` and `make test` build them first. CI also reruns the tables of nfet_01v8 at tt and 27 C and compares them with the built ones (`make tables-check`).
 
