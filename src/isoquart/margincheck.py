@@ -116,7 +116,7 @@ def measured(folder):
 
 def predicted(core, vcm):
     a = core.targets.full_scale
-    return {"lowest_input_node": min(core.nodes(vcm, a, a)[:4]),
+    return {"lowest_input_node": core.input_node_limits(vcm)[0],
             "lowest_output_node": min(min(core.nodes(vcm, a, -a)[4:]), min(core.nodes(vcm, -a, a)[4:])),
             "idd_ua": core.supply_current(vcm) * 1e6, "bw_mhz": core.bandwidth() / 1e6,
             "linearity_pct": core.linearity(vcm)}

@@ -39,8 +39,7 @@ def of(core, replica_n):
     found = {"lock": core.lock_margin(k_peak)}
 
     # lowest input node, both ports at full scale
-    nodes = core.nodes(vcm, a, a)
-    lowest = min(nodes[:4])
+    lowest = core.input_node_limits(vcm)[0]
     found["input_node"] = (lowest - core.output_device.vt) / targets.node_budget - 1
     found["input_saturation"] = lowest / saturation_voltage(vcm + a / 2, core.input_device.vt, temp) - 1
 
