@@ -340,6 +340,17 @@ def parser():
     _design_options(command)
     command.set_defaults(run=_k_check)
 
+    command = commands.add_parser("bandgap-check", help="the bandgap bench over the corners, and its start-up "
+                                  "with the amplifier's offset", formatter_class=formatter)
+    command.add_argument("--netlist", default="build/netlist/bandgap.spice", help="the bandgap netlist")
+    command.add_argument("--offset-mv", type=float, required=True,
+                         help="the amplifier's 3 sigma offset, applied in both signs at the cold corners")
+    command.add_argument("--limits", default=LIMITS, help="the locked specification, for its corners")
+    command.add_argument("--runs", default="build/bandgap-check", help="run folders")
+    command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
+    command.add_argument("--rst", help="also write the tables here")
+    command.set_defaults(run=_bandgap_check)
+
     command = commands.add_parser("fit-report", help="write the fit tables as reStructuredText",
                                   formatter_class=formatter)
     command.add_argument("--fits", default="design/fits", help="the fit tables")
@@ -347,6 +358,30 @@ def parser():
     command.add_argument("--check", action="store_true", help="change nothing, fail if the file is stale")
     command.set_defaults(run=_fit_report)
     return top
+
+
+def _bandgap_check(args):
+    from . import bandgapcheck
+
+    if args.offset_mv <= 0:
+        raise DesignError("the offset must be a positive 3 sigma figure in mV")
+    if not Path(args.netlist).is_file():
+        raise SweepError(f"{args.netlist}: no netlist (make netlists)")
+    runs = bandgapcheck.run(args.netlist, args.limits, Path(args.runs) / "bench", args.offset_mv, jobs=args.jobs)
+    stucks = bandgapcheck.run_stuck(args.netlist, args.limits, Path(args.runs) / "stuck", args.offset_mv,
+                                    jobs=args.jobs)
+    text = bandgapcheck.rst(runs, stucks, args.netlist, args.offset_mv)
+    print(text, end="")
+    if args.rst:
+        Path(args.rst).write_text(text)
+    late = bandgapcheck.offset_misses(runs)
+    lost = bandgapcheck.stuck_misses(stucks, bandgapcheck.typical(runs))
+    for run in late:
+        print(f"miss: start-up at {run.point.name} with {run.offset_mv:+g} mV takes {max(run.settle_us):.2f} us",
+              file=sys.stderr)
+    for stuck in lost:
+        print(f"miss: from the stuck state at {stuck.point.name} VR ends at {stuck.vr:.4f} V", file=sys.stderr)
+    return 1 if late or lost else 0
 
 
 def main(argv=None):

@@ -1,0 +1,195 @@
+"""The bandgap bench over the specification's corners, and its start-up with the amplifier's offset."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import bench, equations
+from .bench import BenchError
+
+BENCH = "benches/bandgap.sp"
+DESIGN = "design/bandgap.toml"
+NAMES = ("vr_v", "vxr_v", "vor_mv", "idd_ua", "hold_release_pct", "settle_us")
+SETTLE_LIMIT_US = 20.0
+RAMPS_US = (1, 100)
+AT_VDDS = (1.62, 1.98)
+AT_TEMPS = (-40, 125)
+STUCK_V = 0.5               # V, both branches of the state with the PNPs off
+STUCK_SPAN_US = 40
+STUCK_NAMES = ("va_start_v", "vb_start_v", "vr_v", "escape_us")
+
+# a state with both branches at STUCK_V, the supply already up, and the start-up's own measure of the escape
+STUCK_BODY = """.ic v(xcore.va)={stuck} v(xcore.vb)={stuck} v(ta)={tap} v(tb)={tap} v(vr)={vr} v(tr)={tr}
+vss vss 0 0
+vdd vdd 0 {vdd}
+
+.control
+tran 20n {span}u
+let last = length(v(vr)) - 1
+let final = v(vr)[last]
+let index = vector(length(v(vr)))
+let outside = abs(v(vr) - final) gt 0.01 * final
+let escape = time[vecmax(outside * index)] * 1e6
+let vr_final = final
+let va_start = v(xcore.va)[0]
+let vb_start = v(xcore.vb)[0]
+echo "va_start_v = $&va_start"
+echo "vb_start_v = $&vb_start"
+echo "vr_v = $&vr_final"
+echo "escape_us = $&escape"
+.endc
+.end
+"""
+
+
+@dataclass(frozen=True)
+class Run:
+    point: equations.Point
+    offset_mv: float
+    vr: float
+    settle_us: tuple       # one per ramp of RAMPS_US
+    hold_release_pct: float
+    idd_ua: float
+    vxr: float
+    vor_mv: float
+
+
+@dataclass(frozen=True)
+class Stuck:
+    point: equations.Point
+    offset_mv: float
+    startup: bool
+    va_start: float
+    vb_start: float
+    vr: float
+    escape_us: float
+
+
+def points(limits_path):
+    """Every corner at its own point and at both supply and temperature extremes, each point once."""
+    found, seen = [], set()
+    for corner in equations.corners(limits_path):
+        for point in [corner] + [equations.at(corner, vdd, temp) for vdd in AT_VDDS for temp in AT_TEMPS]:
+            key = (point.process, point.passives, point.vdd, point.temp)
+            if key not in seen:
+                seen.add(key)
+                found.append(point)
+    return found
+
+
+def cold_corners(limits_path):
+    return [corner for corner in equations.corners(limits_path) if corner.temp == min(AT_TEMPS)]
+
+
+def _run(name, values, point, offset_mv):
+    settle = values["settle_us"]
+    if len(settle) != len(RAMPS_US):
+        raise BenchError(f"{name}: {len(settle)} settling times for {len(RAMPS_US)} ramps")
+    return Run(point, offset_mv, values["vr_v"][0], tuple(settle), values["hold_release_pct"][0],
+               values["idd_ua"][0], values["vxr_v"][0], values["vor_mv"][0])
+
+
+def run(netlist, limits_path, root, offset_mv, jobs=1, kit="sky130A"):
+    """The bench at every point, and at the cold corners with OFFSET_MV of the amplifier in both signs."""
+    text = Path(BENCH).read_text()
+    plain = {f"plain_{point.name}": (point, 0.0) for point in points(limits_path)}
+    offset = {f"offset_{sign}_{point.name}": (point, value)
+              for point in cold_corners(limits_path)
+              for sign, value in (("plus", offset_mv), ("minus", -offset_mv))}
+    decks = {name: bench.deck(text, netlist, point, kit) for name, (point, _) in plain.items()}
+    decks.update({name: bench.deck(text, netlist, point, kit, params={"vos": value * 1e-3},
+                                   instance=bench.OFFSET_INSTANCE)
+                  for name, (point, value) in offset.items()})
+    values = bench.run(decks, root, NAMES, jobs=jobs)
+    return [_run(name, values[name], point, value) for name, (point, value) in {**plain, **offset}.items()]
+
+
+def stuck_levels(design_path=DESIGN, level=STUCK_V):
+    """The taps and the string's nodes with LEVEL on both branches and all of their current in r0.
+
+    Unit resistance is taken in proportion to length, which is close enough for a starting point.
+    """
+    try:
+        design = tomllib.loads(Path(design_path).read_text())
+        core, string, resistors = design["core"], design["reference"], design["resistors"]
+        r0 = (core["r0_top"] + core["r0_bottom"]) * resistors["core_length"]
+        shunt = 1 / (1 / string["shunt"] + 1 / (string["chain"] + string["bottom"]))
+        below_tr = string["upper"] + shunt
+        seen = (string["top"] + below_tr) * resistors["reference_length"]
+        tap = level * core["r0_bottom"] / (core["r0_top"] + core["r0_bottom"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ZeroDivisionError) as error:
+        raise BenchError(f"{design_path}: can't read the bandgap's sizes ({error})") from None
+    vr = level * seen / r0
+    return {"tap": tap, "vr": vr, "tr": vr * below_tr / (string["top"] + below_tr)}
+
+
+def stuck_deck(netlist, point, offset_mv, startup, kit="sky130A", design_path=DESIGN):
+    """The bandgap from its sub-cells, started from both branches at STUCK_V with the PNPs off."""
+    instance = bench.OFFSET_INSTANCE if startup else bench.NO_STARTUP_INSTANCE
+    levels = {name: f"{value:.4f}" for name, value in stuck_levels(design_path).items()}
+    body = STUCK_BODY.format(stuck=STUCK_V, vdd="{vdd}", span=STUCK_SPAN_US, **levels)
+    text = f"Bandgap left at both branches near {STUCK_V} V\n{instance}\n{body}"
+    return bench.deck(text, netlist, point, kit, params={"vos": offset_mv * 1e-3})
+
+
+def run_stuck(netlist, limits_path, root, offset_mv, jobs=1, kit="sky130A"):
+    """The stuck state at the cold corners with the offset in the sign that pushes toward zero current,
+    with and without the start-up."""
+    cases = {f"stuck_{'with' if startup else 'without'}_{point.name}": (point, startup)
+             for point in cold_corners(limits_path) for startup in (True, False)}
+    decks = {name: stuck_deck(netlist, point, offset_mv, startup, kit) for name, (point, startup) in cases.items()}
+    values = bench.run(decks, root, STUCK_NAMES, jobs=jobs)
+    return [Stuck(point, offset_mv, startup, *(values[name][figure][0] for figure in STUCK_NAMES))
+            for name, (point, startup) in cases.items()]
+
+
+def offset_misses(runs):
+    """The offset runs whose start-up takes longer than the limit."""
+    return [run for run in runs if run.offset_mv and max(run.settle_us) > SETTLE_LIMIT_US]
+
+
+def stuck_misses(stucks, typical_vr, tolerance=0.03):
+    """The runs with the start-up that end away from the typical VR."""
+    return [stuck for stuck in stucks if stuck.startup and abs(stuck.vr / typical_vr - 1) > tolerance]
+
+
+def typical(runs):
+    """VR of the run at tt, 1.8 V and 27 C without offset."""
+    found = [run for run in runs if not run.offset_mv and run.point.process == "tt"
+             and run.point.passives == "typ" and run.point.vdd == 1.8 and run.point.temp == 27]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} runs at tt, 1.8 V and 27 C; one is needed")
+    return found[0].vr
+
+
+# TABLES
+def rst(runs, stucks, netlist, offset_mv):
+    vr_typical = typical(runs)
+    lines = [f"Written by `isoquart bandgap-check` on {netlist}, the schematic netlist.", "",
+             ".. list-table:: VR and start-up without offset", "   :header-rows: 1", "",
+             "   * - point", "     - VR (V)", "     - from tt (%)", "     - vxr (V)", "     - vor (mV)",
+             "     - idd (uA)", "     - settle, 1 us ramp (us)", "     - settle, 100 us ramp (us)",
+             "     - VR at hold release (%)"]
+    for run in runs:
+        if run.offset_mv:
+            continue
+        lines += [f"   * - {run.point.name}", f"     - {run.vr:.4f}", f"     - {(run.vr / vr_typical - 1) * 100:+.2f}",
+                  f"     - {run.vxr:.4f}", f"     - {run.vor_mv:.3f}", f"     - {run.idd_ua:.1f}",
+                  f"     - {run.settle_us[0]:.2f}", f"     - {run.settle_us[1]:.2f}",
+                  f"     - {run.hold_release_pct:.1f}"]
+    lines += ["", f".. list-table:: Start-up at the cold corners with {offset_mv:g} mV of amplifier offset",
+              "   :header-rows: 1", "", "   * - corner", "     - offset (mV)", "     - VR (V)",
+              "     - settle, 1 us ramp (us)", "     - settle, 100 us ramp (us)"]
+    for run in runs:
+        if run.offset_mv:
+            lines += [f"   * - {run.point.name}", f"     - {run.offset_mv:+g}", f"     - {run.vr:.4f}",
+                      f"     - {run.settle_us[0]:.2f}", f"     - {run.settle_us[1]:.2f}"]
+    lines += ["", f".. list-table:: From both branches at {STUCK_V} V with the PNPs off, offset {offset_mv:+g} mV",
+              "   :header-rows: 1", "", "   * - corner", "     - start-up", "     - va, vb at start (V)",
+              "     - VR after "
+              f"{STUCK_SPAN_US} us (V)", "     - last time 1 % away from it (us)"]
+    for stuck in stucks:
+        lines += [f"   * - {stuck.point.name}", f"     - {'with' if stuck.startup else 'without'}",
+                  f"     - {stuck.va_start:.3f}, {stuck.vb_start:.3f}",
+                  f"     - {stuck.vr:.4f}", f"     - {stuck.escape_us:.2f}"]
+    return "\n".join(lines) + "\n"
