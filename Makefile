@@ -2,7 +2,8 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= .venv/bin/python
 ISOQUART ?= .venv/bin/isoquart
 CELLS = input_combiner output_combiner
-NETLISTS = $(CELLS) multiplier_core replica
+BANDGAP = bandgap_core bandgap_amp bandgap_startup
+NETLISTS = $(CELLS) multiplier_core replica $(BANDGAP) bandgap
 BUILD = build
 
 export PDK_ROOT
@@ -68,6 +69,7 @@ schematics: $(ISOQUART) design/sizes.toml
 netlists: schematics $(NETLISTS:%=$(BUILD)/netlist/%.spice)
 
 $(BUILD)/netlist/multiplier_core.spice: xschem/input_combiner.sch xschem/output_combiner.sch
+$(BUILD)/netlist/bandgap.spice: $(BANDGAP:%=xschem/%.sch) $(BANDGAP:%=xschem/%.sym)
 
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizes.toml | pdk
 	@mkdir -p $(HOME)/.xschem $(BUILD)/netlist
