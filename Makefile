@@ -61,7 +61,7 @@ sizes-check: $(ISOQUART) tables
 	@tail -1 $(BUILD)/predict_grid.txt
 
 # SCHEMATICS
-schematics: $(ISOQUART) design/sizes.toml
+schematics: $(ISOQUART) design/sizes.toml design/bandgap.toml
 	$(ISOQUART) schematic
 
 # NETLISTS

@@ -37,7 +37,8 @@ def hand_netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hand")
     shutil.copytree(ROOT / "xschem", folder / "xschem")
     (Path.home() / ".xschem").mkdir(exist_ok=True)
-    assert main(["schematic", "--sizes", str(CASES / "hand_sizes.toml"), "--folder", str(folder / "xschem")]) == 0
+    assert main(["schematic", "--sizes", str(CASES / "hand_sizes.toml"), "--folder", str(folder / "xschem"),
+                 "--bandgap", str(ROOT / "design" / "bandgap.toml")]) == 0
     for cell in CELLS:
         run = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(folder / "xschem" / "xschemrc"),
                               "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(folder),

@@ -1,4 +1,5 @@
 v {xschem version=3.4.5 file_version=1.2}
+T {Written by `isoquart schematic`. Do not edit by hand.} -80 -175 0 0 0.2 0.2 {hide=instance}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"

@@ -1,4 +1,5 @@
 v {xschem version=3.4.5 file_version=1.2}
+T {Written by `isoquart schematic` from design/bandgap.toml. Do not edit by hand.} -460 -780 0 0 0.4 0.4 {}
 G {}
 K {}
 V {}

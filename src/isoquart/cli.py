@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import schematic, sizes
+from . import bandgap_schematic, schematic, sizes
 from .equations import DesignError
 from .fits import FitError
 from .kit import KitError
@@ -19,7 +19,9 @@ NETLIST = "build/netlist/multiplier_core.spice"
 
 
 def _schematic(args):
-    stale = schematic.write(sizes.load(args.sizes), args.folder, check=args.check, source=args.sizes)
+    design, bandgap = sizes.load(args.sizes), bandgap_schematic.load(args.bandgap)
+    stale = schematic.write(design, args.folder, check=args.check, source=args.sizes)
+    stale += bandgap_schematic.write(bandgap, args.folder, check=args.check, source=args.bandgap)
     for path in stale:
         print(f"{'stale' if args.check else 'wrote'} {path}")
     return 1 if args.check and stale else 0
@@ -269,9 +271,10 @@ def parser():
                                   "multiplier, trusted from 1.62 to 1.98 V and -40 to 125 C.")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
-    command = commands.add_parser("schematic", help="write design/sizes.toml into the xschem schematics",
-                                  formatter_class=formatter)
+    command = commands.add_parser("schematic", help="write design/sizes.toml and design/bandgap.toml into the "
+                                  "xschem schematics", formatter_class=formatter)
     command.add_argument("--sizes", default="design/sizes.toml", help="the sizes")
+    command.add_argument("--bandgap", default=bandgap_schematic.SOURCE, help="the sizes of the bandgap")
     command.add_argument("--folder", default="xschem", help="the schematics")
     command.add_argument("--check", action="store_true", help="change nothing, fail if a schematic is stale")
     command.set_defaults(run=_schematic)

@@ -247,6 +247,11 @@ def write(sizes, folder, check=False, source=SOURCE):
     texts = {folder / f"{name}.sch": combiner(cell, source) for name, cell in sizes.cells.items()}
     texts[folder / "replica.sch"] = replica(sizes.replica, source)
     texts[core] = write_core(core_text, sizes.load_cap, str(core))
+    return update(texts, check)
+
+
+def update(texts, check=False):
+    """Write each text to its path where the file differs; with check, write nothing. The paths that differed."""
     stale = []
     for path, new in texts.items():
         old = path.read_text() if path.is_file() else None

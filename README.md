@@ -15,7 +15,7 @@ The two combiners are built so far, from schematic to layout, and go through DRC
 
 Each combiner has the ports a, b, out, vdd and vss. The replica has the ports xp, xn, yp, yn, outp, outn, vdd and vss of the core, and n1, the input node whose gates are xp and yp, for the headroom clamp. Each replica device is one finger of the n-finger core device, and each replica load is n core loads in series, so its node voltages are those of the core.
 
-Every size of the block is held once, in design/sizes.toml, which `isoquart size` writes from the hand-written targets, budgets and search space of design/multiplier.toml (doc/sizing.rst). `isoquart schematic` draws the two combiner cells and the replica whole from it (device model, width, length and fingers, load model, segment length and segment count), and sets the MIM loads in the hand-drawn core schematic. A drawn schematic says so in its first text, and is not edited by hand. The Magic generators in layout/ read the sizes through `isoquart export-sizes`.
+Every size of the block is held once, in design/sizes.toml, which `isoquart size` writes from the hand-written targets, budgets and search space of design/multiplier.toml (doc/sizing.rst). `isoquart schematic` draws the two combiner cells and the replica whole from it (device model, width, length and fingers, load model, segment length and segment count), and sets the MIM loads in the hand-drawn core schematic. The sizes of the bandgap are hand-written in design/bandgap.toml, and `isoquart schematic` draws the bandgap cell, its three sub-cells and their symbols from them (device models, widths, lengths and finger counts, resistor unit counts and lengths, and the PNP ratio). A drawn schematic or symbol says so in its first text, and is not edited by hand. The Magic generators in layout/ read the sizes through `isoquart export-sizes`.
 
 The schematics draw each finger of a device as its own kit device (nf = 1, mult = the finger count), with the diffusion areas of the shared layout. The kit's models scale a process corner's threshold shift by the total width of a multi-finger device, while the layout extracts every finger as its own device, so this keeps the schematic's simulation in step with the layout's.
 
@@ -55,7 +55,7 @@ The drain-current tables that the tool's node solver reads are built into build/
 | `isoquart predict --grid [--corner NAME] [--rst FILE] [--check] [--k K]` | the same over every corner, supply and temperature with missed limits and every margin of the sizing marked, or only the rows of one corner's process and res and cap corner; --check fails where a limit is missed or a margin is held by less than 10 %, and --k puts another K target in place of the sizes' own |
 | `isoquart size [--jobs N] [--rst FILE] [--check]` | searches the core's sizes and the largest K target for which every margin holds by 10 % at every grid point, and writes design/sizes.toml with the replica's sizes and the smallest margins; --check only compares |
 | `isoquart k-check [--temp T ...] [--peak] [--margins]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, with --peak the K peak at the 1.62 V, 125 C grid points, and with --margins the sizing's nodes, current, bandwidth, linearity and K peak at the three weakest grid points |
-| `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml and sets the core's MIM loads, or with --check lists the stale ones |
+| `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml, sets the core's MIM loads and draws the bandgap schematics from design/bandgap.toml, or with --check lists the stale ones |
 | `isoquart fit-report` | the fit tables of doc/fits.rst |
 | `isoquart export-sizes` | the sizes as a Tcl dict for the Magic generators |
 
