@@ -336,13 +336,13 @@ C {lab_pin.sym} 1340 -150 0 0 {name=l24 sig_type=std_logic lab=actb}
 C {lab_pin.sym} 1400 -90 0 1 {name=l25 sig_type=std_logic lab=g1}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 -150 0 0 {name=PD
 L=4
-W=1
+W=0.42
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
