@@ -104,9 +104,40 @@ def _design(args):
     return dataclasses.replace(design, k_target=args.k)
 
 
+def _predict_bandgap(args):
+    from . import bandgap, equations
+
+    stray = [option for option, value in (("--rst", args.rst), ("--check", args.check), ("--k", args.k)) if value]
+    if stray:
+        print(f"isoquart: --bandgap takes no {', '.join(stray)}", file=sys.stderr)
+        return 2
+    cell = bandgap.design(args.bandgap_sizes)
+    if args.grid:
+        if args.vdd is not None or args.temp is not None:
+            print("isoquart: --grid runs every supply and temperature of the grid; leave out --vdd and --temp",
+                  file=sys.stderr)
+            return 2
+        points = bandgap.grid(args.limits)
+        if args.corner:
+            chosen = equations.corner(args.limits, args.corner)
+            points = [p for p in points if (p.process, p.passives) == (chosen.process, chosen.passives)]
+        rows = [(point, bandgap.build(cell, point, args.fits).figures()) for point in points]
+        worst = bandgap.worst(rows)
+        missed = bandgap.misses(rows)
+        print(bandgap.table(rows, worst))
+        print(f"predict: {len(rows)} points, {len(missed)} negative headrooms (marked !), worst {worst[1]} "
+              f"{worst[2]:+.3f} V at {worst[0]}")
+        return 1 if missed else 0
+    point = equations.at(equations.corner(args.limits, args.corner or "tt"), args.vdd, args.temp)
+    print(bandgap.text(point, bandgap.build(cell, point, args.fits).figures()))
+    return 0
+
+
 def _predict(args):
     from . import equations, predict
 
+    if args.bandgap:
+        return _predict_bandgap(args)
     design_targets, derate = _targets(args)
     if args.grid:
         if args.vdd is not None or args.temp is not None:
@@ -310,6 +341,11 @@ def parser():
     command.add_argument("--check", action="store_true",
                          help="with --grid, fail if a point misses a limit or holds a margin by less than required")
     command.add_argument("--k", type=float, help="K target in 1/V in place of the sizes' own")
+    command.add_argument("--bandgap", action="store_true",
+                         help="the bandgap cell instead of the core (default corner tt); with --grid, every process "
+                              "and res and cap corner at 1.62 and 1.98 V and -40, 27 and 125 C, failing on a "
+                              "negative headroom")
+    command.add_argument("--bandgap-sizes", default="design/bandgap.toml", help="the sizes of the bandgap cell")
     _design_options(command)
     command.set_defaults(run=_predict)
 

@@ -212,7 +212,7 @@ def pair_current(device, va, vb):
     return lambda vds: device.current(va, vds) + device.current(vb, vds)
 
 
-MOS_TERMS = ("vt", "kprime", "theta", "lambda", "cgate_per_w", "cdrain_per_w")
+MOS_TERMS = ("vt", "kprime", "theta", "lambda", "cgate_per_w", "cdrain_per_w", "vt_tangent")
 
 
 def _bracket(values, x, what):

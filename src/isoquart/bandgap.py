@@ -1,0 +1,457 @@
+"""The bandgap cell from the fits: its reference voltages, headrooms and the amplifier's offset."""
+
+import math
+from dataclasses import dataclass
+
+import numpy
+
+from . import equations, fits, sizes, tables
+from .equations import BISECTIONS, BOLTZMANN_OVER_Q, DesignError, Mos
+from .fit import pnp as pnp_fit
+from .fits import FitError
+from .margins import saturation_voltage
+from .sizes import SizesError
+
+SIZES = "design/bandgap.toml"
+VDDS = (1.62, 1.98)
+TEMPS = (-40, 27, 125)
+KELVIN = 273.15
+SLOPE = 1.3             # weak-inversion slope factor, as the multiplier's targets take it
+STEP = 1e-4             # V, of the numerical gm
+HEADROOMS = ("amp_headroom_v", "amp_drain_headroom_v", "startup_headroom_v", "mirror_headroom_v")
+FIGURES = ("vr_v", "vxr_v", "vor_mv", "k_per_v", "bandgap_current_ua", *HEADROOMS, "amp_offset_3sigma_mv",
+           "vr_sigma_pct")
+
+
+# SIZES
+@dataclass(frozen=True)
+class Design:
+    """Sizes of the bandgap cell, hand-written in design/bandgap.toml; resistors in units."""
+    kit: str
+    resistor: str             # poly resistor family, every unit of it
+    width: float              # um
+    core_length: float        # um, units of r0 and r1
+    reference_length: float   # um, units of the reference string
+    pnp: str
+    ratio: int
+    r0_top: int
+    r0_bottom: int
+    r1: int
+    mirror: sizes.Device
+    top: int
+    upper: int
+    shunt: int
+    chain: int
+    bottom: int
+    tail: sizes.Device
+    pair: sizes.Device
+    load: sizes.Device
+    startup_tail: sizes.Device
+    startup_pair: sizes.Device
+
+    @property
+    def tap(self):
+        """Share of va or vb at the amplifier's taps."""
+        return self.r0_bottom / (self.r0_top + self.r0_bottom)
+
+    @property
+    def string(self):
+        """The reference string seen from vr, in units."""
+        return self.top + self.upper + self.lower
+
+    @property
+    def lower(self):
+        """The string below vxr: the shunt against the chain and its bottom."""
+        return self.shunt * (self.chain + self.bottom) / (self.shunt + self.chain + self.bottom)
+
+
+def _table(parent, key, where):
+    value = parent.get(key)
+    if not isinstance(value, dict):
+        raise SizesError(f"{where}: no [{key}] table")
+    return value
+
+
+def _units(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SizesError(f"{where}: {key} must be a whole number of units, 1 or more, found {value!r}")
+    return value
+
+
+def _length(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise SizesError(f"{where}: {key} must be a positive number, found {value!r}")
+    return float(value)
+
+
+def _device(table, key, where):
+    return sizes._device({"fingers": 1, **_table(table, key, where)}, f"{where}: {key}")
+
+
+def design(path=SIZES):
+    """The sizes of design/bandgap.toml."""
+    data = equations._toml(path, "the bandgap sizes")
+    kit = data.get("kit")
+    if kit not in sizes.KITS:
+        raise SizesError(f"{path}: kit {kit!r} is not on this machine (known: {', '.join(sizes.KITS)})")
+    resistors, core = _table(data, "resistors", path), _table(data, "core", path)
+    reference, amplifier = _table(data, "reference", path), _table(data, "amplifier", path)
+    startup = _table(data, "startup", path)
+    for table, key in ((resistors, "model"), (core, "pnp")):
+        if not isinstance(table.get(key), str):
+            raise SizesError(f"{path}: {key} must name a device, found {table.get(key)!r}")
+    return Design(kit, resistors["model"], _length(resistors, "width", path), _length(resistors, "core_length", path),
+                  _length(resistors, "reference_length", path), core["pnp"], _units(core, "ratio", path),
+                  _units(core, "r0_top", path), _units(core, "r0_bottom", path), _units(core, "r1", path),
+                  _device(core, "mirror", path), *(_units(reference, key, path)
+                                                   for key in ("top", "upper", "shunt", "chain", "bottom")),
+                  _device(amplifier, "tail", path), _device(amplifier, "pair", path), _device(amplifier, "load", path),
+                  _device(startup, "tail", path), _device(startup, "pair", path))
+
+
+# PNP
+def _temperature_weights(temps, temp):
+    """Weights of the three fitted temperatures that give VEB at TEMP and a fixed current.
+
+    Diode law with the bandgap extrapolation: is = C T^xti exp(-q VG0 / (n k T)) makes VEB = VG0 + b T + c T ln T.
+    """
+    if len(temps) != 3:
+        raise FitError(f"the PNP fit needs exactly three temperatures, found {len(temps)}")
+    kelvin = [t + KELVIN for t in temps]
+    basis = numpy.array([[1.0, k, k * math.log(k)] for k in kelvin])
+    target = temp + KELVIN
+    return numpy.linalg.solve(basis.T, numpy.array([1.0, target, target * math.log(target)]))
+
+
+def _curve(entry, key, where):
+    """The currents and values of one tabulated curve of a PNP entry, checked."""
+    found = entry.get(key)
+    if not isinstance(found, dict) or len(found) < 4:
+        raise FitError(f"{where}: no {key} curve of four or more currents")
+    try:
+        points = sorted((float(label), value) for label, value in found.items())
+    except ValueError:
+        raise FitError(f"{where}: a current of the {key} curve that is not a number") from None
+    for current, value in points:
+        if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                or value <= 0 or not current > 0):
+            raise FitError(f"{where}: {key} at {current:g} A is {value!r}, not a positive number")
+    return [math.log(current) for current, _ in points], [value for _, value in points]
+
+
+@dataclass(frozen=True)
+class Pnp:
+    """VEB of one device and its 1 to 8 difference at one corner and temperature, from the tabulated curves."""
+    parts: tuple   # (weight, log currents, veb, delta_veb) of each fitted corner and temperature taken
+    where: str
+
+    @property
+    def currents(self):
+        low = max(part[1][0] for part in self.parts)
+        high = min(part[1][-1] for part in self.parts)
+        return math.exp(low), math.exp(high)
+
+    def _value(self, index, current):
+        low, high = self.currents
+        if not low * (1 - 1e-9) <= current <= high * (1 + 1e-9):
+            raise FitError(f"{self.where}: {current:.4g} A is outside the fitted {low:g} to {high:g} A")
+        total = 0.0
+        for weight, logs, *curves in self.parts:
+            first, found = tables.weights(logs, math.log(current), f"{current:.4g} A")
+            total += weight * sum(w * curves[index][first + i] for i, w in enumerate(found))
+        return total
+
+    def veb(self, current):
+        """VEB of one device at CURRENT."""
+        return self._value(0, current)
+
+    def delta(self, current):
+        """VEB of one device at CURRENT minus VEB of eight in parallel sharing it."""
+        return self._value(1, current)
+
+
+# the kit's PNP follows the res corner through its saturation current and the MOS corner through its gain
+CORNERS = {sections: corner for corner, sections in pnp_fit.SECTIONS.items()}
+
+
+def pnp(folder, device, point):
+    """The PNP at POINT; VEB is cubic in log current at each fitted temperature (tables.weights).
+
+    A process corner with res and cap moved, which the kit and the fit have no section for, takes the
+    process corner's curves plus the shift of res and cap alone at tt (ss with res high: ss + hh - tt).
+    """
+    table = fits.load(folder, device)
+    curves = {}
+    for entry in table["entries"]:
+        where = f"{table.where}: {entry['corner']} {entry['temp']} C"
+        logs, veb = _curve(entry, "veb", where)
+        delta_logs, delta = _curve(entry, "delta_veb", where)
+        if delta_logs != logs:
+            raise FitError(f"{where}: veb and delta_veb are tabulated at different currents")
+        curves[entry["corner"], float(entry["temp"])] = (logs, veb, delta)
+    temps = sorted(float(value) for value in table.values("temp"))
+    if not temps[0] - 1e-9 <= point.temp <= temps[-1] + 1e-9:
+        raise FitError(f"{table.where}: {point.temp:g} C is outside the fitted {temps[0]:g} to {temps[-1]:g} C")
+    if (point.process, point.passives) in CORNERS:
+        corners = [(1.0, CORNERS[point.process, point.passives])]
+    elif (point.process, "typ") in CORNERS and ("tt", point.passives) in CORNERS:
+        corners = [(1.0, CORNERS[point.process, "typ"]), (1.0, CORNERS["tt", point.passives]),
+                   (-1.0, CORNERS["tt", "typ"])]
+    else:
+        raise FitError(f"{table.where}: no PNP corner for process {point.process} with res and cap {point.passives}")
+    parts = []
+    for sign, corner in corners:
+        for weight, temp in zip(_temperature_weights(temps, point.temp), temps):
+            table.entry(corner=corner, temp=temp)  # refuses a corner or temperature that was not fitted
+            parts.append((sign * float(weight), *curves[corner, temp]))
+    return Pnp(tuple(parts), table.where)
+
+
+# CORE
+@dataclass(frozen=True)
+class Core:
+    """The core's solved nodes: PNP currents, va, the mirror current and the reference string."""
+    i1: float        # A, the single PNP
+    i8: float        # A, the eight PNPs together
+    va: float
+    vb: float
+    current: float   # A, each mirror leg
+    vr: float
+
+
+def solve(diode, r0, r1, string, offset=0.0):
+    """The core with ideal equal mirrors and its loop holding va - vb = OFFSET.
+
+    VEB1(I1) - OFFSET = VEB8(I8) + I8 r1 with I8 = I1 + OFFSET / r0 (both legs carry the mirror current), solved
+    by bisection in log I1 over the fitted currents; with no offset this is delta VEB(I1) = I1 r1.
+    """
+    low, high = diode.currents
+    low, high = max(low, low - offset / r0), min(high, high - offset / r0)
+
+    def error(i1):
+        i8 = i1 + offset / r0
+        return diode.veb(i1) - offset - (diode.veb(i8) - diode.delta(i8)) - i8 * r1
+
+    if not error(low) > 0 > error(high):
+        raise DesignError(f"no PTAT current between {low:g} and {high:g} A, where the PNP is fitted")
+    low, high = math.log(low), math.log(high)
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        if error(math.exp(middle)) > 0:
+            low = middle
+        else:
+            high = middle
+    i1 = math.exp(0.5 * (low + high))
+    va = diode.veb(i1)
+    current = i1 + va / r0
+    return Core(i1, i1 + offset / r0, va, va - offset, current, current * string)
+
+
+# MOS
+@dataclass(frozen=True)
+class Law(Mos):
+    """The fitted square law with the tangent threshold, which the saturation voltages take."""
+    tangent: float = 0.0
+
+
+def law(folder, device, point):
+    """The fitted square law of DEVICE at POINT, with its Pelgrom terms and tangent threshold.
+
+    A finger width or length outside the fitted grid takes the terms at the nearest edge (W 8, L 8 and L 20
+    of the bandgap's long devices, W 0.42 of the start-up tail); W / L and the area stay the device's own.
+    """
+    table = fits.load(folder, device.model)
+    lengths = sorted(float(value) for value in table.values("l"))
+    widths = sorted(float(value) for value in table.values("w"))
+    l = min(max(device.l, lengths[0]), lengths[-1])
+    w = min(max(device.finger_w, widths[0]), widths[-1])
+    terms = equations.fitted_terms(table, point.process, point.temp, l, w)
+    areas = table["mismatch"].get("areas") or [{"w": w, "l": l}]
+    area_l = min(max(l, min(area["l"] for area in areas)), max(area["l"] for area in areas))
+    area_w = min(max(w, min(area["w"] for area in areas)), max(area["w"] for area in areas))
+    mismatch = equations.mismatch_terms(table, area_l, area_w)
+    return Law(device.w, device.l, device.fingers, terms["vt"], terms["kprime"], terms["theta"], terms["lambda"],
+               terms["cgate_per_w"], terms["cdrain_per_w"], mismatch["a_vt"], mismatch["a_beta"], terms["vt_tangent"])
+
+
+def gate_voltage(device, current):
+    """|Vgs| at which the saturated law carries CURRENT, channel-length modulation left out."""
+    k, theta = device.gain_factor, device.theta
+    overdrive = (current * theta + math.sqrt((current * theta) ** 2 + 4 * k * current)) / (2 * k)
+    return device.vt + overdrive
+
+
+def transconductance(device, vgs, current, temp):
+    """gm of the fitted law in series with the weak-inversion limit I / (n kT/q), the usual
+    gm / I = 1 / (n kT/q + Vov / 2) across inversion."""
+    law_gm = (device.saturated(vgs + STEP) - device.saturated(vgs - STEP)) / (2 * STEP)
+    weak = current / (SLOPE * BOLTZMANN_OVER_Q * (temp + KELVIN))
+    return 1 / (1 / law_gm + 1 / weak)
+
+
+def common_source(tail, vsg, pair, gate, vdd):
+    """The common source of a pfet pair with both gates at GATE, fed by TAIL at VSG from vdd, by bisection."""
+    low, high = gate, vdd
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        if tail.current(vsg, vdd - middle) > 2 * pair.saturated(middle - gate):
+            low = middle
+        else:
+            high = middle
+    source = 0.5 * (low + high)
+    return source, pair.saturated(source - gate)
+
+
+# CELL
+@dataclass(frozen=True)
+class Bandgap:
+    point: equations.Point
+    core: Core
+    vxr: float
+    vor: float
+    tr: float
+    ta: float
+    vg: float
+    cs: float
+    pair_current: float
+    vgs_load: float
+    cst: float
+    startup_current: float
+    amp_headroom: float
+    amp_drain_headroom: float
+    startup_headroom: float
+    mirror_headroom: float
+    offset_sigma: float      # V, input-referred, of the amplifier
+    vr_sigma: float          # relative
+
+    def figures(self):
+        vr = self.core.vr
+        return {"vr_v": vr, "vxr_v": self.vxr, "vor_mv": self.vor * 1e3, "k_per_v": self.vor / (self.vxr * self.vxr),
+                "bandgap_current_ua": self.core.current * 1e6, "amp_headroom_v": self.amp_headroom,
+                "amp_drain_headroom_v": self.amp_drain_headroom, "startup_headroom_v": self.startup_headroom,
+                "mirror_headroom_v": self.mirror_headroom, "amp_offset_3sigma_mv": 3 * self.offset_sigma * 1e3,
+                "vr_sigma_pct": self.vr_sigma * 100}
+
+
+def offset_sigma(pair, load, vsg_pair, vgs_load, current, temp):
+    """Input-referred sigma of the amplifier from the Pelgrom terms of the pair and of its mirror load.
+
+    Threshold and current-factor mismatch of both pairs of devices, the load's taken to the input by
+    gm_load / gm_pair. Left out: the tail, the second stage and the systematic offset of unequal drain
+    voltages.
+    """
+    gm_pair = transconductance(pair, vsg_pair, current, temp)
+    gm_load = transconductance(load, vgs_load, current, temp)
+    variance = 2 * pair.sigma_vt ** 2 + 2 * (gm_load / gm_pair * load.sigma_vt) ** 2
+    variance += 2 * (current / gm_pair) ** 2 * (pair.sigma_beta ** 2 + load.sigma_beta ** 2)
+    return math.sqrt(variance)
+
+
+def build(cell, point, folder):
+    """The bandgap cell at POINT from its sizes and the fits.
+
+    Every |Vgs| is the fitted law's at the device's current with source and bulk together, because the fits
+    hold no body effect; a pair whose n-well sits on vdd needs more. A saturation voltage is |Vgs| over the
+    tangent threshold, never under 4 kT/q, because the fitted vt of pfet_01v8_lvt is no physical threshold. The start-up comparator is taken at its
+    trip point, each side at half the tail current with both gates at max(tr, ta). VR's sigma takes only the
+    amplifier's offset, through the loop; the PNP, resistor and mirror mismatch are left out.
+    """
+    equations.check_range(point.vdd, point.temp)
+    vdd, temp = point.vdd, point.temp
+    try:
+        if cell.ratio != pnp_fit.RATIO:
+            raise FitError(f"the PNP fit holds the 1 to {pnp_fit.RATIO} difference, the cell has 1 to {cell.ratio}")
+        diode = pnp(folder, cell.pnp, point)
+        unit_model = f"{cell.resistor}_{cell.width:.2f}".replace(".", "p")
+        core_unit = equations.load(folder, sizes.Load(unit_model, cell.width, cell.core_length, 1), point).resistance
+        reference_unit = equations.load(folder, sizes.Load(unit_model, cell.width, cell.reference_length, 1),
+                                        point).resistance
+        mirror, tail, pair, load = (law(folder, device, point)
+                                    for device in (cell.mirror, cell.tail, cell.pair, cell.load))
+        startup_tail, startup_pair = law(folder, cell.startup_tail, point), law(folder, cell.startup_pair, point)
+    except FitError as error:
+        raise DesignError(f"{point.name}: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise DesignError(f"{point.name}: a fit table that lacks or garbles {error}") from None
+
+    r0 = (cell.r0_top + cell.r0_bottom) * core_unit
+    r1 = cell.r1 * core_unit
+    string = cell.string * reference_unit
+    try:
+        core = solve(diode, r0, r1, string)
+    except (FitError, DesignError) as error:
+        raise DesignError(f"{point.name}: {error}") from None
+    vr = core.vr
+    vxr = vr * cell.lower / cell.string
+    vor = vxr * cell.bottom / (cell.chain + cell.bottom)
+    tr = vr * (cell.upper + cell.lower) / cell.string
+    ta = cell.tap * core.va
+
+    # amplifier
+    vsg_mirror = gate_voltage(mirror, core.current)
+    cs, pair_current = common_source(tail, vsg_mirror, pair, ta, vdd)
+    vgs_load = gate_voltage(load, pair_current)
+    amp_headroom = vdd - cs - saturation_voltage(vsg_mirror, tail.tangent, temp)
+    amp_drain_headroom = cs - saturation_voltage(cs - ta, pair.tangent, temp) - vgs_load
+
+    # start-up comparator at its trip point, the tail's gate on vss
+    cst, startup_current = common_source(startup_tail, vdd, startup_pair, max(tr, ta), vdd)
+    startup_headroom = vdd - cst - saturation_voltage(vdd, startup_tail.tangent, temp)
+
+    mirror_headroom = vdd - vr - saturation_voltage(vsg_mirror, mirror.tangent, temp)
+
+    # offset through the PTAT current
+    sigma = offset_sigma(pair, load, cs - ta, vgs_load, pair_current, temp)
+    moved = solve(diode, r0, r1, string, offset=sigma / cell.tap)
+    return Bandgap(point, core, vxr, vor, tr, ta, vdd - vsg_mirror, cs, pair_current, vgs_load, cst,
+                   startup_current, amp_headroom, amp_drain_headroom, startup_headroom, mirror_headroom, sigma,
+                   abs(moved.vr - vr) / vr)
+
+
+# GRID
+def grid(limits_path):
+    """The process and res and cap corners of the specification at 1.62 and 1.98 V and -40, 27 and 125 C."""
+    return [point for point in equations.grid(limits_path)
+            if any(abs(point.vdd - vdd) < 1e-9 for vdd in VDDS) and point.temp in TEMPS]
+
+
+def worst(rows):
+    """The (point name, headroom name, value) of the least headroom over ROWS of (point, figures)."""
+    found = [(figures[name], point.name, name) for point, figures in rows for name in HEADROOMS]
+    if not found:
+        raise DesignError("no grid point to pick the worst headroom from")
+    value, point, name = min(found, key=lambda item: item[0])
+    return point, name, value
+
+
+def text(point, figures):
+    lines = [f"point = {point.name} ({point.process}, res and cap {point.passives}, {point.vdd:g} V, "
+             f"{point.temp:g} C)"]
+    for name, value in figures.items():
+        mark = "  MISS" if name in HEADROOMS and value < 0 else ""
+        lines.append(f"{name} = {value:.4g}{mark}")
+    return "\n".join(lines)
+
+
+def table(rows, worst_found):
+    """The grid as a plain table; a negative headroom is marked with ! and the least headroom with (worst)."""
+    point_name, headroom_name, _ = worst_found
+    lines = [" | ".join(["point", *FIGURES])]
+    for point, figures in rows:
+        cells = [point.name]
+        for name in FIGURES:
+            cell = f"{figures[name]:.4g}"
+            if name in HEADROOMS and figures[name] < 0:
+                cell += "!"
+            if point.name == point_name and name == headroom_name:
+                cell += " (worst)"
+            cells.append(cell)
+        lines.append(" | ".join(cells))
+    return "\n".join(lines)
+
+
+def misses(rows):
+    """Every (point name, headroom name, value) under zero, in grid order."""
+    return [(point.name, name, figures[name]) for point, figures in rows for name in HEADROOMS if figures[name] < 0]

@@ -53,6 +53,8 @@ The drain-current tables that the tool's node solver reads are built into build/
 | `isoquart fit --tables-only` | builds only the drain-current tables (what `make tables` runs, about 1.5 min on 8 cores) |
 | `isoquart predict --corner NAME [--vdd V] [--temp T] [--rst FILE]` | the design equations at one point, where NAME is a corner of the specification or a grid point named as the grid prints it (for example tt_1.62V_-40C) |
 | `isoquart predict --grid [--corner NAME] [--rst FILE] [--check] [--k K]` | the same over every corner, supply and temperature with missed limits and every margin of the sizing marked, or only the rows of one corner's process and res and cap corner; --check fails where a limit is missed or a margin is held by less than 10 %, and --k puts another K target in place of the sizes' own |
+| `isoquart predict --bandgap [--corner NAME] [--vdd V] [--temp T]` | the bandgap cell of design/bandgap.toml from the fits at one point (tt by default): VR, vxr, vor and the K they give, the mirror current, the headrooms of the amplifier, its drain side, the start-up comparator and the mirror at vr, the amplifier's offset and the VR sigma it causes |
+| `isoquart predict --bandgap --grid [--corner NAME]` | the same at every process and res and cap corner of the specification at 1.62 and 1.98 V and -40, 27 and 125 C, with each negative headroom and the least one marked; fails on a negative headroom |
 | `isoquart size [--jobs N] [--rst FILE] [--check]` | searches the core's sizes and the largest K target for which every margin holds by 10 % at every grid point, and writes design/sizes.toml with the replica's sizes and the smallest margins; --check only compares |
 | `isoquart k-check [--temp T ...] [--peak] [--margins]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, with --peak the K peak at the 1.62 V, 125 C grid points, and with --margins the sizing's nodes, current, bandwidth, linearity and K peak at the three weakest grid points |
 | `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml and sets the core's MIM loads, or with --check lists the stale ones |
