@@ -19,8 +19,6 @@ FITS = ROOT / "design" / "fits"
 SIZES = ROOT / "design" / "bandgap.toml"
 PNP = "pnp_05v5_W3p40L3p40"
 SCHEMATIC_NETLIST = ROOT / "build" / "netlist" / "bandgap.spice"
-# the hand-written reference stands in until the schematic's netlist is built
-REFERENCE_NETLIST = Path("/work/bg/bandgap_reference.spice")
 NODES = {"ta": "xbg.ta", "cs": "xbg.xamp.cs", "cst": "xbg.xstart.cst"}
 
 RAMP = 1e-6   # s, vdd from zero
@@ -39,9 +37,8 @@ def command(*words):
 
 
 def netlist():
-    found = SCHEMATIC_NETLIST if SCHEMATIC_NETLIST.is_file() else REFERENCE_NETLIST
-    assert found.is_file(), f"no bandgap netlist at {SCHEMATIC_NETLIST} or {REFERENCE_NETLIST}"
-    return found
+    assert SCHEMATIC_NETLIST.is_file(), f"no bandgap netlist at {SCHEMATIC_NETLIST} (make netlists)"
+    return SCHEMATIC_NETLIST
 
 
 # DECKS
@@ -112,7 +109,7 @@ def _lone_pair(tool, values):
 
 
 def _lone_startup(tool, values):
-    return tool.cst - max(tool.tr, tool.ta), tool.point.vdd - figure(values, "sim_lone_startup")
+    return tool.cst - min(tool.tr, tool.tc), tool.point.vdd - figure(values, "sim_lone_startup")
 
 
 QUANTITIES = {"ta": lambda tool, values: (tool.ta, figure(values, "sim_ta")),
@@ -121,14 +118,14 @@ QUANTITIES = {"ta": lambda tool, values: (tool.ta, figure(values, "sim_ta")),
               "cst": lambda tool, values: (tool.cst, figure(values, "sim_cst")),
               "vsg_lone_pair": _lone_pair,
               "vsg_lone_startup": _lone_startup}
-BODY = pytest.mark.xfail(strict=True, reason="listed miss: the fits hold no body effect, and the netlist puts the "
-                                             "n-well of both lvt pairs on vdd, so ngspice's |Vgs| of each pair "
-                                             "lies above the tool's by the body effect")
+TAIL = pytest.mark.xfail(strict=True, reason="listed miss: the start-up's tail (pfet_01v8 W 0.42 L 20, gate on vss, "
+                                             "in triode) lies outside the fitted lengths, and the tool's law gives it "
+                                             "less current than ngspice, so the tool's cst reads 68 to 191 mV low")
 
 
 @pytest.mark.parametrize("temp", HEADROOM_TEMPS)
-@pytest.mark.parametrize("name", ["ta", pytest.param("vsg_pair", marks=BODY), pytest.param("cs", marks=BODY),
-                                  pytest.param("cst", marks=BODY), "vsg_lone_pair", "vsg_lone_startup"])
+@pytest.mark.parametrize("name", ["ta", "vsg_pair", "cs", pytest.param("cst", marks=TAIL), "vsg_lone_pair",
+                                  "vsg_lone_startup"])
 def test_headroom_node_against_ngspice(headroom, name, temp):
     tool, ngspice = QUANTITIES[name](*headroom[temp])
     print(f"tt 1.62 V {temp} C {name}: tool {tool:.4f} V, ngspice {ngspice:.4f} V, {(tool - ngspice) * 1e3:+.1f} mV")
@@ -284,7 +281,8 @@ def test_garbled_fit(tmp_path, device, damage, message):
 
 @pytest.mark.parametrize("old, new, error, message", [
     ("[core]", "[kern]", SizesError, r"no \[core\]"),
-    ("r1 = 1 ", "r1 = 0 ", SizesError, "r1 must be a whole number"),
+    ("r1 = 2 ", "r1 = 0 ", SizesError, "r1 must be a whole number"),
+    ("startup_tap = 11 ", "startup_tap = 12 ", SizesError, "under the amplifier"),
     ('pair = {model = "pfet_01v8_lvt"', 'pair = {model = "pfet_99"', SizesError, "pfet_99"),
     ("ratio = 8 ", "ratio = 4 ", DesignError, "1 to 8")])
 def test_garbled_sizes(tmp_path, old, new, error, message):

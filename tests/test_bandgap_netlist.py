@@ -13,14 +13,14 @@ PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 # PORT ORDERS OF THE HAND-WRITTEN NETLIST
 PORTS = {
     "bandgap": ["vdd", "vss", "vr", "vxr", "vor", "pbias", "hold"],
-    "bandgap_core": ["vdd", "vss", "vg", "ta", "tb", "tr", "vr", "vxr", "vor"],
+    "bandgap_core": ["vdd", "vss", "vg", "ta", "tb", "tc", "tr", "vr", "vxr", "vor"],
     "bandgap_amp": ["vdd", "vss", "vg", "ta", "tb", "g1"],
-    "bandgap_startup": ["vdd", "vss", "vg", "tr", "ta", "g1", "hold"],
+    "bandgap_startup": ["vdd", "vss", "vg", "tr", "tc", "g1", "hold"],
 }
 TOP = {
-    "XCORE": ("bandgap_core", ["vdd", "vss", "pbias", "ta", "tb", "tr", "vr", "vxr", "vor"]),
+    "XCORE": ("bandgap_core", ["vdd", "vss", "pbias", "ta", "tb", "tc", "tr", "vr", "vxr", "vor"]),
     "XAMP": ("bandgap_amp", ["vdd", "vss", "pbias", "ta", "tb", "g1"]),
-    "XSTART": ("bandgap_startup", ["vdd", "vss", "pbias", "tr", "ta", "g1", "hold"]),
+    "XSTART": ("bandgap_startup", ["vdd", "vss", "pbias", "tr", "tc", "g1", "hold"]),
 }
 
 

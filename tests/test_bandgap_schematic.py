@@ -60,13 +60,14 @@ def test_garbled_toml():
 
 @pytest.mark.parametrize("old, new, message", [
     (SECOND, SECOND.replace(", fingers = 16", ""), "no amplifier.second.fingers"),
-    ("r1 = 1 ", "", "no core.r1"),
+    ("r1 = 2 ", "", "no core.r1"),
+    ("startup_tap = 11 ", "startup_tap = 12 ", "core.startup_tap: 12 units must lie under"),
     ("[reference]", "[references]", r"no \[reference\] table"),
     (SECOND, SECOND.replace("w = 8.0", 'w = "8"'), r"amplifier.second.w: expected a number, found '8'"),
     (SECOND, SECOND.replace("l = 4.0", "l = -4.0"), "amplifier.second.l: must be positive"),
     (SECOND, SECOND.replace("fingers = 16", "fingers = 1.5"), "amplifier.second.fingers: expected a whole number"),
     ("chain = 24", "chain = 0", "reference.chain: expected a whole number"),
-    ("core_length = 10.0", "core_length = true", "resistors.core_length: expected a number"),
+    ("core_length = 5.0", "core_length = true", "resistors.core_length: expected a number"),
     ('mirror = {model = "pfet_01v8"', 'mirror = {model = "nfet_01v8"', "core.mirror.model: 'nfet_01v8' is not one"),
     ("width = 0.69", "width = 0.7", "resistors.width: res_xhigh_po comes in 0.35, 0.69"),
     (SECOND, SECOND.replace("fingers = 16", "fingers = 16, nf = 2"), "amplifier.second: unknown key 'nf'"),

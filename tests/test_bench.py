@@ -127,3 +127,14 @@ def test_typical_needs_exactly_one_typical_run():
     with pytest.raises(BenchError):
         bandgapcheck.typical([_run((1, 1), 0.0), _run((1, 1), 0.0)])
     assert bandgapcheck.typical([_run((1, 1), 0.0), _run((1, 1))]) == 0.747
+
+
+def test_spread_against_hand_values():
+    mean, sigma, relative = bandgapcheck.spread([0.7, 0.8])
+    assert (mean, sigma, relative) == (pytest.approx(0.75), pytest.approx(0.0707107, rel=1e-5),
+                                       pytest.approx(0.0942809, rel=1e-5))
+
+
+def test_spread_needs_two_samples():
+    with pytest.raises(BenchError):
+        bandgapcheck.spread([0.7])

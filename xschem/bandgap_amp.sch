@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {ports} -360 -400 0 0 0.4 0.4 {}
-T {tail and input pair} 40 -460 0 0 0.4 0.4 {}
+T {tail and input pair, n-well on the sources} 40 -460 0 0 0.4 0.4 {}
 T {mirror load} 40 100 0 0 0.4 0.4 {}
 T {second stage, 16 fingers} 400 100 0 0 0.4 0.4 {}
 N 220 -380 220 -330 {}
@@ -109,7 +109,7 @@ spiceprefix=X
 C {lab_pin.sym} 80 -230 0 0 {name=l3 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 40 -150 0 0 {name=l4 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 400 -150 0 1 {name=l5 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 220 -190 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -190 0 1 {name=l6 sig_type=std_logic lab=cs}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 0 0 1 {name=NA
 L=4
 W=8

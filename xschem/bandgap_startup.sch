@@ -138,7 +138,7 @@ C {iopin.sym} -300 -340 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -300 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=vg}
 C {ipin.sym} -300 -220 0 0 {name=p4 lab=tr}
-C {ipin.sym} -300 -180 0 0 {name=p5 lab=ta}
+C {ipin.sym} -300 -180 0 0 {name=p5 lab=tc}
 C {opin.sym} -300 -140 0 0 {name=p6 lab=g1}
 C {opin.sym} -300 -100 0 0 {name=p7 lab=hold}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=ST
@@ -158,28 +158,28 @@ spiceprefix=X
 C {lab_pin.sym} 60 -380 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 -300 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -150 0 0 {name=SA
-L=2
-W=1
+L=4
+W=4
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -150 0 1 {name=SO
-L=2
-W=1
+L=4
+W=4
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -187,7 +187,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 80 -230 0 0 {name=l3 sig_type=std_logic lab=cst}
 C {lab_pin.sym} 40 -150 0 0 {name=l4 sig_type=std_logic lab=tr}
-C {lab_pin.sym} 400 -150 0 1 {name=l5 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 400 -150 0 1 {name=l5 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 220 -190 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 1 {name=ND
 L=4

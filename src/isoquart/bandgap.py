@@ -17,6 +17,7 @@ VDDS = (1.62, 1.98)
 TEMPS = (-40, 27, 125)
 KELVIN = 273.15
 SLOPE = 1.3             # weak-inversion slope factor, as the multiplier's targets take it
+TRIODE_THERMAL = 4       # kT/q across the start-up tail at the trip point
 STEP = 1e-4             # V, of the numerical gm
 HEADROOMS = ("amp_headroom_v", "amp_drain_headroom_v", "startup_headroom_v", "mirror_headroom_v")
 FIGURES = ("vr_v", "vxr_v", "vor_mv", "k_per_v", "bandgap_current_ua", *HEADROOMS, "amp_offset_3sigma_mv",
@@ -36,6 +37,7 @@ class Design:
     ratio: int
     r0_top: int
     r0_bottom: int
+    startup_tap: int
     r1: int
     mirror: sizes.Device
     top: int
@@ -53,6 +55,11 @@ class Design:
     def tap(self):
         """Share of va or vb at the amplifier's taps."""
         return self.r0_bottom / (self.r0_top + self.r0_bottom)
+
+    @property
+    def startup_share(self):
+        """Share of va at the start-up's tap tc."""
+        return self.startup_tap / (self.r0_top + self.r0_bottom)
 
     @property
     def string(self):
@@ -90,6 +97,13 @@ def _device(table, key, where):
     return sizes._device({"fingers": 1, **_table(table, key, where)}, f"{where}: {key}")
 
 
+def _startup_tap(core, where):
+    tap = _units(core, "startup_tap", where)
+    if tap >= _units(core, "r0_bottom", where):
+        raise SizesError(f"{where}: startup_tap of {tap} units must lie under the amplifier's tap")
+    return tap
+
+
 def design(path=SIZES):
     """The sizes of design/bandgap.toml."""
     data = equations._toml(path, "the bandgap sizes")
@@ -104,7 +118,8 @@ def design(path=SIZES):
             raise SizesError(f"{path}: {key} must name a device, found {table.get(key)!r}")
     return Design(kit, resistors["model"], _length(resistors, "width", path), _length(resistors, "core_length", path),
                   _length(resistors, "reference_length", path), core["pnp"], _units(core, "ratio", path),
-                  _units(core, "r0_top", path), _units(core, "r0_bottom", path), _units(core, "r1", path),
+                  _units(core, "r0_top", path), _units(core, "r0_bottom", path), _startup_tap(core, path),
+                  _units(core, "r1", path),
                   _device(core, "mirror", path), *(_units(reference, key, path)
                                                    for key in ("top", "upper", "shunt", "chain", "bottom")),
                   _device(amplifier, "tail", path), _device(amplifier, "pair", path), _device(amplifier, "load", path),
@@ -291,12 +306,13 @@ def transconductance(device, vgs, current, temp):
     return 1 / (1 / law_gm + 1 / weak)
 
 
-def common_source(tail, vsg, pair, gate, vdd):
-    """The common source of a pfet pair with both gates at GATE, fed by TAIL at VSG from vdd, by bisection."""
+def common_source(tail, vsg, pair, gate, vdd, conducting=2):
+    """The common source of a pfet pair fed by TAIL at VSG from vdd, by bisection, with both gates at GATE or,
+    for CONDUCTING 1, the whole tail current in the device whose gate is GATE."""
     low, high = gate, vdd
     for _ in range(BISECTIONS):
         middle = 0.5 * (low + high)
-        if tail.current(vsg, vdd - middle) > 2 * pair.saturated(middle - gate):
+        if tail.current(vsg, vdd - middle) > conducting * pair.saturated(middle - gate):
             low = middle
         else:
             high = middle
@@ -313,6 +329,7 @@ class Bandgap:
     vor: float
     tr: float
     ta: float
+    tc: float
     vg: float
     cs: float
     pair_current: float
@@ -353,9 +370,11 @@ def build(cell, point, folder):
     """The bandgap cell at POINT from its sizes and the fits.
 
     Every |Vgs| is the fitted law's at the device's current with source and bulk together, because the fits
-    hold no body effect; a pair whose n-well sits on vdd needs more. A saturation voltage is |Vgs| over the
-    tangent threshold, never under 4 kT/q, because the fitted vt of pfet_01v8_lvt is no physical threshold. The start-up comparator is taken at its
-    trip point, each side at half the tail current with both gates at max(tr, ta). VR's sigma takes only the
+    hold no body effect, and both pairs have their n-well on their sources. A saturation voltage is |Vgs| over
+    the tangent threshold, never under 4 kT/q, because the fitted vt of pfet_01v8_lvt is no physical threshold.
+    The start-up's tail has its gate on vss and works in triode, so its headroom is what lies across it at the
+    comparator's trip point (both gates at tc) over 4 kT/q. Its cst is taken decided, the whole tail current
+    in the device whose gate is the lower of tr and tc. VR's sigma takes only the
     amplifier's offset, through the loop; the PNP, resistor and mirror mismatch are left out.
     """
     equations.check_range(point.vdd, point.temp)
@@ -396,16 +415,18 @@ def build(cell, point, folder):
     amp_headroom = vdd - cs - saturation_voltage(vsg_mirror, tail.tangent, temp)
     amp_drain_headroom = cs - saturation_voltage(cs - ta, pair.tangent, temp) - vgs_load
 
-    # start-up comparator at its trip point, the tail's gate on vss
-    cst, startup_current = common_source(startup_tail, vdd, startup_pair, max(tr, ta), vdd)
-    startup_headroom = vdd - cst - saturation_voltage(vdd, startup_tail.tangent, temp)
+    # start-up comparator: decided, and at its trip point with both gates at tc
+    tc = cell.startup_share * core.va
+    cst, startup_current = common_source(startup_tail, vdd, startup_pair, min(tr, tc), vdd, conducting=1)
+    cst_trip, _ = common_source(startup_tail, vdd, startup_pair, tc, vdd)
+    startup_headroom = vdd - cst_trip - TRIODE_THERMAL * BOLTZMANN_OVER_Q * (temp + KELVIN)
 
     mirror_headroom = vdd - vr - saturation_voltage(vsg_mirror, mirror.tangent, temp)
 
     # offset through the PTAT current
     sigma = offset_sigma(pair, load, cs - ta, vgs_load, pair_current, temp)
     moved = solve(diode, r0, r1, string, offset=sigma / cell.tap)
-    return Bandgap(point, core, vxr, vor, tr, ta, vdd - vsg_mirror, cs, pair_current, vgs_load, cst,
+    return Bandgap(point, core, vxr, vor, tr, ta, tc, vdd - vsg_mirror, cs, pair_current, vgs_load, cst,
                    startup_current, amp_headroom, amp_drain_headroom, startup_headroom, mirror_headroom, sigma,
                    abs(moved.vr - vr) / vr)
 

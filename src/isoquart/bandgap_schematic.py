@@ -76,7 +76,8 @@ SCHEMA = {
     "kit": _choice(KITS),
     "resistors": {"model": _choice(tuple(RESISTOR_WIDTHS)), "width": _length, "core_length": _length,
                   "reference_length": _length},
-    "core": {"pnp": _choice(PNP_MODELS), "ratio": _count, "r0_top": _count, "r0_bottom": _count, "r1": _count,
+    "core": {"pnp": _choice(PNP_MODELS), "ratio": _count, "r0_top": _count, "r0_bottom": _count,
+             "startup_tap": _count, "r1": _count,
              "mirror": _device("pfet")},
     "reference": {"top": _count, "upper": _count, "shunt": _count, "chain": _count, "bottom": _count},
     "amplifier": {"tail": _device("pfet"), "pair": _device("pfet"), "load": _device("nfet"),
@@ -113,6 +114,9 @@ def parse(text, where=SOURCE):
         design = _read(data, SCHEMA)
         resistors = design["resistors"]
         widths = RESISTOR_WIDTHS[resistors["model"]]
+        if design["core"]["startup_tap"] >= design["core"]["r0_bottom"]:
+            raise SizesError(f"core.startup_tap: {design['core']['startup_tap']} units must lie under the "
+                             f"{design['core']['r0_bottom']} below the amplifier's tap")
         if not any(abs(resistors["width"] - width) < 1e-9 for width in widths):
             raise SizesError(f"resistors.width: {resistors['model']} comes in "
                              f"{', '.join(f'{width:g}' for width in widths)} um, found {resistors['width']:g}")
@@ -285,7 +289,7 @@ def _ports(sheet, x, y, entries):
 def core(design):
     sheet = Sheet()
     _ports(sheet, -400, -620, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vg"), ("opin", "ta"), ("opin", "tb"),
-                               ("opin", "tr"), ("opin", "vr"), ("opin", "vxr"), ("opin", "vor")])
+                               ("opin", "tc"), ("opin", "tr"), ("opin", "vr"), ("opin", "vxr"), ("opin", "vor")])
     cell, resistors = design["core"], design["resistors"]
     model = _resistor_model(resistors)
 
@@ -316,7 +320,8 @@ def core(design):
     top, bottom = cell["r0_top"], cell["r0_bottom"]
     sheet.text("core dividers", 760, -660)
     names = [f"RA{i + 1}" for i in range(top)] + [f"RB{i + 1}" for i in range(bottom)]
-    _column(sheet, unit, 800, -500, names, "va", "vss", taps=[(top - 1, "ta")])
+    _column(sheet, unit, 800, -500, names, "va", "vss",
+            taps=[(top - 1, "ta"), (top + bottom - cell["startup_tap"] - 1, "tc")])
     names = [f"RC{i + 1}" for i in range(top)] + [f"RD{i + 1}" for i in range(bottom)]
     _column(sheet, unit, 1000, -500, names, "vb", "vss", taps=[(top - 1, "tb")])
     _column(sheet, unit, 1200, -500, [f"RP{i + 1}" for i in range(cell["r1"])], "vb", "eb")
@@ -355,7 +360,7 @@ def amplifier(design):
                                ("opin", "g1")])
 
     # tail and pair
-    sheet.text("tail and input pair", 40, -460)
+    sheet.text("tail and input pair, n-well on the sources", 40, -460)
     tail = _transistor(sheet, "MT", cell["tail"], 200, -300)
     _to_rail(sheet, tail, -380, 30)
     sheet.wire((60, -380), (660, -380))
@@ -369,7 +374,7 @@ def amplifier(design):
     _stub(sheet, a["G"], -40, 0, "ta")
     _stub(sheet, b["G"], 40, 0, "tb")
     sheet.wire(a["B"], (220, -150), b["B"])
-    _stub(sheet, (220, -150), 0, -40, "vdd", right=True)
+    _stub(sheet, (220, -150), 0, -40, "cs", right=True)
 
     # loads
     sheet.text("mirror load", 40, 100)
@@ -401,7 +406,7 @@ def amplifier(design):
 def startup(design):
     sheet = Sheet()
     cell = design["startup"]
-    _ports(sheet, -300, -340, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vg"), ("ipin", "tr"), ("ipin", "ta"),
+    _ports(sheet, -300, -340, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vg"), ("ipin", "tr"), ("ipin", "tc"),
                                ("opin", "g1"), ("opin", "hold")])
 
     # comparator
@@ -417,7 +422,7 @@ def startup(design):
     sheet.wire(a["S"], (120, -230), (320, -230), b["S"])
     _stub(sheet, (120, -230), -40, 0, "cst")
     _stub(sheet, a["G"], -40, 0, "tr")
-    _stub(sheet, b["G"], 40, 0, "ta")
+    _stub(sheet, b["G"], 40, 0, "tc")
     sheet.wire(a["B"], (220, -150), b["B"])
     _stub(sheet, (220, -150), 0, -40, "vdd", right=True)
     nd = _transistor(sheet, "ND", cell["load"], 140, 0, flip=1)
@@ -476,11 +481,12 @@ def startup(design):
 
 # TOP
 CELLS = {
-    "bandgap_core": (["vdd", "vss", "vg", "ta", "tb", "tr", "vr", "vxr", "vor"],
-                     {"vg": "in", "ta": "out", "tb": "out", "tr": "out", "vr": "out", "vxr": "out", "vor": "out"}),
+    "bandgap_core": (["vdd", "vss", "vg", "ta", "tb", "tc", "tr", "vr", "vxr", "vor"],
+                     {"vg": "in", "ta": "out", "tb": "out", "tc": "out", "tr": "out", "vr": "out", "vxr": "out",
+                      "vor": "out"}),
     "bandgap_amp": (["vdd", "vss", "vg", "ta", "tb", "g1"], {"vg": "out", "ta": "in", "tb": "in", "g1": "out"}),
-    "bandgap_startup": (["vdd", "vss", "vg", "tr", "ta", "g1", "hold"],
-                        {"vg": "in", "tr": "in", "ta": "in", "g1": "out", "hold": "out"}),
+    "bandgap_startup": (["vdd", "vss", "vg", "tr", "tc", "g1", "hold"],
+                        {"vg": "in", "tr": "in", "tc": "in", "g1": "out", "hold": "out"}),
     "bandgap": (["vdd", "vss", "vr", "vxr", "vor", "pbias", "hold"],
                 {"vr": "out", "vxr": "out", "vor": "out", "pbias": "out", "hold": "out"}),
 }
@@ -548,11 +554,12 @@ def top():
     _ports(sheet, -300, -300, [("iopin", "vdd"), ("iopin", "vss"), ("opin", "vr"), ("opin", "vxr"), ("opin", "vor"),
                                ("opin", "pbias"), ("opin", "hold")])
     sheet.text("core", 0, -300)
-    _instance(sheet, "bandgap_core", "XCORE", 100, -100, ["vdd", "vss", "pbias", "ta", "tb", "tr", "vr", "vxr", "vor"])
+    _instance(sheet, "bandgap_core", "XCORE", 100, -100, ["vdd", "vss", "pbias", "ta", "tb", "tc", "tr", "vr", "vxr",
+                                                               "vor"])
     sheet.text("amplifier", 450, -300)
     _instance(sheet, "bandgap_amp", "XAMP", 550, -100, ["vdd", "vss", "pbias", "ta", "tb", "g1"])
     sheet.text("start-up", 900, -300)
-    _instance(sheet, "bandgap_startup", "XSTART", 1000, -100, ["vdd", "vss", "pbias", "tr", "ta", "g1", "hold"])
+    _instance(sheet, "bandgap_startup", "XSTART", 1000, -100, ["vdd", "vss", "pbias", "tr", "tc", "g1", "hold"])
     return sheet
 
 

@@ -19,7 +19,7 @@ STUCK_SPAN_US = 40
 STUCK_NAMES = ("va_start_v", "vb_start_v", "vr_v", "escape_us")
 
 # a state with both branches at STUCK_V, the supply already up, and the start-up's own measure of the escape
-STUCK_BODY = """.ic v(xcore.va)={stuck} v(xcore.vb)={stuck} v(ta)={tap} v(tb)={tap} v(vr)={vr} v(tr)={tr}
+STUCK_BODY = """.ic v(xcore.va)={stuck} v(xcore.vb)={stuck} v(ta)={tap} v(tb)={tap} v(vr)={vr} v(tr)={tr}{released}
 vss vss 0 0
 vdd vdd 0 {vdd}
 
@@ -104,6 +104,25 @@ def run(netlist, limits_path, root, offset_mv, jobs=1, kit="sky130A"):
     return [_run(name, values[name], point, value) for name, (point, value) in {**plain, **offset}.items()]
 
 
+def run_samples(netlist, limits_path, root, samples, jobs=1, kit="sky130A"):
+    """VR at tt over SAMPLES mismatch draws, seeds 1 to SAMPLES."""
+    point = next(corner for corner in equations.corners(limits_path) if corner.name == "tt")
+    text = Path(BENCH).read_text()
+    decks = {f"sample_{seed}": bench.deck(text, netlist, point, kit, mismatch=True) for seed in range(1, samples + 1)}
+    seeds = {f"sample_{seed}": seed for seed in range(1, samples + 1)}
+    values = bench.run(decks, root, NAMES, jobs=jobs, seeds=seeds)
+    return [values[f"sample_{seed}"]["vr_v"][0] for seed in range(1, samples + 1)]
+
+
+def spread(values):
+    """Mean, sigma and sigma over mean of at least two values."""
+    if len(values) < 2:
+        raise BenchError(f"{len(values)} samples; a spread needs two or more")
+    mean = sum(values) / len(values)
+    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+    return mean, sigma, sigma / mean
+
+
 def stuck_levels(design_path=DESIGN, level=STUCK_V):
     """The taps and the string's nodes with LEVEL on both branches and all of their current in r0.
 
@@ -127,7 +146,8 @@ def stuck_deck(netlist, point, offset_mv, startup, kit="sky130A", design_path=DE
     """The bandgap from its sub-cells, started from both branches at STUCK_V with the PNPs off."""
     instance = bench.OFFSET_INSTANCE if startup else bench.NO_STARTUP_INSTANCE
     levels = {name: f"{value:.4f}" for name, value in stuck_levels(design_path).items()}
-    body = STUCK_BODY.format(stuck=STUCK_V, vdd="{vdd}", span=STUCK_SPAN_US, **levels)
+    released = " v(xstart.d)=0" if startup else ""
+    body = STUCK_BODY.format(stuck=STUCK_V, vdd="{vdd}", span=STUCK_SPAN_US, released=released, **levels)
     text = f"Bandgap left at both branches near {STUCK_V} V\n{instance}\n{body}"
     return bench.deck(text, netlist, point, kit, params={"vos": offset_mv * 1e-3})
 
@@ -163,7 +183,7 @@ def typical(runs):
 
 
 # TABLES
-def rst(runs, stucks, netlist, offset_mv):
+def rst(runs, stucks, netlist, offset_mv, samples=()):
     vr_typical = typical(runs)
     lines = [f"Written by `isoquart bandgap-check` on {netlist}, the schematic netlist.", "",
              ".. list-table:: VR and start-up without offset", "   :header-rows: 1", "",
@@ -192,4 +212,9 @@ def rst(runs, stucks, netlist, offset_mv):
         lines += [f"   * - {stuck.point.name}", f"     - {'with' if stuck.startup else 'without'}",
                   f"     - {stuck.va_start:.3f}, {stuck.vb_start:.3f}",
                   f"     - {stuck.vr:.4f}", f"     - {stuck.escape_us:.2f}"]
+    if samples:
+        mean, sigma, relative = spread(samples)
+        lines += ["", f"VR at tt over {len(samples)} mismatch samples (seeds 1 to {len(samples)}): mean "
+                  f"{mean:.4f} V, sigma {sigma * 1e3:.1f} mV, sigma over mean {relative * 100:.2f} %, from "
+                  f"{min(samples):.4f} to {max(samples):.4f} V."]
     return "\n".join(lines) + "\n"

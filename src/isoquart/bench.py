@@ -11,13 +11,13 @@ FIGURE = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = ?(?P<value>.*)$")
 INSTANCE = "xbg vdd vss vr vxr vor pbias hold bandgap"
 
 # the bandgap from its sub-cells, with a source between the core's tb and the amplifier's input
-OFFSET_INSTANCE = """xcore vdd vss pbias ta tb tr vr vxr vor bandgap_core
+OFFSET_INSTANCE = """xcore vdd vss pbias ta tb tc tr vr vxr vor bandgap_core
 xamp vdd vss pbias ta tbo g1 bandgap_amp
-xstart vdd vss pbias tr ta g1 hold bandgap_startup
+xstart vdd vss pbias tr tc g1 hold bandgap_startup
 vos tbo tb {vos}"""
 
 # the same without the start-up, whose hold output is then a plain node
-NO_STARTUP_INSTANCE = """xcore vdd vss pbias ta tb tr vr vxr vor bandgap_core
+NO_STARTUP_INSTANCE = """xcore vdd vss pbias ta tb tc tr vr vxr vor bandgap_core
 xamp vdd vss pbias ta tbo g1 bandgap_amp
 vos tbo tb {vos}
 rhold hold vss 1meg"""
@@ -35,7 +35,7 @@ def split(text):
     return title, body
 
 
-def deck(bench, netlist, point, kit="sky130A", params=None, instance=None, extra=""):
+def deck(bench, netlist, point, kit="sky130A", params=None, instance=None, extra="", mismatch=False):
     """BENCH (its text) at POINT on NETLIST, with models and parameters as the sign-off supplies them.
 
     INSTANCE replaces the bench's own instance line, which must be there exactly once.
@@ -46,7 +46,11 @@ def deck(bench, netlist, point, kit="sky130A", params=None, instance=None, extra
             raise BenchError(f"the bench has no single line {INSTANCE!r} to replace")
         body = body.replace(INSTANCE, instance)
     values = {"vdd": point.vdd, **(params or {})}
-    lines = [f"{title}\n", kits.corner_header(kit, point.temp, point.process, point.passives),
+    if mismatch:
+        models = kits.header(kit, point.temp, point.process, point.passives, mismatch=True)
+    else:
+        models = kits.corner_header(kit, point.temp, point.process, point.passives)
+    lines = [f"{title}\n", models,
              f".include {Path(netlist).resolve()}\n",
              "".join(f".param {name}={value:g}\n" for name, value in values.items()), extra, body]
     return "".join(lines)
@@ -81,8 +85,9 @@ def read_log(folder, names):
     return read(text, names)
 
 
-def run(decks, root, names, jobs=1):
-    """Run named DECKS and read NAMES from each, by run name."""
-    folders = spice.run([spice.Sweep(name, text) for name, text in decks.items()], root, jobs=jobs,
-                        progress=False)
+def run(decks, root, names, jobs=1, seeds=None):
+    """Run named DECKS and read NAMES from each, by run name; SEEDS fixes each run's mismatch by name."""
+    seeds = seeds or {}
+    folders = spice.run([spice.Sweep(name, text, seed=seeds.get(name)) for name, text in decks.items()], root,
+                        jobs=jobs, progress=False)
     return {name: read_log(folder, names) for name, folder in folders.items()}

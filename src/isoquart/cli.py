@@ -382,11 +382,13 @@ def parser():
     command = commands.add_parser("bandgap-check", help="the bandgap bench over the corners, and its start-up "
                                   "with the amplifier's offset", formatter_class=formatter)
     command.add_argument("--netlist", default="build/netlist/bandgap.spice", help="the bandgap netlist")
-    command.add_argument("--offset-mv", type=float, required=True,
-                         help="the amplifier's 3 sigma offset, applied in both signs at the cold corners")
+    command.add_argument("--offset-mv", type=float,
+                         help="the amplifier's 3 sigma offset, applied in both signs at the cold corners; default: "
+                              "the tool's largest at those corners")
     command.add_argument("--limits", default=LIMITS, help="the locked specification, for its corners")
     command.add_argument("--runs", default="build/bandgap-check", help="run folders")
     command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
+    command.add_argument("--samples", type=int, default=0, help="also VR at tt over this many mismatch samples")
     command.add_argument("--rst", help="also write the tables here")
     command.set_defaults(run=_bandgap_check)
 
@@ -400,8 +402,12 @@ def parser():
 
 
 def _bandgap_check(args):
-    from . import bandgapcheck
+    from . import bandgap, bandgapcheck
 
+    if args.offset_mv is None:
+        cell = bandgap.design(bandgap.SIZES)
+        args.offset_mv = max(bandgap.build(cell, point, "design/fits").figures()["amp_offset_3sigma_mv"]
+                             for point in bandgapcheck.cold_corners(args.limits))
     if args.offset_mv <= 0:
         raise DesignError("the offset must be a positive 3 sigma figure in mV")
     if not Path(args.netlist).is_file():
@@ -409,7 +415,9 @@ def _bandgap_check(args):
     runs = bandgapcheck.run(args.netlist, args.limits, Path(args.runs) / "bench", args.offset_mv, jobs=args.jobs)
     stucks = bandgapcheck.run_stuck(args.netlist, args.limits, Path(args.runs) / "stuck", args.offset_mv,
                                     jobs=args.jobs)
-    text = bandgapcheck.rst(runs, stucks, args.netlist, args.offset_mv)
+    samples = bandgapcheck.run_samples(args.netlist, args.limits, Path(args.runs) / "samples", args.samples,
+                                       jobs=args.jobs) if args.samples else ()
+    text = bandgapcheck.rst(runs, stucks, args.netlist, args.offset_mv, samples)
     print(text, end="")
     if args.rst:
         Path(args.rst).write_text(text)
