@@ -8,7 +8,7 @@ BUILD = build
 
 export PDK_ROOT
 
-.PHONY: all pdk venv fits fits-check tables tables-check sizes sizes-check docs netlists layout schematics test signoff clean
+.PHONY: all pdk venv fits fits-check tables tables-check sizes sizes-check bandgap-check docs netlists layout schematics test signoff clean
 
 all: netlists layout tables
 
@@ -60,6 +60,13 @@ sizes-check: $(ISOQUART) tables
 	$(ISOQUART) predict --grid --check > $(BUILD)/predict_grid.txt || { tail -1 $(BUILD)/predict_grid.txt; exit 1; }
 	@tail -1 $(BUILD)/predict_grid.txt
 
+# BANDGAP
+# the tool's headroom over the grid, and the start-up with the amplifier's 3 sigma offset at the cold corners
+bandgap-check: $(ISOQUART) $(BUILD)/netlist/bandgap.spice
+	$(ISOQUART) predict --bandgap --grid > $(BUILD)/bandgap_grid.txt || { tail -1 $(BUILD)/bandgap_grid.txt; exit 1; }
+	@tail -1 $(BUILD)/bandgap_grid.txt
+	$(ISOQUART) bandgap-check --offset-only --runs $(BUILD)/bandgap-offset --jobs $(JOBS) > $(BUILD)/bandgap_offset.txt
+
 # SCHEMATICS
 schematics: $(ISOQUART) design/sizes.toml design/bandgap.toml
 	$(ISOQUART) schematic
@@ -89,7 +96,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/combiner.tcl $(BUILD)/layout/sizes.tc
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.magic.log"; exit 1; }
 
 # GENERATED TABLES OF THE NOTES
-docs: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice tables
+docs: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netlist/bandgap.spice tables
 	$(ISOQUART) fit-report --out doc/fit_tables.rst
 	$(ISOQUART) k-check --peak --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-peak \
 	    --rst doc/k_check_peak.rst --write design/peak_error.toml
@@ -99,6 +106,7 @@ docs: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice tables
 	$(ISOQUART) k-check --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check --rst doc/k_check.rst
 	$(ISOQUART) k-check --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-between \
 	    --temp -20 --temp 76 --rst doc/k_check_between.rst
+	$(ISOQUART) bandgap-check --runs $(BUILD)/bandgap-check --samples 40 --rst doc/bandgap_check.rst > $(BUILD)/bandgap_check.txt
 	$(ISOQUART) k-check --sizes tests/cases/moderate_inversion.toml --netlist tests/cases/moderate_inversion_core.spice \
 	    --runs $(BUILD)/k-check-moderate --rst doc/k_check_moderate.rst
 

@@ -214,13 +214,19 @@ Findings
        with matched dividers into a pfet_01v8_lvt pair. The tool checks the
        headroom of the amplifier and of the start-up at 1.62 V and at both
        temperature extremes.
-     - The fits cover nfet_01v8_lvt and pfet_01v8_lvt and the PNP's VEB at
-       every corner and temperature. The fitted vt of pfet_01v8_lvt is not
-       a physical threshold, so a headroom check must use its tangent
-       threshold. Not built yet: the bias cell with the bandgap, replica
-       and gain loop, and the startup bench will add the startup row (vdd
-       ramped in 1 us and in 100 us at every corner) and the tool's
-       headroom test.
+     - The bandgap cell uses matched dividers into a pfet_01v8_lvt pair at
+       0.6 of va and vb, with the pair's n-well on its sources so that the
+       body effect does not eat the headroom (the bias note). `isoquart
+       predict --bandgap --grid` gives the headroom of the amplifier, its
+       drain side, the start-up comparator and the mirror at every grid
+       point and fails on a negative one; CI runs it (make bandgap-check).
+       tests/test_bandgap.py holds the amplifier's tap, pair |Vgs| and
+       common source against ngspice operating points at tt, 1.62 V, -40
+       and 125 C within 30 mV. The start-up's common source is an expected
+       failure there, because its tail lies outside the fitted lengths. The
+       own rows bandgap_vr and bandgap_settle run on the extracted bandgap
+       at every corner. Not built yet: the startup row on vcm, which needs
+       the gain loop.
    * - R7
      - A run of the first plan gave 2.2 % linearity at tt and -40 C once vcm
        was lowered to hold K. For the cubic error of this structure the THD

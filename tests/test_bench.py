@@ -117,8 +117,15 @@ def _stuck(vr, startup=True):
 
 
 def test_a_stuck_run_just_past_the_tolerance_is_a_miss():
-    assert bandgapcheck.stuck_misses([_stuck(0.747 * 0.969)], 0.747) == [_stuck(0.747 * 0.969)]
-    assert bandgapcheck.stuck_misses([_stuck(0.747 * 0.971), _stuck(0.0, startup=False)], 0.747) == []
+    ramped = [_run((1, 1)), _run((1, 1), 0.0)]
+    assert bandgapcheck.stuck_misses([_stuck(0.747 * 0.989)], ramped) == [_stuck(0.747 * 0.989)]
+    assert bandgapcheck.stuck_misses([_stuck(0.747 * 1.011)], ramped) == [_stuck(0.747 * 1.011)]
+    assert bandgapcheck.stuck_misses([_stuck(0.747 * 0.991), _stuck(0.0, startup=False)], ramped) == []
+
+
+def test_a_stuck_run_needs_its_ramped_run():
+    with pytest.raises(BenchError):
+        bandgapcheck.stuck_misses([_stuck(0.747)], [_run((1, 1), 0.0)])
 
 
 def test_typical_needs_exactly_one_typical_run():

@@ -159,13 +159,13 @@ C {lab_pin.sym} 60 -380 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 -300 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -150 0 0 {name=SA
 L=4
-W=4
+W=2
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -173,13 +173,13 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -150 0 1 {name=SO
 L=4
-W=4
+W=2
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt

@@ -89,10 +89,12 @@ def _run(name, values, point, offset_mv):
                values["idd_ua"][0], values["vxr_v"][0], values["vor_mv"][0])
 
 
-def run(netlist, limits_path, root, offset_mv, jobs=1, kit="sky130A"):
-    """The bench at every point, and at the cold corners with OFFSET_MV of the amplifier in both signs."""
+def run(netlist, limits_path, root, offset_mv, jobs=1, kit="sky130A", offset_only=False):
+    """The bench at every point (with OFFSET_ONLY, at tt alone), and at the cold corners with OFFSET_MV of the
+    amplifier in both signs."""
     text = Path(BENCH).read_text()
-    plain = {f"plain_{point.name}": (point, 0.0) for point in points(limits_path)}
+    plain = {f"plain_{point.name}": (point, 0.0) for point in points(limits_path)
+             if not offset_only or point.name == "tt"}
     offset = {f"offset_{sign}_{point.name}": (point, value)
               for point in cold_corners(limits_path)
               for sign, value in (("plus", offset_mv), ("minus", -offset_mv))}
@@ -168,9 +170,18 @@ def offset_misses(runs):
     return [run for run in runs if run.offset_mv and max(run.settle_us) > SETTLE_LIMIT_US]
 
 
-def stuck_misses(stucks, typical_vr, tolerance=0.03):
-    """The runs with the start-up that end away from the typical VR."""
-    return [stuck for stuck in stucks if stuck.startup and abs(stuck.vr / typical_vr - 1) > tolerance]
+def stuck_misses(stucks, runs, tolerance=0.01):
+    """The runs with the start-up that end away from VR of the ramped start at the same corner and offset."""
+    found = []
+    for stuck in stucks:
+        if not stuck.startup:
+            continue
+        same = [run for run in runs if run.point == stuck.point and run.offset_mv == stuck.offset_mv]
+        if len(same) != 1:
+            raise BenchError(f"{len(same)} ramped runs at {stuck.point.name} with {stuck.offset_mv:+g} mV; one is needed")
+        if abs(stuck.vr / same[0].vr - 1) > tolerance:
+            found.append(stuck)
+    return found
 
 
 def typical(runs):

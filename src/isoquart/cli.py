@@ -389,6 +389,8 @@ def parser():
     command.add_argument("--runs", default="build/bandgap-check", help="run folders")
     command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
     command.add_argument("--samples", type=int, default=0, help="also VR at tt over this many mismatch samples")
+    command.add_argument("--offset-only", action="store_true",
+                         help="of the runs without offset, only tt, which gives the typical VR")
     command.add_argument("--rst", help="also write the tables here")
     command.set_defaults(run=_bandgap_check)
 
@@ -412,7 +414,8 @@ def _bandgap_check(args):
         raise DesignError("the offset must be a positive 3 sigma figure in mV")
     if not Path(args.netlist).is_file():
         raise SweepError(f"{args.netlist}: no netlist (make netlists)")
-    runs = bandgapcheck.run(args.netlist, args.limits, Path(args.runs) / "bench", args.offset_mv, jobs=args.jobs)
+    runs = bandgapcheck.run(args.netlist, args.limits, Path(args.runs) / "bench", args.offset_mv, jobs=args.jobs,
+                            offset_only=args.offset_only)
     stucks = bandgapcheck.run_stuck(args.netlist, args.limits, Path(args.runs) / "stuck", args.offset_mv,
                                     jobs=args.jobs)
     samples = bandgapcheck.run_samples(args.netlist, args.limits, Path(args.runs) / "samples", args.samples,
@@ -422,7 +425,7 @@ def _bandgap_check(args):
     if args.rst:
         Path(args.rst).write_text(text)
     late = bandgapcheck.offset_misses(runs)
-    lost = bandgapcheck.stuck_misses(stucks, bandgapcheck.typical(runs))
+    lost = bandgapcheck.stuck_misses(stucks, runs)
     for run in late:
         print(f"miss: start-up at {run.point.name} with {run.offset_mv:+g} mV takes {max(run.settle_us):.2f} us",
               file=sys.stderr)

@@ -12,8 +12,12 @@ The two combiners are built so far, from schematic to layout, and go through DRC
 | output_combiner | the same, with long-channel output devices | design/sizes.toml |
 | multiplier_core | four input and two output combiners, the two MIM loads | design/sizes.toml (the MIM loads) |
 | replica | the core at 1/n of its current, drawn from kit devices, without MIM loads | design/sizes.toml ([replica]) |
+| bandgap_core | the PNPs in the ratio 1 to 8, the dividers of the amplifier and start-up taps, the current mirrors and the reference string that gives vr, vxr and vor | design/bandgap.toml |
+| bandgap_amp | the bandgap amplifier: a pfet_01v8_lvt pair with its n-well on its sources, an nfet_01v8_lvt mirror and a second stage that sets the mirrors' gate | design/bandgap.toml |
+| bandgap_startup | the ratio comparator of tr against tc, its injector into the amplifier's output and the hold output with its delay | design/bandgap.toml |
+| bandgap | the three bandgap cells, the cell that is laid out and signed off | design/bandgap.toml |
 
-Each combiner has the ports a, b, out, vdd and vss. The replica has the ports xp, xn, yp, yn, outp, outn, vdd and vss of the core, and n1, the input node whose gates are xp and yp, for the headroom clamp. Each replica device is one finger of the n-finger core device, and each replica load is n core loads in series, so its node voltages are those of the core.
+The bandgap has the ports vdd, vss, vr, vxr, vor, pbias (the mirrors' gate, for the error amplifier's bias) and hold (high until VR has settled, to hold vcm low). vxr serves both the x and the y reference. Each combiner has the ports a, b, out, vdd and vss. The replica has the ports xp, xn, yp, yn, outp, outn, vdd and vss of the core, and n1, the input node whose gates are xp and yp, for the headroom clamp. Each replica device is one finger of the n-finger core device, and each replica load is n core loads in series, so its node voltages are those of the core.
 
 Every size of the block is held once, in design/sizes.toml, which `isoquart size` writes from the hand-written targets, budgets and search space of design/multiplier.toml (doc/sizing.rst). `isoquart schematic` draws the two combiner cells and the replica whole from it (device model, width, length and fingers, load model, segment length and segment count), and sets the MIM loads in the hand-drawn core schematic. The sizes of the bandgap are hand-written in design/bandgap.toml, and `isoquart schematic` draws the bandgap cell, its three sub-cells and their symbols from them (device models, widths, lengths and finger counts, resistor unit counts and lengths, and the PNP ratio). A drawn schematic or symbol says so in its first text, and is not edited by hand. The Magic generators in layout/ read the sizes through `isoquart export-sizes`.
 
@@ -58,6 +62,7 @@ The drain-current tables that the tool's node solver reads are built into build/
 | `isoquart size [--jobs N] [--rst FILE] [--check]` | searches the core's sizes and the largest K target for which every margin holds by 10 % at every grid point, and writes design/sizes.toml with the replica's sizes and the smallest margins; --check only compares |
 | `isoquart k-check [--temp T ...] [--peak] [--margins]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, with --peak the K peak at the 1.62 V, 125 C grid points, and with --margins the sizing's nodes, current, bandwidth, linearity and K peak at the three weakest grid points |
 | `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml, sets the core's MIM loads and draws the bandgap schematics from design/bandgap.toml, or with --check lists the stale ones |
+| `isoquart bandgap-check [--offset-mv MV] [--samples N] [--rst FILE]` | runs benches/bandgap.sp on the bandgap netlist at every corner and at both supply and temperature extremes, then at the cold corners with the amplifier's 3 sigma offset (the tool's by default) in both signs, and from both branches at 0.5 V with the PNPs off, with and without the start-up; --samples adds VR over mismatch at tt; fails where an offset run settles later than 20 us or the start-up leaves VR away from its typical value |
 | `isoquart fit-report` | the fit tables of doc/fits.rst |
 | `isoquart export-sizes` | the sizes as a Tcl dict for the Magic generators |
 
@@ -73,6 +78,7 @@ Built files land in build/ and are never committed. xschem needs ~/.xschem to ex
 | design | the sizes (generated), the targets, budgets and search space of the sizing (hand-written), the measured peak error that derates the lock margin, and the fit tables in design/fits |
 | xschem | schematics and symbols |
 | layout | Magic Tcl generators |
+| benches | the plain ngspice benches of the sign-off run |
 | signoff | the sign-off configuration, the copy of the locked specification and the open items |
 | tests | pytest, with our own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
 | doc | design notes and the design review table |
