@@ -76,7 +76,9 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizes.toml | pdk
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 # LAYOUT
-layout: $(CELLS:%=$(BUILD)/layout/%.gds)
+BANDGAP_LAYOUT = layout/bandgap.tcl layout/bandgap_groups.tcl layout/bandgap_route.tcl layout/combiner.tcl
+
+layout: $(CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/bandgap.gds
 
 $(BUILD)/layout/sizes.tcl: $(ISOQUART) design/sizes.toml
 	$(ISOQUART) export-sizes --tcl $@
@@ -85,6 +87,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/combiner.tcl $(BUILD)/layout/sizes.tc
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.magic.log"; exit 1; }
+
+# the bandgap reads its sizes from design/bandgap.toml itself
+$(BUILD)/layout/bandgap.gds: $(BANDGAP_LAYOUT) design/bandgap.toml | pdk
+	@mkdir -p $(BUILD)/layout
+	@rm -f $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/bandgap.tcl < /dev/null > bandgap.magic.log 2>&1
+	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/bandgap.magic.log"; exit 1; }
 
 # GENERATED TABLES OF THE NOTES
 docs: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice tables

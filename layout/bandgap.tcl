@@ -1,0 +1,215 @@
+set here [file dirname [info script]]
+source [file join $here combiner.tcl]
+source [file join $here bandgap_groups.tcl]
+source [file join $here bandgap_route.tcl]
+
+namespace eval bandgap {
+    variable ports {vdd vss vr vxr vor pbias hold}
+
+    # start-up switches and inverters, which design/bandgap.toml does not size
+    variable switch {model nfet_01v8 w 1.0 l 0.5}
+    variable inverter_p {model pfet_01v8 w 0.42 l 1.0}
+    variable inverter_n {model nfet_01v8 w 0.42 l 1.0}
+}
+
+# HELPERS
+# units of a series string, top net first, turned so that each shares an end with the one before
+proc bandgap::string_units {nodes} {
+    set units {}
+    for {set i 0} {$i < [llength $nodes] - 1} {incr i} {
+        set a [lindex $nodes $i]
+        set b [lindex $nodes [+ $i 1]]
+        lappend units [expr {$i % 2 ? [list $a $b] : [list $b $a]}]
+    }
+    return $units
+}
+
+proc bandgap::nodes {from prefix count to} {
+    set nodes [list $from]
+    for {set i 1} {$i < $count} {incr i} {
+        lappend nodes ${prefix}_$i
+    }
+    return [lappend nodes $to]
+}
+
+proc bandgap::island {device nets gates} {
+    return [list [dict get $device model] [dict get $device w] [dict get $device l] $nets $gates]
+}
+
+proc bandgap::repeat {count args} {
+    set list {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend list {*}$args
+    }
+    return $list
+}
+
+# CORE RESISTORS
+# The two r0 dividers alternate unit by unit, mirrored about r1 in the centre, between dummies.
+proc bandgap::core_resistors {sizes} {
+    set core [dict get $sizes core]
+    set top [dict get $core r0_top]
+    set bottom [dict get $core r0_bottom]
+    set a [string_units [concat [nodes va ra $top ta] [lrange [nodes ta rb $bottom vss] 1 end]]]
+    set c [string_units [concat [nodes vb rc $top tb] [lrange [nodes tb rd $bottom vss] 1 end]]]
+    set half [/ [llength $a] 2]
+    set units [list {vss vss}]
+    for {set i 0} {$i < $half} {incr i} {
+        lappend units [lindex $a $i] [lindex $c $i]
+    }
+    lappend units {*}[string_units [nodes vb rp [dict get $core r1] eb]]
+    for {set i $half} {$i < [llength $a]} {incr i} {
+        lappend units [lindex $c $i] [lindex $a $i]
+    }
+    lappend units {vss vss}
+    set resistors [dict get $sizes resistors]
+    return [resistor_array bandgap_core_resistors [resistor_model $resistors] \
+        [dict get $resistors width] [dict get $resistors core_length] $units]
+}
+
+proc bandgap::resistor_model {resistors} {
+    return [dict get $resistors model]_[string map {. p} [format %.2f [dict get $resistors width]]]
+}
+
+# REFERENCE RESISTORS
+# One string from vss through vor and vxr up to vr, then the shunt from vxr to vss.
+proc bandgap::reference_resistors {sizes} {
+    set reference [dict get $sizes reference]
+    set string [concat [nodes vss rz [dict get $reference bottom] vor] \
+        [lrange [nodes vor ro [dict get $reference chain] vxr] 1 end] \
+        [lrange [nodes vxr rt [dict get $reference upper] tr] 1 end] \
+        [lrange [nodes tr rn [dict get $reference top] vr] 1 end]]
+    set units [concat [list {vss vss}] [string_units $string] \
+        [string_units [nodes vxr rx [dict get $reference shunt] vss]] [list {vss vss}]]
+    set resistors [dict get $sizes resistors]
+    return [resistor_array bandgap_reference_resistors [resistor_model $resistors] \
+        [dict get $resistors width] [dict get $resistors reference_length] $units]
+}
+
+# MIRROR ROW
+# Mirror devices as two fingers each about their drains, the amplifier's tail beside them.
+proc bandgap::mirror_row {sizes} {
+    set mirror [dict get $sizes core mirror]
+    dict set mirror w [/ [dict get $mirror w] 2.0]
+    set nets [list vdd vdd]
+    foreach drain {pbias va vb vr} {
+        lappend nets $drain vdd
+    }
+    lappend nets vdd
+    set gates [concat vdd [repeat 8 pbias] vdd]
+    set tail [dict get $sizes amplifier tail]
+    return [mos_row bandgap_mirror p [list [island $mirror $nets $gates] \
+        [island $tail {vdd vdd cs cs} {vdd pbias cs}]]]
+}
+
+# PAIR ROW
+# The input pair in common centroid, a b b a, with shorted dummies at both ends.
+proc bandgap::pair_row {sizes} {
+    set pair [dict get $sizes amplifier pair]
+    dict set pair w [/ [dict get $pair w] 2.0]
+    return [mos_row bandgap_pair p [list [island $pair {da da cs g1 cs da da} {da ta tb tb ta da}]]]
+}
+
+proc bandgap::load_row {sizes} {
+    set load [dict get $sizes amplifier load]
+    dict set load w [/ [dict get $load w] 2.0]
+    return [mos_row bandgap_load n [list [island $load {da da vss g1 vss da da} [repeat 6 da]]]]
+}
+
+# second stage, half of its fingers in each of two rows
+proc bandgap::second_row {sizes name} {
+    set second [dict get $sizes amplifier second]
+    set count [/ [dict get $second fingers] 2]
+    set nets [concat vss [repeat [/ $count 2] vss pbias] vss vss]
+    set gates [concat vss [repeat $count g1] vss]
+    return [mos_row $name n [list [island $second $nets $gates]]]
+}
+
+# START-UP
+proc bandgap::startup_p_row {sizes} {
+    variable inverter_p
+    set startup [dict get $sizes startup]
+    if {[dict get $startup tail] ne [dict get $startup injector]} {
+        error "the start-up tail and the injector share one island, so they must be of one size"
+    }
+    return [mos_row bandgap_startup_p p [list \
+        [island [dict get $startup tail] {cst vdd g1} {vss actb}] \
+        [island [dict get $startup pair] {sd cst so} {tr ta}] \
+        [island $inverter_p {act vdd actb} {so act}] \
+        [island $inverter_p {hold vdd} {d}] \
+        [island [dict get $startup delay_source] {d vdd} {pbias}]]]
+}
+
+proc bandgap::startup_n_row {sizes} {
+    variable switch
+    variable inverter_n
+    set startup [dict get $sizes startup]
+    set output [dict get $startup output_load]
+    set hysteresis [dict get $startup hysteresis]
+    if {$output != 2 || $hysteresis != 2} {
+        error "the start-up load island is drawn for two output and two hysteresis units"
+    }
+    return [mos_row bandgap_startup_n n [list \
+        [island [dict get $startup load] {sd vss so h so vss} [repeat 5 sd]] \
+        [island $switch {h vss d} {act act}] \
+        [island $inverter_n {act vss actb} {so act}] \
+        [island $inverter_n {hold vss} {d}] \
+        [island [dict get $startup delay_cap] {vss vss} {d}]]]
+}
+
+# CELL
+proc bandgap::draw {sizes} {
+    variable ports
+    variable bus_gap
+    units internal
+    snap internal
+    drc off
+
+    if {[dict get $sizes core ratio] != 8} {
+        error "the PNP array is drawn for a ratio of 8"
+    }
+    set left [list \
+        [pnp_array bandgap_pnp [dict get $sizes core pnp] va eb] \
+        [core_resistors $sizes] \
+        [reference_resistors $sizes] \
+        [startup_n_row $sizes]]
+    set right [list \
+        [second_row $sizes bandgap_second_a] \
+        [second_row $sizes bandgap_second_b] \
+        [load_row $sizes] \
+        [pair_row $sizes] \
+        [mirror_row $sizes] \
+        [startup_p_row $sizes]]
+
+    # BUS
+    set nets [column_nets [list left $left right $right] $ports]
+    set x [grid $bus_gap]
+    set left_columns [columns $x [dict get $nets left]]
+    set x [+ $x [* [llength [dict get $nets left]] [grid $bandgap::column_pitch]] [grid $bus_gap]]
+    set right_columns [columns $x [dict get $nets right]]
+    set x [+ $x [* [- [llength [dict get $nets right]] 1] [grid $bandgap::column_pitch]] [grid $bus_gap]]
+
+    # STACKS
+    load bandgap
+    box values 0 0 0 0
+    stack $left 0 right $left_columns
+    stack $right $x left $right_columns
+    set areas [draw_columns $left_columns $right_columns [- [grid $bandgap::group_gap]]]
+
+    # PORTS
+    set index 0
+    foreach port $ports {
+        pin $port [incr index] metal3 [dict get $areas $port]
+    }
+
+    foreach group [concat $left $right] {
+        cellname delete [dict get $group cell]
+    }
+    foreach name [dict keys $bandgap::fingers] {
+        cellname delete $name
+    }
+}
+
+bandgap::draw [bandgap::read_toml [file join $here .. design bandgap.toml]]
+gds write bandgap
+quit -noprompt

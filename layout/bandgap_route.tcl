@@ -1,0 +1,212 @@
+namespace eval bandgap {
+    # TRACKS
+    variable track_pitch 0.6     ;# metal2 tracks of a channel
+    variable track_offset 0.6    ;# group edge to its first track
+    variable track_width 0.28
+    variable track_extension 0.23 ;# metal2 past the last via, enough for via2
+    variable track_gap 0.3       ;# metal2 between two nets on one track
+    variable channel_end 0.9     ;# last track to the next group
+    variable group_gap 2.0       ;# groups with no channel between them
+
+    # BUS
+    variable column_pitch 0.8    ;# metal3 columns
+    variable column_width 0.38
+    variable bus_gap 1.5         ;# stack to its bus
+    variable bridge_pitch 1.0    ;# metal4 between the two buses
+
+    variable spans [dict create]
+}
+
+# VIAS
+proc bandgap::via2 {x y} {
+    set half [grid 0.14]
+    rectangle via2 [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
+}
+
+proc bandgap::via3 {x y} {
+    set half [grid 0.16]
+    rectangle via3 [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
+    set pad [grid 0.165]
+    rectangle metal4 [- $x $pad] [- $y $pad] [+ $x $pad] [+ $y $pad]
+}
+
+# CHANNELS
+# Left-edge assignment: every net gets one track from its leftmost to its rightmost pin, or to
+# its column; nets whose spans do not meet share a track.
+proc bandgap::assign {pins columns} {
+    variable track_extension
+    variable track_gap
+    set gap [+ [* 2 [grid $track_extension]] [grid $track_gap]]
+    set places [dict create]
+    foreach pin $pins {
+        lassign $pin net x
+        dict lappend places $net $x
+    }
+    set spans {}
+    dict for {net xs} $places {
+        if {[dict exists $columns $net]} {
+            lappend xs [dict get $columns $net]
+        }
+        lappend spans [list [min {*}$xs] [max {*}$xs] $net]
+    }
+    set ends {}
+    set tracks [dict create]
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span low high net
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] + $gap > $low} {
+            incr index
+        }
+        if {$index == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $index $high
+        }
+        dict set tracks $net [list $index $low $high]
+    }
+    return $tracks
+}
+
+proc bandgap::channel_height {tracks} {
+    variable track_pitch
+    variable track_offset
+    variable channel_end
+    variable group_gap
+    set count 0
+    dict for {net track} $tracks {
+        set count [max $count [+ [lindex $track 0] 1]]
+    }
+    if {$count == 0} {
+        return [grid [/ $group_gap 2.0]]
+    }
+    return [grid [+ $track_offset [* [- $count 1] $track_pitch] $channel_end]]
+}
+
+# pins leave the group edge at y in direction (1 up, -1 down)
+proc bandgap::channel {pins edge direction columns} {
+    variable track_pitch
+    variable track_offset
+    variable track_width
+    variable track_extension
+    variable stub_width
+    variable spans
+    set tracks [assign $pins $columns]
+    set reach [+ [grid [/ $combiner::via_side 2.0]] [grid $combiner::via_extension]]
+    set half [/ [grid $stub_width] 2.0]
+    set overlap [grid 0.1]
+    foreach net [dict keys $tracks] {
+        set y($net) [+ $edge [* $direction [grid [+ $track_offset [* [lindex [dict get $tracks $net] 0] $track_pitch]]]]]
+    }
+    foreach pin $pins {
+        lassign $pin net x from
+        set to $y($net)
+        if {$direction > 0} {
+            rectangle metal1 [- $x $half] [- $from $overlap] [+ $x $half] [+ $to $reach]
+        } else {
+            rectangle metal1 [- $x $half] [- $to $reach] [+ $x $half] [+ $from $overlap]
+        }
+        via $x $to vertical horizontal
+    }
+    set extension [grid $track_extension]
+    set track_half [/ [grid $track_width] 2.0]
+    dict for {net track} $tracks {
+        lassign $track - low high
+        rectangle metal2 [- $low $extension] [- $y($net) $track_half] [+ $high $extension] [+ $y($net) $track_half]
+        if {[dict exists $columns $net]} {
+            via2 [dict get $columns $net] $y($net)
+            dict lappend spans [list $net [dict get $columns $net]] $y($net)
+        }
+    }
+    return [channel_height $tracks]
+}
+
+proc bandgap::shifted {pins dx dy} {
+    return [lmap pin $pins {
+        lassign $pin net x y
+        list $net [+ $x $dx] [+ $y $dy]
+    }]
+}
+
+# STACKS
+# Groups from the bottom up, aligned on their left or right edge at x, each with a channel
+# below and above; returns the top of the stack.
+proc bandgap::stack {groups x side columns} {
+    set cursor 0
+    foreach group $groups {
+        lassign [dict get $group area] left bottom right top
+        set dx [expr {$side eq "right" ? $x - $right : $x - $left}]
+        set below [shifted [dict get $group pins bottom] $dx 0]
+        set dy [- [+ $cursor [channel_height [assign $below $columns]]] $bottom]
+        place [dict get $group cell] {0 0} [list $dx $dy]
+        channel [shifted $below 0 $dy] [+ $bottom $dy] -1 $columns
+        set cursor [+ $top $dy [channel [shifted [dict get $group pins top] $dx $dy] [+ $top $dy] 1 $columns]]
+    }
+    return $cursor
+}
+
+# Nets of each stack that need a column: on more than one channel, in both stacks, or a port.
+proc bandgap::column_nets {stacks ports} {
+    foreach {side groups} $stacks {
+        set channels($side) [dict create]
+        foreach group $groups {
+            foreach edge {top bottom} {
+                foreach net [lsort -unique [lmap pin [dict get $group pins $edge] {lindex $pin 0}]] {
+                    dict incr channels($side) $net
+                }
+            }
+        }
+    }
+    set found [dict create]
+    foreach {side groups} $stacks {
+        set other [expr {$side eq "left" ? "right" : "left"}]
+        dict for {net count} $channels($side) {
+            if {$count > 1 || [dict exists $channels($other) $net] || $net in $ports} {
+                dict lappend found $side $net
+            }
+        }
+    }
+    return $found
+}
+
+# COLUMNS
+proc bandgap::columns {x nets} {
+    variable column_pitch
+    set found [dict create]
+    foreach net [lsort $nets] {
+        dict set found $net $x
+        set x [+ $x [grid $column_pitch]]
+    }
+    return $found
+}
+
+# Metal3 columns over their vias, and a metal4 bridge below the stacks for each net in both buses.
+proc bandgap::draw_columns {left right floor} {
+    variable spans
+    variable column_width
+    variable bridge_pitch
+    set y $floor
+    foreach net [lsort [dict keys $left]] {
+        if {[dict exists $right $net]} {
+            set y [- $y [grid $bridge_pitch]]
+            set from [dict get $left $net]
+            set to [dict get $right $net]
+            foreach x [list $from $to] {
+                via3 $x $y
+                dict lappend spans [list $net $x] $y
+            }
+            set half [grid 0.165]
+            rectangle metal4 [- $from $half] [- $y $half] [+ $to $half] [+ $y $half]
+        }
+    }
+    # a column with one via is still long enough for the metal3 area rule
+    set half [/ [grid $column_width] 2.0]
+    set reach [grid 0.4]
+    set areas [dict create]
+    dict for {key ys} $spans {
+        lassign $key net x
+        set area [list [- $x $half] [- [min {*}$ys] $reach] [+ $x $half] [+ [max {*}$ys] $reach]]
+        rectangle metal3 {*}$area
+        dict set areas $net $area
+    }
+    return $areas
+}
