@@ -99,7 +99,7 @@ proc bandgap::mirror_row {sizes} {
     set gates [concat vdd [repeat 8 pbias] vdd]
     set tail [dict get $sizes amplifier tail]
     return [mos_row bandgap_mirror p [list [island $mirror $nets $gates] \
-        [island $tail {vdd vdd cs cs} {vdd pbias cs}]]]
+        [island $tail {vdd cs} {pbias}]]]
 }
 
 # PAIR ROW
@@ -126,14 +126,19 @@ proc bandgap::second_row {sizes name} {
 }
 
 # START-UP
-proc bandgap::startup_p_row {sizes} {
-    variable inverter_p
+# The two long devices make a row of their own, and so does the delay capacitor.
+proc bandgap::startup_long_row {sizes} {
     set startup [dict get $sizes startup]
     if {[dict get $startup tail] ne [dict get $startup injector]} {
         error "the start-up tail and the injector share one island, so they must be of one size"
     }
+    return [mos_row bandgap_startup_long p [list [island [dict get $startup tail] {cst vdd g1} {vss actb}]]]
+}
+
+proc bandgap::startup_p_row {sizes} {
+    variable inverter_p
+    set startup [dict get $sizes startup]
     return [mos_row bandgap_startup_p p [list \
-        [island [dict get $startup tail] {cst vdd g1} {vss actb}] \
         [island [dict get $startup pair] {sd cst so} {tr ta}] \
         [island $inverter_p {act vdd actb} {so act}] \
         [island $inverter_p {hold vdd} {d}] \
@@ -153,14 +158,18 @@ proc bandgap::startup_n_row {sizes} {
         [island [dict get $startup load] {sd vss so h so vss} [repeat 5 sd]] \
         [island $switch {h vss d} {act act}] \
         [island $inverter_n {act vss actb} {so act}] \
-        [island $inverter_n {hold vss} {d}] \
-        [island [dict get $startup delay_cap] {vss vss} {d}]]]
+        [island $inverter_n {hold vss} {d}]]]
+}
+
+proc bandgap::delay_row {sizes} {
+    return [mos_row bandgap_delay n [list [island [dict get $sizes startup delay_cap] {vss vss} {d}]]]
 }
 
 # CELL
 proc bandgap::draw {sizes} {
     variable ports
-    variable bus_gap
+    variable column_inset
+    variable stack_gap
     units internal
     snap internal
     drc off
@@ -168,33 +177,34 @@ proc bandgap::draw {sizes} {
     if {[dict get $sizes core ratio] != 8} {
         error "the PNP array is drawn for a ratio of 8"
     }
+    # core on the left, amplifier and mirror on the right, start-up across the top of both
     set left [list \
         [pnp_array bandgap_pnp [dict get $sizes core pnp] va eb] \
         [core_resistors $sizes] \
         [reference_resistors $sizes] \
-        [startup_n_row $sizes]]
+        [startup_n_row $sizes] \
+        [startup_long_row $sizes]]
     set right [list \
         [second_row $sizes bandgap_second_a] \
         [second_row $sizes bandgap_second_b] \
         [load_row $sizes] \
         [pair_row $sizes] \
         [mirror_row $sizes] \
-        [startup_p_row $sizes]]
+        [startup_p_row $sizes] \
+        [delay_row $sizes]]
 
     # BUS
     set nets [column_nets [list left $left right $right] $ports]
-    set x [grid $bus_gap]
-    set left_columns [columns $x [dict get $nets left]]
-    set x [+ $x [* [llength [dict get $nets left]] [grid $bandgap::column_pitch]] [grid $bus_gap]]
-    set right_columns [columns $x [dict get $nets right]]
-    set x [+ $x [* [- [llength [dict get $nets right]] 1] [grid $bandgap::column_pitch]] [grid $bus_gap]]
+    set left_columns [columns [- [grid $column_inset]] -1 [dict get $nets left]]
+    set x [grid $stack_gap]
+    set right_columns [columns [+ $x [grid $column_inset]] 1 [dict get $nets right]]
 
     # STACKS
     load bandgap
     box values 0 0 0 0
     stack $left 0 right $left_columns
     stack $right $x left $right_columns
-    set areas [draw_columns $left_columns $right_columns [- [grid $bandgap::group_gap]]]
+    set areas [draw_columns $left_columns $right_columns]
 
     # PORTS
     set index 0

@@ -224,6 +224,8 @@ proc bandgap::pnp_array {name model unit outer} {
     set instance [sky130::sky130_fd_pr__${model}_draw $parameters]
     select clear
     flatten -doinplace $instance
+    box values {*}$combiner::everywhere
+    erase labels
 
     set wire [grid 0.28]
     for {set i 0} {$i < 3} {incr i} {

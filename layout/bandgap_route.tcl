@@ -1,6 +1,6 @@
 namespace eval bandgap {
     # TRACKS
-    variable track_pitch 0.6     ;# metal2 tracks of a channel
+    variable track_pitch 0.5     ;# metal2 tracks of a channel
     variable track_offset 0.6    ;# group edge to its first track
     variable track_width 0.28
     variable track_extension 0.23 ;# metal2 past the last via, enough for via2
@@ -9,10 +9,13 @@ namespace eval bandgap {
     variable group_gap 2.0       ;# groups with no channel between them
 
     # BUS
+    # Each stack has its columns over its own inner edge, so that no track of one stack runs
+    # into the other; nets of both stacks are bridged in metal4.
     variable column_pitch 0.8    ;# metal3 columns
     variable column_width 0.38
-    variable bus_gap 1.5         ;# stack to its bus
-    variable bridge_pitch 1.0    ;# metal4 between the two buses
+    variable column_inset 1.0    ;# stack edge to its first column
+    variable stack_gap 2.0       ;# between the two stacks
+    variable bridge_pitch 1.0
 
     variable spans [dict create]
 }
@@ -140,6 +143,8 @@ proc bandgap::stack {groups x side columns} {
         place [dict get $group cell] {0 0} [list $dx $dy]
         channel [shifted $below 0 $dy] [+ $bottom $dy] -1 $columns
         set cursor [+ $top $dy [channel [shifted [dict get $group pins top] $dx $dy] [+ $top $dy] 1 $columns]]
+        puts [format "group %-28s %7.2f x %6.2f um, top at %7.2f um" [dict get $group cell] \
+            [magic::i2u [- $right $left]] [magic::i2u [- $top $bottom]] [magic::i2u $cursor]]
     }
     return $cursor
 }
@@ -169,35 +174,52 @@ proc bandgap::column_nets {stacks ports} {
 }
 
 # COLUMNS
-proc bandgap::columns {x nets} {
+# columns from x on, one pitch apart in direction (1 right, -1 left)
+proc bandgap::columns {x direction nets} {
     variable column_pitch
     set found [dict create]
     foreach net [lsort $nets] {
         dict set found $net $x
-        set x [+ $x [grid $column_pitch]]
+        set x [+ $x [* $direction [grid $column_pitch]]]
     }
     return $found
 }
 
-# Metal3 columns over their vias, and a metal4 bridge below the stacks for each net in both buses.
-proc bandgap::draw_columns {left right floor} {
+proc bandgap::clear_of {y others pitch} {
+    foreach other $others {
+        if {abs($other - $y) < $pitch} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Metal3 columns over their vias. A net in both buses gets a metal4 bridge where its two columns
+# overlap, clear of the other bridges.
+proc bandgap::draw_columns {left right} {
     variable spans
     variable column_width
     variable bridge_pitch
-    set y $floor
+    set pitch [grid $bridge_pitch]
+    set bridges {}
     foreach net [lsort [dict keys $left]] {
-        if {[dict exists $right $net]} {
-            set y [- $y [grid $bridge_pitch]]
-            set from [dict get $left $net]
-            set to [dict get $right $net]
-            foreach x [list $from $to] {
-                via3 $x $y
-                dict lappend spans [list $net $x] $y
-            }
-            set half [grid 0.165]
-            rectangle metal4 [- $from $half] [- $y $half] [+ $to $half] [+ $y $half]
+        if {![dict exists $right $net]} continue
+        set from [dict get $left $net]
+        set to [dict get $right $net]
+        set low [max [min {*}[dict get $spans [list $net $from]]] [min {*}[dict get $spans [list $net $to]]]]
+        set y $low
+        while {![clear_of $y $bridges $pitch]} {
+            set y [+ $y $pitch]
         }
+        lappend bridges $y
+        foreach x [list $from $to] {
+            via3 $x $y
+            dict lappend spans [list $net $x] $y
+        }
+        set half [grid 0.165]
+        rectangle metal4 [- $from $half] [- $y $half] [+ $to $half] [+ $y $half]
     }
+
     # a column with one via is still long enough for the metal3 area rule
     set half [/ [grid $column_width] 2.0]
     set reach [grid 0.4]
