@@ -17,9 +17,9 @@ namespace eval bandgap {
 proc bandgap::string_units {nodes} {
     set units {}
     for {set i 0} {$i < [llength $nodes] - 1} {incr i} {
-        set a [lindex $nodes $i]
-        set b [lindex $nodes [+ $i 1]]
-        lappend units [expr {$i % 2 ? [list $a $b] : [list $b $a]}]
+        set near [lindex $nodes $i]
+        set far [lindex $nodes [+ $i 1]]
+        lappend units [expr {$i % 2 ? [list $near $far] : [list $far $near]}]
     }
     return $units
 }
@@ -37,11 +37,11 @@ proc bandgap::island {device nets gates} {
 }
 
 proc bandgap::repeat {count args} {
-    set list {}
+    set items {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend list {*}$args
+        lappend items {*}$args
     }
-    return $list
+    return $items
 }
 
 # CORE RESISTORS
@@ -50,16 +50,16 @@ proc bandgap::core_resistors {sizes} {
     set core [dict get $sizes core]
     set top [dict get $core r0_top]
     set bottom [dict get $core r0_bottom]
-    set a [string_units [concat [nodes va ra $top ta] [lrange [nodes ta rb $bottom vss] 1 end]]]
-    set c [string_units [concat [nodes vb rc $top tb] [lrange [nodes tb rd $bottom vss] 1 end]]]
-    set half [/ [llength $a] 2]
+    set first [string_units [concat [nodes va ra $top ta] [lrange [nodes ta rb $bottom vss] 1 end]]]
+    set second [string_units [concat [nodes vb rc $top tb] [lrange [nodes tb rd $bottom vss] 1 end]]]
+    set half [/ [llength $first] 2]
     set units [list {vss vss}]
     for {set i 0} {$i < $half} {incr i} {
-        lappend units [lindex $a $i] [lindex $c $i]
+        lappend units [lindex $first $i] [lindex $second $i]
     }
     lappend units {*}[string_units [nodes vb rp [dict get $core r1] eb]]
-    for {set i $half} {$i < [llength $a]} {incr i} {
-        lappend units [lindex $c $i] [lindex $a $i]
+    for {set i $half} {$i < [llength $first]} {incr i} {
+        lappend units [lindex $second $i] [lindex $first $i]
     }
     lappend units {vss vss}
     set resistors [dict get $sizes resistors]
@@ -120,6 +120,9 @@ proc bandgap::load_row {sizes} {
 proc bandgap::second_row {sizes name} {
     set second [dict get $sizes amplifier second]
     set count [/ [dict get $second fingers] 2]
+    if {[dict get $second fingers] % 4} {
+        error "the second stage is drawn in two rows of drain pairs, so its fingers must be a multiple of 4"
+    }
     set nets [concat vss [repeat [/ $count 2] vss pbias] vss vss]
     set gates [concat vss [repeat $count g1] vss]
     return [mos_row $name n [list [island $second $nets $gates]]]

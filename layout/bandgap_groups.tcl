@@ -44,19 +44,20 @@ proc bandgap::toml_value {text} {
 
 # HELPERS
 proc bandgap::bounds {layers} {
-    set found {}
+    set lefts {}
+    set bottoms {}
+    set rights {}
+    set tops {}
     foreach layer $layers {
-        set area [extent $layer]
-        if {[lindex $area 2] - [lindex $area 0] <= 1} continue
-        if {$found eq {}} {
-            set found $area
-        } else {
-            lassign $found left bottom right top
-            lassign $area l b r t
-            set found [list [min $left $l] [min $bottom $b] [max $right $r] [max $top $t]]
+        lassign [extent $layer] left bottom right top
+        if {$right - $left > 1} {
+            lappend lefts $left
+            lappend bottoms $bottom
+            lappend rights $right
+            lappend tops $top
         }
     }
-    return $found
+    return [list [min {*}$lefts] [min {*}$bottoms] [max {*}$rights] [max {*}$tops]]
 }
 
 proc bandgap::wire {from to width} {
@@ -124,8 +125,9 @@ proc bandgap::finger {model w l} {
     set y [/ [+ $bottom $top] 2.0]
     lassign [extent polycont] - gate_bottom - gate_top
     set column_bottom [lindex [extent metal1] 1]
+    set overhang [- [lindex [extent [string index $model 0]diff] 2] $x_right]
     set info [dict create cell $name pitch [- $x_right $x_left] origin [list $x_left $y] \
-        gate [- [/ [+ $gate_bottom $gate_top] 2.0] $y] bottom [- $column_bottom $y]]
+        gate [- [/ [+ $gate_bottom $gate_top] 2.0] $y] bottom [- $column_bottom $y] overhang $overhang]
     dict set fingers $name $info
     return $info
 }
@@ -153,6 +155,9 @@ proc bandgap::mos_row {name kind islands} {
         lassign $island model w l nets gates
         set finger [finger $model $w $l]
         set pitch [dict get $finger pitch]
+        if {$x != 0} {
+            set x [+ $x [dict get $finger overhang]]
+        }
         for {set i 0} {$i < [llength $gates]} {incr i} {
             set left [+ $x [* $i $pitch]]
             place [dict get $finger cell] [dict get $finger origin] [list $left 0]
@@ -164,7 +169,7 @@ proc bandgap::mos_row {name kind islands} {
         for {set i 0} {$i < [llength $nets]} {incr i} {
             lappend bottom [list [lindex $nets $i] [+ $x [* $i $pitch]] [dict get $finger bottom]]
         }
-        set x [+ $x [* [llength $gates] $pitch] [grid $island_gap] [grid 0.29]]
+        set x [+ $x [* [llength $gates] $pitch] [dict get $finger overhang] [grid $island_gap]]
     }
 
     set devices [bounds {pdiff ndiff pdiffc ndiffc poly polycont locali metal1}]
@@ -227,14 +232,14 @@ proc bandgap::pnp_array {name model unit outer} {
     box values {*}$combiner::everywhere
     erase labels
 
-    set wire [grid 0.28]
+    set width [grid 0.28]
     for {set i 0} {$i < 3} {incr i} {
         for {set j 0} {$j < 3} {incr j} {
-            set cell [list [* $i $pitch] [* $j $pitch] [+ [* $i $pitch] $pitch] [+ [* $j $pitch] $pitch]]
-            set emitter($i,$j) [center [extent pdiff $cell]]
+            set window [list [* $i $pitch] [* $j $pitch] [+ [* $i $pitch] $pitch] [+ [* $j $pitch] $pitch]]
+            set emitter($i,$j) [center [extent pdiff $window]]
 
             # base ring to collector ring, on the left side of each device
-            lassign [extent nsd $cell] base_left base_bottom - base_top
+            lassign [extent nsd $window] base_left base_bottom - base_top
             set middle [/ [+ $base_bottom $base_top] 2.0]
             rectangle locali [- $base_left [grid 0.4]] [- $middle [grid 0.35]] \
                 [+ $base_left [grid 0.1]] [+ $middle [grid 0.35]]
@@ -259,14 +264,14 @@ proc bandgap::pnp_array {name model unit outer} {
 
     # emitter wiring: outer devices on a ring open above the unit device, which leaves on its right
     set exit [+ $ring_top [grid 0.8]]
-    wire $emitter(0,0) $emitter(2,0) $wire
-    wire $emitter(0,0) [list [lindex $emitter(0,0) 0] $exit] $wire
-    wire $emitter(0,2) $emitter(1,2) $wire
-    wire $emitter(2,0) $emitter(2,2) $wire
+    wire $emitter(0,0) $emitter(2,0) $width
+    wire $emitter(0,0) [list [lindex $emitter(0,0) 0] $exit] $width
+    wire $emitter(0,2) $emitter(1,2) $width
+    wire $emitter(2,0) $emitter(2,2) $width
     lassign $emitter(1,1) x y
     set unit_x [+ $x [/ $pitch 2.0]]
-    wire $emitter(1,1) [list $unit_x $y] $wire
-    wire [list $unit_x $y] [list $unit_x $exit] $wire
+    wire $emitter(1,1) [list $unit_x $y] $width
+    wire [list $unit_x $y] [list $unit_x $exit] $width
     set top {}
     foreach {net x} [list $outer [lindex $emitter(0,0) 0] $unit $unit_x] {
         via $x $exit vertical horizontal

@@ -45,17 +45,17 @@ proc bandgap::assign {pins columns} {
         lassign $pin net x
         dict lappend places $net $x
     }
-    set spans {}
+    set intervals {}
     dict for {net xs} $places {
         if {[dict exists $columns $net]} {
             lappend xs [dict get $columns $net]
         }
-        lappend spans [list [min {*}$xs] [max {*}$xs] $net]
+        lappend intervals [list [min {*}$xs] [max {*}$xs] $net]
     }
     set ends {}
     set tracks [dict create]
-    foreach span [lsort -real -index 0 $spans] {
-        lassign $span low high net
+    foreach interval [lsort -real -index 0 $intervals] {
+        lassign $interval low high net
         set index 0
         while {$index < [llength $ends] && [lindex $ends $index] + $gap > $low} {
             incr index
