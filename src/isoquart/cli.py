@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import schematic, sizes
+from . import bandgap_schematic, schematic, sizes
 from .equations import DesignError
 from .fits import FitError
 from .kit import KitError
@@ -19,7 +19,9 @@ NETLIST = "build/netlist/multiplier_core.spice"
 
 
 def _schematic(args):
-    stale = schematic.write(sizes.load(args.sizes), args.folder, check=args.check, source=args.sizes)
+    design, bandgap = sizes.load(args.sizes), bandgap_schematic.load(args.bandgap)
+    stale = schematic.write(design, args.folder, check=args.check, source=args.sizes)
+    stale += bandgap_schematic.write(bandgap, args.folder, check=args.check, source=args.bandgap)
     for path in stale:
         print(f"{'stale' if args.check else 'wrote'} {path}")
     return 1 if args.check and stale else 0
@@ -104,9 +106,40 @@ def _design(args):
     return dataclasses.replace(design, k_target=args.k)
 
 
+def _predict_bandgap(args):
+    from . import bandgap, equations
+
+    stray = [option for option, value in (("--rst", args.rst), ("--check", args.check), ("--k", args.k)) if value]
+    if stray:
+        print(f"isoquart: --bandgap takes no {', '.join(stray)}", file=sys.stderr)
+        return 2
+    cell = bandgap.design(args.bandgap_sizes)
+    if args.grid:
+        if args.vdd is not None or args.temp is not None:
+            print("isoquart: --grid runs every supply and temperature of the grid; leave out --vdd and --temp",
+                  file=sys.stderr)
+            return 2
+        points = bandgap.grid(args.limits)
+        if args.corner:
+            chosen = equations.corner(args.limits, args.corner)
+            points = [p for p in points if (p.process, p.passives) == (chosen.process, chosen.passives)]
+        rows = [(point, bandgap.build(cell, point, args.fits).figures()) for point in points]
+        worst = bandgap.worst(rows)
+        missed = bandgap.misses(rows)
+        print(bandgap.table(rows, worst))
+        print(f"predict: {len(rows)} points, {len(missed)} negative headrooms (marked !), worst {worst[1]} "
+              f"{worst[2]:+.3f} V at {worst[0]}")
+        return 1 if missed else 0
+    point = equations.at(equations.corner(args.limits, args.corner or "tt"), args.vdd, args.temp)
+    print(bandgap.text(point, bandgap.build(cell, point, args.fits).figures()))
+    return 0
+
+
 def _predict(args):
     from . import equations, predict
 
+    if args.bandgap:
+        return _predict_bandgap(args)
     design_targets, derate = _targets(args)
     if args.grid:
         if args.vdd is not None or args.temp is not None:
@@ -269,9 +302,10 @@ def parser():
                                   "multiplier, trusted from 1.62 to 1.98 V and -40 to 125 C.")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
-    command = commands.add_parser("schematic", help="write design/sizes.toml into the xschem schematics",
-                                  formatter_class=formatter)
+    command = commands.add_parser("schematic", help="write design/sizes.toml and design/bandgap.toml into the "
+                                  "xschem schematics", formatter_class=formatter)
     command.add_argument("--sizes", default="design/sizes.toml", help="the sizes")
+    command.add_argument("--bandgap", default=bandgap_schematic.SOURCE, help="the sizes of the bandgap")
     command.add_argument("--folder", default="xschem", help="the schematics")
     command.add_argument("--check", action="store_true", help="change nothing, fail if a schematic is stale")
     command.set_defaults(run=_schematic)
@@ -310,6 +344,11 @@ def parser():
     command.add_argument("--check", action="store_true",
                          help="with --grid, fail if a point misses a limit or holds a margin by less than required")
     command.add_argument("--k", type=float, help="K target in 1/V in place of the sizes' own")
+    command.add_argument("--bandgap", action="store_true",
+                         help="the bandgap cell instead of the core (default corner tt); with --grid, every process "
+                              "and res and cap corner at 1.62 and 1.98 V and -40, 27 and 125 C, failing on a "
+                              "negative headroom")
+    command.add_argument("--bandgap-sizes", default="design/bandgap.toml", help="the sizes of the bandgap cell")
     _design_options(command)
     command.set_defaults(run=_predict)
 
@@ -340,6 +379,19 @@ def parser():
     _design_options(command)
     command.set_defaults(run=_k_check)
 
+    command = commands.add_parser("bandgap-check", help="the bandgap bench over the corners, and its start-up "
+                                  "with the amplifier's offset", formatter_class=formatter)
+    command.add_argument("--netlist", default="build/netlist/bandgap.spice", help="the bandgap netlist")
+    command.add_argument("--offset-mv", type=float,
+                         help="the amplifier's 3 sigma offset, applied in both signs at the cold corners; default: "
+                              "the tool's largest at those corners")
+    command.add_argument("--limits", default=LIMITS, help="the locked specification, for its corners")
+    command.add_argument("--runs", default="build/bandgap-check", help="run folders")
+    command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
+    command.add_argument("--samples", type=int, default=0, help="also VR at tt over this many mismatch samples")
+    command.add_argument("--rst", help="also write the tables here")
+    command.set_defaults(run=_bandgap_check)
+
     command = commands.add_parser("fit-report", help="write the fit tables as reStructuredText",
                                   formatter_class=formatter)
     command.add_argument("--fits", default="design/fits", help="the fit tables")
@@ -347,6 +399,36 @@ def parser():
     command.add_argument("--check", action="store_true", help="change nothing, fail if the file is stale")
     command.set_defaults(run=_fit_report)
     return top
+
+
+def _bandgap_check(args):
+    from . import bandgap, bandgapcheck
+
+    if args.offset_mv is None:
+        cell = bandgap.design(bandgap.SIZES)
+        args.offset_mv = max(bandgap.build(cell, point, "design/fits").figures()["amp_offset_3sigma_mv"]
+                             for point in bandgapcheck.cold_corners(args.limits))
+    if args.offset_mv <= 0:
+        raise DesignError("the offset must be a positive 3 sigma figure in mV")
+    if not Path(args.netlist).is_file():
+        raise SweepError(f"{args.netlist}: no netlist (make netlists)")
+    runs = bandgapcheck.run(args.netlist, args.limits, Path(args.runs) / "bench", args.offset_mv, jobs=args.jobs)
+    stucks = bandgapcheck.run_stuck(args.netlist, args.limits, Path(args.runs) / "stuck", args.offset_mv,
+                                    jobs=args.jobs)
+    samples = bandgapcheck.run_samples(args.netlist, args.limits, Path(args.runs) / "samples", args.samples,
+                                       jobs=args.jobs) if args.samples else ()
+    text = bandgapcheck.rst(runs, stucks, args.netlist, args.offset_mv, samples)
+    print(text, end="")
+    if args.rst:
+        Path(args.rst).write_text(text)
+    late = bandgapcheck.offset_misses(runs)
+    lost = bandgapcheck.stuck_misses(stucks, bandgapcheck.typical(runs))
+    for run in late:
+        print(f"miss: start-up at {run.point.name} with {run.offset_mv:+g} mV takes {max(run.settle_us):.2f} us",
+              file=sys.stderr)
+    for stuck in lost:
+        print(f"miss: from the stuck state at {stuck.point.name} VR ends at {stuck.vr:.4f} V", file=sys.stderr)
+    return 1 if late or lost else 0
 
 
 def main(argv=None):
