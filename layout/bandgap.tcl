@@ -5,11 +5,6 @@ source [file join $here bandgap_route.tcl]
 
 namespace eval bandgap {
     variable ports {vdd vss vr vxr vor pbias hold}
-
-    # start-up switches and inverters, which design/bandgap.toml does not size
-    variable switch {model nfet_01v8 w 1.0 l 0.5}
-    variable inverter_p {model pfet_01v8 w 0.42 l 1.0}
-    variable inverter_n {model nfet_01v8 w 0.42 l 1.0}
 }
 
 # HELPERS
@@ -46,11 +41,17 @@ proc bandgap::repeat {count args} {
 
 # CORE RESISTORS
 # The two r0 dividers alternate unit by unit, mirrored about r1 in the centre, between dummies.
+# The va side holds the start-up tap tc; the vb side's node there is internal.
 proc bandgap::core_resistors {sizes} {
     set core [dict get $sizes core]
     set top [dict get $core r0_top]
     set bottom [dict get $core r0_bottom]
-    set first [string_units [concat [nodes va ra $top ta] [lrange [nodes ta rb $bottom vss] 1 end]]]
+    set tap [- $bottom [dict get $core startup_tap]]
+    if {$tap < 1 || $tap >= $bottom} {
+        error "the start-up tap must lie between the amplifier tap and vss"
+    }
+    set lower [lreplace [nodes ta rb $bottom vss] $tap $tap tc]
+    set first [string_units [concat [nodes va ra $top ta] [lrange $lower 1 end]]]
     set second [string_units [concat [nodes vb rc $top tb] [lrange [nodes tb rd $bottom vss] 1 end]]]
     set half [/ [llength $first] 2]
     set units [list {vss vss}]
@@ -87,33 +88,28 @@ proc bandgap::reference_resistors {sizes} {
 }
 
 # MIRROR ROW
-# Mirror devices as two fingers each about their drains, the amplifier's tail beside them.
+# Every W 8 device is one finger, as the schematic has it, because the kit bins its models by
+# finger width. Mirror devices share their sources in pairs, va and vb in the middle, a shorted
+# dummy at each end; the amplifier's tail beside them.
 proc bandgap::mirror_row {sizes} {
     set mirror [dict get $sizes core mirror]
-    dict set mirror w [/ [dict get $mirror w] 2.0]
-    set nets [list vdd vdd]
-    foreach drain {pbias va vb vr} {
-        lappend nets $drain vdd
-    }
-    lappend nets vdd
-    set gates [concat vdd [repeat 8 pbias] vdd]
     set tail [dict get $sizes amplifier tail]
-    return [mos_row bandgap_mirror p [list [island $mirror $nets $gates] \
+    return [mos_row bandgap_mirror p [list \
+        [island $mirror {pbias pbias vdd va} {pbias pbias pbias}] \
+        [island $mirror {vb vdd vr vr} {pbias pbias vr}] \
         [island $tail {vdd cs} {pbias}]]]
 }
 
 # PAIR ROW
-# The input pair in common centroid, a b b a, with shorted dummies at both ends.
+# The input pair shares its source, in its own n-well on cs, with shorted dummies at both ends.
 proc bandgap::pair_row {sizes} {
     set pair [dict get $sizes amplifier pair]
-    dict set pair w [/ [dict get $pair w] 2.0]
-    return [mos_row bandgap_pair p [list [island $pair {da da cs g1 cs da da} {da ta tb tb ta da}]]]
+    return [mos_row bandgap_pair p [list [island $pair {da da cs g1 g1} {da ta tb g1}]] cs]
 }
 
 proc bandgap::load_row {sizes} {
     set load [dict get $sizes amplifier load]
-    dict set load w [/ [dict get $load w] 2.0]
-    return [mos_row bandgap_load n [list [island $load {da da vss g1 vss da da} [repeat 6 da]]]]
+    return [mos_row bandgap_load n [list [island $load {da da vss g1 g1} {da da da g1}]]]
 }
 
 # second stage, half of its fingers in each of two rows
@@ -139,29 +135,36 @@ proc bandgap::startup_long_row {sizes} {
 }
 
 proc bandgap::startup_p_row {sizes} {
-    variable inverter_p
     set startup [dict get $sizes startup]
+    set pull_up [dict get $startup inverter_pull_up]
     return [mos_row bandgap_startup_p p [list \
-        [island [dict get $startup pair] {sd cst so} {tr ta}] \
-        [island $inverter_p {act vdd actb} {so act}] \
-        [island $inverter_p {hold vdd} {d}] \
+        [island [dict get $startup pair] {sd cst so} {tr tc}] \
+        [island $pull_up {act vdd actb} {so act}] \
+        [island $pull_up {hold vdd} {d}] \
         [island [dict get $startup delay_source] {d vdd} {pbias}]]]
 }
 
 proc bandgap::startup_n_row {sizes} {
-    variable switch
-    variable inverter_n
     set startup [dict get $sizes startup]
+    set switch [dict get $startup hysteresis_switch]
+    set reset [dict get $startup delay_reset]
+    set pull_down [dict get $startup inverter_pull_down]
     set output [dict get $startup output_load]
     set hysteresis [dict get $startup hysteresis]
     if {$output != 2 || $hysteresis != 2} {
         error "the start-up load island is drawn for two output and two hysteresis units"
     }
+    # the hysteresis switch and the delay's reset share their source when they are of one size
+    if {$switch eq $reset} {
+        set switches [list [island $switch {h vss d} {act act}]]
+    } else {
+        set switches [list [island $switch {h vss} {act}] [island $reset {vss d} {act}]]
+    }
     return [mos_row bandgap_startup_n n [list \
         [island [dict get $startup load] {sd vss so h so vss} [repeat 5 sd]] \
-        [island $switch {h vss d} {act act}] \
-        [island $inverter_n {act vss actb} {so act}] \
-        [island $inverter_n {hold vss} {d}]]]
+        {*}$switches \
+        [island $pull_down {act vss actb} {so act}] \
+        [island $pull_down {hold vss} {d}]]]
 }
 
 proc bandgap::delay_row {sizes} {
@@ -180,20 +183,20 @@ proc bandgap::draw {sizes} {
     if {[dict get $sizes core ratio] != 8} {
         error "the PNP array is drawn for a ratio of 8"
     }
-    # core on the left, amplifier and mirror on the right, start-up across the top of both
+    # core and start-up on the left, amplifier, mirror and the start-up's delay on the right
     set left [list \
         [pnp_array bandgap_pnp [dict get $sizes core pnp] va eb] \
         [core_resistors $sizes] \
         [reference_resistors $sizes] \
         [startup_n_row $sizes] \
-        [startup_long_row $sizes]]
+        [startup_long_row $sizes] \
+        [startup_p_row $sizes]]
     set right [list \
         [second_row $sizes bandgap_second_a] \
         [second_row $sizes bandgap_second_b] \
         [load_row $sizes] \
         [pair_row $sizes] \
         [mirror_row $sizes] \
-        [startup_p_row $sizes] \
         [delay_row $sizes]]
 
     # BUS

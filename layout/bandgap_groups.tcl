@@ -136,7 +136,8 @@ proc bandgap::finger {model w l} {
 # An island is {model w l nets gates}: nets of the diffusions left to right, gates between them.
 # Fingers of an island share their diffusions; a finger with its gate and both sides on one
 # net is a dummy. Gates leave upwards, diffusions downwards, the ring pins at its lower corners.
-proc bandgap::mos_row {name kind islands} {
+# The ring taps body, by default vdd in a p row and vss in an n row.
+proc bandgap::mos_row {name kind islands {body {}}} {
     variable ring_margin
     variable well_margin
     variable island_gap
@@ -176,8 +177,10 @@ proc bandgap::mos_row {name kind islands} {
     set centre [grow $devices [grid $ring_margin]]
     ring $centre $kind
     lassign $centre left low right high
-    set net [expr {$kind eq "p" ? "vdd" : "vss"}]
-    lappend bottom [ring_pin $net $left $low] [ring_pin $net $right $low]
+    if {$body eq {}} {
+        set body [expr {$kind eq "p" ? "vdd" : "vss"}]
+    }
+    lappend bottom [ring_pin $body $left $low] [ring_pin $body $right $low]
     if {$kind eq "p"} {
         rectangle nwell {*}[grow $centre [grid $well_margin]]
     }
