@@ -89,27 +89,32 @@ proc bandgap::reference_resistors {sizes} {
 
 # MIRROR ROW
 # Every W 8 device is one finger, as the schematic has it, because the kit bins its models by
-# finger width. Mirror devices share their sources in pairs, va and vb in the middle, a shorted
-# dummy at each end; the amplifier's tail beside them.
+# finger width. Dummies share a diffusion on the row's body net only, so that no signal net carries
+# their capacitance. va and vb share their source in the middle of the mirror row.
 proc bandgap::mirror_row {sizes} {
     set mirror [dict get $sizes core mirror]
     set tail [dict get $sizes amplifier tail]
     return [mos_row bandgap_mirror p [list \
-        [island $mirror {pbias pbias vdd va} {pbias pbias pbias}] \
-        [island $mirror {vb vdd vr vr} {pbias pbias vr}] \
+        [island $mirror {vdd vdd pbias} {vdd pbias}] \
+        [island $mirror {va vdd vb} {pbias pbias}] \
+        [island $mirror {vr vdd vdd} {pbias vdd}] \
         [island $tail {vdd cs} {pbias}]]]
 }
 
 # PAIR ROW
-# The input pair shares its source, in its own n-well on cs, with shorted dummies at both ends.
+# The input pair in its own n-well on cs, drains facing each other.
 proc bandgap::pair_row {sizes} {
     set pair [dict get $sizes amplifier pair]
-    return [mos_row bandgap_pair p [list [island $pair {da da cs g1 g1} {da ta tb g1}]] cs]
+    return [mos_row bandgap_pair p [list \
+        [island $pair {cs cs da} {cs ta}] \
+        [island $pair {g1 cs cs} {tb cs}]] cs]
 }
 
 proc bandgap::load_row {sizes} {
     set load [dict get $sizes amplifier load]
-    return [mos_row bandgap_load n [list [island $load {da da vss g1 g1} {da da da g1}]]]
+    return [mos_row bandgap_load n [list \
+        [island $load {vss vss da} {vss da}] \
+        [island $load {g1 vss vss} {da vss}]]]
 }
 
 # second stage, half of its fingers in each of two rows
