@@ -1,0 +1,236 @@
+set here [file dirname [info script]]
+source [file join $here combiner.tcl]
+source [file join $here bandgap_groups.tcl]
+source [file join $here bandgap_route.tcl]
+
+namespace eval bandgap {
+    variable ports {vdd vss vr vxr vor pbias hold}
+}
+
+# HELPERS
+# units of a series string, top net first, turned so that each shares an end with the one before
+proc bandgap::string_units {nodes} {
+    set units {}
+    for {set i 0} {$i < [llength $nodes] - 1} {incr i} {
+        set near [lindex $nodes $i]
+        set far [lindex $nodes [+ $i 1]]
+        lappend units [expr {$i % 2 ? [list $near $far] : [list $far $near]}]
+    }
+    return $units
+}
+
+proc bandgap::nodes {from prefix count to} {
+    set nodes [list $from]
+    for {set i 1} {$i < $count} {incr i} {
+        lappend nodes ${prefix}_$i
+    }
+    return [lappend nodes $to]
+}
+
+proc bandgap::island {device nets gates} {
+    return [list [dict get $device model] [dict get $device w] [dict get $device l] $nets $gates]
+}
+
+proc bandgap::repeat {count args} {
+    set items {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend items {*}$args
+    }
+    return $items
+}
+
+# CORE RESISTORS
+# The two r0 dividers alternate unit by unit, mirrored about r1 in the centre, between dummies.
+# The va side holds the start-up tap tc; the vb side's node there is internal.
+proc bandgap::core_resistors {sizes} {
+    set core [dict get $sizes core]
+    set top [dict get $core r0_top]
+    set bottom [dict get $core r0_bottom]
+    set tap [- $bottom [dict get $core startup_tap]]
+    if {$tap < 1 || $tap >= $bottom} {
+        error "the start-up tap must lie between the amplifier tap and vss"
+    }
+    set lower [lreplace [nodes ta rb $bottom vss] $tap $tap tc]
+    set first [string_units [concat [nodes va ra $top ta] [lrange $lower 1 end]]]
+    set second [string_units [concat [nodes vb rc $top tb] [lrange [nodes tb rd $bottom vss] 1 end]]]
+    set half [/ [llength $first] 2]
+    set units [list {vss vss}]
+    for {set i 0} {$i < $half} {incr i} {
+        lappend units [lindex $first $i] [lindex $second $i]
+    }
+    lappend units {*}[string_units [nodes vb rp [dict get $core r1] eb]]
+    for {set i $half} {$i < [llength $first]} {incr i} {
+        lappend units [lindex $second $i] [lindex $first $i]
+    }
+    lappend units {vss vss}
+    set resistors [dict get $sizes resistors]
+    return [resistor_array bandgap_core_resistors [resistor_model $resistors] \
+        [dict get $resistors width] [dict get $resistors core_length] $units]
+}
+
+proc bandgap::resistor_model {resistors} {
+    return [dict get $resistors model]_[string map {. p} [format %.2f [dict get $resistors width]]]
+}
+
+# REFERENCE RESISTORS
+# One string from vss through vor and vxr up to vr, then the shunt from vxr to vss.
+proc bandgap::reference_resistors {sizes} {
+    set reference [dict get $sizes reference]
+    set string [concat [nodes vss rz [dict get $reference bottom] vor] \
+        [lrange [nodes vor ro [dict get $reference chain] vxr] 1 end] \
+        [lrange [nodes vxr rt [dict get $reference upper] tr] 1 end] \
+        [lrange [nodes tr rn [dict get $reference top] vr] 1 end]]
+    set units [concat [list {vss vss}] [string_units $string] \
+        [string_units [nodes vxr rx [dict get $reference shunt] vss]] [list {vss vss}]]
+    set resistors [dict get $sizes resistors]
+    return [resistor_array bandgap_reference_resistors [resistor_model $resistors] \
+        [dict get $resistors width] [dict get $resistors reference_length] $units]
+}
+
+# MIRROR ROW
+# Every W 8 device is one finger, as the schematic has it, because the kit bins its models by
+# finger width. Dummies share a diffusion on the row's body net only, so that no signal net carries
+# their capacitance. va and vb share their source in the middle of the mirror row.
+proc bandgap::mirror_row {sizes} {
+    set mirror [dict get $sizes core mirror]
+    set tail [dict get $sizes amplifier tail]
+    return [mos_row bandgap_mirror p [list \
+        [island $mirror {vdd vdd pbias} {vdd pbias}] \
+        [island $mirror {va vdd vb} {pbias pbias}] \
+        [island $mirror {vr vdd vdd} {pbias vdd}] \
+        [island $tail {vdd cs} {pbias}]]]
+}
+
+# PAIR ROW
+# The input pair in its own n-well on cs, drains facing each other.
+proc bandgap::pair_row {sizes} {
+    set pair [dict get $sizes amplifier pair]
+    return [mos_row bandgap_pair p [list \
+        [island $pair {cs cs da} {cs ta}] \
+        [island $pair {g1 cs cs} {tb cs}]] cs]
+}
+
+proc bandgap::load_row {sizes} {
+    set load [dict get $sizes amplifier load]
+    return [mos_row bandgap_load n [list \
+        [island $load {vss vss da} {vss da}] \
+        [island $load {g1 vss vss} {da vss}]]]
+}
+
+# second stage, half of its fingers in each of two rows
+proc bandgap::second_row {sizes name} {
+    set second [dict get $sizes amplifier second]
+    set count [/ [dict get $second fingers] 2]
+    if {[dict get $second fingers] % 4} {
+        error "the second stage is drawn in two rows of drain pairs, so its fingers must be a multiple of 4"
+    }
+    set nets [concat vss [repeat [/ $count 2] vss pbias] vss vss]
+    set gates [concat vss [repeat $count g1] vss]
+    return [mos_row $name n [list [island $second $nets $gates]]]
+}
+
+# START-UP
+# The two long devices make a row of their own, and so does the delay capacitor.
+proc bandgap::startup_long_row {sizes} {
+    set startup [dict get $sizes startup]
+    if {[dict get $startup tail] ne [dict get $startup injector]} {
+        error "the start-up tail and the injector share one island, so they must be of one size"
+    }
+    return [mos_row bandgap_startup_long p [list [island [dict get $startup tail] {cst vdd g1} {vss actb}]]]
+}
+
+proc bandgap::startup_p_row {sizes} {
+    set startup [dict get $sizes startup]
+    set pull_up [dict get $startup inverter_pull_up]
+    return [mos_row bandgap_startup_p p [list \
+        [island [dict get $startup pair] {sd cst so} {tr tc}] \
+        [island $pull_up {act vdd actb} {so act}] \
+        [island $pull_up {hold vdd} {d}] \
+        [island [dict get $startup delay_source] {d vdd} {pbias}]]]
+}
+
+proc bandgap::startup_n_row {sizes} {
+    set startup [dict get $sizes startup]
+    set switch [dict get $startup hysteresis_switch]
+    set reset [dict get $startup delay_reset]
+    set pull_down [dict get $startup inverter_pull_down]
+    set output [dict get $startup output_load]
+    set hysteresis [dict get $startup hysteresis]
+    if {$output != 2 || $hysteresis != 2} {
+        error "the start-up load island is drawn for two output and two hysteresis units"
+    }
+    # the hysteresis switch and the delay's reset share their source when they are of one size
+    if {$switch eq $reset} {
+        set switches [list [island $switch {h vss d} {act act}]]
+    } else {
+        set switches [list [island $switch {h vss} {act}] [island $reset {vss d} {act}]]
+    }
+    return [mos_row bandgap_startup_n n [list \
+        [island [dict get $startup load] {sd vss so h so vss} [repeat 5 sd]] \
+        {*}$switches \
+        [island $pull_down {act vss actb} {so act}] \
+        [island $pull_down {hold vss} {d}]]]
+}
+
+proc bandgap::delay_row {sizes} {
+    return [mos_row bandgap_delay n [list [island [dict get $sizes startup delay_cap] {vss vss} {d}]]]
+}
+
+# CELL
+proc bandgap::draw {sizes} {
+    variable ports
+    variable column_inset
+    variable stack_gap
+    units internal
+    snap internal
+    drc off
+
+    if {[dict get $sizes core ratio] != 8} {
+        error "the PNP array is drawn for a ratio of 8"
+    }
+    # core and start-up on the left, amplifier, mirror and the start-up's delay on the right
+    set left [list \
+        [pnp_array bandgap_pnp [dict get $sizes core pnp] va eb] \
+        [core_resistors $sizes] \
+        [reference_resistors $sizes] \
+        [startup_n_row $sizes] \
+        [startup_long_row $sizes] \
+        [startup_p_row $sizes]]
+    set right [list \
+        [second_row $sizes bandgap_second_a] \
+        [second_row $sizes bandgap_second_b] \
+        [load_row $sizes] \
+        [pair_row $sizes] \
+        [mirror_row $sizes] \
+        [delay_row $sizes]]
+
+    # BUS
+    set nets [column_nets [list left $left right $right] $ports]
+    set left_columns [columns [- [grid $column_inset]] -1 [dict get $nets left]]
+    set x [grid $stack_gap]
+    set right_columns [columns [+ $x [grid $column_inset]] 1 [dict get $nets right]]
+
+    # STACKS
+    load bandgap
+    box values 0 0 0 0
+    stack $left 0 right $left_columns
+    stack $right $x left $right_columns
+    set areas [draw_columns $left_columns $right_columns]
+
+    # PORTS
+    set index 0
+    foreach port $ports {
+        pin $port [incr index] metal3 [dict get $areas $port]
+    }
+
+    foreach group [concat $left $right] {
+        cellname delete [dict get $group cell]
+    }
+    foreach name [dict keys $bandgap::fingers] {
+        cellname delete $name
+    }
+}
+
+bandgap::draw [bandgap::read_toml [file join $here .. design bandgap.toml]]
+gds write bandgap
+quit -noprompt
