@@ -6,7 +6,7 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 .control
 * RAMP OF 1 US
-tran 20n 41u
+tran 20n 41u uic
 let last = length(v(vr)) - 1
 let final = v(vr)[last]
 let index = vector(length(v(vr)))
@@ -30,7 +30,7 @@ echo "settle_us = $&settle_1u"
 * RAMP OF 100 US
 alterparam ramp=100u
 reset
-tran 50n 140u
+tran 50n 140u uic
 let last = length(v(vr)) - 1
 let final = v(vr)[last]
 let index = vector(length(v(vr)))

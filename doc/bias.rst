@@ -1,9 +1,6 @@
 Bias cell
 =========
 
-The bias cell is not built yet, and this note gives the requirements that
-it must meet when it is.
-
 The bias cell sets vcm, the input common mode of the core, and through it
 the multiplication constant K. A low-voltage bandgap of two vertical PNPs
 gives the voltage VR. Resistor ratios of VR give the fixed differential
@@ -18,9 +15,13 @@ cancels in the ratios and the PNP holds VR over temperature. The headroom
 clamp and the start-up keep the loop on the rising side of K(vcm), the only
 side on which it is stable. The loop follows *Quarter-square multiplier and
 the isoquart sizing tool* (section Gain servo and PNP reference), with the
-rules of the second reading in *Design review findings*. The replica is its
-own cell (replica), but it is designed with the bias and its requirements
-are given here.
+rules of the second reading in *Design review findings*.
+
+The bandgap with its start-up and the references is built (cell bandgap,
+below), laid out and signed off on its own rows. The replica has its
+schematic. The error amplifier, the headroom clamp, the loop capacitor and
+the chopping are not designed yet, and the sections on them give the
+requirements that they must meet.
 
 Connections
 -----------
@@ -49,52 +50,191 @@ Connections
      - input
      - Watched by the headroom clamp.
 
-Bandgap and references
-----------------------
+Bandgap
+-------
 
-- The bandgap uses two pnp_05v5_W3p40L3p40 devices in the area ratio 1 to
-  8, with collectors and bases on vss. In the layout the eight outer PNPs
-  surround the unit one inside the cell's own guard ring.
-- The bandgap is amplifier based. A self-biased delta VEB cell needs about
-  2.3 V at ss and -40 C and cannot be used.
-- The amplifier's input pair is nfet_01v8_lvt, or pfet_01v8_lvt fed through
-  matched dividers. The pfet_01v8 threshold reaches 1.13 V at ss and -40 C,
-  against a VEB of 0.84 V, and rules that device out.
-- vxr and vyr sit at the 200 mV full scale of the ports. For the K of 0.20
-  per volt that the sizing chose (the sizing note) this puts vor at 8 mV,
-  where the 0.75 per volt of the starting point put it near 30 mV.
-- The tool checks the headroom of the bandgap amplifier and of the start-up
-  at 1.62 V at both -40 C and 125 C.
+The bandgap is a current-mode low-voltage bandgap. Three equal pfet_01v8
+mirrors (W 8 um, L 4 um) fed from pbias drive node va, node vb and the
+reference string. Node va carries one pnp_05v5_W3p40L3p40 and a divider r0
+to vss. Node vb carries r1 in series with eight PNPs in parallel and an
+equal divider r0. Collectors and bases are on vss. The amplifier forces the
+taps ta and tb, 0.6 of va and vb, to be equal, so each mirror carries ::
+
+    I = va / r0 + dVEB / r1
+
+and the string turns that current into VR. Every resistor is a unit of
+res_xhigh_po 0.69 um wide, so r0 / r1 and the string's ratios hold at every
+res corner. The dividers make 20 units of 5 um each (r0 = 8 + 12), r1 is 2
+units of 5 um, and the string uses units of 8.77 um. The ratio of r0 to r1
+(10) nulls VR's slope at 27 C.
+
+The amplifier's input pair is pfet_01v8_lvt (W 8 um, L 8 um) with its
+n-well on its common source cs, because the body effect of a well on vdd
+took 90 to 180 mV of the tail's headroom at 1.62 V. Its load is an
+nfet_01v8_lvt mirror (W 8 um, L 4 um), and a second stage of 16 such
+fingers pulls pbias, so the amplifier's output needs no swing near vdd. The
+tail is a pfet_01v8 (W 1 um, L 4 um) on pbias, at one eighth of a mirror's
+current. The second stage runs at the current density of the mirror load,
+so the first stage sits at its balanced output at every corner. Its gate
+capacitance sets the loop's dominant pole at g1.
+
+.. list-table:: Bandgap at tt, 1.8 V and 27 C (schematic)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - quantity
+     - ngspice
+     - tool
+   * - VR
+     - {vr_sim} V
+     - {vr_tool} V
+   * - vxr
+     - {vxr_sim} V
+     - {vxr_tool} V
+   * - vor
+     - {vor_sim} mV
+     - {vor_tool} mV
+   * - supply current of the cell
+     - {idd_sim} uA
+     - (one mirror: {mirror_tool} uA)
+   * - amplifier's input offset, 3 sigma
+     - {offset_mc}
+     - {offset_tool} mV
+
+The ngspice column comes from `isoquart bandgap-check` on the schematic
+netlist (doc/bandgap_check.rst). The tool column is `isoquart predict
+--bandgap` at tt.
+
+References
+----------
+
+The string from vr to vss holds one unit from vr to the start-up tap tr,
+four from tr to vxr, two from vxr to vss, and a chain of 24 units from vxr
+to vor with one from vor to vss. vxr is 0.2700 of VR and vor is vxr / 25,
+so the loop's target is ::
+
+    K = vor / vxr^2 = 1 / (25 vxr)
+
+which gives {k_tt} per volt at tt against the 0.20 per volt that the sizing
+chose (the sizing note). vxr serves both the x and the y reference, because
+the sizing sets both full scales to 200 mV. The string is also the load of
+the third mirror, so the references cost no current of their own. The
+cell's supply current is {idd_low} to {idd_high} uA over the grid, which
+leaves the rest of the bias's 60 uA to the error amplifier, the clamp and
+the chop clock.
+
+Start-up
+--------
+
+The start-up compares tr, 0.854 of VR, with tc, 0.55 of va (11 of the 20
+units of the va divider), on a pfet_01v8_lvt pair (W 2 um, L 4 um) fed by
+an always-on pfet_01v8 (W 0.42 um, L 20 um) with its gate on vss. Its
+nfet_01v8 mirror load is 2 to 1 toward the output, so equal inputs read as
+not started, and the zero-current state starts. While the start-up is
+active, two more load units raise its release threshold (hysteresis), and a
+long pfet_01v8 (W 0.42 um, L 20 um) feeds the amplifier's output g1, which
+turns the second stage on.
+
+- **PNPs conduct before release.** With the PNPs off, both branches carry
+  their current in r0 alone, so va = I r0 and tr = 0.513 va, under tc. Once
+  the PNPs conduct, I r0 exceeds va by the PTAT share, and tr rises over tc.
+  The comparison is one of current against va, so it does not depend on
+  VEB, which moves from 0.84 V at -40 C to 0.51 V at 125 C.
+- **Hold.** hold stays high while the start-up is active and for a delay
+  after it releases: a pfet_01v8 (W 0.42 um, L 12 um) on pbias charges an
+  nfet_01v8 capacitor (W 14 um, L 14 um), which the active start-up
+  discharges. The gain loop will hold vcm low while hold is high.
+- **Offset.** The amplifier's offset moves VR by about 1.2 % per mV. At the
+  cold corners with the tool's 3 sigma offset of {offset_cold} mV in the
+  unhelpful sign, VR falls to about 0.62 V, and tr still clears tc by
+  about 100 mV. An earlier start-up that compared tr with ta (0.6 of va)
+  kept only about 50 mV there and re-triggered at ff_cold_high, 1.98 V,
+  from about 9 mV of offset on, in a relaxation with the loop.
+
+Bandgap figures
+---------------
+
+.. list-table:: Bandgap over the grid
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - schematic (isoquart bandgap-check)
+     - extracted (signoff run)
+   * - VR from its tt value, every corner and 1.62 and 1.98 V, -40 and 125 C
+     - {vr_spread_sch}
+     - {vr_spread_ext}
+   * - settling of VR within 1 %, vdd ramps of 1 us and 100 us
+     - {settle_sch}
+     - {settle_ext}
+   * - VR when hold falls, share of its final value
+     - {release_sch}
+     - not measured
+   * - start-up at the cold corners with the amplifier's 3 sigma offset in
+       both signs
+     - {offset_runs}
+     - not run
+   * - from both branches at 0.5 V with the PNPs off, offset {offset_cold} mV in
+       the unhelpful sign
+     - {stuck_runs}
+     - not run
+   * - VR over 40 mismatch samples at tt
+     - {mc}
+     - not run
+
+The schematic column is doc/bandgap_check.rst, written by `isoquart
+bandgap-check` (make docs). The extracted column is the sign-off run's
+bandgap_vr and bandgap_settle rows on the layout. The runs without the
+start-up show case 4 of the second reading: from both branches at 0.5 V,
+the amplifier's offset takes the cell to zero current at every cold corner.
+With the start-up, the cell leaves that state within {stuck_time} us.
+
+The tool gives VR within {vr_tool_err} of ngspice at tt, ss_cold_low and
+ss_hot_low_rc_high (tests/test_bandgap.py), and the headroom of the
+amplifier, its drain side, the start-up and the mirror at every grid point
+(`isoquart predict --bandgap --grid`). The least is the amplifier's drain
+side, {drain_headroom} at {drain_point}. Its tap, pair |Vgs| and common
+source agree with ngspice operating points at tt, 1.62 V, -40 and 125 C
+within 22 mV.
+
+Misses of the bandgap
+---------------------
+
+- **VR over mismatch.** VR spreads {mc_sigma} sigma over 40 samples at tt,
+  and K follows 1 / VR. The amplifier's offset is amplified by the taps
+  (1 / 0.6) and by r0 / r1, and the r0 dividers' own mismatch adds to it.
+  The k_mismatch row allows 5 % of K in all, so the bandgap amplifier must
+  be chopped with the replica, or its dividers and pair enlarged; the
+  choice belongs to the chopping step.
+- **The tool's offset reads high.** The tool's 3 sigma of the amplifier is
+  {offset_tool} mV at tt, while 40 samples of an earlier version of the
+  cell gave 2.33 mV sigma (7.0 mV at 3 sigma). The start-up runs use the
+  tool's larger figure.
+- **The start-up's tail.** Its length of 20 um lies outside the fitted
+  lengths and the device works in triode, so the tool's cst reads 68 to 191
+  mV low (expected failures in tests/test_bandgap.py) and its start-up
+  headroom is optimistic by as much.
+- **res_xhigh_po's body tempco.** ngspice drops the body tempco of this
+  model (finding R3), so no run here sees it. In silicon the units would
+  fall by about 24 % at 125 C and rise by about 17 % at -40 C, and the
+  mirror current with them in the other sense. VR stays a ratio of one
+  resistor type, but VEB follows the current by kT/q ln(I), which by hand
+  moves va by about +9 mV at 125 C and -3 mV at -40 C, and VR by about
+  +0.8 % and -0.3 % (va over 1.24 V). This hand estimate is not checked by
+  a run.
+- **Area.** The bandgap takes {area} um2 in the layout, more than the
+  5,000 um2 that the area stretch row allows for the whole multiplier.
+  The core resistor row sets its width.
 
 Replica
 -------
 
-The replica runs at one eighth of the core's current. The widths cannot
-simply be divided by eight, because the output devices would fall under
-the 0.42 um minimum width.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 75
-
-   * - replica part
-     - construction
-   * - input device
-     - One finger of an eight-finger core input device. The core's input
-       devices must therefore be drawn in eight fingers (the hand sizes
-       have two).
-   * - output device
-     - A series stack of eight units, each equal to the core's output
-       device. The stack's weaker channel-length modulation is part of the
-       K budget.
-   * - load
-     - A series string of 0.69 um wide res_high_po units of the core's load,
-       to keep the area row.
-   * - output capacitance
-     - No MIM load.
-   * - placement
-     - At the ends of the core's device rows, so that the replica matches
-       the core it stands for.
+The replica is an exact fraction of the core (finding T1): each replica
+device is one finger of the matching n-finger core device and each replica
+load is n core loads in series, with n = 2 at the searched sizes
+(design/sizes.toml). xschem/replica.sch is drawn from the sizes. It has no
+MIM load and is to be placed at the ends of the core's device rows, so that
+it matches the core that it stands for. It has no layout yet.
 
 Error amplifier and loop
 ------------------------
@@ -126,8 +266,8 @@ Error amplifier and loop
      - 0.4 mV sigma or less, referred to the amplifier's input
      - 5 % of a vor of 8 mV, from the k_mismatch row
    * - current
-     - bandgap and amplifier under 60 uA, with the chop clock generator
-       counted in the cell's budget
+     - the bandgap, the error amplifier, the clamp and the chop clock
+       together under 60 uA
      - the block's supply current budget
 
 The offsets of the replica and the amplifier enter K directly, as
@@ -152,44 +292,34 @@ the loop ripple, so that a comparator that trips early cannot take vcm from
 the loop or make it hunt. The clamp must be off at every grid point in
 normal operation.
 
-Start-up
---------
-
-- The start-up removes the zero-current state of the bandgap and holds vcm
-  low until VR is within a few percent of its final value.
-- It stays active until the PNPs themselves conduct. With the high VEB at
-  -40 C, both branches can rest near 0.5 V with the current in the
-  parallel resistors. The amplifier's offset then decides the state and can
-  leave VR and vcm low for good.
-- vcm must settle within 1 % of its final value no later than 20 us after
-  vdd reaches its final value, for vdd ramps of 1 us and 100 us at every
-  corner (startup row).
-
 Checks
 ------
-
-None of the benches or rows below exists yet.
 
 .. list-table::
    :header-rows: 1
    :widths: 35 65
 
    * - check
-     - requirement
-   * - startup bench
-     - Runs at every corner of the specification and also at every K point,
-       including res low at 125 C and 1.62 V. At the cold corners it runs
-       with the bandgap amplifier's 3 sigma offset applied in both signs.
-   * - k_floor and k_ceiling
-     - The K figure of a point fails when the DC vcm of the dc bench
-       differs from the settled vcm of the startup bench.
-   * - k_mismatch
-     - Closed-loop K over the 40 mismatch samples at tt, taken at the
-       chop-averaged vcm if chopping is used.
-   * - clamp state
-     - The clamp is off at every grid point.
+     - state
+   * - bandgap_vr and bandgap_settle (own rows)
+     - On the extracted bandgap in the sign-off run, at every corner, VR
+       also at 1.62 and 1.98 V and -40 and 125 C.
+   * - bandgap start-up with offset and from the state with the PNPs off
+     - `isoquart bandgap-check`, on the schematic, in CI (make
+       bandgap-check).
    * - tool headroom test
-     - Headroom of the bandgap amplifier and of the start-up at 1.62 V,
-       -40 C and 125 C.
+     - `isoquart predict --bandgap --grid` in CI, and tests/test_bandgap.py
+       against ngspice at 1.62 V, -40 C and 125 C.
+   * - startup bench
+     - Not built yet. It runs on vcm at every corner of the specification
+       and also at every K point, including res low at 125 C and 1.62 V.
+   * - k_floor and k_ceiling
+     - Not built yet. The K figure of a point fails when the DC vcm of the
+       dc bench differs from the settled vcm of the startup bench.
+   * - k_mismatch
+     - Not built yet. Closed-loop K over the 40 mismatch samples at tt and
+       ff_cold_high, taken at the chop-averaged vcm if chopping is used.
+   * - clamp state
+     - Not built yet. The clamp is off at every grid point.
    * - DRC and LVS
-     - The bias and replica cells pass signoff DRC and LVS.
+     - The bandgap passes; the replica has no layout yet.

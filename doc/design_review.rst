@@ -20,7 +20,8 @@ State of the project
 --------------------
 
 The repository holds the two combiner cells (input_combiner and
-output_combiner), the schematics of the multiplier core and of its replica,
+output_combiner), the bandgap cell with its start-up and references (laid
+out, the bias note), the schematics of the multiplier core and of its replica,
 the device and passive fits (design/fits, described in the fits note), the
 design equations (described in the equations note) and the sizing search
 (described in the sizing note). The node solver of the tool reads
@@ -159,10 +160,14 @@ Findings
        against the model text fails and is kept as an expected failure,
        because ngspice drops the body tempco of this model, so ngspice sees
        a flat body where the model text gives -2.47e-3 per K. The loads are
-       res_high_po, whose tempco ngspice applies. Not built yet: the bias
-       cell with the bandgap, replica and gain loop, and the startup bench
-       will add the k_floor and k_ceiling rows and both spread goals over
-       the grid.
+       res_high_po, whose tempco ngspice applies. The bandgap's resistors
+       are res_xhigh_po, whose ratios set VR, so the missing body tempco
+       only moves the cell's currents. By hand it would move VR by about
+       +0.8 % at 125 C and -0.3 % at -40 C (the bias note), which ngspice
+       does not show. The bandgap's VR holds 3 % of its tt value over the
+       corners (own row bandgap_vr). Not built yet: the replica's loop and
+       the startup bench will add the k_floor and k_ceiling rows and both
+       spread goals over the grid.
    * - R4
      - The first fits held only MOS terms, while K follows R1^2 R5. The
        resistor corners alone put the predicted K 22 to 37 % away from
@@ -354,9 +359,9 @@ Second reading of the revised plan
 ----------------------------------
 
 A second reading of the revised plan found four cases in the gain loop and
-its start-up. None of them can be run yet, because the bias cell, the gain
-loop, the chopping and the startup bench do not exist. Each case carries a
-rule that the part must keep when it is built.
+its start-up. Each case carries a rule that the part must keep when it is
+built. Case 4 is run on the bandgap. Cases 1 and 2 wait for the gain loop,
+the chopping and the startup bench.
 
 .. list-table:: Cases of the second reading
    :header-rows: 1
@@ -408,10 +413,18 @@ rule that the part must keep when it is built.
        both branches near 0.5 V the parallel resistors carry the current and
        the amplifier's offset decides where the cell rests. VR then stays
        low and vcm is held low for good.
-     - not built yet
+     - the bandgap's start-up is built and run; the vcm start-up waits for
+       the gain loop
      - The start-up stays active until the PNPs themselves conduct. The
        startup bench runs at the cold corners with the bandgap amplifier's 3
-       sigma offset applied in both signs.
+       sigma offset applied in both signs. The bandgap's start-up compares
+       tr, a tap of VR, with tc, 0.55 of va, which tells the PNPs' current
+       from the current in the dividers at any VEB. `isoquart
+       bandgap-check` (CI: make bandgap-check) starts the cell at the four
+       cold corners with the tool's 3 sigma offset in both signs, and from
+       both branches at 0.5 V with the offset in the unhelpful sign, where
+       the cell without its start-up goes to zero current and the cell with
+       it reaches its VR (the bias note).
 
 Review of the third revision
 ----------------------------

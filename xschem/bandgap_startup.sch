@@ -335,7 +335,7 @@ C {lab_pin.sym} 1430 -200 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1340 -150 0 0 {name=l24 sig_type=std_logic lab=actb}
 C {lab_pin.sym} 1400 -90 0 1 {name=l25 sig_type=std_logic lab=g1}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 -150 0 0 {name=PD
-L=4
+L=12
 W=0.42
 nf=1
 mult=1
