@@ -86,23 +86,23 @@ capacitance sets the loop's dominant pole at g1.
      - ngspice
      - tool
    * - VR
-     - {vr_sim} V
-     - {vr_tool} V
+     - 0.7474 V
+     - 0.7441 V
    * - vxr
-     - {vxr_sim} V
-     - {vxr_tool} V
+     - 0.2020 V
+     - 0.2011 V
    * - vor
-     - {vor_sim} mV
-     - {vor_tool} mV
+     - 8.081 mV
+     - 8.045 mV
    * - supply current of the cell
-     - {idd_sim} uA
-     - (one mirror: {mirror_tool} uA)
+     - 16.4 uA
+     - (one mirror: 3.93 uA)
    * - amplifier's input offset, 3 sigma
-     - {offset_mc}
-     - {offset_tool} mV
+     - not run on this version of the cell
+     - 9.30 mV
 
 The ngspice column comes from `isoquart bandgap-check` on the schematic
-netlist (doc/bandgap_check.rst). The tool column is `isoquart predict
+netlist (Bandgap bench tables, below). The tool column is `isoquart predict
 --bandgap` at tt.
 
 References
@@ -110,16 +110,16 @@ References
 
 The string from vr to vss holds one unit from vr to the start-up tap tr,
 four from tr to vxr, two from vxr to vss, and a chain of 24 units from vxr
-to vor with one from vor to vss. vxr is 0.2700 of VR and vor is vxr / 25,
+to vor with one from vor to vss. vxr is 0.2703 of VR and vor is vxr / 25,
 so the loop's target is ::
 
     K = vor / vxr^2 = 1 / (25 vxr)
 
-which gives {k_tt} per volt at tt against the 0.20 per volt that the sizing
+which gives 0.198 per volt at tt against the 0.20 per volt that the sizing
 chose (the sizing note). vxr serves both the x and the y reference, because
 the sizing sets both full scales to 200 mV. The string is also the load of
 the third mirror, so the references cost no current of their own. The
-cell's supply current is {idd_low} to {idd_high} uA over the grid, which
+cell's supply current is 13.6 to 22.7 uA over the grid, which
 leaves the rest of the bias's 60 uA to the error amplifier, the clamp and
 the chop clock.
 
@@ -144,12 +144,14 @@ turns the second stage on.
   after it releases: a pfet_01v8 (W 0.42 um, L 12 um) on pbias charges an
   nfet_01v8 capacitor (W 14 um, L 14 um), which the active start-up
   discharges. The gain loop will hold vcm low while hold is high.
-- **Offset.** The amplifier's offset moves VR by about 1.2 % per mV. At the
-  cold corners with the tool's 3 sigma offset of {offset_cold} mV in the
-  unhelpful sign, VR falls to about 0.62 V, and tr still clears tc by
-  about 100 mV. An earlier start-up that compared tr with ta (0.6 of va)
-  kept only about 50 mV there and re-triggered at ff_cold_high, 1.98 V,
-  from about 9 mV of offset on, in a relaxation with the loop.
+- **Offset.** The amplifier's offset enters the PTAT term divided by the
+  tap ratio. At ff_cold_high, +10.04 mV (the tool's 3 sigma there, in the
+  sign that lowers the current) moves VR from 0.7446 to 0.6186 V
+  (Bandgap bench tables). By hand, tr then still clears tc by about
+  100 mV. In exploratory runs that are not kept, an earlier start-up that
+  compared tr with ta (0.6 of va) kept only about 50 mV there and
+  re-triggered in a relaxation with the loop from about 9 mV of offset
+  on, at ff_cold_high and 1.98 V.
 
 Bandgap figures
 ---------------
@@ -162,52 +164,52 @@ Bandgap figures
      - schematic (isoquart bandgap-check)
      - extracted (signoff run)
    * - VR from its tt value, every corner and 1.62 and 1.98 V, -40 and 125 C
-     - {vr_spread_sch}
-     - {vr_spread_ext}
+     - -0.69 to +1.46 % at 29 points (0.7422 to 0.7582 V)
+     - 0.7422 to 0.7583 V at the row's 36 points, inside its 0.7245 to 0.7693 V
    * - settling of VR within 1 %, vdd ramps of 1 us and 100 us
-     - {settle_sch}
-     - {settle_ext}
+     - 1.34 to 3.31 us after the 1 us ramp, 0 after the 100 us ramp (settled before vdd arrives)
+     - at most 3.66 us (ss_cold_low), 18 values
    * - VR when hold falls, share of its final value
-     - {release_sch}
+     - 100.0 % at all 29 points, to the table's 0.1 %
      - not measured
    * - start-up at the cold corners with the amplifier's 3 sigma offset in
        both signs
-     - {offset_runs}
+     - settled in 1.64 to 4.97 us, VR 0.618 to 0.620 V with +10.04 mV and 0.862 to 0.864 V with -10.04 mV
      - not run
-   * - from both branches at 0.5 V with the PNPs off, offset {offset_cold} mV in
+   * - from both branches at 0.5 V with the PNPs off, offset 10.04 mV in
        the unhelpful sign
-     - {stuck_runs}
+     - with the start-up, VR of the ramped start with the same offset, last 1 % away at 1.59 to 2.39 us; without it, 0 V at all four corners
      - not run
    * - VR over 40 mismatch samples at tt
-     - {mc}
+     - mean 0.7425 V, sigma 55.6 mV (7.48 %), 0.6374 to 0.8579 V
      - not run
 
-The schematic column is doc/bandgap_check.rst, written by `isoquart
-bandgap-check` (make docs). The extracted column is the sign-off run's
+The schematic column is the Bandgap bench tables below, written by
+`isoquart bandgap-check` (make docs). The extracted column is the sign-off run's
 bandgap_vr and bandgap_settle rows on the layout. The runs without the
 start-up show case 4 of the second reading: from both branches at 0.5 V,
 the amplifier's offset takes the cell to zero current at every cold corner.
-With the start-up, the cell leaves that state within {stuck_time} us.
+With the start-up, the cell leaves that state within 2.4 us.
 
-The tool gives VR within {vr_tool_err} of ngspice at tt, ss_cold_low and
+The tool gives VR within 0.43 % of ngspice at tt, ss_cold_low and
 ss_hot_low_rc_high (tests/test_bandgap.py), and the headroom of the
 amplifier, its drain side, the start-up and the mirror at every grid point
 (`isoquart predict --bandgap --grid`). The least is the amplifier's drain
-side, {drain_headroom} at {drain_point}. Its tap, pair |Vgs| and common
+side, +31 mV at fs, 1.62 V and 125 C. Its tap, pair |Vgs| and common
 source agree with ngspice operating points at tt, 1.62 V, -40 and 125 C
 within 22 mV.
 
 Misses of the bandgap
 ---------------------
 
-- **VR over mismatch.** VR spreads {mc_sigma} sigma over 40 samples at tt,
+- **VR over mismatch.** VR spreads 7.5 % sigma over 40 samples at tt,
   and K follows 1 / VR. The amplifier's offset is amplified by the taps
   (1 / 0.6) and by r0 / r1, and the r0 dividers' own mismatch adds to it.
   The k_mismatch row allows 5 % of K in all, so the bandgap amplifier must
   be chopped with the replica, or its dividers and pair enlarged; the
   choice belongs to the chopping step.
 - **The tool's offset reads high.** The tool's 3 sigma of the amplifier is
-  {offset_tool} mV at tt, while 40 samples of an earlier version of the
+  9.30 mV at tt, while 40 samples of an earlier version of the
   cell gave 2.33 mV sigma (7.0 mV at 3 sigma). The start-up runs use the
   tool's larger figure.
 - **The start-up's tail.** Its length of 20 um lies outside the fitted
@@ -222,9 +224,18 @@ Misses of the bandgap
   moves va by about +9 mV at 125 C and -3 mV at -40 C, and VR by about
   +0.8 % and -0.3 % (va over 1.24 V). This hand estimate is not checked by
   a run.
-- **Area.** The bandgap takes {area} um2 in the layout, more than the
+- **Area.** The bandgap takes 9,148 um2 in the layout, more than the
   5,000 um2 that the area stretch row allows for the whole multiplier.
   The core resistor row sets its width.
+
+Bandgap bench tables
+--------------------
+
+The tables below come from `isoquart bandgap-check --samples 40` on the
+schematic netlist. The offset is the tool's largest 3 sigma of the
+amplifier at the cold corners.
+
+.. include:: bandgap_check.rst
 
 Replica
 -------

@@ -281,8 +281,8 @@ def test_garbled_fit(tmp_path, device, damage, message):
 
 @pytest.mark.parametrize("old, new, error, message", [
     ("[core]", "[kern]", SizesError, r"no \[core\]"),
-    ("r1 = 2 ", "r1 = 0 ", SizesError, "r1 must be a whole number"),
-    ("startup_tap = 11 ", "startup_tap = 12 ", SizesError, "under the amplifier"),
+    ("r1 = 2 ", "r1 = 0 ", SizesError, "core.r1: expected a whole number"),
+    ("startup_tap = 11 ", "startup_tap = 12 ", SizesError, "must lie under"),
     ('pair = {model = "pfet_01v8_lvt"', 'pair = {model = "pfet_99"', SizesError, "pfet_99"),
     ("ratio = 8 ", "ratio = 4 ", DesignError, "1 to 8")])
 def test_garbled_sizes(tmp_path, old, new, error, message):

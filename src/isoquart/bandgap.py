@@ -2,10 +2,11 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy
 
-from . import equations, fits, sizes, tables
+from . import bandgap_schematic, equations, fits, sizes, tables
 from .equations import BISECTIONS, BOLTZMANN_OVER_Q, DesignError, Mos
 from .fit import pnp as pnp_fit
 from .fits import FitError
@@ -72,58 +73,24 @@ class Design:
         return self.shunt * (self.chain + self.bottom) / (self.shunt + self.chain + self.bottom)
 
 
-def _table(parent, key, where):
-    value = parent.get(key)
-    if not isinstance(value, dict):
-        raise SizesError(f"{where}: no [{key}] table")
-    return value
-
-
-def _units(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise SizesError(f"{where}: {key} must be a whole number of units, 1 or more, found {value!r}")
-    return value
-
-
-def _length(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-        raise SizesError(f"{where}: {key} must be a positive number, found {value!r}")
-    return float(value)
-
-
-def _device(table, key, where):
-    return sizes._device({"fingers": 1, **_table(table, key, where)}, f"{where}: {key}")
-
-
-def _startup_tap(core, where):
-    tap = _units(core, "startup_tap", where)
-    if tap >= _units(core, "r0_bottom", where):
-        raise SizesError(f"{where}: startup_tap of {tap} units must lie under the amplifier's tap")
-    return tap
+def _device(mos):
+    """A drawn device of the sizes, each finger W wide, as the tool's Device of total width."""
+    return sizes.Device(mos.model, mos.w * mos.fingers, mos.l, mos.fingers)
 
 
 def design(path=SIZES):
-    """The sizes of design/bandgap.toml."""
-    data = equations._toml(path, "the bandgap sizes")
-    kit = data.get("kit")
-    if kit not in sizes.KITS:
-        raise SizesError(f"{path}: kit {kit!r} is not on this machine (known: {', '.join(sizes.KITS)})")
-    resistors, core = _table(data, "resistors", path), _table(data, "core", path)
-    reference, amplifier = _table(data, "reference", path), _table(data, "amplifier", path)
-    startup = _table(data, "startup", path)
-    for table, key in ((resistors, "model"), (core, "pnp")):
-        if not isinstance(table.get(key), str):
-            raise SizesError(f"{path}: {key} must name a device, found {table.get(key)!r}")
-    return Design(kit, resistors["model"], _length(resistors, "width", path), _length(resistors, "core_length", path),
-                  _length(resistors, "reference_length", path), core["pnp"], _units(core, "ratio", path),
-                  _units(core, "r0_top", path), _units(core, "r0_bottom", path), _startup_tap(core, path),
-                  _units(core, "r1", path),
-                  _device(core, "mirror", path), *(_units(reference, key, path)
-                                                   for key in ("top", "upper", "shunt", "chain", "bottom")),
-                  _device(amplifier, "tail", path), _device(amplifier, "pair", path), _device(amplifier, "load", path),
-                  _device(startup, "tail", path), _device(startup, "pair", path))
+    """The sizes of design/bandgap.toml, read and checked by the schematic writer's reader."""
+    if not Path(path).is_file():
+        raise DesignError(f"{path}: can't read the bandgap sizes (no such file)")
+    found = bandgap_schematic.load(path)
+    resistors, core, reference = found["resistors"], found["core"], found["reference"]
+    amplifier, startup = found["amplifier"], found["startup"]
+    return Design(found["kit"], resistors["model"], resistors["width"], resistors["core_length"],
+                  resistors["reference_length"], core["pnp"], core["ratio"], core["r0_top"], core["r0_bottom"],
+                  core["startup_tap"], core["r1"], _device(core["mirror"]),
+                  *(reference[key] for key in ("top", "upper", "shunt", "chain", "bottom")),
+                  _device(amplifier["tail"]), _device(amplifier["pair"]), _device(amplifier["load"]),
+                  _device(startup["tail"]), _device(startup["pair"]))
 
 
 # PNP

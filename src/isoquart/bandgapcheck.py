@@ -1,10 +1,9 @@
 """The bandgap bench over the specification's corners, and its start-up with the amplifier's offset."""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, equations
+from . import bandgap, bench, equations
 from .bench import BenchError
 
 BENCH = "benches/bandgap.sp"
@@ -130,18 +129,11 @@ def stuck_levels(design_path=DESIGN, level=STUCK_V):
 
     Unit resistance is taken in proportion to length, which is close enough for a starting point.
     """
-    try:
-        design = tomllib.loads(Path(design_path).read_text())
-        core, string, resistors = design["core"], design["reference"], design["resistors"]
-        r0 = (core["r0_top"] + core["r0_bottom"]) * resistors["core_length"]
-        shunt = 1 / (1 / string["shunt"] + 1 / (string["chain"] + string["bottom"]))
-        below_tr = string["upper"] + shunt
-        seen = (string["top"] + below_tr) * resistors["reference_length"]
-        tap = level * core["r0_bottom"] / (core["r0_top"] + core["r0_bottom"])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ZeroDivisionError) as error:
-        raise BenchError(f"{design_path}: can't read the bandgap's sizes ({error})") from None
-    vr = level * seen / r0
-    return {"tap": tap, "vr": vr, "tr": vr * below_tr / (string["top"] + below_tr)}
+    cell = bandgap.design(design_path)
+    r0 = (cell.r0_top + cell.r0_bottom) * cell.core_length
+    below_tr = cell.upper + cell.lower
+    vr = level * cell.string * cell.reference_length / r0
+    return {"tap": level * cell.tap, "vr": vr, "tr": vr * below_tr / cell.string}
 
 
 def stuck_deck(netlist, point, offset_mv, startup, kit="sky130A", design_path=DESIGN):
@@ -196,7 +188,7 @@ def typical(runs):
 # TABLES
 def rst(runs, stucks, netlist, offset_mv, samples=()):
     vr_typical = typical(runs)
-    lines = [f"Written by `isoquart bandgap-check` on {netlist}, the schematic netlist.", "",
+    lines = [f".. Written by `isoquart bandgap-check` from {netlist}. Do not edit by hand.", "",
              ".. list-table:: VR and start-up without offset", "   :header-rows: 1", "",
              "   * - point", "     - VR (V)", "     - from tt (%)", "     - vxr (V)", "     - vor (mV)",
              "     - idd (uA)", "     - settle, 1 us ramp (us)", "     - settle, 100 us ramp (us)",
