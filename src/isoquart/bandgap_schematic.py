@@ -352,6 +352,25 @@ def core(design):
     return sheet
 
 
+def _pair(sheet, names, tail_device, pair_device, tail_gate, source, gates, well, rail_end):
+    """A pfet pair on its tail from vdd, the tail's gate on TAIL_GATE and the pair's n-well on WELL."""
+    tail = _transistor(sheet, names[0], tail_device, 200, -300)
+    _to_rail(sheet, tail, -380, 30)
+    sheet.wire((60, -380), (rail_end, -380))
+    sheet.label("vdd", 60, -380)
+    _stub(sheet, tail["G"], -40, 0, tail_gate)
+    a = _transistor(sheet, names[1], pair_device, 100, -150)
+    b = _transistor(sheet, names[2], pair_device, 340, -150, flip=1)
+    sheet.wire(tail["D"], (220, -230))
+    sheet.wire(a["S"], (120, -230), (320, -230), b["S"])
+    _stub(sheet, (120, -230), -40, 0, source)
+    _stub(sheet, a["G"], -40, 0, gates[0])
+    _stub(sheet, b["G"], 40, 0, gates[1])
+    sheet.wire(a["B"], (220, -150), b["B"])
+    _stub(sheet, (220, -150), 0, -40, well, right=True)
+    return a, b
+
+
 # BANDGAP AMPLIFIER
 def amplifier(design):
     sheet = Sheet()
@@ -361,20 +380,7 @@ def amplifier(design):
 
     # tail and pair
     sheet.text("tail and input pair, n-well on the sources", 40, -460)
-    tail = _transistor(sheet, "MT", cell["tail"], 200, -300)
-    _to_rail(sheet, tail, -380, 30)
-    sheet.wire((60, -380), (660, -380))
-    sheet.label("vdd", 60, -380)
-    _stub(sheet, tail["G"], -40, 0, "vg")
-    a = _transistor(sheet, "MA", cell["pair"], 100, -150)
-    b = _transistor(sheet, "MB", cell["pair"], 340, -150, flip=1)
-    sheet.wire(tail["D"], (220, -230))
-    sheet.wire(a["S"], (120, -230), (320, -230), b["S"])
-    _stub(sheet, (120, -230), -40, 0, "cs")
-    _stub(sheet, a["G"], -40, 0, "ta")
-    _stub(sheet, b["G"], 40, 0, "tb")
-    sheet.wire(a["B"], (220, -150), b["B"])
-    _stub(sheet, (220, -150), 0, -40, "cs", right=True)
+    a, b = _pair(sheet, ("MT", "MA", "MB"), cell["tail"], cell["pair"], "vg", "cs", ("ta", "tb"), "cs", 660)
 
     # loads
     sheet.text("mirror load", 40, 100)
@@ -411,20 +417,7 @@ def startup(design):
 
     # comparator
     sheet.text("ratio comparator with hysteresis", 40, -460)
-    tail = _transistor(sheet, "ST", cell["tail"], 200, -300)
-    _to_rail(sheet, tail, -380, 30)
-    sheet.wire((60, -380), (360, -380))
-    sheet.label("vdd", 60, -380)
-    _stub(sheet, tail["G"], -40, 0, "vss")
-    a = _transistor(sheet, "SA", cell["pair"], 100, -150)
-    b = _transistor(sheet, "SO", cell["pair"], 340, -150, flip=1)
-    sheet.wire(tail["D"], (220, -230))
-    sheet.wire(a["S"], (120, -230), (320, -230), b["S"])
-    _stub(sheet, (120, -230), -40, 0, "cst")
-    _stub(sheet, a["G"], -40, 0, "tr")
-    _stub(sheet, b["G"], 40, 0, "tc")
-    sheet.wire(a["B"], (220, -150), b["B"])
-    _stub(sheet, (220, -150), 0, -40, "vdd", right=True)
+    a, b = _pair(sheet, ("ST", "SA", "SO"), cell["tail"], cell["pair"], "vss", "cst", ("tr", "tc"), "vdd", 360)
     nd = _transistor(sheet, "ND", cell["load"], 140, 0, flip=1)
     no = _transistor(sheet, "NO", cell["load"], 300, 0, fingers=cell["output_load"])
     nh = _transistor(sheet, "NH", cell["load"], 500, 0, fingers=cell["hysteresis"])

@@ -115,14 +115,9 @@ def _predict_bandgap(args):
         return 2
     cell = bandgap.design(args.bandgap_sizes)
     if args.grid:
-        if args.vdd is not None or args.temp is not None:
-            print("isoquart: --grid runs every supply and temperature of the grid; leave out --vdd and --temp",
-                  file=sys.stderr)
+        points = _grid_points(args, bandgap.grid(args.limits))
+        if points is None:
             return 2
-        points = bandgap.grid(args.limits)
-        if args.corner:
-            chosen = equations.corner(args.limits, args.corner)
-            points = [p for p in points if (p.process, p.passives) == (chosen.process, chosen.passives)]
         rows = [(point, bandgap.build(cell, point, args.fits).figures()) for point in points]
         worst = bandgap.worst(rows)
         missed = bandgap.misses(rows)
@@ -135,6 +130,21 @@ def _predict_bandgap(args):
     return 0
 
 
+def _grid_points(args, points):
+    """POINTS, or only the rows of --corner's process and res and cap corner; None where --vdd or --temp
+    is given as well."""
+    from . import equations
+
+    if args.vdd is not None or args.temp is not None:
+        print("isoquart: --grid runs every supply and temperature of the grid; leave out --vdd and --temp",
+              file=sys.stderr)
+        return None
+    if args.corner:
+        chosen = equations.corner(args.limits, args.corner)
+        points = [p for p in points if (p.process, p.passives) == (chosen.process, chosen.passives)]
+    return points
+
+
 def _predict(args):
     from . import equations, predict
 
@@ -142,14 +152,9 @@ def _predict(args):
         return _predict_bandgap(args)
     design_targets, derate = _targets(args)
     if args.grid:
-        if args.vdd is not None or args.temp is not None:
-            print("isoquart: --grid runs every supply and temperature of the grid; leave out --vdd and --temp",
-                  file=sys.stderr)
+        points = _grid_points(args, equations.grid(args.limits))
+        if points is None:
             return 2
-        points = equations.grid(args.limits)
-        if args.corner:
-            chosen = equations.corner(args.limits, args.corner)
-            points = [p for p in points if (p.process, p.passives) == (chosen.process, chosen.passives)]
         design = _design(args)
         cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate) for point in points]
         weakest = equations.weakest(cores).point.name
