@@ -2,7 +2,7 @@
 
 We build a quarter-square four-quadrant analog multiplier on sky130, the phase detector of a clock-recovery loop, and isoquart, the Python tool that sizes it. The core is the parallel structure of Hsiao and Wu, six combiners joined as in Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.A. Each combiner is a pair of nfet_01v8 or nfet_01v8_lvt devices in parallel into one res_high_po load, and the multiplication constant, the node limits and the minimum supply of the design follow Section II.B of the same paper. Four input combiners form the squares of the port sums and differences, and two output combiners subtract them, so the differential output is the product of the two ports. The tool is meant to be trusted from 1.62 to 1.98 V and from -40 to 125 C.
 
-The two combiners and the bandgap are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, at any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, with the drain current of every device taken from tables swept in ngspice (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The replica of the core, which the gain loop will drive, has its schematic too. The PNP-referenced bias with its gain loop, the benches, the sizing search and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
+The two combiners and the bandgap are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, at any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, with the drain current of every device taken from tables swept in ngspice (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The sizing search chooses the core's sizes (doc/sizing.rst). The replica of the core, which the gain loop will drive, has its schematic too. The bandgap gives VR and the references vxr and vor, and its own rows bandgap_vr and bandgap_settle are measured on its extracted layout by benches/bandgap.sp (doc/bias.rst). The error amplifier and the gain loop, the multiplier's benches and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
 
 ## Cells
 
