@@ -12,10 +12,11 @@ let final = v(vr)[last]
 let index = vector(length(v(vr)))
 let outside = abs(v(vr) - final) gt 0.01 * final
 let settle = (time[vecmax(outside * index)] - 1u) * 1e6
-let settle_1u = 0.5 * (settle + abs(settle))
+* a cell that never starts reads as settling at the end of the window and beyond
+let settle_1u = 0.5 * (settle + abs(settle)) + 100 * (final lt 0.5)
 let released = v(hold) gt 0.5 * v(vdd)
 let release = vecmax(released * index) + 1
-let release_pct = 100 * v(vr)[release] / final
+let release_pct = 100 * v(vr)[release] / (final + 1e-9)
 let vr_final = final
 let vxr_final = v(vxr)[last]
 let vor_final = v(vor)[last] * 1e3
@@ -36,7 +37,7 @@ let final = v(vr)[last]
 let index = vector(length(v(vr)))
 let outside = abs(v(vr) - final) gt 0.01 * final
 let settle = (time[vecmax(outside * index)] - 100u) * 1e6
-let settle_100u = 0.5 * (settle + abs(settle))
+let settle_100u = 0.5 * (settle + abs(settle)) + 100 * (final lt 0.5)
 
 echo "settle_us = $&settle_100u"
 .endc

@@ -209,12 +209,12 @@ Misses of the bandgap
   be chopped with the replica, or its dividers and pair enlarged; the
   choice belongs to the chopping step.
 - **The tool's offset reads high.** The tool's 3 sigma of the amplifier is
-  9.30 mV at tt, while 40 samples of an earlier version of the
-  cell gave 2.33 mV sigma (7.0 mV at 3 sigma). The start-up runs use the
+  9.30 mV at tt, while an exploratory run of 40 samples on an earlier
+  version of the cell (not kept) gave 2.33 mV sigma (7.0 mV at 3 sigma). The start-up runs use the
   tool's larger figure.
 - **The start-up's tail.** Its length of 20 um lies outside the fitted
-  lengths and the device works in triode, so the tool's cst reads 68 to 191
-  mV low (expected failures in tests/test_bandgap.py) and its start-up
+  lengths and the device works in triode, so the tool's cst reads 167 to
+  332 mV low at tt and 1.62 V (expected failures in tests/test_bandgap.py) and its start-up
   headroom is optimistic by as much.
 - **res_xhigh_po's body tempco.** ngspice drops the body tempco of this
   model (finding R3), so no run here sees it. In silicon the units would

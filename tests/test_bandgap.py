@@ -120,7 +120,7 @@ QUANTITIES = {"ta": lambda tool, values: (tool.ta, figure(values, "sim_ta")),
               "vsg_lone_startup": _lone_startup}
 TAIL = pytest.mark.xfail(strict=True, reason="listed miss: the start-up's tail (pfet_01v8 W 0.42 L 20, gate on vss, "
                                              "in triode) lies outside the fitted lengths, and the tool's law gives it "
-                                             "less current than ngspice, so the tool's cst reads 68 to 191 mV low")
+                                             "less current than ngspice, so the tool's cst reads 167 to 332 mV low")
 
 
 @pytest.mark.parametrize("temp", HEADROOM_TEMPS)

@@ -79,6 +79,25 @@ def test_settling_against_the_step_time(tmp_path, step):
         assert (settle > bandgapcheck.SETTLE_LIMIT_US) == (step >= 20)
 
 
+DEAD = """.subckt bandgap vdd vss vr vxr vor pbias hold
+rv vr vss 1k
+rx vxr vss 1k
+ro vor vss 1k
+rp vdd pbias 100k
+vhold hold vss 0
+.ends
+"""
+
+
+@needs_ngspice
+def test_a_cell_that_never_starts_fails_the_settling(tmp_path):
+    netlist = tmp_path / "dead.spice"
+    netlist.write_text(DEAD)
+    text = bench.deck((ROOT / bandgapcheck.BENCH).read_text(), netlist, TT)
+    values = bench.run({"dead": text}, tmp_path / "runs", bandgapcheck.NAMES)["dead"]
+    assert min(values["settle_us"]) > bandgapcheck.SETTLE_LIMIT_US
+
+
 @needs_ngspice
 def test_hold_release_and_references_against_hand_values(tmp_path):
     values = _fake_run(tmp_path, 19.85)
