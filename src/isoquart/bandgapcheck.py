@@ -146,12 +146,13 @@ def stuck_deck(netlist, point, offset_mv, startup, kit="sky130A", design_path=DE
     return bench.deck(text, netlist, point, kit, params={"vos": offset_mv * 1e-3})
 
 
-def run_stuck(netlist, limits_path, root, offset_mv, jobs=1, kit="sky130A"):
+def run_stuck(netlist, limits_path, root, offset_mv, jobs=1, kit="sky130A", design_path=DESIGN):
     """The stuck state at the cold corners with the offset in the sign that pushes toward zero current,
     with and without the start-up."""
     cases = {f"stuck_{'with' if startup else 'without'}_{point.name}": (point, startup)
              for point in cold_corners(limits_path) for startup in (True, False)}
-    decks = {name: stuck_deck(netlist, point, offset_mv, startup, kit) for name, (point, startup) in cases.items()}
+    decks = {name: stuck_deck(netlist, point, offset_mv, startup, kit, design_path)
+             for name, (point, startup) in cases.items()}
     values = bench.run(decks, root, STUCK_NAMES, jobs=jobs)
     return [Stuck(point, offset_mv, startup, *(values[name][figure][0] for figure in STUCK_NAMES))
             for name, (point, startup) in cases.items()]

@@ -396,6 +396,8 @@ def parser():
     command.add_argument("--samples", type=int, default=0, help="also VR at tt over this many mismatch samples")
     command.add_argument("--offset-only", action="store_true",
                          help="of the runs without offset, only tt, which gives the typical VR")
+    command.add_argument("--fits", default="design/fits", help="the fit tables, for the tool's offset")
+    command.add_argument("--bandgap-sizes", default="design/bandgap.toml", help="the bandgap's sizes")
     command.add_argument("--rst", help="also write the tables here")
     command.set_defaults(run=_bandgap_check)
 
@@ -412,8 +414,8 @@ def _bandgap_check(args):
     from . import bandgap, bandgapcheck
 
     if args.offset_mv is None:
-        cell = bandgap.design(bandgap.SIZES)
-        args.offset_mv = max(bandgap.build(cell, point, "design/fits").figures()["amp_offset_3sigma_mv"]
+        cell = bandgap.design(args.bandgap_sizes)
+        args.offset_mv = max(bandgap.build(cell, point, args.fits).figures()["amp_offset_3sigma_mv"]
                              for point in bandgapcheck.cold_corners(args.limits))
     if args.offset_mv <= 0:
         raise DesignError("the offset must be a positive 3 sigma figure in mV")
@@ -422,7 +424,7 @@ def _bandgap_check(args):
     runs = bandgapcheck.run(args.netlist, args.limits, Path(args.runs) / "bench", args.offset_mv, jobs=args.jobs,
                             offset_only=args.offset_only)
     stucks = bandgapcheck.run_stuck(args.netlist, args.limits, Path(args.runs) / "stuck", args.offset_mv,
-                                    jobs=args.jobs)
+                                    jobs=args.jobs, design_path=args.bandgap_sizes)
     samples = bandgapcheck.run_samples(args.netlist, args.limits, Path(args.runs) / "samples", args.samples,
                                        jobs=args.jobs) if args.samples else ()
     text = bandgapcheck.rst(runs, stucks, args.netlist, args.offset_mv, samples)
