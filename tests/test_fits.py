@@ -177,6 +177,16 @@ def test_compare_finds_a_moved_term(tmp_path):
         fit.compare(missing, committed)
 
 
+@pytest.mark.parametrize("rerun, committed", [(1302, 1301), (1301, 1302)])
+def test_compare_holds_counts_and_seeds_exactly(tmp_path, rerun, committed):
+    fits.write(tmp_path, {**TABLE, "mismatch": {"seed": committed, "samples": 100, "a_vt": 0.0036}})
+    table = fits.load(tmp_path, "nfet_test")
+    same = {**TABLE, "mismatch": {"seed": committed, "samples": 100, "a_vt": 0.0036}}
+    assert fit.compare(same, table) == []
+    moved = {**TABLE, "mismatch": {"seed": rerun, "samples": 100, "a_vt": 0.0036}}
+    assert fit.compare(moved, table) == [f"nfet_test mismatch: seed = {rerun}, committed {committed}"]
+
+
 def test_unknown_device():
     with pytest.raises(FitError, match="no fitter for nokit_device"):
         fit.plan("sky130A", ["nokit_device"])

@@ -92,6 +92,10 @@ def _differ(new, old, where, tolerance):
                 found.append(f"{where}: {key} differs in length")
             else:
                 found += _differ(dict(enumerate(value)), dict(enumerate(reference)), f"{where} {key}", tolerance)
+        elif isinstance(value, int) and not isinstance(value, bool) and isinstance(old[key], int):
+            # counts and seeds are held exactly, because a seed one off is within the relative tolerance
+            if value != old[key]:
+                found.append(f"{where}: {key} = {value}, committed {old[key]}")
         elif isinstance(value, (int, float)) and not isinstance(value, bool):
             reference = old[key]
             if not isinstance(reference, (int, float)) or not math.isclose(
