@@ -1,17 +1,23 @@
+import json
 import math
+import shutil
+import statistics
 
 import pytest
 
-from isoquart import fits, spice
+from isoquart import fit, fits, spice
 from isoquart.fit import mim, pnp, resistor
 from isoquart.fits import FitError
 from isoquart.spice import SweepError
 
-from conftest import PDK_ROOT, ngspice_op
+from conftest import PDK_ROOT, ROOT, ngspice_op
 
 KIT = "sky130A"
 LIBRARY = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
+PNP_DEVICE = "pnp_05v5_W3p40L3p40"
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 # res_xhigh_po from models_resistors.spice at res typ (sw_polycd = 0, tnom 25)
 XHIGH_RSH = 2000.0
@@ -53,6 +59,8 @@ MIM_HIGH_DW = (1.5e-07 + 9.499999999999999e-08) * 1e6
 PNP = {"is": 7.1190e-18 * 1.0046, "bf": 16.603 * 1.1288, "ise": 1.0310e-15 * 0.745, "nf": 1.000 * 1.0009,
        "ne": 1.64, "eg": 1.125, "xti": 5.0, "xtb": 1.692, "var": 4.3, "ikf": 0.00038589,
        "tikf1": -0.002456, "tnf1": 5.972e-6, "tnf2": -3.0e-8, "tnom": 30.0}
+PNP_IS_SIGMA = 0.13 * 1.662e-02  # mm_is of models_bjt.spice with sw_mm_..._is of models_global.spice, mult 1
+PNP_BF_SIGMA = 0.45 * 5.537e-02  # mm_bf with sw_mm_..._bf, which moves bf by (1 + mm_bf) and ise by (1 - mm_bf)
 
 OTHER_SIZE = (1.0, 7.3)  # w, l in um, off the sweep grid
 TOLERANCE = 0.01
@@ -183,25 +191,51 @@ def test_mim_mismatch_against_model_text(mim_table):
 
 
 # PNP
-def hand_veb(current, temp):
-    """VEB of the diode-connected PNP from the Gummel-Poon equations with the model text's parameters."""
+def hand_terms(temp):
+    """Saturation current, gain, leakage, ideality, knee current and kT/q of the model text at TEMP."""
     kelvin, nominal = temp + 273.15, PNP["tnom"] + 273.15
     vt = BOLTZMANN_OVER_CHARGE * kelvin
     exponent = (kelvin / nominal - 1) * PNP["eg"] / vt + PNP["xti"] * math.log(kelvin / nominal)
-    saturation = PNP["is"] * math.exp(exponent)
     beta_factor = (kelvin / nominal) ** PNP["xtb"]
-    leakage = PNP["ise"] * math.exp(exponent / PNP["ne"]) / beta_factor
-    nf = PNP["nf"] * tempco_factor(PNP["tnf1"], PNP["tnf2"], temp, PNP["tnom"])
-    knee = PNP["ikf"] * tempco_factor(PNP["tikf1"], 0, temp, PNP["tnom"])
+    return {"is": PNP["is"] * math.exp(exponent), "bf": PNP["bf"] * beta_factor,
+            "ise": PNP["ise"] * math.exp(exponent / PNP["ne"]) / beta_factor,
+            "nf": PNP["nf"] * tempco_factor(PNP["tnf1"], PNP["tnf2"], temp, PNP["tnom"]),
+            "ikf": PNP["ikf"] * tempco_factor(PNP["tikf1"], 0, temp, PNP["tnom"]), "vt": vt}
+
+
+def hand_currents(veb, temp):
+    """Collector current, base current through bf and leakage through ise of the Gummel-Poon equations."""
+    terms = hand_terms(temp)
+    transport = terms["is"] * math.expm1(veb / (terms["nf"] * terms["vt"]))
+    base_charge = (1 + math.sqrt(1 + 4 * transport / terms["ikf"])) / 2 / (1 - veb / PNP["var"])
+    return (transport / base_charge, transport / terms["bf"],
+            terms["ise"] * math.expm1(veb / (PNP["ne"] * terms["vt"])))
+
+
+def hand_veb(current, temp):
+    """VEB of the diode-connected PNP from the Gummel-Poon equations with the model text's parameters."""
     low, high = 0.0, 1.2
     for _ in range(60):
         veb = (low + high) / 2
-        transport = saturation * math.expm1(veb / (nf * vt))
-        base_charge = (1 + math.sqrt(1 + 4 * transport / knee)) / 2 / (1 - veb / PNP["var"])
-        emitter = (transport / base_charge + transport / (PNP["bf"] * beta_factor)
-                   + leakage * math.expm1(veb / (PNP["ne"] * vt)))
-        low, high = (low, veb) if emitter > current else (veb, high)
+        low, high = (low, veb) if sum(hand_currents(veb, temp)) > current else (veb, high)
     return veb
+
+
+def hand_veb_sigma(current, temp=27):
+    """Sigma of VEB of one device from the kit's is and bf draws, to first order.
+
+    mm_is scales is, and through xti = 5 (1 + mm_is) also moves it by (T / tref)^(5 mm_is), so ln is moves by
+    mm_is (1 + 5 ln(300.15 / 303.15)) = 0.950 mm_is at 27 C. mm_bf divides the base current through bf and
+    scales the leakage through ise by (1 - mm_bf), so the emitter current moves by its base share (0.066 at
+    1 uA, bf 18.4 at 27 C against qb 1.19) times mm_bf. VEB moves by nf kT/q times each. At 1 uA and 27 C the
+    is part is 53.2 uV and the bf part 42.4 uV, 68.0 uV together; the leakage's steeper slope (ne 1.64) and qb's
+    pull through var are left out, about 1 %.
+    """
+    terms = hand_terms(temp)
+    collector, base, leakage = hand_currents(hand_veb(current, temp), temp)
+    share = (base + leakage) / (collector + base + leakage)
+    temperature = 1 + PNP["xti"] * math.log((temp + 273.15) / (PNP["tnom"] + 273.15))
+    return terms["nf"] * terms["vt"] * math.hypot(temperature * PNP_IS_SIGMA, share * PNP_BF_SIGMA)
 
 
 @pytest.mark.parametrize("temp", [27, 125])
@@ -220,6 +254,129 @@ def test_pnp_veb_against_model_text(pnp_table, temp):
     thermal = BOLTZMANN_OVER_CHARGE * (temp + 273.15)
     diode = entry["ideality"] * thermal * math.log(1e-6 / entry["saturation_current"])
     assert diode == pytest.approx(entry["veb"]["1e-06"], abs=pnp.LIMIT)
+
+
+@needs_ngspice
+def test_pnp_veb_mismatch_against_model_text(pnp_table):
+    mismatch = pnp_table["mismatch"]
+    assert (mismatch["corner"], mismatch["temp"], mismatch["samples"], mismatch["seed"]) == ("tt", 27, 40, pnp.SEED)
+    assert list(mismatch["veb_sigma"]) == [pnp.label(i) for i in pnp.MISMATCH_CURRENTS]
+    assert hand_veb_sigma(1e-6) == pytest.approx(68.0e-6, rel=0.005)
+    for current in pnp.MISMATCH_CURRENTS:
+        assert mismatch["veb_sigma"][pnp.label(current)] == pytest.approx(hand_veb_sigma(current), rel=SAMPLING)
+
+
+PARALLEL_DECK = """* {samples} groups of 8 pnp in parallel
+.lib {library} tt_mm
+.temp 27
+{instances}.control
+set wr_singlescale
+op
+wrdata groups.txt {voltages}
+.endc
+.end
+"""
+
+
+@needs_ngspice
+def test_pnp_parallel_mismatch_follows_mult(tmp_path):
+    instances, voltages = [], []
+    for k in range(pnp.SAMPLES):
+        for name, mult in (("a", 8), ("b", 1)):
+            instances.append(f"i{name}{k} 0 {name}{k} 8e-6\n"
+                             f"x{name}{k} 0 0 {name}{k} sky130_fd_pr__{PNP_DEVICE} m=8 mult={mult}\n")
+            voltages.append(f"v({name}{k})")
+    deck = PARALLEL_DECK.format(samples=pnp.SAMPLES, library=LIBRARY, instances="".join(instances),
+                                voltages=" ".join(voltages))
+    folder = spice.run([spice.Sweep("groups", deck, ["groups.txt"], seed=pnp.SEED)], tmp_path, jobs=1,
+                       progress=False)["groups"]
+    values = spice.read_table(folder / "groups.txt", 1 + len(voltages), rows=1)[0][1:]
+    hand = hand_veb_sigma(1e-6)
+    assert statistics.stdev(values[0::2]) == pytest.approx(hand / math.sqrt(8), rel=SAMPLING)
+    assert statistics.stdev(values[1::2]) == pytest.approx(hand, rel=SAMPLING)
+
+
+def test_pnp_fit_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SweepError, match="ngspice is not on PATH"):
+        fit.run(KIT, [PNP_DEVICE], typical_only=True, temps=[27], jobs=1, runs=tmp_path / "runs", progress=False)
+
+
+# PNP MISMATCH READER
+def write_sigma_table(folder, sigmas, edit=None):
+    """A PNP table holding only the VEB mismatch term SIGMAS, by current label; EDIT changes its data."""
+    path = fits.write(folder, {"device": PNP_DEVICE, "kind": "pnp", "keys": ["corner", "temp"],
+                               "model_file": "made up", "entries": [{"corner": "tt", "temp": 27}],
+                               "mismatch": {"samples": 40, "veb_sigma": sigmas}})
+    if edit:
+        data = json.loads(path.read_text())
+        edit(data)
+        path.write_text(json.dumps(data))
+    return folder
+
+
+@pytest.mark.parametrize("sigmas", [{"1e-07": 4e-5, "1e-05": 6e-5}, {"1e-05": 6e-5, "1e-07": 4e-5}])
+def test_veb_sigma_linear_in_log_current(tmp_path, sigmas):
+    folder = write_sigma_table(tmp_path, sigmas)
+    assert pnp.veb_sigma(folder, PNP_DEVICE, 1e-7) == pytest.approx(4e-5, rel=1e-12)
+    assert pnp.veb_sigma(folder, PNP_DEVICE, 1e-6) == pytest.approx(5e-5, rel=1e-9)
+    assert pnp.veb_sigma(folder, PNP_DEVICE, 1e-5) == pytest.approx(6e-5, rel=1e-12)
+
+
+def test_veb_sigma_of_the_committed_table():
+    folder = ROOT / "design" / "fits"
+    sigmas = fits.load(folder, PNP_DEVICE)["mismatch"]["veb_sigma"]
+    for label, sigma in sigmas.items():
+        assert pnp.veb_sigma(folder, PNP_DEVICE, float(label)) == sigma
+    assert min(sigmas.values()) <= pnp.veb_sigma(folder, PNP_DEVICE, 2e-6) <= max(sigmas.values())
+
+
+@pytest.mark.parametrize("current", [1e-7 * (1 - 1e-6), 1e-5 * (1 + 1e-6), 0.0, -1e-6, math.nan])
+def test_veb_sigma_outside_the_tabulated_currents_refused(tmp_path, current):
+    folder = write_sigma_table(tmp_path, {"1e-07": 4e-5, "1e-05": 6e-5})
+    with pytest.raises(FitError, match=f"{PNP_DEVICE}.json: .* outside the VEB mismatch fitted from 1e-07 to 1e-05 A"):
+        pnp.veb_sigma(folder, PNP_DEVICE, current)
+
+
+def test_veb_sigma_just_inside_the_tabulated_currents(tmp_path):
+    folder = write_sigma_table(tmp_path, {"1e-07": 4e-5, "1e-05": 6e-5})
+    assert pnp.veb_sigma(folder, PNP_DEVICE, 1e-7 * (1 + 1e-6)) == pytest.approx(4e-5, rel=1e-6)
+    assert pnp.veb_sigma(folder, PNP_DEVICE, 1e-5 * (1 - 1e-6)) == pytest.approx(6e-5, rel=1e-6)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda data: data.pop("mismatch"),
+    lambda data: data["mismatch"].pop("veb_sigma"),
+    lambda data: data["mismatch"].update(veb_sigma={}),
+    lambda data: data["mismatch"].update(veb_sigma=6e-5),
+    lambda data: data.update(mismatch="6e-5"),
+], ids=["no term", "no veb_sigma", "empty", "not by current", "not a dict"])
+def test_veb_sigma_without_the_term_refused(tmp_path, edit):
+    folder = write_sigma_table(tmp_path, {"1e-06": 6e-5}, edit)
+    with pytest.raises(FitError, match=f"{PNP_DEVICE}.json: no VEB mismatch term"):
+        pnp.veb_sigma(folder, PNP_DEVICE, 1e-6)
+
+
+@pytest.mark.parametrize("value", ["6e-5", None, True, 0, -6e-5, math.nan, math.inf])
+def test_veb_sigma_garbled_value_refused(tmp_path, value):
+    folder = write_sigma_table(tmp_path, {"1e-07": 4e-5, "1e-06": 6e-5},
+                               lambda data: data["mismatch"]["veb_sigma"].update({"1e-06": value}))
+    with pytest.raises(FitError, match=f"{PNP_DEVICE}.json: VEB mismatch at 1e-06 A is .*, not a positive number"):
+        pnp.veb_sigma(folder, PNP_DEVICE, 1e-7)
+
+
+@pytest.mark.parametrize("key, message", [("1 uA", "not a current"), ("-1e-06", "not a current"),
+                                          ("1.0e-06", "tabulated twice")])
+def test_veb_sigma_garbled_current_refused(tmp_path, key, message):
+    folder = write_sigma_table(tmp_path, {"1e-06": 6e-5},
+                               lambda data: data["mismatch"]["veb_sigma"].update({key: 5e-5}))
+    with pytest.raises(FitError, match=f"{PNP_DEVICE}.json: .*{message}"):
+        pnp.veb_sigma(folder, PNP_DEVICE, 1e-6)
+
+
+def test_veb_sigma_missing_table_refused(tmp_path):
+    with pytest.raises(FitError, match=f"{PNP_DEVICE}.json: can't read"):
+        pnp.veb_sigma(tmp_path, PNP_DEVICE, 1e-6)
 
 
 # SYNTHETIC SWEEPS
@@ -276,8 +433,26 @@ def fit_mim(root, capacitances):
     return mim.fit(KIT, "cap_mim_m3_1", ["high"], [27], folders)
 
 
-def fit_pnp_folder(folder):
-    return pnp.fit(KIT, "pnp_05v5_W3p40L3p40", ["tt"], [27], {pnp.sweep_name("pnp_05v5_W3p40L3p40", "tt", 27): folder})
+def write_pnp_mismatch(folder, sigmas, currents=pnp.MISMATCH_CURRENTS):
+    """mismatch.txt as the mismatch deck writes it: each row the current twice, then VEB of every sample,
+    alternating about 0.65 V with the sample sigma of SIGMAS."""
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for current, sigma in zip(currents, sigmas):
+        step = sigma * math.sqrt((pnp.SAMPLES - 1) / pnp.SAMPLES)
+        values = [current, current] + [0.65 + step * (-1) ** k for k in range(pnp.SAMPLES)]
+        rows.append(" " + " ".join(f"{x:.9e}" for x in values) + "\n")
+    (folder / "mismatch.txt").write_text("".join(rows))
+    return folder
+
+
+PNP_SIGMAS = (6.0e-5, 6.2e-5, 6.4e-5)
+
+
+def fit_pnp_folder(folder, mismatch=None):
+    mismatch = mismatch or write_pnp_mismatch(folder.parent / f"{folder.name}_mismatch", PNP_SIGMAS)
+    return pnp.fit(KIT, PNP_DEVICE, ["tt"], [27], {pnp.sweep_name(PNP_DEVICE, "tt", 27): folder,
+                                                  pnp.mismatch_name(PNP_DEVICE): mismatch})
 
 
 def fit_pnp(root, single, parallel):
@@ -358,6 +533,48 @@ def test_damaged_pnp_sweep_raises(tmp_path, damage):
     damage(folder / "veb.txt")
     with pytest.raises(SweepError):
         fit_pnp_folder(folder)
+
+
+@pytest.mark.parametrize("damage", [garble, truncate])
+def test_damaged_pnp_mismatch_sweep_raises(tmp_path, damage):
+    mismatch = write_pnp_mismatch(tmp_path / "mismatch", PNP_SIGMAS)
+    damage(mismatch / "mismatch.txt")
+    with pytest.raises(SweepError):
+        fit_pnp_folder(write_pnp_sweep(tmp_path / "veb", *pnp_voltages()), mismatch)
+
+
+def test_pnp_mismatch_sweep_at_another_current_raises(tmp_path):
+    currents = list(pnp.MISMATCH_CURRENTS)
+    currents[-1] *= 1.001
+    mismatch = write_pnp_mismatch(tmp_path / "mismatch", PNP_SIGMAS, currents)
+    with pytest.raises(SweepError, match="in place of 3.162e-06 A"):
+        fit_pnp_folder(write_pnp_sweep(tmp_path / "veb", *pnp_voltages()), mismatch)
+
+
+def test_pnp_mismatch_sweep_with_an_emitter_below_its_base_raises(tmp_path):
+    mismatch = write_pnp_mismatch(tmp_path / "mismatch", (6e-5, 6e-5, 0.7))
+    with pytest.raises(SweepError, match="below its base at 3.162e-06 A"):
+        fit_pnp_folder(write_pnp_sweep(tmp_path / "veb", *pnp_voltages()), mismatch)
+
+
+def test_pnp_mismatch_from_a_synthetic_sweep(tmp_path):
+    table = fit_pnp(tmp_path, *pnp_voltages())
+    for current, sigma in zip(pnp.MISMATCH_CURRENTS, PNP_SIGMAS):
+        assert table["mismatch"]["veb_sigma"][pnp.label(current)] == pytest.approx(sigma, rel=1e-6)
+
+
+def test_pnp_compare_holds_the_mismatch_term(tmp_path):
+    table = fit_pnp(tmp_path / "sweep", *pnp_voltages())
+    committed = fits.load(fits.write(tmp_path / "committed", table).parent, PNP_DEVICE)
+    assert fit.compare(table, committed) == []
+    moved = {**table, "mismatch": {**table["mismatch"],
+                                   "veb_sigma": {**table["mismatch"]["veb_sigma"], "1e-06": 6.3e-5}}}
+    assert any("mismatch veb_sigma: 1e-06 = 6.3e-05" in line for line in fit.compare(moved, committed))
+    reseeded = {**table, "mismatch": {**table["mismatch"], "seed": pnp.SEED + 1}}
+    assert any("mismatch: seed" in line for line in fit.compare(reseeded, committed))
+    older = fits.load(fits.write(tmp_path / "older", {key: value for key, value in table.items()
+                                                      if key != "mismatch"}).parent, PNP_DEVICE)
+    assert any("mismatch is not in the committed table" in line for line in fit.compare(table, older))
 
 
 @pytest.mark.parametrize("bad", [0, 2])
