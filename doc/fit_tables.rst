@@ -760,3 +760,5 @@ PNP
      - 53.78
      - 1.0150
      - 0.092
+
+The VEB mismatch of one pnp_05v5_W3p40L3p40 is 61.8 uV at 0.316 uA, 62.2 uV at 1 uA and 62.5 uV at 3.16 uA (sigma of 40 samples at tt and 27 C). N devices in parallel with m=N mult=N have 1/sqrt(N) of it.

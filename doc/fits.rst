@@ -42,8 +42,9 @@ What is fitted
      - capacitance per area, the width bias dw, and mismatch
    * - pnp_05v5_W3p40L3p40
      - tt, ss, ff, sf, fs, ll and hh at -40, 27 and 125 C
-     - VEB from 0.1 to 100 uA, saturation current and ideality, and the
-       delta VEB of a 1 to 8 pair
+     - VEB from 0.1 to 100 uA, saturation current and ideality, the
+       delta VEB of a 1 to 8 pair, and the VEB mismatch of one device at
+       0.316, 1 and 3.16 uA (40 samples at tt and 27 C)
 
 The MOS law is Id = kprime (W/L) (Vgs - vt)^2 / (1 + theta (Vgs - vt))
 (1 + lambda Vds) in magnitudes, so the multiplier's K of one device is
@@ -64,6 +65,19 @@ Each entry stores its fit error, which is held against the limit in its
 table (5 % rms of Id for MOS, 0.1 % rms of R or C for the passives, 1 mV rms
 of VEB for the PNP). Sizes outside the fitted ranges are refused by the
 reader (src/isoquart/fits.py), which never extrapolates.
+
+The PNP mismatch is the sigma of VEB over 40 single devices in the kit's
+tt_mm section at 27 C, with collector and base at 0 V and the same draws
+forced at each of the three currents. The kit draws one deviation of is and
+one of bf per instance and divides both by the square root of the
+instance's mult. A group of N devices drawn as one instance with m=N
+mult=N, as the schematics draw them, therefore has 1/sqrt(N) of the single
+device's sigma, while m=N with mult=1 would keep the full sigma. By hand
+from the model text, the is draw gives 53 uV at 1 uA and the bf draw 42 uV
+through the base current, 68 uV together, and the fit reads 62 uV, within
+the 11 % standard error of 40 samples. The tool takes the term through
+fit.pnp.veb_sigma, linear in log current and refused outside the tabulated
+currents.
 
 Drain-current tables
 --------------------
@@ -162,6 +176,10 @@ second simulation in the tests.
    * - PNP delta VEB
      - kT/q ln 8 at 27 and 125 C, up to 10 uA
      - tests/test_fit_passives.py
+   * - PNP VEB mismatch
+     - the is and bf draws of the model text to first order, and 40 groups
+       of eight in parallel with m=8 and mult=8 or mult=1
+     - tests/test_fit_passives.py
 
 CI reruns every device at its typical corner and 27 C, mismatch included,
 and compares the result with the committed tables to 0.1 % (`make
@@ -213,6 +231,8 @@ The tables were made by `isoquart fit --jobs 8` on 2026-12-23 (commit
 set is 115 sweeps. It took 84 s on 8 jobs (544 s of processor time) and 282 s on
 2 jobs, and both
 runs wrote the same tables byte for byte. The tables below are generated
-from them by `isoquart fit-report`.
+from them by `isoquart fit-report`. The PNP table was rewritten with its
+mismatch term by `isoquart fit --device pnp_05v5_W3p40L3p40 --jobs 3
+--runs build/fits-pnp`, which left its entries unchanged.
 
 .. include:: fit_tables.rst

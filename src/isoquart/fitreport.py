@@ -118,9 +118,16 @@ def pnp(folder):
         rows.append([corner, temp, f"{e['veb']['1e-06'] * 1e3:.1f}", f"{e['veb']['1e-05'] * 1e3:.1f}",
                      f"{e['delta_veb']['1e-06'] * 1e3:.2f}", f"{thermal * 1e3:.2f}", f"{e['ideality']:.4f}",
                      f"{e['fit_error'] * 1e3:.3f}"])
+    mismatch = table["mismatch"]
+    sigmas = [f"{sigma * 1e6:.1f} uV at {float(current) * 1e6:.3g} uA"
+              for current, sigma in mismatch["veb_sigma"].items()]
+    sigmas = " and ".join([", ".join(sigmas[:-1]), sigmas[-1]] if len(sigmas) > 1 else sigmas)
     return [_table(f"{PNP}, collector and base on vss",
                    ["corner", "temp (C)", "VEB at 1 uA (mV)", "VEB at 10 uA (mV)", "delta VEB 1:8 at 1 uA (mV)",
-                    "kT/q ln 8 (mV)", "ideality", "fit error (mV)"], rows)]
+                    "kT/q ln 8 (mV)", "ideality", "fit error (mV)"], rows),
+            f"The VEB mismatch of one {PNP} is {sigmas} (sigma of {mismatch['samples']} samples at "
+            f"{mismatch['corner']} and {mismatch['temp']} C). N devices in parallel with m=N mult=N have "
+            "1/sqrt(N) of it.\n"]
 
 
 def report(folder="design/fits"):
