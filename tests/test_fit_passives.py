@@ -229,7 +229,7 @@ def hand_veb_sigma(current, temp=27):
     scales the leakage through ise by (1 - mm_bf), so the emitter current moves by its base share (0.066 at
     1 uA, bf 18.4 at 27 C against qb 1.19) times mm_bf. VEB moves by nf kT/q times each. At 1 uA and 27 C the
     is part is 53.2 uV and the bf part 42.4 uV, 68.0 uV together; the leakage's steeper slope (ne 1.64) and qb's
-    pull through var are left out, about 1 %.
+    pull through var are left out (under 1 %).
     """
     terms = hand_terms(temp)
     collector, base, leakage = hand_currents(hand_veb(current, temp), temp)
