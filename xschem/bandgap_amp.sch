@@ -9,6 +9,7 @@ T {ports} -360 -400 0 0 0.4 0.4 {}
 T {tail and input pair, n-well on the sources} 40 -460 0 0 0.4 0.4 {}
 T {mirror load} 40 100 0 0 0.4 0.4 {}
 T {second stage, 16 fingers} 400 100 0 0 0.4 0.4 {}
+T {compensation} 700 -300 0 0 0.4 0.4 {}
 N 220 -380 220 -330 {}
 N 220 -300 250 -300 {}
 N 250 -380 250 -300 {}
@@ -56,6 +57,8 @@ N 560 30 560 60 {}
 N 560 0 590 0 {}
 N 590 0 590 60 {}
 N 560 -70 560 -30 {}
+N 760 -230 760 -210 {}
+N 760 -150 760 -130 {}
 C {iopin.sym} -300 -340 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -300 0 0 {name=p2 lab=vss}
 C {opin.sym} -300 -260 0 0 {name=p3 lab=vg}
@@ -63,14 +66,14 @@ C {ipin.sym} -300 -220 0 0 {name=p4 lab=ta}
 C {ipin.sym} -300 -180 0 0 {name=p5 lab=tb}
 C {opin.sym} -300 -140 0 0 {name=p6 lab=g1}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MT
-L=4
-W=1
+L=12
+W=3
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -79,28 +82,28 @@ spiceprefix=X
 C {lab_pin.sym} 60 -380 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 -300 0 0 {name=l2 sig_type=std_logic lab=vg}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -150 0 0 {name=MA
-L=8
-W=8
+L=20
+W=15
 nf=1
-mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
+mult=2
+ad=2.175
+pd=15.29
+as=4.35
+ps=30.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -150 0 1 {name=MB
-L=8
-W=8
+L=20
+W=15
 nf=1
-mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
+mult=2
+ad=2.175
+pd=15.29
+as=4.35
+ps=30.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -111,28 +114,28 @@ C {lab_pin.sym} 40 -150 0 0 {name=l4 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 400 -150 0 1 {name=l5 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 220 -190 0 1 {name=l6 sig_type=std_logic lab=cs}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 0 0 1 {name=NA
-L=4
-W=8
+L=10
+W=24
 nf=1
-mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
+mult=2
+ad=3.48
+pd=24.29
+as=6.96
+ps=48.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=NB
-L=4
-W=8
+L=10
+W=24
 nf=1
-mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
+mult=2
+ad=3.48
+pd=24.29
+as=6.96
+ps=48.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -156,3 +159,11 @@ spiceprefix=X
 }
 C {lab_pin.sym} 480 -250 0 1 {name=l9 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 560 -70 0 1 {name=l10 sig_type=std_logic lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -180 0 0 {name=CC
+model=cap_mim_m3_1
+W=27
+L=27
+MF=2
+spiceprefix=X}
+C {lab_pin.sym} 760 -230 0 1 {name=l11 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 760 -130 0 1 {name=l12 sig_type=std_logic lab=vg}

@@ -194,41 +194,120 @@ def pnp(folder, device, point):
 # CORE
 @dataclass(frozen=True)
 class Core:
-    """The core's solved nodes: PNP currents, va, the mirror current and the reference string."""
+    """The core's solved nodes: PNP currents, va and vb, the mirrors' current and the reference string."""
     i1: float        # A, the single PNP
     i8: float        # A, the eight PNPs together
     va: float
     vb: float
-    current: float   # A, each mirror leg
+    current: float   # A, the mirrors' current before their own errors
     vr: float
 
 
-def solve(diode, r0, r1, string, offset=0.0):
-    """The core with ideal equal mirrors and its loop holding va - vb = OFFSET.
+@dataclass(frozen=True)
+class Parts:
+    """The core's resistances: each divider above and below the amplifier's tap, r1 and the string from vr."""
+    top: float
+    bottom: float
+    r1: float
+    string: float
 
-    VEB1(I1) - OFFSET = VEB8(I8) + I8 r1 with I8 = I1 + OFFSET / r0 (both legs carry the mirror current), solved
-    by bisection in log I1 over the fitted currents; with no offset this is delta VEB(I1) = I1 r1.
+
+@dataclass(frozen=True)
+class Draw:
+    """One mismatch draw of the core, each term zero in the nominal cell."""
+    offset: float = 0.0     # V, ta - tb that the amplifier holds
+    top_a: float = 0.0      # relative errors of the va divider above and below its tap
+    bottom_a: float = 0.0
+    top_b: float = 0.0
+    bottom_b: float = 0.0
+    r1: float = 0.0
+    mirror_a: float = 0.0   # relative errors of the currents of the va, vb and vr legs
+    mirror_b: float = 0.0
+    mirror_r: float = 0.0
+    string: float = 0.0
+    veb: float = 0.0        # V, VEB of the single PNP over that of the eight, beyond the fitted difference
+
+
+FIXED_POINT_STEPS = 200
+TOLERANCE = 1e-12       # relative, of the PNP currents
+LOG_TOLERANCE = 1e-12   # of log i1
+
+
+def _eight(diode, current, r1, r0, start):
+    """The current of the eight PNPs when their leg carries CURRENT: CURRENT = i8 + (VEB8(i8) + i8 r1) / r0.
+
+    A fixed point from START, which contracts by about (kT/q) / (i8 r0) per step; a step outside the fitted
+    currents is held at their edge, and only a settled current outside them is refused.
     """
     low, high = diode.currents
-    low, high = max(low, low - offset / r0), min(high, high - offset / r0)
+    i8 = min(max(start, low), high)
+    for _ in range(FIXED_POINT_STEPS):
+        following = (current - (diode.veb(i8) - diode.delta(i8)) / r0) / (1 + r1 / r0)
+        if abs(following - i8) <= TOLERANCE * i8:
+            if not low <= following <= high:
+                raise DesignError(f"the eight PNPs would carry {following:.4g} A, outside the fitted {low:g} to "
+                                  f"{high:g} A")
+            return following
+        i8 = min(max(following, low), high)
+    raise DesignError(f"the eight PNPs' current did not settle in {FIXED_POINT_STEPS} steps")
+
+
+def solve_draw(diode, parts, draw=Draw()):
+    """The core with its loop holding share_a va - share_b vb = OFFSET, and every error of DRAW.
+
+    Each mirror leg carries I (1 + its error). The va leg holds I_a = i1 + va / r0a with va = VEB1(i1), the vb leg
+    I_b = i8 + vb / r0b with vb = VEB8(i8) + i8 r1, and VR = I_r times the string. Bisection in log i1 over the
+    fitted currents, with the vb leg solved at each step.
+    """
+    top_a, bottom_a = parts.top * (1 + draw.top_a), parts.bottom * (1 + draw.bottom_a)
+    top_b, bottom_b = parts.top * (1 + draw.top_b), parts.bottom * (1 + draw.bottom_b)
+    r0a, r0b = top_a + bottom_a, top_b + bottom_b
+    share_a, share_b = bottom_a / r0a, bottom_b / r0b
+    r1 = parts.r1 * (1 + draw.r1)
+
+    def legs(i1):
+        va = diode.veb(i1) + draw.veb
+        current = (i1 + va / r0a) / (1 + draw.mirror_a)
+        i8 = _eight(diode, current * (1 + draw.mirror_b), r1, r0b, i1)
+        return va, current, i8, diode.veb(i8) - diode.delta(i8) + i8 * r1
 
     def error(i1):
-        i8 = i1 + offset / r0
-        return diode.veb(i1) - offset - (diode.veb(i8) - diode.delta(i8)) - i8 * r1
+        va, _, _, vb = legs(i1)
+        return share_a * va - share_b * vb - draw.offset
 
-    if not error(low) > 0 > error(high):
-        raise DesignError(f"no PTAT current between {low:g} and {high:g} A, where the PNP is fitted")
-    low, high = math.log(low), math.log(high)
+    low, high = diode.currents
+    low, high = math.log(low * 1.1), math.log(high / 1.1)
+    try:
+        at_low, at_high = error(math.exp(low)), error(math.exp(high))
+    except DesignError as failure:
+        raise DesignError(f"no PTAT current in the fitted range ({failure})") from None
+    if not at_low > 0 > at_high:
+        raise DesignError(f"no PTAT current between {math.exp(low):g} and {math.exp(high):g} A, "
+                          "where the PNP is fitted")
+    # regula falsi with the Illinois halving, which keeps the bracket of a bisection and converges in ten steps
+    side = 0
     for _ in range(BISECTIONS):
-        middle = 0.5 * (low + high)
-        if error(math.exp(middle)) > 0:
-            low = middle
+        middle = (low * at_high - high * at_low) / (at_high - at_low)
+        found = error(math.exp(middle))
+        if found > 0:
+            low, at_low = middle, found
+            at_high *= 0.5 if side == 1 else 1.0
+            side = 1
         else:
-            high = middle
-    i1 = math.exp(0.5 * (low + high))
-    va = diode.veb(i1)
-    current = i1 + va / r0
-    return Core(i1, i1 + offset / r0, va, va - offset, current, current * string)
+            high, at_high = middle, found
+            at_low *= 0.5 if side == -1 else 1.0
+            side = -1
+        if high - low < LOG_TOLERANCE or found == 0:
+            break
+    i1 = math.exp(middle)
+    va, current, i8, vb = legs(i1)
+    vr = current * (1 + draw.mirror_r) * parts.string * (1 + draw.string)
+    return Core(i1, i8, va, vb, current, vr)
+
+
+def solve(diode, r0, r1, string, offset=0.0):
+    """The core with ideal equal mirrors, the amplifier at va and vb, and its loop holding va - vb = OFFSET."""
+    return solve_draw(diode, Parts(0.0, r0, r1, string), Draw(offset=offset))
 
 
 # MOS
@@ -308,7 +387,11 @@ class Bandgap:
     startup_headroom: float
     mirror_headroom: float
     offset_sigma: float      # V, input-referred, of the amplifier
-    vr_sigma: float          # relative
+    split: dict              # VR's relative sigma by device group
+
+    @property
+    def vr_sigma(self):
+        return math.sqrt(sum(value ** 2 for value in self.split.values()))
 
     def figures(self):
         vr = self.core.vr
@@ -316,21 +399,63 @@ class Bandgap:
                 "bandgap_current_ua": self.core.current * 1e6, "amp_headroom_v": self.amp_headroom,
                 "amp_drain_headroom_v": self.amp_drain_headroom, "startup_headroom_v": self.startup_headroom,
                 "mirror_headroom_v": self.mirror_headroom, "amp_offset_3sigma_mv": 3 * self.offset_sigma * 1e3,
-                "vr_sigma_pct": self.vr_sigma * 100}
+                "vr_sigma_pct": self.vr_sigma * 100,
+                **{f"vr_sigma_{SLUGS[group]}_pct": value * 100 for group, value in self.split.items()}}
 
 
-def offset_sigma(pair, load, vsg_pair, vgs_load, current, temp):
-    """Input-referred sigma of the amplifier from the Pelgrom terms of the pair and of its mirror load.
+def offset_parts(pair, load, vsg_pair, vgs_load, current, temp):
+    """Input-referred sigmas of the amplifier from the Pelgrom terms of its pair and of its mirror load.
 
-    Threshold and current-factor mismatch of both pairs of devices, the load's taken to the input by
+    Threshold and current-factor mismatch of both devices of each pair, the load's taken to the input by
     gm_load / gm_pair. Left out: the tail, the second stage and the systematic offset of unequal drain
     voltages.
     """
     gm_pair = transconductance(pair, vsg_pair, current, temp)
     gm_load = transconductance(load, vgs_load, current, temp)
-    variance = 2 * pair.sigma_vt ** 2 + 2 * (gm_load / gm_pair * load.sigma_vt) ** 2
-    variance += 2 * (current / gm_pair) ** 2 * (pair.sigma_beta ** 2 + load.sigma_beta ** 2)
-    return math.sqrt(variance)
+    own = 2 * pair.sigma_vt ** 2 + 2 * (current / gm_pair * pair.sigma_beta) ** 2
+    loads = 2 * (gm_load / gm_pair * load.sigma_vt) ** 2 + 2 * (current / gm_pair * load.sigma_beta) ** 2
+    return math.sqrt(own), math.sqrt(loads)
+
+
+def mirror_sigma(mirror, vsg, current, temp):
+    """Relative sigma of one mirror leg's current from its threshold and current-factor mismatch."""
+    return math.hypot(transconductance(mirror, vsg, current, temp) / current * mirror.sigma_vt, mirror.sigma_beta)
+
+
+def string_sigma(cell, unit_sigma):
+    """Relative sigma of the string seen from vr, each unit drawing UNIT_SIGMA on its own."""
+    shunt, chain = cell.shunt, cell.chain + cell.bottom
+    weight = (cell.top + cell.upper + shunt * (chain / (shunt + chain)) ** 4
+              + chain * (shunt / (shunt + chain)) ** 4)
+    return unit_sigma * math.sqrt(weight) / cell.string
+
+
+GROUPS = ("amplifier pair", "amplifier load", "mirrors", "core resistors", "reference string", "PNPs")
+SLUGS = {"amplifier pair": "pair", "amplifier load": "load", "mirrors": "mirrors", "core resistors": "core",
+         "reference string": "string", "PNPs": "pnp"}
+
+
+def pnp_sigma(folder, cell, single, group):
+    """Sigma of VEB of the single PNP at SINGLE against the RATIO in parallel sharing GROUP.
+
+    The kit draws the group's deviation once, scaled by 1 / sqrt(RATIO). Each of its devices carries GROUP / RATIO,
+    under the currents that the mismatch term is fitted at, so the group's term is read at the lowest of them:
+    the saturation-current part of VEB's deviation does not depend on the current.
+    """
+    low = min(pnp_fit.MISMATCH_CURRENTS)
+    one = pnp_fit.veb_sigma(folder, cell.pnp, single)
+    each = pnp_fit.veb_sigma(folder, cell.pnp, max(group / cell.ratio, low)) / math.sqrt(cell.ratio)
+    return math.hypot(one, each)
+
+
+def spread(diode, parts, terms, vr):
+    """VR's relative sigma of each group from TERMS, (group, Draw of one sigma) pairs, by central differences."""
+    variances = dict.fromkeys(GROUPS, 0.0)
+    for group, draw in terms:
+        plus = solve_draw(diode, parts, draw).vr
+        minus = solve_draw(diode, parts, Draw(**{name: -value for name, value in vars(draw).items()})).vr
+        variances[group] += (0.5 * (plus - minus) / vr) ** 2
+    return {group: math.sqrt(value) for group, value in variances.items()}
 
 
 def build(cell, point, folder):
@@ -351,9 +476,8 @@ def build(cell, point, folder):
             raise FitError(f"the PNP fit holds the 1 to {pnp_fit.RATIO} difference, the cell has 1 to {cell.ratio}")
         diode = pnp(folder, cell.pnp, point)
         unit_model = f"{cell.resistor}_{cell.width:.2f}".replace(".", "p")
-        core_unit = equations.load(folder, sizes.Load(unit_model, cell.width, cell.core_length, 1), point).resistance
-        reference_unit = equations.load(folder, sizes.Load(unit_model, cell.width, cell.reference_length, 1),
-                                        point).resistance
+        core_unit = equations.load(folder, sizes.Load(unit_model, cell.width, cell.core_length, 1), point)
+        reference_unit = equations.load(folder, sizes.Load(unit_model, cell.width, cell.reference_length, 1), point)
         mirror, tail, pair, load = (law(folder, device, point)
                                     for device in (cell.mirror, cell.tail, cell.pair, cell.load))
         startup_tail, startup_pair = law(folder, cell.startup_tail, point), law(folder, cell.startup_pair, point)
@@ -362,11 +486,10 @@ def build(cell, point, folder):
     except (KeyError, TypeError) as error:
         raise DesignError(f"{point.name}: a fit table that lacks or garbles {error}") from None
 
-    r0 = (cell.r0_top + cell.r0_bottom) * core_unit
-    r1 = cell.r1 * core_unit
-    string = cell.string * reference_unit
+    parts = Parts(cell.r0_top * core_unit.resistance, cell.r0_bottom * core_unit.resistance,
+                  cell.r1 * core_unit.resistance, cell.string * reference_unit.resistance)
     try:
-        core = solve(diode, r0, r1, string)
+        core = solve_draw(diode, parts)
     except (FitError, DesignError) as error:
         raise DesignError(f"{point.name}: {error}") from None
     vr = core.vr
@@ -390,12 +513,26 @@ def build(cell, point, folder):
 
     mirror_headroom = vdd - vr - saturation_voltage(vsg_mirror, mirror.tangent, temp)
 
-    # offset through the PTAT current
-    sigma = offset_sigma(pair, load, cs - ta, vgs_load, pair_current, temp)
-    moved = solve(diode, r0, r1, string, offset=sigma / cell.tap)
+    # VR's spread by group
+    pair_sigma, load_sigma = offset_parts(pair, load, cs - ta, vgs_load, pair_current, temp)
+    leg = mirror_sigma(mirror, vsg_mirror, core.current, temp)
+    unit = core_unit.sigma
+    terms = [("amplifier pair", Draw(offset=pair_sigma)), ("amplifier load", Draw(offset=load_sigma)),
+             ("mirrors", Draw(mirror_a=leg)), ("mirrors", Draw(mirror_b=leg)), ("mirrors", Draw(mirror_r=leg)),
+             ("core resistors", Draw(top_a=unit / math.sqrt(cell.r0_top))),
+             ("core resistors", Draw(bottom_a=unit / math.sqrt(cell.r0_bottom))),
+             ("core resistors", Draw(top_b=unit / math.sqrt(cell.r0_top))),
+             ("core resistors", Draw(bottom_b=unit / math.sqrt(cell.r0_bottom))),
+             ("core resistors", Draw(r1=unit / math.sqrt(cell.r1))),
+             ("reference string", Draw(string=string_sigma(cell, reference_unit.sigma)))]
+    try:
+        terms.append(("PNPs", Draw(veb=pnp_sigma(folder, cell, core.i1, core.i8))))
+        split = spread(diode, parts, terms, vr)
+    except (FitError, DesignError) as error:
+        raise DesignError(f"{point.name}: VR's spread: {error}") from None
     return Bandgap(point, core, vxr, vor, tr, ta, tc, vdd - vsg_mirror, cs, pair_current, vgs_load, cst,
-                   startup_current, amp_headroom, amp_drain_headroom, startup_headroom, mirror_headroom, sigma,
-                   abs(moved.vr - vr) / vr)
+                   startup_current, amp_headroom, amp_drain_headroom, startup_headroom, mirror_headroom,
+                   math.hypot(pair_sigma, load_sigma), split)
 
 
 # GRID

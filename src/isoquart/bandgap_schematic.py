@@ -4,13 +4,14 @@ import tomllib
 from pathlib import Path
 
 from .schematic import VERSION, Drawing, finger_attributes, update
-from .sizes import DEVICE_MODELS, KITS, MIN_FINGER_W, MIN_L, SizesError
+from .sizes import CAP_MODELS, DEVICE_MODELS, KITS, MIN_CAP_SIDE, MIN_FINGER_W, MIN_L, SizesError
 
 SOURCE = "design/bandgap.toml"
 LIBRARY = "sky130_fd_pr"
-RESISTOR_WIDTHS = {"res_xhigh_po": (0.35, 0.69, 1.41, 2.85, 5.73)}
+RESISTOR_WIDTHS = {"res_xhigh_po": (0.35, 0.69, 1.41, 2.85, 5.73), "res_high_po": (0.35, 0.69, 1.41, 2.85, 5.73)}
 PNP_MODELS = ("pnp_05v5_W3p40L3p40", "pnp_05v5_W0p68L0p68")
 PER_COLUMN = 6  # units of the output chain in one column
+MAX_CAP_SIDE = 30.0  # um, largest side of one cap_mim_m3_1 that the kit's layout generator draws
 
 
 @dataclasses.dataclass(frozen=True)
@@ -49,8 +50,10 @@ def _choice(choices):
 
 
 def _device(polarity, fingers=False):
-    """A reader of one device table of POLARITY (pfet or nfet), with a finger count if FINGERS."""
+    """A reader of one device table of POLARITY (pfet or nfet); its finger count is required if FINGERS, and
+    is 1 where it is left out otherwise."""
     keys = ("model", "w", "l", "fingers") if fingers else ("model", "w", "l")
+    known = ("model", "w", "l", "fingers")
     models = tuple(model for model in DEVICE_MODELS if model.startswith(polarity))
 
     def read(table, where):
@@ -59,17 +62,37 @@ def _device(polarity, fingers=False):
         for key in keys:
             if key not in table:
                 raise SizesError(f"no {where}.{key}")
-        unknown = sorted(set(table) - set(keys))
+        unknown = sorted(set(table) - set(known))
         if unknown:
-            raise SizesError(f"{where}: unknown key {unknown[0]!r} (known: {', '.join(keys)})")
+            raise SizesError(f"{where}: unknown key {unknown[0]!r} (known: {', '.join(known)})")
+        count = _count(table["fingers"], f"{where}.fingers") if "fingers" in table else 1
         device = Mos(_choice(models)(table["model"], f"{where}.model"), _length(table["w"], f"{where}.w"),
-                     _length(table["l"], f"{where}.l"), _count(table["fingers"], f"{where}.fingers") if fingers else 1)
+                     _length(table["l"], f"{where}.l"), count)
         if device.w < MIN_FINGER_W:
             raise SizesError(f"{where}.w: {device.w} um is under the {MIN_FINGER_W} um minimum of {device.model}")
         if device.l < MIN_L:
             raise SizesError(f"{where}.l: {device.l} um is under the {MIN_L} um minimum")
         return device
     return read
+
+
+def _capacitor(table, where):
+    keys = ("model", "w", "l", "count")
+    if not isinstance(table, dict):
+        raise SizesError(f"{where}: expected a table of {', '.join(keys)}, found {table!r}")
+    for key in keys:
+        if key not in table:
+            raise SizesError(f"no {where}.{key}")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise SizesError(f"{where}: unknown key {unknown[0]!r} (known: {', '.join(keys)})")
+    found = {"model": _choice(CAP_MODELS)(table["model"], f"{where}.model"), "w": _length(table["w"], f"{where}.w"),
+             "l": _length(table["l"], f"{where}.l"), "count": _count(table["count"], f"{where}.count")}
+    for side in ("w", "l"):
+        if not MIN_CAP_SIDE <= found[side] <= MAX_CAP_SIDE:
+            raise SizesError(f"{where}.{side}: {found[side]:g} um lies outside the {MIN_CAP_SIDE:g} to "
+                             f"{MAX_CAP_SIDE:g} um of one {found['model']}")
+    return found
 
 
 SCHEMA = {
@@ -81,7 +104,7 @@ SCHEMA = {
              "mirror": _device("pfet")},
     "reference": {"top": _count, "upper": _count, "shunt": _count, "chain": _count, "bottom": _count},
     "amplifier": {"tail": _device("pfet"), "pair": _device("pfet"), "load": _device("nfet"),
-                  "second": _device("nfet", fingers=True)},
+                  "second": _device("nfet", fingers=True), "compensation": _capacitor},
     "startup": {"tail": _device("pfet"), "pair": _device("pfet"), "load": _device("nfet"), "output_load": _count,
                 "hysteresis": _count, "hysteresis_switch": _device("nfet"), "inverter_pull_up": _device("pfet"),
                 "inverter_pull_down": _device("nfet"), "injector": _device("pfet"), "delay_source": _device("pfet"),
@@ -405,6 +428,15 @@ def amplifier(design):
     sheet.label("g1", 480, -250, right=True)
     _to_rail(sheet, n0, 60, 30)
     _stub(sheet, n0["D"], 0, -40, "vg", right=True)
+
+    # Miller capacitor, top plate on g1, so that the bottom plate's capacitance to the substrate sits on vg
+    capacitor = cell["compensation"]
+    sheet.text("compensation", 700, -300)
+    body = [f"name=CC", f"model={capacitor['model']}", f"W={capacitor['w']:g}", f"L={capacitor['l']:g}",
+            f"MF={capacitor['count']}", "spiceprefix=X"]
+    sheet.place(f"{LIBRARY}/{capacitor['model']}.sym", 760, -180, "\n".join(body))
+    _stub(sheet, (760, -210), 0, -20, "g1", right=True)
+    _stub(sheet, (760, -150), 0, 20, "vg", right=True)
     return sheet
 
 

@@ -18,7 +18,7 @@ TYPICAL = "tt"
 TEMPS = (-40, 27, 125)
 
 CURRENTS = tuple(float(f"{1e-7 * 10 ** (k / 4):.4g}") for k in range(13))  # A, 0.1 to 100 uA
-RATIO = 8                          # devices in parallel against one
+RATIO = 24                         # devices in parallel against one
 FIT_RANGE = (1e-7, 1e-5)           # A, where VEB follows the diode law
 LIMIT = 1e-3                       # V, rms error of VEB over FIT_RANGE
 BOLTZMANN = 1.380649e-23
