@@ -9,7 +9,7 @@ T {ports} -360 -400 0 0 0.4 0.4 {}
 T {tail and input pair, n-well on the sources} 40 -460 0 0 0.4 0.4 {}
 T {mirror load} 40 100 0 0 0.4 0.4 {}
 T {second stage, 16 fingers} 400 100 0 0 0.4 0.4 {}
-T {compensation} 700 -300 0 0 0.4 0.4 {}
+T {compensation} 700 -460 0 0 0.4 0.4 {}
 N 220 -380 220 -330 {}
 N 220 -300 250 -300 {}
 N 250 -380 250 -300 {}
@@ -57,8 +57,19 @@ N 560 30 560 60 {}
 N 560 0 590 0 {}
 N 590 0 590 60 {}
 N 560 -70 560 -30 {}
+N 760 -350 760 -330 {}
+N 760 -330 760 -310 {}
+N 760 -250 760 -230 {}
 N 760 -230 760 -210 {}
+N 780 -380 800 -380 {}
+N 780 -280 800 -280 {}
+N 780 -180 800 -180 {}
+N 800 -380 800 -280 {}
+N 800 -280 800 -180 {}
+N 760 -430 760 -410 {}
 N 760 -150 760 -130 {}
+N 960 -230 960 -210 {}
+N 960 -150 960 -130 {}
 C {iopin.sym} -300 -340 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -300 0 0 {name=p2 lab=vss}
 C {opin.sym} -300 -260 0 0 {name=p3 lab=vg}
@@ -159,11 +170,31 @@ spiceprefix=X
 }
 C {lab_pin.sym} 480 -250 0 1 {name=l9 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 560 -70 0 1 {name=l10 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -180 0 0 {name=CC
+C {sky130_fd_pr/res_high_po_0p69.sym} 760 -380 2 0 {name=RM1
+L=32
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 760 -280 2 0 {name=RM2
+L=32
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 760 -180 2 0 {name=RM3
+L=32
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 760 -330 0 0 {name=l11 sig_type=std_logic lab=rm_1}
+C {lab_pin.sym} 760 -230 0 0 {name=l12 sig_type=std_logic lab=rm_2}
+C {lab_pin.sym} 800 -180 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 -430 0 1 {name=l14 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 760 -130 0 1 {name=l15 sig_type=std_logic lab=gz}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -180 0 0 {name=CC
 model=cap_mim_m3_1
 W=27
 L=27
-MF=2
+MF=3
 spiceprefix=X}
-C {lab_pin.sym} 760 -230 0 1 {name=l11 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 760 -130 0 1 {name=l12 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 960 -230 0 1 {name=l16 sig_type=std_logic lab=gz}
+C {lab_pin.sym} 960 -130 0 1 {name=l17 sig_type=std_logic lab=vg}

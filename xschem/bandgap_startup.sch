@@ -335,7 +335,7 @@ C {lab_pin.sym} 1430 -200 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1340 -150 0 0 {name=l24 sig_type=std_logic lab=actb}
 C {lab_pin.sym} 1400 -90 0 1 {name=l25 sig_type=std_logic lab=g1}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 -150 0 0 {name=PD
-L=12
+L=20
 W=0.42
 nf=1
 mult=1
@@ -367,14 +367,14 @@ spiceprefix=X
 C {lab_pin.sym} 1580 -20 0 0 {name=l28 sig_type=std_logic lab=act}
 C {lab_pin.sym} 1670 40 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -20 0 0 {name=CD
-L=14
-W=14
+L=20
+W=20
 nf=1
 mult=1
-ad=4.06
-pd=28.58
-as=4.06
-ps=28.58
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8

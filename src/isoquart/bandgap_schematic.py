@@ -104,7 +104,7 @@ SCHEMA = {
              "mirror": _device("pfet")},
     "reference": {"top": _count, "upper": _count, "shunt": _count, "chain": _count, "bottom": _count},
     "amplifier": {"tail": _device("pfet"), "pair": _device("pfet"), "load": _device("nfet"),
-                  "second": _device("nfet", fingers=True), "compensation": _capacitor},
+                  "second": _device("nfet", fingers=True), "compensation": _capacitor, "nulling": _count},
     "startup": {"tail": _device("pfet"), "pair": _device("pfet"), "load": _device("nfet"), "output_load": _count,
                 "hysteresis": _count, "hysteresis_switch": _device("nfet"), "inverter_pull_up": _device("pfet"),
                 "inverter_pull_down": _device("nfet"), "injector": _device("pfet"), "delay_source": _device("pfet"),
@@ -429,14 +429,19 @@ def amplifier(design):
     _to_rail(sheet, n0, 60, 30)
     _stub(sheet, n0["D"], 0, -40, "vg", right=True)
 
-    # Miller capacitor, top plate on g1, so that the bottom plate's capacitance to the substrate sits on vg
+    # Miller capacitor behind its nulling resistor, the top plate on gz, so that the bottom plate's capacitance to
+    # the substrate sits on vg
+    resistors = design["resistors"]
+    sheet.text("compensation", 700, -460)
+    _column(sheet, (_resistor_model(resistors), resistors["core_length"]), 760, -380,
+            [f"RM{i + 1}" for i in range(cell["nulling"])], "g1", "gz")
     capacitor = cell["compensation"]
-    sheet.text("compensation", 700, -300)
+    x, y = 960, -180
     body = [f"name=CC", f"model={capacitor['model']}", f"W={capacitor['w']:g}", f"L={capacitor['l']:g}",
             f"MF={capacitor['count']}", "spiceprefix=X"]
-    sheet.place(f"{LIBRARY}/{capacitor['model']}.sym", 760, -180, "\n".join(body))
-    _stub(sheet, (760, -210), 0, -20, "g1", right=True)
-    _stub(sheet, (760, -150), 0, 20, "vg", right=True)
+    sheet.place(f"{LIBRARY}/{capacitor['model']}.sym", x, y, "\n".join(body))
+    _stub(sheet, (x, y - 30), 0, -20, "gz", right=True)
+    _stub(sheet, (x, y + 30), 0, 20, "vg", right=True)
     return sheet
 
 

@@ -235,7 +235,24 @@ GROUPS = {
     "PNPs": ("bandgap_core", ("XQ",)),
 }
 REST = "rest"     # every kit device in no group: the amplifier's tail and second stage, the start-up
+EVERY = "every"   # the whole cell with its mismatch
 KIT_PREFIX = "sky130_fd_pr__"
+AGREEMENT = 0.2   # the tool's sigma of a group against that of the samples, relative
+SPREAD_ROW = "bandgap_vr_mismatch"
+
+# VR after the bench's ramp of 1 us, alone
+VR_DECK = """Bandgap: VR after a ramp of 1 us
+xbg vdd vss vr vxr vor pbias hold bandgap
+vss vss 0 0
+vdd vdd 0 pwl(0 0 1u {vdd})
+
+.control
+tran 20n 41u uic
+let vr_final = v(vr)[length(v(vr)) - 1]
+echo "vr_v = $&vr_final"
+.endc
+.end
+"""
 
 
 def _group_of(subcircuit, instance):
@@ -285,3 +302,98 @@ def quiet(text, group):
         passed = " ".join(f"{name}={{{name}}}" for name in names)
         out += [f".subckt {wrapper} {pins} {defaults} mismatch_factor=0", f"xq {pins} {model} {passed}", ".ends"]
     return "\n".join(out) + "\n"
+
+
+def _slug(group):
+    return group.replace(" ", "_")
+
+
+def run_groups(netlist, point, root, samples, groups, jobs=1, kit="sky130A"):
+    """VR at POINT over SAMPLES mismatch draws (seeds 1 to SAMPLES) with the mismatch of one group at a time.
+
+    EVERY takes the netlist as it is. Each group's netlist is written as group_NAME.spice in ROOT, because ngspice
+    reads a file called all.spice from the folder of an included netlist as well.
+    """
+    text = Path(netlist).read_text()
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    decks, seeds = {}, {}
+    for group in groups:
+        path = Path(netlist) if group == EVERY else root / f"group_{_slug(group)}.spice"
+        if group != EVERY:
+            path.write_text(quiet(text, group))
+        for seed in range(1, samples + 1):
+            name = f"{_slug(group)}_{seed}"
+            decks[name] = bench.deck(VR_DECK, path, point, kit, mismatch=True)
+            seeds[name] = seed
+    values = bench.run(decks, root / "runs", ("vr_v",), jobs=jobs, seeds=seeds, label="bandgap-spread")
+    return {group: [values[f"{_slug(group)}_{seed}"]["vr_v"][0] for seed in range(1, samples + 1)]
+            for group in groups}
+
+
+def spread_limit(limits_path):
+    """The largest sigma over mean of VR that the specification's row allows."""
+    data = equations._toml(limits_path, "the specification")
+    rows = [row for row in data.get("spec", []) if row.get("name") == SPREAD_ROW]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)) or isinstance(rows[0]["max"], bool):
+        raise BenchError(f"{limits_path}: no single row {SPREAD_ROW} with a max")
+    return float(rows[0]["max"])
+
+
+@dataclass(frozen=True)
+class Share:
+    group: str
+    tool: float            # relative sigma of VR
+    samples: tuple         # VR of each draw
+
+    @property
+    def measured(self):
+        return spread(self.samples)[2]
+
+    @property
+    def distance(self):
+        """The tool's sigma over the samples', less one."""
+        return self.tool / self.measured - 1
+
+
+def shares(tool_split, measured):
+    """The tool's sigma of each group beside its samples; EVERY takes the tool's root sum of squares."""
+    found = []
+    for group, values in measured.items():
+        if group == EVERY:
+            tool = sum(value ** 2 for value in tool_split.values()) ** 0.5
+        elif group == REST:
+            tool = 0.0
+        elif group in tool_split:
+            tool = tool_split[group]
+        else:
+            raise BenchError(f"the tool gives no sigma for the group {group!r}")
+        found.append(Share(group, tool, tuple(values)))
+    return found
+
+
+def share_misses(found, tolerance=AGREEMENT):
+    """The groups where the tool's sigma is more than TOLERANCE away from the samples'; REST is not judged,
+    because the tool leaves those devices out."""
+    return [share for share in found if share.group != REST and abs(share.distance) > tolerance]
+
+
+def spread_misses(found, limit):
+    """EVERY where its samples spread wider than LIMIT (sigma over mean)."""
+    return [share for share in found if share.group == EVERY and share.measured > limit]
+
+
+def spread_rst(point, netlist, found, limit):
+    lines = [f".. Written by `isoquart bandgap-spread` from {netlist}. Do not edit by hand.", "",
+             f".. list-table:: VR over mismatch at {point.name}, {len(found[0].samples)} samples of each group "
+             f"(seeds 1 to {len(found[0].samples)}), schematic",
+             "   :header-rows: 1", "", "   * - mismatch on", "     - VR mean (V)", "     - sigma, samples (%)",
+             "     - sigma, tool (%)", "     - tool against samples (%)"]
+    for share in found:
+        mean, _, relative = spread(share.samples)
+        lines += [f"   * - {share.group}", f"     - {mean:.4f}", f"     - {relative * 100:.3f}",
+                  f"     - {share.tool * 100:.3f}",
+                  "     - not modelled" if share.group == REST else f"     - {share.distance * 100:+.1f}"]
+    lines += ["", f"The specification holds VR's sigma over mean to {limit * 100:g} % on the extracted cell; the tool's "
+              f"sigma of each group is held to {AGREEMENT * 100:g} % of the samples'."]
+    return "\n".join(lines) + "\n"

@@ -85,9 +85,10 @@ def read_log(folder, names):
     return read(text, names)
 
 
-def run(decks, root, names, jobs=1, seeds=None):
-    """Run named DECKS and read NAMES from each, by run name; SEEDS fixes each run's mismatch by name."""
+def run(decks, root, names, jobs=1, seeds=None, label=None):
+    """Run named DECKS and read NAMES from each, by run name; SEEDS fixes each run's mismatch by name, and LABEL,
+    where given, prints the progress under that name."""
     seeds = seeds or {}
     folders = spice.run([spice.Sweep(name, text, seed=seeds.get(name)) for name, text in decks.items()], root,
-                        jobs=jobs, progress=False)
+                        jobs=jobs, progress=label is not None, label=label or "ngspice")
     return {name: read_log(folder, names) for name, folder in folders.items()}

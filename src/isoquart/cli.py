@@ -401,6 +401,22 @@ def parser():
     command.add_argument("--rst", help="also write the tables here")
     command.set_defaults(run=_bandgap_check)
 
+    command = commands.add_parser("bandgap-spread", help="VR over mismatch samples with the mismatch of one device "
+                                  "group at a time, against the tool's split", formatter_class=formatter)
+    command.add_argument("--netlist", default="build/netlist/bandgap.spice", help="the bandgap netlist")
+    command.add_argument("--corner", default="tt", help="a corner of the specification or a grid point")
+    command.add_argument("--samples", type=int, default=40, help="mismatch samples of each group, seeds 1 to N")
+    command.add_argument("--group", action="append", dest="groups",
+                         help="only this group (repeatable): a group of the tool's split, 'rest' or 'every'; "
+                              "default: all of them")
+    command.add_argument("--limits", default=LIMITS, help="the locked specification, for the corner and the limit")
+    command.add_argument("--runs", default="build/bandgap-spread", help="run folders")
+    command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
+    command.add_argument("--fits", default="design/fits", help="the fit tables, for the tool's split")
+    command.add_argument("--bandgap-sizes", default="design/bandgap.toml", help="the bandgap's sizes")
+    command.add_argument("--rst", help="also write the table here")
+    command.set_defaults(run=_bandgap_spread)
+
     command = commands.add_parser("fit-report", help="write the fit tables as reStructuredText",
                                   formatter_class=formatter)
     command.add_argument("--fits", default="design/fits", help="the fit tables")
@@ -439,6 +455,44 @@ def _bandgap_check(args):
     for stuck in lost:
         print(f"miss: from the stuck state at {stuck.point.name} VR ends at {stuck.vr:.4f} V", file=sys.stderr)
     return 1 if late or lost else 0
+
+
+def _bandgap_spread(args):
+    from . import bandgap, bandgapcheck, equations
+
+    groups = args.groups or [*bandgap.GROUPS, bandgapcheck.REST, bandgapcheck.EVERY]
+    known = (*bandgap.GROUPS, bandgapcheck.REST, bandgapcheck.EVERY)
+    unknown = [group for group in groups if group not in known]
+    if unknown:
+        raise DesignError(f"no group {unknown[0]!r} (known: {', '.join(known)})")
+    if args.samples < 2:
+        raise DesignError(f"--samples {args.samples}: a spread needs two or more")
+    if not Path(args.netlist).is_file():
+        raise SweepError(f"{args.netlist}: no netlist (make netlists)")
+    if args.rst and not Path(args.rst).resolve().parent.is_dir():
+        raise DesignError(f"--rst {args.rst}: no such folder")
+    limit = bandgapcheck.spread_limit(args.limits)
+    point = equations.corner(args.limits, args.corner)
+    tool = bandgap.build(bandgap.design(args.bandgap_sizes), point, args.fits)
+    print(f"bandgap-spread: {len(groups)} groups of {args.samples} samples at {point.name}", file=sys.stderr)
+    measured = bandgapcheck.run_groups(args.netlist, point, Path(args.runs) / point.name, args.samples, groups,
+                                       jobs=args.jobs)
+    found = bandgapcheck.shares(tool.split, measured)
+    text = bandgapcheck.spread_rst(point, args.netlist, found, limit)
+    print(text, end="")
+    if args.rst:
+        Path(args.rst).write_text(text)
+    far = bandgapcheck.share_misses(found)
+    wide = bandgapcheck.spread_misses(found, limit)
+    for share in far:
+        print(f"miss: the tool's sigma of {share.group} is {share.tool * 100:.3f} %, the samples' "
+              f"{share.measured * 100:.3f} % ({share.distance * 100:+.1f} %)", file=sys.stderr)
+    for share in wide:
+        print(f"miss: VR spreads {share.measured * 100:.3f} % at {point.name}, over the {limit * 100:g} % of "
+              f"{bandgapcheck.SPREAD_ROW}", file=sys.stderr)
+    print(f"bandgap-spread: {len(found)} groups, {len(far)} past the tool's {bandgapcheck.AGREEMENT * 100:g} %, "
+          f"{len(wide)} over the spread limit", file=sys.stderr)
+    return 1 if far or wide else 0
 
 
 def main(argv=None):
