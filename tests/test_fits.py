@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -95,6 +96,38 @@ def test_output_read_back(tmp_path):
 def test_sweep_names_unique(tmp_path):
     with pytest.raises(SweepError, match="share a name"):
         spice.run([Sweep("a", "* a\n.end\n"), Sweep("a", "* a\n.end\n")], tmp_path, progress=False)
+
+
+# PROGRESS
+class _Terminal:
+    def __init__(self, stream):
+        self.stream = stream
+
+    def isatty(self):
+        return True
+
+    def __getattr__(self, name):
+        return getattr(self.stream, name)
+
+
+def _progress(monkeypatch, capsys, count):
+    monkeypatch.setattr(spice, "run_one", lambda sweep, root: root / sweep.name)
+    spice.run([Sweep(f"run{i}", "* a\n.end\n") for i in range(count)], Path("runs"), jobs=2, label="test")
+    return capsys.readouterr().err
+
+
+@pytest.mark.parametrize("count, lines", [(1, 1), (10, 10), (11, 6), (25, 9), (200, 10)])
+def test_progress_into_a_log_is_whole_lines(monkeypatch, capsys, count, lines):
+    # at most one line in every tenth of the batch, and the last
+    err = _progress(monkeypatch, capsys, count)
+    assert "\r" not in err and err.endswith(f"test: {count}/{count} runs\n")
+    assert len(err.splitlines()) == lines
+
+
+def test_progress_on_a_terminal_stays_on_one_line(monkeypatch, capsys):
+    monkeypatch.setattr(spice.sys, "stderr", _Terminal(spice.sys.stderr))
+    err = _progress(monkeypatch, capsys, 25)
+    assert err.count("\r") == 25 and err.count("\n") == 1 and err.endswith("test: 25/25 runs\n")
 
 
 # FIT ERROR LIMIT

@@ -85,9 +85,9 @@ def read_log(folder, names):
     return read(text, names)
 
 
-def run(decks, root, names, jobs=1, seeds=None):
+def run(decks, root, names, jobs=1, seeds=None, progress=True):
     """Run named DECKS and read NAMES from each, by run name; SEEDS fixes each run's mismatch by name."""
     seeds = seeds or {}
     folders = spice.run([spice.Sweep(name, text, seed=seeds.get(name)) for name, text in decks.items()], root,
-                        jobs=jobs, progress=False)
+                        jobs=jobs, progress=progress, label="bench")
     return {name: read_log(folder, names) for name, folder in folders.items()}

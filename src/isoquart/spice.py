@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+PROGRESS_LINES = 10  # whole lines of progress per batch into a log, besides the last
 
 
 class SweepError(RuntimeError):
@@ -60,14 +61,19 @@ def run(sweeps, root, jobs=None, progress=True, label="ngspice"):
     if len(set(names)) != len(names):
         raise SweepError("two sweeps share a name")
     folders, done = {}, 0
+    # a log gets whole lines now and then, since carriage returns run together in it
+    terminal = sys.stderr.isatty()
+    every = math.ceil(len(sweeps) / PROGRESS_LINES) or 1
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(run_one, sweep, root): sweep.name for sweep in sweeps}
         for future in as_completed(futures):
             folders[futures[future]] = future.result()
             done += 1
-            if progress:
+            if progress and terminal:
                 print(f"\r{label}: {done}/{len(sweeps)} runs", end="", file=sys.stderr, flush=True)
-    if progress and sweeps:
+            elif progress and (done % every == 0 or done == len(sweeps)):
+                print(f"{label}: {done}/{len(sweeps)} runs", file=sys.stderr, flush=True)
+    if progress and terminal and sweeps:
         print(file=sys.stderr)
     return folders
 
