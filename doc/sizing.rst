@@ -134,8 +134,8 @@ The refinement is local. Its result depends on the start grid, which is
 why each model pair is refined from its own start at each K of the grid.
 The eight refinements that started from 0.15 and 0.3 per volt ended at
 K of 0.11 to 0.20 per volt with every margin held by 10 %, and the four that
-started from 0.5 per volt ended below 10 % (the --verbose output of the
-two-process run below).
+started from 0.5 per volt ended below 10 % (the progress lines of the
+two-process run below, then printed with --verbose).
 
 The chosen sizes
 ----------------

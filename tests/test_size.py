@@ -174,11 +174,11 @@ def _synthetic(candidate, points=None):
     return candidate, found
 
 
-def _search(monkeypatch, jobs):
+def _search(monkeypatch, jobs, progress=None):
     monkeypatch.setattr(size, "evaluate", _synthetic)
     space = dataclasses.replace(size.space(TARGETS), models=("nfet_01v8",), step=1.2)
     targets = equations.targets(TARGETS)
-    with size.Search(space, targets, FITS, TABLES, 0.0, LIMITS, jobs=jobs) as search:
+    with size.Search(space, targets, FITS, TABLES, 0.0, LIMITS, jobs=jobs, progress=progress) as search:
         return search.run(), space
 
 
@@ -187,6 +187,14 @@ def test_search_finds_the_largest_k(monkeypatch):
     # by hand: the lock margin at the last of the 63 points, 0.8 - K - 0.062, holds 10 % up to K of 0.638
     assert best.k == pytest.approx(0.63) and size.worst(evaluation)[0] >= 0.1
     assert best.first.l == pytest.approx(1.5, rel=0.05) and best.second.l == pytest.approx(2.2, rel=0.05)
+
+
+def test_search_reports_each_refinement(monkeypatch):
+    lines = []
+    _search(monkeypatch, 1, lines.append)
+    # one model pair from each of the three start K values of design/multiplier.toml
+    assert lines[0].endswith("points, then 3 refinements with a line each")
+    assert [line.split(":")[0] for line in lines[1:]] == ["1/3", "2/3", "3/3"]
 
 
 def test_same_inputs_same_sizes(monkeypatch):

@@ -200,9 +200,8 @@ def _size(args):
     design_targets, derate = _targets(args)
     space = size.space(args.targets)
     started = time.monotonic()
-    progress = (lambda text: print(f"size: {text}", file=sys.stderr)) if args.verbose else None
     with size.Search(space, design_targets, args.fits, args.tables, derate, args.limits, jobs=args.jobs,
-                     progress=progress) as search:
+                     progress=lambda text: print(f"size: {text}", file=sys.stderr, flush=True)) as search:
         best, evaluation = search.run()
     seconds = time.monotonic() - started
     design = size.result(space, best, evaluation, design_targets.margin)
@@ -363,7 +362,6 @@ def parser():
     command.add_argument("--rst", help="also write the chosen K and the smallest margins here")
     command.add_argument("--check", action="store_true", help="write nothing, fail if --out differs from the result")
     command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel evaluations")
-    command.add_argument("--verbose", action="store_true", help="print the search's progress")
     _design_options(command)
     command.set_defaults(run=_size)
 

@@ -382,16 +382,17 @@ class Search:
         active = {point.name for point in self.points
                   if (point.vdd, point.temp) in ((equations.VDDS[0], equations.TEMPS[-1]),
                                                  (equations.VDDS[-1], equations.TEMPS[0]))}
-        self.progress(f"start grid: {len(start)} candidates on {len(active)} points")
+        starts = [(pair, k) for pair in itertools.product(self.space.models, repeat=2) for k in self.space.start["k"]]
+        self.progress(f"start grid: {len(start)} candidates on {len(active)} points, then {len(starts)} "
+                      f"refinements with a line each")
         evaluated = self._map(start, active)
         found = {}
-        for pair in itertools.product(self.space.models, repeat=2):
-            for k in self.space.start["k"]:
-                own = {c: v for c, v in evaluated.items() if (c.first.model, c.second.model, c.k) == (*pair, k)}
-                best, full = self.refine(self._best(own), set(active))
-                self.progress(f"{' and '.join(pair)} from K {k:g}: K {best.k:g}, smallest margin "
-                              f"{worst(full)[0]:+.3f}")
-                found[best] = full
+        for done, (pair, k) in enumerate(starts, 1):
+            own = {c: v for c, v in evaluated.items() if (c.first.model, c.second.model, c.k) == (*pair, k)}
+            best, full = self.refine(self._best(own), set(active))
+            self.progress(f"{done}/{len(starts)}: {' and '.join(pair)} from K {k:g}: K {best.k:g}, smallest margin "
+                          f"{worst(full)[0]:+.3f}")
+            found[best] = full
         best = self._best(found)
         return best, found[best]
 
