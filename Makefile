@@ -65,7 +65,9 @@ sizes-check: $(ISOQUART) tables
 bandgap-check: $(ISOQUART) $(BUILD)/netlist/bandgap.spice
 	$(ISOQUART) predict --bandgap --grid > $(BUILD)/bandgap_grid.txt || { tail -1 $(BUILD)/bandgap_grid.txt; exit 1; }
 	@tail -1 $(BUILD)/bandgap_grid.txt
-	$(ISOQUART) bandgap-check --offset-only --runs $(BUILD)/bandgap-offset --jobs $(JOBS) > $(BUILD)/bandgap_offset.txt
+	$(ISOQUART) bandgap-check --offset-only --runs $(BUILD)/bandgap-offset --jobs $(JOBS) > $(BUILD)/bandgap_offset.txt \
+	    || { tail -1 $(BUILD)/bandgap_offset.txt; exit 1; }
+	@tail -1 $(BUILD)/bandgap_offset.txt
 
 # SCHEMATICS
 schematics: $(ISOQUART) design/sizes.toml design/bandgap.toml

@@ -5,6 +5,7 @@ import pytest
 
 from isoquart import bandgapcheck, bench, equations
 from isoquart.bench import BenchError
+from isoquart.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/multiplier.limits.toml"
@@ -164,3 +165,20 @@ def test_spread_against_hand_values():
 def test_spread_needs_two_samples():
     with pytest.raises(BenchError):
         bandgapcheck.spread([0.7])
+
+
+# THE COMMAND'S VERDICT
+@pytest.mark.parametrize("settle, vr, verdict, status", [
+    ((3.0, 3.0), 0.747, "4 runs, 0 with a miss", 0),
+    ((20.01, 3.0), 0.747, "4 runs, 1 with a miss", 1),
+    ((20.01, 3.0), 0.747 * 1.011, "4 runs, 2 with a miss", 1),
+])
+def test_verdict_is_the_last_line(monkeypatch, capsys, tmp_path, settle, vr, verdict, status):
+    runs = [_run((1, 1), 0.0), _run(settle)]
+    monkeypatch.setattr(bandgapcheck, "run", lambda *args, **kwargs: runs)
+    monkeypatch.setattr(bandgapcheck, "run_stuck", lambda *args, **kwargs: [_stuck(vr), _stuck(0.0, startup=False)])
+    netlist = tmp_path / "bandgap.spice"
+    netlist.write_text("* made up\n")
+    assert main(["bandgap-check", "--netlist", str(netlist), "--offset-mv", "5", "--limits", str(LIMITS),
+                 "--runs", str(tmp_path / "runs")]) == status
+    assert capsys.readouterr().out.splitlines()[-1] == f"bandgap-check: {verdict}"

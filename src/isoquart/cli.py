@@ -436,6 +436,7 @@ def _bandgap_check(args):
               file=sys.stderr)
     for stuck in lost:
         print(f"miss: from the stuck state at {stuck.point.name} VR ends at {stuck.vr:.4f} V", file=sys.stderr)
+    print(f"bandgap-check: {len(runs) + len(stucks) + len(samples)} runs, {len(late) + len(lost)} with a miss")
     return 1 if late or lost else 0
 
 
