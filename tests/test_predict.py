@@ -193,10 +193,50 @@ def _run(*words):
     (("k-check", "--netlist", "build/none.spice"), "make netlists"),
     (("k-check", "--write", "x.toml"), "goes with --peak"),
     (("predict", "--corner", "tt", "--tables", "build/none"), "make tables"),
+    (("predict", "--grid", "--rst", "build/none/grid.rst"), "--rst build/none/grid.rst: no folder build/none "),
+    (("predict", "--corner", "tt", "--rst", "none/x.rst"), "--rst none/x.rst: no folder none "),
+    (("size", "--out", "build/none/sizes.toml"), "--out build/none/sizes.toml: no folder build/none "),
+    (("size", "--check", "--rst", "build/none/s.rst"), "--rst build/none/s.rst: no folder build/none "),
+    (("k-check", "--rst", "build/none/k.rst"), "--rst build/none/k.rst: no folder build/none "),
+    (("k-check", "--peak", "--write", "build/none/p.toml"), "--write build/none/p.toml: no folder build/none "),
+    (("bandgap-check", "--rst", "build/none/b.rst"), "--rst build/none/b.rst: no folder build/none "),
+    (("fit-report", "--out", "build/none/f.rst"), "--out build/none/f.rst: no folder build/none "),
+    (("fit", "--out", "build/none/fits"), "--out build/none/fits: no folder build/none "),
 ])
 def test_command_refuses(words, message):
     run = _run(*words)
     assert run.returncode == 2 and message in run.stderr and "Traceback" not in run.stderr, run.stderr
+    # from the project's root, no word of where to run it
+    assert "project's root" not in run.stderr and len(run.stderr.splitlines()) == 1, run.stderr
+
+
+def test_missing_folder_refused_before_the_run():
+    run = _run("predict", "--grid", "--rst", "build/none/grid.rst")
+    assert run.returncode == 2 and run.stdout == "", run.stdout
+
+
+@pytest.mark.parametrize("words, path", [
+    (("predict", "--corner", "tt"), "design/multiplier.toml"),
+    (("schematic",), "design/sizes.toml"),
+    (("size",), "design/sizes.toml"),
+    (("k-check",), "build/netlist/multiplier_core.spice"),
+])
+def test_outside_the_root_names_the_root(tmp_path, words, path):
+    run = subprocess.run([sys.executable, "-m", "isoquart.cli", *words], cwd=tmp_path, capture_output=True,
+                         text=True)
+    assert run.returncode == 2 and "Traceback" not in run.stderr, run.stderr
+    assert (f"the command runs from the project's root, to which its default paths such as {path} are relative"
+            in run.stderr), run.stderr
+
+
+def test_outside_the_root_with_every_path_given_no_hint(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "isoquart.cli", "predict", "--corner", "tt", "--sizes",
+                          str(tmp_path / "none.toml"), "--targets", str(TARGETS), "--fits", str(FITS),
+                          "--tables", str(ROOT / "build" / "tables"), "--derate", str(PEAK), "--limits", str(LIMITS),
+                          "--bandgap-sizes", str(ROOT / "design" / "bandgap.toml")],
+                         cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 2 and "none.toml: can't read the sizes" in run.stderr, run.stderr
+    assert "project's root" not in run.stderr
 
 
 def test_command_answers_between_temperatures(tmp_path):

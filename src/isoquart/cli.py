@@ -440,18 +440,55 @@ def _bandgap_check(args):
     return 1 if late or lost else 0
 
 
+# OPTIONS THAT NAME A FILE TO WRITE
+OUTPUTS = ("rst", "out", "write")
+
+
+def _missing_folder(args):
+    """An error line for the first file to write whose folder is missing, so that nothing runs for minutes
+    before the write fails; None when every folder is there."""
+    for option in OUTPUTS:
+        value = getattr(args, option, None)
+        if value and not Path(value).parent.is_dir():
+            return f"--{option} {value}: no folder {Path(value).parent} to write it in"
+    return None
+
+
+def _root_hint(top, args, message=""):
+    """A line saying that the command runs from the project's root, where a default path of the command is
+    missing outside it, naming the one in MESSAGE if there is one; None otherwise."""
+    if Path(LIMITS).is_file():
+        return None
+    commands = next(action for action in top._actions if isinstance(action, argparse._SubParsersAction))
+    defaults = [action.default for action in commands.choices[args.command]._actions
+                if isinstance(action.default, str) and getattr(args, action.dest, None) == action.default]
+    missing = [path for path in defaults if "/" in path and not Path(path).is_absolute() and not Path(path).exists()]
+    if not missing:
+        return None
+    named = next((path for path in missing if path in message), missing[0])
+    return (f"isoquart: the command runs from the project's root, to which its default paths such as {named} "
+            f"are relative (the working folder is {Path.cwd()})")
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    top = parser()
+    args = top.parse_args(argv)
+    message = _missing_folder(args)
     try:
-        return args.run(args)
+        status = 2 if message else args.run(args)
     except (SizesError, FitError, KitError, SweepError, DesignError, TableError, SearchError) as error:
-        print(f"isoquart: {error}", file=sys.stderr)
-        return 2
+        message, status = str(error), 2
     except BrokenPipeError:
         # a reader such as head closed the pipe; the rest of the output is not wanted
         devnull = os.open(os.devnull, os.O_WRONLY)
         os.dup2(devnull, sys.stdout.fileno())
         return 0
+    if message:
+        print(f"isoquart: {message}", file=sys.stderr)
+    hint = _root_hint(top, args, message or "") if status == 2 else None
+    if hint:
+        print(hint, file=sys.stderr)
+    return status
 
 
 if __name__ == "__main__":
