@@ -65,10 +65,49 @@ def test_finger_width_limit():
 
 
 def test_replica_must_be_the_exact_fraction():
-    with pytest.raises(SizesError, match="not an exact 1/2 fraction"):
+    with pytest.raises(SizesError, match=r"replica.output_device.w is 0.5, where the exact 1/2 fraction of the core "
+                                         r"has 0.6$"):
         sizes.parse(SIZES.replace("w = 1.0", "w = 1.2", 1))
     with pytest.raises(SizesError, match="do not divide"):
         sizes.parse(SIZES.replace("n = 2", "n = 4"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('kit = "sky130A"', 'kit = "sky130A"\nkits = 1', r"unknown key kits \(known at the top level: kit, "),
+    ("fingers = 2\n", "fingers = 2\nfinger = 2\n", r"unknown key input_combiner.device.finger \(known in "
+                                                   r"\[input_combiner.device\]: model, w, l, fingers\)"),
+    ("[replica]\nn = 2", "[replica]\nn = 2\nm = 2", "unknown key replica.m "),
+    ("[multiplier_core.load_cap]", "[multiplier_core.load_caps]", "unknown key multiplier_core.load_caps "),
+    ("[output_combiner.load]", "[output_combiner.loads]", "unknown key output_combiner.loads "),
+])
+def test_unknown_key_refused(old, new, message):
+    assert old in SIZES
+    with pytest.raises(SizesError, match=r"^hand.toml: " + message):
+        sizes.parse(SIZES.replace(old, new, 1), "hand.toml")
+
+
+def test_unknown_margin_refused():
+    text = SIZES + '\n[margins]\nlock = { value = 0.45, point = "tt" }\n'
+    assert sizes.parse(text).margins == {"lock": (0.45, "tt")}
+    with pytest.raises(SizesError, match=r"^hand.toml: unknown key margins.locks "):
+        sizes.parse(text.replace("lock =", "locks ="), "hand.toml")
+    with pytest.raises(SizesError, match=r"^hand.toml: unknown key margins.lock.where "):
+        sizes.parse(text.replace('point = "tt"', 'point = "tt", where = "tt"'), "hand.toml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no kit, the process kit of the sizes"),
+    ('kit = "sky130A"\n', r"no \[input_combiner\] table"),
+    (SIZES.replace("k_target = 0.75", ""), "no k_target$"),
+    (SIZES.replace("segment_l = 15.19\nsegments = 4", "segment_l = 15.19", 1), "no input_combiner.load.segments$"),
+    (SIZES.replace('model = "nfet_01v8"\n', "", 1), "no input_combiner.device.model$"),
+    (SIZES.replace("w = 4.0", "w = -4.0"), "input_combiner.device.w: must be positive"),
+    (SIZES.replace("n = 2", "n = 4"), "input_combiner: 2 fingers do not divide by the replica's n of 4"),
+    (SIZES.replace('kit = "sky130A"', 'kit = "nokit"'), "kit 'nokit' is not on this machine"),
+])
+def test_every_error_names_the_file(text, message):
+    with pytest.raises(SizesError, match=r"^hand.toml: " + message):
+        sizes.parse(text, "hand.toml")
 
 
 def test_sizes_text_reads_back():
@@ -249,8 +288,17 @@ def test_replica_not_a_fraction_refused(tmp_path, monkeypatch, capsys):
     before = (folder / "replica.sch").read_text()
     assert main(["schematic", "--sizes", path, "--folder", str(folder)]) == 2
     error = capsys.readouterr().err
-    assert "replica.output_load" in error and "is not an exact 1/2 fraction" in error
-    assert (folder / "replica.sch").read_text() == before
+    assert "design/sizes.toml: replica.output_load.segments is 3, where the exact 1/2 fraction" in error
+    assert "Load(" not in error and (folder / "replica.sch").read_text() == before
+
+
+def test_unknown_key_leaves_the_schematics(tmp_path, monkeypatch, capsys):
+    text = SIZES.replace("fingers = 2\n", "fingers = 2\nfinger = 4\n", 1)
+    folder, path = _schematics(tmp_path, monkeypatch, text)
+    before = {sheet.name: sheet.read_text() for sheet in folder.iterdir()}
+    assert main(["schematic", "--sizes", path, "--folder", str(folder)]) == 2
+    assert "design/sizes.toml: unknown key input_combiner.device.finger" in capsys.readouterr().err
+    assert {sheet.name: sheet.read_text() for sheet in folder.iterdir()} == before
 
 
 def test_writer_sets_core_loads(tmp_path, monkeypatch):

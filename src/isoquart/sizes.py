@@ -15,6 +15,18 @@ CAP_MODELS = ("cap_mim_m3_1",)
 MIN_CAP_SIDE = 2.0  # um, smallest side of cap_mim_m3_1
 CELLS = ("input_combiner", "output_combiner")
 
+# KEYS OF A SIZES FILE
+DEVICE_KEYS = ("model", "w", "l", "fingers")
+LOAD_KEYS = ("model", "w", "segment_l", "segments")
+CAP_KEYS = ("model", "w", "l")
+COMBINER_KEYS = {"device": DEVICE_KEYS, "load": LOAD_KEYS}
+KEYS = {"kit": None, "k_target": None, "input_combiner": COMBINER_KEYS, "output_combiner": COMBINER_KEYS,
+        "multiplier_core": {"load_cap": CAP_KEYS},
+        "replica": {"n": None, "input_device": DEVICE_KEYS, "input_load": LOAD_KEYS, "output_device": DEVICE_KEYS,
+                    "output_load": LOAD_KEYS},
+        "margins": None}
+MARGIN_KEYS = ("value", "point")
+
 
 class SizesError(ValueError):
     """A sizes file that can't be used."""
@@ -77,16 +89,24 @@ class Sizes:
         return self.cells[name]
 
 
+def _key(where, key):
+    return f"{where}.{key}" if where else key
+
+
 def _number(table, key, where):
+    if key not in table:
+        raise SizesError(f"no {_key(where, key)}")
     value = table.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizesError(f"{where}.{key}: expected a number, found {value!r}")
+        raise SizesError(f"{_key(where, key)}: expected a number, found {value!r}")
     if value <= 0:
-        raise SizesError(f"{where}.{key}: must be positive, found {value}")
+        raise SizesError(f"{_key(where, key)}: must be positive, found {value}")
     return float(value)
 
 
 def _count(table, key, where):
+    if key not in table:
+        raise SizesError(f"no {_key(where, key)}")
     value = table.get(key)
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise SizesError(f"{where}.{key}: expected a whole number of 1 or more, found {value!r}")
@@ -102,7 +122,9 @@ def _table(parent, key, prefix=""):
 
 
 def _device(table, where):
-    model = table.get("model")
+    if "model" not in table:
+        raise SizesError(f"no {where}.model")
+    model = table["model"]
     if model not in DEVICE_MODELS:
         raise SizesError(f"{where}.model: {model!r} is not one of {', '.join(DEVICE_MODELS)}")
     device = Device(model, _number(table, "w", where), _number(table, "l", where),
@@ -116,7 +138,9 @@ def _device(table, where):
 
 
 def _load(table, where):
-    model = table.get("model")
+    if "model" not in table:
+        raise SizesError(f"no {where}.model")
+    model = table["model"]
     if model not in LOAD_MODELS:
         raise SizesError(f"{where}.model: {model!r} is not one of {', '.join(LOAD_MODELS)}")
     load = Load(model, _number(table, "w", where), _number(table, "segment_l", where),
@@ -126,32 +150,65 @@ def _load(table, where):
     return load
 
 
+def _unknown(table, known, prefix=""):
+    """Refuse a key of TABLE, or of a table in it, that KNOWN does not name."""
+    for key, value in table.items():
+        if key not in known:
+            where = f"in [{prefix.rstrip('.')}]" if prefix else "at the top level"
+            raise SizesError(f"unknown key {prefix}{key} (known {where}: {', '.join(known)})")
+        inner = known.get(key) if isinstance(known, dict) else None
+        if inner and isinstance(value, dict):
+            _unknown(value, inner, f"{prefix}{key}.")
+
+
+def _margins(found):
+    """The smallest margin of each kind as the search wrote it, by name."""
+    from .margins import NAMES
+
+    if not isinstance(found, dict):
+        raise SizesError("margins must be a table")
+    margins = {}
+    for name, entry in found.items():
+        if name not in NAMES:
+            raise SizesError(f"unknown key margins.{name} (known in [margins]: {', '.join(NAMES)})")
+        if isinstance(entry, dict):
+            _unknown(entry, MARGIN_KEYS, f"margins.{name}.")
+        value = entry.get("value") if isinstance(entry, dict) else None
+        if (isinstance(value, bool) or not isinstance(value, (int, float))
+                or not isinstance(entry.get("point"), str)):
+            raise SizesError(f"margins.{name} needs a value and a point")
+        margins[name] = (float(value), entry["point"])
+    return margins
+
+
 def parse(text, where="sizes"):
+    """The sizes of TEXT, every one checked; WHERE names the file in every error."""
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{where}: not valid TOML ({error})") from None
-    kit = data.get("kit")
+    try:
+        return _parse(data)
+    except SizesError as error:
+        raise SizesError(f"{where}: {error}") from None
+
+
+def _parse(data):
+    _unknown(data, KEYS)
+    if "kit" not in data:
+        raise SizesError(f"no kit, the process kit of the sizes ({', '.join(KITS)} on this machine)")
+    kit = data["kit"]
     if kit not in KITS:
-        raise SizesError(f"{where}: kit {kit!r} is not on this machine (known: {', '.join(KITS)})")
+        raise SizesError(f"kit {kit!r} is not on this machine (known: {', '.join(KITS)})")
     cells = {}
     for name in CELLS:
         cell = _table(data, name)
         cells[name] = Combiner(name, _device(_table(cell, "device", name), f"{name}.device"),
                                _load(_table(cell, "load", name), f"{name}.load"))
     table = _table(_table(data, "multiplier_core"), "load_cap", "multiplier_core")
-    k_target = _number(data, "k_target", where)
-    replica = _replica(_table(data, "replica"), cells, f"{where}: replica") if "replica" in data else None
-    margins = {}
-    found = data.get("margins", {})
-    if not isinstance(found, dict):
-        raise SizesError(f"{where}: margins must be a table")
-    for name, entry in found.items():
-        value = entry.get("value") if isinstance(entry, dict) else None
-        if (isinstance(value, bool) or not isinstance(value, (int, float))
-                or not isinstance(entry.get("point"), str)):
-            raise SizesError(f"{where}: margins.{name} needs a value and a point")
-        margins[name] = (float(value), entry["point"])
+    k_target = _number(data, "k_target", "")
+    replica = _replica(_table(data, "replica"), cells, "replica") if "replica" in data else None
+    margins = _margins(data.get("margins", {}))
     return Sizes(kit, k_target, cells, _capacitor(table, "multiplier_core.load_cap"), replica, margins)
 
 
@@ -176,14 +233,18 @@ def _replica(table, cells, where):
     expected = fraction(cells, n)
     for name in ("input_device", "input_load", "output_device", "output_load"):
         have, want = getattr(found, name), getattr(expected, name)
-        if any(abs(a - b) > 1e-9 if isinstance(a, float) else a != b for a, b in zip(vars(have).values(),
-                                                                                      vars(want).values())):
-            raise SizesError(f"{where}.{name}: {have} is not an exact 1/{n} fraction of the core ({want})")
+        for key, value in vars(have).items():
+            wanted = getattr(want, key)
+            if abs(value - wanted) > 1e-9 if isinstance(value, float) else value != wanted:
+                raise SizesError(f"{where}.{name}.{key} is {_value(value)}, where the exact 1/{n} fraction of the "
+                                 f"core has {_value(wanted)}")
     return found
 
 
 def _capacitor(table, where):
-    model = table.get("model")
+    if "model" not in table:
+        raise SizesError(f"no {where}.model")
+    model = table["model"]
     if model not in CAP_MODELS:
         raise SizesError(f"{where}.model: {model!r} is not one of {', '.join(CAP_MODELS)}")
     capacitor = Capacitor(model, _number(table, "w", where), _number(table, "l", where))
