@@ -37,11 +37,12 @@ Figures
    * - K
      - four-point figure at full scale, (V(a, a) - V(a, -a) - V(-a, a) +
        V(-a, -a)) / 4a^2 with a = 0.2 V, from the solved nodes
-   * - K, paper form
-     - 8 R5 K5 (R1 K1 Vov1)^2 with K = kprime W / L of the fitted law
-   * - K, odd-part form
+   * - K, paper form (k_paper, 1/V)
+     - 8 R5 K5 (R1 K1 Vov1)^2 with K = kprime W / L of the fitted law, at
+       the vcm where the loop locks
+   * - K, odd-part form (k_odd, 1/V)
      - 2 R5 K5 (g(a/2) - g(-a/2))^2 / a^2, g the load drop of one input
-       device with the fitted law
+       device with the fitted law, at the same vcm
    * - lowest input node
      - both ports at +0.2 V, held against the output-device threshold plus
        the node budget of design/multiplier.toml (0.175 V) and against
@@ -63,9 +64,10 @@ Figures
      - small-signal sum of the threshold and current-factor mismatch of the
        twelve devices and the body and head mismatch of the six loads, with
        gm and currents from the tables
-   * - inversion level
-     - drain current of an input device over 2 n (2 kprime) (W/L) (kT/q)^2,
-       with n = 1.3
+   * - inversion level (inversion, a ratio without unit)
+     - drain current of an input device at zero input over
+       2 n (2 kprime) (W/L) (kT/q)^2, with n = 1.3, so near 1 in moderate
+       inversion
    * - linearity
      - end-point linearity in % of the output span, the worst of four sweeps
        of 21 points: each port over full scale with the other at plus and
@@ -80,20 +82,22 @@ Figures
        overstatement of the peak at the 1.62 V, 125 C grid points
        (design/peak_error.toml, written by `isoquart k-check --peak
        --write`)
-   * - weakest point
-     - the grid point with the smallest R1 R5 K1 K5, where holding K makes
-       the input-node drop largest
+   * - smallest margin
+     - the grid point whose smallest margin of the sizing (sizing note) is
+       the least over the grid, named with that margin
 
 `isoquart predict --corner NAME [--vdd V] [--temp T]` prints every figure at
 one point, and `isoquart predict --grid` prints them over the grid of the
-specification's process and passive corners at 1.62, 1.8 and 1.98 V and
--40, 27 and 125 C, with every missed limit marked in its own column,
-followed by every margin of the sizing (described in the sizing note). The
-grid holds 63 points, among them res low at 125 C and 1.62 V, and a grid
-point's name can be passed back to `--corner`. The target that the loop
-holds is printed as k_target, apart from the predictions, and `--k` puts
-another target in place of the sizes' own. With `--check`, the grid fails
-where a point misses a limit or holds a margin by less than required.
+specification's process and passive corners at 1.62, 1.8 and 1.98 V and -40,
+27 and 125 C, with every missed limit marked in its own column, followed by
+every margin of the sizing (described in the sizing note) under its own
+heading. A point's figures end with a one-line explanation of k_paper, k_odd
+and inversion, and the grid's with one of k_paper and inversion. The grid
+holds 63 points, among them res low at 125 C and 1.62 V, and a grid point's
+name can be passed back to `--corner`. The target that the loop holds is
+printed as k_target, apart from the predictions, and `--k` puts another
+target in place of the sizes' own. With `--check`, the grid fails where a
+point misses a limit or holds a margin by less than required.
 
 The core
 --------

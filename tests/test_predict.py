@@ -248,6 +248,14 @@ def test_command_answers_between_temperatures(tmp_path):
     assert "``tt_1.7V_85C``" in (tmp_path / "one.rst").read_text()
 
 
+def test_point_explains_its_figures():
+    run = _run("predict", "--corner", "tt")
+    assert run.returncode == 0, run.stderr
+    notes = dict(line.split(": ", 1) for line in run.stdout.split("\n\n")[1].splitlines())
+    assert notes.keys() == {"k_paper", "k_odd", "inversion"}
+    assert "in 1/V" in notes["k_paper"] and "in 1/V" in notes["k_odd"] and "without unit" in notes["inversion"]
+
+
 def test_grid_of_one_corner_and_a_point_passed_back():
     run = _run("predict", "--grid", "--corner", "ff_cold_high")
     assert run.returncode == 0, run.stderr

@@ -157,19 +157,22 @@ def _predict(args):
             return 2
         design = _design(args)
         cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate) for point in points]
-        weakest = equations.weakest(cores).point.name
         rows = [(core.point, *predict.figures(core)) for core in cores]
         missed = sum(1 for *_, misses in rows if misses)
         margin_rows = predict.margin_rows(cores, design.replica.n if design.replica else 1)
         short = predict.margin_short(margin_rows, design_targets.margin)
+        least = predict.smallest(margin_rows)
         summary = (f"{len(rows)} points, {missed} with a missed limit, {len(short)} margins under "
-                   f"{100 * design_targets.margin:g} %, weakest {weakest}")
-        print(predict.table(rows, weakest))
+                   f"{100 * design_targets.margin:g} %, smallest margin {least[1]} {100 * least[2]:+.1f} % "
+                   f"at {least[0]}")
+        print(predict.table(rows, least))
+        print(predict.legend(predict.GRID_COLUMNS))
+        print()
         print(predict.margin_table(margin_rows, design_targets.margin))
         print(f"predict: {summary}")
         if args.rst:
             Path(args.rst).write_text(f".. Written by `isoquart predict --grid` from {args.sizes}, {args.fits} and "
-                                      f"{args.tables}. Do not edit by hand.\n\n{predict.rst_table(rows, weakest)}\n"
+                                      f"{args.tables}. Do not edit by hand.\n\n{predict.rst_table(rows, least)}\n"
                                       f"The grid has {summary}. The margins of each point, in % of each limit, "
                                       f"are below (! marks one under {100 * design_targets.margin:g} %).\n\n"
                                       f"{predict.rst_margins(margin_rows, design_targets.margin)}")

@@ -699,11 +699,3 @@ def build(sizes, point, fit_folder, design_targets, table_folder=tables.FOLDER, 
         raise SizesError(f"the sizes have no cell {error}") from None
     return Core(point, input_device, output_device, input_load, output_load, load_cap, design_targets,
                 input_law, output_law, derate, sizes.k_target)
-
-
-def weakest(cores):
-    """The core with the smallest R1 R5 K1 K5, where holding K makes the input-node drop largest."""
-    if not cores:
-        raise DesignError("no grid point to pick the weakest from")
-    return min(cores, key=lambda core: (core.input_load.resistance * core.output_load.resistance
-                                        * core.input_law.gain_factor * core.output_law.gain_factor))

@@ -46,6 +46,13 @@ UNITS = {"vcm": "V", "vcm_peak": "V", "k_peak": "1/V", "k_margin_pct": "%", "k_p
          "pole_input_mhz": "MHz", "pole_output_mhz": "MHz", "bw_mhz": "MHz", "idd_ua": "uA",
          "offset_3sigma_mv": "mV", "inversion": ""}
 
+# figures whose name alone does not say what they are
+NOTES = {"k_paper": "K in 1/V in the paper's form 8 R5 K5 (R1 K1 Vov1)^2, from the fitted square law at vcm",
+         "k_odd": "K in 1/V from the odd part of one input device's load drop, 2 R5 K5 (g(a/2) - g(-a/2))^2 / a^2 "
+                  "at full scale a, from the fitted law at vcm",
+         "inversion": "inversion coefficient of the input devices at zero input and vcm, a ratio without unit: "
+                      "their drain current over 2 n (2 kprime) (W/L) (kT/q)^2, near 1 in moderate inversion"}
+
 # every figure that can miss a limit has a column
 GRID_COLUMNS = ("vcm", "k_peak", "k_margin_pct", "k_paper", "lowest_input_node", "input_threshold_margin",
                 "input_saturation_margin", "output_saturation_margin", "swing_high", "bw_mhz", "idd_ua",
@@ -58,6 +65,11 @@ HEADERS = {"vcm": "vcm (V)", "k_peak": "K peak (1/V)", "k_margin_pct": "lock mar
            "inversion": "inversion"}
 
 
+def legend(names):
+    """One line for each of NAMES that NOTES explains."""
+    return "\n".join(f"{name}: {NOTES[name]}" for name in names if name in NOTES)
+
+
 def text(point, found, misses, k_target):
     lines = [f"point = {point.name} ({point.process}, res and cap {point.passives}, {point.vdd:g} V, "
              f"{point.temp:g} C)",
@@ -67,7 +79,8 @@ def text(point, found, misses, k_target):
     for name, value in found.items():
         mark = "  MISS" if name in misses else ""
         lines.append(f"{name} = {value:.4g} {UNITS[name]}{mark}".rstrip())
-    return "\n".join(lines)
+    notes = legend(found)
+    return "\n".join(lines) + (f"\n\n{notes}" if notes else "")
 
 
 def rst_point(point, found, misses):
@@ -82,12 +95,18 @@ def rst_point(point, found, misses):
     return "\n".join(lines) + "\n"
 
 
-def table(rows, weakest_name):
-    """A reStructuredText-ready plain table of the grid; a missed limit is marked with !."""
+def _marked(point, least):
+    """The mark after the name of POINT where LEAST (point, margin, value) is at it, naming the margin."""
+    return f" (smallest margin, {least[1]})" if least and point.name == least[0] else ""
+
+
+def table(rows, least=None):
+    """A reStructuredText-ready plain table of the grid; a missed limit is marked with !, and the point of
+    LEAST (point, margin, value) with the margin's name."""
     header = ["point"] + list(GRID_COLUMNS) + ["misses"]
     lines = [" | ".join(header)]
     for point, found, misses in rows:
-        cells = [point.name + (" (weakest)" if point.name == weakest_name else "")]
+        cells = [point.name + _marked(point, least)]
         for name in GRID_COLUMNS:
             value = found.get(name)
             if name == "vcm" and value is None and name in misses:
@@ -99,13 +118,14 @@ def table(rows, weakest_name):
     return "\n".join(lines)
 
 
-def rst_table(rows, weakest_name):
-    """The grid as a reStructuredText list-table; a missed limit is marked with !."""
+def rst_table(rows, least=None):
+    """The grid as a reStructuredText list-table; a missed limit is marked with !, and the point of LEAST
+    (point, margin, value) with the margin's name."""
     header = ["point"] + [HEADERS[column] for column in GRID_COLUMNS]
     lines = [".. list-table::", "   :header-rows: 1", ""]
     lines += [f"   {'*' if i == 0 else ' '} - {name}" for i, name in enumerate(header)]
     for point, found, misses in rows:
-        name = f"``{point.name}``" + (" (weakest)" if point.name == weakest_name else "")
+        name = f"``{point.name}``" + _marked(point, least)
         cells = [name] + ["-" if found.get(column) is None else
                           f"{found[column]:.3g}{' !' if column in misses else ''}" for column in GRID_COLUMNS]
         if "vcm" in misses:
@@ -119,6 +139,19 @@ def margin_rows(cores, replica_n):
     return [(core.point, margins.of(core, replica_n)[0]) for core in cores]
 
 
+def smallest(rows):
+    """The point of the smallest margin over ROWS, that margin's name and its value; the first point keeps a
+    tie."""
+    least = None
+    for point, found in rows:
+        value, name = margins.smallest(found)
+        if least is None or value < least[2]:
+            least = (point.name, name, value)
+    if least is None:
+        raise DesignError("no grid point to take the smallest margin of")
+    return least
+
+
 def margin_short(rows, required):
     """Every (point, margin, value) under REQUIRED, in grid order."""
     return [(point.name, name, found[name]) for point, found in rows for name in margins.NAMES
@@ -126,8 +159,9 @@ def margin_short(rows, required):
 
 
 def margin_table(rows, required):
-    """The margins of every point in %, a value under REQUIRED marked with !."""
-    lines = [" | ".join(["point"] + list(margins.NAMES))]
+    """The margins of every point in %, a value under REQUIRED marked with !, under a heading."""
+    lines = [f"margins of the sizing in % of each limit (! marks one under {100 * required:g} %)",
+             " | ".join(["point"] + list(margins.NAMES))]
     for point, found in rows:
         cells = [point.name] + ["-" if found.get(name) is None else
                                 f"{100 * found[name]:+.1f}{'!' if found[name] < required else ''}"
