@@ -94,7 +94,9 @@ every margin of the sizing (described in the sizing note) under its own
 heading. A point's figures end with a one-line explanation of k_paper, k_odd
 and inversion, and the grid's with one of k_paper and inversion. The grid
 holds 63 points, among them res low at 125 C and 1.62 V, and a grid point's
-name can be passed back to `--corner`. The target that the loop holds is
+name can be passed back to `--corner`. A point moved by `--vdd` or `--temp`
+is named after its own supply and temperature as the grid names it, so
+ss_cold_low at 85 C is ss_1.62V_85C. The target that the loop holds is
 printed as k_target, apart from the predictions, and `--k` puts another
 target in place of the sizes' own. With `--check`, the grid fails where a
 point misses a limit or holds a margin by less than required.

@@ -361,7 +361,7 @@ def test_grid_points():
 def test_point_prints_every_figure(capsys):
     assert command("--corner", "ss_cold_low", "--temp", "27") == 0
     values = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
-    assert values["point"].startswith("ss_cold_low_1.62V_27C")
+    assert values["point"].startswith("ss_1.62V_27C")
     for name in bandgap.FIGURES:
         assert math.isfinite(float(values[name].split()[0]))
 

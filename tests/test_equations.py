@@ -286,6 +286,20 @@ def test_grid_covers_the_hot_low_res_low_point():
     assert "ff_rc_low_1.62V_125C" in names and len(names) == 63
 
 
+@pytest.mark.parametrize("corner, vdd, temp, name", [
+    ("ss_cold_low", None, 85, "ss_1.62V_85C"),
+    ("tt_1.62V_27C", 1.7, None, "tt_1.7V_27C"),
+    ("ff_cold_high_rc_low", None, 27, "ff_rc_low_1.98V_27C"),
+    ("ss_hot_low_rc_high", 1.8, -40, "ss_rc_high_1.8V_-40C"),
+    ("ss_cold_low", 1.62, -40, "ss_cold_low"),
+])
+def test_a_moved_point_is_named_after_its_supply_and_temperature(corner, vdd, temp, name):
+    point = equations.at(equations.corner(LIMITS, corner), vdd, temp)
+    assert point.name == name
+    if point.vdd in equations.VDDS and point.temp in equations.TEMPS:
+        assert equations.corner(LIMITS, name) == point
+
+
 # GENERATED GRID OF THE NOTES
 @pytest.mark.xfail(strict=True, reason="doc/predict_grid.rst was written when the grid marked the point of the "
                                        "least R1 R5 K1 K5 as weakest; make docs rewrites it with the point of the "

@@ -5,7 +5,7 @@ import tomllib
 import pytest
 
 from isoquart import equations, kcheck, sizes, spice
-from isoquart.cli import parser
+from isoquart.cli import main, parser
 from isoquart.kit import KitError
 from isoquart.spice import SweepError
 
@@ -29,7 +29,9 @@ def _report(rows):
 @pytest.fixture(scope="module")
 def rows(netlists, tmp_path_factory):
     points = equations.corners(LIMITS)
-    points += [equations.at(point, temp=temp) for temp in BETWEEN for point in equations.corners(LIMITS)]
+    moved = [equations.at(point, temp=temp) for temp in BETWEEN for point in equations.corners(LIMITS)]
+    # corners of one process and supply meet at a temperature; each point runs once
+    points += list({point.name: point for point in moved}.values())
     found = kcheck.run(sizes.load(SIZES), points, FITS, equations.targets(TARGETS), netlists / "multiplier_core.spice",
                        tmp_path_factory.mktemp("k"))
     _report(found)
@@ -248,12 +250,33 @@ def test_command_answers_between_temperatures(tmp_path):
     assert "``tt_1.7V_85C``" in (tmp_path / "one.rst").read_text()
 
 
+@pytest.mark.parametrize("words, name", [
+    (("--corner", "tt_1.62V_27C", "--vdd", "1.7"), "tt_1.7V_27C"),
+    (("--corner", "ss_cold_low", "--temp", "85"), "ss_1.62V_85C"),
+    (("--corner", "ff_cold_high_rc_low", "--vdd", "1.8", "--temp", "27"), "ff_rc_low_1.8V_27C"),
+])
+def test_moved_point_named_after_its_supply_and_temperature(words, name):
+    run = _run("predict", *words)
+    assert run.returncode == 0 and f"point = {name} (" in run.stdout, run.stderr
+
+
 def test_point_explains_its_figures():
     run = _run("predict", "--corner", "tt")
     assert run.returncode == 0, run.stderr
     notes = dict(line.split(": ", 1) for line in run.stdout.split("\n\n")[1].splitlines())
     assert notes.keys() == {"k_paper", "k_odd", "inversion"}
     assert "in 1/V" in notes["k_paper"] and "in 1/V" in notes["k_odd"] and "without unit" in notes["inversion"]
+
+
+def test_k_check_runs_each_moved_point_once(monkeypatch, capsys, netlists):
+    found = []
+    monkeypatch.setattr(kcheck, "run", lambda sizes, points, *args, **kwargs: found.extend(points) or [])
+    monkeypatch.chdir(ROOT)
+    assert main(["k-check", "--temp", "-20", "--temp", "76", "--netlist",
+                 str(netlists / "multiplier_core.spice")]) == 0
+    names = [point.name for point in found]
+    # nine corners fall on seven processes, res and cap corners and supplies at each temperature
+    assert len(names) == len(set(names)) == 14 and "ss_1.62V_-20C" in names and "ff_1.98V_76C" in names
 
 
 def test_grid_of_one_corner_and_a_point_passed_back():

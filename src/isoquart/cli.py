@@ -275,7 +275,9 @@ def _k_check(args):
         return 2
     points = equations.corners(args.limits)
     if args.temp:
-        points = [equations.at(point, temp=float(temp)) for temp in args.temp for point in points]
+        # two corners of one process and supply meet at a temperature, so each point runs once
+        moved = [equations.at(point, temp=float(temp)) for temp in args.temp for point in points]
+        points = list({point.name: point for point in moved}.values())
     rows = kcheck.run(design, points, args.fits, design_targets, netlist.resolve(), args.runs, jobs=args.jobs,
                       progress=True, table_folder=args.tables)
     for row in rows:

@@ -14,6 +14,7 @@ VDDS = (1.62, 1.8, 1.98)
 TEMPS = (-40, 27, 125)
 VDD_RANGE = (1.62, 1.98)   # V, where the tool is trusted
 TEMP_RANGE = (-40.0, 125.0)  # C
+PASSIVE_SUFFIX = {"typ": "", "low": "_rc_low", "high": "_rc_high"}  # res and cap corner in a point's name
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 BISECTIONS = 60
 ROOT_STEPS = 100           # Illinois steps of one node, far more than it takes
@@ -53,14 +54,20 @@ def check_range(vdd, temp):
                           f"{TEMP_RANGE[1]:g} C")
 
 
+def point_name(process, passives, vdd, temp):
+    """A point's name as the grid prints it."""
+    return f"{process}{PASSIVE_SUFFIX[passives]}_{vdd:g}V_{temp:g}C"
+
+
 def at(point, vdd=None, temp=None):
-    """POINT moved to another supply or temperature, named after both when it moves."""
+    """POINT moved to another supply or temperature; a moved point is named as the grid names it, after its
+    own supply and temperature, because a corner's name such as ss_cold_low no longer holds there."""
     vdd = point.vdd if vdd is None else vdd
     temp = point.temp if temp is None else temp
     check_range(vdd, temp)
     if (vdd, temp) == (point.vdd, point.temp):
         return point
-    return Point(f"{point.name}_{vdd:g}V_{temp:g}C", point.process, point.passives, vdd, temp)
+    return Point(point_name(point.process, point.passives, vdd, temp), point.process, point.passives, vdd, temp)
 
 
 def corners(limits_path):
@@ -93,8 +100,7 @@ def grid(limits_path):
     for point in corners(limits_path):
         if (point.process, point.passives) not in kinds:
             kinds.append((point.process, point.passives))
-    suffix = {"typ": "", "low": "_rc_low", "high": "_rc_high"}
-    return [Point(f"{process}{suffix[passives]}_{vdd:g}V_{temp:g}C", process, passives, vdd, temp)
+    return [Point(point_name(process, passives, vdd, temp), process, passives, vdd, temp)
             for process, passives in kinds for vdd in VDDS for temp in TEMPS]
 
 
