@@ -96,7 +96,7 @@ $(BUILD)/layout/sizes.tcl: $(ISOQUART) design/sizes.toml
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/combiner.tcl $(BUILD)/layout/sizes.tcl | pdk
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	    ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1
+	    ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1 || { tail -1 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.magic.log"; exit 1; }
 
 # the bandgap reads its sizes from design/bandgap.toml itself
@@ -104,7 +104,7 @@ $(BUILD)/layout/bandgap.gds: $(BANDGAP_LAYOUT) design/bandgap.toml | pdk
 	@mkdir -p $(BUILD)/layout
 	@rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	    ../../layout/bandgap.tcl < /dev/null > bandgap.magic.log 2>&1
+	    ../../layout/bandgap.tcl < /dev/null > bandgap.magic.log 2>&1 || { tail -1 bandgap.magic.log; exit 1; }
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/bandgap.magic.log"; exit 1; }
 
 # GENERATED TABLES OF THE NOTES

@@ -231,6 +231,9 @@ proc bandgap::draw {sizes} {
     }
 }
 
-bandgap::draw [bandgap::read_toml [file join $here .. design bandgap.toml]]
-gds write bandgap
+# any error ends magic with exit 1, because magic would otherwise go on and exit 0 without a GDS
+if {[catch {bandgap::draw [bandgap::read_toml [file join $here .. design bandgap.toml]]; gds write bandgap} message]} {
+    puts stderr "bandgap: $message"
+    exit 1
+}
 quit -noprompt
