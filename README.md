@@ -37,38 +37,70 @@ No package that the architecture names has been replaced by another so far. Each
 
 ## On a fresh machine
 
-Run the main job (installs the tool, builds every netlist, layout and drain-current table from source, then signs off):
+Run the main job (installs the tool, builds every netlist, layout and drain-current table from source, then signs off). From a fresh clone it took 5.5 minutes on 8 cores:
 
     make signoff
 
-Run the tests (installs the tool with numpy and pytest, builds the drain-current tables, then runs them):
+Today it ends in SIGNOFF OPEN, with fail and error lines above it. This is expected while the block is being built. Every figure of the specification that is not met yet is listed with its reason in signoff/pending, which CI prints at its end, and SIGNOFF OPEN says that everything that failed is on that list. Only SIGNOFF PASS signs the block off.
+
+Run the tests (installs the tool with numpy and pytest, builds the drain-current tables, then runs them). From a fresh clone they took 5.4 minutes on 8 cores:
 
     make test
 
-CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), checks that every grid point of the committed sizes meets every limit and holds every margin of the sizing by 10 % (`make sizes-check`), checks that the schematics are in step with the sizes, and prints signoff/pending. The search itself (`make sizes`) takes about 3 minutes on 8 cores and 7.5 on 2, so CI does not repeat it. `make fits` rebuilds every fit table and the drain-current tables, in about three minutes on 8 cores. `make docs` rewrites the generated tables of the notes.
+Every command, of make and of isoquart, runs from the project's root, because the default paths (design/, signoff/, build/) are relative to it.
 
-The drain-current tables that the tool's node solver reads are built into build/tables by the Makefile (`make tables`), so `make signoff` and `make test` build them first. CI also reruns the tables of nfet_01v8 at tt and 27 C and compares them with the built ones (`make tables-check`).
+CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), checks that every grid point of the committed sizes meets every limit and holds every margin of the sizing by 10 % (`make sizes-check`), checks the bandgap's headroom over the grid and its start-up with the amplifier's offset (`make bandgap-check`, whose last line is the verdict), checks that the schematics are in step with the sizes, and prints signoff/pending. The search itself (`make sizes`) takes about 3 minutes on 8 cores and 7.5 on 2, so CI does not repeat it. `make fits` rebuilds every fit table and the drain-current tables. `make docs` rewrites the generated tables of the notes.
+
+The drain-current tables that the tool's node solver reads are built into build/tables by the Makefile (`make tables`, which took 2 min 14 s on 8 cores), so `make signoff` and `make test` build them first. CI also reruns the tables of nfet_01v8 at tt and 27 C and compares them with the built ones (`make tables-check`).
 
 ## The sizing tool
 
 | command | does |
 |---|---|
 | `isoquart fit` | fits every device from ngspice sweeps into design/fits, and sweeps the drain-current tables of nfet_01v8 and nfet_01v8_lvt into build/tables |
-| `isoquart fit --tables-only` | builds only the drain-current tables (what `make tables` runs, about 1.5 min on 8 cores) |
-| `isoquart predict --corner NAME [--vdd V] [--temp T] [--rst FILE]` | the design equations at one point, where NAME is a corner of the specification or a grid point named as the grid prints it (for example tt_1.62V_-40C) |
-| `isoquart predict --grid [--corner NAME] [--rst FILE] [--check] [--k K]` | the same over every corner, supply and temperature with missed limits and every margin of the sizing marked, or only the rows of one corner's process and res and cap corner; --check fails where a limit is missed or a margin is held by less than 10 %, and --k puts another K target in place of the sizes' own |
+| `isoquart fit --tables-only` | builds only the drain-current tables (what `make tables` runs) |
+| `isoquart predict --corner NAME [--vdd V] [--temp T] [--rst FILE]` | the design equations at one point, where NAME is a corner of the specification or a grid point named as the grid prints it (for example tt_1.62V_-40C); a point moved by --vdd or --temp is named after its own supply and temperature as the grid names it (ss_cold_low at 85 C is ss_1.62V_85C) |
+| `isoquart predict --grid [--corner NAME] [--rst FILE] [--check] [--k K]` | the same over every corner, supply and temperature with missed limits and every margin of the sizing marked and the point of the smallest margin named with that margin, or only the rows of one corner's process and res and cap corner; --check fails where a limit is missed or a margin is held by less than 10 %, and --k puts another K target in place of the sizes' own |
 | `isoquart predict --bandgap [--corner NAME] [--vdd V] [--temp T]` | the bandgap cell of design/bandgap.toml from the fits at one point (tt by default): VR, vxr, vor and the K they give, the mirror current, the headrooms of the amplifier, its drain side, the start-up comparator and the mirror at vr, the amplifier's offset and the VR sigma it causes |
 | `isoquart predict --bandgap --grid [--corner NAME]` | the same at every process and res and cap corner of the specification at 1.62 and 1.98 V and -40, 27 and 125 C, with each negative headroom and the least one marked; fails on a negative headroom |
-| `isoquart size [--jobs N] [--rst FILE] [--check]` | searches the core's sizes and the largest K target for which every margin holds by 10 % at every grid point, and writes design/sizes.toml with the replica's sizes and the smallest margins; --check only compares |
+| `isoquart size [--jobs N] [--rst FILE] [--check]` | searches the core's sizes and the largest K target for which every margin holds by 10 % at every grid point, and writes design/sizes.toml with the replica's sizes and the smallest margins; --check only compares; a progress line goes to stderr at the start and after each refinement |
 | `isoquart k-check [--temp T ...] [--peak] [--margins]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, with --peak the K peak at the 1.62 V, 125 C grid points, and with --margins the sizing's nodes, current, bandwidth, linearity and K peak at the three weakest grid points |
 | `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml, sets the core's MIM loads and draws the bandgap schematics from design/bandgap.toml, or with --check lists the stale ones |
-| `isoquart bandgap-check [--offset-mv MV] [--samples N] [--rst FILE]` | runs benches/bandgap.sp on the bandgap netlist at every corner and at both supply and temperature extremes, then at the cold corners with the amplifier's 3 sigma offset (the tool's by default) in both signs, and from both branches at 0.5 V with the PNPs off, with and without the start-up; --samples adds VR over mismatch at tt; fails where an offset run settles later than 20 us or the start-up leaves VR away from its typical value |
+| `isoquart bandgap-check [--offset-mv MV] [--samples N] [--rst FILE]` | runs benches/bandgap.sp on the bandgap netlist at every corner and at both supply and temperature extremes, then at the cold corners with the amplifier's 3 sigma offset (the tool's by default) in both signs, and from both branches at 0.5 V with the PNPs off, with and without the start-up; --samples adds VR over mismatch at tt; fails where an offset run settles later than 20 us or the start-up leaves VR away from its typical value; a progress line goes to stderr now and then, and the last line is `bandgap-check: N runs, M with a miss` |
 | `isoquart fit-report` | the fit tables of doc/fits.rst |
 | `isoquart export-sizes` | the sizes as a Tcl dict for the Magic generators |
 
-Predict answers at supplies from 1.62 to 1.98 V and temperatures from -40 to 125 C, and it refuses a point outside that range. The --temp option of k-check may be given more than once. `isoquart COMMAND --help` lists every option with its default.
+Predict answers at supplies from 1.62 to 1.98 V and temperatures from -40 to 125 C, and it refuses a point outside that range. The --temp option of k-check may be given more than once, and a point that two corners share at a temperature runs once. `isoquart COMMAND --help` lists every option with its default. A file to write (--rst, --out, --write) whose folder is missing is refused before the run. Run outside the project's root, a command that misses one of its default paths says that it runs from the root.
+
+Besides the solved K, predict prints three figures that are not limits:
+
+| figure | unit | is |
+|---|---|---|
+| k_paper | 1/V | K in the paper's form 8 R5 K5 (R1 K1 Vov1)^2, from the fitted square law at the vcm where the loop locks |
+| k_odd | 1/V | K from the odd part of one input device's load drop, 2 R5 K5 (g(a/2) - g(-a/2))^2 / a^2 at full scale a, from the fitted law at that vcm |
+| inversion | none (a ratio) | the inversion coefficient of the input devices at zero input, their drain current over 2 n (2 kprime) (W/L) (kT/q)^2, near 1 in moderate inversion |
+
+Predict prints the same explanations under its figures.
+
+Progress of the ngspice runs goes to stderr. On a terminal it is one line that counts up, and into a log it is whole lines, about ten in each batch of runs and the last.
 
 Built files land in build/ and are never committed. xschem needs ~/.xschem to exist when HOME is empty, and the Makefile makes it.
+
+## Viewing a layout
+
+`make layout` writes the GDS of the two combiners and the bandgap into build/layout. To view one in Magic, start it from the project's root with the kit's setup and read the GDS at its prompt:
+
+    magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+    gds read build/layout/input_combiner.gds
+    load input_combiner
+
+KLayout shows the same file in the kit's layer colours:
+
+    klayout -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/layout/input_combiner.gds
+
+We tried the Magic commands without a display (`magic -dnull`), where the cell loads, and KLayout only in batch mode, where it reads the file. Neither window was opened.
+
+A combiner's generator run by hand in build/layout needs build/layout/sizes.tcl, which `make build/layout/sizes.tcl` or `make layout` writes. On any error a generator exits with status 1 and writes no GDS.
 
 ## Layout of the repository
 
