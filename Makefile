@@ -65,7 +65,9 @@ sizes-check: $(ISOQUART) tables
 bandgap-check: $(ISOQUART) $(BUILD)/netlist/bandgap.spice
 	$(ISOQUART) predict --bandgap --grid > $(BUILD)/bandgap_grid.txt || { tail -1 $(BUILD)/bandgap_grid.txt; exit 1; }
 	@tail -1 $(BUILD)/bandgap_grid.txt
-	$(ISOQUART) bandgap-check --offset-only --runs $(BUILD)/bandgap-offset --jobs $(JOBS) > $(BUILD)/bandgap_offset.txt
+	$(ISOQUART) bandgap-check --offset-only --runs $(BUILD)/bandgap-offset --jobs $(JOBS) > $(BUILD)/bandgap_offset.txt \
+	    || { tail -1 $(BUILD)/bandgap_offset.txt; exit 1; }
+	@tail -1 $(BUILD)/bandgap_offset.txt
 
 # SCHEMATICS
 schematics: $(ISOQUART) design/sizes.toml design/bandgap.toml
@@ -94,7 +96,7 @@ $(BUILD)/layout/sizes.tcl: $(ISOQUART) design/sizes.toml
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/combiner.tcl $(BUILD)/layout/sizes.tcl | pdk
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	    ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1
+	    ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1 || { tail -1 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.magic.log"; exit 1; }
 
 # the bandgap reads its sizes from design/bandgap.toml itself
@@ -102,7 +104,7 @@ $(BUILD)/layout/bandgap.gds: $(BANDGAP_LAYOUT) design/bandgap.toml | pdk
 	@mkdir -p $(BUILD)/layout
 	@rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	    ../../layout/bandgap.tcl < /dev/null > bandgap.magic.log 2>&1
+	    ../../layout/bandgap.tcl < /dev/null > bandgap.magic.log 2>&1 || { tail -1 bandgap.magic.log; exit 1; }
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/bandgap.magic.log"; exit 1; }
 
 # GENERATED TABLES OF THE NOTES

@@ -157,19 +157,22 @@ def _predict(args):
             return 2
         design = _design(args)
         cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate) for point in points]
-        weakest = equations.weakest(cores).point.name
         rows = [(core.point, *predict.figures(core)) for core in cores]
         missed = sum(1 for *_, misses in rows if misses)
         margin_rows = predict.margin_rows(cores, design.replica.n if design.replica else 1)
         short = predict.margin_short(margin_rows, design_targets.margin)
+        least = predict.smallest(margin_rows)
         summary = (f"{len(rows)} points, {missed} with a missed limit, {len(short)} margins under "
-                   f"{100 * design_targets.margin:g} %, weakest {weakest}")
-        print(predict.table(rows, weakest))
+                   f"{100 * design_targets.margin:g} %, smallest margin {least[1]} {100 * least[2]:+.1f} % "
+                   f"at {least[0]}")
+        print(predict.table(rows, least))
+        print(predict.legend(predict.GRID_COLUMNS))
+        print()
         print(predict.margin_table(margin_rows, design_targets.margin))
         print(f"predict: {summary}")
         if args.rst:
             Path(args.rst).write_text(f".. Written by `isoquart predict --grid` from {args.sizes}, {args.fits} and "
-                                      f"{args.tables}. Do not edit by hand.\n\n{predict.rst_table(rows, weakest)}\n"
+                                      f"{args.tables}. Do not edit by hand.\n\n{predict.rst_table(rows, least)}\n"
                                       f"The grid has {summary}. The margins of each point, in % of each limit, "
                                       f"are below (! marks one under {100 * design_targets.margin:g} %).\n\n"
                                       f"{predict.rst_margins(margin_rows, design_targets.margin)}")
@@ -200,9 +203,8 @@ def _size(args):
     design_targets, derate = _targets(args)
     space = size.space(args.targets)
     started = time.monotonic()
-    progress = (lambda text: print(f"size: {text}", file=sys.stderr)) if args.verbose else None
     with size.Search(space, design_targets, args.fits, args.tables, derate, args.limits, jobs=args.jobs,
-                     progress=progress) as search:
+                     progress=lambda text: print(f"size: {text}", file=sys.stderr, flush=True)) as search:
         best, evaluation = search.run()
     seconds = time.monotonic() - started
     design = size.result(space, best, evaluation, design_targets.margin)
@@ -273,7 +275,9 @@ def _k_check(args):
         return 2
     points = equations.corners(args.limits)
     if args.temp:
-        points = [equations.at(point, temp=float(temp)) for temp in args.temp for point in points]
+        # two corners of one process and supply meet at a temperature, so each point runs once
+        moved = [equations.at(point, temp=float(temp)) for temp in args.temp for point in points]
+        points = list({point.name: point for point in moved}.values())
     rows = kcheck.run(design, points, args.fits, design_targets, netlist.resolve(), args.runs, jobs=args.jobs,
                       progress=True, table_folder=args.tables)
     for row in rows:
@@ -363,7 +367,6 @@ def parser():
     command.add_argument("--rst", help="also write the chosen K and the smallest margins here")
     command.add_argument("--check", action="store_true", help="write nothing, fail if --out differs from the result")
     command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel evaluations")
-    command.add_argument("--verbose", action="store_true", help="print the search's progress")
     _design_options(command)
     command.set_defaults(run=_size)
 
@@ -454,6 +457,7 @@ def _bandgap_check(args):
               file=sys.stderr)
     for stuck in lost:
         print(f"miss: from the stuck state at {stuck.point.name} VR ends at {stuck.vr:.4f} V", file=sys.stderr)
+    print(f"bandgap-check: {len(runs) + len(stucks) + len(samples)} runs, {len(late) + len(lost)} with a miss")
     return 1 if late or lost else 0
 
 
@@ -469,8 +473,6 @@ def _bandgap_spread(args):
         raise DesignError(f"--samples {args.samples}: a spread needs two or more")
     if not Path(args.netlist).is_file():
         raise SweepError(f"{args.netlist}: no netlist (make netlists)")
-    if args.rst and not Path(args.rst).resolve().parent.is_dir():
-        raise DesignError(f"--rst {args.rst}: no such folder")
     limit = bandgapcheck.spread_limit(args.limits)
     point = equations.corner(args.limits, args.corner)
     tool = bandgap.build(bandgap.design(args.bandgap_sizes), point, args.fits)
@@ -495,18 +497,55 @@ def _bandgap_spread(args):
     return 1 if far or wide else 0
 
 
+# OPTIONS THAT NAME A FILE TO WRITE
+OUTPUTS = ("rst", "out", "write")
+
+
+def _missing_folder(args):
+    """An error line for the first file to write whose folder is missing, so that nothing runs for minutes
+    before the write fails; None when every folder is there."""
+    for option in OUTPUTS:
+        value = getattr(args, option, None)
+        if value and not Path(value).parent.is_dir():
+            return f"--{option} {value}: no folder {Path(value).parent} to write it in"
+    return None
+
+
+def _root_hint(top, args, message=""):
+    """A line saying that the command runs from the project's root, where a default path of the command is
+    missing outside it, naming the one in MESSAGE if there is one; None otherwise."""
+    if Path(LIMITS).is_file():
+        return None
+    commands = next(action for action in top._actions if isinstance(action, argparse._SubParsersAction))
+    defaults = [action.default for action in commands.choices[args.command]._actions
+                if isinstance(action.default, str) and getattr(args, action.dest, None) == action.default]
+    missing = [path for path in defaults if "/" in path and not Path(path).is_absolute() and not Path(path).exists()]
+    if not missing:
+        return None
+    named = next((path for path in missing if path in message), missing[0])
+    return (f"isoquart: the command runs from the project's root, to which its default paths such as {named} "
+            f"are relative (the working folder is {Path.cwd()})")
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    top = parser()
+    args = top.parse_args(argv)
+    message = _missing_folder(args)
     try:
-        return args.run(args)
+        status = 2 if message else args.run(args)
     except (SizesError, FitError, KitError, SweepError, DesignError, TableError, SearchError) as error:
-        print(f"isoquart: {error}", file=sys.stderr)
-        return 2
+        message, status = str(error), 2
     except BrokenPipeError:
         # a reader such as head closed the pipe; the rest of the output is not wanted
         devnull = os.open(os.devnull, os.O_WRONLY)
         os.dup2(devnull, sys.stdout.fileno())
         return 0
+    if message:
+        print(f"isoquart: {message}", file=sys.stderr)
+    hint = _root_hint(top, args, message or "") if status == 2 else None
+    if hint:
+        print(hint, file=sys.stderr)
+    return status
 
 
 if __name__ == "__main__":
