@@ -184,3 +184,37 @@ def peak_table(rows):
                   f"     - {row.vcm_sim:.3f}", f"     - {row.k_sim:.4f}", f"     - {row.error_pct:+.1f} %",
                   f"     - {row.margin_pct:+.1f} %"]
     return "\n".join(lines) + "\n"
+
+
+# K AGAINST VCM OVER THE WHOLE RANGE
+@dataclass(frozen=True)
+class Curve:
+    point: equations.Point
+    tool: list        # (vcm, K) of the design equations
+    ngspice: list     # (vcm, K) of ngspice's DC sweep
+    lock: tuple       # the tool's vcm and K where K meets the target
+
+
+CURVE_FALL = 0.02  # the curve ends past the peak where the tool's K has fallen to this share of it
+
+
+def run_curves(sizes, points, fit_folder, design_targets, netlist, runs, kit="sky130A", jobs=None,
+               table_folder=tables.FOLDER, progress=False):
+    """A Curve for every point: K from the input threshold to past the peak, by the tool and by ngspice's
+    sweep of peak_deck over the same vcm."""
+    predicted, sweeps = {}, []
+    for point in points:
+        core = equations.build(sizes, point, fit_folder, design_targets, table_folder)
+        tool = core.k_curve(fall=CURVE_FALL)
+        start, stop = tool[0][0], tool[-1][0]
+        vcm_lock = core.lock()[0]
+        predicted[point.name] = (tool, (vcm_lock, core.k(vcm_lock)))
+        sweeps.append(spice.Sweep(f"curve_{point.name}", peak_deck(kit, point, netlist, start, stop,
+                                                                   design_targets.full_scale), ["curve.txt"]))
+    folders = spice.run(sweeps, runs, jobs=jobs, progress=progress)
+    curves = []
+    for point in points:
+        table = spice.read_table(folders[f"curve_{point.name}"] / "curve.txt", 2)
+        tool, lock = predicted[point.name]
+        curves.append(Curve(point, tool, [tuple(row) for row in table], lock))
+    return curves
