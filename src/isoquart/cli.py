@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import shlex
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from . import bandgap_schematic, schematic, sizes
 from .equations import DesignError
 from .fits import FitError
 from .kit import KitError
+from .plots import PlotError
 from .spice import SweepError
 from .size import SearchError
 from .sizes import SizesError
@@ -16,6 +18,8 @@ from .tables import TableError
 
 LIMITS = "signoff/multiplier.limits.toml"
 NETLIST = "build/netlist/multiplier_core.spice"
+PLOT_CORNERS = ("tt", "ss_hot_low", "ff_cold_high")
+PLOT_TEMPS = tuple(float(temp) for temp in range(-40, 126, 15))
 
 
 def _schematic(args):
@@ -287,6 +291,51 @@ def _k_check(args):
     return 0
 
 
+def _plot(args):
+    from . import plots
+
+    if args.what == "schematic":
+        for sheet in args.inputs:
+            print(f"wrote {plots.schematic(sheet, Path(args.out) / f'schematic_{Path(sheet).stem}.png', args.rcfile)}")
+        return 0
+    if args.what == "layout":
+        for gds in args.inputs:
+            out = Path(args.out) / f"layout_{Path(gds).stem}.png"
+            print(f"wrote {plots.layout(gds, out, args.klayout_python, args.line)}")
+        return 0
+    return _plot_k(args) if args.what == "k" else _plot_bandgap(args)
+
+
+def _plot_k(args):
+    from . import equations, kcheck, plots
+
+    netlist = Path(args.netlist)
+    if not netlist.is_file():
+        raise plots.PlotError(f"{netlist}: no core netlist (make netlists)")
+    design = sizes.load(args.sizes)
+    points = [equations.corner(args.limits, name) for name in args.corner or PLOT_CORNERS]
+    curves = kcheck.run_curves(design, points, args.fits, equations.targets(args.targets), netlist.resolve(),
+                               Path(args.runs), jobs=args.jobs, table_folder=args.tables)
+    title = (f"K against vcm, ngspice on {args.netlist} (wide) and the tool at {args.sizes} (dashed)\n"
+             "at each corner's own supply and temperature; dots at the tool's lock")
+    print(f"wrote {plots.k_figure(curves, design.k_target, title, f'made by `{args.line}`', args.out)}")
+    return 0
+
+
+def _plot_bandgap(args):
+    from . import equations, plots
+
+    points = [equations.corner(args.limits, name) for name in args.corner or PLOT_CORNERS]
+    temps = [float(temp) for temp in args.temp] if args.temp else PLOT_TEMPS
+    for temp in temps:
+        equations.check_range(equations.VDD_RANGE[0], temp)
+    curves = plots.run_vr(args.netlist, points, temps, args.bandgap_sizes, args.fits, Path(args.runs), jobs=args.jobs)
+    title = (f"VR against temperature, benches/bandgap.sp on {args.netlist} after its start-up (markers)\n"
+             f"and the tool at {args.bandgap_sizes} (dashed), each corner at its own supply")
+    print(f"wrote {plots.vr_figure(curves, title, f'made by `{args.line}`', args.out)}")
+    return 0
+
+
 def _design_options(command):
     from . import equations, tables
 
@@ -407,6 +456,45 @@ def parser():
     command.add_argument("--out", default="doc/fit_tables.rst", help="the file to write")
     command.add_argument("--check", action="store_true", help="change nothing, fail if the file is stale")
     command.set_defaults(run=_fit_report)
+
+    command = commands.add_parser("plot", help="the pictures of the notes", formatter_class=formatter)
+    pictures = command.add_subparsers(dest="what", required=True, metavar="PICTURE")
+    picture = pictures.add_parser("schematic", help="a PNG of each xschem sheet, by xschem's SVG and rsvg-convert",
+                                  formatter_class=formatter)
+    picture.add_argument("inputs", nargs="+", metavar="SHEET", help="xschem schematics")
+    picture.add_argument("--rcfile", default="xschem/xschemrc", help="xschem's rcfile")
+    picture.add_argument("--out", default="doc/pictures", help="folder of the pictures")
+    picture.set_defaults(run=_plot)
+    picture = pictures.add_parser("layout", help="a PNG of each GDS layout, read by KLayout",
+                                  formatter_class=formatter)
+    picture.add_argument("inputs", nargs="+", metavar="GDS", help="layouts (make layout)")
+    picture.add_argument("--klayout-python", help="a Python with the klayout module; default: $PYTHON_EXE")
+    picture.add_argument("--out", default="doc/pictures", help="folder of the pictures")
+    picture.set_defaults(run=_plot)
+    picture = pictures.add_parser("k", help="K against vcm by the tool and by ngspice on the core netlist",
+                                  formatter_class=formatter)
+    picture.add_argument("--netlist", default=NETLIST, help="the core netlist (make netlists)")
+    picture.add_argument("--corner", action="append", help=f"a corner (repeatable); default: {', '.join(PLOT_CORNERS)}")
+    picture.add_argument("--runs", default="build/plot-k", help="run folders")
+    picture.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs")
+    picture.add_argument("--out", default="doc/pictures/k_vcm.png", help="the picture")
+    _design_options(picture)
+    picture.set_defaults(run=_plot)
+    picture = pictures.add_parser("bandgap", help="VR against temperature by the bandgap bench and by the tool",
+                                  formatter_class=formatter)
+    picture.add_argument("--netlist", default="build/netlist/bandgap.spice", help="the bandgap netlist")
+    picture.add_argument("--corner", action="append",
+                         help=f"a corner, at its own supply (repeatable); default: {', '.join(PLOT_CORNERS)}")
+    picture.add_argument("--temp", action="append",
+                         help=f"a temperature in C (repeatable); default: {PLOT_TEMPS[0]:g} to {PLOT_TEMPS[-1]:g} "
+                              f"in steps of {PLOT_TEMPS[1] - PLOT_TEMPS[0]:g}")
+    picture.add_argument("--runs", default="build/plot-bandgap", help="run folders")
+    picture.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs")
+    picture.add_argument("--out", default="doc/pictures/bandgap_vr.png", help="the picture")
+    picture.add_argument("--bandgap-sizes", default="design/bandgap.toml", help="the bandgap's sizes")
+    picture.add_argument("--fits", default="design/fits", help="the fit tables")
+    picture.add_argument("--limits", default=LIMITS, help="the locked specification, for its corners")
+    picture.set_defaults(run=_plot)
     return top
 
 
@@ -442,10 +530,13 @@ def _bandgap_check(args):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser().parse_args(argv)
+    args.line = shlex.join(["isoquart", *argv])
     try:
         return args.run(args)
-    except (SizesError, FitError, KitError, SweepError, DesignError, TableError, SearchError) as error:
+    except (SizesError, FitError, KitError, SweepError, DesignError, TableError, SearchError,
+            PlotError) as error:
         print(f"isoquart: {error}", file=sys.stderr)
         return 2
     except BrokenPipeError:
