@@ -8,7 +8,8 @@ BUILD = build
 
 export PDK_ROOT
 
-.PHONY: all pdk venv fits fits-check tables tables-check sizes sizes-check bandgap-check docs netlists layout schematics test signoff clean
+.PHONY: all pdk venv fits fits-check tables tables-check sizes sizes-check bandgap-check docs pictures \
+	pictures-schematics pictures-layouts pictures-k pictures-bandgap netlists layout schematics test signoff clean
 
 all: netlists layout tables
 
@@ -23,7 +24,7 @@ venv: $(ISOQUART)
 
 $(ISOQUART): pyproject.toml
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test,plots]'
 	@touch $@
 
 # FITS
@@ -105,8 +106,31 @@ $(BUILD)/layout/bandgap.gds: $(BANDGAP_LAYOUT) design/bandgap.toml | pdk
 	    ../../layout/bandgap.tcl < /dev/null > bandgap.magic.log 2>&1
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/bandgap.magic.log"; exit 1; }
 
-# GENERATED TABLES OF THE NOTES
-docs: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netlist/bandgap.spice tables
+# PICTURES OF THE NOTES
+# xschem writes SVG without an X display, and rsvg-convert (Debian's librsvg2-bin) turns it into PNG.
+# The layouts are read by the klayout module of $(PYTHON_EXE), run in its own process.
+SHEETS = multiplier_core input_combiner output_combiner bandgap $(BANDGAP)
+PICTURES = doc/pictures
+
+pictures: pictures-schematics pictures-layouts pictures-k pictures-bandgap
+
+pictures-schematics: $(ISOQUART) | pdk
+	@mkdir -p $(HOME)/.xschem
+	$(ISOQUART) plot schematic --out $(PICTURES) $(SHEETS:%=xschem/%.sch)
+
+pictures-layouts: $(ISOQUART) layout
+	$(ISOQUART) plot layout --out $(PICTURES) $(CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/bandgap.gds
+
+pictures-k: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice tables
+	$(ISOQUART) plot k --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/plot-k --jobs 3 \
+	    --out $(PICTURES)/k_vcm.png
+
+pictures-bandgap: $(ISOQUART) $(BUILD)/netlist/bandgap.spice
+	$(ISOQUART) plot bandgap --netlist $(BUILD)/netlist/bandgap.spice --runs $(BUILD)/plot-bandgap --jobs 3 \
+	    --out $(PICTURES)/bandgap_vr.png
+
+# GENERATED TABLES AND PICTURES OF THE NOTES
+docs: pictures $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netlist/bandgap.spice tables
 	$(ISOQUART) fit-report --out doc/fit_tables.rst
 	$(ISOQUART) k-check --peak --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-peak \
 	    --rst doc/k_check_peak.rst --write design/peak_error.toml
