@@ -105,6 +105,43 @@ The ngspice column comes from `isoquart bandgap-check` on the schematic
 netlist (Bandgap bench tables, below). The tool column is `isoquart predict
 --bandgap` at tt.
 
+The pictures below show the cell and its three sub-cells as `isoquart
+schematic` draws them from design/bandgap.toml, and the layout that `make
+layout` builds. In the layout, diffusion is green, poly red (the MOS gates
+and the resistor units), li1 pale blue, metal1 blue, metal2 pink, metal3
+orange and the n-wells lavender. The PNPs are the array of three by three
+squares at the bottom.
+
+.. figure:: pictures/schematic_bandgap.png
+   :width: 90%
+
+   xschem/bandgap.sch, pictured by `make pictures-schematics`
+   (`isoquart plot schematic`).
+
+.. figure:: pictures/schematic_bandgap_core.png
+   :width: 100%
+
+   xschem/bandgap_core.sch, pictured by `make pictures-schematics`
+   (`isoquart plot schematic`).
+
+.. figure:: pictures/schematic_bandgap_amp.png
+   :width: 80%
+
+   xschem/bandgap_amp.sch, pictured by `make pictures-schematics`
+   (`isoquart plot schematic`).
+
+.. figure:: pictures/schematic_bandgap_startup.png
+   :width: 90%
+
+   xschem/bandgap_startup.sch, pictured by `make pictures-schematics`
+   (`isoquart plot schematic`).
+
+.. figure:: pictures/layout_bandgap.png
+   :width: 90%
+
+   build/layout/bandgap.gds from layout/bandgap.tcl, pictured by `make
+   pictures-layouts` (`isoquart plot layout`).
+
 References
 ----------
 
@@ -198,6 +235,21 @@ amplifier, its drain side, the start-up and the mirror at every grid point
 side, +31 mV at fs, 1.62 V and 125 C. Its tap, pair |Vgs| and common
 source agree with ngspice operating points at tt, 1.62 V, -40 and 125 C
 within 22 mV.
+
+The picture below shows VR against temperature at three corners, each at
+its own supply. The markers are VR at the end of the first transient of
+benches/bandgap.sp, 40 us after a supply ramp of 1 us, on the schematic
+netlist. We run a transient at each temperature instead of one DC sweep,
+because a DC solution can rest in the state without current. The dashed
+lines are the tool's VR of the cell at design/bandgap.toml.
+
+.. figure:: pictures/bandgap_vr.png
+   :width: 90%
+
+   VR against temperature at tt, ss_hot_low and ff_cold_high, from -40 to
+   125 C in steps of 15 C, benches/bandgap.sp on
+   build/netlist/bandgap.spice and the tool at design/bandgap.toml, made
+   by `make pictures-bandgap` (`isoquart plot bandgap`).
 
 Misses of the bandgap
 ---------------------

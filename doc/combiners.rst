@@ -53,6 +53,22 @@ model formula at tt and 27 C, head resistance included.
      - 2 x nfet_01v8, W 1 um, L 2 um, each in 2 fingers of 0.5 um
      - 2 segments of res_high_po, 2.85 um wide and 16.28 um long (4.00 kOhm)
 
+The schematics below are drawn by `isoquart schematic` from the sizes of
+design/sizes.toml, so they show the searched sizes, which have replaced the
+hand sizes of the table above.
+
+.. figure:: pictures/schematic_input_combiner.png
+   :width: 70%
+
+   xschem/input_combiner.sch, pictured by `make pictures-schematics`
+   (`isoquart plot schematic`).
+
+.. figure:: pictures/schematic_output_combiner.png
+   :width: 70%
+
+   xschem/output_combiner.sch, pictured by `make pictures-schematics`
+   (`isoquart plot schematic`).
+
 Layout
 ------
 
@@ -87,6 +103,23 @@ next to the dummies, so extraction gives 1.80 fF from a to vss against
 1.72 fF from b, and 0.43 fF from a to out against 0.46 fF from b. The core
 must therefore route x and y so that each port sees a and b equally often,
 which the port_delay_match row will measure once the core is laid out.
+
+The pictures below show the layouts that `make layout` builds from the
+committed sizes. Diffusion is green, poly red (a gate is where poly crosses
+diffusion, and the loads are the wide poly strips), li1 pale blue, metal1
+blue and metal2 pink. The labels are the ports.
+
+.. figure:: pictures/layout_input_combiner.png
+   :width: 100%
+
+   build/layout/input_combiner.gds from layout/input_combiner.tcl,
+   pictured by `make pictures-layouts` (`isoquart plot layout`).
+
+.. figure:: pictures/layout_output_combiner.png
+   :width: 100%
+
+   build/layout/output_combiner.gds from layout/output_combiner.tcl,
+   pictured by `make pictures-layouts` (`isoquart plot layout`).
 
 Sign-off figures
 ----------------

@@ -105,6 +105,12 @@ the reference that the level above passes down to the benches, which ride
 their input sources on it. Every device is drawn as its single fingers, as
 the fits note explains.
 
+.. figure:: pictures/schematic_multiplier_core.png
+   :width: 90%
+
+   xschem/multiplier_core.sch, pictured by `make pictures-schematics`
+   (`isoquart plot schematic`).
+
 K against ngspice
 -----------------
 
@@ -151,6 +157,20 @@ the derate of the lock margin that the tool reads, and the sizing search
 ran with it (the sizing note).
 
 .. include:: k_check_peak.rst
+
+The picture below shows K over the whole rising side and past the peak at
+three corners, each at its own supply and temperature. ngspice sweeps vcm
+on the core's schematic netlist in steps of 2 mV with the deck of
+`k-check --peak`, and the tool's curve is drawn over it. The loop locks
+where a curve first crosses the K target, marked by a dot at the tool's
+lock.
+
+.. figure:: pictures/k_vcm.png
+   :width: 90%
+
+   K against vcm at tt, ss_hot_low and ff_cold_high, ngspice on
+   build/netlist/multiplier_core.spice and the tool at design/sizes.toml,
+   made by `make pictures-k` (`isoquart plot k`).
 
 At the searched sizes the derated lock margin is 45 % or more at every one
 of these points. At the hand sizes it was below zero at ss and at ff

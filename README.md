@@ -31,7 +31,9 @@ The schematics draw each finger of a device as its own kit device (nf = 1, mult 
 | xschem, ngspice | schematics, netlists and simulation |
 | magic, netgen | layout, extraction and LVS |
 | sky130A under PDK_ROOT (default /opt/pdk) | the process kit |
-| Python 3.11 with venv | the isoquart tool and its tests (numpy and pytest from PyPI) |
+| Python 3.11 with venv | the isoquart tool and its tests (numpy and pytest from PyPI, matplotlib and pillow for the pictures) |
+| rsvg-convert (Debian's librsvg2-bin) | turns xschem's SVG of a schematic into PNG |
+| KLayout's Python module, in the Python that PYTHON_EXE names | reads the layouts for their pictures, in a process of its own |
 
 No package that the architecture names has been replaced by another so far. Each is installed under its own name.
 
@@ -41,11 +43,11 @@ Run the main job (installs the tool, builds every netlist, layout and drain-curr
 
     make signoff
 
-Run the tests (installs the tool with numpy and pytest, builds the drain-current tables, then runs them):
+Run the tests (installs the tool with numpy, pytest and matplotlib, builds the drain-current tables, then runs them):
 
     make test
 
-CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), checks that every grid point of the committed sizes meets every limit and holds every margin of the sizing by 10 % (`make sizes-check`), checks that the schematics are in step with the sizes, and prints signoff/pending. The search itself (`make sizes`) takes about 3 minutes on 8 cores and 7.5 on 2, so CI does not repeat it. `make fits` rebuilds every fit table and the drain-current tables, in about three minutes on 8 cores. `make docs` rewrites the generated tables of the notes.
+CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), checks that every grid point of the committed sizes meets every limit and holds every margin of the sizing by 10 % (`make sizes-check`), checks that the schematics are in step with the sizes, and prints signoff/pending. The search itself (`make sizes`) takes about 3 minutes on 8 cores and 7.5 on 2, so CI does not repeat it. `make fits` rebuilds every fit table and the drain-current tables, in about three minutes on 8 cores. `make docs` rewrites the generated tables and pictures of the notes.
 
 The drain-current tables that the tool's node solver reads are built into build/tables by the Makefile (`make tables`), so `make signoff` and `make test` build them first. CI also reruns the tables of nfet_01v8 at tt and 27 C and compares them with the built ones (`make tables-check`).
 
@@ -65,10 +67,28 @@ The drain-current tables that the tool's node solver reads are built into build/
 | `isoquart bandgap-check [--offset-mv MV] [--samples N] [--rst FILE]` | runs benches/bandgap.sp on the bandgap netlist at every corner and at both supply and temperature extremes, then at the cold corners with the amplifier's 3 sigma offset (the tool's by default) in both signs, and from both branches at 0.5 V with the PNPs off, with and without the start-up; --samples adds VR over mismatch at tt; fails where an offset run settles later than 20 us or the start-up leaves VR away from its typical value |
 | `isoquart fit-report` | the fit tables of doc/fits.rst |
 | `isoquart export-sizes` | the sizes as a Tcl dict for the Magic generators |
+| `isoquart plot schematic SHEET... \| layout GDS... \| k \| bandgap` | the pictures of the notes (Pictures, below) |
 
 Predict answers at supplies from 1.62 to 1.98 V and temperatures from -40 to 125 C, and it refuses a point outside that range. The --temp option of k-check may be given more than once. `isoquart COMMAND --help` lists every option with its default.
 
 Built files land in build/ and are never committed. xschem needs ~/.xschem to exist when HOME is empty, and the Makefile makes it.
+
+## Pictures
+
+The pictures of the notes are PNG files in doc/pictures, written by `make pictures`, which `make docs` runs first. Each kind has its own target, so that it can be rerun alone.
+
+| target | pictures | made from |
+|---|---|---|
+| `make pictures-schematics` | schematic_NAME.png of the core, both combiners, the bandgap and its three sub-cells | the xschem sheets, which xschem exports as SVG without an X display and rsvg-convert turns into PNG |
+| `make pictures-layouts` | layout_NAME.png of both combiners and the bandgap | build/layout/NAME.gds, whose polygons the klayout module of $PYTHON_EXE reads |
+| `make pictures-k` | k_vcm.png, K against vcm at tt, ss_hot_low and ff_cold_high | ngspice on build/netlist/multiplier_core.spice (the deck of `k-check --peak` over the whole rising side and past the peak) and the tool at design/sizes.toml |
+| `make pictures-bandgap` | bandgap_vr.png, VR from -40 to 125 C at the same corners | benches/bandgap.sp on build/netlist/bandgap.spice at each temperature (VR at the end of its first transient), and the tool at design/bandgap.toml |
+
+The ngspice pictures run three jobs at a time, and the bandgap's takes a few minutes. Every picture names the netlist or schematic and the command that made it, in its title or in its caption in the notes. rsvg-convert is installed with `apt-get install librsvg2-bin`, and `make venv` installs matplotlib and pillow with the plots extra.
+
+![xschem/multiplier_core.sch, pictured by make pictures-schematics](doc/pictures/schematic_multiplier_core.png)
+
+![K against vcm, made by make pictures-k](doc/pictures/k_vcm.png)
 
 ## Layout of the repository
 
@@ -81,4 +101,4 @@ Built files land in build/ and are never committed. xschem needs ~/.xschem to ex
 | benches | the plain ngspice benches of the sign-off run |
 | signoff | the sign-off configuration, the copy of the locked specification and the open items |
 | tests | pytest, with our own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
-| doc | design notes and the design review table |
+| doc | design notes, the design review table, and the pictures of the notes in doc/pictures |
