@@ -458,7 +458,7 @@ def parser():
     command.set_defaults(run=_fit_report)
 
     command = commands.add_parser("plot", help="the pictures of the notes", formatter_class=formatter)
-    pictures = command.add_subparsers(dest="what", required=True, metavar="PICTURE")
+    pictures = command.add_subparsers(dest="what", required=True, metavar="PICTURE", help="the picture to draw")
     picture = pictures.add_parser("schematic", help="a PNG of each xschem sheet, by xschem's SVG and rsvg-convert",
                                   formatter_class=formatter)
     picture.add_argument("inputs", nargs="+", metavar="SHEET", help="xschem schematics")
