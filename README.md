@@ -84,7 +84,7 @@ The pictures of the notes are PNG files in doc/pictures, written by `make pictur
 | `make pictures-k` | k_vcm.png, K against vcm at tt, ss_hot_low and ff_cold_high | ngspice on build/netlist/multiplier_core.spice (the deck of `k-check --peak` over the whole rising side and past the peak) and the tool at design/sizes.toml |
 | `make pictures-bandgap` | bandgap_vr.png, VR from -40 to 125 C at the same corners | benches/bandgap.sp on build/netlist/bandgap.spice at each temperature (VR at the end of its first transient), and the tool at design/bandgap.toml |
 
-The ngspice pictures run three jobs at a time, and the bandgap's takes a few minutes. Every picture names the netlist or schematic and the command that made it, in its title or in its caption in the notes. rsvg-convert is installed with `apt-get install librsvg2-bin`, and `make venv` installs matplotlib and pillow with the plots extra.
+The ngspice pictures run three jobs at a time. The bandgap's picture takes 36 transient runs, 5 to 8 minutes on a shared machine of 8 cores, and the K picture a few seconds. Every picture names the netlist or schematic and the command that made it, in its title or in its caption in the notes. rsvg-convert is installed with `apt-get install librsvg2-bin`, and `make venv` installs matplotlib and pillow with the plots extra.
 
 ![xschem/multiplier_core.sch, pictured by make pictures-schematics](doc/pictures/schematic_multiplier_core.png)
 
