@@ -270,7 +270,7 @@ def _drop_rsh(data):
     (PNP, _truncate, "not valid JSON"),
     (PNP, _edit(lambda data: data["entries"][4].pop("veb")), "no veb curve"),
     (PNP, _edit(lambda data: data["entries"][4]["veb"].update({"1e-06": "x"})), "not a positive number"),
-    ("res_xhigh_po", _edit(_drop_rsh), "lacks or garbles 'rsh'"),
+    ("res_high_po", _edit(_drop_rsh), "lacks or garbles 'rsh'"),
     ("pfet_01v8_lvt", _truncate, "not valid JSON")])
 def test_garbled_fit(tmp_path, device, damage, message):
     folder = _fits_copy(tmp_path)
@@ -281,10 +281,10 @@ def test_garbled_fit(tmp_path, device, damage, message):
 
 @pytest.mark.parametrize("old, new, error, message", [
     ("[core]", "[kern]", SizesError, r"no \[core\]"),
-    ("r1 = 2 ", "r1 = 0 ", SizesError, "core.r1: expected a whole number"),
-    ("startup_tap = 11 ", "startup_tap = 12 ", SizesError, "must lie under"),
+    ("r1 = 3 ", "r1 = 0 ", SizesError, "core.r1: expected a whole number"),
+    ("startup_tap = 11 ", "startup_tap = 14 ", SizesError, "must lie under"),
     ('pair = {model = "pfet_01v8_lvt"', 'pair = {model = "pfet_99"', SizesError, "pfet_99"),
-    ("ratio = 8 ", "ratio = 4 ", DesignError, "1 to 8")])
+    ("ratio = 24 ", "ratio = 4 ", DesignError, "1 to 24")])
 def test_garbled_sizes(tmp_path, old, new, error, message):
     text = SIZES.read_text()
     assert old in text

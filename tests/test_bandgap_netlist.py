@@ -104,14 +104,29 @@ def test_core_mirrors(circuits, design):
 def test_amplifier_devices(circuits, design):
     amp, circuit = design["amplifier"], circuits["bandgap_amp"]
     expected = Counter()
-    for role, fingers in (("tail", 1), ("pair", 2), ("load", 2), ("second", amp["second"]["fingers"])):
+    # two devices of the pair and of the load, each of its own finger count
+    for role, devices in (("tail", 1), ("pair", 2), ("load", 2), ("second", 1)):
         device = amp[role]
-        expected[(device["model"], device["w"], device["l"])] += fingers
+        expected[(device["model"], device["w"], device["l"])] += devices * device.get("fingers", 1)
     for (model, w, l), fingers in expected.items():
         assert _fingers(circuit, model, w, l) == fingers, (model, w, l)
-    assert sum(_count(i) for i in circuit.instances) == sum(expected.values())
-    second = [i for i in circuit.instances if i.nodes[0] == "vg"]
+    mos = [i for i in circuit.instances if "fet_" in i.model]
+    assert sum(_count(i) for i in mos) == sum(expected.values())
+    second = [i for i in mos if i.nodes[0] == "vg"]
     assert [_count(i) for i in second] == [amp["second"]["fingers"]]
+
+
+def test_compensation(circuits, design):
+    # the nulling units from g1 to gz, then the Miller capacitor with its top plate on gz and its bottom on vg
+    amp, circuit = design["amplifier"], circuits["bandgap_amp"]
+    units = [i for i in circuit.instances if i.model == _resistor_model(design)]
+    assert len(units) == amp["nulling"] and all(i.params["l"] == design["resistors"]["core_length"] for i in units)
+    ends = Counter(node for i in units for node in i.nodes[:2])
+    assert {node for node, count in ends.items() if count == 1} == {"g1", "gz"}
+    capacitors = [i for i in circuit.instances if i.model == "sky130_fd_pr__cap_mim_m3_1"]
+    compensation = amp["compensation"]
+    assert [(i.nodes, i.params["w"], i.params["l"], _count(i)) for i in capacitors] == [
+        (["gz", "vg"], compensation["w"], compensation["l"], compensation["count"])]
 
 
 # START-UP

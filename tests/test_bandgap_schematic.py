@@ -11,6 +11,8 @@ from isoquart.sizes import SizesError
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = (ROOT / "design" / "bandgap.toml").read_text()
 SECOND = 'second = {model = "nfet_01v8_lvt", w = 8.0, l = 4.0, fingers = 16}'
+COMPENSATION = 'compensation = {model = "cap_mim_m3_1", w = 27.0, l = 27.0, count = 3}'
+PAIR = 'pair = {model = "pfet_01v8_lvt", w = 15.0, l = 20.0, fingers = 2}'
 CELLS = ("bandgap_core", "bandgap_amp", "bandgap_startup", "bandgap")
 
 
@@ -60,16 +62,21 @@ def test_garbled_toml():
 
 @pytest.mark.parametrize("old, new, message", [
     (SECOND, SECOND.replace(", fingers = 16", ""), "no amplifier.second.fingers"),
-    ("r1 = 2 ", "", "no core.r1"),
-    ("startup_tap = 11 ", "startup_tap = 12 ", "core.startup_tap: 12 units must lie under"),
+    ("r1 = 3 ", "", "no core.r1"),
+    ("startup_tap = 11 ", "startup_tap = 14 ", "core.startup_tap: 14 units must lie under"),
     ("[reference]", "[references]", r"no \[reference\] table"),
     (SECOND, SECOND.replace("w = 8.0", 'w = "8"'), r"amplifier.second.w: expected a number, found '8'"),
     (SECOND, SECOND.replace("l = 4.0", "l = -4.0"), "amplifier.second.l: must be positive"),
     (SECOND, SECOND.replace("fingers = 16", "fingers = 1.5"), "amplifier.second.fingers: expected a whole number"),
     ("chain = 24", "chain = 0", "reference.chain: expected a whole number"),
-    ("core_length = 5.0", "core_length = true", "resistors.core_length: expected a number"),
+    ("core_length = 32.0", "core_length = true", "resistors.core_length: expected a number"),
     ('mirror = {model = "pfet_01v8"', 'mirror = {model = "nfet_01v8"', "core.mirror.model: 'nfet_01v8' is not one"),
-    ("width = 0.69", "width = 0.7", "resistors.width: res_xhigh_po comes in 0.35, 0.69"),
+    ("width = 0.69", "width = 0.7", "resistors.width: res_high_po comes in 0.35, 0.69"),
+    (COMPENSATION, COMPENSATION.replace("w = 27.0", "w = 31.0"), "amplifier.compensation.w: 31 um lies outside"),
+    (COMPENSATION, COMPENSATION.replace(", count = 3", ""), "no amplifier.compensation.count"),
+    (COMPENSATION, COMPENSATION.replace("cap_mim_m3_1", "cap_mim_m4_2"), "amplifier.compensation.model: 'cap_mim_m4_2'"),
+    ("nulling = 3 ", "nulling = 0 ", "amplifier.nulling: expected a whole number"),
+    (PAIR, PAIR.replace("fingers = 2", "fingers = 0"), "amplifier.pair.fingers: expected a whole number"),
     (SECOND, SECOND.replace("fingers = 16", "fingers = 16, nf = 2"), "amplifier.second: unknown key 'nf'"),
 ])
 def test_bad_sizes(old, new, message):
@@ -102,7 +109,7 @@ def test_check_reports_stale(tmp_path, monkeypatch, capsys):
 
 def test_size_change_reaches_schematic(tmp_path, monkeypatch):
     text = (DESIGN.replace(SECOND, SECOND.replace("fingers = 16", "fingers = 12"))
-            .replace("chain = 24", "chain = 25").replace("ratio = 8 ", "ratio = 6 "))
+            .replace("chain = 24", "chain = 25").replace("ratio = 24 ", "ratio = 6 "))
     command = _copy(tmp_path, monkeypatch, text)
     assert main(command) == 0
     folder = Path("xschem").resolve()

@@ -345,11 +345,15 @@ def gate_voltage(device, current):
 
 
 def transconductance(device, vgs, current, temp):
-    """gm of the fitted law in series with the weak-inversion limit I / (n kT/q), the usual
-    gm / I = 1 / (n kT/q + Vov / 2) across inversion."""
+    """gm of the fitted law, never above the weak-inversion limit I / (n kT/q).
+
+    The law in series with that limit, the usual gm / I = 1 / (n kT/q + Vov / 2), read gm / I of the mirrors
+    (pfet_01v8 W 24 L 12 at 4 uA) 23 % under ngspice's 7.78 per volt, because the fitted law already holds
+    the moderate-inversion part that the series form adds again.
+    """
     law_gm = (device.saturated(vgs + STEP) - device.saturated(vgs - STEP)) / (2 * STEP)
     weak = current / (SLOPE * BOLTZMANN_OVER_Q * (temp + KELVIN))
-    return 1 / (1 / law_gm + 1 / weak)
+    return min(law_gm, weak)
 
 
 def common_source(tail, vsg, pair, gate, vdd, conducting=2):
