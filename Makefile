@@ -143,6 +143,10 @@ docs: pictures $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netli
 	$(ISOQUART) k-check --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-between \
 	    --temp -20 --temp 76 --rst doc/k_check_between.rst
 	$(ISOQUART) bandgap-check --runs $(BUILD)/bandgap-check --samples 40 --rst doc/bandgap_check.rst > $(BUILD)/bandgap_check.txt
+	$(ISOQUART) bandgap-spread --corner tt --runs $(BUILD)/bandgap-spread --rst doc/bandgap_spread_tt.rst \
+	    > $(BUILD)/bandgap_spread_tt.txt
+	$(ISOQUART) bandgap-spread --corner ss_hot_low --group every --runs $(BUILD)/bandgap-spread \
+	    --rst doc/bandgap_spread_ss_hot_low.rst > $(BUILD)/bandgap_spread_ss_hot_low.txt
 	$(ISOQUART) k-check --sizes tests/cases/moderate_inversion.toml --netlist tests/cases/moderate_inversion_core.spice \
 	    --runs $(BUILD)/k-check-moderate --rst doc/k_check_moderate.rst
 

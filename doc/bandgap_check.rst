@@ -13,268 +13,268 @@
      - settle, 100 us ramp (us)
      - VR at hold release (%)
    * - tt
-     - 0.7474
+     - 0.7471
      - +0.00
-     - 0.2020
-     - 8.081
-     - 16.4
-     - 2.29
-     - 0.00
-     - 100.0
+     - 0.2019
+     - 8.076
+     - 17.8
+     - 7.50
+     - 2.62
+     - 99.6
    * - tt_1.62V_-40C
-     - 0.7443
-     - -0.41
-     - 0.2012
-     - 8.048
-     - 16.2
-     - 2.97
-     - 0.00
-     - 100.0
-   * - tt_1.62V_125C
-     - 0.7472
-     - -0.02
-     - 0.2020
-     - 8.080
-     - 16.6
-     - 2.42
-     - 0.00
-     - 100.0
-   * - tt_1.98V_-40C
-     - 0.7445
-     - -0.38
-     - 0.2013
-     - 8.051
-     - 17.1
-     - 2.17
-     - 0.00
-     - 100.0
-   * - tt_1.98V_125C
-     - 0.7480
-     - +0.08
-     - 0.2022
-     - 8.088
-     - 16.8
-     - 1.79
-     - 0.00
-     - 100.0
-   * - ss_cold_low
-     - 0.7442
-     - -0.42
-     - 0.2012
-     - 8.047
-     - 15.5
-     - 3.26
-     - 0.00
-     - 100.0
-   * - ss_cold_low_1.62V_125C
-     - 0.7467
-     - -0.09
-     - 0.2018
-     - 8.074
-     - 17.7
-     - 2.91
-     - 0.00
-     - 100.0
-   * - ss_cold_low_1.98V_-40C
-     - 0.7445
-     - -0.39
-     - 0.2012
-     - 8.050
-     - 18.1
-     - 1.86
-     - 0.00
-     - 100.0
-   * - ss_cold_low_1.98V_125C
-     - 0.7474
-     - +0.01
-     - 0.2020
-     - 8.082
-     - 16.5
-     - 1.94
-     - 0.00
-     - 100.0
-   * - ff_cold_high
-     - 0.7447
-     - -0.36
-     - 0.2013
-     - 8.052
-     - 15.7
-     - 2.02
-     - 0.00
-     - 100.0
-   * - ff_cold_high_1.62V_-40C
-     - 0.7444
-     - -0.40
+     - 0.7446
+     - -0.33
      - 0.2012
      - 8.049
-     - 18.3
-     - 2.76
-     - 0.00
-     - 100.0
-   * - ff_cold_high_1.62V_125C
-     - 0.7484
-     - +0.14
-     - 0.2023
-     - 8.092
-     - 17.4
-     - 2.11
-     - 0.00
-     - 100.0
-   * - ff_cold_high_1.98V_125C
-     - 0.7492
-     - +0.25
-     - 0.2025
-     - 8.101
-     - 18.4
-     - 1.68
-     - 0.00
-     - 100.0
-   * - sf_hot_low
-     - 0.7452
-     - -0.29
-     - 0.2014
-     - 8.057
-     - 16.7
-     - 2.64
-     - 0.00
-     - 100.0
-   * - sf_hot_low_1.62V_-40C
-     - 0.7422
-     - -0.69
-     - 0.2006
-     - 8.025
-     - 16.0
-     - 3.21
-     - 0.00
-     - 100.0
-   * - sf_hot_low_1.98V_-40C
-     - 0.7425
-     - -0.65
-     - 0.2007
-     - 8.029
-     - 18.2
-     - 1.79
-     - 0.00
-     - 100.0
-   * - sf_hot_low_1.98V_125C
-     - 0.7459
-     - -0.19
-     - 0.2016
-     - 8.065
-     - 16.4
-     - 1.74
-     - 0.00
-     - 100.0
-   * - fs_cold_high
-     - 0.7458
-     - -0.21
-     - 0.2016
-     - 8.064
+     - 16.9
+     - 11.52
+     - 1.73
+     - 99.0
+   * - tt_1.62V_125C
+     - 0.7445
+     - -0.34
+     - 0.2012
+     - 8.049
      - 15.6
-     - 2.11
-     - 0.00
-     - 100.0
-   * - fs_cold_high_1.62V_-40C
-     - 0.7455
-     - -0.25
-     - 0.2015
-     - 8.061
-     - 15.8
-     - 2.92
-     - 0.00
-     - 100.0
-   * - fs_cold_high_1.62V_125C
-     - 0.7570
-     - +1.28
-     - 0.2046
-     - 8.185
-     - 16.7
-     - 2.61
-     - 0.00
-     - 100.0
-   * - fs_cold_high_1.98V_125C
-     - 0.7582
-     - +1.46
-     - 0.2050
-     - 8.199
-     - 19.3
-     - 1.34
-     - 0.00
-     - 100.0
-   * - ss_hot_low_rc_high
-     - 0.7470
-     - -0.05
-     - 0.2019
-     - 8.077
-     - 15.3
-     - 2.85
-     - 0.00
-     - 100.0
-   * - ss_hot_low_rc_high_1.62V_-40C
-     - 0.7447
-     - -0.36
+     - 8.11
+     - 3.88
+     - 99.9
+   * - tt_1.98V_-40C
+     - 0.7448
+     - -0.30
      - 0.2013
      - 8.052
-     - 13.6
-     - 3.31
-     - 0.00
+     - 18.9
+     - 7.74
+     - 1.77
+     - 99.5
+   * - tt_1.98V_125C
+     - 0.7448
+     - -0.31
+     - 0.2013
+     - 8.052
+     - 16.5
+     - 5.12
+     - 3.92
      - 100.0
-   * - ss_hot_low_rc_high_1.98V_-40C
-     - 0.7449
-     - -0.32
+   * - ss_cold_low
+     - 0.7450
+     - -0.28
+     - 0.2013
+     - 8.054
+     - 17.0
+     - 12.54
+     - 1.73
+     - 100.0
+   * - ss_1.62V_125C
+     - 0.7452
+     - -0.25
      - 0.2014
-     - 8.055
-     - 14.7
-     - 2.35
-     - 0.00
+     - 8.056
+     - 16.2
+     - 9.55
+     - 3.77
      - 100.0
-   * - ss_hot_low_rc_high_1.98V_125C
-     - 0.7477
-     - +0.04
-     - 0.2021
-     - 8.085
-     - 15.7
-     - 2.16
-     - 0.00
+   * - ss_1.98V_-40C
+     - 0.7452
+     - -0.25
+     - 0.2014
+     - 8.056
+     - 17.2
+     - 8.63
+     - 1.73
+     - 99.3
+   * - ss_1.98V_125C
+     - 0.7454
+     - -0.22
+     - 0.2015
+     - 8.058
+     - 16.6
+     - 5.45
+     - 3.88
      - 100.0
-   * - ff_cold_high_rc_low
-     - 0.7441
-     - -0.44
+   * - ff_cold_high
+     - 0.7444
+     - -0.36
+     - 0.2012
+     - 8.047
+     - 19.2
+     - 7.12
+     - 1.82
+     - 99.7
+   * - ff_1.62V_-40C
+     - 0.7442
+     - -0.39
      - 0.2011
-     - 8.046
-     - 22.7
-     - 1.95
-     - 0.00
-     - 100.0
-   * - ff_cold_high_rc_low_1.62V_-40C
-     - 0.7439
-     - -0.47
+     - 8.045
+     - 16.1
+     - 10.65
+     - 1.77
+     - 98.4
+   * - ff_1.62V_125C
+     - 0.7437
+     - -0.45
+     - 0.2010
+     - 8.040
+     - 16.2
+     - 7.27
+     - 3.92
+     - 99.8
+   * - ff_1.98V_125C
+     - 0.7440
+     - -0.41
      - 0.2011
      - 8.043
-     - 19.5
-     - 2.69
-     - 0.00
+     - 16.6
+     - 4.86
+     - 4.03
      - 100.0
-   * - ff_cold_high_rc_low_1.62V_125C
-     - 0.7481
-     - +0.09
-     - 0.2022
-     - 8.089
-     - 20.6
-     - 2.16
-     - 0.00
+   * - sf_hot_low
+     - 0.7435
+     - -0.47
+     - 0.2009
+     - 8.038
+     - 15.9
+     - 8.77
+     - 3.77
+     - 99.9
+   * - sf_1.62V_-40C
+     - 0.7430
+     - -0.54
+     - 0.2008
+     - 8.033
+     - 18.1
+     - 11.13
+     - 1.77
+     - 108.2
+   * - sf_1.98V_-40C
+     - 0.7433
+     - -0.51
+     - 0.2009
+     - 8.035
+     - 18.2
+     - 8.07
+     - 1.73
+     - 99.0
+   * - sf_1.98V_125C
+     - 0.7438
+     - -0.44
+     - 0.2010
+     - 8.041
+     - 16.2
+     - 5.43
+     - 3.83
      - 100.0
-   * - ff_cold_high_rc_low_1.98V_125C
-     - 0.7489
-     - +0.21
-     - 0.2024
-     - 8.098
-     - 20.1
-     - 1.34
-     - 0.00
+   * - fs_cold_high
+     - 0.7452
+     - -0.24
+     - 0.2014
+     - 8.057
+     - 20.2
+     - 7.74
+     - 1.88
+     - 99.8
+   * - fs_1.62V_-40C
+     - 0.7450
+     - -0.27
+     - 0.2014
+     - 8.054
+     - 16.9
+     - 11.15
+     - 5.85
+     - 98.5
+   * - fs_1.62V_125C
+     - 0.7425
+     - -0.61
+     - 0.2007
+     - 8.027
+     - 15.7
+     - 7.90
+     - 4.08
+     - 100.0
+   * - fs_1.98V_125C
+     - 0.7429
+     - -0.56
+     - 0.2008
+     - 8.031
+     - 17.3
+     - 4.89
+     - 4.17
+     - 100.0
+   * - ss_hot_low_rc_high
+     - 0.7455
+     - -0.21
+     - 0.2015
+     - 8.060
+     - 14.3
+     - 10.47
+     - 4.90
+     - 100.0
+   * - ss_rc_high_1.62V_-40C
+     - 0.7456
+     - -0.20
+     - 0.2015
+     - 8.060
+     - 15.0
+     - 12.14
+     - 2.23
+     - 103.0
+   * - ss_rc_high_1.98V_-40C
+     - 0.7458
+     - -0.17
+     - 0.2016
+     - 8.063
+     - 16.8
+     - 7.15
+     - 2.23
+     - 99.6
+   * - ss_rc_high_1.98V_125C
+     - 0.7457
+     - -0.17
+     - 0.2016
+     - 8.062
+     - 14.7
+     - 7.41
+     - 5.03
+     - 100.0
+   * - ff_cold_high_rc_low
+     - 0.7436
+     - -0.46
+     - 0.2010
+     - 8.039
+     - 21.9
+     - 7.08
+     - 1.43
+     - 99.7
+   * - ff_rc_low_1.62V_-40C
+     - 0.7434
+     - -0.49
+     - 0.2009
+     - 8.037
+     - 20.7
+     - 10.09
+     - 1.43
+     - 96.5
+   * - ff_rc_low_1.62V_125C
+     - 0.7433
+     - -0.50
+     - 0.2009
+     - 8.036
+     - 18.9
+     - 9.01
+     - 3.02
+     - 99.7
+   * - ff_rc_low_1.98V_125C
+     - 0.7436
+     - -0.46
+     - 0.2010
+     - 8.039
+     - 19.3
+     - 7.65
+     - 3.12
      - 100.0
 
-.. list-table:: Start-up at the cold corners with 10.0418 mV of amplifier offset
+.. list-table:: Start-up at the cold corners with 2.58966 mV of amplifier offset
    :header-rows: 1
 
    * - corner
@@ -283,47 +283,47 @@
      - settle, 1 us ramp (us)
      - settle, 100 us ramp (us)
    * - ss_cold_low
-     - +10.0418
-     - 0.6181
-     - 2.98
-     - 0.00
+     - +2.58966
+     - 0.7265
+     - 12.59
+     - 1.82
    * - ss_cold_low
-     - -10.0418
-     - 0.8619
-     - 3.19
-     - 0.00
+     - -2.58966
+     - 0.7633
+     - 12.48
+     - 1.68
    * - ff_cold_high
-     - +10.0418
-     - 0.6186
-     - 2.92
-     - 0.00
+     - +2.58966
+     - 0.7259
+     - 7.24
+     - 1.92
    * - ff_cold_high
-     - -10.0418
-     - 0.8625
-     - 1.74
-     - 0.00
+     - -2.58966
+     - 0.7627
+     - 7.02
+     - 1.73
    * - fs_cold_high
-     - +10.0418
-     - 0.6197
-     - 4.97
-     - 0.00
+     - +2.58966
+     - 0.7268
+     - 7.85
+     - 1.98
    * - fs_cold_high
-     - -10.0418
-     - 0.8636
-     - 2.01
-     - 0.00
+     - -2.58966
+     - 0.7635
+     - 7.64
+     - 1.77
    * - ff_cold_high_rc_low
-     - +10.0418
-     - 0.6180
-     - 2.11
-     - 0.00
+     - +2.58966
+     - 0.7252
+     - 7.20
+     - 1.52
    * - ff_cold_high_rc_low
-     - -10.0418
-     - 0.8621
-     - 1.64
-     - 0.00
+     - -2.58966
+     - 0.7619
+     - 6.96
+     - 1.38
 
-.. list-table:: From both branches at 0.5 V with the PNPs off, offset +10.0418 mV
+.. list-table:: From both branches at 0.5 V with the PNPs off, offset +2.58966 mV
    :header-rows: 1
 
    * - corner
@@ -334,42 +334,42 @@
    * - ss_cold_low
      - with
      - 0.500, 0.500
-     - 0.6181
-     - 2.12
+     - 0.7265
+     - 7.37
    * - ss_cold_low
      - without
      - 0.500, 0.500
      - 0.0000
-     - 39.99
+     - 10.74
    * - ff_cold_high
      - with
      - 0.500, 0.500
-     - 0.6185
-     - 2.39
+     - 0.7259
+     - 5.85
    * - ff_cold_high
      - without
      - 0.500, 0.500
      - 0.0000
-     - 28.81
+     - 10.38
    * - fs_cold_high
      - with
      - 0.500, 0.500
-     - 0.6197
-     - 2.34
+     - 0.7268
+     - 5.72
    * - fs_cold_high
      - without
      - 0.500, 0.500
      - 0.0000
-     - 30.09
+     - 10.80
    * - ff_cold_high_rc_low
      - with
      - 0.500, 0.500
-     - 0.6180
-     - 1.59
+     - 0.7252
+     - 5.21
    * - ff_cold_high_rc_low
      - without
      - 0.500, 0.500
      - 0.0000
-     - 31.73
+     - 13.50
 
-VR at tt over 40 mismatch samples (seeds 1 to 40): mean 0.7425 V, sigma 55.6 mV, sigma over mean 7.48 %, from 0.6374 to 0.8579 V.
+VR at tt over 40 mismatch samples (seeds 1 to 40): mean 0.7457 V, sigma 8.6 mV, sigma over mean 1.15 %, from 0.7277 to 0.7644 V.

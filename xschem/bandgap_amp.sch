@@ -9,7 +9,7 @@ T {ports} -360 -400 0 0 0.4 0.4 {}
 T {tail and input pair, n-well on the sources} 40 -460 0 0 0.4 0.4 {}
 T {mirror load} 40 100 0 0 0.4 0.4 {}
 T {second stage, 16 fingers} 400 100 0 0 0.4 0.4 {}
-T {compensation} 700 -460 0 0 0.4 0.4 {}
+T {compensation} 700 -360 0 0 0.4 0.4 {}
 N 220 -380 220 -330 {}
 N 220 -300 250 -300 {}
 N 250 -380 250 -300 {}
@@ -57,17 +57,17 @@ N 560 30 560 60 {}
 N 560 0 590 0 {}
 N 590 0 590 60 {}
 N 560 -70 560 -30 {}
-N 760 -350 760 -330 {}
-N 760 -330 760 -310 {}
-N 760 -250 760 -230 {}
 N 760 -230 760 -210 {}
-N 780 -380 800 -380 {}
-N 780 -280 800 -280 {}
-N 780 -180 800 -180 {}
-N 800 -380 800 -280 {}
-N 800 -280 800 -180 {}
-N 760 -430 760 -410 {}
-N 760 -150 760 -130 {}
+N 760 -210 760 -190 {}
+N 760 -130 760 -110 {}
+N 760 -110 760 -90 {}
+N 780 -260 800 -260 {}
+N 780 -160 800 -160 {}
+N 780 -60 800 -60 {}
+N 800 -260 800 -160 {}
+N 800 -160 800 -60 {}
+N 760 -310 760 -290 {}
+N 760 -30 760 -10 {}
 N 960 -230 960 -210 {}
 N 960 -150 960 -130 {}
 C {iopin.sym} -300 -340 0 0 {name=p1 lab=vdd}
@@ -170,26 +170,26 @@ spiceprefix=X
 }
 C {lab_pin.sym} 480 -250 0 1 {name=l9 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 560 -70 0 1 {name=l10 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/res_high_po_0p69.sym} 760 -380 2 0 {name=RM1
+C {sky130_fd_pr/res_high_po_0p69.sym} 760 -260 2 0 {name=RM1
 L=32
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 760 -280 2 0 {name=RM2
+C {sky130_fd_pr/res_high_po_0p69.sym} 760 -160 2 0 {name=RM2
 L=32
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 760 -180 2 0 {name=RM3
+C {sky130_fd_pr/res_high_po_0p69.sym} 760 -60 2 0 {name=RM3
 L=32
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 760 -330 0 0 {name=l11 sig_type=std_logic lab=rm_1}
-C {lab_pin.sym} 760 -230 0 0 {name=l12 sig_type=std_logic lab=rm_2}
-C {lab_pin.sym} 800 -180 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 -430 0 1 {name=l14 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 760 -130 0 1 {name=l15 sig_type=std_logic lab=gz}
+C {lab_pin.sym} 760 -210 0 0 {name=l11 sig_type=std_logic lab=rm_1}
+C {lab_pin.sym} 760 -110 0 0 {name=l12 sig_type=std_logic lab=rm_2}
+C {lab_pin.sym} 800 -60 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 -310 0 1 {name=l14 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 760 -10 0 1 {name=l15 sig_type=std_logic lab=gz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -180 0 0 {name=CC
 model=cap_mim_m3_1
 W=27

@@ -432,8 +432,8 @@ def amplifier(design):
     # Miller capacitor behind its nulling resistor, the top plate on gz, so that the bottom plate's capacitance to
     # the substrate sits on vg
     resistors = design["resistors"]
-    sheet.text("compensation", 700, -460)
-    _column(sheet, (_resistor_model(resistors), resistors["core_length"]), 760, -380,
+    sheet.text("compensation", 700, -360)
+    _column(sheet, (_resistor_model(resistors), resistors["core_length"]), 760, -260,
             [f"RM{i + 1}" for i in range(cell["nulling"])], "g1", "gz")
     capacitor = cell["compensation"]
     x, y = 960, -180

@@ -63,12 +63,13 @@ The drain-current tables that the tool's node solver reads are built into build/
 | `isoquart fit --tables-only` | builds only the drain-current tables (what `make tables` runs) |
 | `isoquart predict --corner NAME [--vdd V] [--temp T] [--rst FILE]` | the design equations at one point, where NAME is a corner of the specification or a grid point named as the grid prints it (for example tt_1.62V_-40C); a point moved by --vdd or --temp is named after its own supply and temperature as the grid names it (ss_cold_low at 85 C is ss_1.62V_85C) |
 | `isoquart predict --grid [--corner NAME] [--rst FILE] [--check] [--k K]` | the same over every corner, supply and temperature with missed limits and every margin of the sizing marked and the point of the smallest margin named with that margin, or only the rows of one corner's process and res and cap corner; --check fails where a limit is missed or a margin is held by less than 10 %, and --k puts another K target in place of the sizes' own |
-| `isoquart predict --bandgap [--corner NAME] [--vdd V] [--temp T]` | the bandgap cell of design/bandgap.toml from the fits at one point (tt by default): VR, vxr, vor and the K they give, the mirror current, the headrooms of the amplifier, its drain side, the start-up comparator and the mirror at vr, the amplifier's offset and the VR sigma it causes |
+| `isoquart predict --bandgap [--corner NAME] [--vdd V] [--temp T]` | the bandgap cell of design/bandgap.toml from the fits at one point (tt by default): VR, vxr, vor and the K they give, the mirror current, the headrooms of the amplifier, its drain side, the start-up comparator and the mirror at vr, the amplifier's offset, and VR's sigma over mismatch in all and by device group (amplifier pair, amplifier load, mirrors, core resistors, reference string, PNPs) from the fitted mismatch terms |
 | `isoquart predict --bandgap --grid [--corner NAME]` | the same at every process and res and cap corner of the specification at 1.62 and 1.98 V and -40, 27 and 125 C, with each negative headroom and the least one marked; fails on a negative headroom |
 | `isoquart size [--jobs N] [--rst FILE] [--check]` | searches the core's sizes and the largest K target for which every margin holds by 10 % at every grid point, and writes design/sizes.toml with the replica's sizes and the smallest margins; --check only compares; a progress line goes to stderr at the start and after each refinement |
 | `isoquart k-check [--temp T ...] [--peak] [--margins]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, with --peak the K peak at the 1.62 V, 125 C grid points, and with --margins the sizing's nodes, current, bandwidth, linearity and K peak at the three weakest grid points |
 | `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml, sets the core's MIM loads and draws the bandgap schematics from design/bandgap.toml, or with --check lists the stale ones |
 | `isoquart bandgap-check [--offset-mv MV] [--samples N] [--rst FILE]` | runs benches/bandgap.sp on the bandgap netlist at every corner and at both supply and temperature extremes, then at the cold corners with the amplifier's 3 sigma offset (the tool's by default) in both signs, and from both branches at 0.5 V with the PNPs off, with and without the start-up; --samples adds VR over mismatch at tt; fails where an offset run settles later than 20 us or the start-up leaves VR away from its typical value; a progress line goes to stderr now and then, and the last line is `bandgap-check: N runs, M with a miss` |
+| `isoquart bandgap-spread [--corner NAME] [--samples N] [--group G ...] [--rst FILE]` | VR over N mismatch samples (40 by default, seeds 1 to N) on the bandgap netlist with the mismatch of one device group at a time (amplifier pair, amplifier load, mirrors, core resistors, reference string, PNPs, the rest, and every device), beside the tool's sigma of each group; fails where a group's sigma lies more than 20 % from the samples' or the whole cell spreads wider than the bandgap_vr_mismatch row allows; at tt its 320 runs took 7 minutes with 4 jobs on a machine of 8 cores shared with other runs |
 | `isoquart fit-report` | the fit tables of doc/fits.rst |
 | `isoquart export-sizes` | the sizes as a Tcl dict for the Magic generators |
 | `isoquart plot schematic SHEET... \| layout GDS... \| k \| bandgap` | the pictures of the notes (Pictures, below) |
