@@ -700,64 +700,64 @@ PNP
      - temp (C)
      - VEB at 1 uA (mV)
      - VEB at 10 uA (mV)
-     - delta VEB 1:8 at 1 uA (mV)
-     - kT/q ln 8 (mV)
+     - delta VEB 1:24 at 1 uA (mV)
+     - kT/q ln 24 (mV)
      - ideality
      - fit error (mV)
    * - tt
      - 27
      - 679.6
      - 740.3
-     - 54.42
-     - 53.78
+     - 83.22
+     - 82.20
      - 1.0148
      - 0.094
    * - tt
      - -40
      - 804.1
      - 851.2
-     - 42.26
-     - 41.78
+     - 64.65
+     - 63.85
      - 1.0136
      - 0.060
    * - tt
      - 125
      - 484.6
      - 565.5
-     - 72.28
-     - 71.35
+     - 110.48
+     - 109.04
      - 1.0173
      - 0.166
    * - ss
      - 27
      - 679.9
      - 740.7
-     - 54.43
-     - 53.78
+     - 83.23
+     - 82.20
      - 1.0150
      - 0.095
    * - ff
      - 27
      - 679.2
      - 739.9
-     - 54.42
-     - 53.78
+     - 83.21
+     - 82.20
      - 1.0146
      - 0.093
    * - ll
      - 27
      - 675.1
      - 735.8
-     - 54.41
-     - 53.78
+     - 83.19
+     - 82.20
      - 1.0146
      - 0.095
    * - hh
      - 27
      - 683.4
      - 744.1
-     - 54.44
-     - 53.78
+     - 83.25
+     - 82.20
      - 1.0150
      - 0.092
 

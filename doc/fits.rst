@@ -43,7 +43,7 @@ What is fitted
    * - pnp_05v5_W3p40L3p40
      - tt, ss, ff, sf, fs, ll and hh at -40, 27 and 125 C
      - VEB from 0.1 to 100 uA, saturation current and ideality, the
-       delta VEB of a 1 to 8 pair, and the VEB mismatch of one device at
+       delta VEB of a 1 to 24 pair, and the VEB mismatch of one device at
        0.316, 1 and 3.16 uA (40 samples at tt and 27 C)
 
 The MOS law is Id = kprime (W/L) (Vgs - vt)^2 / (1 + theta (Vgs - vt))
@@ -174,7 +174,7 @@ second simulation in the tests.
      - the model formula with the ca and dw of the high corner
      - tests/test_fit_passives.py
    * - PNP delta VEB
-     - kT/q ln 8 at 27 and 125 C, up to 10 uA
+     - kT/q ln 24 at 27 and 125 C, up to 10 uA
      - tests/test_fit_passives.py
    * - PNP VEB mismatch
      - the is and bf draws of the model text to first order, and 40 groups

@@ -353,7 +353,7 @@
      - 333
      - 2.35
      - 14.3
-   * - ``ff_1.98V_-40C``
+   * - ``ff_1.98V_-40C`` (smallest margin, output_saturation)
      - 0.725
      - 1.81
      - 797
@@ -801,7 +801,7 @@
      - 332
      - 2.41
      - 15.8
-   * - ``ff_rc_low_1.62V_125C`` (weakest)
+   * - ``ff_rc_low_1.62V_125C``
      - 0.814
      - 0.3
      - 48.9
@@ -900,7 +900,7 @@
      - 2.06
      - 24.7
 
-The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, weakest ff_rc_low_1.62V_125C. The margins of each point, in % of each limit, are below (! marks one under 10 %).
+The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest margin output_saturation +11.6 % at ff_1.98V_-40C. The margins of each point, in % of each limit, are below (! marks one under 10 %).
 
 .. list-table::
    :header-rows: 1

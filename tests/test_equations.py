@@ -301,9 +301,6 @@ def test_a_moved_point_is_named_after_its_supply_and_temperature(corner, vdd, te
 
 
 # GENERATED GRID OF THE NOTES
-@pytest.mark.xfail(strict=True, reason="doc/predict_grid.rst was written when the grid marked the point of the "
-                                       "least R1 R5 K1 K5 as weakest; make docs rewrites it with the point of the "
-                                       "smallest margin")
 def test_grid_table_in_step():
     design, targets = sizes.load(SIZES), equations.targets(TARGETS)
     derate = equations.peak_error(ROOT / "design" / "peak_error.toml")

@@ -3,6 +3,7 @@
 import math
 
 from . import fits
+from .fit import pnp as pnp_fit
 
 MOS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 MOS_POINTS = (("tt", 27), ("tt", -40), ("tt", 125), ("ss", -40), ("ss", 125),
@@ -114,7 +115,7 @@ def pnp(folder):
     rows = []
     for corner, temp in PNP_POINTS:
         e = table.entry(corner=corner, temp=temp)
-        thermal = BOLTZMANN_OVER_Q * (temp + 273.15) * math.log(8)
+        thermal = BOLTZMANN_OVER_Q * (temp + 273.15) * math.log(pnp_fit.RATIO)
         rows.append([corner, temp, f"{e['veb']['1e-06'] * 1e3:.1f}", f"{e['veb']['1e-05'] * 1e3:.1f}",
                      f"{e['delta_veb']['1e-06'] * 1e3:.2f}", f"{thermal * 1e3:.2f}", f"{e['ideality']:.4f}",
                      f"{e['fit_error'] * 1e3:.3f}"])
@@ -123,8 +124,8 @@ def pnp(folder):
               for current, sigma in mismatch["veb_sigma"].items()]
     sigmas = " and ".join([", ".join(sigmas[:-1]), sigmas[-1]] if len(sigmas) > 1 else sigmas)
     return [_table(f"{PNP}, collector and base on vss",
-                   ["corner", "temp (C)", "VEB at 1 uA (mV)", "VEB at 10 uA (mV)", "delta VEB 1:8 at 1 uA (mV)",
-                    "kT/q ln 8 (mV)", "ideality", "fit error (mV)"], rows),
+                   ["corner", "temp (C)", "VEB at 1 uA (mV)", "VEB at 10 uA (mV)", f"delta VEB 1:{pnp_fit.RATIO} at 1 uA (mV)",
+                    f"kT/q ln {pnp_fit.RATIO} (mV)", "ideality", "fit error (mV)"], rows),
             f"The VEB mismatch of one {PNP} is {sigmas} (sigma of {mismatch['samples']} samples at "
             f"{mismatch['corner']} and {mismatch['temp']} C). N devices in parallel with m=N mult=N have "
             "1/sqrt(N) of it.\n"]

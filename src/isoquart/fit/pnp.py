@@ -1,4 +1,4 @@
-"""Emitter-base voltage of the diode-connected PNP, its 1 to 8 difference and its mismatch, from ngspice sweeps."""
+"""Emitter-base voltage of the diode-connected PNP, its 1 to RATIO difference and its mismatch, from ngspice sweeps."""
 
 import math
 import statistics

@@ -12,7 +12,7 @@ The two combiners and the bandgap are built so far, from schematic to layout, an
 | output_combiner | the same, with long-channel output devices | design/sizes.toml |
 | multiplier_core | four input and two output combiners, the two MIM loads | design/sizes.toml (the MIM loads) |
 | replica | the core at 1/n of its current, drawn from kit devices, without MIM loads | design/sizes.toml ([replica]) |
-| bandgap_core | the PNPs in the ratio 1 to 8, the dividers of the amplifier and start-up taps, the current mirrors and the reference string that gives vr, vxr and vor | design/bandgap.toml |
+| bandgap_core | the PNPs in the ratio 1 to 24, the dividers of the amplifier and start-up taps, the current mirrors and the reference string that gives vr, vxr and vor | design/bandgap.toml |
 | bandgap_amp | the bandgap amplifier: a pfet_01v8_lvt pair with its n-well on its sources, an nfet_01v8_lvt mirror and a second stage that sets the mirrors' gate | design/bandgap.toml |
 | bandgap_startup | the ratio comparator of tr against tc, its injector into the amplifier's output and the hold output with its delay | design/bandgap.toml |
 | bandgap | the three bandgap cells, the cell that is laid out and signed off | design/bandgap.toml |
