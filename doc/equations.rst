@@ -136,7 +136,7 @@ ss_cold_low.
 
 Between the swept temperatures, at -20 and 76 C with every corner's process,
 res and cap corner and supply, the largest distance is 1.1 %. Corners that
-share a process and supply give the same point here.
+share a process and supply give the same point here, which runs once.
 
 .. include:: k_check_between.rst
 

@@ -13,42 +13,32 @@
      - 0.2000
      - 0.1999
      - +0.0 %
-   * - ``ss_cold_low_1.62V_-20C``
+   * - ``ss_1.62V_-20C``
      - 0.7708
      - 0.2000
      - 0.1979
      - +1.1 %
-   * - ``ss_hot_low_1.62V_-20C``
-     - 0.7708
-     - 0.2000
-     - 0.1979
-     - +1.1 %
-   * - ``ff_cold_high_1.98V_-20C``
+   * - ``ff_1.98V_-20C``
      - 0.7242
      - 0.2000
      - 0.2020
      - -1.0 %
-   * - ``ff_hot_high_1.98V_-20C``
-     - 0.7242
-     - 0.2000
-     - 0.2020
-     - -1.0 %
-   * - ``sf_hot_low_1.62V_-20C``
+   * - ``sf_1.62V_-20C``
      - 0.7040
      - 0.2000
      - 0.1999
      - +0.0 %
-   * - ``fs_cold_high_1.98V_-20C``
+   * - ``fs_1.98V_-20C``
      - 0.7889
      - 0.2000
      - 0.1999
      - +0.0 %
-   * - ``ss_hot_low_rc_high_1.62V_-20C``
+   * - ``ss_rc_high_1.62V_-20C``
      - 0.7438
      - 0.2000
      - 0.1980
      - +1.0 %
-   * - ``ff_cold_high_rc_low_1.98V_-20C``
+   * - ``ff_rc_low_1.98V_-20C``
      - 0.7604
      - 0.2000
      - 0.2020
@@ -58,42 +48,32 @@
      - 0.2000
      - 0.2001
      - -0.0 %
-   * - ``ss_cold_low_1.62V_76C``
+   * - ``ss_1.62V_76C``
      - 0.8026
      - 0.2000
      - 0.1982
      - +0.9 %
-   * - ``ss_hot_low_1.62V_76C``
-     - 0.8026
-     - 0.2000
-     - 0.1982
-     - +0.9 %
-   * - ``ff_cold_high_1.98V_76C``
+   * - ``ff_1.98V_76C``
      - 0.7293
      - 0.2000
      - 0.2021
      - -1.0 %
-   * - ``ff_hot_high_1.98V_76C``
-     - 0.7293
-     - 0.2000
-     - 0.2021
-     - -1.0 %
-   * - ``sf_hot_low_1.62V_76C``
+   * - ``sf_1.62V_76C``
      - 0.7202
      - 0.2000
      - 0.2000
      - -0.0 %
-   * - ``fs_cold_high_1.98V_76C``
+   * - ``fs_1.98V_76C``
      - 0.8069
      - 0.2000
      - 0.2001
      - -0.0 %
-   * - ``ss_hot_low_rc_high_1.62V_76C``
+   * - ``ss_rc_high_1.62V_76C``
      - 0.7550
      - 0.2000
      - 0.1982
      - +0.9 %
-   * - ``ff_cold_high_rc_low_1.98V_76C``
+   * - ``ff_rc_low_1.98V_76C``
      - 0.7905
      - 0.2000
      - 0.2021
