@@ -150,7 +150,7 @@ class Pnp:
         return self._value(0, current)
 
     def delta(self, current):
-        """VEB of one device at CURRENT minus VEB of eight in parallel sharing it."""
+        """VEB of one device at CURRENT minus VEB of the ratio's devices in parallel sharing it."""
         return self._value(1, current)
 
 
@@ -196,7 +196,7 @@ def pnp(folder, device, point):
 class Core:
     """The core's solved nodes: PNP currents, va and vb, the mirrors' current and the reference string."""
     i1: float        # A, the single PNP
-    i8: float        # A, the eight PNPs together
+    i8: float        # A, the PNPs in parallel together
     va: float
     vb: float
     current: float   # A, the mirrors' current before their own errors
@@ -225,7 +225,7 @@ class Draw:
     mirror_b: float = 0.0
     mirror_r: float = 0.0
     string: float = 0.0
-    veb: float = 0.0        # V, VEB of the single PNP over that of the eight, beyond the fitted difference
+    veb: float = 0.0        # V, VEB of the single PNP over that of the group, beyond the fitted difference
 
 
 FIXED_POINT_STEPS = 200
@@ -233,8 +233,8 @@ TOLERANCE = 1e-12       # relative, of the PNP currents
 LOG_TOLERANCE = 1e-12   # of log i1
 
 
-def _eight(diode, current, r1, r0, start):
-    """The current of the eight PNPs when their leg carries CURRENT: CURRENT = i8 + (VEB8(i8) + i8 r1) / r0.
+def _group(diode, current, r1, r0, start):
+    """The current of the PNPs in parallel when their leg carries CURRENT: CURRENT = i8 + (VEB8(i8) + i8 r1) / r0.
 
     A fixed point from START, which contracts by about (kT/q) / (i8 r0) per step; a step outside the fitted
     currents is held at their edge, and only a settled current outside them is refused.
@@ -245,11 +245,11 @@ def _eight(diode, current, r1, r0, start):
         following = (current - (diode.veb(i8) - diode.delta(i8)) / r0) / (1 + r1 / r0)
         if abs(following - i8) <= TOLERANCE * i8:
             if not low <= following <= high:
-                raise DesignError(f"the eight PNPs would carry {following:.4g} A, outside the fitted {low:g} to "
+                raise DesignError(f"the PNPs in parallel would carry {following:.4g} A, outside the fitted {low:g} to "
                                   f"{high:g} A")
             return following
         i8 = min(max(following, low), high)
-    raise DesignError(f"the eight PNPs' current did not settle in {FIXED_POINT_STEPS} steps")
+    raise DesignError(f"the current of the PNPs in parallel did not settle in {FIXED_POINT_STEPS} steps")
 
 
 def solve_draw(diode, parts, draw=Draw()):
@@ -268,7 +268,7 @@ def solve_draw(diode, parts, draw=Draw()):
     def legs(i1):
         va = diode.veb(i1) + draw.veb
         current = (i1 + va / r0a) / (1 + draw.mirror_a)
-        i8 = _eight(diode, current * (1 + draw.mirror_b), r1, r0b, i1)
+        i8 = _group(diode, current * (1 + draw.mirror_b), r1, r0b, i1)
         return va, current, i8, diode.veb(i8) - diode.delta(i8) + i8 * r1
 
     def error(i1):
@@ -470,8 +470,8 @@ def build(cell, point, folder):
     the tangent threshold, never under 4 kT/q, because the fitted vt of pfet_01v8_lvt is no physical threshold.
     The start-up's tail has its gate on vss and works in triode, so its headroom is what lies across it at the
     comparator's trip point (both gates at tc) over 4 kT/q. Its cst is taken decided, the whole tail current
-    in the device whose gate is the lower of tr and tc. VR's sigma takes only the
-    amplifier's offset, through the loop; the PNP, resistor and mirror mismatch are left out.
+    in the device whose gate is the lower of tr and tc. VR's sigma is split by device group, each term moved by
+    its own sigma through the core's solver; the tail, the second stage and the start-up are left out.
     """
     equations.check_range(point.vdd, point.temp)
     vdd, temp = point.vdd, point.temp
