@@ -125,7 +125,7 @@ def _curve(entry, key, where):
 
 @dataclass(frozen=True)
 class Pnp:
-    """VEB of one device and its 1 to 8 difference at one corner and temperature, from the tabulated curves."""
+    """VEB of one device and its difference to the devices in parallel at one corner and temperature."""
     parts: tuple   # (weight, log currents, veb, delta_veb) of each fitted corner and temperature taken
     where: str
 

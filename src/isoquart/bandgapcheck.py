@@ -394,6 +394,6 @@ def spread_rst(point, netlist, found, limit):
         lines += [f"   * - {share.group}", f"     - {mean:.4f}", f"     - {relative * 100:.3f}",
                   f"     - {share.tool * 100:.3f}",
                   "     - not modelled" if share.group == REST else f"     - {share.distance * 100:+.1f}"]
-    lines += ["", f"The specification holds VR's sigma over mean to {limit * 100:g} % on the extracted cell; the tool's "
-              f"sigma of each group is held to {AGREEMENT * 100:g} % of the samples'."]
+    lines += ["", f"The specification holds VR's sigma over mean to {limit * 100:g} % on the extracted cell; the "
+              f"tool's sigma of each group is held to {AGREEMENT * 100:g} % of the samples'."]
     return "\n".join(lines) + "\n"

@@ -124,8 +124,9 @@ def pnp(folder):
               for current, sigma in mismatch["veb_sigma"].items()]
     sigmas = " and ".join([", ".join(sigmas[:-1]), sigmas[-1]] if len(sigmas) > 1 else sigmas)
     return [_table(f"{PNP}, collector and base on vss",
-                   ["corner", "temp (C)", "VEB at 1 uA (mV)", "VEB at 10 uA (mV)", f"delta VEB 1:{pnp_fit.RATIO} at 1 uA (mV)",
-                    f"kT/q ln {pnp_fit.RATIO} (mV)", "ideality", "fit error (mV)"], rows),
+                   ["corner", "temp (C)", "VEB at 1 uA (mV)", "VEB at 10 uA (mV)",
+                    f"delta VEB 1:{pnp_fit.RATIO} at 1 uA (mV)", f"kT/q ln {pnp_fit.RATIO} (mV)", "ideality",
+                    "fit error (mV)"], rows),
             f"The VEB mismatch of one {PNP} is {sigmas} (sigma of {mismatch['samples']} samples at "
             f"{mismatch['corner']} and {mismatch['temp']} C). N devices in parallel with m=N mult=N have "
             "1/sqrt(N) of it.\n"]

@@ -2,7 +2,7 @@
 
 We build a quarter-square four-quadrant analog multiplier on sky130, the phase detector of a clock-recovery loop, and isoquart, the Python tool that sizes it. The core is the parallel structure of Hsiao and Wu, six combiners joined as in Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.A. Each combiner is a pair of nfet_01v8 or nfet_01v8_lvt devices in parallel into one res_high_po load, and the multiplication constant, the node limits and the minimum supply of the design follow Section II.B of the same paper. Four input combiners form the squares of the port sums and differences, and two output combiners subtract them, so the differential output is the product of the two ports. The tool is meant to be trusted from 1.62 to 1.98 V and from -40 to 125 C.
 
-The two combiners and the bandgap are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, at any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, with the drain current of every device taken from tables swept in ngspice (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The sizing search chooses the core's sizes (doc/sizing.rst). The replica of the core, which the gain loop will drive, has its schematic too. The bandgap gives VR and the references vxr and vor, and its own rows bandgap_vr and bandgap_settle are measured on its extracted layout by benches/bandgap.sp (doc/bias.rst). The error amplifier and the gain loop, the multiplier's benches and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
+The two combiners and the bandgap are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, at any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, with the drain current of every device taken from tables swept in ngspice (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The sizing search chooses the core's sizes (doc/sizing.rst). The replica of the core, which the gain loop will drive, has its schematic too. The bandgap gives VR and the references vxr and vor, and its own rows bandgap_vr, bandgap_settle and bandgap_vr_mismatch (VR's spread over 40 mismatch samples at tt and ss_hot_low) are measured on its extracted layout by benches/bandgap.sp (doc/bias.rst). `isoquart predict --bandgap` splits VR's spread over mismatch by device group from the fitted mismatch terms, and `isoquart bandgap-spread` holds that split against samples with the mismatch of one group at a time. The error amplifier and the gain loop, the multiplier's benches and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
 
 ## Cells
 
@@ -13,13 +13,13 @@ The two combiners and the bandgap are built so far, from schematic to layout, an
 | multiplier_core | four input and two output combiners, the two MIM loads | design/sizes.toml (the MIM loads) |
 | replica | the core at 1/n of its current, drawn from kit devices, without MIM loads | design/sizes.toml ([replica]) |
 | bandgap_core | the PNPs in the ratio 1 to 24, the dividers of the amplifier and start-up taps, the current mirrors and the reference string that gives vr, vxr and vor | design/bandgap.toml |
-| bandgap_amp | the bandgap amplifier: a pfet_01v8_lvt pair with its n-well on its sources, an nfet_01v8_lvt mirror and a second stage that sets the mirrors' gate | design/bandgap.toml |
+| bandgap_amp | the bandgap amplifier: a pfet_01v8_lvt pair with its n-well on its sources, an nfet_01v8_lvt mirror, a second stage that sets the mirrors' gate, and a Miller cap_mim_m3_1 behind a nulling resistor from the first stage's output to the mirrors' gate | design/bandgap.toml |
 | bandgap_startup | the ratio comparator of tr against tc, its injector into the amplifier's output and the hold output with its delay | design/bandgap.toml |
 | bandgap | the three bandgap cells, the cell that is laid out and signed off | design/bandgap.toml |
 
 The bandgap has the ports vdd, vss, vr, vxr, vor, pbias (the mirrors' gate, for the error amplifier's bias) and hold (high until VR has settled, to hold vcm low). vxr serves both the x and the y reference. Each combiner has the ports a, b, out, vdd and vss. The replica has the ports xp, xn, yp, yn, outp, outn, vdd and vss of the core, and n1, the input node whose gates are xp and yp, for the headroom clamp. Each replica device is one finger of the n-finger core device, and each replica load is n core loads in series, so its node voltages are those of the core.
 
-Every size of the block is held once, in design/sizes.toml, which `isoquart size` writes from the hand-written targets, budgets and search space of design/multiplier.toml (doc/sizing.rst). `isoquart schematic` draws the two combiner cells and the replica whole from it (device model, width, length and fingers, load model, segment length and segment count), and sets the MIM loads in the hand-drawn core schematic. The sizes of the bandgap are hand-written in design/bandgap.toml, and `isoquart schematic` draws the bandgap cell, its three sub-cells and their symbols from them (device models, widths, lengths and finger counts, resistor unit counts and lengths, and the PNP ratio). A drawn schematic or symbol says so in its first text, and is not edited by hand. The combiners' Magic generators in layout/ read the sizes through `isoquart export-sizes`, and the bandgap's generator reads design/bandgap.toml itself.
+Every size of the block is held once, in design/sizes.toml, which `isoquart size` writes from the hand-written targets, budgets and search space of design/multiplier.toml (doc/sizing.rst). `isoquart schematic` draws the two combiner cells and the replica whole from it (device model, width, length and fingers, load model, segment length and segment count), and sets the MIM loads in the hand-drawn core schematic. The sizes of the bandgap are hand-written in design/bandgap.toml, and `isoquart schematic` draws the bandgap cell, its three sub-cells and their symbols from them (device models, widths, lengths and finger counts, resistor unit counts and lengths, the Miller capacitor, and the PNP ratio). A drawn schematic or symbol says so in its first text, and is not edited by hand. The combiners' Magic generators in layout/ read the sizes through `isoquart export-sizes`, and the bandgap's generator reads design/bandgap.toml itself.
 
 The schematics draw each finger of a device as its own kit device (nf = 1, mult = the finger count), with the diffusion areas of the shared layout. The kit's models scale a process corner's threshold shift by the total width of a multi-finger device, while the layout extracts every finger as its own device, so this keeps the schematic's simulation in step with the layout's.
 
