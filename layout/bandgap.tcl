@@ -31,6 +31,73 @@ proc bandgap::island {device nets gates} {
     return [list [dict get $device model] [dict get $device w] [dict get $device l] $nets $gates]
 }
 
+proc bandgap::finger_count {device} {
+    if {[dict exists $device fingers]} {
+        return [dict get $device fingers]
+    }
+    return 1
+}
+
+# Islands of a row of fingers {device gate left right}, each finger turned where that lets it
+# share a diffusion with its neighbour. The turns are chosen for the fewest diffusion breaks,
+# and a break beside a dummy counts double, so that dummies share their diffusion.
+proc bandgap::chain {fingers} {
+    set count [llength $fingers]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $fingers $k] device gate left right
+        set ends($k,0) [list $left $right]
+        set ends($k,1) [list $right $left]
+        set dummy($k) [expr {$gate eq $left && $left eq $right}]
+    }
+    set cost(0,0) 0
+    set cost(0,1) 0
+    for {set k 1} {$k < $count} {incr k} {
+        set previous [- $k 1]
+        set same [expr {[lindex $fingers $previous 0] eq [lindex $fingers $k 0]}]
+        set penalty [expr {$dummy($previous) || $dummy($k) ? 2 : 1}]
+        foreach turn {0 1} {
+            set best {}
+            foreach from {0 1} {
+                set shared [expr {$same && [lindex $ends($previous,$from) 1] eq [lindex $ends($k,$turn) 0]}]
+                set total [+ $cost($previous,$from) [expr {$shared ? 0 : $penalty}]]
+                if {$best eq {} || $total < $best} {
+                    set best $total
+                    set back($k,$turn) $from
+                }
+            }
+            set cost($k,$turn) $best
+        }
+    }
+
+    set turn [expr {$cost([- $count 1],1) < $cost([- $count 1],0) ? 1 : 0}]
+    set turns {}
+    for {set k [- $count 1]} {$k >= 0} {incr k -1} {
+        set turns [linsert $turns 0 $turn]
+        if {$k > 0} {
+            set turn $back($k,$turn)
+        }
+    }
+
+    set islands {}
+    set nets {}
+    set gates {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $fingers $k] device gate
+        lassign $ends($k,[lindex $turns $k]) left right
+        if {$k > 0 && ($device ne [lindex $fingers [- $k 1] 0] || $left ne [lindex $nets end])} {
+            lappend islands [island [lindex $fingers [- $k 1] 0] $nets $gates]
+            set nets {}
+            set gates {}
+        }
+        if {$nets eq {}} {
+            lappend nets $left
+        }
+        lappend nets $right
+        lappend gates $gate
+    }
+    return [lappend islands [island $device $nets $gates]]
+}
+
 proc bandgap::repeat {count args} {
     set items {}
     for {set i 0} {$i < $count} {incr i} {
@@ -88,33 +155,57 @@ proc bandgap::reference_resistors {sizes} {
 }
 
 # MIRROR ROW
-# Every W 8 device is one finger, as the schematic has it, because the kit bins its models by
-# finger width. Dummies share a diffusion on the row's body net only, so that no signal net carries
-# their capacitance. va and vb share their source in the middle of the mirror row.
+# Dummies share a diffusion on the row's body net only, so that no signal net carries their
+# capacitance. va and vb share their source in the middle of the mirror row.
 proc bandgap::mirror_row {sizes} {
     set mirror [dict get $sizes core mirror]
     set tail [dict get $sizes amplifier tail]
-    return [mos_row bandgap_mirror p [list \
-        [island $mirror {vdd vdd pbias} {vdd pbias}] \
-        [island $mirror {va vdd vb} {pbias pbias}] \
-        [island $mirror {vr vdd vdd} {pbias vdd}] \
-        [island $tail {vdd cs} {pbias}]]]
+    set dummy [list $mirror vdd vdd vdd]
+    set fingers [list $dummy]
+    foreach drain {pbias va vb vr} {
+        lappend fingers {*}[repeat [finger_count $mirror] [list $mirror pbias vdd $drain]]
+    }
+    lappend fingers $dummy {*}[repeat [finger_count $tail] [list $tail pbias vdd cs]]
+    return [mos_row bandgap_mirror p [chain $fingers]]
 }
 
-# PAIR ROW
-# The input pair in its own n-well on cs, drains facing each other.
+# PAIR AND LOAD ROWS
+# The two devices of the pair and of the load in common centroid, between dummies on the body
+# net. The input pair has its own n-well on cs.
 proc bandgap::pair_row {sizes} {
     set pair [dict get $sizes amplifier pair]
-    return [mos_row bandgap_pair p [list \
-        [island $pair {cs cs da} {cs ta}] \
-        [island $pair {g1 cs cs} {tb cs}]] cs]
+    return [mos_row bandgap_pair p [matched_row $pair [list $pair ta cs da] [list $pair tb cs g1] cs] cs]
 }
 
 proc bandgap::load_row {sizes} {
     set load [dict get $sizes amplifier load]
-    return [mos_row bandgap_load n [list \
-        [island $load {vss vss da} {vss da}] \
-        [island $load {g1 vss vss} {da vss}]]]
+    return [mos_row bandgap_load n [matched_row $load [list $load da vss da] [list $load da vss g1] vss]]
+}
+
+proc bandgap::matched_row {device first second body} {
+    set dummy [list $device $body $body $body]
+    set fingers [list $dummy]
+    foreach side [centroid [finger_count $device]] {
+        lappend fingers [expr {$side eq "a" ? $first : $second}]
+    }
+    lappend fingers $dummy
+    return [chain $fingers]
+}
+
+# Order of the fingers of a matched pair: AB for one finger each, else the first half in
+# ABBA order and the second half its mirror image.
+proc bandgap::centroid {count} {
+    if {$count == 1} {
+        return {a b}
+    }
+    if {$count % 2} {
+        error "a matched pair is drawn in common centroid, so each device needs one finger or an even count"
+    }
+    set half {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend half [lindex {a b b a} [% $i 4]]
+    }
+    return [concat $half [lreverse $half]]
 }
 
 # second stage, half of its fingers in each of two rows
@@ -127,6 +218,11 @@ proc bandgap::second_row {sizes name} {
     set nets [concat vss [repeat [/ $count 2] vss pbias] vss vss]
     set gates [concat vss [repeat $count g1] vss]
     return [mos_row $name n [list [island $second $nets $gates]]]
+}
+
+proc bandgap::compensation {sizes} {
+    set capacitor [dict get $sizes amplifier compensation]
+    return [mim_row bandgap_compensation $capacitor [dict get $capacitor count] g1 pbias]
 }
 
 # START-UP
@@ -185,24 +281,20 @@ proc bandgap::draw {sizes} {
     snap internal
     drc off
 
-    if {[dict get $sizes core ratio] != 8} {
-        error "the PNP array is drawn for a ratio of 8"
-    }
-    # core and start-up on the left, amplifier, mirror and the start-up's delay on the right
+    # Resistors and two start-up rows on the left; amplifier, mirror, PNPs, capacitor and the
+    # rest of the start-up on the right, groups side by side where a row leaves room.
     set left [list \
-        [pnp_array bandgap_pnp [dict get $sizes core pnp] va eb] \
         [core_resistors $sizes] \
-        [reference_resistors $sizes] \
+        [beside bandgap_reference [list [delay_row $sizes] [reference_resistors $sizes]]] \
         [startup_n_row $sizes] \
-        [startup_long_row $sizes] \
-        [startup_p_row $sizes]]
+        [startup_long_row $sizes]]
     set right [list \
-        [second_row $sizes bandgap_second_a] \
-        [second_row $sizes bandgap_second_b] \
-        [load_row $sizes] \
+        [beside bandgap_second [list [second_row $sizes bandgap_second_a] [second_row $sizes bandgap_second_b] \
+            [startup_p_row $sizes]]] \
+        [beside bandgap_amplifier [list [load_row $sizes] [compensation $sizes]]] \
         [pair_row $sizes] \
-        [mirror_row $sizes] \
-        [delay_row $sizes]]
+        [beside bandgap_mirror_pnp [list [mirror_row $sizes] \
+            [pnp_array bandgap_pnp [dict get $sizes core pnp] [dict get $sizes core ratio] va eb]]]]
 
     # BUS
     set nets [column_nets [list left $left right $right] $ports]

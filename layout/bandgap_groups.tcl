@@ -221,13 +221,19 @@ proc bandgap::resistor_array {name model w l units} {
 }
 
 # PNP ARRAY
-# Nine devices of the kit in 3 by 3, the unit device in the centre. Bases are tied to the
-# collector ring in li; the emitters are joined in metal2 and leave through the top.
-proc bandgap::pnp_array {name model unit outer} {
+# Devices of the kit in n by n, the unit device in the centre and the others joined. Bases are
+# tied to the collector ring in li; the emitters are joined in metal2 and leave through the top.
+proc bandgap::pnp_array {name model ratio unit outer} {
     variable pnp_margin
+    set count [expr {round(sqrt($ratio + 1))}]
+    if {$count * $count != $ratio + 1 || $count % 2 == 0 || $count < 3} {
+        error "the PNP array is n by n with one unit device in the centre, so the ratio must be n * n - 1 for an odd n"
+    }
+    set unit_index [/ $count 2]
+    set last [- $count 1]
     load $name
     box values 0 0 0 0
-    set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] {nx 3 ny 3}]
+    set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] [list nx $count ny $count]]
     set pitch [grid [dict get $parameters xstep]]
     set instance [sky130::sky130_fd_pr__${model}_draw $parameters]
     select clear
@@ -236,8 +242,8 @@ proc bandgap::pnp_array {name model unit outer} {
     erase labels
 
     set width [grid 0.28]
-    for {set i 0} {$i < 3} {incr i} {
-        for {set j 0} {$j < 3} {incr j} {
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j 0} {$j < $count} {incr j} {
             set window [list [* $i $pitch] [* $j $pitch] [+ [* $i $pitch] $pitch] [+ [* $j $pitch] $pitch]]
             set emitter($i,$j) [center [extent pdiff $window]]
 
@@ -265,15 +271,24 @@ proc bandgap::pnp_array {name model unit outer} {
     rectangle locali [- $x $half] [- $bottom $reach] [+ $x $half] $bottom
     rectangle locali [- $x $half] $top [+ $x $half] [+ $top $reach]
 
-    # emitter wiring: outer devices on a ring open above the unit device, which leaves on its right
+    # Emitter wiring: a column wire on every column and a row wire along the bottom join the outer
+    # devices. The centre column is cut at the unit device, which leaves on its right through the
+    # gap; the column's upper part joins its left neighbour on the top row.
     set exit [+ $ring_top [grid 0.8]]
-    wire $emitter(0,0) $emitter(2,0) $width
-    wire $emitter(0,0) [list [lindex $emitter(0,0) 0] $exit] $width
-    wire $emitter(0,2) $emitter(1,2) $width
-    wire $emitter(2,0) $emitter(2,2) $width
-    lassign $emitter(1,1) x y
+    wire $emitter(0,0) $emitter($last,0) $width
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i == $unit_index} {
+            wire $emitter($i,0) $emitter($i,[- $unit_index 1]) $width
+            wire $emitter($i,[+ $unit_index 1]) $emitter($i,$last) $width
+        } else {
+            wire $emitter($i,0) $emitter($i,$last) $width
+        }
+    }
+    wire $emitter([- $unit_index 1],$last) $emitter($unit_index,$last) $width
+    wire $emitter(0,$last) [list [lindex $emitter(0,$last) 0] $exit] $width
+    lassign $emitter($unit_index,$unit_index) x y
     set unit_x [+ $x [/ $pitch 2.0]]
-    wire $emitter(1,1) [list $unit_x $y] $width
+    wire $emitter($unit_index,$unit_index) [list $unit_x $y] $width
     wire [list $unit_x $y] [list $unit_x $exit] $width
     set top {}
     foreach {net x} [list $outer [lindex $emitter(0,0) 0] $unit $unit_x] {
@@ -288,4 +303,47 @@ proc bandgap::pnp_array {name model unit outer} {
     set bottom [list [ring_pin vss $ring_left $ring_bottom] [ring_pin vss $ring_right $ring_bottom]]
     return [dict create cell $name area [bounds {psd locali metal1 metal2}] \
         pins [dict create top $top bottom $bottom]]
+}
+
+# MIM CAPACITORS
+# Units of the kit in a row, each with its own via stacks, joined by the channel below. Both
+# plates leave downwards through a via stack on metal1, far enough below the bottom plate that
+# the metal3 of the top plate's stack keeps clear of the capacitor.
+proc bandgap::mim_row {name device count top bottom} {
+    set unit ${name}_unit
+    load $unit
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::sky130_fd_pr__[dict get $device model]_defaults] [list \
+        w [dict get $device w] l [dict get $device l] nx 1 ny 1]]
+    sky130::sky130_fd_pr__[dict get $device model]_draw $parameters
+    lassign [extent metal3] plate_left plate_bottom plate_right
+    set y [- $plate_bottom [grid 1.5]]
+    set half [grid 0.3]
+    set plates [list $top [extent mimcc] $bottom [extent via3]]
+    set unit_pins {}
+    foreach {net contact} $plates {
+        lassign $contact left low right
+        set x [/ [+ $left $right] 2.0]
+        rectangle metal4 [- $x $half] [- $y $half] [+ $x $half] $low
+        via3 $x $y
+        rectangle metal3 [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
+        via2 $x $y
+        rectangle metal2 [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
+        via $x $y vertical vertical
+        lappend unit_pins [list $net $x $y]
+    }
+
+    # units 1.2 um apart in metal3, as the kit spaces its own arrays
+    set pitch [+ [- $plate_right $plate_left] [grid 1.2]]
+    load $name
+    box values 0 0 0 0
+    set pins {}
+    for {set i 0} {$i < $count} {incr i} {
+        set dx [* $i $pitch]
+        place $unit {0 0} [list $dx 0]
+        lappend pins {*}[shifted $unit_pins $dx 0]
+    }
+    cellname delete $unit
+    return [dict create cell $name area [bounds {metal1 metal2 metal3 metal4}] \
+        pins [dict create top {} bottom $pins]]
 }

@@ -149,6 +149,32 @@ proc bandgap::stack {groups x side columns} {
     return $cursor
 }
 
+# Groups side by side in one cell, bottoms aligned, placed left to right; the taller group's
+# channels serve the others too.
+proc bandgap::beside {name groups} {
+    variable group_gap
+    load $name
+    box values 0 0 0 0
+    set x 0
+    set top {}
+    set bottom {}
+    set highest 0
+    foreach group $groups {
+        lassign [dict get $group area] left low right high
+        set dx [- $x $left]
+        set dy [- $low]
+        place [dict get $group cell] {0 0} [list $dx $dy]
+        foreach edge {top bottom} {
+            lappend $edge {*}[shifted [dict get $group pins $edge] $dx $dy]
+        }
+        set x [+ $right $dx [grid $group_gap]]
+        set highest [max $highest [+ $high $dy]]
+        cellname delete [dict get $group cell]
+    }
+    set area [list 0 0 [- $x [grid $group_gap]] $highest]
+    return [dict create cell $name area $area pins [dict create top $top bottom $bottom]]
+}
+
 # Nets of each stack that need a column: on more than one channel, in both stacks, or a port.
 proc bandgap::column_nets {stacks ports} {
     foreach {side groups} $stacks {
