@@ -155,8 +155,9 @@ proc bandgap::reference_resistors {sizes} {
 }
 
 # MIRROR ROW
-# Dummies share a diffusion on the row's body net only, so that no signal net carries their
-# capacitance. va and vb share their source in the middle of the mirror row.
+# Every device is drawn in the fingers of the schematic, w wide each, because the kit bins its
+# models by finger width. Dummies share a diffusion on the row's body net only, so that no signal
+# net carries their capacitance. va and vb share their source in the middle of the mirror row.
 proc bandgap::mirror_row {sizes} {
     set mirror [dict get $sizes core mirror]
     set tail [dict get $sizes amplifier tail]
@@ -281,20 +282,19 @@ proc bandgap::draw {sizes} {
     snap internal
     drc off
 
-    # Resistors and two start-up rows on the left; amplifier, mirror, PNPs, capacitor and the
-    # rest of the start-up on the right, groups side by side where a row leaves room.
+    # resistors, delay and the start-up's n row on the left, the rest on the right
     set left [list \
         [core_resistors $sizes] \
         [beside bandgap_reference [list [delay_row $sizes] [reference_resistors $sizes]]] \
-        [startup_n_row $sizes] \
-        [startup_long_row $sizes]]
+        [startup_n_row $sizes]]
     set right [list \
         [beside bandgap_second [list [second_row $sizes bandgap_second_a] [second_row $sizes bandgap_second_b] \
             [startup_p_row $sizes]]] \
         [beside bandgap_amplifier [list [load_row $sizes] [compensation $sizes]]] \
         [pair_row $sizes] \
         [beside bandgap_mirror_pnp [list [mirror_row $sizes] \
-            [pnp_array bandgap_pnp [dict get $sizes core pnp] [dict get $sizes core ratio] va eb]]]]
+            [pnp_array bandgap_pnp [dict get $sizes core pnp] [dict get $sizes core ratio] va eb]]] \
+        [startup_long_row $sizes]]
 
     # BUS
     set nets [column_nets [list left $left right $right] $ports]

@@ -149,8 +149,8 @@ proc bandgap::stack {groups x side columns} {
     return $cursor
 }
 
-# Groups side by side in one cell, bottoms aligned, placed left to right; the taller group's
-# channels serve the others too.
+# Groups side by side in one cell, bottoms aligned, left to right. The row is stacked as one
+# group, so the pins of a lower group reach the channel above the row in metal1.
 proc bandgap::beside {name groups} {
     variable group_gap
     load $name
