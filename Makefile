@@ -8,7 +8,8 @@ BUILD = build
 
 export PDK_ROOT
 
-.PHONY: all pdk venv fits fits-check tables tables-check sizes sizes-check bandgap-check docs netlists layout schematics test signoff clean
+.PHONY: all pdk venv fits fits-check tables tables-check sizes sizes-check bandgap-check docs pictures \
+	pictures-schematics pictures-layouts pictures-k pictures-bandgap netlists layout schematics test signoff clean
 
 all: netlists layout tables
 
@@ -23,7 +24,7 @@ venv: $(ISOQUART)
 
 $(ISOQUART): pyproject.toml
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test,plots]'
 	@touch $@
 
 # FITS
@@ -65,7 +66,9 @@ sizes-check: $(ISOQUART) tables
 bandgap-check: $(ISOQUART) $(BUILD)/netlist/bandgap.spice
 	$(ISOQUART) predict --bandgap --grid > $(BUILD)/bandgap_grid.txt || { tail -1 $(BUILD)/bandgap_grid.txt; exit 1; }
 	@tail -1 $(BUILD)/bandgap_grid.txt
-	$(ISOQUART) bandgap-check --offset-only --runs $(BUILD)/bandgap-offset --jobs $(JOBS) > $(BUILD)/bandgap_offset.txt
+	$(ISOQUART) bandgap-check --offset-only --runs $(BUILD)/bandgap-offset --jobs $(JOBS) > $(BUILD)/bandgap_offset.txt \
+	    || { tail -1 $(BUILD)/bandgap_offset.txt; exit 1; }
+	@tail -1 $(BUILD)/bandgap_offset.txt
 
 # SCHEMATICS
 schematics: $(ISOQUART) design/sizes.toml design/bandgap.toml
@@ -94,7 +97,7 @@ $(BUILD)/layout/sizes.tcl: $(ISOQUART) design/sizes.toml
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/combiner.tcl $(BUILD)/layout/sizes.tcl | pdk
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	    ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1
+	    ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1 || { tail -1 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/$*.magic.log"; exit 1; }
 
 # the bandgap reads its sizes from design/bandgap.toml itself
@@ -102,11 +105,34 @@ $(BUILD)/layout/bandgap.gds: $(BANDGAP_LAYOUT) design/bandgap.toml | pdk
 	@mkdir -p $(BUILD)/layout
 	@rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	    ../../layout/bandgap.tcl < /dev/null > bandgap.magic.log 2>&1
+	    ../../layout/bandgap.tcl < /dev/null > bandgap.magic.log 2>&1 || { tail -1 bandgap.magic.log; exit 1; }
 	@test -s $@ || { echo "no layout in $@, see $(BUILD)/layout/bandgap.magic.log"; exit 1; }
 
-# GENERATED TABLES OF THE NOTES
-docs: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netlist/bandgap.spice tables
+# PICTURES OF THE NOTES
+# xschem writes SVG without an X display, and rsvg-convert (Debian's librsvg2-bin) turns it into PNG.
+# The layouts are read by the klayout module of $(PYTHON_EXE), run in its own process.
+SHEETS = multiplier_core input_combiner output_combiner bandgap $(BANDGAP)
+PICTURES = doc/pictures
+
+pictures: pictures-schematics pictures-layouts pictures-k pictures-bandgap
+
+pictures-schematics: $(ISOQUART) | pdk
+	@mkdir -p $(HOME)/.xschem
+	$(ISOQUART) plot schematic --out $(PICTURES) $(SHEETS:%=xschem/%.sch)
+
+pictures-layouts: $(ISOQUART) layout
+	$(ISOQUART) plot layout --out $(PICTURES) $(CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/bandgap.gds
+
+pictures-k: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice tables
+	$(ISOQUART) plot k --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/plot-k --jobs 3 \
+	    --out $(PICTURES)/k_vcm.png
+
+pictures-bandgap: $(ISOQUART) $(BUILD)/netlist/bandgap.spice
+	$(ISOQUART) plot bandgap --netlist $(BUILD)/netlist/bandgap.spice --runs $(BUILD)/plot-bandgap --jobs 3 \
+	    --out $(PICTURES)/bandgap_vr.png
+
+# GENERATED TABLES AND PICTURES OF THE NOTES
+docs: pictures $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netlist/bandgap.spice tables
 	$(ISOQUART) fit-report --out doc/fit_tables.rst
 	$(ISOQUART) k-check --peak --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-peak \
 	    --rst doc/k_check_peak.rst --write design/peak_error.toml
@@ -117,6 +143,10 @@ docs: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netlist/bandga
 	$(ISOQUART) k-check --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-between \
 	    --temp -20 --temp 76 --rst doc/k_check_between.rst
 	$(ISOQUART) bandgap-check --runs $(BUILD)/bandgap-check --samples 40 --rst doc/bandgap_check.rst > $(BUILD)/bandgap_check.txt
+	$(ISOQUART) bandgap-spread --corner tt --runs $(BUILD)/bandgap-spread --rst doc/bandgap_spread_tt.rst \
+	    > $(BUILD)/bandgap_spread_tt.txt
+	$(ISOQUART) bandgap-spread --corner ss_hot_low --group every --runs $(BUILD)/bandgap-spread \
+	    --rst doc/bandgap_spread_ss_hot_low.rst > $(BUILD)/bandgap_spread_ss_hot_low.txt
 	$(ISOQUART) k-check --sizes tests/cases/moderate_inversion.toml --netlist tests/cases/moderate_inversion_core.spice \
 	    --runs $(BUILD)/k-check-moderate --rst doc/k_check_moderate.rst
 

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import shlex
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from . import bandgap_schematic, schematic, sizes
 from .equations import DesignError
 from .fits import FitError
 from .kit import KitError
+from .plots import PlotError
 from .spice import SweepError
 from .size import SearchError
 from .sizes import SizesError
@@ -16,6 +18,8 @@ from .tables import TableError
 
 LIMITS = "signoff/multiplier.limits.toml"
 NETLIST = "build/netlist/multiplier_core.spice"
+PLOT_CORNERS = ("tt", "ss_hot_low", "ff_cold_high")
+PLOT_TEMPS = tuple(float(temp) for temp in range(-40, 126, 15))
 
 
 def _schematic(args):
@@ -157,19 +161,22 @@ def _predict(args):
             return 2
         design = _design(args)
         cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate) for point in points]
-        weakest = equations.weakest(cores).point.name
         rows = [(core.point, *predict.figures(core)) for core in cores]
         missed = sum(1 for *_, misses in rows if misses)
         margin_rows = predict.margin_rows(cores, design.replica.n if design.replica else 1)
         short = predict.margin_short(margin_rows, design_targets.margin)
+        least = predict.smallest(margin_rows)
         summary = (f"{len(rows)} points, {missed} with a missed limit, {len(short)} margins under "
-                   f"{100 * design_targets.margin:g} %, weakest {weakest}")
-        print(predict.table(rows, weakest))
+                   f"{100 * design_targets.margin:g} %, smallest margin {least[1]} {100 * least[2]:+.1f} % "
+                   f"at {least[0]}")
+        print(predict.table(rows, least))
+        print(predict.legend(predict.GRID_COLUMNS))
+        print()
         print(predict.margin_table(margin_rows, design_targets.margin))
         print(f"predict: {summary}")
         if args.rst:
             Path(args.rst).write_text(f".. Written by `isoquart predict --grid` from {args.sizes}, {args.fits} and "
-                                      f"{args.tables}. Do not edit by hand.\n\n{predict.rst_table(rows, weakest)}\n"
+                                      f"{args.tables}. Do not edit by hand.\n\n{predict.rst_table(rows, least)}\n"
                                       f"The grid has {summary}. The margins of each point, in % of each limit, "
                                       f"are below (! marks one under {100 * design_targets.margin:g} %).\n\n"
                                       f"{predict.rst_margins(margin_rows, design_targets.margin)}")
@@ -200,9 +207,8 @@ def _size(args):
     design_targets, derate = _targets(args)
     space = size.space(args.targets)
     started = time.monotonic()
-    progress = (lambda text: print(f"size: {text}", file=sys.stderr)) if args.verbose else None
     with size.Search(space, design_targets, args.fits, args.tables, derate, args.limits, jobs=args.jobs,
-                     progress=progress) as search:
+                     progress=lambda text: print(f"size: {text}", file=sys.stderr, flush=True)) as search:
         best, evaluation = search.run()
     seconds = time.monotonic() - started
     design = size.result(space, best, evaluation, design_targets.margin)
@@ -273,7 +279,9 @@ def _k_check(args):
         return 2
     points = equations.corners(args.limits)
     if args.temp:
-        points = [equations.at(point, temp=float(temp)) for temp in args.temp for point in points]
+        # two corners of one process and supply meet at a temperature, so each point runs once
+        moved = [equations.at(point, temp=float(temp)) for temp in args.temp for point in points]
+        points = list({point.name: point for point in moved}.values())
     rows = kcheck.run(design, points, args.fits, design_targets, netlist.resolve(), args.runs, jobs=args.jobs,
                       progress=True, table_folder=args.tables)
     for row in rows:
@@ -284,6 +292,51 @@ def _k_check(args):
                                   + kcheck.table(rows))
     missed = [row.point.name for row in rows if abs(row.error_pct) > kcheck.LIMIT_PCT]
     print(f"k-check: {len(rows)} points, past {kcheck.LIMIT_PCT:g} %: {', '.join(missed) or 'none'}")
+    return 0
+
+
+def _plot(args):
+    from . import plots
+
+    if args.what == "schematic":
+        for sheet in args.inputs:
+            print(f"wrote {plots.schematic(sheet, Path(args.out) / f'schematic_{Path(sheet).stem}.png', args.rcfile)}")
+        return 0
+    if args.what == "layout":
+        for gds in args.inputs:
+            out = Path(args.out) / f"layout_{Path(gds).stem}.png"
+            print(f"wrote {plots.layout(gds, out, args.klayout_python, args.line)}")
+        return 0
+    return _plot_k(args) if args.what == "k" else _plot_bandgap(args)
+
+
+def _plot_k(args):
+    from . import equations, kcheck, plots
+
+    netlist = Path(args.netlist)
+    if not netlist.is_file():
+        raise plots.PlotError(f"{netlist}: no core netlist (make netlists)")
+    design = sizes.load(args.sizes)
+    points = [equations.corner(args.limits, name) for name in args.corner or PLOT_CORNERS]
+    curves = kcheck.run_curves(design, points, args.fits, equations.targets(args.targets), netlist.resolve(),
+                               Path(args.runs), jobs=args.jobs, table_folder=args.tables)
+    title = (f"K against vcm, ngspice on {args.netlist} (wide) and the tool at {args.sizes} (dashed)\n"
+             "at each corner's own supply and temperature; dots at the tool's lock")
+    print(f"wrote {plots.k_figure(curves, design.k_target, title, f'made by `{args.line}`', args.out)}")
+    return 0
+
+
+def _plot_bandgap(args):
+    from . import equations, plots
+
+    points = [equations.corner(args.limits, name) for name in args.corner or PLOT_CORNERS]
+    temps = [float(temp) for temp in args.temp] if args.temp else PLOT_TEMPS
+    for temp in temps:
+        equations.check_range(equations.VDD_RANGE[0], temp)
+    curves = plots.run_vr(args.netlist, points, temps, args.bandgap_sizes, args.fits, Path(args.runs), jobs=args.jobs)
+    title = (f"VR against temperature, benches/bandgap.sp on {args.netlist} after its start-up (markers)\n"
+             f"and the tool at {args.bandgap_sizes} (dashed), each corner at its own supply")
+    print(f"wrote {plots.vr_figure(curves, title, f'made by `{args.line}`', args.out)}")
     return 0
 
 
@@ -363,7 +416,6 @@ def parser():
     command.add_argument("--rst", help="also write the chosen K and the smallest margins here")
     command.add_argument("--check", action="store_true", help="write nothing, fail if --out differs from the result")
     command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel evaluations")
-    command.add_argument("--verbose", action="store_true", help="print the search's progress")
     _design_options(command)
     command.set_defaults(run=_size)
 
@@ -401,12 +453,67 @@ def parser():
     command.add_argument("--rst", help="also write the tables here")
     command.set_defaults(run=_bandgap_check)
 
+    command = commands.add_parser("bandgap-spread", help="VR over mismatch samples with the mismatch of one device "
+                                  "group at a time, against the tool's split", formatter_class=formatter)
+    command.add_argument("--netlist", default="build/netlist/bandgap.spice", help="the bandgap netlist")
+    command.add_argument("--corner", default="tt", help="a corner of the specification or a grid point")
+    command.add_argument("--samples", type=int, default=40, help="mismatch samples of each group, seeds 1 to N")
+    command.add_argument("--group", action="append", dest="groups",
+                         help="only this group (repeatable): a group of the tool's split, 'rest' or 'every'; "
+                              "default: all of them")
+    command.add_argument("--limits", default=LIMITS, help="the locked specification, for the corner and the limit")
+    command.add_argument("--runs", default="build/bandgap-spread", help="run folders")
+    command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
+    command.add_argument("--fits", default="design/fits", help="the fit tables, for the tool's split")
+    command.add_argument("--bandgap-sizes", default="design/bandgap.toml", help="the bandgap's sizes")
+    command.add_argument("--rst", help="also write the table here")
+    command.set_defaults(run=_bandgap_spread)
+
     command = commands.add_parser("fit-report", help="write the fit tables as reStructuredText",
                                   formatter_class=formatter)
     command.add_argument("--fits", default="design/fits", help="the fit tables")
     command.add_argument("--out", default="doc/fit_tables.rst", help="the file to write")
     command.add_argument("--check", action="store_true", help="change nothing, fail if the file is stale")
     command.set_defaults(run=_fit_report)
+
+    command = commands.add_parser("plot", help="the pictures of the notes", formatter_class=formatter)
+    pictures = command.add_subparsers(dest="what", required=True, metavar="PICTURE", help="the picture to draw")
+    picture = pictures.add_parser("schematic", help="a PNG of each xschem sheet, by xschem's SVG and rsvg-convert",
+                                  formatter_class=formatter)
+    picture.add_argument("inputs", nargs="+", metavar="SHEET", help="xschem schematics")
+    picture.add_argument("--rcfile", default="xschem/xschemrc", help="xschem's rcfile")
+    picture.add_argument("--out", default="doc/pictures", help="folder of the pictures")
+    picture.set_defaults(run=_plot)
+    picture = pictures.add_parser("layout", help="a PNG of each GDS layout, read by KLayout",
+                                  formatter_class=formatter)
+    picture.add_argument("inputs", nargs="+", metavar="GDS", help="layouts (make layout)")
+    picture.add_argument("--klayout-python", help="a Python with the klayout module; default: $PYTHON_EXE")
+    picture.add_argument("--out", default="doc/pictures", help="folder of the pictures")
+    picture.set_defaults(run=_plot)
+    picture = pictures.add_parser("k", help="K against vcm by the tool and by ngspice on the core netlist",
+                                  formatter_class=formatter)
+    picture.add_argument("--netlist", default=NETLIST, help="the core netlist (make netlists)")
+    picture.add_argument("--corner", action="append", help=f"a corner (repeatable); default: {', '.join(PLOT_CORNERS)}")
+    picture.add_argument("--runs", default="build/plot-k", help="run folders")
+    picture.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs")
+    picture.add_argument("--out", default="doc/pictures/k_vcm.png", help="the picture")
+    _design_options(picture)
+    picture.set_defaults(run=_plot)
+    picture = pictures.add_parser("bandgap", help="VR against temperature by the bandgap bench and by the tool",
+                                  formatter_class=formatter)
+    picture.add_argument("--netlist", default="build/netlist/bandgap.spice", help="the bandgap netlist")
+    picture.add_argument("--corner", action="append",
+                         help=f"a corner, at its own supply (repeatable); default: {', '.join(PLOT_CORNERS)}")
+    picture.add_argument("--temp", action="append",
+                         help=f"a temperature in C (repeatable); default: {PLOT_TEMPS[0]:g} to {PLOT_TEMPS[-1]:g} "
+                              f"in steps of {PLOT_TEMPS[1] - PLOT_TEMPS[0]:g}")
+    picture.add_argument("--runs", default="build/plot-bandgap", help="run folders")
+    picture.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs")
+    picture.add_argument("--out", default="doc/pictures/bandgap_vr.png", help="the picture")
+    picture.add_argument("--bandgap-sizes", default="design/bandgap.toml", help="the bandgap's sizes")
+    picture.add_argument("--fits", default="design/fits", help="the fit tables")
+    picture.add_argument("--limits", default=LIMITS, help="the locked specification, for its corners")
+    picture.set_defaults(run=_plot)
     return top
 
 
@@ -438,21 +545,98 @@ def _bandgap_check(args):
               file=sys.stderr)
     for stuck in lost:
         print(f"miss: from the stuck state at {stuck.point.name} VR ends at {stuck.vr:.4f} V", file=sys.stderr)
+    print(f"bandgap-check: {len(runs) + len(stucks) + len(samples)} runs, {len(late) + len(lost)} with a miss")
     return 1 if late or lost else 0
 
 
+def _bandgap_spread(args):
+    from . import bandgap, bandgapcheck, equations
+
+    groups = args.groups or [*bandgap.GROUPS, bandgapcheck.REST, bandgapcheck.EVERY]
+    known = (*bandgap.GROUPS, bandgapcheck.REST, bandgapcheck.EVERY)
+    unknown = [group for group in groups if group not in known]
+    if unknown:
+        raise DesignError(f"no group {unknown[0]!r} (known: {', '.join(known)})")
+    if args.samples < 2:
+        raise DesignError(f"--samples {args.samples}: a spread needs two or more")
+    if not Path(args.netlist).is_file():
+        raise SweepError(f"{args.netlist}: no netlist (make netlists)")
+    limit = bandgapcheck.spread_limit(args.limits)
+    point = equations.corner(args.limits, args.corner)
+    tool = bandgap.build(bandgap.design(args.bandgap_sizes), point, args.fits)
+    print(f"bandgap-spread: {len(groups)} groups of {args.samples} samples at {point.name}", file=sys.stderr)
+    measured = bandgapcheck.run_groups(args.netlist, point, Path(args.runs) / point.name, args.samples, groups,
+                                       jobs=args.jobs)
+    found = bandgapcheck.shares(tool.split, measured)
+    text = bandgapcheck.spread_rst(point, args.netlist, found, limit)
+    print(text, end="")
+    if args.rst:
+        Path(args.rst).write_text(text)
+    far = bandgapcheck.share_misses(found)
+    wide = bandgapcheck.spread_misses(found, limit)
+    for share in far:
+        print(f"miss: the tool's sigma of {share.group} is {share.tool * 100:.3f} %, the samples' "
+              f"{share.measured * 100:.3f} % ({share.distance * 100:+.1f} %)", file=sys.stderr)
+    for share in wide:
+        print(f"miss: VR spreads {share.measured * 100:.3f} % at {point.name}, over the {limit * 100:g} % of "
+              f"{bandgapcheck.SPREAD_ROW}", file=sys.stderr)
+    print(f"bandgap-spread: {len(found)} groups, {len(far)} past the tool's {bandgapcheck.AGREEMENT * 100:g} %, "
+          f"{len(wide)} over the spread limit", file=sys.stderr)
+    return 1 if far or wide else 0
+
+
+# OPTIONS THAT NAME A FILE TO WRITE
+OUTPUTS = ("rst", "out", "write")
+
+
+def _missing_folder(args):
+    """An error line for the first file to write whose folder is missing, so that nothing runs for minutes
+    before the write fails; None when every folder is there."""
+    for option in OUTPUTS:
+        value = getattr(args, option, None)
+        if value and not Path(value).parent.is_dir():
+            return f"--{option} {value}: no folder {Path(value).parent} to write it in"
+    return None
+
+
+def _root_hint(top, args, message=""):
+    """A line saying that the command runs from the project's root, where a default path of the command is
+    missing outside it, naming the one in MESSAGE if there is one; None otherwise."""
+    if Path(LIMITS).is_file():
+        return None
+    commands = next(action for action in top._actions if isinstance(action, argparse._SubParsersAction))
+    defaults = [action.default for action in commands.choices[args.command]._actions
+                if isinstance(action.default, str) and getattr(args, action.dest, None) == action.default]
+    missing = [path for path in defaults if "/" in path and not Path(path).is_absolute() and not Path(path).exists()]
+    if not missing:
+        return None
+    named = next((path for path in missing if path in message), missing[0])
+    return (f"isoquart: the command runs from the project's root, to which its default paths such as {named} "
+            f"are relative (the working folder is {Path.cwd()})")
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    argv = sys.argv[1:] if argv is None else list(argv)
+    top = parser()
+    args = top.parse_args(argv)
+    args.line = shlex.join(["isoquart", *argv])
+    message = _missing_folder(args)
     try:
-        return args.run(args)
-    except (SizesError, FitError, KitError, SweepError, DesignError, TableError, SearchError) as error:
-        print(f"isoquart: {error}", file=sys.stderr)
-        return 2
+        status = 2 if message else args.run(args)
+    except (SizesError, FitError, KitError, SweepError, DesignError, TableError, SearchError,
+            PlotError) as error:
+        message, status = str(error), 2
     except BrokenPipeError:
         # a reader such as head closed the pipe; the rest of the output is not wanted
         devnull = os.open(os.devnull, os.O_WRONLY)
         os.dup2(devnull, sys.stdout.fileno())
         return 0
+    if message:
+        print(f"isoquart: {message}", file=sys.stderr)
+    hint = _root_hint(top, args, message or "") if status == 2 else None
+    if hint:
+        print(hint, file=sys.stderr)
+    return status
 
 
 if __name__ == "__main__":
