@@ -221,9 +221,20 @@ proc bandgap::second_row {sizes name} {
     return [mos_row $name n [list [island $second $nets $gates]]]
 }
 
+# COMPENSATION
+# The Miller capacitor from gz to the mirrors' gate, and its nulling resistor from g1 to gz in
+# core units between dummies. The units are turned against the core strings, so g1 leaves through
+# the top and, for an odd count, gz through the bottom into the channel of the capacitor's plates.
 proc bandgap::compensation {sizes} {
     set capacitor [dict get $sizes amplifier compensation]
-    return [mim_row bandgap_compensation $capacitor [dict get $capacitor count] g1 pbias]
+    return [mim_row bandgap_compensation $capacitor [dict get $capacitor count] gz pbias]
+}
+
+proc bandgap::nulling_resistor {sizes} {
+    set units [lmap unit [string_units [nodes g1 rm [dict get $sizes amplifier nulling] gz]] {lreverse $unit}]
+    set resistors [dict get $sizes resistors]
+    return [resistor_array bandgap_nulling_resistor [resistor_model $resistors] \
+        [dict get $resistors width] [dict get $resistors core_length] [concat {{vss vss}} $units {{vss vss}}]]
 }
 
 # START-UP
@@ -282,19 +293,21 @@ proc bandgap::draw {sizes} {
     snap internal
     drc off
 
-    # resistors, delay and the start-up's n row on the left, the rest on the right
+    # Resistors and the start-up's n and long rows on the left, the rest on the right. The delay
+    # capacitor fills the mirror row up to the amplifier row's width, and the long start-up row
+    # tops the left stack, so that the two stacks end level.
     set left [list \
         [core_resistors $sizes] \
-        [beside bandgap_reference [list [delay_row $sizes] [reference_resistors $sizes]]] \
-        [startup_n_row $sizes]]
+        [reference_resistors $sizes] \
+        [startup_n_row $sizes] \
+        [startup_long_row $sizes]]
     set right [list \
         [beside bandgap_second [list [second_row $sizes bandgap_second_a] [second_row $sizes bandgap_second_b] \
             [startup_p_row $sizes]]] \
-        [beside bandgap_amplifier [list [load_row $sizes] [compensation $sizes]]] \
+        [beside bandgap_amplifier [list [load_row $sizes] [compensation $sizes] [nulling_resistor $sizes]]] \
         [pair_row $sizes] \
         [beside bandgap_mirror_pnp [list [mirror_row $sizes] \
-            [pnp_array bandgap_pnp [dict get $sizes core pnp] [dict get $sizes core ratio] va eb]]] \
-        [startup_long_row $sizes]]
+            [pnp_array bandgap_pnp [dict get $sizes core pnp] [dict get $sizes core ratio] va eb] [delay_row $sizes]]]]
 
     # BUS
     set nets [column_nets [list left $left right $right] $ports]
