@@ -49,6 +49,18 @@ def _choice(choices):
     return read
 
 
+def _keys(table, where, required, known):
+    """TABLE is a table with every key of REQUIRED and no key outside KNOWN."""
+    if not isinstance(table, dict):
+        raise SizesError(f"{where}: expected a table of {', '.join(required)}, found {table!r}")
+    for key in required:
+        if key not in table:
+            raise SizesError(f"no {where}.{key}")
+    unknown = sorted(set(table) - set(known))
+    if unknown:
+        raise SizesError(f"{where}: unknown key {unknown[0]!r} (known: {', '.join(known)})")
+
+
 def _device(polarity, fingers=False):
     """A reader of one device table of POLARITY (pfet or nfet); its finger count is required if FINGERS, and
     is 1 where it is left out otherwise."""
@@ -57,14 +69,7 @@ def _device(polarity, fingers=False):
     models = tuple(model for model in DEVICE_MODELS if model.startswith(polarity))
 
     def read(table, where):
-        if not isinstance(table, dict):
-            raise SizesError(f"{where}: expected a table of {', '.join(keys)}, found {table!r}")
-        for key in keys:
-            if key not in table:
-                raise SizesError(f"no {where}.{key}")
-        unknown = sorted(set(table) - set(known))
-        if unknown:
-            raise SizesError(f"{where}: unknown key {unknown[0]!r} (known: {', '.join(known)})")
+        _keys(table, where, keys, known)
         count = _count(table["fingers"], f"{where}.fingers") if "fingers" in table else 1
         device = Mos(_choice(models)(table["model"], f"{where}.model"), _length(table["w"], f"{where}.w"),
                      _length(table["l"], f"{where}.l"), count)
@@ -78,14 +83,7 @@ def _device(polarity, fingers=False):
 
 def _capacitor(table, where):
     keys = ("model", "w", "l", "count")
-    if not isinstance(table, dict):
-        raise SizesError(f"{where}: expected a table of {', '.join(keys)}, found {table!r}")
-    for key in keys:
-        if key not in table:
-            raise SizesError(f"no {where}.{key}")
-    unknown = sorted(set(table) - set(keys))
-    if unknown:
-        raise SizesError(f"{where}: unknown key {unknown[0]!r} (known: {', '.join(keys)})")
+    _keys(table, where, keys, keys)
     found = {"model": _choice(CAP_MODELS)(table["model"], f"{where}.model"), "w": _length(table["w"], f"{where}.w"),
              "l": _length(table["l"], f"{where}.l"), "count": _count(table["count"], f"{where}.count")}
     for side in ("w", "l"):
