@@ -36,9 +36,10 @@ Ports
 Sizes
 -----
 
-The sizes are the hand starting point of the architecture, held in
-design/sizes.toml. The load values are those of the kit's res_high_po
-model formula at tt and 27 C, head resistance included.
+The sizes are those of the sizing search (the sizing note), held in
+design/sizes.toml. The load values are those of the resistor fits at tt and
+27 C, head resistance included, as the review table of the searched sizes
+gives them.
 
 .. list-table::
    :header-rows: 1
@@ -47,15 +48,14 @@ model formula at tt and 27 C, head resistance included.
      - devices
      - load
    * - input_combiner
-     - 2 x nfet_01v8, W 4 um, L 1 um, each in 2 fingers of 2 um
-     - 4 segments of res_high_po, 2.85 um wide and 15.19 um long (7.50 kOhm)
+     - 2 x nfet_01v8, W 9.92 um, L 2.25 um, each in 8 fingers of 1.24 um
+     - 2 segments of res_high_po, 2.85 um wide and 29.65 um long (7.04 kOhm)
    * - output_combiner
-     - 2 x nfet_01v8, W 1 um, L 2 um, each in 2 fingers of 0.5 um
-     - 2 segments of res_high_po, 2.85 um wide and 16.28 um long (4.00 kOhm)
+     - 2 x nfet_01v8_lvt, W 1 um, L 3.42 um, each in 2 fingers of 0.5 um
+     - 2 segments of res_high_po, 5.73 um wide and 20.34 um long (2.45 kOhm)
 
 The schematics below are drawn by `isoquart schematic` from the sizes of
-design/sizes.toml, so they show the searched sizes, which have replaced the
-hand sizes of the table above.
+design/sizes.toml.
 
 .. figure:: pictures/schematic_input_combiner.png
    :width: 70%
