@@ -16,6 +16,7 @@ namespace eval bandgap {
     variable column_inset 1.0    ;# stack edge to its first column
     variable stack_gap 2.0       ;# between the two stacks
     variable bridge_pitch 1.0
+    variable shielded {da g1}    ;# the amplifier's high-impedance first stage
 
     variable spans [dict create]
 }
@@ -200,11 +201,15 @@ proc bandgap::column_nets {stacks ports} {
 }
 
 # COLUMNS
-# columns from x on, one pitch apart in direction (1 right, -1 left)
+# Columns from x on, one pitch apart in direction (1 right, -1 left). The shielded nets take the
+# innermost columns and vss the next, so that no column of the start-up runs beside them, and
+# their tracks come first in the right stack's channels, because tracks are assigned from the left.
 proc bandgap::columns {x direction nets} {
     variable column_pitch
+    variable shielded
+    set first [lmap net [concat $shielded vss] {expr {$net in $nets ? $net : [continue]}}]
     set found [dict create]
-    foreach net [lsort $nets] {
+    foreach net [concat $first [lsort [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]] {
         dict set found $net $x
         set x [+ $x [* $direction [grid $column_pitch]]]
     }

@@ -51,3 +51,27 @@ def test_with_sizes_tcl(tmp_path, cell):
     run = _magic(tmp_path, ROOT / "layout" / f"{cell}.tcl")
     assert run.returncode == 0, run.stdout + run.stderr
     assert (tmp_path / f"{cell}.gds").stat().st_size > 0
+
+
+# THE BANDGAP'S FIRST STAGE HAS THE INNERMOST COLUMNS, VSS NEXT
+def test_bandgap_columns_of_the_first_stage(tmp_path):
+    layout = ROOT / "layout"
+    script = tmp_path / "columns.tcl"
+    script.write_text("".join(f"source {layout / name}\n" for name in
+                              ("combiner.tcl", "bandgap_groups.tcl", "bandgap_route.tcl")) + """
+foreach {name x direction nets} {
+    right 0 1 {so act vss hold g1 pbias da}
+    left 0 -1 {vss hold act g1}
+    unshielded 0 1 {so hold act}
+} {
+    set columns [bandgap::columns $x $direction $nets]
+    puts "$name [dict keys $columns] [expr {[lindex $columns end] * $direction > 0}]"
+}
+quit -noprompt
+""")
+    run = _magic(tmp_path, script)
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = run.stdout.splitlines()
+    assert "right da g1 vss act hold pbias so 1" in lines
+    assert "left g1 vss act hold 1" in lines
+    assert "unshielded act hold so 1" in lines
