@@ -54,29 +54,31 @@ Bandgap
 -------
 
 The bandgap is a current-mode low-voltage bandgap. Three equal pfet_01v8
-mirrors (W 8 um, L 4 um) fed from pbias drive node va, node vb and the
+mirrors (W 24 um, L 12 um) fed from pbias drive node va, node vb and the
 reference string. Node va carries one pnp_05v5_W3p40L3p40 and a divider r0
-to vss. Node vb carries r1 in series with eight PNPs in parallel and an
-equal divider r0. Collectors and bases are on vss. The amplifier forces the
-taps ta and tb, 0.6 of va and vb, to be equal, so each mirror carries ::
+to vss. Node vb carries r1 in series with 24 PNPs in parallel and an equal
+divider r0. Collectors and bases are on vss. The amplifier forces the taps
+ta and tb, 0.7 of va and vb, to be equal, so each mirror carries ::
 
     I = va / r0 + dVEB / r1
 
 and the string turns that current into VR. Every resistor is a unit of
-res_xhigh_po 0.69 um wide, so r0 / r1 and the string's ratios hold at every
-res corner. The dividers make 20 units of 5 um each (r0 = 8 + 12), r1 is 2
-units of 5 um, and the string uses units of 8.77 um. The ratio of r0 to r1
-(10) nulls VR's slope at 27 C.
+res_high_po 0.69 um wide, so r0 / r1 and the string's ratios hold at every
+res corner. The dividers make 20 units of 32 um each (r0 = 6 + 14), r1 is 3
+units of 32 um, and the string uses units of 57 um. The ratio of r0 to r1
+(20 / 3) nulls VR's slope near 27 C with the 1 to 24 difference of VEB.
 
-The amplifier's input pair is pfet_01v8_lvt (W 8 um, L 8 um) with its
-n-well on its common source cs, because the body effect of a well on vdd
-took 90 to 180 mV of the tail's headroom at 1.62 V. Its load is an
-nfet_01v8_lvt mirror (W 8 um, L 4 um), and a second stage of 16 such
-fingers pulls pbias, so the amplifier's output needs no swing near vdd. The
-tail is a pfet_01v8 (W 1 um, L 4 um) on pbias, at one eighth of a mirror's
-current. The second stage runs at the current density of the mirror load,
-so the first stage sits at its balanced output at every corner. Its gate
-capacitance sets the loop's dominant pole at g1.
+The amplifier's input pair is pfet_01v8_lvt (two fingers of W 15 um, L 20
+um for each device) with its n-well on its common source cs, because the
+body effect of a well on vdd took 90 to 180 mV of the tail's headroom at
+1.62 V. Its load is an nfet_01v8_lvt mirror (two fingers of W 24 um, L 10
+um for each device), and a second stage of 16 fingers (W 8 um, L 4 um)
+pulls pbias, so the amplifier's output needs no swing near vdd. The tail is
+a pfet_01v8 (W 3 um, L 12 um) on pbias, at one eighth of a mirror's
+current. A Miller capacitor of three cap_mim_m3_1 units (27 by 27 um, 4.4
+pF) behind a nulling resistor of three core units (about 47 kOhm) runs from
+the first stage's output g1 to pbias. Its top plate is on the inner node gz,
+so the bottom plate's capacitance to the substrate sits on pbias.
 
 .. list-table:: Bandgap at tt, 1.8 V and 27 C (schematic)
    :header-rows: 1
@@ -86,31 +88,35 @@ capacitance sets the loop's dominant pole at g1.
      - ngspice
      - tool
    * - VR
-     - 0.7474 V
-     - 0.7441 V
+     - 0.7471 V
+     - 0.7512 V
    * - vxr
-     - 0.2020 V
-     - 0.2011 V
+     - 0.2019 V
+     - 0.2030 V
    * - vor
-     - 8.081 mV
-     - 8.045 mV
+     - 8.076 mV
+     - 8.121 mV
    * - supply current of the cell
-     - 16.4 uA
-     - (one mirror: 3.93 uA)
+     - 17.8 uA
+     - (one mirror: 4.01 uA)
    * - amplifier's input offset, 3 sigma
-     - not run on this version of the cell
-     - 9.30 mV
+     - (the amplifier pair and load groups below)
+     - 2.34 mV
+   * - VR over mismatch, sigma over mean
+     - 1.15 % (40 samples)
+     - 1.01 %
 
-The ngspice column comes from `isoquart bandgap-check` on the schematic
-netlist (Bandgap bench tables, below). The tool column is `isoquart predict
---bandgap` at tt.
+The ngspice column comes from `isoquart bandgap-check` and `isoquart
+bandgap-spread` on the schematic netlist (Bandgap bench tables and Spread
+over mismatch, below). The tool column is `isoquart predict --bandgap` at
+tt.
 
 The pictures below show the cell and its three sub-cells as `isoquart
 schematic` draws them from design/bandgap.toml, and the layout that `make
 layout` builds. In the layout, diffusion is green, poly red (the MOS gates
 and the resistor units), li1 pale blue, metal1 blue, metal2 pink, metal3
-orange and the n-wells lavender. The PNPs are the array of three by three
-squares at the bottom.
+orange, the MIM's top plate dark and the n-wells lavender. The PNPs are the
+array of five by five squares.
 
 .. figure:: pictures/schematic_bandgap.png
    :width: 90%
@@ -142,6 +148,144 @@ squares at the bottom.
    build/layout/bandgap.gds from layout/bandgap.tcl, pictured by `make
    pictures-layouts` (`isoquart plot layout`).
 
+Spread over mismatch
+--------------------
+
+K follows 1 / VR one to one, so VR's spread over mismatch is held on its
+own: the bandgap_vr_mismatch row allows 1.5 % sigma over mean at tt and at
+ss_hot_low, and we aim at 0.7 %. The first cell spread VR by 7.48 % sigma
+over 40 samples at tt (`isoquart bandgap-check --samples 40` at commit
+4e3f188), which is why the cell was redesigned.
+
+An offset at the taps reaches va - vb divided by the tap share and moves
+the PTAT term dVEB / r1, which carries about half of I, against kT/q ln N.
+So the amplifier's offset, the dividers' tap error and the mirrors' current
+error all count against kT/q ln N, while r1, r0 and the string move VR
+directly through their own share. The redesign took these levers, weighed
+first with the tool's split below:
+
+- **PNP ratio.** 1 to 24 in place of 1 to 8 raises kT/q ln N from 54 to 82
+  mV at 27 C, a gain of 1.53 on every term that counts against it. The 24
+  outer devices and the unit one make a 5 by 5 array.
+- **Resistor type.** res_high_po matches 2.06 % over the root of w l
+  against res_xhigh_po's 4.64 %, and at equal resistance and width it is
+  5.7 times better, for 6.3 times the length. The core resistors fell from
+  4.2 % to 0.4 % of VR.
+- **Tap share.** 0.7 in place of 0.6 divides the amplifier's offset by
+  less and shrinks the dividers' tap error. Its cost is the tail's headroom
+  at -40 C and 1.62 V, the least headroom of the grid (+38 mV at sf, from
+  `isoquart predict --bandgap --grid`). At 0.75 the tool finds it negative (-3 mV).
+- **Amplifier area.** The pair grew from 64 to 600 um2 a device and the
+  load from 32 to 480 um2. The load's offset counts through gm_load /
+  gm_pair, which stays near 1 while both sit near weak inversion, because a
+  load in strong inversion would take the drain side's headroom at fs, 1.62
+  V and 125 C.
+- **Mirrors.** W 24 um, L 12 um in place of W 8 um, L 4 um, at the same W /
+  L, so the mirror's overdrive and the tail's headroom stay as they were.
+
+The larger gates slowed the amplifier's internal poles. With the first
+cell's compensation (the second stage's gate capacitance at g1 alone), a
+first try with larger devices rang without settling at tt and at both cold
+corners in exploratory transient runs, and a plain capacitor at g1 that
+made it stable (10 pF) stretched the settling to 20 to 36 us. The Miller capacitor with its nulling resistor
+holds the settling at 4.9 to 12.5 us after the 1 us ramp, against the 20 us
+of bandgap_settle. Those exploratory runs, with ideal capacitors and
+resistors in place of the drawn ones, are not kept.
+
+.. list-table:: VR's sigma by device group at tt (schematic, 40 samples of each group)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - mismatch on
+     - first cell (exploratory, not kept)
+     - samples
+     - tool
+   * - amplifier pair
+     - 3.50 %
+     - 0.507 %
+     - 0.548 %
+   * - amplifier load
+     - 3.45 %
+     - 0.532 %
+     - 0.507 %
+   * - mirrors
+     - 1.82 %
+     - 0.531 %
+     - 0.491 %
+   * - core resistors
+     - 4.21 %
+     - 0.411 %
+     - 0.447 %
+   * - reference string
+     - 0.56 %
+     - 0.121 %
+     - 0.119 %
+   * - PNPs
+     - 0.07 %
+     - 0.042 %
+     - 0.041 %
+   * - the rest (tail, second stage, start-up)
+     - 0.02 %
+     - 0.004 %
+     - not modelled
+   * - every device
+     - 7.48 %
+     - 1.147 %
+     - 1.007 %
+
+The samples and tool columns come from `isoquart bandgap-spread --corner
+tt` (make docs, table below), which turns off the mismatch of every kit
+device outside one group by calling it through a subcircuit that sets the
+kit's mismatch_factor to 0, and runs seeds 1 to 40. The first cell's column
+comes from the same quieting in an exploratory script on the netlist of
+commit 4e3f188, not kept. The tool's sigma of every group lies within 9 %
+of its samples, against the 20 % that bandgap-spread holds and the 10 % we
+aim at, and 40 samples estimate a sigma within about 11 % at one sigma
+themselves. The whole cell's samples spread 12 % wider than the tool's sum
+of squares, and 12 % wider than the sum of squares of the groups' samples,
+which is within that sampling error.
+
+The tool takes each group's terms from the fits: the pair's and the load's
+threshold and current-factor mismatch (the load's through gm_load /
+gm_pair), each mirror leg's current error, the units of each divider above
+and below its tap and of r1, the string's units, and VEB of the single PNP
+against the 24 (pnp_05v5_W3p40L3p40's mismatch term, read at the lowest of
+its fitted currents for the 24, whose each device carries I / 24). It moves
+one term by its sigma in each sign, solves the core again and takes the
+central difference of VR. A gm in series with the weak-inversion limit read
+the mirrors' gm / I 23 % under ngspice's (6.0 against 7.78 per volt at tt),
+so the tool takes the fitted law's gm, held at the weak-inversion limit.
+
+.. list-table:: VR's spread over 40 mismatch samples (seeds 1 to 40)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - schematic (isoquart bandgap-spread)
+     - tool
+     - extracted (signoff run)
+   * - tt
+     - 1.147 %
+     - 1.007 %
+     - 1.113 %
+   * - ss_hot_low
+     - 1.025 %
+     - 0.900 %
+     - 0.978 %
+
+.. include:: bandgap_spread_tt.rst
+
+.. include:: bandgap_spread_ss_hot_low.rst
+
+The spread meets the 1.5 % of bandgap_vr_mismatch at both corners, on the
+schematic and on the extracted cell in the sign-off run, with 26 % of margin
+at tt on the extracted cell, and misses our aim of 0.7 %. The
+pair, the load and the mirrors each hold about a quarter of the variance
+and the core resistors a sixth, so the aim needs all four about 1.6 times
+smaller, 2.7 times their area. The pair's and the load's area slow the
+loop again, and the tail's headroom at sf, -40 C and 1.62 V (+38 mV) leaves
+no room for a higher tap share.
+
 References
 ----------
 
@@ -155,10 +299,24 @@ so the loop's target is ::
 which gives 0.198 per volt at tt against the 0.20 per volt that the sizing
 chose (the sizing note). vxr serves both the x and the y reference, because
 the sizing sets both full scales to 200 mV. The string is also the load of
-the third mirror, so the references cost no current of their own. The
-cell's supply current is 13.6 to 22.7 uA over the grid, which
-leaves the rest of the bias's 60 uA to the error amplifier, the clamp and
-the chop clock.
+the third mirror, so the references cost no current of their own.
+
+.. list-table:: Area and supply current of the bandgap
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - figure
+     - first cell (commit 4e3f188)
+     - this cell
+   * - area (signoff's bandgap.area_um2)
+     - 9,148 um2
+     - 28,668 um2
+   * - supply current over the 29 points of bandgap-check (schematic)
+     - 13.6 to 22.7 uA
+     - 14.3 to 21.9 uA
+
+The supply current leaves the rest of the bias's 60 uA to the error
+amplifier, the clamp and the chop clock.
 
 Start-up
 --------
@@ -178,17 +336,15 @@ turns the second stage on.
   The comparison is one of current against va, so it does not depend on
   VEB, which moves from 0.84 V at -40 C to 0.51 V at 125 C.
 - **Hold.** hold stays high while the start-up is active and for a delay
-  after it releases: a pfet_01v8 (W 0.42 um, L 12 um) on pbias charges an
-  nfet_01v8 capacitor (W 14 um, L 14 um), which the active start-up
-  discharges. The gain loop will hold vcm low while hold is high.
+  after it releases: a pfet_01v8 (W 0.42 um, L 20 um) on pbias charges an
+  nfet_01v8 capacitor (W 20 um, L 20 um), which the active start-up
+  discharges. The gain loop will hold vcm low while hold is high. The
+  delay is 3.4 times the first cell's, because the compensated loop
+  overshoots after the start-up releases and settles in up to 12.5 us.
 - **Offset.** The amplifier's offset enters the PTAT term divided by the
-  tap ratio. At ff_cold_high, +10.04 mV (the tool's 3 sigma there, in the
-  sign that lowers the current) moves VR from 0.7446 to 0.6186 V
-  (Bandgap bench tables). By hand, tr then still clears tc by about
-  100 mV. In exploratory runs that are not kept, an earlier start-up that
-  compared tr with ta (0.6 of va) kept only about 50 mV there and
-  re-triggered in a relaxation with the loop from about 9 mV of offset
-  on, at ff_cold_high and 1.98 V.
+  tap share. At ff_cold_high, +2.59 mV (the tool's 3 sigma there, in the
+  sign that lowers the current) moves VR from 0.7444 to 0.7259 V (Bandgap
+  bench tables).
 
 Bandgap figures
 ---------------
@@ -201,40 +357,41 @@ Bandgap figures
      - schematic (isoquart bandgap-check)
      - extracted (signoff run)
    * - VR from its tt value, every corner and 1.62 and 1.98 V, -40 and 125 C
-     - -0.69 to +1.46 % at 29 points (0.7422 to 0.7582 V)
-     - 0.7422 to 0.7583 V at the row's 36 points, inside its 0.7245 to 0.7693 V
+     - -0.61 to 0 % at 29 points (0.7425 to 0.7471 V)
+     - 0.7425 to 0.7458 V at the row's 36 points, inside its 0.7245 to 0.7693 V
    * - settling of VR within 1 %, vdd ramps of 1 us and 100 us
-     - 1.34 to 3.31 us after the 1 us ramp, 0 after the 100 us ramp (settled before vdd arrives)
-     - at most 3.66 us (ss_cold_low), 18 values
+     - 4.86 to 12.54 us after the 1 us ramp, 1.43 to 5.85 us after the 100 us ramp
+     - at most 13.64 us (ss_cold_low), 18 values from 1.53 us
    * - VR when hold falls, share of its final value
-     - 100.0 % at all 29 points, to the table's 0.1 %
+     - 96.5 to 108.2 % at 29 points
      - not measured
    * - start-up at the cold corners with the amplifier's 3 sigma offset in
        both signs
-     - settled in 1.64 to 4.97 us, VR 0.618 to 0.620 V with +10.04 mV and 0.862 to 0.864 V with -10.04 mV
+     - settled in 6.96 to 12.59 us, VR 0.7252 to 0.7268 V with +2.59 mV and 0.7619 to 0.7635 V with -2.59 mV
      - not run
-   * - from both branches at 0.5 V with the PNPs off, offset 10.04 mV in
+   * - from both branches at 0.5 V with the PNPs off, offset 2.59 mV in
        the unhelpful sign
-     - with the start-up, VR of the ramped start with the same offset, last 1 % away at 1.59 to 2.39 us; without it, 0 V at all four corners
+     - with the start-up, VR of the ramped start with the same offset, last 1 % away at 5.21 to 7.37 us; without it, 0 V at all four corners
      - not run
    * - VR over 40 mismatch samples at tt
-     - mean 0.7425 V, sigma 55.6 mV (7.48 %), 0.6374 to 0.8579 V
-     - not run
+     - mean 0.7457 V, sigma 8.6 mV (1.15 %), 0.7277 to 0.7644 V
+     - 1.113 % sigma over mean (the bandgap_vr_mismatch row), and 0.978 % at ss_hot_low
 
 The schematic column is the Bandgap bench tables below, written by
-`isoquart bandgap-check` (make docs). The extracted column is the sign-off run's
-bandgap_vr and bandgap_settle rows on the layout. The runs without the
-start-up show case 4 of the second reading: from both branches at 0.5 V,
-the amplifier's offset takes the cell to zero current at every cold corner.
-With the start-up, the cell leaves that state within 2.4 us.
+`isoquart bandgap-check` (make docs). The extracted column is the sign-off
+run's bandgap_vr, bandgap_settle and bandgap_vr_mismatch rows on the
+layout. The runs without the start-up show case 4 of the second reading:
+from both branches at 0.5 V, the amplifier's offset takes the cell to zero
+current at every cold corner. With the start-up, the cell leaves that state
+within 7.4 us.
 
-The tool gives VR within 0.43 % of ngspice at tt, ss_cold_low and
+The tool gives VR within 1 % of ngspice at tt, ss_cold_low and
 ss_hot_low_rc_high (tests/test_bandgap.py), and the headroom of the
 amplifier, its drain side, the start-up and the mirror at every grid point
-(`isoquart predict --bandgap --grid`). The least is the amplifier's drain
-side, +31 mV at fs, 1.62 V and 125 C. Its tap, pair |Vgs| and common
-source agree with ngspice operating points at tt, 1.62 V, -40 and 125 C
-within 22 mV.
+(`isoquart predict --bandgap --grid`). The least is the amplifier's tail,
++38 mV at sf, 1.62 V and -40 C. The tap, pair |Vgs| and common source agree
+with ngspice operating points at tt, 1.62 V, -40 and 125 C within the 30 mV
+that tests/test_bandgap.py holds.
 
 The picture below shows VR against temperature at three corners, each at
 its own supply. The markers are VR at the end of the first transient of
@@ -254,40 +411,31 @@ lines are the tool's VR of the cell at design/bandgap.toml.
 Misses of the bandgap
 ---------------------
 
-- **VR over mismatch.** VR spreads 7.5 % sigma over 40 samples at tt,
-  and K follows 1 / VR. The amplifier's offset is amplified by the taps
-  (1 / 0.6) and by r0 / r1, and the r0 dividers' own mismatch adds to it.
-  The k_mismatch row allows 5 % of K in all, so the bandgap amplifier must
-  be chopped with the replica, or its dividers and pair enlarged; the
-  choice belongs to the chopping step.
-- **The tool's offset reads high.** The tool's 3 sigma of the amplifier is
-  9.30 mV at tt, while an exploratory run of 40 samples on an earlier
-  version of the cell (not kept) gave 2.33 mV sigma (7.0 mV at 3 sigma). The start-up runs use the
-  tool's larger figure.
+- **VR's spread against our aim.** 1.15 % at tt and 1.03 % at ss_hot_low
+  on the schematic meet the 1.5 % limit and miss the 0.7 % aim (Spread
+  over mismatch, above).
+- **Hold against VR.** hold falls with VR at 96.5 to 108.2 % of its final
+  value, where the first cell's fell at 100.0 %, because the compensated
+  loop still rings when hold falls at the cold corners of 1.62 V. A longer
+  delay costs the gain loop's start-up time, since hold already falls 9 to
+  18 us after the ramp in exploratory runs that are not kept.
+- **Start-up time.** VR settles up to 12.5 us after a 1 us ramp on the
+  schematic and 13.6 us on the extracted cell, where the first cell settled
+  in 3.3 and 3.7 us. The startup row asks vcm within 1 % 20 us after the
+  ramp, so the gain loop has about 6 us left.
 - **The start-up's tail.** Its length of 20 um lies outside the fitted
-  lengths and the device works in triode, so the tool's cst reads 167 to
-  332 mV low at tt and 1.62 V (expected failures in tests/test_bandgap.py) and its start-up
+  lengths and the device works in triode, so the tool's cst reads low at tt
+  and 1.62 V (expected failures in tests/test_bandgap.py) and its start-up
   headroom is optimistic by as much.
-- **res_xhigh_po's body tempco.** ngspice drops the body tempco of this
-  model (finding R3), so no run here sees it. In silicon the units would
-  fall by about 24 % at 125 C and rise by about 17 % at -40 C, and the
-  mirror current with them in the other sense. VR stays a ratio of one
-  resistor type, but VEB follows the current by kT/q ln(I), which by hand
-  moves va by about +9 mV at 125 C and -3 mV at -40 C, and VR by about
-  +0.8 % and -0.3 % (va over 1.24 V). This hand estimate is not checked by
-  a run.
-- **Area.** The bandgap takes 9,148 um2 in the layout, more than the
-  5,000 um2 that the area stretch row allows for the whole multiplier.
-  The core resistor row sets its width.
-
-Bandgap bench tables
---------------------
-
-The tables below come from `isoquart bandgap-check --samples 40` on the
-schematic netlist. The offset is the tool's largest 3 sigma of the
-amplifier at the cold corners.
-
-.. include:: bandgap_check.rst
+- **The mismatch of the 24 PNPs.** Each of the 24 devices carries under
+  0.1 uA, below the 0.32 to 3.2 uA at which the PNP's mismatch is fitted,
+  so the tool reads it at 0.32 uA. The group is 0.04 % of VR, so this
+  reading does not move the total.
+- **Area.** The bandgap takes 28,668 um2 in the layout (signoff's
+  bandgap.area_um2), 3.1 times the first cell's 9,148 um2, and more than the
+  5,000 um2 that the area stretch row allows for the whole multiplier. The
+  res_high_po units, the 5 by 5 PNPs, the larger amplifier and the three
+  MIM units of the Miller capacitor (2,190 um2) take it.
 
 Replica
 -------

@@ -7,9 +7,9 @@ II.B). A slow gain loop around a replica of the core at 1/N of its
 current sets vcm, which holds the multiplication constant K within its
 spread over the corner, supply and temperature grid. The review of the
 first plan found nine faults (R1 to R9), the review of the revised plan
-found five more (S1 to S5), and the review of the third revision found six
-more (T1 to T6), as listed in *Design review of the multiplier
-architecture*. The plan now carries a fix for every one of them. This note
+found five more (S1 to S5), the review of the third revision found six
+more (T1 to T6), and the review of the fourth revision found five more (U1
+to U5), as listed in *Design review of the multiplier architecture*. The plan now carries a fix for every one of them. This note
 keeps each finding with the test or run that will cover it and with its
 state in the project.
 
@@ -71,9 +71,12 @@ or run named in the tables exists yet, and each entry names the part of the
 work that will add it. The tests of the sizing search and the sizing's
 margins held against ngspice at the three weakest grid points
 (tests/test_size.py and tests/test_margincheck.py) cover parts of R2, R7,
-R8, S2, T1, T2, T6 and case 3.
+R8, S2, T1, T2, T6 and case 3. The bandgap's spread over mismatch, held at
+tt and ss_hot_low on the schematic by `isoquart bandgap-spread` and on the
+extracted cell by the bandgap_vr_mismatch row of the sign-off run, covers
+the bandgap's part of U5. No test or run covers U1 to U3 yet.
 
-The failing cases of R1 to R9 and S1 to S5 are the review's figures. They
+The failing cases of R1 to R9, S1 to S5 and U1 to U5 are the review's figures. They
 were worked by hand from the kit's model files, and a few were also
 reproduced by exploratory ngspice runs of the first plan. Those runs are
 not kept in the repository, and none of these figures has been repeated
@@ -592,3 +595,76 @@ has run a comparison of its own, the last column says so.
        within 1 % at the three weakest grid points, and its bandwidth reads
        21 to 31 % under ngspice, a listed miss on the safe side (the sizing
        note).
+   * - U1
+     - The fourth revision's law of the offset over the full-scale output
+       took the input node's error as independent of the input gain G. An
+       input device's threshold error reaches its node as 2 G dVt1 and a
+       load error as D0 e1 with D0 = 2 G Vov1, so the input terms of the
+       fraction fall as 1 / G, not 1 / G^2, and the output load's term
+       Vov5^2 e5 was missing. With equal areas and G = 1 the input devices
+       carry 32 of 36 parts of the variance, so doubling G cuts the fraction
+       by 2.1, not 4.
+     - high
+     - The plan gives the whole expression (*Quarter-square multiplier and
+       the isoquart sizing tool*, section Dynamic range), and the study of
+       the core's dynamic range ranks its levers by it, held against 40
+       samples by device group.
+     - Not built yet: the study belongs to the core's redesign for dynamic
+       range, which follows the bandgap's spread. The offset_fraction row
+       stands in signoff/pending until the multiplier and its mismatch run
+       exist.
+   * - U2
+     - Supply current cannot buy input gain. At full scale node 1 drops
+       D0 (1 + a / (2 Vov1))^2, which must stay within
+       H = vdd - Vt5 - 0.15 V, so G is at most 1.25 H, at Vov1 = 0.1 V, at
+       any current. The current sets only R1. A replica at 1/8 in place of
+       1/2 saves 3/8 of the core, a quarter of core and replica together,
+       and at 0.75 per volt the old budget's own figures give 961 uA, over
+       900 uA.
+     - high
+     - The plan counts freed current as bandwidth room that buys matching
+       area, states the headroom bound on G and corrects the replica's
+       saving.
+     - Not built yet: the sizing's margins over the grid and the study's
+       table come with the core's redesign for dynamic range.
+   * - U3
+     - Larger output devices raise the output overdrive inside the loop.
+       Vov5 = vdd - Vt5 - D0 is set by the node level. Doubling W5 at a
+       fixed R5 doubles R5 K5, the loop lowers G by 1.41 and halves D0
+       (0.38 to 0.19 V at tt), and at a Vov5 of 0.5 V the fraction grows by
+       1.95.
+     - medium
+     - The search works on D0 and R5 K5, and the output devices' area is
+       traded only as matching area against the input pole.
+     - Not built yet: the study's table of levers comes with the core's
+       redesign for dynamic range.
+   * - U4
+     - PMOS output combiners cannot bias. pfet_01v8's threshold near 1 V
+       exceeds every usable input drop, and a probe locked in weak
+       inversion with 10 to 27 % linearity error at five points.
+       pfet_01v8_lvt's 0.670 V at ss and -40 C needs a node drop of 0.82 V,
+       and node 1 then needs 1.36 to 20.5 V of drop against 0.72 to 1.37 V
+       allowed at 1.62 V.
+     - medium
+     - Both are removed from the levers. A PMOS output stage would need PMOS
+       input combiners, a new architecture with its own review.
+     - None needed, the lever is removed. No run here repeats the probe's
+       figures.
+   * - U5
+     - A rail from VR would carry VR's spread into the headroom. At 7.5 %
+       sigma a rail from VR errs by 326 mV at 3 sigma, twice the 0.15 V
+       margin of the input node, and at 1.5 % still by 65 mV plus about
+       0.15 V of dropout at 1.62 V, which lowers the largest G by a fifth.
+       VR's spread was to be held at tt only.
+     - medium
+     - The bandgap's spread is fixed first, the rail's 3 sigma error and
+       dropout come off H, and bandgap_vr_mismatch runs at tt and at
+       ss_hot_low (locked).
+     - The bandgap was redesigned for its spread (the bias note, Spread over
+       mismatch): VR spreads 1.15 % sigma over mean at tt and 1.03 % at
+       ss_hot_low over 40 samples on the schematic (isoquart
+       bandgap-spread), and 1.11 % at tt and 0.98 % at ss_hot_low on the
+       extracted cell in the sign-off run's bandgap_vr_mismatch row, against
+       its 1.5 %. By the review's own
+       scaling, 1.15 % leaves a rail from VR about 50 mV off at 3 sigma. No
+       rail exists yet, so its dropout and its share of H are not built.
