@@ -150,7 +150,8 @@ docs: pictures $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netli
 	$(ISOQUART) k-check --sizes tests/cases/moderate_inversion.toml --netlist tests/cases/moderate_inversion_core.spice \
 	    --runs $(BUILD)/k-check-moderate --rst doc/k_check_moderate.rst
 
-test: $(ISOQUART) tables
+# the tests simulate the built netlists, so a fresh clone builds them first
+test: $(ISOQUART) tables netlists
 	$(PYTHON) -m pytest -q
 
 signoff: all

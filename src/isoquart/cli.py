@@ -233,6 +233,9 @@ def _size(args):
 def _k_check(args):
     from . import equations, kcheck
 
+    if args.write and not args.peak:
+        print("isoquart: --write goes with --peak", file=sys.stderr)
+        return 2
     netlist = Path(args.netlist)
     if not netlist.is_file():
         print(f"isoquart: no core netlist at {netlist}; `make netlists` writes it", file=sys.stderr)
@@ -274,9 +277,6 @@ def _k_check(args):
             print(f"wrote {args.write}")
         print(f"k-check: {len(rows)} peaks, largest overstatement {100 * kcheck.worst_overstatement(rows):.2f} %")
         return 0
-    if args.write:
-        print("isoquart: --write goes with --peak", file=sys.stderr)
-        return 2
     points = equations.corners(args.limits)
     if args.temp:
         # two corners of one process and supply meet at a temperature, so each point runs once

@@ -45,7 +45,7 @@ Run the main job (installs the tool, builds every netlist, layout and drain-curr
 
 Today it ends in SIGNOFF OPEN, with fail and error lines above it. This is expected while the block is being built. Every figure of the specification that is not met yet is listed with its reason in signoff/pending, which CI prints at its end, and SIGNOFF OPEN says that everything that failed is on that list. Only SIGNOFF PASS signs the block off.
 
-Run the tests (installs the tool with numpy, pytest and matplotlib, builds the drain-current tables, then runs them). From a fresh clone they took 5.4 minutes on 8 cores:
+Run the tests (installs the tool with numpy, pytest and matplotlib, builds the drain-current tables and the netlists, then runs them). From a fresh clone they took 5.4 minutes on 8 cores:
 
     make test
 
