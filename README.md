@@ -39,13 +39,13 @@ No package that the architecture names has been replaced by another so far. Each
 
 ## On a fresh machine
 
-Run the main job (installs the tool, builds every netlist, layout and drain-current table from source, then signs off). From a fresh clone it took 5.5 minutes on 8 cores:
+Run the main job (installs the tool, builds every netlist, layout and drain-current table from source, then signs off). From a fresh clone it took 3.5 minutes on 8 cores:
 
     make signoff
 
 Today it ends in SIGNOFF OPEN, with fail and error lines above it. This is expected while the block is being built. Every figure of the specification that is not met yet is listed with its reason in signoff/pending, which CI prints at its end, and SIGNOFF OPEN says that everything that failed is on that list. Only SIGNOFF PASS signs the block off.
 
-Run the tests (installs the tool with numpy, pytest and matplotlib, builds the drain-current tables and the netlists, then runs them). From a fresh clone they took 5.4 minutes on 8 cores:
+Run the tests (installs the tool with numpy, pytest and matplotlib, builds the drain-current tables and the netlists, then runs them). From a fresh clone they took 8.9 minutes on 8 cores:
 
     make test
 
