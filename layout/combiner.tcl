@@ -238,3 +238,18 @@ proc combiner::draw {cell sizes} {
         cellname delete ${cell}_$part
     }
 }
+
+# Any error ends magic with exit 1, because magic would otherwise go on and exit 0 without a GDS.
+proc combiner::generate {cell} {
+    if {[catch {
+        if {![file exists sizes.tcl]} {
+            error "no sizes.tcl in [pwd]; `make build/layout/sizes.tcl` or `make layout` writes it into build/layout"
+        }
+        source sizes.tcl
+        combiner::draw $cell [dict get $sizes $cell]
+        gds write $cell
+    } message]} {
+        puts stderr "$cell: $message"
+        exit 1
+    }
+}

@@ -1,14 +1,7 @@
-# any error ends magic with exit 1, because magic would otherwise go on and exit 0 without a GDS
-if {[catch {
-    source [file join [file dirname [info script]] combiner.tcl]
-    if {![file exists sizes.tcl]} {
-        error "no sizes.tcl in [pwd]; `make build/layout/sizes.tcl` or `make layout` writes it into build/layout"
-    }
-    source sizes.tcl
-    combiner::draw input_combiner [dict get $sizes input_combiner]
-    gds write input_combiner
-} message]} {
+# a combiner that fails to source its generator ends magic with exit 1 too
+if {[catch {source [file join [file dirname [info script]] combiner.tcl]} message]} {
     puts stderr "input_combiner: $message"
     exit 1
 }
+combiner::generate input_combiner
 quit -noprompt

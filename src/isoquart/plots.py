@@ -252,6 +252,18 @@ def _finite(curve, what):
         raise PlotError(f"{what}: a point that is not two finite numbers")
 
 
+def _finish(figure, axes, labels, title, note, out):
+    """Axis labels, title, grid, legend and the note of the command that made the picture, then the file."""
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.text(0.01, 0.01, note, fontsize=7, color="#555555")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return _save(figure, out)
+
+
 def k_figure(curves, target, title, note, out):
     """K against vcm of kcheck's curves, ngspice's wide and pale and the tool's dashed over it, in one colour
     by corner, with the target."""
@@ -269,14 +281,7 @@ def k_figure(curves, target, title, note, out):
     axes.axhline(target, color="black", linewidth=0.8, linestyle=":")
     axes.annotate(f"K target {target:g} 1/V", (axes.get_xlim()[0], target), xytext=(4, 4),
                   textcoords="offset points", fontsize=8)
-    axes.set_xlabel("vcm (V)")
-    axes.set_ylabel("K (1/V)")
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, note, fontsize=7, color="#555555")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return _save(figure, out)
+    return _finish(figure, axes, ("vcm (V)", "K (1/V)"), title, note, out)
 
 
 # VR AGAINST TEMPERATURE
@@ -298,14 +303,7 @@ def vr_figure(curves, title, note, out):
         colour = f"C{index}"
         axes.plot(*zip(*curve.ngspice), color=colour, marker="o", markersize=3, label=f"{curve.name}, ngspice")
         axes.plot(*zip(*curve.tool), color=colour, linestyle="--", label=f"{curve.name}, tool")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("VR (V)")
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, note, fontsize=7, color="#555555")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return _save(figure, out)
+    return _finish(figure, axes, ("temperature (C)", "VR (V)"), title, note, out)
 
 
 def run_vr(netlist, corners, temps, sizes, fits, root, jobs=1, kit="sky130A"):
