@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from isoquart import equations, fits, predict, sizes
+from isoquart import equations, fits, margins, predict, sizes
 from isoquart.equations import Core, DesignError, Load, Mos, Point
 from isoquart.fits import FitError
 from isoquart.sizes import SizesError
@@ -21,13 +21,14 @@ def _core(name="tt", **changes):
     return equations.build(sizes.load(SIZES), point, FITS, equations.targets(TARGETS))
 
 
-def _ideal(r1=7500.0, r5=4000.0, vdd=1.8, margin=0.15):
+def _ideal(r1=7500.0, r5=4000.0, vdd=1.8, margin=0.15, a_vt=3.6e-3, a_beta=1e-3):
     """A core of ideal square-law devices with no mobility degradation or channel-length modulation."""
-    first = Mos(4.0, 1.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, 3.6e-3, 1e-3)
-    second = Mos(1.0, 2.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, 3.6e-3, 1e-3)
+    first = Mos(4.0, 1.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, a_vt, a_beta)
+    second = Mos(1.0, 2.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, a_vt, a_beta)
     targets = equations.Targets(full_scale=0.2, node_margin=margin, clamp_error=0.0, loop_ripple=0.0,
                                 bandwidth_budget=210, wiring_input=5e-15, wiring_output=5e-15, supply_budget=900,
-                                bias_current=60, offset_budget=10, offset_sigma_scale=1.0, linearity_budget=1.4,
+                                bias_current=60, offset_budget=10, offset_fraction_budget=0.1, offset_sigma_scale=1.0,
+                                linearity_budget=1.4,
                                 inversion_min=1.0, cold=-40, margin=0.1, slope_factor=1.3, vcm_step=0.005)
     return Core(Point("ideal", "tt", "typ", vdd, 27), first, second, Load(1, r1, 0.0, 0.0, 0.0, 0.0, 1),
                 Load(1, r5, 0.0, 0.0, 0.0, 0.0, 1), 100e-15, targets, k_target=0.75)
@@ -48,6 +49,35 @@ def test_numeric_k_equals_paper_for_square_law():
 def test_output_polarity():
     core = _ideal()
     assert core.output(0.75, 0.2, 0.2) > 0 > core.output(0.75, 0.2, -0.2)
+
+
+# OFFSET OVER FULL SCALE
+def test_offset_fraction_by_hand():
+    # threshold mismatch alone, against the law of the architecture's Dynamic range section:
+    # Vov5 (dVt5 + 2 G dVt1) / (4 G^2 a^2) for each device, in quadrature over 8 input and 4 output devices
+    core, vcm, a = _ideal(a_beta=0.0), 0.75, 0.2
+    node = core.nodes(vcm, 0.0, 0.0)[0]
+    vov1, vov5 = vcm - 0.5, node - 0.5
+    gain = 7500 * 4e-4 * vov1
+    sigma1, sigma5 = 3.6e-3 / math.sqrt(4.0), 3.6e-3 / math.sqrt(2.0)
+    law = math.sqrt(8 * (vov5 * 2 * gain * sigma1) ** 2 + 4 * (vov5 * sigma5) ** 2) / (4 * gain ** 2 * a ** 2)
+    assert core.offset_fraction(vcm) == pytest.approx(3 * law, rel=1e-3)
+    groups = core.offset_groups(vcm)
+    assert groups["input_loads"] == groups["output_loads"] == 0
+    assert groups["output_devices"] / groups["input_devices"] == pytest.approx(sigma5 ** 2 / (2 * (2 * gain * sigma1) ** 2),
+                                                                             rel=1e-3)
+
+
+@pytest.mark.parametrize("past, missed", [(1.01, True), (0.99, False)])
+def test_offset_fraction_just_past_the_limit(past, missed):
+    # the fraction is linear in the threshold mismatch, and the lock does not depend on it
+    first = _ideal(a_beta=0.0)
+    core = _ideal(a_beta=0.0, a_vt=3.6e-3 * past * predict.SPEC_FRACTION / first.offset_fraction(first.lock()[0]))
+    vcm = core.lock()[0]
+    assert core.offset_fraction(vcm) == pytest.approx(past * predict.SPEC_FRACTION, rel=1e-9)
+    assert ("offset_fraction" in predict.figures(core)[1]) == missed
+    found = margins.of(core, 2)[0]["offset_fraction"]
+    assert (found < 0) == missed and found == pytest.approx(1 - past, rel=1e-6)
 
 
 # NODE LIMITS JUST PAST EACH ONE

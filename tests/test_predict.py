@@ -4,7 +4,8 @@ import tomllib
 
 import pytest
 
-from isoquart import equations, kcheck, sizes, spice
+from isoquart import equations, kcheck, predict, sizes, spice
+from isoquart.equations import DesignError
 from isoquart.cli import main, parser
 from isoquart.kit import KitError
 from isoquart.spice import SweepError
@@ -264,8 +265,34 @@ def test_point_explains_its_figures():
     run = _run("predict", "--corner", "tt")
     assert run.returncode == 0, run.stderr
     notes = dict(line.split(": ", 1) for line in run.stdout.split("\n\n")[1].splitlines())
-    assert notes.keys() == {"k_paper", "k_odd", "inversion"}
+    groups = {f"offset_{name}_mv" for name in predict.GROUPS}
+    assert notes.keys() == {"k_paper", "k_odd", "inversion", "full_scale_mv", "offset_fraction", *groups}
     assert "in 1/V" in notes["k_paper"] and "in 1/V" in notes["k_odd"] and "without unit" in notes["inversion"]
+    assert "without unit" in notes["offset_fraction"] and all("in mV" in notes[name] for name in groups)
+
+
+def test_point_names_the_largest_offset_group():
+    run = _run("predict", "--corner", "ff_cold_high")
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ", 1) for line in run.stdout.split("\n\n")[0].splitlines() if " = " in line)
+    shares = {name: float(figures[f"offset_{name}_mv"].split()[0]) for name in predict.GROUPS}
+    assert figures["offset_largest_group"] == max(shares, key=shares.get)
+    total = sum(value ** 2 for value in shares.values()) ** 0.5
+    assert float(figures["offset_3sigma_mv"].split()[0]) == pytest.approx(total, rel=2e-3)
+
+
+@pytest.mark.parametrize("groups, name", [
+    ({"input_devices": 1.0, "output_devices": 2.0}, "output_devices"),
+    ({"input_devices": 2.0, "output_devices": 1.0}, "input_devices"),
+    ({"input_loads": 1.0, "output_loads": 1.0}, "input_loads"),
+])
+def test_largest_group_in_both_orders(groups, name):
+    assert equations.largest(groups) == name
+
+
+def test_largest_group_of_nothing_fails():
+    with pytest.raises(DesignError):
+        equations.largest({})
 
 
 def test_k_check_runs_each_moved_point_once(monkeypatch, capsys, netlists):

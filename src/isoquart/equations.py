@@ -119,6 +119,7 @@ class Targets:
     bias_current: float        # uA, bias and chop clock
     offset_budget: float       # mV, 3 sigma
     offset_sigma_scale: float  # the tool's offset sigma against mismatch samples
+    offset_fraction_budget: float  # 3 sigma offset over the full-scale output K a^2
     linearity_budget: float    # %, end-point linearity at every grid point
     inversion_min: float       # of the input devices at the cold corners
     cold: float                # C, the cold corners' temperature
@@ -144,6 +145,13 @@ def targets(path):
             raise DesignError(f"{path}: {name} must be a positive number, found {value!r}")
         values[name] = float(value)
     return Targets(**values)
+
+
+def largest(groups):
+    """The name of the largest value of GROUPS; the first name keeps a tie."""
+    if not groups:
+        raise DesignError("no group to name the largest of")
+    return max(groups, key=lambda name: (groups[name], -list(groups).index(name)))
 
 
 # DEVICES
@@ -570,8 +578,12 @@ class Core:
         return 0.5 * (low + high)
 
     # MISMATCH
-    def offset_sigma(self, vcm):
-        """Sigma of the output at zero input from device and resistor mismatch, small-signal."""
+    def offset_groups(self, vcm):
+        """Variance of the output at zero input from each device group's mismatch, small-signal, in V^2.
+
+        An input device's threshold error reaches its node through its gm and the load, a load's relative
+        error through the node's drop, and both pass the output device's gm times the output load.
+        """
         n = self.nodes(vcm, 0.0, 0.0)
         node, out = n[0], n[4]
         first, second = self.input_device, self.output_device
@@ -579,13 +591,28 @@ class Core:
         i1, i5 = first.current(vcm, node), second.current(node, out)
         r1, r5 = self.input_load.resistance, self.output_load.resistance
         to_output = r5 * gm5
-        variance = 8 * (to_output * r1 * gm1 * self.input_law.sigma_vt) ** 2
-        variance += 8 * (to_output * r1 * i1 * self.input_law.sigma_beta) ** 2
-        variance += 4 * (to_output * (self.vdd - node) * self.input_load.sigma) ** 2
-        variance += 4 * (r5 * gm5 * self.output_law.sigma_vt) ** 2
-        variance += 4 * (r5 * i5 * self.output_law.sigma_beta) ** 2
-        variance += 2 * ((self.vdd - out) * self.output_load.sigma) ** 2
-        return math.sqrt(variance)
+        return {"input_devices": 8 * (to_output * r1 * gm1 * self.input_law.sigma_vt) ** 2
+                + 8 * (to_output * r1 * i1 * self.input_law.sigma_beta) ** 2,
+                "input_loads": 4 * (to_output * (self.vdd - node) * self.input_load.sigma) ** 2,
+                "output_devices": 4 * (r5 * gm5 * self.output_law.sigma_vt) ** 2
+                + 4 * (r5 * i5 * self.output_law.sigma_beta) ** 2,
+                "output_loads": 2 * ((self.vdd - out) * self.output_load.sigma) ** 2}
+
+    def offset_sigma(self, vcm):
+        """Sigma of the output at zero input from device and resistor mismatch, small-signal."""
+        return math.sqrt(sum(self.offset_groups(vcm).values()))
+
+    def full_scale_output(self, vcm):
+        """K a^2 at VCM, the differential output with both ports at full scale."""
+        return self.k(vcm) * self.targets.full_scale ** 2
+
+    def largest_offset_group(self, vcm):
+        """The device group of the largest offset variance."""
+        return largest(self.offset_groups(vcm))
+
+    def offset_fraction(self, vcm):
+        """The 3 sigma output offset over the full-scale output, each group's share summed in quadrature."""
+        return 3 * self.offset_sigma(vcm) / self.full_scale_output(vcm)
 
     def inversion(self, vcm):
         """Inversion coefficient of the input devices at zero input."""

@@ -5,7 +5,7 @@ import math
 from .equations import BOLTZMANN_OVER_Q, DesignError
 
 NAMES = ("lock", "input_node", "input_saturation", "output_saturation", "bandwidth", "supply", "offset",
-         "linearity", "inversion")
+         "offset_fraction", "linearity", "inversion")
 TEXT = {"lock": "K's peak over the target, derated",
         "input_node": "lowest input node over the output threshold and the node budget",
         "input_saturation": "lowest input node over the input devices' saturation voltage",
@@ -13,6 +13,7 @@ TEXT = {"lock": "K's peak over the target, derated",
         "bandwidth": "bandwidth over the budget",
         "supply": "supply current of core, replica and bias under the budget",
         "offset": "offset at 3 sigma, scaled, under the budget",
+        "offset_fraction": "offset at 3 sigma, scaled, over the full-scale output K a^2, under the budget",
         "linearity": "end-point linearity under the budget",
         "inversion": "inversion coefficient of the input devices at the cold corners over the least"}
 WEAK_SATURATION = 4  # thermal voltages, the saturation voltage of a device in weak inversion
@@ -56,6 +57,8 @@ def of(core, replica_n):
     found["supply"] = 1 - supply / targets.supply_budget
     offset = 3 * core.offset_sigma(vcm) * 1e3 * targets.offset_sigma_scale
     found["offset"] = 1 - offset / targets.offset_budget
+    fraction = core.offset_fraction(vcm) * targets.offset_sigma_scale
+    found["offset_fraction"] = 1 - fraction / targets.offset_fraction_budget
     found["linearity"] = 1 - core.linearity(vcm) / targets.linearity_budget
     found["inversion"] = (core.inversion(vcm) / targets.inversion_min - 1
                           if temp <= targets.cold + 1e-9 else None)

@@ -1,11 +1,13 @@
 """isoquart predict: the design equations at one point of the grid, or over all of it."""
 
 from . import margins
-from .equations import DesignError
+from .equations import DesignError, largest
 
 SPEC_BANDWIDTH = 200    # MHz
 SPEC_OFFSET = 15        # mV, 3 sigma
 SPEC_CURRENT = 1000     # uA, whole block
+SPEC_FRACTION = 0.1     # 3 sigma offset over the full-scale output
+GROUPS = ("input_devices", "input_loads", "output_devices", "output_loads")
 
 
 def figures(core):
@@ -28,13 +30,17 @@ def figures(core):
                  output_saturation_margin=output_margin, swing_low=swing_low, swing_high=swing_high,
                  pole_input_mhz=p1 / 1e6, pole_output_mhz=p2 / 1e6, bw_mhz=core.bandwidth() / 1e6,
                  idd_ua=core.supply_current(vcm) * 1e6, offset_3sigma_mv=3 * core.offset_sigma(vcm) * 1e3,
-                 inversion=core.inversion(vcm))
+                 full_scale_mv=core.full_scale_output(vcm) * 1e3, offset_fraction=core.offset_fraction(vcm))
+    groups = core.offset_groups(vcm)
+    found.update({f"offset_{name}_mv": 3 * groups[name] ** 0.5 * 1e3 for name in GROUPS})
+    found["inversion"] = core.inversion(vcm)
     checks = [("k_margin_pct", found["k_margin_pct"] < 0),
               ("input_threshold_margin", threshold_margin < 0), ("input_saturation_margin", saturation_margin < 0),
               ("output_saturation_margin", output_margin < 0),
               ("swing_high", vcm + core.targets.full_scale / 2 > swing_high),
               ("bw_mhz", found["bw_mhz"] < core.targets.bandwidth_budget),
               ("offset_3sigma_mv", found["offset_3sigma_mv"] > SPEC_OFFSET),
+              ("offset_fraction", found["offset_fraction"] > SPEC_FRACTION),
               ("idd_ua", found["idd_ua"] > SPEC_CURRENT)]
     misses += [name for name, missed in checks if missed]
     return found, misses
@@ -44,30 +50,42 @@ UNITS = {"vcm": "V", "vcm_peak": "V", "k_peak": "1/V", "k_margin_pct": "%", "k_p
          "k_odd": "1/V", "lowest_input_node": "V", "input_threshold_margin": "V", "input_saturation_margin": "V",
          "lowest_output_node": "V", "output_saturation_margin": "V", "swing_low": "V", "swing_high": "V",
          "pole_input_mhz": "MHz", "pole_output_mhz": "MHz", "bw_mhz": "MHz", "idd_ua": "uA",
-         "offset_3sigma_mv": "mV", "inversion": ""}
+         "offset_3sigma_mv": "mV", "full_scale_mv": "mV", "offset_fraction": "",
+         **{f"offset_{name}_mv": "mV" for name in GROUPS}, "inversion": ""}
 
 # figures whose name alone does not say what they are
 NOTES = {"k_paper": "K in 1/V in the paper's form 8 R5 K5 (R1 K1 Vov1)^2, from the fitted square law at vcm",
          "k_odd": "K in 1/V from the odd part of one input device's load drop, 2 R5 K5 (g(a/2) - g(-a/2))^2 / a^2 "
                   "at full scale a, from the fitted law at vcm",
+         "full_scale_mv": "full-scale output K a^2 in mV, both ports at full scale a, at vcm",
+         "offset_fraction": "3 sigma offset over the full-scale output, a ratio without unit, from the tool's sigma "
+                            "without the offset scale",
+         **{f"offset_{name}_mv": f"3 sigma output offset in mV from the mismatch of the {name.replace('_', ' ')} "
+                                 f"alone" for name in GROUPS},
          "inversion": "inversion coefficient of the input devices at zero input and vcm, a ratio without unit: "
                       "their drain current over 2 n (2 kprime) (W/L) (kT/q)^2, near 1 in moderate inversion"}
 
 # every figure that can miss a limit has a column
 GRID_COLUMNS = ("vcm", "k_peak", "k_margin_pct", "k_paper", "lowest_input_node", "input_threshold_margin",
                 "input_saturation_margin", "output_saturation_margin", "swing_high", "bw_mhz", "idd_ua",
-                "offset_3sigma_mv", "inversion")
+                "offset_3sigma_mv", "offset_fraction", "inversion")
 HEADERS = {"vcm": "vcm (V)", "k_peak": "K peak (1/V)", "k_margin_pct": "lock margin (%)",
            "k_paper": "K paper form (1/V)", "lowest_input_node": "lowest input node (V)",
            "input_threshold_margin": "threshold margin (V)", "input_saturation_margin": "saturation margin (V)",
            "output_saturation_margin": "output margin (V)", "swing_high": "swing top (V)",
            "bw_mhz": "bandwidth (MHz)", "idd_ua": "core idd (uA)", "offset_3sigma_mv": "offset 3 sigma (mV)",
+           "offset_fraction": "offset fraction",
            "inversion": "inversion"}
 
 
 def legend(names):
     """One line for each of NAMES that NOTES explains."""
     return "\n".join(f"{name}: {NOTES[name]}" for name in names if name in NOTES)
+
+
+def largest_group(found):
+    """The device group whose mismatch alone gives the largest offset among the figures FOUND."""
+    return largest({name: found[f"offset_{name}_mv"] for name in GROUPS})
 
 
 def text(point, found, misses, k_target):
@@ -79,6 +97,8 @@ def text(point, found, misses, k_target):
     for name, value in found.items():
         mark = "  MISS" if name in misses else ""
         lines.append(f"{name} = {value:.4g} {UNITS[name]}{mark}".rstrip())
+    if all(f"offset_{name}_mv" in found for name in GROUPS):
+        lines.append(f"offset_largest_group = {largest_group(found)}")
     notes = legend(found)
     return "\n".join(lines) + (f"\n\n{notes}" if notes else "")
 
