@@ -150,6 +150,17 @@ docs: pictures $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netli
 	$(ISOQUART) k-check --sizes tests/cases/moderate_inversion.toml --netlist tests/cases/moderate_inversion_core.spice \
 	    --runs $(BUILD)/k-check-moderate --rst doc/k_check_moderate.rst
 
+# LEVERS OF THE DYNAMIC-RANGE STUDY
+# each sizes file of design/levers gets its own copy of the schematics and a core netlist
+$(BUILD)/levers/%/multiplier_core.spice: design/levers/%.toml xschem/multiplier_core.sch $(ISOQUART) | pdk
+	@mkdir -p $(HOME)/.xschem
+	rm -rf $(BUILD)/levers/$*/xschem && mkdir -p $(BUILD)/levers/$* && cp -r xschem $(BUILD)/levers/$*/xschem
+	$(ISOQUART) schematic --sizes $< --folder $(BUILD)/levers/$*/xschem
+	xschem -n -s -q -x --rcfile $(BUILD)/levers/$*/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(BUILD)/levers/$* -N multiplier_core.spice $(BUILD)/levers/$*/xschem/multiplier_core.sch \
+	    > $(BUILD)/levers/$*/xschem.log 2>&1
+	@grep -q '^\.subckt multiplier_core ' $@ || { echo "no .subckt multiplier_core in $@"; exit 1; }
+
 # the tests simulate the built netlists, so a fresh clone builds them first
 test: $(ISOQUART) tables netlists
 	$(PYTHON) -m pytest -q

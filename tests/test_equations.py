@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import shutil
 
@@ -49,6 +50,23 @@ def test_numeric_k_equals_paper_for_square_law():
 def test_output_polarity():
     core = _ideal()
     assert core.output(0.75, 0.2, 0.2) > 0 > core.output(0.75, 0.2, -0.2)
+
+
+# RAIL OF THE INPUT LOADS
+def test_rail_feeds_the_input_loads_only():
+    # a rail at 1.5 V gives the input nodes of a core whose vdd is 1.5 V, and leaves the outputs on vdd
+    rail = equations.Rail(1.5, 0.15, 0.05)
+    railed, low = _ideal(), _ideal(vdd=1.5)
+    railed = dataclasses.replace(railed, rail=rail, _cache={}, _solved={}, _curve=[])
+    assert railed.nodes(0.75, 0.1, 0.1)[:4] == pytest.approx(low.nodes(0.75, 0.1, 0.1)[:4], abs=1e-9)
+    plain = _ideal()
+    assert railed.node(railed.output_device, railed.output_load, 1.0, 1.0) == pytest.approx(
+        plain.node(plain.output_device, plain.output_load, 1.0, 1.0), abs=1e-12)
+    # out of regulation, the rail sits its dropout under vdd, and its error comes off the headroom
+    starved = dataclasses.replace(_ideal(vdd=1.6), rail=rail, _cache={}, _solved={}, _curve=[])
+    assert starved.input_top == pytest.approx(1.45)
+    lowest, threshold, _ = starved.input_node_limits(0.75)
+    assert threshold == pytest.approx(lowest - 0.5 - starved.targets.node_budget - 0.05)
 
 
 # OFFSET OVER FULL SCALE
@@ -232,8 +250,10 @@ def test_fitted_terms_between_temperatures():
     for name in ("vt", "kprime", "cgate_per_w"):
         assert middle[name] == pytest.approx(0.5 * (cold[name] + warm[name]), rel=1e-9)
     assert equations.fitted_terms(table, "ff", 27, 1.0, 2.0)["vt"] == pytest.approx(warm["vt"], rel=1e-12)
-    with pytest.raises(FitError, match="length 8"):
+    with pytest.raises(FitError, match="length 8 um is outside the fitted 0.5 to 4$"):
         equations.fitted_terms(table, "ff", 27, 8.0, 2.0)
+    with pytest.raises(FitError, match="finger width 0.3 um is outside the fitted 0.5 to 4$"):
+        equations.fitted_terms(table, "ff", 27, 2.0, 0.3)
 
 
 def test_resistor_between_temperatures_follows_the_kit_law():

@@ -46,7 +46,7 @@ def test_bandwidth_refuses_garbled_curves():
 def test_measured_refuses_a_missing_line(tmp_path):
     (tmp_path / "ngspice.log").write_text("idd1 = 1e-4\n")
     with pytest.raises(SweepError, match="no "):
-        margincheck.measured(tmp_path)
+        margincheck.measured(tmp_path, 0.2)
 
 
 def test_measured_refuses_a_truncated_sweep(tmp_path):
@@ -55,7 +55,7 @@ def test_measured_refuses_a_truncated_sweep(tmp_path):
     (tmp_path / "gain.txt").write_text("".join(f"{f:g} {g:g}\n" for f, g in _pole(300e6)))
     (tmp_path / "linearity.txt").write_text("-0.2 -1 -1 -1 -1\n0 0 0 0 0\n")
     with pytest.raises(SweepError, match="rows, expected"):
-        margincheck.measured(tmp_path)
+        margincheck.measured(tmp_path, 0.2)
 
 
 def test_weakest_points_are_distinct():

@@ -336,3 +336,40 @@ def test_table_marks_the_miss():
     text = kcheck.table([kcheck.Row(point, 0.8, 0.75, 0.68), kcheck.Row(point, 0.8, 0.75, 0.70)])
     assert text.count("(miss)") == 1
     assert "+10.3 % (miss)" in text and "+7.1 %" in text
+
+
+# LISTED MISSES
+def _pending(tmp_path, rows):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n" + "".join(f"{key}  {reason}\n" for key, reason in rows))
+    return path
+
+
+def test_pending_row_lists_the_fraction(tmp_path):
+    path = _pending(tmp_path, [("multiplier:spec:offset_fraction", "3 sigma over full scale 0.2"),
+                               ("multiplier:spec:thd", "not built")])
+    assert predict.listed(path) == {"offset_fraction"}
+    assert predict.listed(_pending(tmp_path, [("multiplier:spec:thd", "not built")])) == set()
+
+
+@pytest.mark.parametrize("text", ["multiplier:spec:offset_fraction\n", "multiplier:spec:offset_fraction   \n"])
+def test_garbled_pending_row_fails(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(DesignError, match="key and a reason"):
+        predict.listed(path)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(DesignError, match="can't read the pending list"):
+        predict.listed(tmp_path / "none")
+
+
+def test_grid_check_fails_on_a_fraction_short_and_unlisted(tmp_path):
+    listed = _run("predict", "--grid", "--check", "--pending",
+                  str(_pending(tmp_path, [("multiplier:spec:offset_fraction", "short")])))
+    unlisted = _run("predict", "--grid", "--check", "--pending", str(_pending(tmp_path, [("x:y", "other")])))
+    shortfall = "offset_fraction margin" in listed.stderr
+    assert unlisted.returncode == (1 if shortfall else 0), unlisted.stderr
+    assert listed.returncode == 0, listed.stderr
+    assert ("listed miss: offset_fraction" in listed.stderr) == shortfall

@@ -23,8 +23,8 @@ def _margins(value, name=None):
 
 
 def _candidate(k=0.5):
-    first = Part("nfet_01v8", 1.0, 2.0, 2, "res_high_po_2p85", 15.19, 4)
-    second = Part("nfet_01v8", 2.0, 0.5, 2, "res_high_po_2p85", 16.28, 2)
+    first = Part("nfet_01v8", 1.0, 2.0, 4, "res_high_po_2p85", 15.19, 4)
+    second = Part("nfet_01v8", 2.0, 0.5, 4, "res_high_po_2p85", 16.28, 2)
     return Candidate(k, first, second)
 
 
@@ -34,9 +34,41 @@ def test_just_past_each_margin(name):
     holding, missing = _candidate(0.50), _candidate(0.60)
     inside = {"a": _margins(0.1001, name)}
     outside = {"a": _margins(0.0999, name)}
-    # the higher K loses when it misses the required margin by a hair
-    assert size.score(holding, inside, 0.1)[0] == 1 and size.score(missing, outside, 0.1)[0] == 0
+    # the higher K loses when it misses the required margin by a hair; a short offset fraction alone ranks
+    # above a short margin of any other kind
+    assert size.score(holding, inside, 0.1)[0] == 2
+    assert size.score(missing, outside, 0.1)[0] == (1 if name == size.OBJECTIVE else 0)
     assert size.score(holding, inside, 0.1) > size.score(missing, outside, 0.1)
+
+
+def test_no_other_margin_is_given_up_for_the_fraction():
+    fraction_short = {"a": _margins(-5.0, size.OBJECTIVE)}
+    other_short = {"a": {**_margins(0.5), "supply": 0.09}}
+    first, second = _candidate(0.50), _candidate(0.51)
+    assert size.score(first, fraction_short, 0.1) > size.score(second, other_short, 0.1)
+    search = size.Search.__new__(size.Search)
+    search.required = 0.1
+    found = {first: fraction_short, second: other_short}
+    assert search._best(found) == first and search._best(dict(reversed(list(found.items())))) == first
+
+
+@pytest.mark.parametrize("less, more", [(-5.0, -4.0), (-0.5, 0.05)])
+def test_the_larger_fraction_wins_in_both_orders(less, more):
+    search = size.Search.__new__(size.Search)
+    search.required = 0.1
+    low, high = _candidate(0.50), _candidate(0.49)
+    found = {low: {"a": _margins(less, size.OBJECTIVE)}, high: {"a": _margins(more, size.OBJECTIVE)}}
+    assert search._best(found) == high and search._best(dict(reversed(list(found.items())))) == high
+
+
+def test_result_keeps_a_short_fraction_and_names_it():
+    space = size.space(TARGETS)
+    candidate = _candidate()
+    evaluation = {"p1": _margins(0.3), "p2": {**_margins(0.3), size.OBJECTIVE: -2.0}}
+    found = size.result(space, candidate, evaluation, 0.1)
+    assert size.short(found, 0.1) == [(size.OBJECTIVE, -2.0, "p2")]
+    with pytest.raises(SearchError, match=r"\(supply\) at p2"):
+        size.result(space, candidate, {**evaluation, "p2": {**evaluation["p2"], "supply": 0.05}}, 0.1)
 
 
 def test_larger_k_wins_among_holding_candidates():
@@ -86,6 +118,17 @@ def test_bad_space(tmp_path, old, new, message):
         size.space(path)
 
 
+@pytest.mark.parametrize("rail, message", [
+    ("v = 1.45\ndropout = 0.15", "expected v, dropout and error"),
+    ("v = 1.45\ndropout = 0.15\nerror = -0.06", "error: expected a positive number"),
+])
+def test_bad_rail(tmp_path, rail, message):
+    path = tmp_path / "multiplier.toml"
+    path.write_text(TEXT.replace("[search.start]", f"[search.rail]\n{rail}\n\n[search.start]"))
+    with pytest.raises(SearchError, match=message):
+        size.space(path)
+
+
 def test_no_search_table(tmp_path):
     path = tmp_path / "multiplier.toml"
     path.write_text(TEXT.split("# SEARCH")[0])
@@ -117,13 +160,19 @@ def test_moves_stay_in_the_space():
     assert found and all(size.valid(c.first, space) and size.valid(c.second, space) for c in found)
     assert all(c.first.fingers % space.replica_n == 0 and c.second.fingers % space.replica_n == 0 for c in found)
     assert {c.k for c in found} == {0.49, 0.5, 0.51}
+    # matching area by the step at an equal W / L, and W / L by the step at an equal area
+    first = _candidate().first
+    area = {(c.first.l, c.first.finger_w) for c in found if c.second == _candidate().second}
+    assert (size._snap(first.l * 1.5 ** 0.5), size._snap(first.finger_w * 1.5 ** 0.5)) in area
+    assert (size._snap(first.l / 1.5 ** 0.5), size._snap(first.finger_w * 1.5 ** 0.5)) in area
 
 
 def test_design_has_the_exact_replica():
     space = size.space(TARGETS)
     found = size.design(_candidate(), space)
     assert found.replica == sizes.fraction(found.cells, space.replica_n)
-    assert found.replica.input_device.fingers == 1 and found.replica.output_load.segments == 4
+    assert found.replica.input_device.fingers == 4 // space.replica_n
+    assert found.replica.output_load.segments == 2 * space.replica_n
 
 
 # SEARCHES

@@ -149,6 +149,19 @@ def _grid_points(args, points):
     return points
 
 
+def _rail(args):
+    """The rail of --rail for the input loads, or None."""
+    from . import equations
+
+    if args.rail is None:
+        return None
+    for name in ("rail", "rail_dropout", "rail_error"):
+        value = getattr(args, name)
+        if not 0 <= value < 2 or (name == "rail" and not value > 0):
+            raise DesignError(f"--{name.replace('_', '-')} {value:g}: out of range")
+    return equations.Rail(args.rail, args.rail_dropout, args.rail_error)
+
+
 def _predict(args):
     from . import equations, predict
 
@@ -160,7 +173,8 @@ def _predict(args):
         if points is None:
             return 2
         design = _design(args)
-        cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate) for point in points]
+        cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate, _rail(args))
+                 for point in points]
         rows = [(core.point, *predict.figures(core)) for core in cores]
         missed = sum(1 for *_, misses in rows if misses)
         margin_rows = predict.margin_rows(cores, design.replica.n if design.replica else 1)
@@ -180,16 +194,22 @@ def _predict(args):
                                       f"The grid has {summary}. The margins of each point, in % of each limit, "
                                       f"are below (! marks one under {100 * design_targets.margin:g} %).\n\n"
                                       f"{predict.rst_margins(margin_rows, design_targets.margin)}")
-        if args.check and (missed or short):
+        if args.check:
+            known = predict.listed(args.pending)
+            failing = [item for item in short if item[1] not in known]
+            failing_points = [point for point, _, misses in rows if set(misses) - known]
             for point, name, value in short:
-                print(f"predict: {name} margin {100 * value:+.1f} % at {point}", file=sys.stderr)
-            return 1
+                mark = "listed miss" if name in known else "miss"
+                print(f"predict: {mark}: {name} margin {100 * value:+.1f} % at {point}", file=sys.stderr)
+            for point in failing_points:
+                print(f"predict: miss: {point.name} misses a limit", file=sys.stderr)
+            return 1 if failing or failing_points else 0
         return 0
     if not args.corner:
         print("isoquart: predict needs --corner NAME (a corner or a grid point) or --grid", file=sys.stderr)
         return 2
     point = equations.at(equations.corner(args.limits, args.corner), args.vdd, args.temp)
-    core = equations.build(_design(args), point, args.fits, design_targets, args.tables, derate)
+    core = equations.build(_design(args), point, args.fits, design_targets, args.tables, derate, _rail(args))
     found, misses = predict.figures(core)
     print(predict.text(point, found, misses, core.k_target))
     if args.rst:
@@ -216,6 +236,9 @@ def _size(args):
     text = sizes.text(design, source)
     for name, (value, point) in design.margins.items():
         print(f"{name} = {100 * value:+.1f} % at {point}")
+    for name, value, point in size.short(design, design_targets.margin):
+        print(f"size: miss: the {name} margin is {100 * value:+.1f} % at {point}, the best that the search space "
+              f"holds with every other margin at {100 * design_targets.margin:g} % or more", file=sys.stderr)
     print(f"size: K = {design.k_target:g} 1/V, {search.evaluations} evaluations in {seconds:.0f} s on "
           f"{args.jobs} processes")
     if args.check:
@@ -402,6 +425,15 @@ def parser():
     command.add_argument("--check", action="store_true",
                          help="with --grid, fail if a point misses a limit or holds a margin by less than required")
     command.add_argument("--k", type=float, help="K target in 1/V in place of the sizes' own")
+    command.add_argument("--pending", default="signoff/pending",
+                         help="with --check, the open items: a shortfall that one of their rows lists is printed "
+                              "and does not fail")
+    command.add_argument("--rail", type=float, help="the input loads return to a regulated rail of this many V "
+                                                    "in place of vdd")
+    command.add_argument("--rail-dropout", type=float, default=0.15,
+                         help="V, the rail's least distance below vdd")
+    command.add_argument("--rail-error", type=float, default=0.05,
+                         help="V, the rail's 3 sigma error, taken off the input nodes' headroom")
     command.add_argument("--bandgap", action="store_true",
                          help="the bandgap cell instead of the core (default corner tt); with --grid, every process "
                               "and res and cap corner at 1.62 and 1.98 V and -40, 27 and 125 C, failing on a "

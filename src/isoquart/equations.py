@@ -229,10 +229,12 @@ def pair_current(device, va, vb):
 MOS_TERMS = ("vt", "kprime", "theta", "lambda", "cgate_per_w", "cdrain_per_w", "vt_tangent")
 
 
-def _bracket(values, x, what):
-    """The two fitted values around X and the weight of the upper one; X outside them is refused."""
+def _bracket(values, x, what, logarithmic=False):
+    """The two fitted values around X and the weight of the upper one; X outside them is refused. With
+    LOGARITHMIC, the values are logarithms, and the refusal names the fitted range itself."""
     if not values[0] - 1e-9 <= x <= values[-1] + 1e-9:
-        raise FitError(f"{what} is outside the fitted {values[0]:g} to {values[-1]:g}")
+        low, high = (math.exp(values[0]), math.exp(values[-1])) if logarithmic else (values[0], values[-1])
+        raise FitError(f"{what} is outside the fitted {low:.4g} to {high:.4g}")
     upper = next((i for i, value in enumerate(values) if value >= x - 1e-9), len(values) - 1)
     if upper == 0 or abs(values[upper] - x) <= 1e-9:
         return upper, upper, 0.0
@@ -261,8 +263,8 @@ def fitted_terms(table, process, temp, l, w):
     widths = sorted(float(value) for value in table.values("w"))
     found = dict.fromkeys(MOS_TERMS, 0.0)
     axes = [_bracket(temps, temp, f"{temp:g} C"),
-            _bracket([math.log(v) for v in lengths], math.log(l), f"length {l:g} um"),
-            _bracket([math.log(v) for v in widths], math.log(w), f"finger width {w:g} um")]
+            _bracket([math.log(v) for v in lengths], math.log(l), f"length {l:g} um", True),
+            _bracket([math.log(v) for v in widths], math.log(w), f"finger width {w:g} um", True)]
     for weight, keys in _corners(axes):
         entry = table.entry(process=process, temp=temps[keys[0]], l=lengths[keys[1]], w=widths[keys[2]])
         for name in MOS_TERMS:
@@ -279,8 +281,8 @@ def mismatch_terms(table, l, w):
     grid = {(float(area["w"]), float(area["l"])): area for area in areas}
     if len(widths) < 2 or len(lengths) < 2 or len(grid) != len(widths) * len(lengths):
         raise FitError(f"{table.where}: the mismatch areas are not a grid of widths and lengths")
-    axes = [_bracket([math.log(v) for v in widths], math.log(w), f"finger width {w:g} um of the mismatch fit"),
-            _bracket([math.log(v) for v in lengths], math.log(l), f"length {l:g} um of the mismatch fit")]
+    axes = [_bracket([math.log(v) for v in widths], math.log(w), f"finger width {w:g} um of the mismatch fit", True),
+            _bracket([math.log(v) for v in lengths], math.log(l), f"length {l:g} um of the mismatch fit", True)]
     found = {"a_vt": 0.0, "a_beta": 0.0}
     for weight, keys in _corners(axes):
         size = (widths[keys[0]], lengths[keys[1]])
@@ -324,6 +326,14 @@ def at_temperature(table, keys, temp):
         found[name] = sum(w * entries[first + i][name] for i, w in enumerate(found_weights))
     found["temp"] = temp
     return found
+
+
+@dataclass(frozen=True)
+class Rail:
+    """A regulated rail for the input loads: its target, its dropout below vdd and its 3 sigma error in V."""
+    v: float
+    dropout: float
+    error: float
 
 
 @dataclass(frozen=True)
@@ -410,6 +420,7 @@ class Core:
     output_law: Mos = None
     peak_error: float = 0.0  # measured overstatement of K's peak at the hot, low-supply points
     k_target: float = 0.0    # 1/V, held by the gain loop
+    rail: object = None      # Rail of the input loads, or None where they return to vdd
     _cache: dict = field(default_factory=dict, repr=False)
     _solved: dict = field(default_factory=dict, repr=False)
     _curve: list = field(default_factory=list, repr=False)
@@ -422,8 +433,21 @@ class Core:
     def vdd(self):
         return self.point.vdd
 
+    @property
+    def input_top(self):
+        """Where the input loads return: vdd, or the rail, which falls out of regulation by its dropout."""
+        return self.vdd if self.rail is None else min(self.rail.v, self.vdd - self.rail.dropout)
+
+    @property
+    def rail_error(self):
+        """The rail's 3 sigma error, which comes off the input nodes' headroom."""
+        return 0.0 if self.rail is None else self.rail.error
+
+    def _top(self, load):
+        return self.input_top if load is self.input_load else self.vdd
+
     def node(self, device, load, va, vb):
-        """Solve out = vdd - R (Ia + Ib) for one combiner, by regula falsi with the Illinois step.
+        """Solve out = top - R (Ia + Ib) for one combiner, its top vdd or the input loads' rail, by regula falsi with the Illinois step.
 
         The pair current is symmetric in its gates, so one solve serves both orders; the four full-scale
         input corners then take three input and two output solves.
@@ -434,7 +458,7 @@ class Core:
         return self._solved[key]
 
     def _node(self, device, load, va, vb):
-        resistance, vdd = load.resistance, self.vdd
+        resistance, vdd = load.resistance, self._top(load)
         current = pair_current(device, va, vb)
         low, high = 0.0, vdd
         f_low, f_high = vdd, -resistance * current(vdd)
@@ -515,7 +539,7 @@ class Core:
         currents = []
         for vx, vy in ((a, a), (a, -a), (-a, a), (-a, -a)):
             n = self.nodes(vcm, vx, vy)
-            currents.append(sum(self.vdd - v for v in n[:4]) / self.input_load.resistance
+            currents.append(sum(self.input_top - v for v in n[:4]) / self.input_load.resistance
                             + sum(self.vdd - v for v in n[4:]) / self.output_load.resistance)
         return max(currents)
 
@@ -525,7 +549,7 @@ class Core:
         saturated."""
         a = self.targets.full_scale
         lowest = min(self.nodes(vcm, a, a)[:4])
-        threshold = lowest - (self.output_device.vt + self.targets.node_budget)
+        threshold = lowest - (self.output_device.vt + self.targets.node_budget + self.rail_error)
         saturation = lowest - (vcm + a / 2 - self.input_device.vt)
         return lowest, threshold, saturation
 
@@ -593,7 +617,7 @@ class Core:
         to_output = r5 * gm5
         return {"input_devices": 8 * (to_output * r1 * gm1 * self.input_law.sigma_vt) ** 2
                 + 8 * (to_output * r1 * i1 * self.input_law.sigma_beta) ** 2,
-                "input_loads": 4 * (to_output * (self.vdd - node) * self.input_load.sigma) ** 2,
+                "input_loads": 4 * (to_output * (self.input_top - node) * self.input_load.sigma) ** 2,
                 "output_devices": 4 * (r5 * gm5 * self.output_law.sigma_vt) ** 2
                 + 4 * (r5 * i5 * self.output_law.sigma_beta) ** 2,
                 "output_loads": 2 * ((self.vdd - out) * self.output_load.sigma) ** 2}
@@ -716,8 +740,9 @@ def peak_error(path=PEAK_FILE):
     return float(value)
 
 
-def build(sizes, point, fit_folder, design_targets, table_folder=tables.FOLDER, derate=0.0):
-    """The core at POINT from the sizes, the fits, the drain-current tables and the targets."""
+def build(sizes, point, fit_folder, design_targets, table_folder=tables.FOLDER, derate=0.0, rail=None):
+    """The core at POINT from the sizes, the fits, the drain-current tables and the targets; RAIL feeds the
+    input loads in place of vdd."""
     check_range(point.vdd, point.temp)
     try:
         first, second = sizes["input_combiner"].device, sizes["output_combiner"].device
@@ -731,4 +756,4 @@ def build(sizes, point, fit_folder, design_targets, table_folder=tables.FOLDER, 
     except KeyError as error:
         raise SizesError(f"the sizes have no cell {error}") from None
     return Core(point, input_device, output_device, input_load, output_load, load_cap, design_targets,
-                input_law, output_law, derate, sizes.k_target)
+                input_law, output_law, derate, sizes.k_target, rail)

@@ -10,9 +10,10 @@ SIGNS = kcheck.SIGNS
 AC_START = 1e6    # Hz
 AC_STOP = 1e10
 AC_POINTS = 100   # per decade
-FIGURES = ("lowest_input_node", "lowest_output_node", "idd_ua", "bw_mhz", "linearity_pct", "k_peak")
+FIGURES = ("lowest_input_node", "lowest_output_node", "idd_ua", "bw_mhz", "linearity_pct", "k_per_v",
+           "full_scale_mv", "k_peak")
 UNITS = {"lowest_input_node": "V", "lowest_output_node": "V", "idd_ua": "uA", "bw_mhz": "MHz",
-         "linearity_pct": "%", "k_peak": "1/V"}
+         "linearity_pct": "%", "k_per_v": "1/V", "full_scale_mv": "mV", "k_peak": "1/V"}
 
 
 @dataclass(frozen=True)
@@ -93,9 +94,10 @@ def bandwidth(curve, where="gain"):
     raise SweepError(f"{where}: the gain never falls 3 dB below its value at {curve[0][0]:g} Hz")
 
 
-def measured(folder):
+def measured(folder, amplitude):
     """The simulated figures of one run: lowest input node with both ports high, lowest output node with
-    one port high and the other low, largest supply current and bandwidth."""
+    one port high and the other low, largest supply current, bandwidth, linearity, and K from the four
+    full-scale sign pairs with the full-scale output K a^2."""
     values = spice.printed(folder)
     names = [f"{node}_{i}" for i in range(1, 5) for node in ("n1", "n2", "n3", "n4", "outp", "outn")]
     names += [f"idd{i}" for i in range(1, 5)]
@@ -108,7 +110,10 @@ def measured(folder):
     linearity = max(equations.endpoint_linearity(inputs, [row[k] for row in sweep], str(folder / "linearity.txt"))
                     for k in range(1, 5))
     lowest_output = min(values[f"{out}_{i}"] for i in (2, 3) for out in ("outp", "outn"))
-    return {"lowest_input_node": min(values[f"n{k}_1"] for k in range(1, 5)),
+    outputs = [values[f"outp_{i}"] - values[f"outn_{i}"] for i in range(1, 5)]
+    signs = [sx * sy for sx, sy in SIGNS]
+    k = sum(sign * out for sign, out in zip(signs, outputs)) / (4 * amplitude ** 2)
+    return {"k_per_v": k, "full_scale_mv": k * amplitude ** 2 * 1e3,"lowest_input_node": min(values[f"n{k}_1"] for k in range(1, 5)),
             "lowest_output_node": lowest_output,
             "idd_ua": max(values[f"idd{i}"] for i in range(1, 5)) * 1e6,
             "bw_mhz": bandwidth(curve, str(folder / "gain.txt")) / 1e6, "linearity_pct": linearity}
@@ -119,7 +124,8 @@ def predicted(core, vcm):
     return {"lowest_input_node": core.input_node_limits(vcm)[0],
             "lowest_output_node": min(min(core.nodes(vcm, a, -a)[4:]), min(core.nodes(vcm, -a, a)[4:])),
             "idd_ua": core.supply_current(vcm) * 1e6, "bw_mhz": core.bandwidth() / 1e6,
-            "linearity_pct": core.linearity(vcm)}
+            "linearity_pct": core.linearity(vcm), "k_per_v": core.k(vcm),
+            "full_scale_mv": core.full_scale_output(vcm) * 1e3}
 
 
 def run(sizes, points, fit_folder, design_targets, netlist, runs, kit="sky130A", jobs=None, progress=False,
@@ -138,7 +144,7 @@ def run(sizes, points, fit_folder, design_targets, netlist, runs, kit="sky130A",
     rows = []
     for point in points:
         vcm, found = tool[point.name]
-        simulated = measured(folders[f"margins_{point.name}"])
+        simulated = measured(folders[f"margins_{point.name}"], design_targets.full_scale)
         rows += [Row(point, vcm, figure, found[figure], simulated[figure]) for figure in FIGURES[:-1]]
         peak = peaks[point.name]
         rows.append(Row(point, peak.vcm_tool, "k_peak", peak.k_tool, peak.k_sim))

@@ -25,23 +25,26 @@ def saturation_voltage(vgs, vt, temp):
 
 
 def of(core, replica_n):
-    """Every margin of CORE at its point; where K never reaches the target, only the lock margin.
+    """Every margin of CORE at its point, and the lock vcm. Where K never reaches the target, the other
+    margins are taken at K's peak, where the loop would rest, and the vcm is None.
 
     A margin is the distance to its limit as a fraction of the limit, so 0.1 holds the limit by 10 %.
     The inversion margin is None away from the cold corners.
     """
     targets = core.targets
+    locked = True
     try:
         vcm, _, k_peak = core.lock()
     except DesignError:
-        return {"lock": core.lock_margin(core.peak()[1])}, None
+        vcm, k_peak = core.peak()
+        locked = False
     a = targets.full_scale
     temp = core.point.temp
     found = {"lock": core.lock_margin(k_peak)}
 
     # lowest input node, both ports at full scale
     lowest = core.input_node_limits(vcm)[0]
-    found["input_node"] = (lowest - core.output_device.vt) / targets.node_budget - 1
+    found["input_node"] = (lowest - core.rail_error - core.output_device.vt) / targets.node_budget - 1
     found["input_saturation"] = lowest / saturation_voltage(vcm + a / 2, core.input_device.vt, temp) - 1
 
     # lowest output node, one port high and the other low
@@ -62,7 +65,7 @@ def of(core, replica_n):
     found["linearity"] = 1 - core.linearity(vcm) / targets.linearity_budget
     found["inversion"] = (core.inversion(vcm) / targets.inversion_min - 1
                           if temp <= targets.cold + 1e-9 else None)
-    return found, vcm
+    return found, vcm if locked else None
 
 
 def smallest(found):

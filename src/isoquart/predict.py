@@ -1,5 +1,7 @@
 """isoquart predict: the design equations at one point of the grid, or over all of it."""
 
+from pathlib import Path
+
 from . import margins
 from .equations import DesignError, largest
 
@@ -170,6 +172,28 @@ def smallest(rows):
     if least is None:
         raise DesignError("no grid point to take the smallest margin of")
     return least
+
+
+# a shortfall that the pending row of this key lists is printed as a miss and does not fail the check
+LISTED = {"multiplier:spec:offset_fraction": "offset_fraction"}
+
+
+def listed(path):
+    """The margins and figures whose shortfall signoff/pending lists, by the rows of LISTED that it holds."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: can't read the pending list ({error.strerror})") from None
+    found = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split(None, 1)
+        if len(words) < 2 or not words[1].strip():
+            raise DesignError(f"{path}:{number}: a pending row needs a key and a reason")
+        if words[0] in LISTED:
+            found.add(LISTED[words[0]])
+    return found
 
 
 def margin_short(rows, required):

@@ -15,6 +15,7 @@ STEP_END = 1.03   # the refinement ends once its length step is under 3 %
 SWEEPS = 200      # improving moves at one step, far more than a search takes
 GRID = 0.01       # um, every drawn length and width
 SOFTNESS = 0.02   # of the soft smallest margin
+OBJECTIVE = "offset_fraction"  # the margin that the search raises last, once every other one holds
 
 
 class SearchError(ValueError):
@@ -40,6 +41,7 @@ class Space:
     segments_max: int
     step: float             # first length step of the refinement, as a factor
     start: dict             # levels of the fixed start grid
+    rail: object = None     # equations.Rail of the input loads, or None where they return to vdd
 
 
 def _pair(table, key, where):
@@ -100,6 +102,13 @@ def space(path):
                   _pair(table, "lengths", where), _pair(table, "finger_widths", where),
                   _positive(table, "fingers_max", where, whole=True), _pair(table, "segment_lengths", where),
                   _positive(table, "segments_max", where, whole=True), _positive(table, "step", where), levels)
+    rail = table.get("rail")
+    if rail is not None:
+        if not isinstance(rail, dict) or set(rail) != {"v", "dropout", "error"}:
+            raise SearchError(f"{where}.rail: expected v, dropout and error in V, found {rail!r}")
+        found = replace(found, rail=equations.Rail(_positive(rail, "v", where + ".rail"),
+                                                   _positive(rail, "dropout", where + ".rail"),
+                                                   _positive(rail, "error", where + ".rail")))
     if not all(found.k_low <= k <= found.k_high for k in levels["k"]):
         raise SearchError(f"{where}.start.k: {list(levels['k'])} is not inside k_low to k_high")
     if found.step <= STEP_END:
@@ -221,6 +230,11 @@ def moves(candidate, step, space, loads):
         neighbours = [replace(chosen, l=_snap(chosen.l * step)), replace(chosen, l=_snap(chosen.l / step)),
                       replace(chosen, finger_w=_snap(chosen.finger_w * step)),
                       replace(chosen, finger_w=_snap(chosen.finger_w / step))]
+        # matching area at an equal gain factor, and the gain factor at an equal area
+        for area, ratio in ((step, 1.0), (1 / step, 1.0), (1.0, step), (1.0, 1 / step)):
+            scale = math.sqrt(area)
+            neighbours.append(replace(chosen, l=_snap(chosen.l * scale / math.sqrt(ratio)),
+                                      finger_w=_snap(chosen.finger_w * scale * math.sqrt(ratio))))
         for fingers in (chosen.fingers + space.replica_n, chosen.fingers - space.replica_n):
             if fingers > 0:
                 neighbours.append(replace(chosen, fingers=fingers, finger_w=_snap(width / fingers)))
@@ -264,7 +278,7 @@ def evaluate(candidate, points=None):
             continue
         try:
             core = equations.build(chosen, point, _context["fits"], design_targets, _context["tables"],
-                                   _context["derate"])
+                                   _context["derate"], space.rail)
             found[point.name] = margins.of(core, space.replica_n)[0]
         except (DesignError, FitError, TableError, SizesError) as error:
             raise SearchError(f"{candidate}: {error}") from None
@@ -287,25 +301,38 @@ def worst(evaluation):
     return found
 
 
-def soft_smallest(evaluation):
-    """A smooth lower bound of the smallest margin, -SOFTNESS ln(sum exp(-margin / SOFTNESS)).
+def soft_smallest(evaluation, names=None):
+    """A smooth lower bound of the smallest margin of NAMES (every margin when None),
+    -SOFTNESS ln(sum exp(-margin / SOFTNESS)).
 
     Where two margins are equal, a move that gains on one and loses less on the other still raises it,
     so the refinement can travel along the ridge where the exact smallest margin has no slope.
     """
-    values = [value for point in evaluation.values() for value in point.values() if value is not None]
+    values = [value for point in evaluation.values() for name, value in point.items()
+              if value is not None and (names is None or name in names)]
     if not values:
         raise SearchError("no margin to score")
     least = min(values)
     return least - SOFTNESS * math.log(sum(math.exp(-(value - least) / SOFTNESS) for value in values))
 
 
+def _least(evaluation, names):
+    values = [value for point in evaluation.values() for name, value in point.items()
+              if value is not None and name in names]
+    return min(values) if values else math.inf
+
+
 def score(candidate, evaluation, required):
-    """Larger is better: a candidate that holds every margin by REQUIRED beats every other, then the
-    larger K, then the larger soft smallest margin; below REQUIRED, the larger soft smallest margin."""
+    """Larger is better. A candidate that holds every margin by REQUIRED beats every other, then the larger
+    K wins, then the larger soft smallest margin. Next come those that hold every margin but the offset
+    fraction, by their fraction, so that no other limit is given up for it; below them, the larger soft
+    smallest margin of the others."""
+    others = tuple(name for name in margins.NAMES if name != OBJECTIVE)
     if worst(evaluation)[0] >= required:
-        return (1, candidate.k, soft_smallest(evaluation))
-    return (0, soft_smallest(evaluation), candidate.k)
+        return (2, candidate.k, soft_smallest(evaluation))
+    if _least(evaluation, others) >= required:
+        return (1, soft_smallest(evaluation, (OBJECTIVE,)), candidate.k)
+    return (0, soft_smallest(evaluation, others), candidate.k)
 
 
 def smallest_by_kind(evaluation):
@@ -390,8 +417,11 @@ class Search:
         for done, (pair, k) in enumerate(starts, 1):
             own = {c: v for c, v in evaluated.items() if (c.first.model, c.second.model, c.k) == (*pair, k)}
             best, full = self.refine(self._best(own), set(active))
+            others = {point: {name: value for name, value in values.items() if name != OBJECTIVE}
+                      for point, values in full.items()}
             self.progress(f"{done}/{len(starts)}: {' and '.join(pair)} from K {k:g}: K {best.k:g}, smallest margin "
-                          f"{worst(full)[0]:+.3f}")
+                          f"{worst(full)[0]:+.3f} ({worst(full)[1]}), smallest but {OBJECTIVE} "
+                          f"{worst(others)[0]:+.3f} ({worst(others)[1]})")
             found[best] = full
         best = self._best(found)
         return best, found[best]
@@ -422,14 +452,22 @@ class Search:
 
 def result(space, candidate, evaluation, required):
     """The sizes of the chosen candidate, with each margin's smallest value and point, or a SearchError
-    where no candidate holds every margin by REQUIRED."""
-    value, name, point = worst(evaluation)
+    where no candidate holds every margin but the offset fraction by REQUIRED. The offset fraction may stay
+    short: the sizes then hold the search's best fraction, which the caller reports as a miss."""
+    others = {point: {name: value for name, value in values.items() if name != OBJECTIVE}
+              for point, values in evaluation.items()}
+    value, name, point = worst(others)
     if value < required:
         raise SearchError(f"no size in the search space holds every margin by {100 * required:g} %: the best "
                           f"reaches {100 * value:+.1f} % ({name}) at {point} with K of {candidate.k:g}/V")
     found = design(candidate, space)
     return replace(found, margins={kind: (round(float(v), 4), p)
                                    for kind, (v, p) in smallest_by_kind(evaluation).items()})
+
+
+def short(design, required):
+    """The margins of DESIGN held by less than REQUIRED, as (name, value, point)."""
+    return [(name, value, point) for name, (value, point) in design.margins.items() if value < required]
 
 
 def rst(design, targets_path, evaluations):
