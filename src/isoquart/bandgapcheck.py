@@ -234,10 +234,9 @@ GROUPS = {
     "reference string": ("bandgap_core", ("XRN", "XRT", "XRX", "XRO", "XRZ")),
     "PNPs": ("bandgap_core", ("XQ",)),
 }
-REST = "rest"     # every kit device in no group: the amplifier's tail and second stage, the start-up
-EVERY = "every"   # the whole cell with its mismatch
-KIT_PREFIX = "sky130_fd_pr__"
-AGREEMENT = 0.2   # the tool's sigma of a group against that of the samples, relative
+REST = bench.REST  # every kit device in no group: the amplifier's tail and second stage, the start-up
+EVERY = "every"    # the whole cell with its mismatch
+AGREEMENT = 0.2    # the tool's sigma of a group against that of the samples, relative
 SPREAD_ROW = "bandgap_vr_mismatch"
 
 # VR after the bench's ramp of 1 us, alone
@@ -255,53 +254,9 @@ echo "vr_v = $&vr_final"
 """
 
 
-def _group_of(subcircuit, instance):
-    stem = instance.upper().rstrip("0123456789")
-    for group, (cell, stems) in GROUPS.items():
-        if subcircuit == cell and stem in stems:
-            return group
-    return REST
-
-
 def quiet(text, group):
-    """The netlist TEXT with the mismatch of every kit device outside GROUP turned off.
-
-    The kit draws each device's mismatch scaled by mismatch_factor, which a subcircuit's own parameter
-    overrides for every device inside it, so each quieted device is called through a wrapper that sets it to 0.
-    """
-    if group not in (*GROUPS, REST):
-        raise BenchError(f"no device group {group!r} (known: {', '.join((*GROUPS, REST))})")
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    wrappers, found, subcircuit, out = {}, set(), None, []
-    for line in lines:
-        words = line.split()
-        if words[:1] == [".subckt"] and len(words) > 1:
-            subcircuit = words[1]
-        elif words[:1] == [".ends"]:
-            subcircuit = None
-        elif words and words[0][:1].upper() == "X":
-            model = next((i for i, word in enumerate(words) if word.startswith(KIT_PREFIX)), None)
-            if model is not None:
-                found.add(_group_of(subcircuit, words[0]))
-                if _group_of(subcircuit, words[0]) != group:
-                    names = tuple(word.split("=", 1)[0] for word in words[model + 1:] if "=" in word)
-                    key = (words[model], model - 1, tuple(name for name in names if name.lower() != "m"))
-                    wrapper = wrappers.setdefault(key, f"quiet{len(wrappers)}_{words[model]}")
-                    line = " ".join(words[:model] + [wrapper] + words[model + 1:])
-        out.append(line)
-    if group not in found:
-        raise BenchError(f"the netlist has no device of the group {group!r}")
-    for (model, nodes, names), wrapper in wrappers.items():
-        pins = " ".join(f"n{i}" for i in range(nodes))
-        defaults = " ".join(f"{name}=1" for name in names)
-        passed = " ".join(f"{name}={{{name}}}" for name in names)
-        out += [f".subckt {wrapper} {pins} {defaults} mismatch_factor=0", f"xq {pins} {model} {passed}", ".ends"]
-    return "\n".join(out) + "\n"
+    """The netlist TEXT with the mismatch of every kit device outside GROUP of GROUPS turned off."""
+    return bench.quiet(text, group, GROUPS)
 
 
 def _slug(group):

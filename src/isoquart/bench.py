@@ -9,6 +9,8 @@ from .spice import SweepError
 
 FIGURE = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = ?(?P<value>.*)$")
 INSTANCE = "xbg vdd vss vr vxr vor pbias hold bandgap"
+KIT_PREFIX = "sky130_fd_pr__"
+REST = "rest"  # the group of every kit device that no group of a table claims
 
 # the bandgap from its sub-cells, with a source between the core's tb and the amplifier's input
 OFFSET_INSTANCE = """xcore vdd vss pbias ta tb tc tr vr vxr vor bandgap_core
@@ -91,3 +93,57 @@ def run(decks, root, names, jobs=1, seeds=None, progress=True, label="bench"):
     folders = spice.run([spice.Sweep(name, text, seed=seeds.get(name)) for name, text in decks.items()], root,
                         jobs=jobs, progress=progress, label=label)
     return {name: read_log(folder, names) for name, folder in folders.items()}
+
+
+# MISMATCH OF ONE DEVICE GROUP
+def group_of(groups, subcircuit, instance):
+    """The group of GROUPS that claims INSTANCE of SUBCIRCUIT, or REST.
+
+    GROUPS gives each group as its subcircuit and the instance names without their numbers.
+    """
+    stem = instance.upper().rstrip("0123456789")
+    for group, (cell, stems) in groups.items():
+        if subcircuit == cell and stem in stems:
+            return group
+    return REST
+
+
+def quiet(text, group, groups):
+    """The netlist TEXT with the mismatch of every kit device outside GROUP of GROUPS turned off.
+
+    The kit draws each device's mismatch scaled by mismatch_factor, which a subcircuit's own parameter
+    overrides for every device inside it, so each quieted device is called through a wrapper that sets it to 0.
+    """
+    if group not in (*groups, REST):
+        raise BenchError(f"no device group {group!r} (known: {', '.join((*groups, REST))})")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    wrappers, found, subcircuit, out = {}, set(), None, []
+    for line in lines:
+        words = line.split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            subcircuit = words[1]
+        elif words[:1] == [".ends"]:
+            subcircuit = None
+        elif words and words[0][:1].upper() == "X":
+            model = next((i for i, word in enumerate(words) if word.startswith(KIT_PREFIX)), None)
+            if model is not None:
+                found.add(group_of(groups, subcircuit, words[0]))
+                if group_of(groups, subcircuit, words[0]) != group:
+                    names = tuple(word.split("=", 1)[0] for word in words[model + 1:] if "=" in word)
+                    key = (words[model], model - 1, tuple(name for name in names if name.lower() != "m"))
+                    wrapper = wrappers.setdefault(key, f"quiet{len(wrappers)}_{words[model]}")
+                    line = " ".join(words[:model] + [wrapper] + words[model + 1:])
+        out.append(line)
+    if group not in found:
+        raise BenchError(f"the netlist has no device of the group {group!r}")
+    for (model, nodes, names), wrapper in wrappers.items():
+        pins = " ".join(f"n{i}" for i in range(nodes))
+        defaults = " ".join(f"{name}=1" for name in names)
+        passed = " ".join(f"{name}={{{name}}}" for name in names)
+        out += [f".subckt {wrapper} {pins} {defaults} mismatch_factor=0", f"xq {pins} {model} {passed}", ".ends"]
+    return "\n".join(out) + "\n"
