@@ -46,6 +46,20 @@ def test_header_names_library_and_temperature():
     assert text.startswith(".lib ") and " ff\n" in text and ".temp -40" in text
 
 
+def test_mismatch_header_of_a_process_with_other_res_and_cap():
+    plain = kit.corner_header("sky130A", -40, "ff", "low")
+    drawn = kit.corner_header("sky130A", -40, "ff", "low", mismatch=True)
+    assert plain.count("MC_MM_SWITCH=0") == 1 and "MC_MM_SWITCH=1" not in plain
+    assert drawn.count("MC_MM_SWITCH=1") == 1 and "MC_MM_SWITCH=0" not in drawn
+    assert drawn.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0") == plain
+    assert "parameters_res_low" in drawn and "parameters_fet_ff" in drawn
+
+
+def test_mismatch_header_of_a_kit_section_is_its_mm_section():
+    assert kit.corner_header("sky130A", 27, "tt", "high", mismatch=True).split()[2] == "hh_mm"
+    assert kit.corner_header("sky130A", 27, "ss", "typ", mismatch=True).split()[2] == "ss_mm"
+
+
 # SWEEP OUTPUT
 def test_read_table(tmp_path):
     path = tmp_path / "a.data"

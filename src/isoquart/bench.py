@@ -48,10 +48,7 @@ def deck(bench, netlist, point, kit="sky130A", params=None, instance=None, extra
             raise BenchError(f"the bench has no single line {INSTANCE!r} to replace")
         body = body.replace(INSTANCE, instance)
     values = {"vdd": point.vdd, **(params or {})}
-    if mismatch:
-        models = kits.header(kit, point.temp, point.process, point.passives, mismatch=True)
-    else:
-        models = kits.corner_header(kit, point.temp, point.process, point.passives)
+    models = kits.corner_header(kit, point.temp, point.process, point.passives, mismatch=mismatch)
     lines = [f"{title}\n", models,
              f".include {Path(netlist).resolve()}\n",
              "".join(f".param {name}={value:g}\n" for name, value in values.items()), extra, body]

@@ -50,12 +50,18 @@ def header(kit, temp, process="tt", passives="typ", mismatch=False):
 
 PASSIVE_FILES = {"low": ("res_low", "cap_low", "res_low__cap_low"),
                  "high": ("res_high", "cap_high", "res_high__cap_high")}
+MISMATCH_OFF = ".param MC_MM_SWITCH=0"
+MISMATCH_ON = ".param MC_MM_SWITCH=1"
 
 
-def corner_header(kit, temp, process, passives):
-    """Model lines for any process with any res and cap corner; the kit's sections move only one of them."""
+def corner_header(kit, temp, process, passives, mismatch=False):
+    """Model lines for any process with any res and cap corner; the kit's sections move only one of them.
+
+    With MISMATCH the devices draw their mismatch. A section and its _mm twin differ only in MC_MM_SWITCH,
+    so a process section with other res and cap files has its switch turned on in the same way.
+    """
     if process == "tt" or passives == "typ":
-        return header(kit, temp, process if passives == "typ" else "tt", passives)
+        return header(kit, temp, process if passives == "typ" else "tt", passives, mismatch)
     if passives not in PASSIVE_FILES:
         raise KitError(f"unknown res and cap corner {passives!r} (known: {', '.join(PASSIVE_CORNERS)})")
     if process not in PROCESSES:
@@ -80,5 +86,9 @@ def corner_header(kit, temp, process, passives):
         if old not in text:
             raise KitError(f"{path}: section {process} has no {old} to replace")
         text = text.replace(old, new)
+    if mismatch:
+        if MISMATCH_OFF not in text:
+            raise KitError(f"{path}: section {process} has no {MISMATCH_OFF} to turn on")
+        text = text.replace(MISMATCH_OFF, MISMATCH_ON)
     text = text.replace(".include ", f".include {path.parent}/")
     return f"* section {process} with res and cap {passives}\n{text}\n.temp {temp:g}\n"
