@@ -9,7 +9,8 @@ BUILD = build
 export PDK_ROOT
 
 .PHONY: all pdk venv fits fits-check tables tables-check sizes sizes-check bandgap-check docs pictures \
-	pictures-schematics pictures-layouts pictures-k pictures-bandgap netlists layout schematics test signoff clean
+	pictures-schematics pictures-layouts pictures-k pictures-bandgap netlists layout schematics test signoff clean \
+	offset-spread
 
 all: netlists layout tables
 
@@ -69,6 +70,21 @@ bandgap-check: $(ISOQUART) $(BUILD)/netlist/bandgap.spice
 	$(ISOQUART) bandgap-check --offset-only --runs $(BUILD)/bandgap-offset --jobs $(JOBS) > $(BUILD)/bandgap_offset.txt \
 	    || { tail -1 $(BUILD)/bandgap_offset.txt; exit 1; }
 	@tail -1 $(BUILD)/bandgap_offset.txt
+
+# OFFSET OVER THE FULL-SCALE OUTPUT
+# The tool's offset by device group against mismatch samples at tt and ff_cold_high, then all mismatch at the
+# corners of the offset fraction row. Every table is written before a miss fails the target.
+OFFSET_CORNERS = tt ff_cold_high
+
+offset-spread: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice tables
+	@status=0; \
+	for corner in $(OFFSET_CORNERS); do \
+	    $(ISOQUART) offset-spread --corner $$corner --samples 40 --runs $(BUILD)/offset-spread --jobs 3 \
+	        --rst doc/offset_spread_$$corner.rst > $(BUILD)/offset_spread_$$corner.txt || status=1; \
+	done; \
+	$(ISOQUART) offset-spread --corners --samples 40 --runs $(BUILD)/offset-spread --jobs 3 \
+	    --rst doc/offset_corners.rst > $(BUILD)/offset_corners.txt || status=1; \
+	exit $$status
 
 # SCHEMATICS
 schematics: $(ISOQUART) design/sizes.toml design/bandgap.toml
@@ -149,6 +165,7 @@ docs: pictures $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netli
 	    --rst doc/bandgap_spread_ss_hot_low.rst > $(BUILD)/bandgap_spread_ss_hot_low.txt
 	$(ISOQUART) k-check --sizes tests/cases/moderate_inversion.toml --netlist tests/cases/moderate_inversion_core.spice \
 	    --runs $(BUILD)/k-check-moderate --rst doc/k_check_moderate.rst
+	$(MAKE) offset-spread
 
 # the tests simulate the built netlists, so a fresh clone builds them first
 test: $(ISOQUART) tables netlists

@@ -469,6 +469,23 @@ def parser():
     command.add_argument("--rst", help="also write the table here")
     command.set_defaults(run=_bandgap_spread)
 
+    command = commands.add_parser("offset-spread", help="the core's offset over its full-scale output over "
+                                  "mismatch samples: by device group against the tool at one corner, or with all "
+                                  "mismatch at the corners of the offset fraction row", formatter_class=formatter)
+    command.add_argument("--netlist", default=NETLIST, help="the core netlist (make netlists)")
+    command.add_argument("--corner", help="a corner of the specification or a grid point: the groups against the tool")
+    command.add_argument("--corners", action="store_true",
+                         help="all mismatch at every corner of the offset fraction row, against its limits")
+    command.add_argument("--group", action="append", dest="groups",
+                         help="with --corner, only this group (repeatable): a group of the tool's offset, 'rest' or "
+                              "'every'; default: all of them")
+    command.add_argument("--samples", type=int, default=40, help="mismatch samples of each deck")
+    command.add_argument("--runs", default="build/offset-spread", help="run folders")
+    command.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs")
+    command.add_argument("--rst", help="also write the table here")
+    _design_options(command)
+    command.set_defaults(run=_offset_spread)
+
     command = commands.add_parser("fit-report", help="write the fit tables as reStructuredText",
                                   formatter_class=formatter)
     command.add_argument("--fits", default="design/fits", help="the fit tables")
@@ -583,6 +600,80 @@ def _bandgap_spread(args):
     print(f"bandgap-spread: {len(found)} groups, {len(far)} past the tool's {bandgapcheck.AGREEMENT * 100:g} %, "
           f"{len(wide)} over the spread limit", file=sys.stderr)
     return 1 if far or wide else 0
+
+
+def _offset_spread(args):
+    from . import equations, offsetcheck, predict
+
+    if args.corners == bool(args.corner):
+        print("isoquart: offset-spread needs either --corner NAME or --corners", file=sys.stderr)
+        return 2
+    if args.corners and args.groups:
+        print("isoquart: --corners runs all mismatch; leave out --group", file=sys.stderr)
+        return 2
+    groups = args.groups or [*predict.GROUPS, offsetcheck.REST, offsetcheck.EVERY]
+    known = (*offsetcheck.GROUPS, offsetcheck.REST, offsetcheck.EVERY)
+    unknown = [group for group in groups if group not in known]
+    if unknown:
+        raise DesignError(f"no group {unknown[0]!r} (known: {', '.join(known)})")
+    if args.samples < 2:
+        raise DesignError(f"--samples {args.samples}: a spread needs two or more")
+    if not Path(args.netlist).is_file():
+        raise SweepError(f"{args.netlist}: no core netlist (make netlists)")
+    design, (design_targets, derate) = sizes.load(args.sizes), _targets(args)
+    amplitude = design_targets.full_scale
+
+    def locked(point):
+        core = equations.build(design, point, args.fits, design_targets, args.tables, derate)
+        return core, core.lock()[0]
+
+    if args.corners:
+        row = offsetcheck.fraction_row(args.limits)
+        points = [equations.corner(args.limits, name) for name in row.corners]
+        cores = {point.name: (point, *locked(point)) for point in points}
+        print(f"offset-spread: {len(points)} corners of {args.samples} samples with all mismatch", file=sys.stderr)
+        measured = offsetcheck.run({name: (args.netlist, point, vcm) for name, (point, _, vcm) in cores.items()},
+                                   Path(args.runs) / "corners", args.samples, amplitude, jobs=args.jobs)
+        found = [offsetcheck.Corner(point, vcm, core.offset_fraction(vcm), tuple(measured[name]))
+                 for name, (point, core, vcm) in cores.items()]
+        text = offsetcheck.corners_rst(args.line, args.netlist, found, row)
+        print(text, end="")
+        if args.rst:
+            Path(args.rst).write_text(text)
+        missed = offsetcheck.corner_misses(found, row)
+        for corner in missed:
+            print(f"miss: the fraction at {corner.point.name} spans {corner.low:+.4f} to {corner.high:+.4f}, past "
+                  f"{row.low:g} to {row.high:g} of {offsetcheck.FRACTION_ROW}", file=sys.stderr)
+        worst = offsetcheck.worst_corner(found)
+        print(f"offset-spread: {len(found)} corners, {len(missed)} past the row's limits, worst {worst.point.name} "
+              f"at {worst.worst:.4f}", file=sys.stderr)
+        return 1 if missed else 0
+
+    point = equations.corner(args.limits, args.corner)
+    core, vcm = locked(point)
+    print(f"offset-spread: {len(groups)} groups of {args.samples} samples at {point.name}, vcm {vcm:.4f} V",
+          file=sys.stderr)
+    root = Path(args.runs) / point.name
+    paths = offsetcheck.group_netlists(args.netlist, groups, root)
+    measured = offsetcheck.run({group: (paths[group], point, vcm) for group in groups}, root / "runs",
+                               args.samples, amplitude, jobs=args.jobs)
+    found = offsetcheck.shares(core.offset_groups(vcm), core.k_target * amplitude ** 2, measured)
+    text = offsetcheck.groups_rst(args.line, args.netlist, point, vcm, found)
+    print(text, end="")
+    if args.rst:
+        Path(args.rst).write_text(text)
+    far = offsetcheck.share_misses(found)
+    aside = [share for share in offsetcheck.share_misses(found, offsetcheck.AIM) if share not in far]
+    for share in found:
+        if share.group != offsetcheck.REST:
+            print(f"offset-spread: {share.group} tool {share.tool:.4f}, samples {share.measured:.4f}, "
+                  f"{share.distance * 100:+.1f} %", file=sys.stderr)
+    for share in far:
+        print(f"miss: the tool's sigma of the fraction of {share.group} is {share.tool:.4f}, the samples' "
+              f"{share.measured:.4f} ({share.distance * 100:+.1f} %)", file=sys.stderr)
+    print(f"offset-spread: {len(found)} groups, {len(far)} past the tool's {offsetcheck.AGREEMENT * 100:g} %, "
+          f"{len(aside)} more past the aim of {offsetcheck.AIM * 100:g} %", file=sys.stderr)
+    return 1 if far else 0
 
 
 # OPTIONS THAT NAME A FILE TO WRITE

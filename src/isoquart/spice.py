@@ -54,15 +54,16 @@ def run_one(sweep, root):
     return folder
 
 
-def run(sweeps, root, jobs=None, progress=True, label="ngspice"):
-    """Run SWEEPS in parallel, JOBS at a time, and return their folders by name."""
+def run(sweeps, root, jobs=None, progress=True, label="ngspice", whole=False):
+    """Run SWEEPS in parallel, JOBS at a time, and return their folders by name; with WHOLE, progress comes in
+    whole lines on a terminal as well."""
     jobs = jobs or os.cpu_count() or 1
     names = [sweep.name for sweep in sweeps]
     if len(set(names)) != len(names):
         raise SweepError("two sweeps share a name")
     folders, done = {}, 0
     # a log gets whole lines now and then, since carriage returns run together in it
-    terminal = sys.stderr.isatty()
+    terminal = sys.stderr.isatty() and not whole
     every = math.ceil(len(sweeps) / PROGRESS_LINES) or 1
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(run_one, sweep, root): sweep.name for sweep in sweeps}
