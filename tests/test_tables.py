@@ -121,6 +121,50 @@ def test_interpolation_against_ngspice(built, tmp_path, device, process, temp, l
             (gate, drain)
 
 
+# THE THRESHOLD SLOPE AGAINST THE KIT'S OWN THRESHOLD
+def _threshold_deck(device, process, temp, l, w, step=1e-3):
+    """Each bias at delvto of the corner, and that plus and minus STEP."""
+    lines = [f"* {device} threshold slope off the table grid\n", kit.header("sky130A", temp, process)]
+    for k, (gate, drain) in enumerate(BIASES):
+        lines.append(f"vg{k} g{k} 0 {gate}\nvd{k} d{k} 0 {drain}\n")
+        lines.append(table_fit.INSTANCE.format(name=k, device=device, w=w, l=l).replace(f"d{k} g 0", f"d{k} g{k} 0"))
+    control = [".control", "op"]
+    # the second move goes from the first, each from delvto as it stands
+    for name, move in (("up", f"+ {step:g}"), ("down", f"- {2 * step:g}")):
+        for k in range(len(BIASES)):
+            probe = f"@m.x{k}.msky130_fd_pr__{device}[delvto]"
+            control += [f"let shift{k} = {probe} {move}", f"alter {probe} = shift{k}"]
+        control += ["op"] + [f"let {name}{k} = -i(vd{k})" for k in range(len(BIASES))]
+        control.append("print " + " ".join(f"{name}{k}" for k in range(len(BIASES))))
+    return "".join(lines) + "\n".join(control + [".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("device, process, temp, l, w", OFF_GRID)
+def test_threshold_slope_against_ngspice(built, tmp_path, device, process, temp, l, w):
+    step = 1e-3
+    printed = spice.printed(spice.run_one(spice.Sweep("slope", _threshold_deck(device, process, temp, l, w, step)),
+                                          tmp_path))
+    channel = built.device(device, process, temp, l, w, 1)
+    for k, (gate, drain) in enumerate(BIASES):
+        assert f"up{k}" in printed and f"down{k}" in printed, f"ngspice printed no current at bias {k}"
+        slope = (printed[f"down{k}"] - printed[f"up{k}"]) / (2 * step)
+        assert channel.threshold_slope(gate, drain) == pytest.approx(slope, rel=INTERPOLATION_TOLERANCE), \
+            (gate, drain)
+
+
+def test_threshold_slope_exceeds_gm_far_above_threshold(built):
+    channel = built.device("nfet_01v8_lvt", "tt", 27, 3.42, 0.5, 2)
+    near, far = (channel.threshold_slope(gate, 1.6) / channel.gm(gate, 1.6) for gate in (0.6, 1.52))
+    assert near == pytest.approx(1.0, abs=0.02) and far > 1.2
+
+
+def test_channel_without_a_raised_table_has_no_threshold_slope(built):
+    channel = built.device("nfet_01v8", "tt", 27, 1.0, 1.0, 1)
+    bare = tables.Channel(channel.values, 1, channel.gate, channel.drain, "bare")
+    with pytest.raises(TableError, match="no table with the threshold raised"):
+        bare.threshold_slope(0.8, 1.0)
+
+
 # MISSING OR GARBLED TABLES
 def _copy(tmp_path):
     folder = tmp_path / "tables"
@@ -141,6 +185,8 @@ def test_missing_tables(tmp_path):
     (lambda text: text.replace(tables.WRITTEN_BY, "another tool"), "not an index written by"),
     (lambda text: text.replace('"lengths"', '"lengthz"'), "no lengths"),
     (lambda text: json.dumps({**json.loads(text), "widths": [1.0, 0.5]}), "widths are not rising"),
+    (lambda text: text.replace('"threshold_files"', '"threshold_filez"'), "no threshold_files; `make tables`"),
+    (lambda text: json.dumps({**json.loads(text), "threshold_step": 0.0}), "threshold_step 0 V is not between"),
 ])
 def test_garbled_index(tmp_path, change, message):
     folder, _ = _copy(tmp_path)
@@ -210,13 +256,25 @@ def test_garbled_sweep(tmp_path, text, message):
 def test_compare_finds_a_difference(tmp_path):
     folder, name = _copy(tmp_path)
     index = json.loads((folder / tables.INDEX).read_text())
+    raised = index["threshold_files"]["nfet_01v8"]["tt"]["27"]
+    shutil.copy(BUILT / raised, folder)
     index["files"] = {"nfet_01v8": {"tt": {"27": name}}}
-    stored = numpy.load(folder / name).astype(numpy.float64)
-    assert table_fit.compare(index, {name: stored}, folder) == []
-    changed = stored.copy()
-    changed[3, 4, 50, 10] += 1e-3
-    found = table_fit.compare(index, {name: changed}, folder)
-    assert len(found) == 1 and "nfet_01v8 tt 27 C" in found[0]
+    index["threshold_files"] = {"nfet_01v8": {"tt": {"27": raised}}}
+    arrays = {key: numpy.load(folder / key).astype(numpy.float64) for key in (name, raised)}
+    assert table_fit.compare(index, arrays, folder) == []
+    for key, what in ((name, "nfet_01v8 tt 27 C: "), (raised, "nfet_01v8 tt 27 C with the threshold raised")):
+        changed = dict(arrays)
+        changed[key] = arrays[key].copy()
+        changed[key][3, 4, 50, 10] += 1e-3
+        found = table_fit.compare(index, changed, folder)
+        assert len(found) == 1 and what in found[0]
+
+
+def test_deck_raises_every_threshold_by_the_step():
+    text = table_fit.deck("sky130A", "nfet_01v8", "ss", 27)
+    count = len(table_fit.shapes())
+    assert text.count("alter @m.x") == count and text.count(f" + {table_fit.THRESHOLD_STEP:g}\n") == count
+    assert text.count("\ndc vg") == 2 and f"wrdata {table_fit.THRESHOLD_FILE}" in text.split("alter @m.x")[-1]
 
 
 # FINGERS OF THE KIT'S MODELS

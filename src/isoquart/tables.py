@@ -73,9 +73,9 @@ class Tables:
         if not isinstance(data, dict) or not str(data.get("written_by", "")).startswith(f"{WRITTEN_BY} from "):
             raise TableError(f"{path}: not an index written by {WRITTEN_BY}")
         for key in ("lengths", "widths", "length_edges", "width_edges", "temps", "gate", "drain", "files", "layout",
-                    "quantity"):
+                    "quantity", "threshold_step", "threshold_files"):
             if key not in data:
-                raise TableError(f"{path}: no {key}")
+                raise TableError(f"{path}: no {key}; `make tables` rebuilds the tables")
         try:
             self.lengths = [float(value) for value in data["lengths"]]
             self.widths = [float(value) for value in data["widths"]]
@@ -85,6 +85,7 @@ class Tables:
             self.gate = tuple(float(data["gate"][key]) for key in ("start", "step")) + (int(data["gate"]["count"]),)
             self.drain = tuple(float(data["drain"][key]) for key in ("start", "step")) + (
                 int(data["drain"]["count"]),)
+            self.threshold_step = float(data["threshold_step"])
         except (TypeError, ValueError, KeyError) as error:
             raise TableError(f"{path}: a grid that is not a list of numbers ({error})") from None
         for name, grid in (("lengths", self.lengths), ("widths", self.widths), ("temps", self.temps)):
@@ -92,6 +93,8 @@ class Tables:
                 raise TableError(f"{path}: {name} are not rising")
         if self.gate[2] < 4 or self.drain[2] < 4:
             raise TableError(f"{path}: fewer than four gate or drain points")
+        if not 0 < self.threshold_step < self.gate[1]:
+            raise TableError(f"{path}: threshold_step {self.threshold_step:g} V is not between 0 and the gate step")
         self.index = data
         self.shape = (len(self.lengths), len(self.widths), self.gate[2], self.drain[2])
         self._arrays = {}
@@ -101,11 +104,12 @@ class Tables:
         start, step, count = self.drain
         return numpy.array([start + i * step for i in range(count)])
 
-    def array(self, device, process, temp):
-        """ln(Id / Vds) of one finger at one device, process and swept temperature."""
-        key = (device, process, temp)
+    def array(self, device, process, temp, raised=False):
+        """ln(Id / Vds) of one finger at one device, process and swept temperature; RAISED, with its threshold
+        raised by threshold_step."""
+        key = (device, process, temp, raised)
         if key not in self._arrays:
-            files = self.index["files"]
+            files = self.index["threshold_files" if raised else "files"]
             if device not in files:
                 raise TableError(f"{self.folder}: no table of {device} (tabled: {', '.join(files)})")
             if process not in files[device]:
@@ -134,15 +138,20 @@ class Tables:
         first_w, weights_w = weights([math.log(v) for v in self.widths], math.log(finger_w),
                                      f"finger width {finger_w:g} um", edges=self.width_edges)
         outer = numpy.outer(weights_l, weights_w)
-        values = numpy.zeros(self.shape[2:])
-        for k, weight_t in enumerate(weights_t):
-            if weight_t == 0:
-                continue
-            block = self.array(device, process, self.temps[first_t + k])[
-                first_l:first_l + len(weights_l), first_w:first_w + len(weights_w)]
-            values += weight_t * numpy.einsum("ij,ijgd->gd", outer, block)
-        return Channel(values, fingers, self.gate, self.drain,
-                       f"{device} {process} {temp:g} C L {l:g} W {finger_w:g} x {fingers}")
+
+        def interpolated(raised):
+            values = numpy.zeros(self.shape[2:])
+            for k, weight_t in enumerate(weights_t):
+                if weight_t == 0:
+                    continue
+                block = self.array(device, process, self.temps[first_t + k], raised)[
+                    first_l:first_l + len(weights_l), first_w:first_w + len(weights_w)]
+                values += weight_t * numpy.einsum("ij,ijgd->gd", outer, block)
+            return values
+
+        return Channel(interpolated(False), fingers, self.gate, self.drain,
+                       f"{device} {process} {temp:g} C L {l:g} W {finger_w:g} x {fingers}",
+                       raised=lambda: interpolated(True), threshold_step=self.threshold_step)
 
 
 @functools.lru_cache(maxsize=4)
@@ -158,7 +167,7 @@ def open_tables(folder=FOLDER):
 class Channel:
     """Drain current of one device from its interpolated table: |Id| at |Vgs| and |Vds| of an nfet."""
 
-    def __init__(self, values, fingers, gate, drain, where):
+    def __init__(self, values, fingers, gate, drain, where, raised=None, threshold_step=None):
         self.values = values
         self.fingers = fingers
         self.gate = gate
@@ -166,6 +175,8 @@ class Channel:
         self.where = where
         self.drains = [drain[0] + i * drain[1] for i in range(drain[2])]
         self.vt = self._threshold()
+        self._raised = raised   # the values with the threshold raised by threshold_step, read on first use
+        self.threshold_step = threshold_step
 
     def _check_gate(self, vgs):
         start, step, count = self.gate
@@ -173,11 +184,12 @@ class Channel:
         if not start - 1e-9 <= vgs <= top + 1e-9:
             raise TableError(f"{self.where}: gate at {vgs:.4g} V is outside the tables ({start:g} to {top:g} V)")
 
-    def log_row(self, vgs):
+    def log_row(self, vgs, values=None):
         """ln(Id / Vds) along the drain grid at VGS, for the whole device."""
         self._check_gate(vgs)
         first, found = uniform_weights(*self.gate, vgs)
-        return numpy.dot(found, self.values[first:first + 4]) + math.log(self.fingers)
+        values = self.values if values is None else values
+        return numpy.dot(found, values[first:first + 4]) + math.log(self.fingers)
 
     def row_current(self, row, vds):
         """Id at VDS from one log_row; below the first drain point the current is linear in vds."""
@@ -197,6 +209,22 @@ class Channel:
 
     def gm(self, vgs, vds, step=1e-3):
         return (self.current(vgs + step, vds) - self.current(vgs - step, vds)) / (2 * step)
+
+    def threshold_slope(self, vgs, vds):
+        """-dId/dVth, the current lost to a raised threshold at VGS and VDS.
+
+        The kit's mobility falls with Vgsteff + 2 Vth, so a raised threshold lowers the mobility where a lowered
+        gate raises it, and at 1 V of overdrive the slope exceeds gm by about 30 %. It is taken as gm times the
+        ratio of two one-sided differences of one step, the threshold's and the gate's, whose curvature cancels.
+        """
+        if self._raised is None:
+            raise TableError(f"{self.where}: no table with the threshold raised")
+        if not isinstance(self._raised, numpy.ndarray):
+            self._raised = self._raised()
+        step = self.threshold_step
+        current = self.current(vgs, vds)
+        raised = self.row_current(self.log_row(vgs, self._raised), vds)
+        return self.gm(vgs, vds) * (current - raised) / (current - self.current(vgs - step, vds))
 
     def _threshold(self):
         """Where the steepest tangent of sqrt(Id) against Vgs crosses zero, at THRESHOLD_DRAIN."""

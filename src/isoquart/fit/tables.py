@@ -27,6 +27,8 @@ GATE_STEP = 0.02   # V
 GATE_TOP = 2.0     # V
 DRAIN_STEP = 0.05  # V, the first drain point is one step above zero
 DRAIN_TOP = 2.0    # V
+THRESHOLD_STEP = 0.005  # V, added to every instance's delvto for the second sweep
+THRESHOLD_FILE = "threshold.txt"
 
 INSTANCE = ("x{name} d{name} g 0 0 sky130_fd_pr__{device} W={w:g} L={l:g} nf=1 "
             "ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'\n"
@@ -50,17 +52,28 @@ def sweep_name(device, process, temp):
     return f"table_{device}_{process}_t{temp:g}"
 
 
+def threshold_name(device, process, temp):
+    return f"{sweep_name(device, process, temp)}_threshold"
+
+
 def deck(kit, device, process, temp):
-    """Every shape on one gate and one drain node, swept over both voltages in one nested DC run."""
+    """Every shape on one gate and one drain node, swept over both voltages in one nested DC run, then again
+    with each instance's threshold raised by THRESHOLD_STEP."""
     lines = [f"* {device} drain-current table {process} {temp:g} C\n", kits.header(kit, temp, process=process),
              f"vg g 0 0\nvd d 0 {DRAIN_STEP:g}\n"]
     for k, (l, w) in enumerate(shapes()):
         lines.append(f"vd{k} d{k} d 0\n")
         lines.append(INSTANCE.format(name=k, device=device, w=w, l=l))
-    currents = " ".join(f"i(vd{k})" for k in range(len(shapes())))
-    lines += [".control\n", "set wr_singlescale\n",
-              f"dc vg 0 {GATE_TOP:g} {GATE_STEP:g} vd {DRAIN_STEP:g} {DRAIN_TOP:g} {DRAIN_STEP:g}\n",
-              f"wrdata currents.txt {currents}\n", ".endc\n", ".end\n"]
+    count = len(shapes())
+    currents = " ".join(f"i(vd{k})" for k in range(count))
+    sweep = f"dc vg 0 {GATE_TOP:g} {GATE_STEP:g} vd {DRAIN_STEP:g} {DRAIN_TOP:g} {DRAIN_STEP:g}\n"
+    lines += [".control\n", "set wr_singlescale\n", sweep, f"wrdata currents.txt {currents}\n"]
+
+    # delvto holds the corner's own threshold shift, so the step is added to it
+    for k in range(count):
+        probe = f"@m.x{k}.msky130_fd_pr__{device}[delvto]"
+        lines.append(f"let raised{k} = {probe} + {THRESHOLD_STEP:g}\nalter {probe} = raised{k}\n")
+    lines += [sweep, f"wrdata {THRESHOLD_FILE} {currents}\n", ".endc\n", ".end\n"]
     return "".join(lines)
 
 
@@ -78,13 +91,14 @@ def plan(kit, devices=None, typical_only=False, temps=None):
 
 
 def sweeps(kit, planned):
-    return [spice.Sweep(sweep_name(device, process, temp), deck(kit, device, process, temp), ["currents.txt"])
+    return [spice.Sweep(sweep_name(device, process, temp), deck(kit, device, process, temp),
+                        ["currents.txt", THRESHOLD_FILE])
             for device, process, temp in planned]
 
 
-def read(folder):
+def read(folder, name="currents.txt"):
     """ln(Id / Vds) of one run, shaped [length, width, gate, drain]; Id is the drain current of one finger."""
-    path = Path(folder) / "currents.txt"
+    path = Path(folder) / name
     gate_grid, drain_grid, count = gates(), drains(), len(shapes())
     table = spice.read_table(path, 1 + count, rows=len(gate_grid) * len(drain_grid))
     data = numpy.array(table)
@@ -104,11 +118,14 @@ def read(folder):
 
 def index(kit, planned):
     """The table index: grids, units and the file of every device, process and temperature."""
-    files = {}
+    files, raised = {}, {}
     for device, process, temp in planned:
         files.setdefault(device, {}).setdefault(process, {})[f"{temp:g}"] = f"{sweep_name(device, process, temp)}.npy"
+        raised.setdefault(device, {}).setdefault(process, {})[f"{temp:g}"] = \
+            f"{threshold_name(device, process, temp)}.npy"
     return {"written_by": f"{tables.WRITTEN_BY} from {kits.model_file(kit)}",
             "quantity": "ln(Id / Vds), Id in A of one finger of width w, source and bulk at 0 V",
+            "threshold_step": THRESHOLD_STEP, "threshold_files": raised,
             "layout": ["l", "w", "gate", "drain"],
             "lengths": list(LENGTHS), "widths": list(WIDTHS),
             "length_edges": list(LENGTH_EDGES), "width_edges": list(WIDTH_EDGES), "temps": sorted({temp for *_, temp in planned}),
@@ -126,8 +143,10 @@ def run(kit, devices=None, typical_only=False, temps=None, jobs=None, runs="buil
     for key in planned:
         folder = folders[sweep_name(*key)]
         arrays[f"{sweep_name(*key)}.npy"] = read(folder)
+        arrays[f"{threshold_name(*key)}.npy"] = read(folder, THRESHOLD_FILE)
         # the text of one run is near 10 MB, and the array holds all of it
         (folder / "currents.txt").unlink()
+        (folder / THRESHOLD_FILE).unlink()
     return index(kit, planned), arrays
 
 
@@ -145,18 +164,22 @@ def compare(table_index, arrays, folder, tolerance=1e-5):
     """A fresh sweep against the tables in FOLDER at the same device, process and temperature."""
     built = tables.Tables(folder)
     differences = []
-    for key in ("lengths", "widths", "length_edges", "width_edges", "gate", "drain", "layout", "quantity"):
+    for key in ("lengths", "widths", "length_edges", "width_edges", "gate", "drain", "layout", "quantity",
+                "threshold_step"):
         if built.index[key] != table_index[key]:
             differences.append(f"{key} differs from {folder}")
     if differences:
         return differences
-    for device, processes in table_index["files"].items():
-        for process, temps in processes.items():
-            for temp, name in temps.items():
-                stored = built.array(device, process, float(temp))
-                fresh = arrays[name]
-                # the tables hold single precision, so the logarithm is compared in absolute terms
-                worst = float(numpy.max(numpy.abs(stored - fresh)))
-                if not math.isfinite(worst) or worst > tolerance:
-                    differences.append(f"{device} {process} {temp} C: ln(Id) differs by up to {worst:.3g}")
+    for raised, files in ((False, table_index["files"]), (True, table_index["threshold_files"])):
+        for device, processes in files.items():
+            for process, temps in processes.items():
+                for temp, name in temps.items():
+                    stored = built.array(device, process, float(temp), raised=raised)
+                    fresh = arrays[name]
+                    # the tables hold single precision, so the logarithm is compared in absolute terms
+                    worst = float(numpy.max(numpy.abs(stored - fresh)))
+                    if not math.isfinite(worst) or worst > tolerance:
+                        what = " with the threshold raised" if raised else ""
+                        differences.append(f"{device} {process} {temp} C{what}: ln(Id) differs by up to "
+                                           f"{worst:.3g}")
     return differences
