@@ -16,6 +16,7 @@
      - bandwidth (MHz)
      - core idd (uA)
      - offset 3 sigma (mV)
+     - offset fraction
      - inversion
    * - ``tt_1.62V_-40C``
      - 0.737
@@ -29,7 +30,8 @@
      - 0.992
      - 377
      - 275
-     - 3.59
+     - 4.28
+     - 0.535 !
      - 9.1
    * - ``tt_1.62V_27C``
      - 0.744
@@ -43,7 +45,8 @@
      - 0.986
      - 368
      - 271
-     - 2.55
+     - 2.94
+     - 0.367 !
      - 12.3
    * - ``tt_1.62V_125C``
      - 0.779
@@ -57,7 +60,8 @@
      - 0.968
      - 350
      - 319
-     - 1.6
+     - 1.77
+     - 0.221 !
      - 17.2
    * - ``tt_1.8V_-40C``
      - 0.745
@@ -71,7 +75,8 @@
      - 1.02
      - 377
      - 336
-     - 4.17
+     - 5.18
+     - 0.647 !
      - 10.3
    * - ``tt_1.8V_27C``
      - 0.751
@@ -85,7 +90,8 @@
      - 1.01
      - 368
      - 316
-     - 3
+     - 3.58
+     - 0.447 !
      - 13.3
    * - ``tt_1.8V_125C``
      - 0.783
@@ -99,7 +105,8 @@
      - 1
      - 350
      - 347
-     - 1.94
+     - 2.22
+     - 0.277 !
      - 17.7
    * - ``tt_1.98V_-40C``
      - 0.755
@@ -113,7 +120,8 @@
      - 1.04
      - 377
      - 403
-     - 4.73
+     - 6.08
+     - 0.76 !
      - 11.8
    * - ``tt_1.98V_27C``
      - 0.76
@@ -127,7 +135,8 @@
      - 1.04
      - 368
      - 367
-     - 3.45
+     - 4.24
+     - 0.529 !
      - 14.6
    * - ``tt_1.98V_125C``
      - 0.789
@@ -141,7 +150,8 @@
      - 1.03
      - 350
      - 381
-     - 2.29
+     - 2.67
+     - 0.334 !
      - 18.5
    * - ``ss_1.62V_-40C``
      - 0.768
@@ -155,7 +165,8 @@
      - 1.02
      - 374
      - 261
-     - 3.08
+     - 3.64
+     - 0.455 !
      - 10.8
    * - ``ss_1.62V_27C``
      - 0.782
@@ -169,7 +180,8 @@
      - 1.01
      - 365
      - 272
-     - 2.14
+     - 2.43
+     - 0.304 !
      - 14.9
    * - ``ss_1.62V_125C``
      - 0.839
@@ -183,7 +195,8 @@
      - 0.997
      - 347
      - 355
-     - 1.22
+     - 1.33
+     - 0.166 !
      - 22.1
    * - ``ss_1.8V_-40C``
      - 0.776
@@ -197,7 +210,8 @@
      - 1.04
      - 374
      - 315
-     - 3.6
+     - 4.43
+     - 0.554 !
      - 12.1
    * - ``ss_1.8V_27C``
      - 0.79
@@ -211,7 +225,8 @@
      - 1.04
      - 365
      - 312
-     - 2.54
+     - 2.99
+     - 0.374 !
      - 16.1
    * - ``ss_1.8V_125C``
      - 0.841
@@ -225,7 +240,8 @@
      - 1.03
      - 347
      - 376
-     - 1.54
+     - 1.72
+     - 0.215 !
      - 22.5
    * - ``ss_1.98V_-40C``
      - 0.786
@@ -239,7 +255,8 @@
      - 1.06
      - 374
      - 375
-     - 4.09
+     - 5.22
+     - 0.653 !
      - 13.8
    * - ``ss_1.98V_27C``
      - 0.799
@@ -253,7 +270,8 @@
      - 1.07
      - 365
      - 358
-     - 2.93
+     - 3.56
+     - 0.445 !
      - 17.5
    * - ``ss_1.98V_125C``
      - 0.847
@@ -267,7 +285,8 @@
      - 1.06
      - 347
      - 406
-     - 1.84
+     - 2.11
+     - 0.264 !
      - 23.3
    * - ``ff_1.62V_-40C``
      - 0.708
@@ -281,7 +300,8 @@
      - 0.966
      - 380
      - 294
-     - 4.13
+     - 4.95
+     - 0.619 !
      - 7.76
    * - ``ff_1.62V_27C``
      - 0.709
@@ -295,7 +315,8 @@
      - 0.959
      - 371
      - 277
-     - 2.98
+     - 3.46
+     - 0.433 !
      - 10.3
    * - ``ff_1.62V_125C``
      - 0.73
@@ -309,7 +330,8 @@
      - 0.94
      - 353
      - 300
-     - 1.96
+     - 2.21
+     - 0.276 !
      - 13.8
    * - ``ff_1.8V_-40C``
      - 0.716
@@ -323,7 +345,8 @@
      - 0.989
      - 380
      - 361
-     - 4.77
+     - 5.96
+     - 0.745 !
      - 8.82
    * - ``ff_1.8V_27C``
      - 0.716
@@ -337,7 +360,8 @@
      - 0.986
      - 371
      - 327
-     - 3.49
+     - 4.19
+     - 0.524 !
      - 11.2
    * - ``ff_1.8V_125C``
      - 0.734
@@ -351,9 +375,10 @@
      - 0.973
      - 353
      - 333
-     - 2.35
+     - 2.72
+     - 0.34 !
      - 14.3
-   * - ``ff_1.98V_-40C`` (smallest margin, output_saturation)
+   * - ``ff_1.98V_-40C`` (smallest margin, offset_fraction)
      - 0.725
      - 1.81
      - 797
@@ -365,7 +390,8 @@
      - 1.01
      - 380
      - 436
-     - 5.39
+     - 6.97
+     - 0.872 !
      - 10.2
    * - ``ff_1.98V_27C``
      - 0.725
@@ -379,7 +405,8 @@
      - 1.01
      - 371
      - 383
-     - 3.98
+     - 4.94
+     - 0.617 !
      - 12.3
    * - ``ff_1.98V_125C``
      - 0.74
@@ -393,7 +420,8 @@
      - 1
      - 353
      - 371
-     - 2.74
+     - 3.25
+     - 0.406 !
      - 15
    * - ``sf_1.62V_-40C``
      - 0.703
@@ -407,7 +435,8 @@
      - 0.959
      - 382
      - 287
-     - 3.8
+     - 4.53
+     - 0.566 !
      - 9
    * - ``sf_1.62V_27C``
      - 0.709
@@ -421,7 +450,8 @@
      - 0.952
      - 373
      - 278
-     - 2.71
+     - 3.12
+     - 0.39 !
      - 12
    * - ``sf_1.62V_125C``
      - 0.74
@@ -435,7 +465,8 @@
      - 0.934
      - 355
      - 317
-     - 1.72
+     - 1.92
+     - 0.24 !
      - 16.5
    * - ``sf_1.8V_-40C``
      - 0.712
@@ -449,7 +480,8 @@
      - 0.982
      - 382
      - 350
-     - 4.4
+     - 5.45
+     - 0.682 !
      - 10.2
    * - ``sf_1.8V_27C``
      - 0.716
@@ -463,7 +495,8 @@
      - 0.98
      - 373
      - 325
-     - 3.18
+     - 3.78
+     - 0.473 !
      - 13
    * - ``sf_1.8V_125C``
      - 0.744
@@ -477,7 +510,8 @@
      - 0.967
      - 355
      - 347
-     - 2.08
+     - 2.38
+     - 0.297 !
      - 17
    * - ``sf_1.98V_-40C``
      - 0.722
@@ -491,7 +525,8 @@
      - 1
      - 382
      - 420
-     - 4.97
+     - 6.38
+     - 0.798 !
      - 11.7
    * - ``sf_1.98V_27C``
      - 0.725
@@ -505,7 +540,8 @@
      - 1.01
      - 373
      - 378
-     - 3.63
+     - 4.46
+     - 0.558 !
      - 14.3
    * - ``sf_1.98V_125C``
      - 0.751
@@ -519,7 +555,8 @@
      - 0.999
      - 355
      - 383
-     - 2.43
+     - 2.85
+     - 0.356 !
      - 17.8
    * - ``fs_1.62V_-40C``
      - 0.771
@@ -533,7 +570,8 @@
      - 1.02
      - 372
      - 265
-     - 3.39
+     - 4.04
+     - 0.505 !
      - 9.23
    * - ``fs_1.62V_27C``
      - 0.779
@@ -547,7 +585,8 @@
      - 1.02
      - 363
      - 266
-     - 2.4
+     - 2.75
+     - 0.344 !
      - 12.6
    * - ``fs_1.62V_125C``
      - 0.819
@@ -561,7 +600,8 @@
      - 1
      - 345
      - 322
-     - 1.47
+     - 1.63
+     - 0.203 !
      - 18
    * - ``fs_1.8V_-40C``
      - 0.779
@@ -575,7 +615,8 @@
      - 1.05
      - 372
      - 322
-     - 3.95
+     - 4.91
+     - 0.613 !
      - 10.4
    * - ``fs_1.8V_27C``
      - 0.786
@@ -589,7 +630,8 @@
      - 1.05
      - 363
      - 309
-     - 2.84
+     - 3.38
+     - 0.422 !
      - 13.6
    * - ``fs_1.8V_125C``
      - 0.822
@@ -603,7 +645,8 @@
      - 1.04
      - 345
      - 347
-     - 1.81
+     - 2.06
+     - 0.258 !
      - 18.4
    * - ``fs_1.98V_-40C``
      - 0.788
@@ -617,7 +660,8 @@
      - 1.07
      - 372
      - 387
-     - 4.49
+     - 5.78
+     - 0.723 !
      - 11.8
    * - ``fs_1.98V_27C``
      - 0.795
@@ -631,7 +675,8 @@
      - 1.07
      - 363
      - 358
-     - 3.27
+     - 4.01
+     - 0.501 !
      - 14.8
    * - ``fs_1.98V_125C``
      - 0.828
@@ -645,7 +690,8 @@
      - 1.07
      - 345
      - 380
-     - 2.15
+     - 2.5
+     - 0.313 !
      - 19.2
    * - ``ss_rc_high_1.62V_-40C``
      - 0.744
@@ -659,7 +705,8 @@
      - 0.996
      - 299
      - 236
-     - 3.56
+     - 4.27
+     - 0.534 !
      - 7.71
    * - ``ss_rc_high_1.62V_27C``
      - 0.747
@@ -673,7 +720,8 @@
      - 0.989
      - 292
      - 231
-     - 2.55
+     - 2.95
+     - 0.369 !
      - 10.5
    * - ``ss_rc_high_1.62V_125C``
      - 0.771
@@ -687,7 +735,8 @@
      - 0.969
      - 277
      - 265
-     - 1.64
+     - 1.84
+     - 0.229 !
      - 14.4
    * - ``ss_rc_high_1.8V_-40C``
      - 0.751
@@ -701,7 +750,8 @@
      - 1.02
      - 299
      - 288
-     - 4.15
+     - 5.19
+     - 0.648 !
      - 8.68
    * - ``ss_rc_high_1.8V_27C``
      - 0.753
@@ -715,7 +765,8 @@
      - 1.02
      - 292
      - 270
-     - 3.01
+     - 3.61
+     - 0.451 !
      - 11.4
    * - ``ss_rc_high_1.8V_125C``
      - 0.774
@@ -729,7 +780,8 @@
      - 1
      - 277
      - 289
-     - 1.99
+     - 2.29
+     - 0.286 !
      - 14.8
    * - ``ss_rc_high_1.98V_-40C``
      - 0.76
@@ -743,7 +795,8 @@
      - 1.04
      - 299
      - 346
-     - 4.71
+     - 6.11
+     - 0.764 !
      - 9.9
    * - ``ss_rc_high_1.98V_27C``
      - 0.761
@@ -757,7 +810,8 @@
      - 1.04
      - 292
      - 314
-     - 3.46
+     - 4.28
+     - 0.535 !
      - 12.4
    * - ``ss_rc_high_1.98V_125C``
      - 0.78
@@ -771,7 +825,8 @@
      - 1.03
      - 277
      - 319
-     - 2.34
+     - 2.76
+     - 0.345 !
      - 15.5
    * - ``ff_rc_low_1.62V_-40C``
      - 0.737
@@ -785,7 +840,8 @@
      - 0.993
      - 492
      - 328
-     - 3.46
+     - 4.08
+     - 0.51 !
      - 11.7
    * - ``ff_rc_low_1.62V_27C``
      - 0.753
@@ -799,7 +855,8 @@
      - 0.989
      - 481
      - 332
-     - 2.41
+     - 2.75
+     - 0.343 !
      - 15.8
    * - ``ff_rc_low_1.62V_125C``
      - 0.814
@@ -813,7 +870,8 @@
      - 0.975
      - 457
      - 421
-     - 1.4
+     - 1.52
+     - 0.19 !
      - 23.3
    * - ``ff_rc_low_1.8V_-40C``
      - 0.747
@@ -827,7 +885,8 @@
      - 1.02
      - 492
      - 398
-     - 4.01
+     - 4.92
+     - 0.615 !
      - 13.3
    * - ``ff_rc_low_1.8V_27C``
      - 0.761
@@ -841,7 +900,8 @@
      - 1.02
      - 481
      - 384
-     - 2.84
+     - 3.35
+     - 0.418 !
      - 17.1
    * - ``ff_rc_low_1.8V_125C``
      - 0.817
@@ -855,7 +915,8 @@
      - 1.01
      - 457
      - 450
-     - 1.73
+     - 1.94
+     - 0.243 !
      - 23.8
    * - ``ff_rc_low_1.98V_-40C``
      - 0.758
@@ -869,7 +930,8 @@
      - 1.04
      - 492
      - 475
-     - 4.54
+     - 5.77
+     - 0.721 !
      - 15.2
    * - ``ff_rc_low_1.98V_27C``
      - 0.771
@@ -883,7 +945,8 @@
      - 1.05
      - 481
      - 443
-     - 3.26
+     - 3.96
+     - 0.495 !
      - 18.7
    * - ``ff_rc_low_1.98V_125C``
      - 0.823
@@ -897,10 +960,11 @@
      - 1.04
      - 457
      - 488
-     - 2.06
+     - 2.37
+     - 0.296 !
      - 24.7
 
-The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest margin output_saturation +11.6 % at ff_1.98V_-40C. The margins of each point, in % of each limit, are below (! marks one under 10 %).
+The grid has 63 points, 63 with a missed limit, 64 margins under 10 %, smallest margin offset_fraction -1120.6 % at ff_1.98V_-40C. The margins of each point, in % of each limit, are below (! marks one under 10 %).
 
 .. list-table::
    :header-rows: 1
@@ -913,6 +977,7 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - bandwidth
      - supply
      - offset
+     - offset_fraction
      - linearity
      - inversion
    * - ``tt_1.62V_-40C``
@@ -922,7 +987,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +32.6
      - +79.4
      - +47.4
-     - +49.7
+     - +40.1
+     - -649.1 !
      - +38.9
      - +810.3
    * - ``tt_1.62V_27C``
@@ -932,7 +998,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +35.6
      - +75.2
      - +48.1
-     - +64.3
+     - +58.9
+     - -413.6 !
      - +98.1
      - -
    * - ``tt_1.62V_125C``
@@ -942,7 +1009,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +50.0
      - +66.5
      - +40.2
-     - +77.7
+     - +75.2
+     - -209.9 !
      - +79.0
      - -
    * - ``tt_1.8V_-40C``
@@ -952,7 +1020,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +24.1
      - +79.4
      - +37.4
-     - +41.6
+     - +27.5
+     - -806.1 !
      - +36.7
      - +927.7
    * - ``tt_1.8V_27C``
@@ -962,7 +1031,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +28.5
      - +75.2
      - +40.6
-     - +58.0
+     - +49.9
+     - -526.1 !
      - +92.9
      - -
    * - ``tt_1.8V_125C``
@@ -972,7 +1042,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +41.5
      - +66.5
      - +35.5
-     - +72.8
+     - +69.0
+     - -288.0 !
      - +84.6
      - -
    * - ``tt_1.98V_-40C``
@@ -982,7 +1053,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +17.5
      - +79.4
      - +26.2
-     - +33.8
+     - +14.9
+     - -964.2 !
      - +35.2
      - +1076.6
    * - ``tt_1.98V_27C``
@@ -992,7 +1064,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +23.0
      - +75.2
      - +32.1
-     - +51.7
+     - +40.7
+     - -641.1 !
      - +89.1
      - -
    * - ``tt_1.98V_125C``
@@ -1002,7 +1075,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +35.4
      - +66.5
      - +29.9
-     - +68.0
+     - +62.6
+     - -368.1 !
      - +88.5
      - -
    * - ``ss_1.62V_-40C``
@@ -1012,7 +1086,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +39.1
      - +77.9
      - +49.8
-     - +56.9
+     - +49.0
+     - -537.4 !
      - +54.9
      - +979.7
    * - ``ss_1.62V_27C``
@@ -1022,7 +1097,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +43.6
      - +73.7
      - +48.0
-     - +70.1
+     - +65.9
+     - -325.9 !
      - +96.6
      - -
    * - ``ss_1.62V_125C``
@@ -1032,7 +1108,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +69.1
      - +65.0
      - +34.1
-     - +82.9
+     - +81.4
+     - -132.5 !
      - +84.9
      - -
    * - ``ss_1.8V_-40C``
@@ -1042,7 +1119,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +30.3
      - +77.9
      - +40.8
-     - +49.7
+     - +38.0
+     - -675.1 !
      - +50.9
      - +1111.5
    * - ``ss_1.8V_27C``
@@ -1052,7 +1130,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +35.9
      - +73.7
      - +41.3
-     - +64.4
+     - +58.1
+     - -423.5 !
      - +96.9
      - -
    * - ``ss_1.8V_125C``
@@ -1062,7 +1141,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +56.9
      - +65.0
      - +30.6
-     - +78.5
+     - +75.9
+     - -201.0 !
      - +85.8
      - -
    * - ``ss_1.98V_-40C``
@@ -1072,7 +1152,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +23.6
      - +77.9
      - +30.8
-     - +42.7
+     - +26.9
+     - -813.7 !
      - +48.5
      - +1277.6
    * - ``ss_1.98V_27C``
@@ -1082,7 +1163,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +30.1
      - +73.7
      - +33.6
-     - +58.9
+     - +50.2
+     - -522.9 !
      - +92.2
      - -
    * - ``ss_1.98V_125C``
@@ -1092,7 +1174,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +48.9
      - +65.0
      - +25.7
-     - +74.2
+     - +70.4
+     - -270.1 !
      - +90.7
      - -
    * - ``ff_1.62V_-40C``
@@ -1102,7 +1185,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +26.4
      - +81.1
      - +44.4
-     - +42.2
+     - +30.7
+     - -766.5 !
      - +20.5
      - +675.8
    * - ``ff_1.62V_27C``
@@ -1112,7 +1196,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +28.7
      - +76.8
      - +47.2
-     - +58.3
+     - +51.6
+     - -505.5 !
      - +90.9
      - -
    * - ``ff_1.62V_125C``
@@ -1122,7 +1207,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +37.8
      - +68.1
      - +43.3
-     - +72.5
+     - +69.1
+     - -286.5 !
      - +78.9
      - -
    * - ``ff_1.8V_-40C``
@@ -1132,7 +1218,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +18.1
      - +81.1
      - +33.1
-     - +33.2
+     - +16.5
+     - -943.2 !
      - +19.2
      - +781.8
    * - ``ff_1.8V_27C``
@@ -1142,7 +1229,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +22.0
      - +76.8
      - +38.8
-     - +51.2
+     - +41.3
+     - -633.5 !
      - +86.5
      - -
    * - ``ff_1.8V_125C``
@@ -1152,7 +1240,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +31.0
      - +68.1
      - +37.8
-     - +67.1
+     - +62.0
+     - -375.6 !
      - +83.8
      - -
    * - ``ff_1.98V_-40C``
@@ -1162,7 +1251,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +11.6
      - +81.1
      - +20.7
-     - +24.6
+     - +2.4 !
+     - -1120.6 !
      - +16.3
      - +919.0
    * - ``ff_1.98V_27C``
@@ -1172,7 +1262,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +16.7
      - +76.8
      - +29.5
-     - +44.2
+     - +30.8
+     - -764.5 !
      - +83.3
      - -
    * - ``ff_1.98V_125C``
@@ -1182,7 +1273,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +25.7
      - +68.1
      - +31.5
-     - +61.7
+     - +54.6
+     - -468.0 !
      - +86.8
      - -
    * - ``sf_1.62V_-40C``
@@ -1192,7 +1284,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +27.4
      - +81.8
      - +45.5
-     - +46.7
+     - +36.6
+     - -692.1 !
      - +34.8
      - +800.0
    * - ``sf_1.62V_27C``
@@ -1202,7 +1295,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +30.4
      - +77.6
      - +47.0
-     - +62.1
+     - +56.3
+     - -445.9 !
      - +96.0
      - -
    * - ``sf_1.62V_125C``
@@ -1212,7 +1306,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +42.9
      - +68.8
      - +40.4
-     - +75.9
+     - +73.2
+     - -235.4 !
      - +79.6
      - -
    * - ``sf_1.8V_-40C``
@@ -1222,7 +1317,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +19.5
      - +81.8
      - +35.0
-     - +38.5
+     - +23.7
+     - -854.2 !
      - +31.7
      - +920.1
    * - ``sf_1.8V_27C``
@@ -1232,7 +1328,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +23.9
      - +77.6
      - +39.2
-     - +55.5
+     - +47.0
+     - -562.2 !
      - +90.8
      - -
    * - ``sf_1.8V_125C``
@@ -1242,7 +1339,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +35.6
      - +68.8
      - +35.5
-     - +70.9
+     - +66.7
+     - -315.9 !
      - +84.9
      - -
    * - ``sf_1.98V_-40C``
@@ -1252,7 +1350,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +13.5
      - +81.8
      - +23.3
-     - +30.4
+     - +10.7
+     - -1016.9 !
      - +28.4
      - +1074.7
    * - ``sf_1.98V_27C``
@@ -1262,7 +1361,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +18.9
      - +77.6
      - +30.4
-     - +49.1
+     - +37.5
+     - -681.0 !
      - +86.8
      - -
    * - ``sf_1.98V_125C``
@@ -1272,7 +1372,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +30.2
      - +68.8
      - +29.5
-     - +66.0
+     - +60.1
+     - -398.8 !
      - +88.5
      - -
    * - ``fs_1.62V_-40C``
@@ -1282,7 +1383,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +38.1
      - +77.2
      - +49.2
-     - +52.6
+     - +43.5
+     - -606.8 !
      - +43.0
      - +823.4
    * - ``fs_1.62V_27C``
@@ -1292,7 +1394,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +41.2
      - +73.0
      - +49.0
-     - +66.5
+     - +61.4
+     - -382.1 !
      - +99.3
      - -
    * - ``fs_1.62V_125C``
@@ -1302,7 +1405,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +57.9
      - +64.3
      - +39.7
-     - +79.4
+     - +77.2
+     - -184.6 !
      - +79.1
      - -
    * - ``fs_1.8V_-40C``
@@ -1312,7 +1416,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +28.8
      - +77.2
      - +39.6
-     - +44.7
+     - +31.3
+     - -758.8 !
      - +41.3
      - +938.8
    * - ``fs_1.8V_27C``
@@ -1322,7 +1427,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +33.3
      - +73.0
      - +41.9
-     - +60.3
+     - +52.7
+     - -490.7 !
      - +94.9
      - -
    * - ``fs_1.8V_125C``
@@ -1332,7 +1438,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +47.9
      - +64.3
      - +35.4
-     - +74.6
+     - +71.2
+     - -260.6 !
      - +84.1
      - -
    * - ``fs_1.98V_-40C``
@@ -1342,7 +1449,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +21.7
      - +77.2
      - +28.9
-     - +37.2
+     - +19.0
+     - -912.0 !
      - +40.9
      - +1083.6
    * - ``fs_1.98V_27C``
@@ -1352,7 +1460,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +27.2
      - +73.0
      - +33.7
-     - +54.3
+     - +43.8
+     - -602.0 !
      - +91.1
      - -
    * - ``fs_1.98V_125C``
@@ -1362,7 +1471,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +40.9
      - +64.3
      - +30.0
-     - +69.9
+     - +65.0
+     - -338.1 !
      - +88.5
      - -
    * - ``ss_rc_high_1.62V_-40C``
@@ -1372,7 +1482,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +35.4
      - +42.3
      - +54.1
-     - +50.1
+     - +40.2
+     - -647.7 !
      - +23.3
      - +671.4
    * - ``ss_rc_high_1.62V_27C``
@@ -1382,7 +1493,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +37.4
      - +38.9
      - +54.8
-     - +64.3
+     - +58.7
+     - -416.5 !
      - +93.2
      - -
    * - ``ss_rc_high_1.62V_125C``
@@ -1392,7 +1504,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +48.2
      - +31.9
      - +49.2
-     - +77.0
+     - +74.3
+     - -221.3 !
      - +76.7
      - -
    * - ``ss_rc_high_1.8V_-40C``
@@ -1402,7 +1515,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +26.3
      - +42.3
      - +45.3
-     - +42.0
+     - +27.4
+     - -807.5 !
      - +23.2
      - +768.0
    * - ``ss_rc_high_1.8V_27C``
@@ -1412,7 +1526,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +29.7
      - +38.9
      - +48.4
-     - +57.9
+     - +49.5
+     - -531.1 !
      - +88.6
      - -
    * - ``ss_rc_high_1.8V_125C``
@@ -1422,7 +1537,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +39.8
      - +31.9
      - +45.2
-     - +72.1
+     - +67.9
+     - -301.0 !
      - +82.6
      - -
    * - ``ss_rc_high_1.98V_-40C``
@@ -1432,7 +1548,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +19.1
      - +42.3
      - +35.6
-     - +34.1
+     - +14.5
+     - -968.9 !
      - +24.4
      - +890.0
    * - ``ss_rc_high_1.98V_27C``
@@ -1442,7 +1559,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +23.8
      - +38.9
      - +41.0
-     - +51.6
+     - +40.1
+     - -648.6 !
      - +85.7
      - -
    * - ``ss_rc_high_1.98V_125C``
@@ -1452,7 +1570,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +33.6
      - +31.9
      - +40.2
-     - +67.2
+     - +61.3
+     - -383.2 !
      - +86.6
      - -
    * - ``ff_rc_low_1.62V_-40C``
@@ -1462,7 +1581,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +31.2
      - +134.3
      - +38.6
-     - +51.6
+     - +42.9
+     - -613.9 !
      - +58.2
      - +1072.2
    * - ``ff_rc_low_1.62V_27C``
@@ -1472,7 +1592,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +36.1
      - +129.0
      - +38.0
-     - +66.2
+     - +61.6
+     - -380.5 !
      - +97.3
      - -
    * - ``ff_rc_low_1.62V_125C``
@@ -1482,7 +1603,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +60.5
      - +117.8
      - +23.2
-     - +80.5
+     - +78.7
+     - -166.5 !
      - +84.8
      - -
    * - ``ff_rc_low_1.8V_-40C``
@@ -1492,7 +1614,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +23.4
      - +134.3
      - +27.0
-     - +43.9
+     - +31.1
+     - -761.2 !
      - +53.1
      - +1225.6
    * - ``ff_rc_low_1.8V_27C``
@@ -1502,7 +1625,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +29.5
      - +129.0
      - +29.4
-     - +60.2
+     - +53.2
+     - -485.5 !
      - +96.5
      - -
    * - ``ff_rc_low_1.8V_125C``
@@ -1512,7 +1636,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +50.1
      - +117.8
      - +18.4
-     - +75.7
+     - +72.8
+     - -239.9 !
      - +88.5
      - -
    * - ``ff_rc_low_1.98V_-40C``
@@ -1522,7 +1647,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +17.4
      - +134.3
      - +14.1
-     - +36.5
+     - +19.3
+     - -908.9 !
      - +48.7
      - +1420.7
    * - ``ff_rc_low_1.98V_27C``
@@ -1532,7 +1658,8 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +24.4
      - +129.0
      - +19.5
-     - +54.3
+     - +44.6
+     - -592.4 !
      - +91.7
      - -
    * - ``ff_rc_low_1.98V_125C``
@@ -1542,6 +1669,7 @@ The grid has 63 points, 0 with a missed limit, 0 margins under 10 %, smallest ma
      - +43.3
      - +117.8
      - +12.0
-     - +71.1
+     - +66.9
+     - -314.0 !
      - +92.7
      - -

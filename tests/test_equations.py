@@ -21,10 +21,17 @@ def _core(name="tt", **changes):
     return equations.build(sizes.load(SIZES), point, FITS, equations.targets(TARGETS))
 
 
-def _ideal(r1=7500.0, r5=4000.0, vdd=1.8, margin=0.15, a_vt=3.6e-3, a_beta=1e-3):
+class Raised(Mos):
+    """A square law whose current falls by 1.3 gm per volt of threshold, as a strongly driven kit device's."""
+
+    def threshold_slope(self, vgs, vds):
+        return 1.3 * self.gm(vgs, vds)
+
+
+def _ideal(r1=7500.0, r5=4000.0, vdd=1.8, margin=0.15, a_vt=3.6e-3, a_beta=1e-3, first_law=Mos, second_law=Mos):
     """A core of ideal square-law devices with no mobility degradation or channel-length modulation."""
-    first = Mos(4.0, 1.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, a_vt, a_beta)
-    second = Mos(1.0, 2.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, a_vt, a_beta)
+    first = first_law(4.0, 1.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, a_vt, a_beta)
+    second = second_law(1.0, 2.0, 2, 0.5, 1e-4, 0.0, 0.0, 6e-15, 5e-16, a_vt, a_beta)
     targets = equations.Targets(full_scale=0.2, node_margin=margin, clamp_error=0.0, loop_ripple=0.0,
                                 bandwidth_budget=210, wiring_input=5e-15, wiring_output=5e-15, supply_budget=900,
                                 bias_current=60, offset_budget=10, offset_fraction_budget=0.1, offset_sigma_scale=1.0,
@@ -66,6 +73,21 @@ def test_offset_fraction_by_hand():
     assert groups["input_loads"] == groups["output_loads"] == 0
     assert groups["output_devices"] / groups["input_devices"] == pytest.approx(sigma5 ** 2 / (2 * (2 * gain * sigma1) ** 2),
                                                                              rel=1e-3)
+
+
+def test_device_terms_take_the_threshold_slope():
+    # an input node reaches the output through gm5, so only the device's own group moves
+    plain = _ideal().offset_groups(0.75)
+    first = _ideal(first_law=Raised).offset_groups(0.75)
+    second = _ideal(second_law=Raised).offset_groups(0.75)
+    assert first["input_devices"] == pytest.approx(1.69 * plain["input_devices"], rel=1e-9)
+    assert second["output_devices"] == pytest.approx(1.69 * plain["output_devices"], rel=1e-9)
+    assert first["output_devices"] == pytest.approx(plain["output_devices"], rel=1e-9)
+    assert second["input_devices"] == pytest.approx(plain["input_devices"], rel=1e-9)
+
+
+def test_fitted_beta_is_not_added_to_the_threshold_draw():
+    assert _ideal(a_beta=1e-3).offset_groups(0.75) == _ideal(a_beta=0.0).offset_groups(0.75)
 
 
 @pytest.mark.parametrize("past, missed", [(1.01, True), (0.99, False)])

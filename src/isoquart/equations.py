@@ -199,6 +199,10 @@ class Mos:
     def gm(self, vgs, vds, step=1e-4):
         return (self.current(vgs + step, vds) - self.current(vgs - step, vds)) / (2 * step)
 
+    def threshold_slope(self, vgs, vds):
+        """-dId/dVt, which is gm in a law of the overdrive alone."""
+        return self.gm(vgs, vds)
+
     @property
     def gate_capacitance(self):
         return self.cgate_per_w * self.w
@@ -581,21 +585,21 @@ class Core:
     def offset_groups(self, vcm):
         """Variance of the output at zero input from each device group's mismatch, small-signal, in V^2.
 
-        An input device's threshold error reaches its node through its gm and the load, a load's relative
-        error through the node's drop, and both pass the output device's gm times the output load.
+        A device's threshold error moves its current by its threshold slope, an input device's through the
+        load to its node, and a load's relative error moves its node by the node's drop; an input node passes
+        the output device's gm times the output load. The kit draws the threshold alone in these devices,
+        and the fitted beta sigma is that same draw seen through a law whose theta is held, so it is not
+        added again.
         """
         n = self.nodes(vcm, 0.0, 0.0)
         node, out = n[0], n[4]
         first, second = self.input_device, self.output_device
-        gm1, gm5 = first.gm(vcm, node), second.gm(node, out)
-        i1, i5 = first.current(vcm, node), second.current(node, out)
+        slope1, slope5 = first.threshold_slope(vcm, node), second.threshold_slope(node, out)
         r1, r5 = self.input_load.resistance, self.output_load.resistance
-        to_output = r5 * gm5
-        return {"input_devices": 8 * (to_output * r1 * gm1 * self.input_law.sigma_vt) ** 2
-                + 8 * (to_output * r1 * i1 * self.input_law.sigma_beta) ** 2,
+        to_output = r5 * second.gm(node, out)
+        return {"input_devices": 8 * (to_output * r1 * slope1 * self.input_law.sigma_vt) ** 2,
                 "input_loads": 4 * (to_output * (self.vdd - node) * self.input_load.sigma) ** 2,
-                "output_devices": 4 * (r5 * gm5 * self.output_law.sigma_vt) ** 2
-                + 4 * (r5 * i5 * self.output_law.sigma_beta) ** 2,
+                "output_devices": 4 * (r5 * slope5 * self.output_law.sigma_vt) ** 2,
                 "output_loads": 2 * ((self.vdd - out) * self.output_load.sigma) ** 2}
 
     def offset_sigma(self, vcm):
