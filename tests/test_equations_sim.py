@@ -164,12 +164,7 @@ def test_supply_current(cores, simulated):
 
 
 # OFFSET
-LOW_OFFSET = pytest.mark.xfail(reason="listed miss: at the searched sizes the tool's offset sigma reads a third "
-                                      "under 40 samples at ff_cold_high; the sizing scales it by 1.4, and the "
-                                      "budget test below holds the samples themselves")
-
-
-@pytest.mark.parametrize("corner", ["tt", pytest.param("ff_cold_high", marks=LOW_OFFSET)])
+@pytest.mark.parametrize("corner", OFFSET_CORNERS)
 def test_offset_sigma(cores, simulated, corner):
     core, vcm = cores[corner]
     offsets = [figure(simulated, f"offset_{corner}", f"offset{k}") for k in range(1, SAMPLES + 1)]
