@@ -61,9 +61,9 @@ Figures
    * - supply current
      - the largest core current over the four full-scale input corners
    * - offset sigma
-     - small-signal sum of the threshold and current-factor mismatch of the
-       twelve devices and the body and head mismatch of the six loads, with
-       gm and currents from the tables
+     - small-signal sum of the threshold mismatch of the twelve devices,
+       each through its threshold slope -dId/dVth from the tables, and the
+       body and head mismatch of the six loads, with gm from the tables
    * - inversion level (inversion, a ratio without unit)
      - drain current of an input device at zero input over
        2 n (2 kprime) (W/L) (kT/q)^2, with n = 1.3, so near 1 in moderate
@@ -278,11 +278,136 @@ within 2 %.
 The device fits now hold the mismatch at every finger width and length of
 their grid (the fits note). With them the tool's offset sigma at the hand
 sizes lies within 4 % of 200 samples, where the two-size fit read a quarter
-low (finding T2). At the searched sizes it still reads 29 % low at tt and
-34 % at ff_cold_high against 40 samples, and 25 and 31 % against 200. This
-is a listed miss. The sizing scales the tool's sigma by 1.4 (the sizing
-note), and tests/test_equations_sim.py holds the 200 samples themselves
-within the sizing's offset budget.
+low (finding T2). At the searched sizes it read 29 % low at tt and 34 %
+at ff_cold_high against 40 samples, and 25 and 31 % against 200, until the
+device terms took the threshold slope in place of gm (next section). Now
+it reads 16 and 14 % low against 40 samples and 10 % low at both corners
+against 200 (tests/test_equations_sim.py prints them). The sizing scales
+the tool's sigma by 1.4 (the sizing note), and tests/test_equations_sim.py
+holds the 200 samples themselves within the sizing's offset budget.
+
+Offset by device group
+----------------------
+
+`isoquart offset-spread` holds the tool's offset against mismatch samples of
+the core netlist. One deck carries N cores at the tool's lock vcm, which
+share the supply and the four input sources, and each core draws its own
+mismatch (seed 4409). The deck solves the operating point at zero input and
+at the four full-scale sign pairs, which alter sets on the shared sources.
+A last operating point at zero input must give every core's offset again,
+which shows that alter keeps each draw. Each sample's fraction is its
+offset over K a^2 with its own four-point K. With `--corner`, the mismatch
+is left on one device group at a time, and every other kit device is called
+through a wrapper that sets its mismatch_factor to 0. The tool's sigma of a
+group is the square root of its variance over K a^2 at the K target.
+
+The table gives the tool's sigma of the fraction against the samples', in
+%, before and after the change below. The 40-sample figures come from
+`make offset-spread` (the tables further down). The 400-sample figures
+come from `isoquart offset-spread --corner NAME --samples 400`, run once
+and not kept. Its samples do not depend on the tool, and both tool columns
+are those of this version's sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch on
+     - tt, 40, before
+     - tt, 40, after
+     - tt, 400, before
+     - tt, 400, after
+     - ff_cold_high, 400, before
+     - ff_cold_high, 400, after
+   * - input devices
+     - +4.3
+     - +5.0
+     - -3.4
+     - -2.8
+     - -1.5
+     - -2.0
+   * - input loads
+     - -10.3
+     - -10.3
+     - -7.6
+     - -7.6
+     - -6.9
+     - -6.9
+   * - output devices
+     - -27.5
+     - -7.6
+     - -20.7
+     - +1.0
+     - -28.5
+     - +2.3
+   * - output loads
+     - +11.5
+     - +11.5
+     - -5.9
+     - -5.9
+     - -4.7
+     - -4.7
+   * - every device
+     - -29.2
+     - -15.7
+     - -20.0
+     - -4.7
+     - -25.8
+     - -3.9
+
+The output devices alone were read low. They sit at a gate of about
+1.52 V, some 1.07 V above their threshold. The kit draws their mismatch as
+a shift of BSIM4's delvto, and BSIM4 takes the mobility's vertical field
+from Vgsteff + 2 Vth. A raised threshold therefore lowers both the overdrive
+and the mobility, whereas a lowered gate lowers the overdrive but raises
+the mobility, so the current falls by more than gm per volt of threshold.
+The evidence comes from decks run once outside the tool and not kept:
+
+- For nfet_01v8_lvt at L = 3.42 um, tt, 27 C and a drain of 1.6 V, the
+  ratio of -dId/dVth to gm rose from 1.01 at a gate of 0.6 V to 1.30 at
+  1.52 V. It was 1.34 for 4 um fingers at 1.52 V, so the narrow finger does
+  not cause it. For nfet_01v8 it was 1.19 at 1.52 V, and for the input
+  devices at their own bias it is 1.006.
+- In the output devices' deck at tt, each of the 40 samples' offsets was
+  1.28 times r5 gm5 times the signed sum of its four output devices'
+  printed delvto, so the threshold draw alone explains their offset.
+- The kit's mult is honoured. The 160 output devices of 40 cores drew
+  delvto with a sigma of 3.17 mV, against 2.95 mV from the kit's constant
+  with mult = 2 and 4.17 mV with mult = 1.
+
+The drain-current tables now sweep every shape a second time with its
+threshold raised by 5 mV, and the tool takes each device's threshold error
+through that slope, which is 1.30 times gm for the output devices at tt and
+1.48 times at ff_cold_high. tests/test_tables.py holds the slope within
+2 % of ngspice's own delvto off the grid. The fitted current-factor sigma
+is no longer added to the core's offset, because the kit draws only the
+threshold in these devices, and the fits see that same draw as a change of
+the current factor through a law whose theta is held.
+
+Some differences remain:
+
+- The loads read 5 to 8 % low against 400 samples. At the core's sizes the
+  fitted body and head mismatch of res_high_po lie 6 to 7 % under the
+  kit's own constants, which the fits drew from 40 samples of each size.
+- The fitted threshold constant of the output finger lies 5 % under the
+  kit's (2.81 against 2.95 mV) and that of the input finger 3 % under it.
+- 40 samples give a sigma with about 11 % of standard error, so the aim of
+  10 % cannot be told from 40 samples. The 40 samples of seed 4409 spread
+  13 % wider than the 400 at tt.
+- The offset scale of 1.4 stands for the earlier error. Its change is left
+  to the sizing.
+
+.. include:: offset_spread_tt.rst
+
+.. include:: offset_spread_ff_cold_high.rst
+
+With all mismatch at the nine corners of the offset_fraction row, the
+present sizes miss the row at every corner, from 0.21 at ss_hot_low to 1.05
+at ff_cold_high. The tool's 3 sigma fraction lies 13 to 17 % under these 40
+samples at every corner. The corners share one seed and one deck, so they
+draw the same mismatch, and the 40 fractions at tt correlate by 0.99 or
+more with those at ss_hot_low, ff_cold_high and ff_cold_high_rc_low.
+
+.. include:: offset_corners.rst
 
 The searched sizes over the grid
 --------------------------------

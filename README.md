@@ -53,7 +53,7 @@ Every command, of make and of isoquart, runs from the project's root, because th
 
 CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), checks that every grid point of the committed sizes meets every limit and holds every margin of the sizing by 10 % (`make sizes-check`), checks the bandgap's headroom over the grid and its start-up with the amplifier's offset (`make bandgap-check`, whose last line is the verdict), checks that the schematics are in step with the sizes, and prints signoff/pending. The search itself (`make sizes`) takes about 3 minutes on 8 cores and 7.5 on 2, so CI does not repeat it. `make fits` rebuilds every fit table and the drain-current tables. `make docs` rewrites the generated tables and pictures of the notes.
 
-The drain-current tables that the tool's node solver reads are built into build/tables by the Makefile (`make tables`, which took 2 min 14 s on 8 cores), so `make signoff` and `make test` build them first. CI also reruns the tables of nfet_01v8 at tt and 27 C and compares them with the built ones (`make tables-check`).
+The drain-current tables that the tool's node solver reads are built into build/tables by the Makefile (`make tables`, which took 2 min 14 s on 8 cores before each shape was swept a second time with its threshold raised, and took 7 min 34 s with 3 jobs since), so `make signoff` and `make test` build them first. CI also reruns the tables of nfet_01v8 at tt and 27 C and compares them with the built ones (`make tables-check`).
 
 ## The sizing tool
 
@@ -70,6 +70,7 @@ The drain-current tables that the tool's node solver reads are built into build/
 | `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml, sets the core's MIM loads and draws the bandgap schematics from design/bandgap.toml, or with --check lists the stale ones |
 | `isoquart bandgap-check [--offset-mv MV] [--samples N] [--rst FILE]` | runs benches/bandgap.sp on the bandgap netlist at every corner and at both supply and temperature extremes, then at the cold corners with the amplifier's 3 sigma offset (the tool's by default) in both signs, and from both branches at 0.5 V with the PNPs off, with and without the start-up; --samples adds VR over mismatch at tt; fails where an offset run settles later than 20 us or the start-up leaves VR away from its typical value; a progress line goes to stderr now and then, and the last line is `bandgap-check: N runs, M with a miss` |
 | `isoquart bandgap-spread [--corner NAME] [--samples N] [--group G ...] [--rst FILE]` | VR over N mismatch samples (40 by default, seeds 1 to N) on the bandgap netlist with the mismatch of one device group at a time (amplifier pair, amplifier load, mirrors, core resistors, reference string, PNPs, the rest, and every device), beside the tool's sigma of each group; fails where a group's sigma lies more than 20 % from the samples' or the whole cell spreads wider than the bandgap_vr_mismatch row allows; at tt its 320 runs took 7 minutes with 4 jobs on a machine of 8 cores shared with other runs |
+| `isoquart offset-spread --corner NAME [--group G ...]` or `--corners`, with `[--samples N] [--rst FILE]` | the core's offset over its full-scale output K a^2 over N mismatch samples (40 by default) in one deck of N cores at the tool's lock vcm, at zero input and at the four full-scale sign pairs; with --corner, the mismatch of one device group at a time (input devices, input loads, output devices, output loads, the rest, and every device) beside the tool's sigma of each group, failing where a group lies more than 20 % from the samples; with --corners, all mismatch at the corners of the offset_fraction row, failing where mean plus or minus three sigma passes its limits; at tt its 6 decks of 40 samples took 18 s with 3 jobs, and the 9 corners 19 s |
 | `isoquart fit-report` | the fit tables of doc/fits.rst |
 | `isoquart export-sizes` | the sizes as a Tcl dict for the Magic generators |
 | `isoquart plot schematic SHEET... \| layout GDS... \| k \| bandgap` | the pictures of the notes (Pictures, below) |
