@@ -595,7 +595,7 @@ Poly resistors
      - 126.1
      - 1.5e-09
 
-The worst fit error of res_high_po is 2.3e-09 (corner low, temp 125). Its body mismatch is 1.92 % um and its head mismatch 5.93 % um^0.5 at typ and 27 C.
+The worst fit error of res_high_po is 2.3e-09 (corner low, temp 125). Its body mismatch is 2.11 % um and its head mismatch 6.37 % um^0.5 at typ and 27 C.
 
 .. list-table:: res_xhigh_po, 2 head(s)
    :header-rows: 1
@@ -649,7 +649,7 @@ The worst fit error of res_high_po is 2.3e-09 (corner low, temp 125). Its body m
      - 126.1
      - 2.3e-05
 
-The worst fit error of res_xhigh_po is 2.4e-05 (corner high, temp 125). Its body mismatch is 4.94 % um and its head mismatch 5.49 % um^0.5 at typ and 27 C.
+The worst fit error of res_xhigh_po is 2.4e-05 (corner high, temp 125). Its body mismatch is 4.57 % um and its head mismatch 6.29 % um^0.5 at typ and 27 C.
 
 MIM capacitor
 ~~~~~~~~~~~~~

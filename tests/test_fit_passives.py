@@ -50,6 +50,7 @@ XHIGH_BODY_MISMATCH = 4.640e-02
 HEAD_MISMATCH = 6.300e-02
 MIM_MISMATCH = 4.700e-03
 SAMPLING = 0.25  # relative, about three standard errors of 40 to 80 samples
+RESISTOR_SAMPLING = 0.11  # relative, about three standard errors of the 400 samples of each resistor size
 
 # cap_mim_m3_1 from parameters_cap_high.spice
 MIM_HIGH_CA = 2e-15 + 2.299999999999998e-16
@@ -153,8 +154,8 @@ def test_xhigh_po_mismatch_against_model_text(tmp_path):
                         seed=resistor.SEED)
     folder = spice.run([sweep], tmp_path, jobs=1, progress=False)["mismatch"]
     mismatch = resistor.fit_mismatch(folder, "res_xhigh_po")
-    assert mismatch["body"] == pytest.approx(XHIGH_BODY_MISMATCH, rel=SAMPLING)
-    assert mismatch["head"] == pytest.approx(HEAD_MISMATCH, rel=SAMPLING)
+    assert mismatch["body"] == pytest.approx(XHIGH_BODY_MISMATCH, rel=RESISTOR_SAMPLING)
+    assert mismatch["head"] == pytest.approx(HEAD_MISMATCH, rel=RESISTOR_SAMPLING)
 
 
 # RES_HIGH_PO AT 27 C
@@ -175,8 +176,8 @@ def test_high_po_against_operating_point(high_typical, tmp_path):
 
 def test_high_po_mismatch_against_model_text(high_typical):
     entry = high_typical.entry(corner="typ", temp=27)
-    assert entry["body_mismatch"] == pytest.approx(HIGH_BODY_MISMATCH, rel=SAMPLING)
-    assert entry["head_mismatch"] == pytest.approx(HEAD_MISMATCH, rel=SAMPLING)
+    assert entry["body_mismatch"] == pytest.approx(HIGH_BODY_MISMATCH, rel=RESISTOR_SAMPLING)
+    assert entry["head_mismatch"] == pytest.approx(HEAD_MISMATCH, rel=RESISTOR_SAMPLING)
 
 
 # MIM

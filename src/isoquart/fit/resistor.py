@@ -28,7 +28,7 @@ SEARCH_ROUNDS = 80
 
 # MISMATCH
 MISMATCH_SIZES = ((0.69, 5.0), (2.85, 20.0))  # W, L in um
-SAMPLES = 40
+SAMPLES = 400  # each size; 40 read the body and head mismatch of res_high_po 6 % under the model text
 SEED = 2203
 MISMATCH_TEMP = 27
 
