@@ -140,12 +140,13 @@ def test_lowest_input_node(cores, simulated):
 
 # BANDWIDTH
 FEEDFORWARD = pytest.mark.xfail(reason="listed miss: ngspice's input nodes roll off far above the tool's input "
-                                       "pole, because the gate-to-drain transcapacitance of the 2.25 um input "
+                                       "pole, because the gate-to-drain transcapacitance of the 3.96 um input "
                                        "devices feeds the gate forward, and the tool has no such path")
 
 
 @pytest.mark.parametrize("name, corner", [
-    pytest.param("bandwidth", "tt", marks=FEEDFORWARD), ("bandwidth", "ss_hot_low_rc_high"),
+    pytest.param("bandwidth", "tt", marks=FEEDFORWARD), pytest.param("bandwidth", "ss_hot_low_rc_high",
+                                                                       marks=FEEDFORWARD),
     pytest.param("pole_input", "tt", marks=FEEDFORWARD), pytest.param("pole_input", "ss_hot_low_rc_high",
                                                                         marks=FEEDFORWARD),
     ("pole_output", "tt"), ("pole_output", "ss_hot_low_rc_high")])

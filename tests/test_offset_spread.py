@@ -221,6 +221,16 @@ def test_largest_group_is_named_in_either_order(order):
 
 
 # CORNERS AGAINST THE ROW
+def test_table_of_every_alone_names_no_largest_group():
+    point = equations.corner(ROOT / "signoff" / "multiplier.limits.toml", "ff_cold_high")
+    found = [Share("every", 5e-4, K * A * A, _spread(0, 0.2))]
+    text = offsetcheck.groups_rst("isoquart offset-spread --group every", "core.spice", point, 0.72, found)
+    assert "* - every" in text and "largest group" not in text
+    with_group = offsetcheck.groups_rst("c", "core.spice", point, 0.72,
+                                        [Share("output_devices", 1e-4, K * A * A, _spread(0, 0.14))] + found)
+    assert "The largest group is output_devices by the samples" in with_group
+
+
 def test_row_is_the_locked_row():
     row = offsetcheck.fraction_row(LIMITS)
     assert row.corners == tuple(point.name for point in equations.corners(LIMITS))

@@ -373,3 +373,64 @@ def test_grid_check_fails_on_a_fraction_short_and_unlisted(tmp_path):
     assert unlisted.returncode == (1 if shortfall else 0), unlisted.stderr
     assert listed.returncode == 0, listed.stderr
     assert ("listed miss: offset_fraction" in listed.stderr) == shortfall
+
+
+# THE LEVEL SERVO OF THE DYNAMIC-RANGE STUDY
+def _servo(monkeypatch, node, saturation):
+    """A stand-in core: each margin of the lowest input node is a function of the rail."""
+    monkeypatch.setattr(predict.margins, "of", lambda v, n: ({"input_node": node(v),
+                                                              "input_saturation": saturation(v)}, None))
+    return lambda v: v
+
+
+def test_servo_rail_just_holds_the_margin(monkeypatch):
+    make = _servo(monkeypatch, lambda v: v - 1.2, lambda v: 5.0)
+    rail, core = predict.servo_rail(make, 4, top=1.83, required=0.1)
+    assert rail == pytest.approx(1.3, abs=1e-3) and rail >= 1.3 and core == rail
+
+
+@pytest.mark.parametrize("node, saturation", [(lambda v: v - 1.2, lambda v: v - 1.25),
+                                              (lambda v: v - 1.25, lambda v: v - 1.2)])
+def test_servo_rail_takes_the_lesser_margin_in_either_order(monkeypatch, node, saturation):
+    rail, _ = predict.servo_rail(_servo(monkeypatch, node, saturation), 4, top=1.83, required=0.1)
+    assert rail == pytest.approx(1.35, abs=1e-3)
+
+
+def test_servo_rail_just_short_at_its_top_stays_there(monkeypatch):
+    make = _servo(monkeypatch, lambda v: v - 1.2, lambda v: 5.0)
+    assert predict.servo_rail(make, 4, top=1.2999, required=0.1)[0] == 1.2999
+    assert predict.servo_rail(make, 4, top=1.3001, required=0.1)[0] < 1.3001
+
+
+def test_servo_rail_held_at_the_floor_fails(monkeypatch):
+    make = _servo(monkeypatch, lambda v: v, lambda v: 5.0)
+    with pytest.raises(DesignError, match="lowest tried"):
+        predict.servo_rail(make, 4, top=1.83, required=0.1)
+
+
+def test_servo_rail_without_an_operating_point_fails():
+    def make(v):
+        raise DesignError("no lock")
+    with pytest.raises(DesignError, match="no operating point"):
+        predict.servo_rail(make, 4, top=1.83, required=0.1)
+
+
+def test_servo_needs_the_grid_and_no_rail():
+    assert _run("predict", "--corner", "tt", "--servo").returncode == 2
+    refused = _run("predict", "--grid", "--servo", "--rail", "1.4")
+    assert refused.returncode != 0 and "give no --rail" in refused.stderr
+
+
+def test_servo_rail_at_tt_puts_the_lowest_input_node_at_the_margin():
+    design, targets = sizes.load(SIZES), equations.targets(TARGETS)
+    point = equations.corner(LIMITS, "tt")
+
+    def make(v):
+        return equations.build(design, point, FITS, targets, rail=equations.Rail(v, 0.15, 0.05))
+    rail, core = predict.servo_rail(make, design.replica.n, point.vdd - 0.15, targets.margin)
+    found = predict.margins.of(core, design.replica.n)[0]
+    assert rail < point.vdd - 0.15
+    assert min(found["input_node"], found["input_saturation"]) == pytest.approx(targets.margin, abs=0.002)
+    lowest = core.input_node_limits(core.lock()[0])[0]
+    assert lowest == pytest.approx(core.output_device.vt + 0.05 + (1 + targets.margin) * targets.node_budget,
+                                   abs=1e-3) or found["input_saturation"] < found["input_node"]

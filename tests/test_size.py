@@ -255,6 +255,34 @@ def test_same_inputs_same_sizes(monkeypatch):
     assert sizes.parse(texts[0]).replica.n == space.replica_n
 
 
+def test_given_sizes_are_refined_as_one_more_start(monkeypatch):
+    lines = []
+    monkeypatch.setattr(size, "evaluate", _synthetic)
+    space = dataclasses.replace(size.space(TARGETS), models=("nfet_01v8",), step=1.2)
+    given = _candidate(0.3)
+    with size.Search(space, equations.targets(TARGETS), FITS, TABLES, 0.0, LIMITS, progress=lines.append) as search:
+        best, _ = search.run(given)
+    assert lines[0].endswith("points, then 4 refinements with a line each")
+    assert lines[-1].startswith("4/4: from the given sizes at K 0.3: K ")
+    assert best.k == pytest.approx(0.63)
+
+
+def test_candidate_of_written_sizes_gives_them_back():
+    space = size.space(TARGETS)
+    written = sizes.load(ROOT / "design" / "sizes.toml")
+    again = size.design(size.candidate(written, space), space)
+    assert sizes.text(again, "a test") == sizes.text(dataclasses.replace(written, margins=None), "a test")
+
+
+def test_candidate_outside_the_space_fails():
+    written = sizes.load(ROOT / "design" / "sizes.toml")
+    space = size.space(TARGETS)
+    with pytest.raises(SearchError, match="outside the search space"):
+        size.candidate(written, dataclasses.replace(space, replica_n=8))
+    with pytest.raises(SearchError, match="K of .* outside the search space"):
+        size.candidate(dataclasses.replace(written, k_target=space.k_high + 0.01), space)
+
+
 def test_no_start_candidate(monkeypatch):
     monkeypatch.setattr(size, "evaluate", _synthetic)
     space = size.space(TARGETS)

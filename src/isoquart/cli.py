@@ -162,6 +162,29 @@ def _rail(args):
     return equations.Rail(args.rail, args.rail_dropout, args.rail_error)
 
 
+def _servo_cores(args, design, points, design_targets, derate):
+    """The core at each point with its input loads on the rail that the level servo sets, each rail printed."""
+    from . import equations, predict
+
+    if args.rail is not None:
+        raise DesignError("--servo sets the rail itself; give no --rail")
+    for name in ("rail_dropout", "rail_error"):
+        if not 0 <= getattr(args, name) < 2:
+            raise DesignError(f"--{name.replace('_', '-')} {getattr(args, name):g}: out of range")
+    replica_n = design.replica.n if design.replica else 1
+    cores = []
+    for point in points:
+        def make(v, point=point):
+            return equations.build(design, point, args.fits, design_targets, args.tables, derate,
+                                   equations.Rail(v, args.rail_dropout, args.rail_error))
+        top = point.vdd - args.rail_dropout
+        v, core = predict.servo_rail(make, replica_n, top, design_targets.margin)
+        state = "at its dropout" if v >= top else "in regulation"
+        print(f"servo: {point.name} rail {v:.4f} V, {state}")
+        cores.append(core)
+    return cores
+
+
 def _predict(args):
     from . import equations, predict
 
@@ -173,8 +196,11 @@ def _predict(args):
         if points is None:
             return 2
         design = _design(args)
-        cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate, _rail(args))
-                 for point in points]
+        if args.servo:
+            cores = _servo_cores(args, design, points, design_targets, derate)
+        else:
+            cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate, _rail(args))
+                     for point in points]
         rows = [(core.point, *predict.figures(core)) for core in cores]
         missed = sum(1 for *_, misses in rows if misses)
         margin_rows = predict.margin_rows(cores, design.replica.n if design.replica else 1)
@@ -191,7 +217,8 @@ def _predict(args):
         if args.rst:
             Path(args.rst).write_text(f".. Written by `isoquart predict --grid` from {args.sizes}, {args.fits} and "
                                       f"{args.tables}. Do not edit by hand.\n\n{predict.rst_table(rows, least)}\n"
-                                      f"The grid has {summary}. The margins of each point, in % of each limit, "
+                                      f"The grid has {summary.replace(least[0], f'``{least[0]}``')}. The margins "
+                                      f"of each point, in % of each limit, "
                                       f"are below (! marks one under {100 * design_targets.margin:g} %).\n\n"
                                       f"{predict.rst_margins(margin_rows, design_targets.margin)}")
         if args.check:
@@ -205,6 +232,9 @@ def _predict(args):
                 print(f"predict: miss: {point.name} misses a limit", file=sys.stderr)
             return 1 if failing or failing_points else 0
         return 0
+    if args.servo:
+        print("isoquart: --servo goes with --grid", file=sys.stderr)
+        return 2
     if not args.corner:
         print("isoquart: predict needs --corner NAME (a corner or a grid point) or --grid", file=sys.stderr)
         return 2
@@ -227,12 +257,15 @@ def _size(args):
     design_targets, derate = _targets(args)
     space = size.space(args.targets)
     started = time.monotonic()
+    given = size.candidate(sizes.load(args.start), space) if args.start else None
     with size.Search(space, design_targets, args.fits, args.tables, derate, args.limits, jobs=args.jobs,
                      progress=lambda text: print(f"size: {text}", file=sys.stderr, flush=True)) as search:
-        best, evaluation = search.run()
+        best, evaluation = search.run(given)
     seconds = time.monotonic() - started
     design = size.result(space, best, evaluation, design_targets.margin)
     source = f"{args.targets}, {args.fits}, {args.tables} and {args.derate}"
+    if args.start:
+        source += f", refined also from {args.start}"
     text = sizes.text(design, source)
     for name, (value, point) in design.margins.items():
         print(f"{name} = {100 * value:+.1f} % at {point}")
@@ -430,6 +463,10 @@ def parser():
                               "and does not fail")
     command.add_argument("--rail", type=float, help="the input loads return to a regulated rail of this many V "
                                                     "in place of vdd")
+    command.add_argument("--servo", action="store_true",
+                         help="with --grid, the dynamic-range study's level servo: at each point the input loads "
+                              "return to the lowest rail, up to its dropout below vdd, at which the lowest input "
+                              "node holds both its margins by the sizing's margin")
     command.add_argument("--rail-dropout", type=float, default=0.15,
                          help="V, the rail's least distance below vdd")
     command.add_argument("--rail-error", type=float, default=0.05,
@@ -447,6 +484,8 @@ def parser():
     command.add_argument("--out", default="design/sizes.toml", help="the sizes to write")
     command.add_argument("--rst", help="also write the chosen K and the smallest margins here")
     command.add_argument("--check", action="store_true", help="write nothing, fail if --out differs from the result")
+    command.add_argument("--start", help="sizes to refine from as well, beside the start grid (for example the "
+                                         "sizes written before)")
     command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel evaluations")
     _design_options(command)
     command.set_defaults(run=_size)

@@ -207,10 +207,13 @@ def groups_rst(command, netlist, point, vcm, found):
                   f"     - {share.tool_offset * 1e3:.4f}", f"     - {share.measured:.4f}", f"     - {share.tool:.4f}",
                   "     - not modelled" if share.group == REST else f"     - {share.distance * 100:+.1f}",
                   f"     - {k_mean:.4f}"]
-    lines += ["", f"The tool's sigma of the fraction is the group's offset sigma over K a^2 at the tool's K target "
-              f"(K a^2 = {found[0].full_scale * 1e3:.3f} mV). Each group is held to {AGREEMENT * 100:g} % of the "
-              f"samples, and {AIM * 100:g} % is the aim. The largest group is {largest_group(found)} by the samples "
-              f"and {largest_group(found, tool=True)} by the tool."]
+    text = (f"The tool's sigma of the fraction is the group's offset sigma over K a^2 at the tool's K target "
+            f"(K a^2 = {found[0].full_scale * 1e3:.3f} mV). Each group is held to {AGREEMENT * 100:g} % of the "
+            f"samples, and {AIM * 100:g} % is the aim.")
+    if any(share.group in GROUPS for share in found):
+        text += (f" The largest group is {largest_group(found)} by the samples and "
+                 f"{largest_group(found, tool=True)} by the tool.")
+    lines += ["", text]
     return "\n".join(lines) + "\n"
 
 

@@ -174,6 +174,45 @@ def smallest(rows):
     return least
 
 
+# THE LEVEL SERVO OF THE DYNAMIC-RANGE STUDY
+SERVO_FLOOR = 0.9       # V, the lowest rail that the servo is tried at
+SERVO_BISECTIONS = 14   # halvings of the rail's interval, 0.06 mV at the end from 0.9 to 1.83 V
+
+
+def servo_rail(make, replica_n, top, required, floor=SERVO_FLOOR, bisections=SERVO_BISECTIONS):
+    """The rail and core where a servo sets the input loads' rail as low as the lowest input node allows: both
+    of that node's margins (over the output threshold and to the input devices' saturation) held by REQUIRED.
+
+    MAKE(v) builds the core with its input loads on a rail of v volts. At TOP, the rail's dropout below vdd,
+    the servo runs out of range and the rail stays there, whatever the node's margins are. A rail that holds
+    the node at FLOOR is outside the range that the servo is tried in, and fails.
+    """
+    def held(v):
+        try:
+            core = make(v)
+            found = margins.of(core, replica_n)[0]
+        except DesignError:
+            return False, None
+        return min(found["input_node"], found["input_saturation"]) >= required, core
+
+    ok, core = held(top)
+    if not ok:
+        if core is None:
+            raise DesignError(f"no operating point with the rail at its top, {top:.4f} V")
+        return top, core
+    if held(floor)[0]:
+        raise DesignError(f"the input node holds its margins with the rail at {floor:g} V, the lowest tried")
+    low, high = floor, top
+    for _ in range(bisections):
+        middle = 0.5 * (low + high)
+        ok, found = held(middle)
+        if ok:
+            high, core = middle, found
+        else:
+            low = middle
+    return high, core
+
+
 # a shortfall that the pending row of this key lists is printed as a miss and does not fail the check
 LISTED = {"multiplier:spec:offset_fraction": "offset_fraction"}
 

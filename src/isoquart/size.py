@@ -198,6 +198,22 @@ def design(candidate, space):
     return sizes.Sizes(space.kit, candidate.k, cells, space.load_cap, sizes.fraction(cells, space.replica_n))
 
 
+def candidate(design, space):
+    """The candidate of written sizes, or a SearchError where they lie outside SPACE."""
+    parts = []
+    for name in sizes.CELLS:
+        device, load = design[name].device, design[name].load
+        parts.append(Part(device.model, device.l, _snap(device.finger_w), device.fingers, load.model,
+                          load.segment_l, load.segments))
+    found = Candidate(round(design.k_target, 6), *parts)
+    for side, chosen in (("input", found.first), ("output", found.second)):
+        if not valid(chosen, space):
+            raise SearchError(f"the {side} combiner of the start sizes lies outside the search space")
+    if not space.k_low - 1e-9 <= found.k <= space.k_high + 1e-9:
+        raise SearchError(f"the start sizes' K of {found.k:g}/V lies outside the search space")
+    return found
+
+
 def start_grid(space, loads):
     """The fixed start grid: every model pair at every level of [search.start]."""
     levels = space.start
@@ -402,29 +418,36 @@ class Search:
         return max(evaluated, key=lambda candidate: (score(candidate, evaluated[candidate], self.required),
                                                      candidate))
 
-    def run(self):
+    def run(self, given=None):
         """The best of the refinements that start from the best start candidate of each model pair at each
-        K of the start grid."""
+        K of the start grid, and from the candidate GIVEN (written sizes) where there is one."""
         start = start_grid(self.space, self.loads)
         active = {point.name for point in self.points
                   if (point.vdd, point.temp) in ((equations.VDDS[0], equations.TEMPS[-1]),
                                                  (equations.VDDS[-1], equations.TEMPS[0]))}
         starts = [(pair, k) for pair in itertools.product(self.space.models, repeat=2) for k in self.space.start["k"]]
-        self.progress(f"start grid: {len(start)} candidates on {len(active)} points, then {len(starts)} "
+        count = len(starts) + (given is not None)
+        self.progress(f"start grid: {len(start)} candidates on {len(active)} points, then {count} "
                       f"refinements with a line each")
         evaluated = self._map(start, active)
         found = {}
         for done, (pair, k) in enumerate(starts, 1):
             own = {c: v for c, v in evaluated.items() if (c.first.model, c.second.model, c.k) == (*pair, k)}
             best, full = self.refine(self._best(own), set(active))
-            others = {point: {name: value for name, value in values.items() if name != OBJECTIVE}
-                      for point, values in full.items()}
-            self.progress(f"{done}/{len(starts)}: {' and '.join(pair)} from K {k:g}: K {best.k:g}, smallest margin "
-                          f"{worst(full)[0]:+.3f} ({worst(full)[1]}), smallest but {OBJECTIVE} "
-                          f"{worst(others)[0]:+.3f} ({worst(others)[1]})")
+            self._report(f"{done}/{count}: {' and '.join(pair)} from K {k:g}", best, full)
+            found[best] = full
+        if given is not None:
+            best, full = self.refine(given, set(active))
+            self._report(f"{count}/{count}: from the given sizes at K {given.k:g}", best, full)
             found[best] = full
         best = self._best(found)
         return best, found[best]
+
+    def _report(self, where, best, full):
+        others = {point: {name: value for name, value in values.items() if name != OBJECTIVE}
+                  for point, values in full.items()}
+        self.progress(f"{where}: K {best.k:g}, smallest margin {worst(full)[0]:+.3f} ({worst(full)[1]}), "
+                      f"smallest but {OBJECTIVE} {worst(others)[0]:+.3f} ({worst(others)[1]})")
 
     def refine(self, best, active):
         """The local refinement from BEST: the best move at each length step until none improves, with
