@@ -53,9 +53,10 @@ tables-check: tables
 	    --table-runs $(BUILD)/tables-check --tables $(TABLES) --compare
 
 # SIZING
-# the search takes minutes (doc/sizing.rst), so CI checks the committed sizes over the grid instead
+# the search takes a quarter of an hour (doc/sizing.rst), so CI checks the committed sizes over the grid instead;
+# it refines from the sizes written before as well as from its start grid
 sizes: $(ISOQUART) tables
-	$(ISOQUART) size --jobs $(JOBS) --rst doc/sizing_search.rst
+	$(ISOQUART) size --jobs $(JOBS) --start design/sizes.toml --rst doc/sizing_search.rst
 	$(ISOQUART) schematic
 
 sizes-check: $(ISOQUART) tables

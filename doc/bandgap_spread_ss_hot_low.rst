@@ -11,7 +11,7 @@
    * - every
      - 0.7440
      - 1.025
-     - 0.900
-     - -12.2
+     - 0.915
+     - -10.7
 
 The specification holds VR's sigma over mean to 1.5 % on the extracted cell; the tool's sigma of each group is held to 20 % of the samples'.

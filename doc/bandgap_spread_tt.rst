@@ -26,13 +26,13 @@
    * - core resistors
      - 0.7477
      - 0.411
-     - 0.447
-     - +8.8
+     - 0.489
+     - +19.0
    * - reference string
      - 0.7469
      - 0.121
-     - 0.119
-     - -1.5
+     - 0.130
+     - +8.0
    * - PNPs
      - 0.7469
      - 0.042
@@ -46,7 +46,7 @@
    * - every
      - 0.7457
      - 1.147
-     - 1.007
-     - -12.2
+     - 1.028
+     - -10.4
 
 The specification holds VR's sigma over mean to 1.5 % on the extracted cell; the tool's sigma of each group is held to 20 % of the samples'.

@@ -215,11 +215,11 @@ resistors in place of the drawn ones, are not kept.
    * - core resistors
      - 4.21 %
      - 0.411 %
-     - 0.447 %
+     - 0.489 %
    * - reference string
      - 0.56 %
      - 0.121 %
-     - 0.119 %
+     - 0.130 %
    * - PNPs
      - 0.07 %
      - 0.042 %
@@ -231,7 +231,7 @@ resistors in place of the drawn ones, are not kept.
    * - every device
      - 7.48 %
      - 1.147 %
-     - 1.007 %
+     - 1.028 %
 
 The samples and tool columns come from `isoquart bandgap-spread --corner
 tt` (make docs, table below), which turns off the mismatch of every kit
@@ -239,11 +239,15 @@ device outside one group by calling it through a subcircuit that sets the
 kit's mismatch_factor to 0, and runs seeds 1 to 40. The first cell's column
 comes from the same quieting in an exploratory script on the netlist of
 commit 4e3f188, not kept. The tool's sigma of every group lies within 9 %
-of its samples, against the 20 % that bandgap-spread holds and the 10 % we
-aim at, and 40 samples estimate a sigma within about 11 % at one sigma
-themselves. The whole cell's samples spread 12 % wider than the tool's sum
-of squares, and 12 % wider than the sum of squares of the groups' samples,
-which is within that sampling error.
+of its samples but the core resistors', which read 19 % over them, against
+the 20 % that bandgap-spread holds and the 10 % we aim at; 40 samples
+estimate a sigma within about 11 % at one sigma themselves. The resistors'
+terms rose when the resistor mismatch was refitted from 400 samples in
+place of 40 (the fits note), from 8.8 % over these samples to 19 %, so this
+table's 40 samples of the core resistors likely lie low; 400 samples of
+that group are not run. The whole cell's samples spread 10 % wider than the
+tool's sum of squares, and 12 % wider than the sum of squares of the
+groups' samples, which is within that sampling error.
 
 The tool takes each group's terms from the fits: the pair's and the load's
 threshold and current-factor mismatch (the load's through gm_load /
@@ -266,11 +270,11 @@ so the tool takes the fitted law's gm, held at the weak-inversion limit.
      - extracted (signoff run)
    * - tt
      - 1.147 %
-     - 1.007 %
+     - 1.028 %
      - 1.113 %
    * - ss_hot_low
      - 1.025 %
-     - 0.900 %
+     - 0.915 %
      - 0.978 %
 
 .. include:: bandgap_spread_tt.rst

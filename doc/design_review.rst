@@ -11,7 +11,9 @@ found five more (S1 to S5), the review of the third revision found six
 more (T1 to T6), and the review of the fourth revision found five more (U1
 to U5), as listed in *Design review of the multiplier architecture*. The plan now carries a fix for every one of them. This note
 keeps each finding with the test or run that will cover it and with its
-state in the project.
+state in the project. A fresh review of the level servo that the study of
+the core's dynamic range proposed found seven more (V1 to V7, the last
+section); that proposal is not built.
 
 The input and output loads are named in words here. The equations call
 them R1 and R5, which have nothing to do with the findings R1 and R5.
@@ -27,11 +29,15 @@ design equations (described in the equations note) and the sizing search
 (described in the sizing note). The node solver of the tool reads
 drain-current tables of nfet_01v8 and nfet_01v8_lvt swept in ngspice, and
 the schematics draw each finger of a device as its own kit device, as the
-layout extracts it. The search chose K of 0.20 per volt, far below the 0.75
-per volt of the starting point, because the supply current, the output
-saturation, the offset and the linearity cannot all hold their budgets by
-10 % at a larger K. The load values
-below are at tt and 27 C from the resistor fits.
+layout extracts it. Among the sizes that hold every other margin by 10 %,
+the search ranks by the offset fraction, and it chose K of 0.20 per volt,
+far below the 0.75 per volt of the starting point; at 0.25 per volt the
+chosen sizes miss the input node's margin. No size holds the offset
+fraction's margin:
+the chosen sizes give the tool's 3 sigma offset over the full-scale output
+as 0.598 at ff, 1.98 V and -40 C against the 0.1 of the row (the sizing
+note, Dynamic range). The load values below are at tt and 27 C from the
+resistor fits.
 
 .. list-table:: Searched sizes (design/sizes.toml, written by isoquart size)
    :header-rows: 1
@@ -42,20 +48,20 @@ below are at tt and 27 C from the resistor fits.
      - size
    * - input devices
      - nfet_01v8
-     - W 9.92 um, L 2.25 um, 8 fingers
+     - W 15.72 um, L 3.96 um, 12 fingers
    * - output devices
-     - nfet_01v8_lvt
-     - W 1 um, L 3.42 um, 2 fingers
+     - nfet_01v8
+     - W 2 um, L 3.67 um, 4 fingers
    * - input load
      - res_high_po, 2.85 um wide
-     - 2 segments of 29.65 um, 7.04 kOhm
+     - 3 segments of 20.25 um, 7.35 kOhm
    * - output load
      - res_high_po, 5.73 um wide
-     - 2 segments of 20.34 um, 2.45 kOhm
+     - 1 segment of 27.54 um, 1.63 kOhm
    * - replica
-     - one finger in two
-     - input devices 4 fingers, output devices 1 finger, loads of 4
-       segments each
+     - one finger in four
+     - input devices 3 fingers, output devices 1 finger, input load of
+       12 segments, output load of 4 segments
 
 The tests of the combiners compare a hand square-law estimate of each
 combiner's output at tt, with both gates at 0.8 V, against an ngspice
@@ -74,7 +80,12 @@ margins held against ngspice at the three weakest grid points
 R8, S2, T1, T2, T6 and case 3. The bandgap's spread over mismatch, held at
 tt and ss_hot_low on the schematic by `isoquart bandgap-spread` and on the
 extracted cell by the bandgap_vr_mismatch row of the sign-off run, covers
-the bandgap's part of U5. No test or run covers U1 to U3 yet.
+the bandgap's part of U5. `make offset-spread` (the tool's offset by
+device group against 40 samples at tt and ff_cold_high, and the fraction
+over 40 samples at the nine corners of its row on the core schematic),
+tests/test_predict.py, tests/test_equations.py and tests/test_offset_spread.py
+cover parts of U1, and the sizing's margins and the study's table of
+levers (the sizing note, Dynamic range) cover parts of U2 and U3.
 
 The failing cases of R1 to R9, S1 to S5 and U1 to U5 are the review's figures. They
 were worked by hand from the kit's model files, and a few were also
@@ -503,14 +514,22 @@ has run a comparison of its own, the last column says so.
        about a quarter low at both. Most of that was the fit's: the kit
        scales the mismatch of a narrow or short finger beyond 1/sqrt(W L),
        and the fits now hold it at every finger size, which brings the tool
-       within 4 % of 200 samples at the hand sizes. At the searched sizes it
-       still reads 25 and 31 % under 200 samples at tt and ff_cold_high, a
-       listed miss. The sizing search scales the tool's sigma by 1.4 and
-       holds 10 mV at 3 sigma by 24.6 % at every grid point, the least at
-       ff, 1.98 V and -40 C, and tests/test_equations_sim.py holds the 200
-       samples themselves under 9 mV at 3 sigma at tt and ff_cold_high
-       (7.8 mV at ff_cold_high). Not built yet: the offset row of the sign-off run
-       over 40 samples at all nine corners, which needs the dc bench.
+       within 4 % of 200 samples at the hand sizes. At the first searched
+       sizes it read 25 and 31 % under 200 samples at tt and ff_cold_high,
+       because BSIM4 lowers the mobility with the threshold of the output
+       devices far above it; the tool now takes each threshold error
+       through the threshold slope of the drain-current tables (the
+       equations note, Offset by device group). At the chosen sizes it reads
+       3.2 and 3.1 % under 40 samples and 11 and 10 % over 200 samples at tt
+       and ff_cold_high (tests/test_equations_sim.py), and 0.4 to 5.5 %
+       under 40 samples at the nine corners of the offset_fraction row. The
+       sizing scales the tool's sigma by 1.2, from the 40-sample ratios of
+       1.19 and 1.17 at the first searched sizes, and holds 10 mV at 3
+       sigma by 42.6 % at every grid point, the least at ff, 1.98 V and
+       -40 C; the 200 samples give 4.33 mV at 3 sigma there, inside 9 mV,
+       which the same test checks. Not built yet: the offset row of the
+       sign-off run over 40 samples at all nine corners, which needs the dc
+       bench.
    * - T3
      - No replica area closes the K mismatch. With the device sigma divided
        by the root of eight and load strings 0.69 um wide, the stacked
@@ -609,10 +628,18 @@ has run a comparison of its own, the last column says so.
        the isoquart sizing tool*, section Dynamic range), and the study of
        the core's dynamic range ranks its levers by it, held against 40
        samples by device group.
-     - Not built yet: the study belongs to the core's redesign for dynamic
-       range, which follows the bandgap's spread. The offset_fraction row
-       stands in signoff/pending until the multiplier and its mismatch run
-       exist.
+     - The tool splits the offset by device group with the whole
+       expression, input terms through 2 G, and prints each group's 3 sigma
+       (isoquart predict). Against 40 samples with one group's mismatch at
+       a time, every group lies within 20 % at tt and ff_cold_high, the
+       input devices and output loads 14 to 16 % low, past the 10 % aim
+       (make offset-spread). The study ranks its levers by the tool and
+       holds four of them against 40 samples at ff_cold_high within 5.2 %
+       (the sizing note, Dynamic range). On the core schematic the row
+       misses at all nine corners, from 0.122 at ss_hot_low to 0.632 at
+       ff_cold_high; no lever reaches it, and it stands in signoff/pending
+       as unmet with its best figure. Not built yet: the row itself, which
+       the dc bench of the closed loop measures.
    * - U2
      - Supply current cannot buy input gain. At full scale node 1 drops
        D0 (1 + a / (2 Vov1))^2, which must stay within
@@ -625,8 +652,12 @@ has run a comparison of its own, the last column says so.
      - The plan counts freed current as bandwidth room that buys matching
        area, states the headroom bound on G and corrects the replica's
        saving.
-     - Not built yet: the sizing's margins over the grid and the study's
-       table come with the core's redesign for dynamic range.
+     - The search holds the lowest input node by 10 % at every grid point,
+       and at the chosen sizes G sits at that bound: the node holds +10.3 %
+       at ss, 1.62 V and 125 C, and K of 0.25 per volt breaks it by 47.5 %.
+       The replica at one quarter is chosen; one half costs supply and
+       ends at K of 0.12 per volt with a worse fraction, and the study's
+       table gives one eighth (the sizing note, Dynamic range).
    * - U3
      - Larger output devices raise the output overdrive inside the loop.
        Vov5 = vdd - Vt5 - D0 is set by the node level. Doubling W5 at a
@@ -636,8 +667,12 @@ has run a comparison of its own, the last column says so.
      - medium
      - The search works on D0 and R5 K5, and the output devices' area is
        traded only as matching area against the input pole.
-     - Not built yet: the study's table of levers comes with the core's
-       redesign for dynamic range.
+     - The search moves each device's matching area at an equal W/L and
+       its W/L at an equal area, and refines K, so it works on D0 and
+       R5 K5. In the study's table, doubling the output devices' width at
+       the chosen sizes raises the fraction from 0.598 to 0.899 by the tool
+       and from 0.609 to 0.921 over 40 samples at ff_cold_high, with four
+       other margins short, which bears the finding out.
    * - U4
      - PMOS output combiners cannot bias. pfet_01v8's threshold near 1 V
        exceeds every usable input drop, and a probe locked in weak
@@ -668,3 +703,123 @@ has run a comparison of its own, the last column says so.
        its 1.5 %. By the review's own
        scaling, 1.15 % leaves a rail from VR about 50 mV off at 3 sigma. No
        rail exists yet, so its dropout and its share of H are not built.
+
+Review of the level servo
+-------------------------
+
+The study of the core's dynamic range (the sizing note, Dynamic range)
+proposed a level servo: the input loads return to an internal rail, and a
+second servo sets that rail so that the replica's lowest input node sits at
+its limit with the sizing's margin, so that the output devices' overdrive
+no longer follows vdd. One fresh reviewer tried to break the proposal
+before anything of it is built. The reviewer ran `isoquart predict --grid
+--servo` and `isoquart predict --grid` at the sizes that the search chose
+before the resistor mismatch was refitted, with the refitted resistors
+(design/levers/before_refit.toml), and two short scripts on the tool's
+library for the settled rail and for K at a frozen rail. The scripts and
+their outputs were not kept, and no ngspice run was made. Figures marked by
+hand below are the reviewer's estimates. "Raw" is a fraction without the
+offset scale of 1.2. The findings are V1 to V7, and the proposal is not
+built.
+
+.. list-table:: Findings of the review of the level servo and their state
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state
+   * - V1
+     - The set point cannot be reached where the margin is least, so the
+       servo cannot replace the headroom clamp. The rail sits at its dropout
+       at 8 of 63 points (every 1.62 V, 125 C point but ff, with
+       ss_1.8V_125C and ff_rc_low_1.8V_125C), and at seven of them the input
+       node misses its limit, by up to 99.7 mV at ss_1.62V_125C. There the
+       node sits 125 mV over the output threshold, under the clamp's own
+       trip level, while the same sizes on vdd hold every point.
+     - high
+     - Keep the clamp. Size G for H less the dropout and the rail error at
+       the 1.62 V, 125 C points (finding U5), and fail a servo grid check
+       where the rail is at its dropout with the node short.
+     - Not built. `isoquart predict --grid --servo` prints each rail with
+       its state (in regulation or at its dropout), its table marks the
+       node's miss, and with --check it fails on that miss. CI does not run
+       it, because the servo is not part of the design.
+   * - V2
+     - Both loops can run to a rail at start-up. While vcm is low the servo
+       parks the rail at 0.83 V (ss_1.62V_125C) and 0.92 V (tt_1.8V_27C),
+       where K peaks at 0.087 and 0.183 per volt, under the 0.20 target; a
+       gain loop faster than the servo drives vcm up until K stays under the
+       target even with the rail at its dropout, and that state latches
+       (finding S3 again). In regulation the loops do not fight, and the
+       cross path cuts the gain loop's slope by 6 to 12 %.
+     - high
+     - Keep the clamp, make the servo a decade faster than the gain loop
+       and settled before the hold is released, with anti-windup at the
+       dropout.
+     - Not built. The startup bench, with the loop, is the next issue's.
+   * - V3
+     - The estimate of 0.58 to 0.22 (raw, ff_1.98V_-40C) is taken at sizes
+       that the servo cannot use (V1). Lowering K to 0.15 per volt to
+       recover the node leaves it 7.3 % at ss_1.62V_125C and gives 0.269
+       raw (0.32 scaled), with the linearity margin at 5.5 %. Larger output
+       devices (W5 4 um in 8 fingers) keep the rail in regulation but give
+       0.273, 155 MHz of bandwidth against 210 MHz and a linearity miss, so
+       finding U3 holds with the servo.
+     - high
+     - A search made for the servo, compared only at feasible points.
+     - Not built. The size search has no servo.
+   * - V4
+     - What falls with Vov5 does not close the row. At ff_1.98V_-40C the
+       3 sigma offset by group falls from 3.73 to 1.59 mV (output devices),
+       2.71 to 0.53 (output loads), 1.20 to 0.46 (input devices) and 0.50 to
+       0.16 mV (input loads), because every group passes gm5 R5. Vov5 at zero
+       input stays 0.51 V: 0.24 V is the set point over the threshold and
+       0.27 V the node's full-scale swing, and the servo removes neither.
+       With perfectly matched output devices the other three groups still
+       give 0.084 raw, 0.10 scaled, over the 0.09 of the margin.
+     - high
+     - Matching area in all four groups against the bandwidth room, and a
+       trim or chopping of the core's own offset, because no rail closes a
+       factor of 3.
+     - Open: the dynamic-range study's conclusion (the sizing note) and the
+       offset_fraction row in signoff/pending.
+   * - V5
+     - The regulator carries the input combiners of core and replica,
+       450 uA at ff_rc_low_1.62V_125C and 516 uA at 1.98 V. For 0.15 V of
+       dropout at ss and 125 C a pfet_01v8 pass device needs W/L near 190
+       (hand), and its load of four current sinks moves the output pole
+       about 250 times over the grid. The combiners' common-mode current
+       rises 48 uA at full scale, and the rail's droop then moves K in
+       proportion to x y (x^2 + y^2), a first-order error that matching does
+       not cancel: holding it to 0.3 % of K needs 190 Ohm or less of rail
+       impedance over the data band, 280 pF or more beyond a 3 MHz loop
+       (hand).
+     - medium
+     - An ac run of the rail with the core as load at ff cold and ss hot,
+       the supply rejection to the output, and thd with the rail in place.
+     - Not built.
+   * - V6
+     - The rail's 3 sigma error: the replica-to-core node mismatch is about
+       8 mV (hand), and VR's 3 sigma spread moves the replica's drive and so
+       its node by 11 to 12 mV at every point, a new path from VR into the
+       headroom; with the amplifier's offset the random error comes to
+       about 17 mV, inside the 50 mV assumed. At the dropout the error is the
+       pass device's dropout spread, which the tool's constant 0.15 V hides.
+       With chopping the lowest replica node moves among n1 to n4, so the
+       servo needs a least-of-four detector with its own error.
+     - medium
+     - The dropout's spread and the detector's error come off H with the
+       rail's error.
+     - Not built.
+   * - V7
+     - A fixed rail of 1.47 V gives 0.343 raw at ff_1.98V_-40C against the
+       servo's 0.218, and is the same as the servo at every 1.62 V, 125 C
+       point with the same misses. The servo helps only where G is not
+       bound, and it adds a second loop, the start-up race and a detector.
+       The output common mode comes within 54 mV of vdd at ff_1.98V_-40C.
+     - low
+     - The plain rail stays the lever to weigh first.
+     - Open: the study's rail lever (the sizing note, Dynamic range).

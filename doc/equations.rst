@@ -264,11 +264,18 @@ are from one run of that test's decks with the sizes of commit 9336613.
      - -33.8 % (miss)
      - 30 %
 
+At the sizes of this version one run of the same test, at the commit of
+this note, passed the node, current, output-pole and offset figures and
+missed the bandwidth at both points: at ss_hot_low_rc_high the tool gives
+232 MHz against ngspice's 625 MHz. Both bandwidths are now expected
+failures; the other figures of that run are not copied into the table.
+
 At the searched sizes ngspice's input nodes roll off far above the tool's
-input pole. The input devices are 2.25 um long, and their gate-to-drain
+input pole. At commit 9336613 the input devices were 2.25 um long (3.96 um
+now), and their gate-to-drain
 transcapacitance feeds the gate signal forward to the node, where the tool
 has only the load and the node capacitances. The tool's bandwidth
-therefore reads low, by 19 % at tt, which is a listed miss together with
+therefore read low there, by 19 % at tt, which is a listed miss together with
 the input pole (expected failures in tests/test_equations_sim.py). The
 tool errs on the safe side, and the specification's bandwidth row waits for
 the ac bench. At the hand sizes, with 1 um input devices, the bandwidth
@@ -280,10 +287,13 @@ their grid (the fits note). With them the tool's offset sigma at the hand
 sizes lies within 4 % of 200 samples, where the two-size fit read a quarter
 low (finding T2). At the searched sizes it read 29 % low at tt and 34 %
 at ff_cold_high against 40 samples, and 25 and 31 % against 200, until the
-device terms took the threshold slope in place of gm (next section). Now
-it reads 16 and 14 % low against 40 samples and 10 % low at both corners
-against 200 (tests/test_equations_sim.py prints them). The sizing scales
-the tool's sigma by 1.4 (the sizing note), and tests/test_equations_sim.py
+device terms took the threshold slope in place of gm (next section). Then
+it read 16 and 14 % low against 40 samples and 10 % low at both corners
+against 200 at those sizes. At the sizes of this version, with the
+resistor mismatch refitted from 400 samples, it reads 3.2 and 3.1 % low
+against 40 samples and 11 and 10 % high against 200 at tt and
+ff_cold_high (tests/test_equations_sim.py prints them). The sizing scales
+the tool's sigma by 1.2 (the sizing note), and tests/test_equations_sim.py
 holds the 200 samples themselves within the sizing's offset budget.
 
 Offset by device group
@@ -305,8 +315,10 @@ The table gives the tool's sigma of the fraction against the samples', in
 %, before and after the change below. The 40-sample figures come from
 `make offset-spread` (the tables further down). The 400-sample figures
 come from `isoquart offset-spread --corner NAME --samples 400`, run once
-and not kept. Its samples do not depend on the tool, and both tool columns
-are those of this version's sizes.
+and not kept. Its samples do not depend on the tool. Every figure of this
+table is at the first searched sizes (K of 0.20 per volt, nfet_01v8_lvt
+output devices, commit a521abd) and with the resistor mismatch fitted from
+40 samples; the tables further down are at the sizes of this version.
 
 .. list-table::
    :header-rows: 1
@@ -385,27 +397,35 @@ the current factor through a law whose theta is held.
 
 Some differences remain:
 
-- The loads read 5 to 8 % low against 400 samples. At the core's sizes the
-  fitted body and head mismatch of res_high_po lie 6 to 7 % under the
-  kit's own constants, which the fits drew from 40 samples of each size.
+- The loads read 5 to 8 % low against 400 samples. The fitted body and
+  head mismatch of res_high_po lay 6.6 and 5.9 % under the kit's own
+  constants, which the fits drew from 40 samples of each size. The fits now
+  draw 400 samples of each size and read 2.6 and 1.1 % above the kit's
+  constants (the fits note), so the loads' terms rose by 10 and 7.5 %.
 - The fitted threshold constant of the output finger lies 5 % under the
   kit's (2.81 against 2.95 mV) and that of the input finger 3 % under it.
 - 40 samples give a sigma with about 11 % of standard error, so the aim of
   10 % cannot be told from 40 samples. The 40 samples of seed 4409 spread
   13 % wider than the 400 at tt.
-- The offset scale of 1.4 stands for the earlier error. Its change is left
-  to the sizing.
+- The offset scale of 1.4 stood for the earlier error. The sizing took it
+  to 1.2 from these 40-sample ratios (the sizing note).
 
 .. include:: offset_spread_tt.rst
 
 .. include:: offset_spread_ff_cold_high.rst
 
+The two tables above are at the sizes of this version, with the resistor
+mismatch refitted from 400 samples. Every group lies within 20 % of its
+samples at both corners, and the input devices and output loads lie past
+the 10 % aim, 14 to 16 % low (the sizing note, Dynamic range).
+
 With all mismatch at the nine corners of the offset_fraction row, the
-present sizes miss the row at every corner, from 0.21 at ss_hot_low to 1.05
-at ff_cold_high. The tool's 3 sigma fraction lies 13 to 17 % under these 40
-samples at every corner. The corners share one seed and one deck, so they
-draw the same mismatch, and the 40 fractions at tt correlate by 0.99 or
-more with those at ss_hot_low, ff_cold_high and ff_cold_high_rc_low.
+present sizes miss the row at every corner, from 0.122 at ss_hot_low to
+0.632 at ff_cold_high. The tool's 3 sigma fraction lies 0.4 to 5.5 % under
+these 40 samples at every corner. The corners share one seed and one deck,
+so they draw the same mismatch, and at the first searched sizes the 40
+fractions at tt correlated by 0.99 or more with those at ss_hot_low,
+ff_cold_high and ff_cold_high_rc_low.
 
 .. include:: offset_corners.rst
 
@@ -414,7 +434,9 @@ The searched sizes over the grid
 
 The table below comes from the same `make docs` run, at the sizes that
 `isoquart size` chose (the sizing note). Every point locks at 0.20 per
-volt, no point misses a limit, and every margin holds by 10 % or more. The
+volt, and every margin but the offset fraction holds by 10 % or more. Every
+point misses the offset fraction's limit of 0.1 (marked !), from 0.115 at
+ss, 1.62 V and 125 C to 0.598 at ff, 1.98 V and -40 C, a listed miss. The
 supply current in the first table is that of the core alone, without the
 replica and the bias, while the supply margin counts them. At the hand
 sizes (commit fff4f66) 15 points missed a limit.

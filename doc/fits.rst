@@ -36,7 +36,8 @@ What is fitted
      - res typ, low and high at -40, 27 and 125 C
      - body sheet resistance, head resistance per width, width and length
        biases, tc1 and tc2 of body and head, poly-to-substrate capacitance
-       per area, and body and head mismatch
+       per area, and body and head mismatch (400 samples each of
+       0.69 by 5 um and 2.85 by 20 um, at res typ and 27 C)
    * - cap_mim_m3_1
      - cap typ, low and high at -40, 27 and 125 C
      - capacitance per area, the width bias dw, and mismatch
@@ -65,6 +66,16 @@ Each entry stores its fit error, which is held against the limit in its
 table (5 % rms of Id for MOS, 0.1 % rms of R or C for the passives, 1 mV rms
 of VEB for the PNP). Sizes outside the fitted ranges are refused by the
 reader (src/isoquart/fits.py), which never extrapolates.
+
+The resistor mismatch terms come from 400 samples of each of two sizes in
+the kit's mismatch section. With 40 samples the body and head terms of
+res_high_po read 6.6 % and 5.9 % under the model text's 2.06 % um and
+6.3 % um^0.5, and the core's output loads then read 21 and 23 % under the
+samples of the offset spread (the sizing note, Dynamic range). With 400
+samples they read 2.11 % um and 6.37 % um^0.5, 2.6 % and 1.1 % above the
+model text, within the 3.5 % standard error of 400 samples
+(`isoquart fit --device res_high_po --device res_xhigh_po` at the commit of
+this note, and tests/test_fit_passives.py against the model text).
 
 The PNP mismatch is the sigma of VEB over 40 single devices in the kit's
 tt_mm section at 27 C, with collector and base at 0 V and the same draws

@@ -9,72 +9,72 @@
      - ngspice K (1/V)
      - distance
    * - ``tt_1.8V_-20C``
-     - 0.7458
+     - 0.7432
      - 0.2000
-     - 0.1999
-     - +0.0 %
+     - 0.2000
+     - -0.0 %
    * - ``ss_1.62V_-20C``
-     - 0.7708
+     - 0.7666
      - 0.2000
-     - 0.1979
+     - 0.1978
      - +1.1 %
    * - ``ff_1.98V_-20C``
-     - 0.7242
+     - 0.7232
      - 0.2000
-     - 0.2020
-     - -1.0 %
+     - 0.2029
+     - -1.4 %
    * - ``sf_1.62V_-20C``
-     - 0.7040
+     - 0.7025
      - 0.2000
-     - 0.1999
-     - +0.0 %
+     - 0.2000
+     - -0.0 %
    * - ``fs_1.98V_-20C``
-     - 0.7889
+     - 0.7856
      - 0.2000
-     - 0.1999
-     - +0.0 %
+     - 0.2000
+     - -0.0 %
    * - ``ss_rc_high_1.62V_-20C``
-     - 0.7438
+     - 0.7386
+     - 0.2000
+     - 0.1978
+     - +1.1 %
+   * - ``ff_rc_low_1.98V_-20C``
+     - 0.7613
+     - 0.2000
+     - 0.2028
+     - -1.4 %
+   * - ``tt_1.8V_76C``
+     - 0.7816
+     - 0.2000
+     - 0.2000
+     - +0.0 %
+   * - ``ss_1.62V_76C``
+     - 0.8157
      - 0.2000
      - 0.1980
      - +1.0 %
-   * - ``ff_rc_low_1.98V_-20C``
-     - 0.7604
-     - 0.2000
-     - 0.2020
-     - -1.0 %
-   * - ``tt_1.8V_76C``
-     - 0.7627
-     - 0.2000
-     - 0.2001
-     - -0.0 %
-   * - ``ss_1.62V_76C``
-     - 0.8026
-     - 0.2000
-     - 0.1982
-     - +0.9 %
    * - ``ff_1.98V_76C``
-     - 0.7293
+     - 0.7554
      - 0.2000
-     - 0.2021
-     - -1.0 %
+     - 0.2023
+     - -1.1 %
    * - ``sf_1.62V_76C``
-     - 0.7202
+     - 0.7379
      - 0.2000
      - 0.2000
-     - -0.0 %
+     - +0.0 %
    * - ``fs_1.98V_76C``
-     - 0.8069
+     - 0.8281
      - 0.2000
-     - 0.2001
-     - -0.0 %
+     - 0.2000
+     - +0.0 %
    * - ``ss_rc_high_1.62V_76C``
-     - 0.7550
+     - 0.7654
      - 0.2000
-     - 0.1982
-     - +0.9 %
+     - 0.1981
+     - +1.0 %
    * - ``ff_rc_low_1.98V_76C``
-     - 0.7905
+     - 0.8220
      - 0.2000
-     - 0.2021
-     - -1.0 %
+     - 0.2022
+     - -1.1 %

@@ -11,51 +11,51 @@
      - distance
      - derated lock margin
    * - ``tt_1.62V_125C``
-     - 0.915
-     - 0.3507
-     - 0.917
-     - 0.3508
+     - 0.920
+     - 0.3814
+     - 0.918
+     - 0.3815
      - -0.0 %
-     - +74.3 %
+     - +90.4 %
    * - ``ss_1.62V_125C``
      - 0.943
-     - 0.2919
+     - 0.3260
      - 0.944
-     - 0.2901
-     - +0.6 %
-     - +45.0 %
+     - 0.3254
+     - +0.2 %
+     - +62.7 %
    * - ``ff_1.62V_125C``
      - 0.892
-     - 0.4167
-     - 0.890
-     - 0.4192
-     - -0.6 %
-     - +107.1 %
+     - 0.4425
+     - 0.893
+     - 0.4439
+     - -0.3 %
+     - +120.8 %
    * - ``sf_1.62V_125C``
-     - 0.888
-     - 0.3672
-     - 0.887
-     - 0.3672
-     - +0.0 %
-     - +82.5 %
-   * - ``fs_1.62V_125C``
-     - 0.947
-     - 0.3348
-     - 0.946
-     - 0.3348
+     - 0.894
+     - 0.3974
+     - 0.894
+     - 0.3974
      - -0.0 %
-     - +66.4 %
+     - +98.3 %
+   * - ``fs_1.62V_125C``
+     - 0.941
+     - 0.3654
+     - 0.942
+     - 0.3654
+     - -0.0 %
+     - +82.4 %
    * - ``ss_rc_high_1.62V_125C``
      - 0.913
-     - 0.3804
+     - 0.4206
      - 0.911
-     - 0.3783
-     - +0.6 %
-     - +89.1 %
+     - 0.4202
+     - +0.1 %
+     - +110.0 %
    * - ``ff_rc_low_1.62V_125C``
-     - 0.932
-     - 0.2997
-     - 0.931
-     - 0.3015
-     - -0.6 %
-     - +48.9 %
+     - 0.937
+     - 0.3224
+     - 0.935
+     - 0.3234
+     - -0.3 %
+     - +60.9 %

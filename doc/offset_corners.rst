@@ -14,94 +14,94 @@
      - offset 3 sigma (mV)
      - tool's 3 sigma fraction
    * - ``tt``
-     - 0.7513
-     - 0.2000
-     - +0.0218
-     - 0.1768
-     - +0.5521
-     - -0.5085
-     - 0.5521 !
-     - 4.241
-     - 0.4472
-   * - ``ss_cold_low``
-     - 0.7679
-     - 0.1976
-     - +0.0202
-     - 0.1817
-     - +0.5654
-     - -0.5249
-     - 0.5654 !
-     - 4.308
-     - 0.4553
-   * - ``ss_hot_low``
-     - 0.8393
-     - 0.1981
-     - +0.0096
-     - 0.0665
-     - +0.2092
-     - -0.1900
-     - 0.2092 !
-     - 1.581
-     - 0.1661
-   * - ``ff_cold_high`` (worst)
-     - 0.7252
-     - 0.2019
-     - +0.0385
-     - 0.3360
-     - +1.0467
-     - -0.9696
-     - 1.0467 !
-     - 8.136
-     - 0.8718
-   * - ``ff_hot_high``
-     - 0.7399
-     - 0.2019
-     - +0.0218
-     - 0.1589
-     - +0.4985
-     - -0.4549
-     - 0.4985 !
-     - 3.850
-     - 0.4057
-   * - ``sf_hot_low``
-     - 0.7403
+     - 0.7578
      - 0.1999
-     - +0.0131
-     - 0.0953
-     - +0.2991
-     - -0.2729
-     - 0.2991 !
-     - 2.287
-     - 0.2396
-   * - ``fs_cold_high``
-     - 0.7878
-     - 0.1997
-     - +0.0328
-     - 0.2832
-     - +0.8822
-     - -0.8167
-     - 0.8822 !
-     - 6.782
-     - 0.7228
-   * - ``ss_hot_low_rc_high``
-     - 0.7709
-     - 0.1981
-     - +0.0124
-     - 0.0924
-     - +0.2895
-     - -0.2647
-     - 0.2895 !
-     - 2.196
-     - 0.2295
-   * - ``ff_cold_high_rc_low``
-     - 0.7576
+     - -0.0080
+     - 0.1041
+     - +0.3043
+     - -0.3202
+     - 0.3202 !
+     - 2.495
+     - 0.3018
+   * - ``ss_cold_low``
+     - 0.7612
+     - 0.1976
+     - -0.0081
+     - 0.1074
+     - +0.3140
+     - -0.3302
+     - 0.3302 !
+     - 2.544
+     - 0.3046
+   * - ``ss_hot_low``
+     - 0.8568
+     - 0.1976
+     - +0.0006
+     - 0.0405
+     - +0.1220
+     - -0.1207
+     - 0.1220 !
+     - 0.959
+     - 0.1152
+   * - ``ff_cold_high`` (worst)
+     - 0.7197
+     - 0.2028
+     - -0.0233
+     - 0.2029
+     - +0.5855
+     - -0.6321
+     - 0.6321 !
+     - 4.937
+     - 0.5982
+   * - ``ff_hot_high``
+     - 0.7900
      - 0.2019
-     - +0.0334
-     - 0.2793
-     - +0.8714
-     - -0.8046
-     - 0.8714 !
-     - 6.763
-     - 0.7206
+     - -0.0041
+     - 0.0839
+     - +0.2476
+     - -0.2557
+     - 0.2557 !
+     - 2.032
+     - 0.2506
+   * - ``sf_hot_low``
+     - 0.7767
+     - 0.1999
+     - -0.0006
+     - 0.0528
+     - +0.1577
+     - -0.1589
+     - 0.1589 !
+     - 1.265
+     - 0.1532
+   * - ``fs_cold_high``
+     - 0.7805
+     - 0.1998
+     - -0.0179
+     - 0.1706
+     - +0.4937
+     - -0.5296
+     - 0.5296 !
+     - 4.088
+     - 0.4949
+   * - ``ss_hot_low_rc_high``
+     - 0.7957
+     - 0.1979
+     - -0.0010
+     - 0.0533
+     - +0.1590
+     - -0.1611
+     - 0.1611 !
+     - 1.266
+     - 0.1524
+   * - ``ff_cold_high_rc_low``
+     - 0.7535
+     - 0.2028
+     - -0.0174
+     - 0.1667
+     - +0.4827
+     - -0.5175
+     - 0.5175 !
+     - 4.054
+     - 0.4910
 
-The row offset_fraction holds mean plus and minus three sigma within -0.1 to 0.1 (! marks a corner past it). The worst corner is ff_cold_high, at 1.0467.
+The row offset_fraction holds mean plus and minus three sigma within -0.1 to 0.1 (! marks a corner past it). The worst corner is ff_cold_high, at 0.6321.

@@ -19,952 +19,952 @@
      - offset fraction
      - inversion
    * - ``tt_1.62V_-40C``
-     - 0.737
-     - 1.13
-     - 460
-     - 0.193
-     - 1.15
-     - 0.486
-     - 0.925
-     - 0.358
-     - 0.992
-     - 377
-     - 275
-     - 4.28
-     - 0.535 !
-     - 9.1
-   * - ``tt_1.62V_27C``
-     - 0.744
-     - 0.64
-     - 218
-     - 0.168
+     - 0.731
      - 1.05
-     - 0.436
-     - 0.75
-     - 0.396
-     - 0.986
-     - 368
-     - 271
-     - 2.94
-     - 0.367 !
-     - 12.3
-   * - ``tt_1.62V_125C``
-     - 0.779
-     - 0.351
-     - 74.3
-     - 0.169
-     - 0.818
-     - 0.276
-     - 0.413
-     - 0.519
-     - 0.968
-     - 350
-     - 319
-     - 1.77
-     - 0.221 !
-     - 17.2
-   * - ``tt_1.8V_-40C``
-     - 0.745
-     - 1.33
-     - 563
-     - 0.217
-     - 1.3
-     - 0.629
-     - 1.06
-     - 0.307
-     - 1.02
-     - 377
-     - 336
-     - 5.18
-     - 0.647 !
-     - 10.3
-   * - ``tt_1.8V_27C``
-     - 0.751
-     - 0.742
-     - 269
-     - 0.18
-     - 1.19
-     - 0.584
-     - 0.891
-     - 0.365
-     - 1.01
-     - 368
-     - 316
-     - 3.58
-     - 0.447 !
-     - 13.3
-   * - ``tt_1.8V_125C``
-     - 0.783
-     - 0.392
-     - 94.7
-     - 0.173
-     - 0.979
-     - 0.437
-     - 0.571
-     - 0.502
-     - 1
-     - 350
-     - 347
-     - 2.22
-     - 0.277 !
-     - 17.7
-   * - ``tt_1.98V_-40C``
-     - 0.755
-     - 1.53
-     - 662
-     - 0.247
-     - 1.43
-     - 0.765
-     - 1.19
-     - 0.253
-     - 1.04
-     - 377
-     - 403
-     - 6.08
-     - 0.76 !
-     - 11.8
-   * - ``tt_1.98V_27C``
-     - 0.76
-     - 0.841
-     - 318
-     - 0.196
-     - 1.34
-     - 0.726
-     - 1.02
-     - 0.333
-     - 1.04
-     - 368
-     - 367
-     - 4.24
-     - 0.529 !
-     - 14.6
-   * - ``tt_1.98V_125C``
-     - 0.789
-     - 0.431
-     - 114
-     - 0.179
-     - 1.13
-     - 0.59
-     - 0.718
-     - 0.486
-     - 1.03
-     - 350
-     - 381
-     - 2.67
-     - 0.334 !
-     - 18.5
-   * - ``ss_1.62V_-40C``
-     - 0.768
-     - 0.943
-     - 368
-     - 0.189
-     - 1.13
-     - 0.432
-     - 0.883
-     - 0.419
-     - 1.02
-     - 374
-     - 261
-     - 3.64
-     - 0.455 !
-     - 10.8
-   * - ``ss_1.62V_27C``
-     - 0.782
-     - 0.533
-     - 165
-     - 0.164
-     - 0.998
-     - 0.364
-     - 0.682
-     - 0.465
-     - 1.01
-     - 365
-     - 272
-     - 2.43
-     - 0.304 !
-     - 14.9
-   * - ``ss_1.62V_125C``
-     - 0.839
-     - 0.292
-     - 45
-     - 0.174
-     - 0.706
-     - 0.139
-     - 0.26
-     - 0.645
-     - 0.997
-     - 347
-     - 355
-     - 1.33
-     - 0.166 !
-     - 22.1
-   * - ``ss_1.8V_-40C``
-     - 0.776
-     - 1.12
-     - 455
-     - 0.211
-     - 1.27
-     - 0.575
-     - 1.02
-     - 0.377
-     - 1.04
-     - 374
-     - 315
-     - 4.43
-     - 0.554 !
-     - 12.1
-   * - ``ss_1.8V_27C``
-     - 0.79
-     - 0.619
-     - 208
-     - 0.175
-     - 1.15
-     - 0.511
-     - 0.822
-     - 0.443
-     - 1.04
-     - 365
-     - 312
-     - 2.99
-     - 0.374 !
-     - 16.1
-   * - ``ss_1.8V_125C``
-     - 0.841
-     - 0.326
-     - 62.1
-     - 0.176
-     - 0.872
-     - 0.305
-     - 0.424
-     - 0.63
-     - 1.03
-     - 347
-     - 376
-     - 1.72
-     - 0.215 !
-     - 22.5
-   * - ``ss_1.98V_-40C``
-     - 0.786
-     - 1.29
-     - 539
-     - 0.239
-     - 1.4
-     - 0.71
-     - 1.14
-     - 0.333
-     - 1.06
-     - 374
-     - 375
-     - 5.22
-     - 0.653 !
-     - 13.8
-   * - ``ss_1.98V_27C``
-     - 0.799
-     - 0.702
-     - 249
-     - 0.189
-     - 1.28
-     - 0.65
-     - 0.952
-     - 0.421
-     - 1.07
-     - 365
-     - 358
-     - 3.56
-     - 0.445 !
-     - 17.5
-   * - ``ss_1.98V_125C``
-     - 0.847
-     - 0.359
-     - 78.5
-     - 0.181
-     - 1.03
-     - 0.458
-     - 0.571
-     - 0.622
-     - 1.06
-     - 347
-     - 406
-     - 2.11
-     - 0.264 !
-     - 23.3
-   * - ``ff_1.62V_-40C``
-     - 0.708
-     - 1.33
-     - 562
-     - 0.195
-     - 1.18
-     - 0.534
-     - 0.961
-     - 0.298
-     - 0.966
-     - 380
-     - 294
-     - 4.95
-     - 0.619 !
-     - 7.76
-   * - ``ff_1.62V_27C``
-     - 0.709
-     - 0.759
-     - 277
-     - 0.172
-     - 1.08
-     - 0.498
-     - 0.805
-     - 0.331
-     - 0.959
-     - 371
-     - 277
-     - 3.46
-     - 0.433 !
-     - 10.3
-   * - ``ff_1.62V_125C``
-     - 0.73
-     - 0.417
-     - 107
-     - 0.168
-     - 0.897
-     - 0.38
-     - 0.524
-     - 0.421
-     - 0.94
-     - 353
-     - 300
-     - 2.21
-     - 0.276 !
-     - 13.8
-   * - ``ff_1.8V_-40C``
-     - 0.716
-     - 1.57
-     - 682
-     - 0.222
-     - 1.32
-     - 0.678
-     - 1.1
-     - 0.236
-     - 0.989
-     - 380
-     - 361
-     - 5.96
-     - 0.745 !
-     - 8.82
-   * - ``ff_1.8V_27C``
-     - 0.716
-     - 0.879
-     - 337
-     - 0.185
-     - 1.23
-     - 0.648
-     - 0.947
-     - 0.292
-     - 0.986
-     - 371
-     - 327
-     - 4.19
-     - 0.524 !
-     - 11.2
-   * - ``ff_1.8V_125C``
-     - 0.734
-     - 0.465
-     - 131
-     - 0.173
-     - 1.06
-     - 0.54
-     - 0.68
-     - 0.398
-     - 0.973
-     - 353
-     - 333
-     - 2.72
-     - 0.34 !
-     - 14.3
-   * - ``ff_1.98V_-40C`` (smallest margin, offset_fraction)
-     - 0.725
-     - 1.81
-     - 797
-     - 0.256
-     - 1.46
-     - 0.813
-     - 1.22
-     - 0.172
-     - 1.01
-     - 380
-     - 436
-     - 6.97
-     - 0.872 !
-     - 10.2
-   * - ``ff_1.98V_27C``
-     - 0.725
-     - 0.995
-     - 394
-     - 0.202
-     - 1.38
-     - 0.791
-     - 1.08
-     - 0.25
-     - 1.01
-     - 371
-     - 383
-     - 4.94
-     - 0.617 !
-     - 12.3
-   * - ``ff_1.98V_125C``
-     - 0.74
-     - 0.512
-     - 155
-     - 0.18
-     - 1.21
-     - 0.694
-     - 0.828
-     - 0.374
-     - 1
-     - 353
-     - 371
-     - 3.25
-     - 0.406 !
-     - 15
-   * - ``sf_1.62V_-40C``
-     - 0.703
-     - 1.19
-     - 493
-     - 0.19
+     - 424
+     - 0.234
      - 1.16
-     - 0.522
-     - 0.931
-     - 0.31
-     - 0.959
-     - 382
-     - 287
-     - 4.53
-     - 0.566 !
-     - 9
-   * - ``sf_1.62V_27C``
-     - 0.709
-     - 0.675
-     - 235
-     - 0.165
-     - 1.05
-     - 0.476
-     - 0.76
-     - 0.349
-     - 0.952
-     - 373
-     - 278
-     - 3.12
-     - 0.39 !
-     - 12
-   * - ``sf_1.62V_125C``
-     - 0.74
-     - 0.367
-     - 82.5
-     - 0.166
-     - 0.836
-     - 0.328
-     - 0.438
-     - 0.465
-     - 0.934
-     - 355
-     - 317
-     - 1.92
-     - 0.24 !
-     - 16.5
-   * - ``sf_1.8V_-40C``
-     - 0.712
-     - 1.41
-     - 600
-     - 0.214
-     - 1.3
-     - 0.664
-     - 1.07
-     - 0.256
-     - 0.982
-     - 382
-     - 350
-     - 5.45
-     - 0.682 !
-     - 10.2
-   * - ``sf_1.8V_27C``
-     - 0.716
-     - 0.78
-     - 288
-     - 0.178
-     - 1.2
-     - 0.624
-     - 0.9
-     - 0.316
-     - 0.98
-     - 373
-     - 325
-     - 3.78
-     - 0.473 !
-     - 13
-   * - ``sf_1.8V_125C``
-     - 0.744
-     - 0.41
-     - 104
-     - 0.17
-     - 0.995
-     - 0.487
-     - 0.594
-     - 0.447
-     - 0.967
-     - 355
-     - 347
-     - 2.38
-     - 0.297 !
-     - 17
-   * - ``sf_1.98V_-40C``
-     - 0.722
-     - 1.61
-     - 702
-     - 0.246
-     - 1.43
-     - 0.798
-     - 1.19
-     - 0.199
-     - 1
-     - 382
-     - 420
-     - 6.38
-     - 0.798 !
-     - 11.7
-   * - ``sf_1.98V_27C``
-     - 0.725
-     - 0.883
-     - 339
-     - 0.193
-     - 1.34
-     - 0.765
+     - 0.395
+     - 0.925
+     - 0.475
+     - 0.989
+     - 298
+     - 309
+     - 2.86
+     - 0.357 !
+     - 9.81
+   * - ``tt_1.62V_27C``
+     - 0.748
+     - 0.634
+     - 217
+     - 0.245
      - 1.03
-     - 0.281
-     - 1.01
-     - 373
-     - 378
-     - 4.46
-     - 0.558 !
-     - 14.3
-   * - ``sf_1.98V_125C``
-     - 0.751
-     - 0.451
-     - 124
-     - 0.177
-     - 1.15
-     - 0.639
+     - 0.325
+     - 0.728
+     - 0.515
+     - 0.988
+     - 293
+     - 297
+     - 1.97
+     - 0.246 !
+     - 13.1
+   * - ``tt_1.62V_125C``
+     - 0.81
+     - 0.381
+     - 90.4
+     - 0.256
+     - 0.744
+     - 0.103
+     - 0.308
+     - 0.684
+     - 0.977
+     - 281
+     - 348
+     - 1.14
+     - 0.143 !
+     - 20.3
+   * - ``tt_1.8V_-40C``
      - 0.739
-     - 0.429
-     - 0.999
-     - 355
-     - 383
-     - 2.85
-     - 0.356 !
-     - 17.8
-   * - ``fs_1.62V_-40C``
-     - 0.771
+     - 1.25
+     - 526
+     - 0.262
+     - 1.31
+     - 0.541
      - 1.06
-     - 428
-     - 0.196
-     - 1.15
-     - 0.449
-     - 0.92
-     - 0.406
+     - 0.425
+     - 1.01
+     - 298
+     - 390
+     - 3.51
+     - 0.438 !
+     - 11
+   * - ``tt_1.8V_27C``
+     - 0.758
+     - 0.736
+     - 267
+     - 0.269
+     - 1.18
+     - 0.466
+     - 0.859
+     - 0.491
      - 1.02
-     - 372
-     - 265
+     - 293
+     - 357
+     - 2.41
+     - 0.302 !
+     - 14.4
+   * - ``tt_1.8V_125C``
+     - 0.823
+     - 0.425
+     - 112
+     - 0.276
+     - 0.871
+     - 0.23
+     - 0.423
+     - 0.696
+     - 1.01
+     - 281
+     - 393
+     - 1.4
+     - 0.175 !
+     - 21.9
+   * - ``tt_1.98V_-40C``
+     - 0.749
+     - 1.45
+     - 624
+     - 0.298
+     - 1.44
+     - 0.679
+     - 1.19
+     - 0.372
+     - 1.04
+     - 298
+     - 481
+     - 4.17
+     - 0.522 !
+     - 12.6
+   * - ``tt_1.98V_27C``
+     - 0.77
+     - 0.834
+     - 316
+     - 0.299
+     - 1.31
+     - 0.596
+     - 0.977
+     - 0.469
+     - 1.04
+     - 293
+     - 425
+     - 2.87
+     - 0.358 !
+     - 16.1
+   * - ``tt_1.98V_125C``
+     - 0.837
+     - 0.465
+     - 132
+     - 0.297
+     - 0.995
+     - 0.354
+     - 0.533
+     - 0.708
+     - 1.04
+     - 281
+     - 442
+     - 1.68
+     - 0.21 !
+     - 23.6
+   * - ``ss_1.62V_-40C``
+     - 0.761
+     - 0.886
+     - 342
+     - 0.227
+     - 1.13
+     - 0.348
+     - 0.885
+     - 0.527
+     - 1.01
+     - 294
+     - 288
+     - 2.44
+     - 0.305 !
+     - 11.7
+   * - ``ss_1.62V_27C``
+     - 0.785
+     - 0.538
+     - 168
+     - 0.241
+     - 0.99
+     - 0.261
+     - 0.664
+     - 0.577
+     - 1.01
+     - 289
+     - 291
+     - 1.65
+     - 0.206 !
+     - 15.6
+   * - ``ss_1.62V_125C``
+     - 0.857
+     - 0.326
+     - 62.7
+     - 0.249
+     - 0.679
+     - 0.018
+     - 0.215
+     - 0.772
+     - 1
+     - 277
+     - 364
+     - 0.922
+     - 0.115 !
+     - 23.7
+   * - ``ss_1.8V_-40C``
+     - 0.77
+     - 1.06
+     - 429
+     - 0.253
+     - 1.28
+     - 0.493
+     - 1.02
+     - 0.485
+     - 1.04
+     - 294
+     - 360
+     - 3.01
+     - 0.376 !
+     - 13
+   * - ``ss_1.8V_27C``
+     - 0.795
+     - 0.624
+     - 212
+     - 0.263
+     - 1.13
+     - 0.4
+     - 0.794
+     - 0.561
+     - 1.04
+     - 289
+     - 345
+     - 2.03
+     - 0.254 !
+     - 17.1
+   * - ``ss_1.8V_125C``
+     - 0.877
+     - 0.363
+     - 81.4
+     - 0.276
+     - 0.779
+     - 0.119
+     - 0.295
+     - 0.81
+     - 1.04
+     - 277
+     - 413
+     - 1.12
+     - 0.14 !
+     - 26.3
+   * - ``ss_1.98V_-40C``
+     - 0.78
+     - 1.23
+     - 514
+     - 0.286
+     - 1.41
+     - 0.629
+     - 1.15
+     - 0.443
+     - 1.06
+     - 294
+     - 441
+     - 3.59
+     - 0.448 !
+     - 14.8
+   * - ``ss_1.98V_27C``
+     - 0.807
+     - 0.708
+     - 253
+     - 0.291
+     - 1.26
+     - 0.529
+     - 0.91
+     - 0.548
+     - 1.07
+     - 289
+     - 407
+     - 2.43
+     - 0.303 !
+     - 19
+   * - ``ss_1.98V_125C``
+     - 0.891
+     - 0.398
+     - 98.9
+     - 0.297
+     - 0.898
+     - 0.237
+     - 0.399
+     - 0.833
+     - 1.07
+     - 277
+     - 459
+     - 1.36
+     - 0.17 !
+     - 28.3
+   * - ``ff_1.62V_-40C``
+     - 0.702
+     - 1.23
+     - 515
+     - 0.241
+     - 1.18
+     - 0.439
+     - 0.959
+     - 0.423
+     - 0.964
+     - 302
+     - 335
+     - 3.3
+     - 0.413 !
+     - 8.35
+   * - ``ff_1.62V_27C``
+     - 0.714
+     - 0.741
+     - 270
+     - 0.251
+     - 1.07
+     - 0.381
+     - 0.779
+     - 0.458
+     - 0.962
+     - 297
+     - 309
+     - 2.31
+     - 0.289 !
+     - 11.1
+   * - ``ff_1.62V_125C``
+     - 0.765
+     - 0.442
+     - 121
+     - 0.259
+     - 0.81
+     - 0.19
+     - 0.402
+     - 0.598
+     - 0.951
+     - 285
+     - 337
+     - 1.39
+     - 0.174 !
+     - 17.1
+   * - ``ff_1.8V_-40C``
+     - 0.71
+     - 1.47
+     - 632
+     - 0.271
+     - 1.33
+     - 0.585
+     - 1.1
+     - 0.363
+     - 0.988
+     - 302
+     - 426
      - 4.04
      - 0.505 !
-     - 9.23
-   * - ``fs_1.62V_27C``
-     - 0.779
-     - 0.606
-     - 201
-     - 0.17
-     - 1.04
-     - 0.395
-     - 0.74
-     - 0.443
-     - 1.02
-     - 363
-     - 266
-     - 2.75
-     - 0.344 !
-     - 12.6
-   * - ``fs_1.62V_125C``
-     - 0.819
-     - 0.335
-     - 66.4
-     - 0.172
-     - 0.798
-     - 0.222
-     - 0.387
-     - 0.574
-     - 1
-     - 345
-     - 322
-     - 1.63
-     - 0.203 !
-     - 18
-   * - ``fs_1.8V_-40C``
-     - 0.779
-     - 1.26
-     - 526
-     - 0.22
-     - 1.29
-     - 0.593
-     - 1.06
-     - 0.358
-     - 1.05
-     - 372
-     - 322
-     - 4.91
-     - 0.613 !
-     - 10.4
-   * - ``fs_1.8V_27C``
-     - 0.786
-     - 0.705
-     - 250
-     - 0.182
-     - 1.19
-     - 0.543
-     - 0.881
-     - 0.415
-     - 1.05
-     - 363
-     - 309
-     - 3.38
-     - 0.422 !
-     - 13.6
-   * - ``fs_1.8V_125C``
-     - 0.822
-     - 0.375
-     - 86.2
-     - 0.175
-     - 0.962
-     - 0.386
-     - 0.547
-     - 0.557
-     - 1.04
-     - 345
-     - 347
-     - 2.06
-     - 0.258 !
-     - 18.4
-   * - ``fs_1.98V_-40C``
-     - 0.788
-     - 1.45
-     - 622
-     - 0.249
-     - 1.43
-     - 0.73
-     - 1.18
-     - 0.307
-     - 1.07
-     - 372
-     - 387
-     - 5.78
-     - 0.723 !
-     - 11.8
-   * - ``fs_1.98V_27C``
-     - 0.795
-     - 0.8
-     - 297
-     - 0.198
-     - 1.33
-     - 0.686
-     - 1.01
-     - 0.385
-     - 1.07
-     - 363
-     - 358
-     - 4.01
-     - 0.501 !
-     - 14.8
-   * - ``fs_1.98V_125C``
-     - 0.828
-     - 0.413
-     - 105
-     - 0.182
-     - 1.12
-     - 0.539
-     - 0.695
-     - 0.543
-     - 1.07
-     - 345
-     - 380
-     - 2.5
-     - 0.313 !
-     - 19.2
-   * - ``ss_rc_high_1.62V_-40C``
-     - 0.744
-     - 1.18
-     - 488
-     - 0.194
-     - 1.16
-     - 0.47
-     - 0.945
-     - 0.383
-     - 0.996
-     - 299
-     - 236
-     - 4.27
-     - 0.534 !
-     - 7.71
-   * - ``ss_rc_high_1.62V_27C``
-     - 0.747
-     - 0.681
-     - 238
-     - 0.17
-     - 1.06
-     - 0.425
-     - 0.779
-     - 0.411
-     - 0.989
-     - 292
-     - 231
-     - 2.95
-     - 0.369 !
-     - 10.5
-   * - ``ss_rc_high_1.62V_125C``
-     - 0.771
-     - 0.38
-     - 89.1
-     - 0.168
-     - 0.854
-     - 0.287
-     - 0.477
-     - 0.505
-     - 0.969
-     - 277
-     - 265
-     - 1.84
-     - 0.229 !
-     - 14.4
-   * - ``ss_rc_high_1.8V_-40C``
-     - 0.751
-     - 1.41
-     - 600
-     - 0.218
-     - 1.31
-     - 0.615
-     - 1.08
-     - 0.33
-     - 1.02
-     - 299
-     - 288
-     - 5.19
-     - 0.648 !
-     - 8.68
-   * - ``ss_rc_high_1.8V_27C``
-     - 0.753
-     - 0.793
-     - 294
-     - 0.182
-     - 1.21
-     - 0.575
-     - 0.923
-     - 0.378
-     - 1.02
-     - 292
-     - 270
-     - 3.61
-     - 0.451 !
-     - 11.4
-   * - ``ss_rc_high_1.8V_125C``
-     - 0.774
-     - 0.427
-     - 112
-     - 0.172
-     - 1.02
-     - 0.45
-     - 0.636
-     - 0.486
-     - 1
-     - 277
-     - 289
-     - 2.29
-     - 0.286 !
-     - 14.8
-   * - ``ss_rc_high_1.98V_-40C``
-     - 0.76
-     - 1.62
-     - 707
-     - 0.249
-     - 1.45
-     - 0.754
-     - 1.21
-     - 0.274
-     - 1.04
-     - 299
-     - 346
-     - 6.11
-     - 0.764 !
-     - 9.9
-   * - ``ss_rc_high_1.98V_27C``
-     - 0.761
-     - 0.901
-     - 348
-     - 0.198
-     - 1.35
-     - 0.719
-     - 1.06
-     - 0.343
-     - 1.04
-     - 292
-     - 314
-     - 4.28
-     - 0.535 !
-     - 12.4
-   * - ``ss_rc_high_1.98V_125C``
-     - 0.78
-     - 0.471
-     - 134
-     - 0.178
-     - 1.17
-     - 0.604
-     - 0.785
-     - 0.467
-     - 1.03
-     - 277
-     - 319
-     - 2.76
-     - 0.345 !
-     - 15.5
-   * - ``ff_rc_low_1.62V_-40C``
-     - 0.737
-     - 1
-     - 399
-     - 0.188
-     - 1.13
-     - 0.489
-     - 0.887
-     - 0.348
-     - 0.993
-     - 492
-     - 328
-     - 4.08
-     - 0.51 !
-     - 11.7
-   * - ``ff_rc_low_1.62V_27C``
-     - 0.753
-     - 0.561
-     - 179
-     - 0.164
-     - 1.01
-     - 0.425
-     - 0.688
-     - 0.402
-     - 0.989
-     - 481
-     - 332
-     - 2.75
-     - 0.343 !
-     - 15.8
-   * - ``ff_rc_low_1.62V_125C``
-     - 0.814
-     - 0.3
-     - 48.9
-     - 0.174
+     - 9.43
+   * - ``ff_1.8V_27C``
      - 0.724
-     - 0.207
-     - 0.267
-     - 0.591
-     - 0.975
-     - 457
-     - 421
-     - 1.52
-     - 0.19 !
-     - 23.3
-   * - ``ff_rc_low_1.8V_-40C``
-     - 0.747
-     - 1.18
-     - 486
-     - 0.212
-     - 1.27
-     - 0.63
-     - 1.02
-     - 0.301
-     - 1.02
-     - 492
-     - 398
-     - 4.92
-     - 0.615 !
-     - 13.3
-   * - ``ff_rc_low_1.8V_27C``
-     - 0.761
-     - 0.647
-     - 221
-     - 0.176
-     - 1.16
-     - 0.571
-     - 0.825
-     - 0.377
-     - 1.02
-     - 481
+     - 0.858
+     - 328
+     - 0.276
+     - 1.21
+     - 0.523
+     - 0.912
+     - 0.425
+     - 0.99
+     - 297
+     - 376
+     - 2.81
+     - 0.352 !
+     - 12.3
+   * - ``ff_1.8V_125C``
+     - 0.776
+     - 0.492
+     - 146
+     - 0.277
+     - 0.946
+     - 0.325
+     - 0.527
+     - 0.597
+     - 0.984
+     - 285
      - 384
-     - 3.35
-     - 0.418 !
-     - 17.1
-   * - ``ff_rc_low_1.8V_125C``
-     - 0.817
-     - 0.334
-     - 65.9
-     - 0.177
-     - 0.887
-     - 0.369
-     - 0.427
-     - 0.576
+     - 1.7
+     - 0.212 !
+     - 18.4
+   * - ``ff_1.98V_-40C`` (smallest margin, offset_fraction)
+     - 0.72
+     - 1.7
+     - 746
+     - 0.311
+     - 1.47
+     - 0.724
+     - 1.23
+     - 0.3
      - 1.01
-     - 457
-     - 450
-     - 1.94
-     - 0.243 !
-     - 23.8
-   * - ``ff_rc_low_1.98V_-40C``
-     - 0.758
-     - 1.35
-     - 571
-     - 0.241
-     - 1.41
-     - 0.761
-     - 1.14
-     - 0.254
+     - 302
+     - 528
+     - 4.79
+     - 0.598 !
+     - 10.8
+   * - ``ff_1.98V_27C``
+     - 0.735
+     - 0.972
+     - 385
+     - 0.308
+     - 1.34
+     - 0.656
+     - 1.03
+     - 0.394
+     - 1.02
+     - 297
+     - 451
+     - 3.33
+     - 0.416 !
+     - 13.8
+   * - ``ff_1.98V_125C``
+     - 0.79
+     - 0.539
+     - 169
+     - 0.302
+     - 1.07
+     - 0.448
+     - 0.636
+     - 0.604
+     - 1.02
+     - 285
+     - 438
+     - 2
+     - 0.251 !
+     - 20.1
+   * - ``sf_1.62V_-40C``
+     - 0.699
+     - 1.11
+     - 456
+     - 0.235
+     - 1.16
+     - 0.436
+     - 0.925
+     - 0.419
+     - 0.957
+     - 304
+     - 328
+     - 3.04
+     - 0.38 !
+     - 9.78
+   * - ``sf_1.62V_27C``
+     - 0.715
+     - 0.668
+     - 233
+     - 0.245
      - 1.04
-     - 492
-     - 475
-     - 5.77
-     - 0.721 !
-     - 15.2
-   * - ``ff_rc_low_1.98V_27C``
+     - 0.367
+     - 0.73
+     - 0.463
+     - 0.955
+     - 299
+     - 309
+     - 2.1
+     - 0.262 !
+     - 13
+   * - ``sf_1.62V_125C``
+     - 0.777
+     - 0.397
+     - 98.3
+     - 0.257
+     - 0.746
+     - 0.146
+     - 0.313
+     - 0.634
+     - 0.945
+     - 287
+     - 354
+     - 1.23
+     - 0.153 !
+     - 20
+   * - ``sf_1.8V_-40C``
+     - 0.707
+     - 1.32
+     - 560
+     - 0.263
+     - 1.31
+     - 0.581
+     - 1.06
+     - 0.366
+     - 0.981
+     - 304
+     - 413
+     - 3.71
+     - 0.463 !
+     - 11
+   * - ``sf_1.8V_27C``
+     - 0.725
      - 0.771
-     - 0.731
-     - 263
-     - 0.191
-     - 1.29
-     - 0.708
-     - 0.953
-     - 0.353
-     - 1.05
-     - 481
+     - 285
+     - 0.269
+     - 1.18
+     - 0.507
+     - 0.86
+     - 0.437
+     - 0.984
+     - 299
+     - 372
+     - 2.56
+     - 0.32 !
+     - 14.3
+   * - ``sf_1.8V_125C``
+     - 0.788
+     - 0.441
+     - 120
+     - 0.275
+     - 0.878
+     - 0.278
+     - 0.433
+     - 0.641
+     - 0.979
+     - 287
+     - 399
+     - 1.5
+     - 0.188 !
+     - 21.5
+   * - ``sf_1.98V_-40C``
+     - 0.717
+     - 1.52
+     - 661
+     - 0.3
+     - 1.44
+     - 0.717
+     - 1.19
+     - 0.311
+     - 1
+     - 304
+     - 508
+     - 4.39
+     - 0.549 !
+     - 12.6
+   * - ``sf_1.98V_27C``
+     - 0.738
+     - 0.871
+     - 335
+     - 0.3
+     - 1.3
+     - 0.636
+     - 0.977
+     - 0.413
+     - 1.01
+     - 299
      - 443
+     - 3.02
+     - 0.378 !
+     - 16
+   * - ``sf_1.98V_125C``
+     - 0.803
+     - 0.481
+     - 140
+     - 0.297
+     - 1
+     - 0.4
+     - 0.541
+     - 0.653
+     - 1.01
+     - 287
+     - 450
+     - 1.78
+     - 0.223 !
+     - 23.3
+   * - ``fs_1.62V_-40C``
+     - 0.763
+     - 0.987
+     - 393
+     - 0.233
+     - 1.16
+     - 0.355
+     - 0.925
+     - 0.53
+     - 1.02
+     - 292
+     - 291
+     - 2.68
+     - 0.335 !
+     - 9.85
+   * - ``fs_1.62V_27C``
+     - 0.781
+     - 0.601
+     - 200
+     - 0.245
+     - 1.03
+     - 0.283
+     - 0.725
+     - 0.567
+     - 1.02
+     - 287
+     - 285
+     - 1.84
+     - 0.23 !
+     - 13.2
+   * - ``fs_1.62V_125C``
+     - 0.843
+     - 0.365
+     - 82.4
+     - 0.254
+     - 0.746
+     - 0.0644
+     - 0.309
+     - 0.731
+     - 1.01
+     - 275
+     - 342
+     - 1.07
+     - 0.133 !
+     - 20.4
+   * - ``fs_1.8V_-40C``
+     - 0.771
+     - 1.19
+     - 492
+     - 0.26
+     - 1.31
+     - 0.502
+     - 1.06
+     - 0.482
+     - 1.05
+     - 292
+     - 369
+     - 3.31
+     - 0.414 !
+     - 11
+   * - ``fs_1.8V_27C``
+     - 0.79
+     - 0.7
+     - 249
+     - 0.268
+     - 1.17
+     - 0.425
+     - 0.857
+     - 0.544
+     - 1.05
+     - 287
+     - 343
+     - 2.27
+     - 0.284 !
+     - 14.5
+   * - ``fs_1.8V_125C``
+     - 0.858
+     - 0.409
+     - 104
+     - 0.277
+     - 0.864
+     - 0.183
+     - 0.412
+     - 0.751
+     - 1.05
+     - 275
+     - 387
+     - 1.31
+     - 0.164 !
+     - 22.3
+   * - ``fs_1.98V_-40C``
+     - 0.781
+     - 1.38
+     - 588
+     - 0.296
+     - 1.45
+     - 0.64
+     - 1.19
+     - 0.431
+     - 1.07
+     - 292
+     - 456
      - 3.96
      - 0.495 !
-     - 18.7
-   * - ``ff_rc_low_1.98V_125C``
-     - 0.823
-     - 0.367
-     - 82.6
-     - 0.183
-     - 1.04
+     - 12.6
+   * - ``fs_1.98V_27C``
+     - 0.802
+     - 0.796
+     - 297
+     - 0.298
+     - 1.31
+     - 0.556
+     - 0.976
+     - 0.524
+     - 1.08
+     - 287
+     - 409
+     - 2.71
+     - 0.339 !
+     - 16.2
+   * - ``fs_1.98V_125C``
+     - 0.872
+     - 0.449
+     - 124
+     - 0.298
+     - 0.989
+     - 0.308
+     - 0.524
+     - 0.764
+     - 1.08
+     - 275
+     - 435
+     - 1.58
+     - 0.197 !
+     - 24
+   * - ``ss_rc_high_1.62V_-40C``
+     - 0.736
+     - 1.11
+     - 455
+     - 0.235
+     - 1.17
+     - 0.385
+     - 0.947
+     - 0.492
+     - 0.993
+     - 246
+     - 266
+     - 2.88
+     - 0.359 !
+     - 8.28
+   * - ``ss_rc_high_1.62V_27C``
+     - 0.748
+     - 0.684
+     - 241
+     - 0.251
+     - 1.05
+     - 0.323
+     - 0.764
      - 0.52
-     - 0.571
-     - 0.567
+     - 0.989
+     - 242
+     - 254
+     - 2.01
+     - 0.251 !
+     - 10.9
+   * - ``ss_rc_high_1.62V_125C``
+     - 0.796
+     - 0.421
+     - 110
+     - 0.257
+     - 0.793
+     - 0.132
+     - 0.39
+     - 0.649
+     - 0.977
+     - 232
+     - 289
+     - 1.22
+     - 0.152 !
+     - 16.6
+   * - ``ss_rc_high_1.8V_-40C``
+     - 0.744
+     - 1.33
+     - 566
+     - 0.263
+     - 1.32
+     - 0.533
+     - 1.09
+     - 0.44
+     - 1.02
+     - 246
+     - 338
+     - 3.54
+     - 0.442 !
+     - 9.28
+   * - ``ss_rc_high_1.8V_27C``
+     - 0.757
+     - 0.796
+     - 297
+     - 0.274
+     - 1.2
+     - 0.466
+     - 0.898
+     - 0.492
+     - 1.02
+     - 242
+     - 307
+     - 2.47
+     - 0.309 !
+     - 12
+   * - ``ss_rc_high_1.8V_125C``
+     - 0.806
+     - 0.47
+     - 135
+     - 0.275
+     - 0.929
+     - 0.268
+     - 0.515
+     - 0.65
+     - 1.01
+     - 232
+     - 327
+     - 1.5
+     - 0.187 !
+     - 17.8
+   * - ``ss_rc_high_1.98V_-40C``
+     - 0.753
+     - 1.55
+     - 674
+     - 0.299
+     - 1.46
+     - 0.672
+     - 1.22
+     - 0.384
      - 1.04
-     - 457
-     - 488
-     - 2.37
-     - 0.296 !
-     - 24.7
+     - 246
+     - 418
+     - 4.22
+     - 0.527 !
+     - 10.6
+   * - ``ss_rc_high_1.98V_27C``
+     - 0.768
+     - 0.904
+     - 351
+     - 0.305
+     - 1.33
+     - 0.6
+     - 1.02
+     - 0.465
+     - 1.04
+     - 242
+     - 368
+     - 2.94
+     - 0.367 !
+     - 13.5
+   * - ``ss_rc_high_1.98V_125C``
+     - 0.819
+     - 0.516
+     - 158
+     - 0.296
+     - 1.06
+     - 0.395
+     - 0.63
+     - 0.656
+     - 1.04
+     - 232
+     - 371
+     - 1.79
+     - 0.223 !
+     - 19.3
+   * - ``ff_rc_low_1.62V_-40C``
+     - 0.733
+     - 0.929
+     - 364
+     - 0.23
+     - 1.14
+     - 0.394
+     - 0.883
+     - 0.47
+     - 0.991
+     - 372
+     - 364
+     - 2.7
+     - 0.338 !
+     - 12.7
+   * - ``ff_rc_low_1.62V_27C``
+     - 0.761
+     - 0.55
+     - 175
+     - 0.239
+     - 0.993
+     - 0.304
+     - 0.655
+     - 0.533
+     - 0.993
+     - 366
+     - 359
+     - 1.81
+     - 0.226 !
+     - 17.1
+   * - ``ff_rc_low_1.62V_125C``
+     - 0.847
+     - 0.322
+     - 60.9
+     - 0.254
+     - 0.656
+     - 0.0356
+     - 0.166
+     - 0.767
+     - 0.986
+     - 352
+     - 448
+     - 0.976
+     - 0.122 !
+     - 27
+   * - ``ff_rc_low_1.8V_-40C``
+     - 0.742
+     - 1.1
+     - 451
+     - 0.257
+     - 1.28
+     - 0.537
+     - 1.02
+     - 0.426
+     - 1.02
+     - 372
+     - 455
+     - 3.31
+     - 0.414 !
+     - 14.3
+   * - ``ff_rc_low_1.8V_27C``
+     - 0.772
+     - 0.636
+     - 217
+     - 0.262
+     - 1.13
+     - 0.441
+     - 0.782
+     - 0.517
+     - 1.02
+     - 366
+     - 427
+     - 2.22
+     - 0.278 !
+     - 18.8
+   * - ``ff_rc_low_1.8V_125C``
+     - 0.867
+     - 0.358
+     - 78.6
+     - 0.281
+     - 0.758
+     - 0.138
+     - 0.248
+     - 0.805
+     - 1.02
+     - 352
+     - 506
+     - 1.19
+     - 0.149 !
+     - 29.7
+   * - ``ff_rc_low_1.98V_-40C``
+     - 0.754
+     - 1.27
+     - 535
+     - 0.292
+     - 1.42
+     - 0.67
+     - 1.14
+     - 0.38
+     - 1.04
+     - 372
+     - 558
+     - 3.93
+     - 0.491 !
+     - 16.3
+   * - ``ff_rc_low_1.98V_27C``
+     - 0.786
+     - 0.719
+     - 259
+     - 0.291
+     - 1.26
+     - 0.568
+     - 0.894
+     - 0.505
+     - 1.05
+     - 366
+     - 504
+     - 2.64
+     - 0.33 !
+     - 21
+   * - ``ff_rc_low_1.98V_125C``
+     - 0.883
+     - 0.391
+     - 95.2
+     - 0.302
+     - 0.875
+     - 0.254
+     - 0.349
+     - 0.83
+     - 1.06
+     - 352
+     - 563
+     - 1.44
+     - 0.179 !
+     - 32
 
-The grid has 63 points, 63 with a missed limit, 64 margins under 10 %, smallest margin offset_fraction -1120.6 % at ff_1.98V_-40C. The margins of each point, in % of each limit, are below (! marks one under 10 %).
+The grid has 63 points, 63 with a missed limit, 63 margins under 10 %, smallest margin offset_fraction -617.9 % at ``ff_1.98V_-40C``. The margins of each point, in % of each limit, are below (! marks one under 10 %).
 
 .. list-table::
    :header-rows: 1
@@ -981,695 +981,695 @@ The grid has 63 points, 63 with a missed limit, 64 margins under 10 %, smallest 
      - linearity
      - inversion
    * - ``tt_1.62V_-40C``
-     - +460.4
-     - +277.5
-     - +404.4
-     - +32.6
-     - +79.4
-     - +47.4
-     - +40.1
-     - -649.1 !
-     - +38.9
-     - +810.3
+     - +424.3
+     - +226.0
+     - +391.7
+     - +47.3
+     - +41.8
+     - +50.4
+     - +65.7
+     - -328.8 !
+     - +54.2
+     - +880.6
    * - ``tt_1.62V_27C``
-     - +218.2
-     - +249.0
-     - +253.5
-     - +35.6
-     - +75.2
-     - +48.1
-     - +58.9
-     - -413.6 !
-     - +98.1
-     - -
-   * - ``tt_1.62V_125C``
-     - +74.3
-     - +157.6
-     - +102.2
-     - +50.0
-     - +66.5
-     - +40.2
-     - +75.2
-     - -209.9 !
-     - +79.0
-     - -
-   * - ``tt_1.8V_-40C``
-     - +562.7
-     - +359.5
-     - +447.8
-     - +24.1
-     - +79.4
-     - +37.4
-     - +27.5
-     - -806.1 !
-     - +36.7
-     - +927.7
-   * - ``tt_1.8V_27C``
-     - +268.9
-     - +333.7
-     - +294.0
-     - +28.5
-     - +75.2
-     - +40.6
-     - +49.9
-     - -526.1 !
-     - +92.9
-     - -
-   * - ``tt_1.8V_125C``
-     - +94.7
-     - +249.8
-     - +140.0
-     - +41.5
-     - +66.5
-     - +35.5
-     - +69.0
-     - -288.0 !
-     - +84.6
-     - -
-   * - ``tt_1.98V_-40C``
-     - +661.6
-     - +437.0
-     - +481.4
-     - +17.5
-     - +79.4
-     - +26.2
-     - +14.9
-     - -964.2 !
-     - +35.2
-     - +1076.6
-   * - ``tt_1.98V_27C``
-     - +318.0
-     - +414.7
-     - +328.4
-     - +23.0
-     - +75.2
-     - +32.1
-     - +40.7
-     - -641.1 !
-     - +89.1
-     - -
-   * - ``tt_1.98V_125C``
-     - +114.4
-     - +337.0
-     - +173.4
-     - +35.4
-     - +66.5
-     - +29.9
-     - +62.6
-     - -368.1 !
-     - +88.5
-     - -
-   * - ``ss_1.62V_-40C``
-     - +368.4
-     - +247.1
-     - +365.4
-     - +39.1
-     - +77.9
-     - +49.8
-     - +49.0
-     - -537.4 !
-     - +54.9
-     - +979.7
-   * - ``ss_1.62V_27C``
-     - +165.1
-     - +207.9
-     - +216.0
-     - +43.6
-     - +73.7
-     - +48.0
-     - +65.9
-     - -325.9 !
-     - +96.6
-     - -
-   * - ``ss_1.62V_125C``
-     - +45.0
-     - +79.4
-     - +58.2
-     - +69.1
-     - +65.0
-     - +34.1
-     - +81.4
-     - -132.5 !
-     - +84.9
-     - -
-   * - ``ss_1.8V_-40C``
-     - +455.3
-     - +328.6
-     - +407.2
-     - +30.3
-     - +77.9
-     - +40.8
-     - +38.0
-     - -675.1 !
-     - +50.9
-     - +1111.5
-   * - ``ss_1.8V_27C``
-     - +207.7
-     - +291.9
-     - +254.1
-     - +35.9
-     - +73.7
-     - +41.3
-     - +58.1
-     - -423.5 !
-     - +96.9
-     - -
-   * - ``ss_1.8V_125C``
-     - +62.1
-     - +174.1
-     - +94.5
-     - +56.9
-     - +65.0
-     - +30.6
-     - +75.9
-     - -201.0 !
-     - +85.8
-     - -
-   * - ``ss_1.98V_-40C``
-     - +538.9
-     - +405.5
-     - +439.9
-     - +23.6
-     - +77.9
-     - +30.8
-     - +26.9
-     - -813.7 !
-     - +48.5
-     - +1277.6
-   * - ``ss_1.98V_27C``
-     - +249.0
-     - +371.6
-     - +286.3
-     - +30.1
-     - +73.7
-     - +33.6
-     - +50.2
-     - -522.9 !
-     - +92.2
-     - -
-   * - ``ss_1.98V_125C``
-     - +78.5
-     - +261.7
-     - +126.0
-     - +48.9
-     - +65.0
-     - +25.7
-     - +70.4
-     - -270.1 !
-     - +90.7
-     - -
-   * - ``ff_1.62V_-40C``
-     - +562.4
-     - +305.0
-     - +441.7
-     - +26.4
-     - +81.1
-     - +44.4
-     - +30.7
-     - -766.5 !
-     - +20.5
-     - +675.8
-   * - ``ff_1.62V_27C``
-     - +277.3
-     - +284.6
-     - +288.8
-     - +28.7
-     - +76.8
-     - +47.2
-     - +51.6
-     - -505.5 !
-     - +90.9
-     - -
-   * - ``ff_1.62V_125C``
-     - +107.1
-     - +217.3
-     - +140.6
-     - +37.8
-     - +68.1
-     - +43.3
-     - +69.1
-     - -286.5 !
-     - +78.9
-     - -
-   * - ``ff_1.8V_-40C``
-     - +681.6
-     - +387.3
-     - +486.3
-     - +18.1
-     - +81.1
-     - +33.1
-     - +16.5
-     - -943.2 !
-     - +19.2
-     - +781.8
-   * - ``ff_1.8V_27C``
-     - +336.6
-     - +370.0
-     - +331.5
-     - +22.0
-     - +76.8
-     - +38.8
-     - +41.3
-     - -633.5 !
-     - +86.5
-     - -
-   * - ``ff_1.8V_125C``
-     - +131.3
-     - +308.7
-     - +180.4
-     - +31.0
-     - +68.1
-     - +37.8
-     - +62.0
-     - -375.6 !
-     - +83.8
-     - -
-   * - ``ff_1.98V_-40C``
-     - +797.0
-     - +464.6
-     - +519.7
-     - +11.6
-     - +81.1
-     - +20.7
-     - +2.4 !
-     - -1120.6 !
-     - +16.3
-     - +919.0
-   * - ``ff_1.98V_27C``
-     - +394.4
-     - +451.8
-     - +367.6
-     - +16.7
-     - +76.8
-     - +29.5
-     - +30.8
-     - -764.5 !
-     - +83.3
-     - -
-   * - ``ff_1.98V_125C``
-     - +154.6
-     - +396.7
-     - +216.4
-     - +25.7
-     - +68.1
-     - +31.5
-     - +54.6
-     - -468.0 !
-     - +86.8
-     - -
-   * - ``sf_1.62V_-40C``
-     - +493.4
-     - +298.2
-     - +409.6
-     - +27.4
-     - +81.8
-     - +45.5
-     - +36.6
-     - -692.1 !
-     - +34.8
-     - +800.0
-   * - ``sf_1.62V_27C``
-     - +235.4
-     - +272.1
-     - +259.1
-     - +30.4
-     - +77.6
-     - +47.0
-     - +56.3
-     - -445.9 !
-     - +96.0
-     - -
-   * - ``sf_1.62V_125C``
-     - +82.5
-     - +187.3
-     - +110.1
-     - +42.9
-     - +68.8
-     - +40.4
-     - +73.2
-     - -235.4 !
-     - +79.6
-     - -
-   * - ``sf_1.8V_-40C``
-     - +599.6
-     - +379.7
-     - +452.2
-     - +19.5
-     - +81.8
-     - +35.0
-     - +23.7
-     - -854.2 !
-     - +31.7
-     - +920.1
-   * - ``sf_1.8V_27C``
-     - +287.8
-     - +356.6
-     - +299.5
-     - +23.9
-     - +77.6
-     - +39.2
-     - +47.0
-     - -562.2 !
-     - +90.8
-     - -
-   * - ``sf_1.8V_125C``
-     - +103.7
-     - +278.5
-     - +147.8
-     - +35.6
-     - +68.8
-     - +35.5
-     - +66.7
-     - -315.9 !
-     - +84.9
-     - -
-   * - ``sf_1.98V_-40C``
-     - +702.5
-     - +456.2
-     - +484.2
-     - +13.5
-     - +81.8
-     - +23.3
-     - +10.7
-     - -1016.9 !
-     - +28.4
-     - +1074.7
-   * - ``sf_1.98V_27C``
-     - +338.8
-     - +437.1
-     - +333.4
-     - +18.9
-     - +77.6
-     - +30.4
-     - +37.5
-     - -681.0 !
-     - +86.8
-     - -
-   * - ``sf_1.98V_125C``
-     - +124.3
-     - +365.4
-     - +181.3
-     - +30.2
-     - +68.8
-     - +29.5
-     - +60.1
-     - -398.8 !
-     - +88.5
-     - -
-   * - ``fs_1.62V_-40C``
-     - +427.8
-     - +256.5
-     - +398.8
-     - +38.1
-     - +77.2
-     - +49.2
-     - +43.5
-     - -606.8 !
-     - +43.0
-     - +823.4
-   * - ``fs_1.62V_27C``
-     - +201.3
-     - +225.5
-     - +247.5
-     - +41.2
-     - +73.0
-     - +49.0
-     - +61.4
-     - -382.1 !
+     - +216.6
+     - +185.8
+     - +237.2
+     - +51.2
+     - +39.4
+     - +52.1
+     - +76.4
+     - -195.4 !
      - +99.3
      - -
-   * - ``fs_1.62V_125C``
-     - +66.4
-     - +127.0
-     - +93.9
+   * - ``tt_1.62V_125C``
+     - +90.4
+     - +59.0
+     - +70.8
+     - +77.2
+     - +33.8
+     - +45.0
+     - +86.3
+     - -71.3 !
+     - +85.9
+     - -
+   * - ``tt_1.8V_-40C``
+     - +525.8
+     - +309.4
+     - +435.2
+     - +36.0
+     - +41.8
+     - +39.1
      - +57.9
-     - +64.3
-     - +39.7
-     - +77.2
-     - -184.6 !
-     - +79.1
+     - -426.2 !
+     - +51.6
+     - +1001.8
+   * - ``tt_1.8V_27C``
+     - +267.2
+     - +266.3
+     - +271.3
+     - +41.8
+     - +39.4
+     - +43.7
+     - +71.0
+     - -262.2 !
+     - +92.2
      - -
-   * - ``fs_1.8V_-40C``
-     - +526.2
-     - +338.9
-     - +442.9
-     - +28.8
-     - +77.2
-     - +39.6
-     - +31.3
-     - -758.8 !
-     - +41.3
-     - +938.8
-   * - ``fs_1.8V_27C``
-     - +250.1
-     - +310.5
-     - +288.1
-     - +33.3
-     - +73.0
-     - +41.9
-     - +52.7
-     - -490.7 !
-     - +94.9
-     - -
-   * - ``fs_1.8V_125C``
-     - +86.2
-     - +220.3
-     - +131.9
-     - +47.9
-     - +64.3
-     - +35.4
-     - +71.2
-     - -260.6 !
-     - +84.1
-     - -
-   * - ``fs_1.98V_-40C``
-     - +621.6
-     - +417.1
-     - +477.8
-     - +21.7
-     - +77.2
-     - +28.9
-     - +19.0
-     - -912.0 !
-     - +40.9
-     - +1083.6
-   * - ``fs_1.98V_27C``
-     - +297.4
-     - +391.8
-     - +322.7
-     - +27.2
-     - +73.0
-     - +33.7
-     - +43.8
-     - -602.0 !
-     - +91.1
-     - -
-   * - ``fs_1.98V_125C``
-     - +105.1
-     - +308.0
-     - +165.3
-     - +40.9
-     - +64.3
-     - +30.0
-     - +65.0
-     - -338.1 !
-     - +88.5
-     - -
-   * - ``ss_rc_high_1.62V_-40C``
-     - +488.0
-     - +268.4
-     - +434.1
-     - +35.4
-     - +42.3
-     - +54.1
-     - +40.2
-     - -647.7 !
-     - +23.3
-     - +671.4
-   * - ``ss_rc_high_1.62V_27C``
-     - +238.4
-     - +242.8
-     - +277.6
-     - +37.4
-     - +38.9
-     - +54.8
-     - +58.7
-     - -416.5 !
+   * - ``tt_1.8V_125C``
+     - +112.1
+     - +131.6
+     - +94.3
+     - +67.3
+     - +33.8
+     - +38.8
+     - +83.2
+     - -110.5 !
      - +93.2
      - -
-   * - ``ss_rc_high_1.62V_125C``
-     - +89.1
-     - +164.3
-     - +126.1
+   * - ``tt_1.98V_-40C``
+     - +624.2
+     - +387.8
+     - +468.3
+     - +27.5
+     - +41.8
+     - +26.5
+     - +49.9
+     - -525.9 !
      - +48.2
+     - +1159.8
+   * - ``tt_1.98V_27C``
+     - +316.1
+     - +340.8
+     - +297.3
+     - +35.1
+     - +39.4
+     - +34.2
+     - +65.6
+     - -330.0 !
+     - +85.5
+     - -
+   * - ``tt_1.98V_125C``
+     - +132.2
+     - +202.5
+     - +115.4
+     - +60.0
+     - +33.8
      - +31.9
-     - +49.2
-     - +74.3
-     - -221.3 !
-     - +76.7
+     - +79.9
+     - -151.6 !
+     - +95.7
+     - -
+   * - ``ss_1.62V_-40C``
+     - +342.5
+     - +198.8
+     - +355.2
+     - +53.9
+     - +40.1
+     - +53.4
+     - +70.8
+     - -265.6 !
+     - +67.8
+     - +1065.4
+   * - ``ss_1.62V_27C``
+     - +168.4
+     - +148.9
+     - +203.8
+     - +59.8
+     - +37.7
+     - +52.9
+     - +80.3
+     - -146.8 !
+     - +95.6
+     - -
+   * - ``ss_1.62V_125C``
+     - +62.7
+     - +10.3
+     - +46.3
+     - +95.1
+     - +32.0
+     - +42.8
+     - +88.9
+     - -38.3 !
+     - +50.8
+     - -
+   * - ``ss_1.8V_-40C``
+     - +429.3
+     - +281.5
+     - +396.7
+     - +42.2
+     - +40.1
+     - +43.4
+     - +63.9
+     - -350.9 !
+     - +63.5
+     - +1203.0
+   * - ``ss_1.8V_27C``
+     - +211.6
+     - +228.8
+     - +236.4
+     - +49.6
+     - +37.7
+     - +45.5
+     - +75.6
+     - -205.0 !
+     - +95.6
+     - -
+   * - ``ss_1.8V_125C``
+     - +81.4
+     - +67.7
+     - +61.1
+     - +86.1
+     - +32.0
+     - +36.0
+     - +86.5
+     - -68.4 !
+     - +87.1
+     - -
+   * - ``ss_1.98V_-40C``
+     - +513.7
+     - +359.2
+     - +428.5
+     - +33.5
+     - +40.1
+     - +32.1
+     - +56.9
+     - -438.2 !
+     - +58.5
+     - +1381.6
+   * - ``ss_1.98V_27C``
+     - +253.5
+     - +302.0
+     - +261.0
+     - +42.6
+     - +37.7
+     - +36.9
+     - +70.9
+     - -263.9 !
+     - +88.1
+     - -
+   * - ``ss_1.98V_125C``
+     - +98.9
+     - +135.6
+     - +80.1
+     - +77.2
+     - +32.0
+     - +29.5
+     - +83.7
+     - -103.6 !
+     - +96.5
+     - -
+   * - ``ff_1.62V_-40C``
+     - +514.9
+     - +250.7
+     - +426.5
+     - +41.1
+     - +43.7
+     - +46.8
+     - +60.4
+     - -395.6 !
+     - +38.1
+     - +735.1
+   * - ``ff_1.62V_27C``
+     - +270.1
+     - +217.8
+     - +268.1
+     - +43.9
+     - +41.4
+     - +50.4
+     - +72.3
+     - -246.5 !
+     - +93.6
+     - -
+   * - ``ff_1.62V_125C``
+     - +120.9
+     - +108.4
+     - +98.5
+     - +62.6
+     - +35.8
+     - +46.5
+     - +83.3
+     - -108.6 !
+     - +92.8
+     - -
+   * - ``ff_1.8V_-40C``
+     - +632.2
+     - +334.6
+     - +471.6
+     - +30.1
+     - +43.7
+     - +34.1
+     - +51.6
+     - -505.4 !
+     - +37.3
+     - +843.0
+   * - ``ff_1.8V_27C``
+     - +328.3
+     - +298.9
+     - +303.8
+     - +35.1
+     - +41.4
+     - +41.1
+     - +66.2
+     - -322.2 !
+     - +87.4
+     - -
+   * - ``ff_1.8V_125C``
+     - +145.6
+     - +185.9
+     - +125.7
+     - +53.8
+     - +35.8
+     - +40.0
+     - +79.6
+     - -154.6 !
+     - +91.1
+     - -
+   * - ``ff_1.98V_-40C``
+     - +746.2
+     - +413.5
+     - +505.7
+     - +21.8
+     - +43.7
+     - +20.0
+     - +42.6
+     - -617.9 !
+     - +35.3
+     - +984.5
+   * - ``ff_1.98V_27C``
+     - +385.1
+     - +374.6
+     - +331.2
+     - +28.6
+     - +41.4
+     - +30.7
+     - +60.1
+     - -399.3 !
+     - +81.6
+     - -
+   * - ``ff_1.98V_125C``
+     - +168.8
+     - +256.1
+     - +146.8
+     - +48.0
+     - +35.8
+     - +32.5
+     - +75.9
+     - -200.7 !
+     - +97.9
+     - -
+   * - ``sf_1.62V_-40C``
+     - +456.4
+     - +248.9
+     - +392.8
+     - +40.2
+     - +44.7
+     - +47.8
+     - +63.5
+     - -355.9 !
+     - +51.8
+     - +878.2
+   * - ``sf_1.62V_27C``
+     - +233.5
+     - +209.6
+     - +238.8
+     - +44.2
+     - +42.4
+     - +50.4
+     - +74.8
+     - -215.0 !
+     - +97.6
+     - -
+   * - ``sf_1.62V_125C``
+     - +98.3
+     - +83.3
+     - +72.2
+     - +68.2
+     - +36.7
+     - +44.2
+     - +85.3
+     - -83.8 !
+     - +97.3
+     - -
+   * - ``sf_1.8V_-40C``
+     - +560.0
+     - +331.9
+     - +435.6
+     - +30.1
+     - +44.7
+     - +36.0
+     - +55.5
+     - -456.1 !
+     - +48.9
+     - +1001.8
+   * - ``sf_1.8V_27C``
+     - +284.9
+     - +289.6
+     - +272.4
+     - +36.0
+     - +42.4
+     - +41.6
+     - +69.3
+     - -283.6 !
+     - +90.5
+     - -
+   * - ``sf_1.8V_125C``
+     - +120.0
+     - +158.7
+     - +97.3
+     - +59.3
+     - +36.7
+     - +37.9
+     - +82.0
+     - -125.1 !
+     - +92.0
+     - -
+   * - ``sf_1.98V_-40C``
+     - +660.9
+     - +409.7
+     - +467.8
+     - +22.4
+     - +44.7
+     - +22.8
+     - +47.3
+     - -558.5 !
+     - +44.9
+     - +1163.4
+   * - ``sf_1.98V_27C``
+     - +334.9
+     - +363.6
+     - +298.0
+     - +30.0
+     - +42.4
+     - +31.8
+     - +63.7
+     - -353.2 !
+     - +83.8
+     - -
+   * - ``sf_1.98V_125C``
+     - +140.2
+     - +228.4
+     - +117.8
+     - +53.3
+     - +36.7
+     - +30.8
+     - +78.6
+     - -167.0 !
+     - +97.3
+     - -
+   * - ``fs_1.62V_-40C``
+     - +392.7
+     - +203.0
+     - +390.3
+     - +55.0
+     - +39.1
+     - +52.9
+     - +67.8
+     - -302.2 !
+     - +56.5
+     - +884.6
+   * - ``fs_1.62V_27C``
+     - +199.8
+     - +161.9
+     - +235.2
+     - +58.7
+     - +36.7
+     - +53.7
+     - +77.9
+     - -176.2 !
+     - +97.8
+     - -
+   * - ``fs_1.62V_125C``
+     - +82.4
+     - +36.8
+     - +70.8
+     - +86.6
+     - +31.1
+     - +45.9
+     - +87.2
+     - -59.8 !
+     - +70.7
+     - -
+   * - ``fs_1.8V_-40C``
+     - +492.0
+     - +286.7
+     - +434.3
+     - +42.4
+     - +39.1
+     - +42.1
+     - +60.3
+     - -396.9 !
+     - +54.1
+     - +1003.9
+   * - ``fs_1.8V_27C``
+     - +249.5
+     - +242.9
+     - +269.8
+     - +48.1
+     - +36.7
+     - +45.7
+     - +72.7
+     - -241.2 !
+     - +94.0
+     - -
+   * - ``fs_1.8V_125C``
+     - +104.0
+     - +104.6
+     - +91.2
+     - +76.0
+     - +31.1
+     - +39.5
+     - +84.3
+     - -96.3 !
+     - +97.3
+     - -
+   * - ``fs_1.98V_-40C``
+     - +588.1
+     - +365.7
+     - +468.1
+     - +32.9
+     - +39.1
+     - +30.0
+     - +52.5
+     - -493.9 !
+     - +51.1
+     - +1158.8
+   * - ``fs_1.98V_27C``
+     - +297.4
+     - +317.9
+     - +296.2
+     - +40.5
+     - +36.7
+     - +36.6
+     - +67.4
+     - -307.1 !
+     - +87.2
+     - -
+   * - ``fs_1.98V_125C``
+     - +124.0
+     - +176.0
+     - +112.5
+     - +67.5
+     - +31.1
+     - +32.9
+     - +81.1
+     - -136.3 !
+     - +94.6
+     - -
+   * - ``ss_rc_high_1.62V_-40C``
+     - +455.1
+     - +220.0
+     - +422.2
+     - +49.8
+     - +17.2
+     - +56.4
+     - +65.5
+     - -331.3 !
+     - +39.1
+     - +727.7
+   * - ``ss_rc_high_1.62V_27C``
+     - +241.3
+     - +184.8
+     - +264.3
+     - +52.0
+     - +15.2
+     - +58.0
+     - +75.9
+     - -201.5 !
+     - +95.6
+     - -
+   * - ``ss_rc_high_1.62V_125C``
+     - +110.0
+     - +75.6
+     - +96.9
+     - +70.9
+     - +10.3
+     - +53.2
+     - +85.4
+     - -82.9 !
+     - +96.3
      - -
    * - ``ss_rc_high_1.8V_-40C``
-     - +599.8
-     - +351.6
-     - +481.4
-     - +26.3
-     - +42.3
-     - +45.3
-     - +27.4
-     - -807.5 !
-     - +23.2
-     - +768.0
+     - +566.1
+     - +304.4
+     - +469.3
+     - +37.8
+     - +17.2
+     - +46.4
+     - +57.5
+     - -430.8 !
+     - +38.5
+     - +828.4
    * - ``ss_rc_high_1.8V_27C``
-     - +294.0
-     - +328.6
-     - +321.4
-     - +29.7
-     - +38.9
-     - +48.4
-     - +49.5
-     - -531.1 !
+     - +297.2
+     - +266.6
+     - +301.6
+     - +42.1
+     - +15.2
+     - +50.6
+     - +70.4
+     - -270.3 !
      - +88.6
      - -
    * - ``ss_rc_high_1.8V_125C``
-     - +112.1
-     - +257.0
-     - +166.7
-     - +39.8
-     - +31.9
-     - +45.2
-     - +67.9
-     - -301.0 !
-     - +82.6
+     - +134.7
+     - +153.0
+     - +124.6
+     - +60.7
+     - +10.3
+     - +47.9
+     - +82.0
+     - -124.9 !
+     - +88.6
      - -
    * - ``ss_rc_high_1.98V_-40C``
-     - +707.4
-     - +430.6
-     - +519.0
-     - +19.1
-     - +42.3
-     - +35.6
-     - +14.5
-     - -968.9 !
-     - +24.4
-     - +890.0
+     - +674.1
+     - +384.1
+     - +505.8
+     - +28.7
+     - +17.2
+     - +35.3
+     - +49.4
+     - -533.0 !
+     - +37.3
+     - +959.8
    * - ``ss_rc_high_1.98V_27C``
-     - +347.9
-     - +411.0
-     - +359.0
-     - +23.8
-     - +38.9
-     - +41.0
-     - +40.1
-     - -648.6 !
-     - +85.7
+     - +351.2
+     - +342.6
+     - +330.3
+     - +34.8
+     - +15.2
+     - +42.3
+     - +64.8
+     - -340.4 !
+     - +82.4
      - -
    * - ``ss_rc_high_1.98V_125C``
-     - +134.0
-     - +345.3
-     - +203.0
-     - +33.6
-     - +31.9
-     - +40.2
-     - +61.3
-     - -383.2 !
-     - +86.6
+     - +157.6
+     - +225.6
+     - +147.8
+     - +53.7
+     - +10.3
+     - +41.9
+     - +78.6
+     - -168.0 !
+     - +94.5
      - -
    * - ``ff_rc_low_1.62V_-40C``
-     - +398.6
-     - +279.5
-     - +358.1
-     - +31.2
-     - +134.3
-     - +38.6
-     - +42.9
-     - -613.9 !
-     - +58.2
-     - +1072.2
+     - +363.7
+     - +224.9
+     - +344.9
+     - +46.3
+     - +77.1
+     - +42.8
+     - +67.6
+     - -305.3 !
+     - +71.0
+     - +1170.4
    * - ``ff_rc_low_1.62V_27C``
-     - +178.6
-     - +243.1
-     - +213.3
-     - +36.1
-     - +129.0
-     - +38.0
-     - +61.6
-     - -380.5 !
-     - +97.3
+     - +174.6
+     - +173.8
+     - +194.4
+     - +53.5
+     - +74.4
+     - +43.5
+     - +78.3
+     - -171.8 !
+     - +97.8
      - -
    * - ``ff_rc_low_1.62V_125C``
-     - +48.9
-     - +118.1
-     - +58.5
-     - +60.5
-     - +117.8
-     - +23.2
-     - +78.7
-     - -166.5 !
-     - +84.8
+     - +60.9
+     - +20.3
+     - +33.9
+     - +94.2
+     - +67.6
+     - +31.1
+     - +88.3
+     - -46.4 !
+     - +58.2
      - -
    * - ``ff_rc_low_1.8V_-40C``
-     - +486.4
-     - +359.8
-     - +396.5
-     - +23.4
-     - +134.3
-     - +27.0
-     - +31.1
-     - -761.2 !
-     - +53.1
-     - +1225.6
+     - +450.6
+     - +306.7
+     - +383.5
+     - +35.9
+     - +77.1
+     - +30.1
+     - +60.3
+     - -396.4 !
+     - +65.9
+     - +1328.0
    * - ``ff_rc_low_1.8V_27C``
-     - +221.5
-     - +326.1
-     - +249.4
-     - +29.5
-     - +129.0
-     - +29.4
-     - +53.2
-     - -485.5 !
-     - +96.5
+     - +217.4
+     - +252.3
+     - +224.4
+     - +44.6
+     - +74.4
+     - +34.0
+     - +73.3
+     - -233.4 !
+     - +94.3
      - -
    * - ``ff_rc_low_1.8V_125C``
-     - +65.9
-     - +211.1
-     - +92.9
-     - +50.1
-     - +117.8
-     - +18.4
-     - +72.8
-     - -239.9 !
-     - +88.5
+     - +78.6
+     - +78.6
+     - +48.6
+     - +85.4
+     - +67.6
+     - +23.0
+     - +85.7
+     - -78.6 !
+     - +89.3
      - -
    * - ``ff_rc_low_1.98V_-40C``
-     - +571.0
-     - +435.0
-     - +425.4
-     - +17.4
-     - +134.3
-     - +14.1
-     - +19.3
-     - -908.9 !
-     - +48.7
-     - +1420.7
+     - +534.9
+     - +383.1
+     - +412.3
+     - +28.1
+     - +77.1
+     - +15.8
+     - +52.9
+     - -489.2 !
+     - +59.9
+     - +1532.6
    * - ``ff_rc_low_1.98V_27C``
-     - +263.2
-     - +404.8
-     - +279.4
-     - +24.4
-     - +129.0
-     - +19.5
-     - +44.6
-     - -592.4 !
-     - +91.7
+     - +258.9
+     - +324.4
+     - +247.1
+     - +38.4
+     - +74.4
+     - +23.3
+     - +68.3
+     - -295.7 !
+     - +87.3
      - -
    * - ``ff_rc_low_1.98V_125C``
-     - +82.6
-     - +297.2
-     - +122.6
-     - +43.3
-     - +117.8
-     - +12.0
-     - +66.9
-     - -314.0 !
-     - +92.7
+     - +95.2
+     - +145.3
+     - +66.4
+     - +76.9
+     - +67.6
+     - +15.2
+     - +82.8
+     - -115.3 !
+     - +99.0
      - -

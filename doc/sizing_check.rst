@@ -10,91 +10,121 @@
      - distance
    * - ``ff_1.98V_-40C``
      - lowest_input_node (V)
-     - 1.458
-     - 1.456
+     - 1.469
+     - 1.467
      - +0.1 %
    * - ``ff_1.98V_-40C``
      - lowest_output_node (V)
-     - 1.65
-     - 1.65
+     - 1.678
+     - 1.678
      - +0.0 %
    * - ``ff_1.98V_-40C``
      - idd_ua (uA)
-     - 435.8
-     - 435.4
+     - 527.7
+     - 527.1
      - +0.1 %
    * - ``ff_1.98V_-40C``
      - bw_mhz (MHz)
-     - 380.2
-     - 550.8
-     - -31.0 %
+     - 301.8
+     - 1515
+     - -80.1 %
    * - ``ff_1.98V_-40C``
      - linearity_pct (%)
-     - 1.171
-     - 1.173
-     - -0.1 %
+     - 0.9059
+     - 0.8992
+     - +0.7 %
+   * - ``ff_1.98V_-40C``
+     - k_per_v (1/V)
+     - 0.2
+     - 0.203
+     - -1.5 %
+   * - ``ff_1.98V_-40C``
+     - full_scale_mv (mV)
+     - 8
+     - 8.12
+     - -1.5 %
    * - ``ff_1.98V_-40C``
      - k_peak (1/V)
-     - 1.805
-     - 1.813
+     - 1.695
+     - 1.705
      - -0.5 %
-   * - ``ff_rc_low_1.98V_125C``
+   * - ``ss_1.62V_125C``
      - lowest_input_node (V)
-     - 1.037
-     - 1.034
-     - +0.3 %
-   * - ``ff_rc_low_1.98V_125C``
+     - 0.6788
+     - 0.6821
+     - -0.5 %
+   * - ``ss_1.62V_125C``
      - lowest_output_node (V)
-     - 1.878
-     - 1.879
-     - -0.0 %
-   * - ``ff_rc_low_1.98V_125C``
+     - 1.583
+     - 1.583
+     - +0.0 %
+   * - ``ss_1.62V_125C``
      - idd_ua (uA)
-     - 488
-     - 487.6
-     - +0.1 %
-   * - ``ff_rc_low_1.98V_125C``
+     - 364
+     - 364.4
+     - -0.1 %
+   * - ``ss_1.62V_125C``
      - bw_mhz (MHz)
-     - 457.4
-     - 632.3
-     - -27.7 %
-   * - ``ff_rc_low_1.98V_125C``
+     - 277.3
+     - 1130
+     - -75.5 %
+   * - ``ss_1.62V_125C``
      - linearity_pct (%)
-     - 0.1023
-     - 0.1031
-     - -0.7 %
-   * - ``ff_rc_low_1.98V_125C``
+     - 0.6884
+     - 0.6813
+     - +1.0 %
+   * - ``ss_1.62V_125C``
+     - k_per_v (1/V)
+     - 0.2
+     - 0.1978
+     - +1.1 %
+   * - ``ss_1.62V_125C``
+     - full_scale_mv (mV)
+     - 8
+     - 7.91
+     - +1.1 %
+   * - ``ss_1.62V_125C``
      - k_peak (1/V)
-     - 0.3674
-     - 0.3696
-     - -0.6 %
+     - 0.326
+     - 0.3254
+     - +0.2 %
    * - ``ss_rc_high_1.62V_125C``
      - lowest_input_node (V)
-     - 0.8545
-     - 0.8571
-     - -0.3 %
+     - 0.793
+     - 0.796
+     - -0.4 %
    * - ``ss_rc_high_1.62V_125C``
      - lowest_output_node (V)
-     - 1.555
-     - 1.555
+     - 1.565
+     - 1.564
      - +0.0 %
    * - ``ss_rc_high_1.62V_125C``
      - idd_ua (uA)
-     - 264.7
-     - 264.9
-     - -0.1 %
+     - 288.9
+     - 289.4
+     - -0.2 %
    * - ``ss_rc_high_1.62V_125C``
      - bw_mhz (MHz)
-     - 277
-     - 352.7
-     - -21.5 %
+     - 231.7
+     - 735.5
+     - -68.5 %
    * - ``ss_rc_high_1.62V_125C``
      - linearity_pct (%)
-     - 0.3263
-     - 0.3252
-     - +0.3 %
+     - 0.05174
+     - 0.04384
+     - +18.0 %
+   * - ``ss_rc_high_1.62V_125C``
+     - k_per_v (1/V)
+     - 0.2
+     - 0.198
+     - +1.0 %
+   * - ``ss_rc_high_1.62V_125C``
+     - full_scale_mv (mV)
+     - 8
+     - 7.92
+     - +1.0 %
    * - ``ss_rc_high_1.62V_125C``
      - k_peak (1/V)
-     - 0.3804
-     - 0.3783
-     - +0.6 %
+     - 0.4206
+     - 0.4202
+     - +0.1 %

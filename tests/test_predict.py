@@ -236,7 +236,8 @@ def test_outside_the_root_with_every_path_given_no_hint(tmp_path):
     run = subprocess.run([sys.executable, "-m", "isoquart.cli", "predict", "--corner", "tt", "--sizes",
                           str(tmp_path / "none.toml"), "--targets", str(TARGETS), "--fits", str(FITS),
                           "--tables", str(ROOT / "build" / "tables"), "--derate", str(PEAK), "--limits", str(LIMITS),
-                          "--bandgap-sizes", str(ROOT / "design" / "bandgap.toml")],
+                          "--bandgap-sizes", str(ROOT / "design" / "bandgap.toml"),
+                          "--pending", str(ROOT / "signoff" / "pending")],
                          cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 2 and "none.toml: can't read the sizes" in run.stderr, run.stderr
     assert "project's root" not in run.stderr

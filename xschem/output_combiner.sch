@@ -1,5 +1,5 @@
 v {xschem version=3.4.5 file_version=1.2}
-T {Written by `isoquart schematic` from design/sizes.toml. Do not edit by hand.} -120 -340 0 0 0.4 0.4 {}
+T {Written by `isoquart schematic` from design/sizes.toml. Do not edit by hand.} -120 -260 0 0 0.4 0.4 {}
 G {}
 K {}
 V {}
@@ -9,10 +9,7 @@ N 20 -60 20 -30 {}
 N 20 -60 220 -60 {}
 N 220 -60 360 -60 {}
 N 220 -60 220 -30 {}
-N 380 -170 400 -170 {}
 N 380 -90 400 -90 {}
-N 360 -140 360 -120 {}
-N 400 -170 400 -90 {}
 N 400 -90 400 60 {}
 N 20 30 20 60 {}
 N 20 60 50 60 {}
@@ -27,49 +24,44 @@ N 190 0 190 60 {}
 N -120 0 -20 0 {}
 N 260 0 300 0 {}
 N -120 -60 20 -60 {}
-N 360 -240 360 -200 {}
-N -120 -240 360 -240 {}
+N 360 -160 360 -120 {}
+N -120 -160 360 -160 {}
 N -120 60 20 60 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-L=3.42
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+L=3.67
 W=0.5
 nf=1
-mult=2
+mult=4
 ad=0.0725
 pd=0.79
-as=0.145
-ps=1.58
+as=0.10875
+ps=1.185
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 1 {name=M2
-L=3.42
+C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 1 {name=M2
+L=3.67
 W=0.5
 nf=1
-mult=2
+mult=4
 ad=0.0725
 pd=0.79
-as=0.145
-ps=1.58
+as=0.10875
+ps=1.185
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po_5p73.sym} 360 -170 0 1 {name=R1
-L=20.34
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_5p73.sym} 360 -90 0 1 {name=R2
-L=20.34
+C {sky130_fd_pr/res_high_po_5p73.sym} 360 -90 0 1 {name=R1
+L=27.54
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {ipin.sym} -120 0 0 0 {name=p1 lab=a}
 C {ipin.sym} 300 0 0 1 {name=p2 lab=b}
 C {opin.sym} -120 -60 0 1 {name=p3 lab=out}
-C {iopin.sym} -120 -240 0 1 {name=p4 lab=vdd}
+C {iopin.sym} -120 -160 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -120 60 0 1 {name=p5 lab=vss}
