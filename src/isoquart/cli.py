@@ -637,18 +637,24 @@ def _bandgap_check(args):
     return 1 if late or lost else 0
 
 
-def _bandgap_spread(args):
-    from . import bandgap, bandgapcheck, equations
-
-    groups = args.groups or [*bandgap.GROUPS, bandgapcheck.REST, bandgapcheck.EVERY]
-    known = (*bandgap.GROUPS, bandgapcheck.REST, bandgapcheck.EVERY)
+def _spread_groups(args, known, netlist_name):
+    """The device groups of a spread over mismatch samples (all of KNOWN by default), with its sample count and
+    netlist checked."""
+    groups = args.groups or list(known)
     unknown = [group for group in groups if group not in known]
     if unknown:
         raise DesignError(f"no group {unknown[0]!r} (known: {', '.join(known)})")
     if args.samples < 2:
         raise DesignError(f"--samples {args.samples}: a spread needs two or more")
     if not Path(args.netlist).is_file():
-        raise SweepError(f"{args.netlist}: no netlist (make netlists)")
+        raise SweepError(f"{args.netlist}: no {netlist_name} (make netlists)")
+    return groups
+
+
+def _bandgap_spread(args):
+    from . import bandgap, bandgapcheck, equations
+
+    groups = _spread_groups(args, (*bandgap.GROUPS, bandgapcheck.REST, bandgapcheck.EVERY), "netlist")
     limit = bandgapcheck.spread_limit(args.limits)
     point = equations.corner(args.limits, args.corner)
     tool = bandgap.build(bandgap.design(args.bandgap_sizes), point, args.fits)
@@ -674,7 +680,7 @@ def _bandgap_spread(args):
 
 
 def _offset_spread(args):
-    from . import equations, offsetcheck, predict
+    from . import equations, offsetcheck
 
     if args.corners == bool(args.corner):
         print("isoquart: offset-spread needs either --corner NAME or --corners", file=sys.stderr)
@@ -682,15 +688,7 @@ def _offset_spread(args):
     if args.corners and args.groups:
         print("isoquart: --corners runs all mismatch; leave out --group", file=sys.stderr)
         return 2
-    groups = args.groups or [*predict.GROUPS, offsetcheck.REST, offsetcheck.EVERY]
-    known = (*offsetcheck.GROUPS, offsetcheck.REST, offsetcheck.EVERY)
-    unknown = [group for group in groups if group not in known]
-    if unknown:
-        raise DesignError(f"no group {unknown[0]!r} (known: {', '.join(known)})")
-    if args.samples < 2:
-        raise DesignError(f"--samples {args.samples}: a spread needs two or more")
-    if not Path(args.netlist).is_file():
-        raise SweepError(f"{args.netlist}: no core netlist (make netlists)")
+    groups = _spread_groups(args, (*offsetcheck.GROUPS, offsetcheck.REST, offsetcheck.EVERY), "core netlist")
     design, (design_targets, derate) = sizes.load(args.sizes), _targets(args)
     amplitude = design_targets.full_scale
 
