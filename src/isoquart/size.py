@@ -332,6 +332,12 @@ def soft_smallest(evaluation, names=None):
     return least - SOFTNESS * math.log(sum(math.exp(-(value - least) / SOFTNESS) for value in values))
 
 
+def _without_objective(evaluation):
+    """EVALUATION with every margin but the offset fraction."""
+    return {point: {name: value for name, value in values.items() if name != OBJECTIVE}
+            for point, values in evaluation.items()}
+
+
 def _least(evaluation, names):
     values = [value for point in evaluation.values() for name, value in point.items()
               if value is not None and name in names]
@@ -444,8 +450,7 @@ class Search:
         return best, found[best]
 
     def _report(self, where, best, full):
-        others = {point: {name: value for name, value in values.items() if name != OBJECTIVE}
-                  for point, values in full.items()}
+        others = _without_objective(full)
         self.progress(f"{where}: K {best.k:g}, smallest margin {worst(full)[0]:+.3f} ({worst(full)[1]}), "
                       f"smallest but {OBJECTIVE} {worst(others)[0]:+.3f} ({worst(others)[1]})")
 
@@ -477,9 +482,7 @@ def result(space, candidate, evaluation, required):
     """The sizes of the chosen candidate, with each margin's smallest value and point, or a SearchError
     where no candidate holds every margin but the offset fraction by REQUIRED. The offset fraction may stay
     short: the sizes then hold the search's best fraction, which the caller reports as a miss."""
-    others = {point: {name: value for name, value in values.items() if name != OBJECTIVE}
-              for point, values in evaluation.items()}
-    value, name, point = worst(others)
+    value, name, point = worst(_without_objective(evaluation))
     if value < required:
         raise SearchError(f"no size in the search space holds every margin by {100 * required:g} %: the best "
                           f"reaches {100 * value:+.1f} % ({name}) at {point} with K of {candidate.k:g}/V")
