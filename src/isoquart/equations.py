@@ -451,7 +451,8 @@ class Core:
         return self.input_top if load is self.input_load else self.vdd
 
     def node(self, device, load, va, vb):
-        """Solve out = top - R (Ia + Ib) for one combiner, its top vdd or the input loads' rail, by regula falsi with the Illinois step.
+        """Solve out = top - R (Ia + Ib) for one combiner, its top vdd or the input loads' rail, by regula falsi
+        with the Illinois step.
 
         The pair current is symmetric in its gates, so one solve serves both orders; the four full-scale
         input corners then take three input and two output solves.
