@@ -10,7 +10,7 @@ export PDK_ROOT
 
 .PHONY: all pdk venv fits fits-check tables tables-check sizes sizes-check bandgap-check docs pictures \
 	pictures-schematics pictures-layouts pictures-k pictures-bandgap netlists layout schematics test signoff clean \
-	offset-spread
+	offset-spread levers
 
 all: netlists layout tables
 
@@ -169,6 +169,10 @@ docs: pictures $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netli
 	$(MAKE) offset-spread
 
 # LEVERS OF THE DYNAMIC-RANGE STUDY
+# the sizes with one device's width doubled, from design/sizes.toml
+levers: $(ISOQUART) design/sizes.toml
+	$(PYTHON) design/levers/widths.py
+
 # each sizes file of design/levers gets its own copy of the schematics and a core netlist
 $(BUILD)/levers/%/multiplier_core.spice: design/levers/%.toml xschem/multiplier_core.sch $(ISOQUART) | pdk
 	@mkdir -p $(HOME)/.xschem

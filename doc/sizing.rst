@@ -348,7 +348,8 @@ with the tool. Each searched row is `isoquart size` with the targets named
 (design/levers), refined from the start grid and from
 design/levers/before_refit.toml where those sizes fit its space; the
 others are `isoquart predict --grid` at the sizes or with the options
-named. The fraction is the tool's own, without the scale, at ff, 1.98 V and
+named (the two sizes with a width doubled are written from
+design/sizes.toml by `make levers`). The fraction is the tool's own, without the scale, at ff, 1.98 V and
 -40 C, which is the worst point of every row; "other margins" names each
 margin that falls under 10 %. The last column is the fraction's 3 sigma
 over 40 samples with all mismatch at ff_cold_high on each row's core

@@ -51,7 +51,7 @@ Run the tests (installs the tool with numpy, pytest and matplotlib, builds the d
 
 Every command, of make and of isoquart, runs from the project's root, because the default paths (design/, signoff/, build/) are relative to it.
 
-CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), checks that every grid point of the committed sizes meets every limit and holds every margin of the sizing by 10 % (`make sizes-check`), but the offset fraction, which no size of the core reaches yet and which it prints as a listed miss while signoff/pending lists its row, checks the bandgap's headroom over the grid and its start-up with the amplifier's offset (`make bandgap-check`, whose last line is the verdict), checks that the schematics are in step with the sizes, and prints signoff/pending. The search itself (`make sizes`) takes 9 minutes on 8 cores and 16 on 4 shared with other searches, so CI does not repeat it. `make fits` rebuilds every fit table and the drain-current tables. `make docs` rewrites the generated tables and pictures of the notes; its last step, `make offset-spread`, writes every table and then exits 1 while the core misses the offset_fraction row or a device group lies more than 20 % from its samples. `make build/levers/NAME/multiplier_core.spice` draws the schematics of the sizes design/levers/NAME.toml of the dynamic-range study in a folder of their own and netlists the core from them.
+CI runs `bash .ci/run`, which does both, reruns the fits of the typical corner at 27 C against the committed tables (`make fits-check`), checks that every grid point of the committed sizes meets every limit and holds every margin of the sizing by 10 % (`make sizes-check`), but the offset fraction, which no size of the core reaches yet and which it prints as a listed miss while signoff/pending lists its row, checks the bandgap's headroom over the grid and its start-up with the amplifier's offset (`make bandgap-check`, whose last line is the verdict), checks that the schematics are in step with the sizes, and prints signoff/pending. The search itself (`make sizes`) takes 9 minutes on 8 cores and 16 on 4 shared with other searches, so CI does not repeat it. `make fits` rebuilds every fit table and the drain-current tables. `make docs` rewrites the generated tables and pictures of the notes; its last step, `make offset-spread`, writes every table and then exits 1 while the core misses the offset_fraction row or a device group lies more than 20 % from its samples. `make levers` writes the study's sizes with one device's width doubled (design/levers/widths.py), and `make build/levers/NAME/multiplier_core.spice` draws the schematics of the sizes design/levers/NAME.toml of the dynamic-range study in a folder of their own and netlists the core from them.
 
 The drain-current tables that the tool's node solver reads are built into build/tables by the Makefile (`make tables`, which took 2 min 14 s on 8 cores before each shape was swept a second time with its threshold raised, and took 7 min 34 s with 3 jobs and 3 min 35 s with 7 jobs since), so `make signoff` and `make test` build them first. CI also reruns the tables of nfet_01v8 at tt and 27 C and compares them with the built ones (`make tables-check`).
 
