@@ -717,8 +717,9 @@ before anything of it is built. The reviewer ran `isoquart predict --grid
 before the resistor mismatch was refitted, with the refitted resistors
 (design/levers/before_refit.toml), and two short scripts on the tool's
 library for the settled rail and for K at a frozen rail. The scripts and
-their outputs were not kept, and no ngspice run was made. Figures marked by
-hand below are the reviewer's estimates. "Raw" is a fraction without the
+their outputs were not kept, and no ngspice run was made. Figures marked
+as estimates below were reasoned from the kit's models and the tool's
+currents, not run. "Raw" is a fraction without the
 offset scale of 1.2. The findings are V1 to V7, and the proposal is not
 built.
 
@@ -790,20 +791,20 @@ built.
      - The regulator carries the input combiners of core and replica,
        450 uA at ff_rc_low_1.62V_125C and 516 uA at 1.98 V. For 0.15 V of
        dropout at ss and 125 C a pfet_01v8 pass device needs W/L near 190
-       (hand), and its load of four current sinks moves the output pole
+       (estimate), and its load of four current sinks moves the output pole
        about 250 times over the grid. The combiners' common-mode current
        rises 48 uA at full scale, and the rail's droop then moves K in
        proportion to x y (x^2 + y^2), a first-order error that matching does
        not cancel: holding it to 0.3 % of K needs 190 Ohm or less of rail
        impedance over the data band, 280 pF or more beyond a 3 MHz loop
-       (hand).
+       (estimate).
      - medium
      - An ac run of the rail with the core as load at ff cold and ss hot,
        the supply rejection to the output, and thd with the rail in place.
      - Not built.
    * - V6
      - The rail's 3 sigma error: the replica-to-core node mismatch is about
-       8 mV (hand), and VR's 3 sigma spread moves the replica's drive and so
+       8 mV (estimate), and VR's 3 sigma spread moves the replica's drive and so
        its node by 11 to 12 mV at every point, a new path from VR into the
        headroom; with the amplifier's offset the random error comes to
        about 17 mV, inside the 50 mV assumed. At the dropout the error is the
