@@ -412,3 +412,12 @@ def test_mismatch_areas_must_be_a_grid():
                                                     "areas": table["mismatch"]["areas"][:-1]}}, "a test")
     with pytest.raises(FitError, match="not a grid"):
         equations.mismatch_terms(broken, 1.0, 1.0)
+
+
+def test_four_point_k_by_hand_cancels_offset_and_even_terms():
+    k, a, offset, even = 0.2, 0.2, 3e-3, 1e-3   # out = K x y + offset + even (x^2 + y^2)
+    out = {(sx, sy): k * sx * sy * a * a + offset + even * 2 * a * a for sx in (1, -1) for sy in (1, -1)}
+    found = equations.four_point_k(out[1, 1], out[1, -1], out[-1, 1], out[-1, -1], a)
+    assert found == pytest.approx(k, rel=1e-12)
+    # pairs swapped in sense read K with the wrong sign, so a swapped edge cannot pass
+    assert equations.four_point_k(out[1, -1], out[1, 1], out[-1, -1], out[-1, 1], a) == pytest.approx(-k)

@@ -147,6 +147,12 @@ def targets(path):
     return Targets(**values)
 
 
+def four_point_k(pp, pm, mp, mm, amplitude):
+    """K from the outputs at the four full-scale sign pairs (x, y) = (+, +), (+, -), (-, +), (-, -) of AMPLITUDE:
+    the offset and the even terms cancel."""
+    return (pp - pm - mp + mm) / (4 * amplitude * amplitude)
+
+
 def largest(groups):
     """The name of the largest value of GROUPS; the first name keeps a tie."""
     if not groups:
@@ -506,9 +512,8 @@ class Core:
     def k(self, vcm, amplitude=None):
         """Four-point multiplication constant at full scale, offsets and even terms cancelled."""
         a = amplitude or self.targets.full_scale
-        total = (self.output(vcm, a, a) - self.output(vcm, a, -a)
-                 - self.output(vcm, -a, a) + self.output(vcm, -a, -a))
-        return total / (4 * a * a)
+        return four_point_k(self.output(vcm, a, a), self.output(vcm, a, -a), self.output(vcm, -a, a),
+                            self.output(vcm, -a, -a), a)
 
     def k_paper(self, vcm):
         """8 R5 K5 (R1 K1 Vov1)^2 (Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.B)."""

@@ -110,10 +110,10 @@ def measured(folder, amplitude):
     linearity = max(equations.endpoint_linearity(inputs, [row[k] for row in sweep], str(folder / "linearity.txt"))
                     for k in range(1, 5))
     lowest_output = min(values[f"{out}_{i}"] for i in (2, 3) for out in ("outp", "outn"))
-    outputs = [values[f"outp_{i}"] - values[f"outn_{i}"] for i in range(1, 5)]
-    signs = [sx * sy for sx, sy in SIGNS]
-    k = sum(sign * out for sign, out in zip(signs, outputs)) / (4 * amplitude ** 2)
-    return {"k_per_v": k, "full_scale_mv": k * amplitude ** 2 * 1e3,"lowest_input_node": min(values[f"n{k}_1"] for k in range(1, 5)),
+    # the copies 1 to 4 carry the sign pairs of SIGNS: (+, +), (+, -), (-, +), (-, -)
+    k = equations.four_point_k(*(values[f"outp_{i}"] - values[f"outn_{i}"] for i in range(1, 5)), amplitude)
+    return {"k_per_v": k, "full_scale_mv": k * amplitude ** 2 * 1e3,
+            "lowest_input_node": min(values[f"n{node}_1"] for node in range(1, 5)),
             "lowest_output_node": lowest_output,
             "idd_ua": max(values[f"idd{i}"] for i in range(1, 5)) * 1e6,
             "bw_mhz": bandwidth(curve, str(folder / "gain.txt")) / 1e6, "linearity_pct": linearity}

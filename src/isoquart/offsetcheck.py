@@ -90,7 +90,7 @@ def samples_of(values, count, amplitude, where="deck"):
         if abs(value["again"] - value["offset"]) > REDRAW_TOLERANCE:
             raise BenchError(f"{where}: instance {k} reads {value['offset']:.6g} V at zero input before the "
                              f"full-scale inputs and {value['again']:.6g} V after; its mismatch was drawn again")
-        k_value = (value["pp"] - value["pm"] - value["mp"] + value["mm"]) / (4 * amplitude ** 2)
+        k_value = equations.four_point_k(value["pp"], value["pm"], value["mp"], value["mm"], amplitude)
         if not k_value > 0:
             raise BenchError(f"{where}: instance {k} has K = {k_value:.4g}/V; a positive K is needed")
         samples.append(Sample(value["offset"], k_value, amplitude))
