@@ -367,7 +367,7 @@ spiceprefix=X
 C {lab_pin.sym} 1580 -20 0 0 {name=l28 sig_type=std_logic lab=act}
 C {lab_pin.sym} 1670 40 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -20 0 0 {name=CD
-L=20
+L=14
 W=20
 nf=1
 mult=1
