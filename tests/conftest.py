@@ -38,7 +38,8 @@ def hand_netlists(tmp_path_factory):
     shutil.copytree(ROOT / "xschem", folder / "xschem")
     (Path.home() / ".xschem").mkdir(exist_ok=True)
     assert main(["schematic", "--sizes", str(CASES / "hand_sizes.toml"), "--folder", str(folder / "xschem"),
-                 "--bandgap", str(ROOT / "design" / "bandgap.toml")]) == 0
+                 "--bandgap", str(ROOT / "design" / "bandgap.toml"),
+                 "--servo", str(ROOT / "design" / "servo.toml")]) == 0
     for cell in CELLS:
         run = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(folder / "xschem" / "xschemrc"),
                               "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(folder),

@@ -22,6 +22,7 @@ def _copy(tmp_path, monkeypatch, text):
     shutil.copytree(ROOT / "xschem", "xschem")
     Path("design").mkdir()
     shutil.copy(ROOT / "design" / "sizes.toml", "design/sizes.toml")
+    shutil.copy(ROOT / "design" / "servo.toml", "design/servo.toml")
     Path("design/bandgap.toml").write_text(text)
     return ["schematic", "--sizes", "design/sizes.toml", "--bandgap", "design/bandgap.toml", "--folder", "xschem"]
 

@@ -123,12 +123,14 @@ def test_length_limit():
 
 # SCHEMATIC WRITER
 def _schematics(tmp_path, monkeypatch, text):
-    """A copy of the schematics, TEXT as design/sizes.toml and the bandgap sizes, in TMP_PATH as the working folder."""
+    """A copy of the schematics, TEXT as design/sizes.toml and the bandgap's and servo's sizes, in TMP_PATH as the
+    working folder."""
     monkeypatch.chdir(tmp_path)
     shutil.copytree(ROOT / "xschem", "xschem")
     Path("design").mkdir()
     Path("design/sizes.toml").write_text(text)
     shutil.copy(ROOT / "design" / "bandgap.toml", "design/bandgap.toml")
+    shutil.copy(ROOT / "design" / "servo.toml", "design/servo.toml")
     return Path("xschem"), "design/sizes.toml"
 
 

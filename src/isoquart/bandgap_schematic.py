@@ -189,10 +189,11 @@ class Sheet(Drawing):
     def text(self, words, x, y, size=0.4):
         self.texts.append((words, x, y, size))
 
-    def render(self, source):
+    def render(self, source=None):
         left = min(x for _, x, _, _ in self.texts)
         top = min(y for _, _, y, _ in self.texts)
-        note = f"Written by `isoquart schematic` from {source}. Do not edit by hand."
+        origin = f" from {source}" if source else ""
+        note = f"Written by `isoquart schematic`{origin}. Do not edit by hand."
         texts = [f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}" for words, x, y, size in self.texts]
         return "\n".join([VERSION, f"T {{{note}}} {left} {top - 100} 0 0 0.4 0.4 {{}}",
                           "G {}", "K {}", "V {}", "S {}", "E {}"] + texts + self.lines()) + "\n"
@@ -520,8 +521,8 @@ CELLS = {
 }
 
 
-def _symbol_pins(cell):
-    order, directions = CELLS[cell]
+def _symbol_pins(cell, cells=CELLS):
+    order, directions = cells[cell]
     left = [net for net in order if directions.get(net) == "in"]
     right = [net for net in order if directions.get(net) == "out"]
     rows = max(len(left), len(right), 2)
@@ -533,10 +534,10 @@ def _symbol_pins(cell):
     return places, half
 
 
-def symbol(cell):
+def symbol(cell, cells=CELLS):
     """The symbol of CELL: inputs at the left, outputs at the right, vdd on top and vss below."""
-    order, directions = CELLS[cell]
-    places, half = _symbol_pins(cell)
+    order, directions = cells[cell]
+    places, half = _symbol_pins(cell, cells)
     note = "Written by `isoquart schematic`. Do not edit by hand."
     lines = [VERSION, f"T {{{note}}} -80 {-half - 85} 0 0 0.2 0.2 {{hide=instance}}",
              "G {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',

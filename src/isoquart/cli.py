@@ -6,7 +6,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import bandgap_schematic, schematic, sizes
+from . import bandgap_schematic, loop_schematic, schematic, sizes
 from .equations import DesignError
 from .fits import FitError
 from .kit import KitError
@@ -24,8 +24,10 @@ PLOT_TEMPS = tuple(float(temp) for temp in range(-40, 126, 15))
 
 def _schematic(args):
     design, bandgap = sizes.load(args.sizes), bandgap_schematic.load(args.bandgap)
+    servo = loop_schematic.load(args.servo)
     stale = schematic.write(design, args.folder, check=args.check, source=args.sizes)
     stale += bandgap_schematic.write(bandgap, args.folder, check=args.check, source=args.bandgap)
+    stale += loop_schematic.write(servo, args.folder, check=args.check, source=args.servo)
     for path in stale:
         print(f"{'stale' if args.check else 'wrote'} {path}")
     return 1 if args.check and stale else 0
@@ -416,10 +418,11 @@ def parser():
                                   "multiplier, trusted from 1.62 to 1.98 V and -40 to 125 C.")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
-    command = commands.add_parser("schematic", help="write design/sizes.toml and design/bandgap.toml into the "
-                                  "xschem schematics", formatter_class=formatter)
+    command = commands.add_parser("schematic", help="write design/sizes.toml, design/bandgap.toml and "
+                                  "design/servo.toml into the xschem schematics", formatter_class=formatter)
     command.add_argument("--sizes", default="design/sizes.toml", help="the sizes")
     command.add_argument("--bandgap", default=bandgap_schematic.SOURCE, help="the sizes of the bandgap")
+    command.add_argument("--servo", default=loop_schematic.SOURCE, help="the sizes of the gain servo")
     command.add_argument("--folder", default="xschem", help="the schematics")
     command.add_argument("--check", action="store_true", help="change nothing, fail if a schematic is stale")
     command.set_defaults(run=_schematic)
