@@ -3,7 +3,8 @@ PYTHON ?= .venv/bin/python
 ISOQUART ?= .venv/bin/isoquart
 CELLS = input_combiner output_combiner
 BANDGAP = bandgap_core bandgap_amp bandgap_startup
-NETLISTS = $(CELLS) multiplier_core replica $(BANDGAP) bandgap
+LOOP = servo bias multiplier
+NETLISTS = $(CELLS) multiplier_core replica $(BANDGAP) bandgap $(LOOP)
 BUILD = build
 
 export PDK_ROOT
@@ -88,7 +89,7 @@ offset-spread: $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice tables
 	exit $$status
 
 # SCHEMATICS
-schematics: $(ISOQUART) design/sizes.toml design/bandgap.toml
+schematics: $(ISOQUART) design/sizes.toml design/bandgap.toml design/servo.toml
 	$(ISOQUART) schematic
 
 # NETLISTS
@@ -97,6 +98,10 @@ netlists: schematics $(NETLISTS:%=$(BUILD)/netlist/%.spice)
 
 $(BUILD)/netlist/multiplier_core.spice: xschem/input_combiner.sch xschem/output_combiner.sch
 $(BUILD)/netlist/bandgap.spice: $(BANDGAP:%=xschem/%.sch) $(BANDGAP:%=xschem/%.sym)
+BIAS_SHEETS = $(BANDGAP) bandgap servo
+MULTIPLIER_SHEETS = $(BIAS_SHEETS) bias $(CELLS) multiplier_core replica
+$(BUILD)/netlist/bias.spice: $(BIAS_SHEETS:%=xschem/%.sch) $(BIAS_SHEETS:%=xschem/%.sym)
+$(BUILD)/netlist/multiplier.spice: $(MULTIPLIER_SHEETS:%=xschem/%.sch) $(MULTIPLIER_SHEETS:%=xschem/%.sym)
 
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizes.toml | pdk
 	@mkdir -p $(HOME)/.xschem $(BUILD)/netlist
@@ -128,7 +133,7 @@ $(BUILD)/layout/bandgap.gds: $(BANDGAP_LAYOUT) design/bandgap.toml | pdk
 # PICTURES OF THE NOTES
 # xschem writes SVG without an X display, and rsvg-convert (Debian's librsvg2-bin) turns it into PNG.
 # The layouts are read by the klayout module of $(PYTHON_EXE), run in its own process.
-SHEETS = multiplier_core input_combiner output_combiner bandgap $(BANDGAP)
+SHEETS = multiplier_core input_combiner output_combiner bandgap $(BANDGAP) $(LOOP)
 PICTURES = doc/pictures
 
 pictures: pictures-schematics pictures-layouts pictures-k pictures-bandgap

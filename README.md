@@ -2,7 +2,7 @@
 
 We build a quarter-square four-quadrant analog multiplier on sky130, the phase detector of a clock-recovery loop, and isoquart, the Python tool that sizes it. The core is the parallel structure of Hsiao and Wu, six combiners joined as in Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.A. Each combiner is a pair of nfet_01v8 or nfet_01v8_lvt devices in parallel into one res_high_po load, and the multiplication constant, the node limits and the minimum supply of the design follow Section II.B of the same paper. Four input combiners form the squares of the port sums and differences, and two output combiners subtract them, so the differential output is the product of the two ports. The tool is meant to be trusted from 1.62 to 1.98 V and from -40 to 125 C.
 
-The two combiners and the bandgap are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, at any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, with the drain current of every device taken from tables swept in ngspice (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The sizing search chooses the core's sizes (doc/sizing.rst). The tool splits the core's offset over its full-scale output by device group, `isoquart offset-spread` holds that split and the offset_fraction row's corners against mismatch samples of the core schematic, and the dynamic-range study of doc/sizing.rst finds that row out of reach with the core's levers: at the chosen sizes its offset, mean plus or minus 3 sigma over 40 samples, reaches 0.32 and 0.63 of its full-scale output at tt and ff_cold_high, against 0.1, so the core cannot yet serve as the phase detector. The replica of the core, which the gain loop will drive, has its schematic too. The bandgap gives VR and the references vxr and vor, and its own rows bandgap_vr, bandgap_settle and bandgap_vr_mismatch (VR's spread over 40 mismatch samples at tt and ss_hot_low) are measured on its extracted layout by benches/bandgap.sp (doc/bias.rst). `isoquart predict --bandgap` splits VR's spread over mismatch by device group from the fitted mismatch terms, and `isoquart bandgap-spread` holds that split against samples with the mismatch of one group at a time. The error amplifier and the gain loop, the multiplier's benches and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
+The two combiners and the bandgap are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, at any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, with the drain current of every device taken from tables swept in ngspice (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The sizing search chooses the core's sizes (doc/sizing.rst). The tool splits the core's offset over its full-scale output by device group, `isoquart offset-spread` holds that split and the offset_fraction row's corners against mismatch samples of the core schematic, and the dynamic-range study of doc/sizing.rst finds that row out of reach with the core's levers: at the chosen sizes its offset, mean plus or minus 3 sigma over 40 samples, reaches 0.32 and 0.63 of its full-scale output at tt and ff_cold_high, against 0.1, so the core cannot yet serve as the phase detector. The replica of the core, which the gain loop drives, has its schematic too, and so have the gain servo (error amplifier, headroom clamp and loop capacitor, from hand-chosen sizes), the bias (bandgap and servo) and the multiplier as a whole. The bandgap gives VR and the references vxr and vor, and its own rows bandgap_vr, bandgap_settle and bandgap_vr_mismatch (VR's spread over 40 mismatch samples at tt and ss_hot_low) are measured on its extracted layout by benches/bandgap.sp (doc/bias.rst). `isoquart predict --bandgap` splits VR's spread over mismatch by device group from the fitted mismatch terms, and `isoquart bandgap-spread` holds that split against samples with the mismatch of one group at a time. The multiplier's benches, the servo's layout and the core's layout follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
 
 ## Cells
 
@@ -16,10 +16,13 @@ The two combiners and the bandgap are built so far, from schematic to layout, an
 | bandgap_amp | the bandgap amplifier: a pfet_01v8_lvt pair with its n-well on its sources, an nfet_01v8_lvt mirror, a second stage that sets the mirrors' gate, and a Miller cap_mim_m3_1 behind a nulling resistor from the first stage's output to the mirrors' gate | design/bandgap.toml |
 | bandgap_startup | the ratio comparator of tr against tc, its injector into the amplifier's output and the hold output with its delay | design/bandgap.toml |
 | bandgap | the three bandgap cells, the cell that is laid out and signed off | design/bandgap.toml |
+| servo | the gain servo: the replica's drive and its resistor string, the reference shift, the folded-cascode error amplifier with its two nfet_01v8 pairs, the loop capacitor (one cap_mim_m3_1) with the precharge of vcm, and the headroom clamp | design/servo.toml |
+| bias | the bandgap and the servo | none |
+| multiplier | the core, the replica and the bias, the block that is signed off | none |
 
-The bandgap has the ports vdd, vss, vr, vxr, vor, pbias (the mirrors' gate, for the error amplifier's bias) and hold (high until VR has settled, to hold vcm low). vxr serves both the x and the y reference. Each combiner has the ports a, b, out, vdd and vss. The replica has the ports xp, xn, yp, yn, outp, outn, vdd and vss of the core, and n1, the input node whose gates are xp and yp, for the headroom clamp. Each replica device is one finger of the n-finger core device, and each replica load is n core loads in series, so its node voltages are those of the core.
+The bandgap has the ports vdd, vss, vr, vxr, vor, pbias (the mirrors' gate, for the error amplifier's bias) and hold (high until VR has settled, to hold vcm low). vxr serves both the x and the y reference. Each combiner has the ports a, b, out, vdd and vss. The replica has the ports xp, xn, yp, yn, outp, outn, vdd and vss of the core, and n1, the input node whose gates are xp and yp, for the headroom clamp. Each replica device is one finger of the n-finger core device, and each replica load is n core loads in series, so its node voltages are those of the core. The servo has the ports vdd, vss, pbias and hold (from the bandgap), vcm, rp and rn (the replica's inputs) and routp, routn and rn1 (the replica's outputs), and the bias has the same ports but pbias and hold. The multiplier has the ports vdd, vss, xp, xn, yp, yn, outp, outn and vcm, an output.
 
-Every size of the block is held once, in design/sizes.toml, which `isoquart size` writes from the hand-written targets, budgets and search space of design/multiplier.toml (doc/sizing.rst). `isoquart schematic` draws the two combiner cells and the replica whole from it (device model, width, length and fingers, load model, segment length and segment count), and sets the MIM loads in the hand-drawn core schematic. The sizes of the bandgap are hand-written in design/bandgap.toml, and `isoquart schematic` draws the bandgap cell, its three sub-cells and their symbols from them (device models, widths, lengths and finger counts, resistor unit counts and lengths, the Miller capacitor, and the PNP ratio). A drawn schematic or symbol says so in its first text, and is not edited by hand. The combiners' Magic generators in layout/ read the sizes through `isoquart export-sizes`, and the bandgap's generator reads design/bandgap.toml itself.
+Every size of the block is held once, in design/sizes.toml, which `isoquart size` writes from the hand-written targets, budgets and search space of design/multiplier.toml (doc/sizing.rst). `isoquart schematic` draws the two combiner cells and the replica whole from it (device model, width, length and fingers, load model, segment length and segment count), and sets the MIM loads in the hand-drawn core schematic. The sizes of the bandgap are hand-written in design/bandgap.toml, and `isoquart schematic` draws the bandgap cell, its three sub-cells and their symbols from them (device models, widths, lengths and finger counts, resistor unit counts and lengths, the Miller capacitor, and the PNP ratio). The gain servo's sizes are hand-chosen in design/servo.toml, one device a line with its group, model, nets, width, length and fingers, and `isoquart schematic` draws the servo from them (each group in columns of its own, the nets joined by labels) together with the bias and multiplier cells, which hold no sizes. A drawn schematic or symbol says so in its first text, and is not edited by hand. The combiners' Magic generators in layout/ read the sizes through `isoquart export-sizes`, and the bandgap's generator reads design/bandgap.toml itself.
 
 The schematics draw each finger of a device as its own kit device (nf = 1, mult = the finger count), with the diffusion areas of the shared layout. The kit's models scale a process corner's threshold shift by the total width of a multi-finger device, while the layout extracts every finger as its own device, so this keeps the schematic's simulation in step with the layout's.
 
@@ -69,7 +72,7 @@ The drain-current tables that the tool's node solver reads are built into build/
 | `isoquart predict --bandgap --grid [--corner NAME]` | the same at every process and res and cap corner of the specification at 1.62 and 1.98 V and -40, 27 and 125 C, with each negative headroom and the least one marked; fails on a negative headroom |
 | `isoquart size [--jobs N] [--rst FILE] [--check] [--start FILE] [--targets FILE] [--out FILE]` | searches the core's sizes and the largest K target for which every margin holds by 10 % at every grid point, and writes design/sizes.toml with the replica's sizes and the smallest margins; where no size holds the offset fraction's margin, it writes the sizes of the least fraction that hold every other margin by 10 % and prints the fraction's miss; --start refines from the sizes of FILE as well as from the start grid; --check only compares; a progress line goes to stderr at the start and after each refinement |
 | `isoquart k-check [--temp T ...] [--peak] [--margins]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, with --peak the K peak at the 1.62 V, 125 C grid points, and with --margins the sizing's nodes, current, bandwidth, linearity and K peak at the three weakest grid points |
-| `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml, sets the core's MIM loads and draws the bandgap schematics from design/bandgap.toml, or with --check lists the stale ones |
+| `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml, sets the core's MIM loads, draws the bandgap schematics from design/bandgap.toml and the servo, bias and multiplier schematics from design/servo.toml, or with --check lists the stale ones |
 | `isoquart bandgap-check [--offset-mv MV] [--samples N] [--rst FILE]` | runs benches/bandgap.sp on the bandgap netlist at every corner and at both supply and temperature extremes, then at the cold corners with the amplifier's 3 sigma offset (the tool's by default) in both signs, and from both branches at 0.5 V with the PNPs off, with and without the start-up; --samples adds VR over mismatch at tt; fails where an offset run settles later than 20 us or the start-up leaves VR away from its typical value; a progress line goes to stderr now and then, and the last line is `bandgap-check: N runs, M with a miss` |
 | `isoquart bandgap-spread [--corner NAME] [--samples N] [--group G ...] [--rst FILE]` | VR over N mismatch samples (40 by default, seeds 1 to N) on the bandgap netlist with the mismatch of one device group at a time (amplifier pair, amplifier load, mirrors, core resistors, reference string, PNPs, the rest, and every device), beside the tool's sigma of each group; fails where a group's sigma lies more than 20 % from the samples' or the whole cell spreads wider than the bandgap_vr_mismatch row allows; at tt its 320 runs took 7 minutes with 4 jobs on a machine of 8 cores shared with other runs |
 | `isoquart offset-spread --corner NAME [--group G ...]` or `--corners`, with `[--samples N] [--rst FILE]` | the core's offset over its full-scale output K a^2 over N mismatch samples (40 by default) in one deck of N cores at the tool's lock vcm, at zero input and at the four full-scale sign pairs; with --corner, the mismatch of one device group at a time (input devices, input loads, output devices, output loads, the rest, and every device) beside the tool's sigma of each group, failing where a group lies more than 20 % from the samples; with --corners, all mismatch at the corners of the offset_fraction row, failing where mean plus or minus three sigma passes its limits; at tt its 6 decks of 40 samples took 18 s with 3 jobs, and the 9 corners 19 s |
@@ -115,7 +118,7 @@ The pictures of the notes are PNG files in doc/pictures, written by `make pictur
 
 | target | pictures | made from |
 |---|---|---|
-| `make pictures-schematics` | schematic_NAME.png of the core, both combiners, the bandgap and its three sub-cells | the xschem sheets, which xschem exports as SVG without an X display and rsvg-convert turns into PNG |
+| `make pictures-schematics` | schematic_NAME.png of the core, both combiners, the bandgap and its three sub-cells, the servo, the bias and the multiplier | the xschem sheets, which xschem exports as SVG without an X display and rsvg-convert turns into PNG |
 | `make pictures-layouts` | layout_NAME.png of both combiners and the bandgap | build/layout/NAME.gds, whose polygons the klayout module of $PYTHON_EXE reads |
 | `make pictures-k` | k_vcm.png, K against vcm at tt, ss_hot_low and ff_cold_high | ngspice on build/netlist/multiplier_core.spice (the deck of `k-check --peak` over the whole rising side and past the peak) and the tool at design/sizes.toml |
 | `make pictures-bandgap` | bandgap_vr.png, VR from -40 to 125 C at the same corners | benches/bandgap.sp on build/netlist/bandgap.spice at each temperature (VR at the end of its first transient), and the tool at design/bandgap.toml |
