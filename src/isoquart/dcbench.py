@@ -1,0 +1,138 @@
+"""The figures of the dc bench (benches/dc.sp) from the table of samples that it writes in its run folder."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import equations
+
+TABLE = "dc_samples.txt"
+COLUMNS = ("sample", "sweep", "vx", "vy", "out", "vcm", "idd")
+POINTS = 21                # steps of each sweep
+FULL_SCALE = 0.2           # V, amplitude a of each port
+LEVEL_TOLERANCE = 1e-6     # V, of a sampled input against its step
+VCM_SHIFT_LIMIT = 1.0      # %, of the settled vcm, beyond which the K point fails
+
+# x swept with y held at +a and at -a, then y swept with x held at +a and at -a
+SWEEPS = {1: ("vx", "vy", 1), 2: ("vx", "vy", -1), 3: ("vy", "vx", 1), 4: ("vy", "vx", -1)}
+ROWS = 1 + len(SWEEPS) * POINTS
+
+
+class SampleError(ValueError):
+    """A table of samples that is missing, garbled or short, or that gives no figure."""
+
+
+def read(path):
+    """The rows of the table at PATH as dictionaries by column, checked against the bench's sweeps.
+
+    The first row is the zero input and the rest are the sweeps in order, POINTS rows each.
+    """
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise SampleError(f"{path}: can't read the table ({getattr(error, 'strerror', None) or error})") from None
+    if not lines:
+        raise SampleError(f"{path}: empty")
+    if tuple(lines[0].split()) != COLUMNS:
+        raise SampleError(f"{path}:1: columns {lines[0].split()}, expected {list(COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(COLUMNS):
+            raise SampleError(f"{path}:{number}: {len(words)} columns, expected {len(COLUMNS)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SampleError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SampleError(f"{path}:{number}: a value that is not finite")
+        rows.append(dict(zip(COLUMNS, values)))
+    if len(rows) != ROWS:
+        raise SampleError(f"{path}: {len(rows)} rows, expected {ROWS}")
+    for index, row in enumerate(rows):
+        where = f"{path}: sample {index}"
+        if row["sample"] != index:
+            raise SampleError(f"{where} is numbered {row['sample']:g}")
+        if row["sweep"] != _sweep(index):
+            raise SampleError(f"{where} belongs to sweep {_sweep(index)}, not {row['sweep']:g}")
+        for port, level in _levels(index).items():
+            if abs(row[port] - level) > LEVEL_TOLERANCE:
+                raise SampleError(f"{where} has {port} at {row[port]:.6g} V, expected {level:.6g} V")
+    return rows
+
+
+def _sweep(index):
+    return (index + POINTS - 1) // POINTS
+
+
+def _levels(index):
+    """The input levels of sample INDEX by port."""
+    if index == 0:
+        return {"vx": 0.0, "vy": 0.0}
+    swept, held, sign = SWEEPS[_sweep(index)]
+    step = (index - 1) % POINTS
+    return {swept: FULL_SCALE * (2 * step / (POINTS - 1) - 1), held: sign * FULL_SCALE}
+
+
+def measure(rows):
+    """The figures of ROWS (see read) by name, and the plain lines that say why a figure is withheld.
+
+    Each full-scale sign pair is sampled twice, at the end of an x sweep and of a y sweep, and K takes the
+    mean of both. K is withheld where vcm moves more than VCM_SHIFT_LIMIT from its settled value.
+    """
+    zero = rows[0]
+    sweeps = {number: rows[1 + (number - 1) * POINTS:1 + number * POINTS] for number in SWEEPS}
+    linearity = max(equations.endpoint_linearity([row[SWEEPS[number][0]] for row in sweep],
+                                                 [row["out"] for row in sweep], f"sweep {number}")
+                    for number, sweep in sweeps.items())
+
+    # the sign pairs from the ends of every sweep
+    pairs = {}
+    for number, sweep in sweeps.items():
+        swept, _, sign = SWEEPS[number]
+        for row, level in ((sweep[0], -1), (sweep[-1], 1)):
+            pair = (level, sign) if swept == "vx" else (sign, level)
+            pairs.setdefault(pair, []).append(row["out"])
+    outputs = [sum(pairs[pair]) / len(pairs[pair]) for pair in ((1, 1), (1, -1), (-1, 1), (-1, -1))]
+    k = equations.four_point_k(*outputs, FULL_SCALE)
+    if k == 0:
+        raise SampleError("K is zero, so the offset has no full scale to be held against")
+
+    vcm = zero["vcm"]
+    if vcm <= 0:
+        raise SampleError(f"the settled vcm is {vcm:g} V")
+    shift = max(abs(row["vcm"] - vcm) for sweep in sweeps.values() for row in sweep) / vcm * 100
+    figures = {"idd_ua": max(row["idd"] for sweep in sweeps.values() for row in sweep) * 1e6,
+               "linearity_pct": linearity, "k_per_v": k, "offset_mv": zero["out"] * 1e3,
+               "offset_fraction": zero["out"] / (k * FULL_SCALE ** 2), "vcm_v": vcm, "vcm_shift_pct": shift}
+    notes = []
+    if shift > VCM_SHIFT_LIMIT:
+        del figures["k_per_v"]
+        notes.append(f"k_per_v withheld: vcm moved {shift:.3g} % from its settled {vcm:.4g} V during the sweeps, "
+                     f"more than the {VCM_SHIFT_LIMIT:g} % that a K point allows")
+    return figures, notes
+
+
+def main(argv=None):
+    """Print the figures of the run folder given, or else of SIGNOFF_DIR; print none where the table fails."""
+    argv = sys.argv[1:] if argv is None else list(argv)
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("dcbench: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures, notes = measure(read(Path(folder) / TABLE))
+    except (SampleError, equations.DesignError) as error:
+        print(f"dcbench: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(note)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,193 @@
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from isoquart import bench, dcbench, equations, sizes, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = tomllib.loads((ROOT / "tests/cases/dcbench.toml").read_text())
+NETLIST = ROOT / "build/netlist/multiplier.spice"
+NAMES = ("idd_ua", "linearity_pct", "k_per_v", "offset_mv", "offset_fraction", "vcm_v", "vcm_shift_pct")
+A = 0.2       # V, full scale of each port
+POINTS = 21
+
+# the held port and its sign, by sweep
+HELD = (("vy", 1), ("vy", -1), ("vx", 1), ("vx", -1))
+
+
+def table(folder, case):
+    """The samples of CASE written in FOLDER as the bench writes them.
+
+    Sweep s gives offset + k x y + cubic[s] u^3, with u its swept port, and moves vcm by vcm_shift[s] of itself
+    and the supply current by idd_rise[s] at its middle point.
+    """
+    terms = {**CASES["base"], **CASES[case]}
+    rows = [(0, 0.0, 0.0, terms["offset"], terms["vcm"], terms["idd"])]
+    for s, (held, sign) in enumerate(HELD):
+        for step in range(POINTS):
+            u = A * (2 * step / (POINTS - 1) - 1)
+            x, y = (u, sign * A) if held == "vy" else (sign * A, u)
+            middle = step == POINTS // 2
+            out = terms["offset"] + terms["k"] * x * y + terms["cubic"][s] * u ** 3
+            vcm = terms["vcm"] * (1 + terms["vcm_shift"][s] * middle)
+            rows.append((s + 1, x, y, out, vcm, terms["idd"] + terms["idd_rise"][s] * middle))
+    lines = ["sample sweep vx vy out vcm idd"]
+    lines += [" ".join(f"{value:.12e}" for value in (index, *row)) for index, row in enumerate(rows)]
+    path = Path(folder) / "dc_samples.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(folder, capsys):
+    status = dcbench.main([str(folder)])
+    text = capsys.readouterr().out
+    figures = {name: values[0] for name, values in bench.read(text, ()).items()}
+    return status, figures, text
+
+
+def case(tmp_path, capsys, name):
+    table(tmp_path, name)
+    status, figures, text = run(tmp_path, capsys)
+    assert status == 0, text
+    return figures, text
+
+
+# HAND CALCULATIONS
+def test_plain_product_by_hand(tmp_path, capsys):
+    figures, _ = case(tmp_path, capsys, "base")
+    assert figures["k_per_v"] == pytest.approx(0.2, rel=1e-9)
+    assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-5)
+    # 0.5 mV over K a^2 = 0.2 x 0.04 = 8 mV
+    assert figures["offset_fraction"] == pytest.approx(0.0625, rel=1e-5)
+    assert figures["idd_ua"] == pytest.approx(500, rel=1e-5)
+    assert figures["vcm_v"] == pytest.approx(0.8, rel=1e-5)
+    assert figures["vcm_shift_pct"] == 0
+    assert figures["linearity_pct"] < 1e-6
+
+
+def test_linearity_of_a_known_cubic_by_hand(tmp_path, capsys):
+    # out = k u h + c u^3 over u = a t, t = -1 to 1 in steps of 0.1. The line through the end points is
+    # (k h + c a^2) u, so the error is c u (u^2 - a^2), largest at t = 0.6 of the grid: 0.6 x 0.64 = 0.384,
+    # and 0.05 x 0.384 x 0.008 = 1.536e-4 V. The span is 2 a^2 |k h / a + c a|: 0.0168 V with h = +a and
+    # 0.0152 V with h = -a, so the worst sweep reads 1.536e-4 / 0.0152 = 1.0105263 %.
+    figures, _ = case(tmp_path, capsys, "cubic")
+    assert figures["linearity_pct"] == pytest.approx(1.0105263, rel=1e-5)
+
+
+@pytest.mark.parametrize("name, expected, past", [("linearity_past", 2.000322, True),
+                                                  ("linearity_under", 1.998781, False)])
+def test_linearity_near_two_percent(tmp_path, capsys, name, expected, past):
+    # 19.2 |c| / (1 + |c|) % with k h = a^2, as in the hand calculation above
+    figures, _ = case(tmp_path, capsys, name)
+    assert figures["linearity_pct"] == pytest.approx(expected, rel=1e-5)
+    assert (figures["linearity_pct"] > 2.0) == past
+
+
+# WORST AND LARGEST
+@pytest.mark.parametrize("name", ["worst_first", "worst_last"])
+def test_worst_linearity_and_largest_supply_in_either_order(tmp_path, capsys, name):
+    figures, _ = case(tmp_path, capsys, name)
+    # 19.2 x 0.08 / 1.08 against 19.2 x 0.02 / 1.02
+    assert figures["linearity_pct"] == pytest.approx(1.4222222, rel=1e-5)
+    assert figures["idd_ua"] == pytest.approx(540, rel=1e-6)
+
+
+# VCM OF A K POINT
+@pytest.mark.parametrize("name", ["vcm_past", "vcm_past_low"])
+def test_vcm_shift_past_one_percent_withholds_k(tmp_path, capsys, name):
+    figures, text = case(tmp_path, capsys, name)
+    assert "k_per_v" not in figures
+    assert figures["vcm_shift_pct"] == pytest.approx(1.01, rel=1e-6)
+    assert set(figures) == set(NAMES) - {"k_per_v"}
+    reasons = [line for line in text.splitlines() if "k_per_v" in line]
+    assert len(reasons) == 1 and not bench.FIGURE.match(reasons[0])
+
+
+@pytest.mark.parametrize("name", ["vcm_under", "vcm_under_low"])
+def test_vcm_shift_under_one_percent_keeps_k(tmp_path, capsys, name):
+    figures, text = case(tmp_path, capsys, name)
+    assert figures["k_per_v"] == pytest.approx(0.2, rel=1e-9)
+    assert figures["vcm_shift_pct"] == pytest.approx(0.99, rel=1e-6)
+    assert "withheld" not in text
+
+
+# TABLES THAT FAIL
+def _no_figures(status, text):
+    assert status != 0
+    assert not any(bench.FIGURE.match(line.strip()) for line in text.splitlines()), text
+
+
+def _garble(lines, how):
+    words = lines[5].split()
+    if how == "not a number":
+        lines[5] = " ".join(words[:4] + [words[4] + "x"] + words[5:])
+    elif how == "nan":
+        lines[5] = " ".join(words[:4] + ["nan"] + words[5:])
+    elif how == "short":
+        del lines[-1]
+    elif how == "missing column":
+        lines[5] = " ".join(words[:-1])
+    elif how == "header":
+        lines[0] = "sample sweep vx vy out vcm"
+    elif how == "rows swapped":
+        lines[3], lines[4] = lines[4], lines[3]
+    elif how == "input off its step":
+        lines[5] = " ".join(words[:2] + [f"{float(words[2]) + 1e-3:.12e}"] + words[3:])
+    return lines
+
+
+@pytest.mark.parametrize("how", ["not a number", "nan", "short", "missing column", "header", "rows swapped",
+                                 "input off its step"])
+def test_garbled_table_fails(tmp_path, capsys, how):
+    path = table(tmp_path, "base")
+    path.write_text("\n".join(_garble(path.read_text().splitlines(), how)) + "\n")
+    _no_figures(*run(tmp_path, capsys)[::2])
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    _no_figures(*run(tmp_path, capsys)[::2])
+
+
+def test_empty_table_fails(tmp_path, capsys):
+    (tmp_path / "dc_samples.txt").write_text("")
+    _no_figures(*run(tmp_path, capsys)[::2])
+
+
+def test_flat_output_fails(tmp_path, capsys):
+    path = table(tmp_path, "base")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + [" ".join(line.split()[:4] + ["1e-3"] + line.split()[5:])
+                                            for line in lines[1:]]) + "\n")
+    _no_figures(*run(tmp_path, capsys)[::2])
+
+
+def test_folder_from_the_signoff_environment(tmp_path, capsys, monkeypatch):
+    table(tmp_path, "base")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dcbench.main([]) == 0
+    assert "k_per_v = 0.2" in capsys.readouterr().out
+    monkeypatch.delenv("SIGNOFF_DIR")
+    _no_figures(dcbench.main([]), capsys.readouterr().out)
+
+
+# THE DECK IN NGSPICE
+def test_deck_at_tt_prints_sane_figures(tmp_path, capsys):
+    target = NETLIST.relative_to(ROOT)
+    assert NETLIST.is_file(), f"no {target}: the Makefile's target {target} (made by make test) builds it"
+    point = equations.corner(ROOT / "signoff/multiplier.limits.toml", "tt")
+    text = bench.deck((ROOT / "benches/dc.sp").read_text(), NETLIST, point)
+    folder = spice.run_one(spice.Sweep("dc_tt", text, [dcbench.TABLE]), tmp_path)
+    status, figures, output = run(folder, capsys)
+    assert status == 0, output
+    assert set(figures) == set(NAMES), output
+    assert all(math.isfinite(value) for value in figures.values())
+    target = sizes.load(ROOT / "design/sizes.toml").k_target
+    assert 0.7 * target < figures["k_per_v"] < 1.3 * target
+    assert 100 < figures["idd_ua"] < 1000
+    assert 0 < figures["linearity_pct"] < 2
+    assert 0.5 < figures["vcm_v"] < point.vdd
+    assert figures["vcm_shift_pct"] < 1
+    # no mismatch, so the offset is only what the solver leaves
+    assert abs(figures["offset_mv"]) < 0.01
