@@ -1,4 +1,4 @@
-.. Written by `isoquart predict --grid` from design/sizes.toml, design/fits and build/tables. Do not edit by hand.
+.. Written by `isoquart predict --grid` from design/sizes.toml, design/multiplier.toml, design/bandgap.toml, design/fits and build/tables. Do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -18,6 +18,11 @@
      - offset 3 sigma (mV)
      - offset fraction
      - inversion
+     - servo K (1/V)
+     - loop vcm (V)
+     - core K at loop vcm (1/V)
+     - rn1 - vcl (V)
+     - loop slope (V/V)
    * - ``tt_1.62V_-40C``
      - 0.731
      - 1.05
@@ -33,6 +38,11 @@
      - 2.86
      - 0.357 !
      - 9.81
+     - 0.199
+     - 0.731
+     - 0.199
+     - 0.421
+     - 0.13
    * - ``tt_1.62V_27C``
      - 0.748
      - 0.634
@@ -48,6 +58,11 @@
      - 1.97
      - 0.246 !
      - 13.1
+     - 0.198
+     - 0.747
+     - 0.198
+     - 0.346
+     - 0.089
    * - ``tt_1.62V_125C``
      - 0.81
      - 0.381
@@ -63,6 +78,11 @@
      - 1.14
      - 0.143 !
      - 20.3
+     - 0.198
+     - 0.809
+     - 0.198
+     - 0.133
+     - 0.0543
    * - ``tt_1.8V_-40C``
      - 0.739
      - 1.25
@@ -78,6 +98,11 @@
      - 3.51
      - 0.438 !
      - 11
+     - 0.199
+     - 0.739
+     - 0.199
+     - 0.567
+     - 0.127
    * - ``tt_1.8V_27C``
      - 0.758
      - 0.736
@@ -93,6 +118,11 @@
      - 2.41
      - 0.302 !
      - 14.4
+     - 0.198
+     - 0.757
+     - 0.198
+     - 0.487
+     - 0.088
    * - ``tt_1.8V_125C``
      - 0.823
      - 0.425
@@ -108,6 +138,11 @@
      - 1.4
      - 0.175 !
      - 21.9
+     - 0.198
+     - 0.821
+     - 0.198
+     - 0.261
+     - 0.047
    * - ``tt_1.98V_-40C``
      - 0.749
      - 1.45
@@ -123,6 +158,11 @@
      - 4.17
      - 0.522 !
      - 12.6
+     - 0.199
+     - 0.749
+     - 0.199
+     - 0.705
+     - 0.124
    * - ``tt_1.98V_27C``
      - 0.77
      - 0.834
@@ -138,6 +178,11 @@
      - 2.87
      - 0.358 !
      - 16.1
+     - 0.198
+     - 0.769
+     - 0.198
+     - 0.618
+     - 0.0863
    * - ``tt_1.98V_125C``
      - 0.837
      - 0.465
@@ -153,6 +198,11 @@
      - 1.68
      - 0.21 !
      - 23.6
+     - 0.198
+     - 0.835
+     - 0.198
+     - 0.385
+     - 0.0477
    * - ``ss_1.62V_-40C``
      - 0.761
      - 0.886
@@ -168,6 +218,11 @@
      - 2.44
      - 0.305 !
      - 11.7
+     - 0.199
+     - 0.761
+     - 0.199
+     - 0.369
+     - 0.121
    * - ``ss_1.62V_27C``
      - 0.785
      - 0.538
@@ -183,6 +238,11 @@
      - 1.65
      - 0.206 !
      - 15.6
+     - 0.198
+     - 0.784
+     - 0.198
+     - 0.277
+     - 0.0797
    * - ``ss_1.62V_125C``
      - 0.857
      - 0.326
@@ -198,6 +258,11 @@
      - 0.922
      - 0.115 !
      - 23.7
+     - 0.198
+     - 0.855
+     - 0.198
+     - 0.0412
+     - 0.0601
    * - ``ss_1.8V_-40C``
      - 0.77
      - 1.06
@@ -213,6 +278,11 @@
      - 3.01
      - 0.376 !
      - 13
+     - 0.199
+     - 0.769
+     - 0.199
+     - 0.514
+     - 0.119
    * - ``ss_1.8V_27C``
      - 0.795
      - 0.624
@@ -228,6 +298,11 @@
      - 2.03
      - 0.254 !
      - 17.1
+     - 0.198
+     - 0.794
+     - 0.198
+     - 0.417
+     - 0.0796
    * - ``ss_1.8V_125C``
      - 0.877
      - 0.363
@@ -243,6 +318,11 @@
      - 1.12
      - 0.14 !
      - 26.3
+     - 0.198
+     - 0.875
+     - 0.198
+     - 0.144
+     - 0.0451
    * - ``ss_1.98V_-40C``
      - 0.78
      - 1.23
@@ -258,6 +338,11 @@
      - 3.59
      - 0.448 !
      - 14.8
+     - 0.199
+     - 0.779
+     - 0.199
+     - 0.65
+     - 0.115
    * - ``ss_1.98V_27C``
      - 0.807
      - 0.708
@@ -273,6 +358,11 @@
      - 2.43
      - 0.303 !
      - 19
+     - 0.198
+     - 0.806
+     - 0.198
+     - 0.545
+     - 0.0786
    * - ``ss_1.98V_125C``
      - 0.891
      - 0.398
@@ -288,6 +378,11 @@
      - 1.36
      - 0.17 !
      - 28.3
+     - 0.198
+     - 0.889
+     - 0.198
+     - 0.263
+     - 0.0407
    * - ``ff_1.62V_-40C``
      - 0.702
      - 1.23
@@ -303,6 +398,11 @@
      - 3.3
      - 0.413 !
      - 8.35
+     - 0.199
+     - 0.702
+     - 0.199
+     - 0.469
+     - 0.139
    * - ``ff_1.62V_27C``
      - 0.714
      - 0.741
@@ -318,6 +418,11 @@
      - 2.31
      - 0.289 !
      - 11.1
+     - 0.198
+     - 0.713
+     - 0.198
+     - 0.407
+     - 0.0976
    * - ``ff_1.62V_125C``
      - 0.765
      - 0.442
@@ -333,6 +438,11 @@
      - 1.39
      - 0.174 !
      - 17.1
+     - 0.198
+     - 0.763
+     - 0.198
+     - 0.224
+     - 0.0554
    * - ``ff_1.8V_-40C``
      - 0.71
      - 1.47
@@ -348,6 +458,11 @@
      - 4.04
      - 0.505 !
      - 9.43
+     - 0.199
+     - 0.71
+     - 0.199
+     - 0.616
+     - 0.136
    * - ``ff_1.8V_27C``
      - 0.724
      - 0.858
@@ -363,6 +478,11 @@
      - 2.81
      - 0.352 !
      - 12.3
+     - 0.198
+     - 0.723
+     - 0.198
+     - 0.549
+     - 0.096
    * - ``ff_1.8V_125C``
      - 0.776
      - 0.492
@@ -378,6 +498,11 @@
      - 1.7
      - 0.212 !
      - 18.4
+     - 0.198
+     - 0.774
+     - 0.198
+     - 0.36
+     - 0.0541
    * - ``ff_1.98V_-40C`` (smallest margin, offset_fraction)
      - 0.72
      - 1.7
@@ -393,6 +518,11 @@
      - 4.79
      - 0.598 !
      - 10.8
+     - 0.199
+     - 0.719
+     - 0.199
+     - 0.754
+     - 0.132
    * - ``ff_1.98V_27C``
      - 0.735
      - 0.972
@@ -408,6 +538,11 @@
      - 3.33
      - 0.416 !
      - 13.8
+     - 0.198
+     - 0.734
+     - 0.198
+     - 0.682
+     - 0.0938
    * - ``ff_1.98V_125C``
      - 0.79
      - 0.539
@@ -423,6 +558,11 @@
      - 2
      - 0.251 !
      - 20.1
+     - 0.198
+     - 0.788
+     - 0.198
+     - 0.483
+     - 0.0551
    * - ``sf_1.62V_-40C``
      - 0.699
      - 1.11
@@ -438,6 +578,11 @@
      - 3.04
      - 0.38 !
      - 9.78
+     - 0.2
+     - 0.699
+     - 0.2
+     - 0.462
+     - 0.13
    * - ``sf_1.62V_27C``
      - 0.715
      - 0.668
@@ -453,6 +598,11 @@
      - 2.1
      - 0.262 !
      - 13
+     - 0.198
+     - 0.715
+     - 0.198
+     - 0.389
+     - 0.0899
    * - ``sf_1.62V_125C``
      - 0.777
      - 0.397
@@ -468,6 +618,11 @@
      - 1.23
      - 0.153 !
      - 20
+     - 0.198
+     - 0.775
+     - 0.198
+     - 0.176
+     - 0.0512
    * - ``sf_1.8V_-40C``
      - 0.707
      - 1.32
@@ -483,6 +638,11 @@
      - 3.71
      - 0.463 !
      - 11
+     - 0.2
+     - 0.707
+     - 0.2
+     - 0.607
+     - 0.128
    * - ``sf_1.8V_27C``
      - 0.725
      - 0.771
@@ -498,6 +658,11 @@
      - 2.56
      - 0.32 !
      - 14.3
+     - 0.198
+     - 0.725
+     - 0.198
+     - 0.529
+     - 0.0888
    * - ``sf_1.8V_125C``
      - 0.788
      - 0.441
@@ -513,6 +678,11 @@
      - 1.5
      - 0.188 !
      - 21.5
+     - 0.198
+     - 0.787
+     - 0.198
+     - 0.308
+     - 0.0479
    * - ``sf_1.98V_-40C``
      - 0.717
      - 1.52
@@ -528,6 +698,11 @@
      - 4.39
      - 0.549 !
      - 12.6
+     - 0.2
+     - 0.717
+     - 0.2
+     - 0.744
+     - 0.125
    * - ``sf_1.98V_27C``
      - 0.738
      - 0.871
@@ -543,6 +718,11 @@
      - 3.02
      - 0.378 !
      - 16
+     - 0.198
+     - 0.737
+     - 0.198
+     - 0.658
+     - 0.0871
    * - ``sf_1.98V_125C``
      - 0.803
      - 0.481
@@ -558,6 +738,11 @@
      - 1.78
      - 0.223 !
      - 23.3
+     - 0.198
+     - 0.801
+     - 0.198
+     - 0.43
+     - 0.0493
    * - ``fs_1.62V_-40C``
      - 0.763
      - 0.987
@@ -573,6 +758,11 @@
      - 2.68
      - 0.335 !
      - 9.85
+     - 0.199
+     - 0.762
+     - 0.199
+     - 0.381
+     - 0.129
    * - ``fs_1.62V_27C``
      - 0.781
      - 0.601
@@ -588,6 +778,11 @@
      - 1.84
      - 0.23 !
      - 13.2
+     - 0.198
+     - 0.78
+     - 0.198
+     - 0.304
+     - 0.0877
    * - ``fs_1.62V_125C``
      - 0.843
      - 0.365
@@ -603,6 +798,11 @@
      - 1.07
      - 0.133 !
      - 20.4
+     - 0.198
+     - 0.841
+     - 0.197
+     - 0.0932
+     - 0.0589
    * - ``fs_1.8V_-40C``
      - 0.771
      - 1.19
@@ -618,6 +818,11 @@
      - 3.31
      - 0.414 !
      - 11
+     - 0.199
+     - 0.77
+     - 0.199
+     - 0.527
+     - 0.127
    * - ``fs_1.8V_27C``
      - 0.79
      - 0.7
@@ -633,6 +838,11 @@
      - 2.27
      - 0.284 !
      - 14.5
+     - 0.198
+     - 0.789
+     - 0.198
+     - 0.446
+     - 0.087
    * - ``fs_1.8V_125C``
      - 0.858
      - 0.409
@@ -648,6 +858,11 @@
      - 1.31
      - 0.164 !
      - 22.3
+     - 0.198
+     - 0.856
+     - 0.198
+     - 0.213
+     - 0.0469
    * - ``fs_1.98V_-40C``
      - 0.781
      - 1.38
@@ -663,6 +878,11 @@
      - 3.96
      - 0.495 !
      - 12.6
+     - 0.199
+     - 0.78
+     - 0.199
+     - 0.666
+     - 0.123
    * - ``fs_1.98V_27C``
      - 0.802
      - 0.796
@@ -678,6 +898,11 @@
      - 2.71
      - 0.339 !
      - 16.2
+     - 0.198
+     - 0.801
+     - 0.198
+     - 0.578
+     - 0.0853
    * - ``fs_1.98V_125C``
      - 0.872
      - 0.449
@@ -693,6 +918,11 @@
      - 1.58
      - 0.197 !
      - 24
+     - 0.198
+     - 0.87
+     - 0.198
+     - 0.338
+     - 0.0461
    * - ``ss_rc_high_1.62V_-40C``
      - 0.736
      - 1.11
@@ -708,6 +938,11 @@
      - 2.88
      - 0.359 !
      - 8.28
+     - 0.199
+     - 0.736
+     - 0.199
+     - 0.411
+     - 0.139
    * - ``ss_rc_high_1.62V_27C``
      - 0.748
      - 0.684
@@ -723,6 +958,11 @@
      - 2.01
      - 0.251 !
      - 10.9
+     - 0.198
+     - 0.747
+     - 0.198
+     - 0.345
+     - 0.0977
    * - ``ss_rc_high_1.62V_125C``
      - 0.796
      - 0.421
@@ -738,6 +978,11 @@
      - 1.22
      - 0.152 !
      - 16.6
+     - 0.198
+     - 0.794
+     - 0.198
+     - 0.163
+     - 0.0593
    * - ``ss_rc_high_1.8V_-40C``
      - 0.744
      - 1.33
@@ -753,6 +998,11 @@
      - 3.54
      - 0.442 !
      - 9.28
+     - 0.199
+     - 0.743
+     - 0.199
+     - 0.559
+     - 0.136
    * - ``ss_rc_high_1.8V_27C``
      - 0.757
      - 0.796
@@ -768,6 +1018,11 @@
      - 2.47
      - 0.309 !
      - 12
+     - 0.198
+     - 0.756
+     - 0.198
+     - 0.489
+     - 0.0967
    * - ``ss_rc_high_1.8V_125C``
      - 0.806
      - 0.47
@@ -783,6 +1038,11 @@
      - 1.5
      - 0.187 !
      - 17.8
+     - 0.198
+     - 0.804
+     - 0.198
+     - 0.299
+     - 0.0542
    * - ``ss_rc_high_1.98V_-40C``
      - 0.753
      - 1.55
@@ -798,6 +1058,11 @@
      - 4.22
      - 0.527 !
      - 10.6
+     - 0.199
+     - 0.752
+     - 0.199
+     - 0.698
+     - 0.133
    * - ``ss_rc_high_1.98V_27C``
      - 0.768
      - 0.904
@@ -813,6 +1078,11 @@
      - 2.94
      - 0.367 !
      - 13.5
+     - 0.198
+     - 0.767
+     - 0.198
+     - 0.622
+     - 0.0947
    * - ``ss_rc_high_1.98V_125C``
      - 0.819
      - 0.516
@@ -828,6 +1098,11 @@
      - 1.79
      - 0.223 !
      - 19.3
+     - 0.198
+     - 0.817
+     - 0.198
+     - 0.426
+     - 0.0553
    * - ``ff_rc_low_1.62V_-40C``
      - 0.733
      - 0.929
@@ -843,6 +1118,11 @@
      - 2.7
      - 0.338 !
      - 12.7
+     - 0.199
+     - 0.733
+     - 0.199
+     - 0.418
+     - 0.117
    * - ``ff_rc_low_1.62V_27C``
      - 0.761
      - 0.55
@@ -858,6 +1138,11 @@
      - 1.81
      - 0.226 !
      - 17.1
+     - 0.198
+     - 0.76
+     - 0.198
+     - 0.323
+     - 0.076
    * - ``ff_rc_low_1.62V_125C``
      - 0.847
      - 0.322
@@ -873,6 +1158,11 @@
      - 0.976
      - 0.122 !
      - 27
+     - 0.198
+     - 0.845
+     - 0.198
+     - 0.0609
+     - 0.0538
    * - ``ff_rc_low_1.8V_-40C``
      - 0.742
      - 1.1
@@ -888,6 +1178,11 @@
      - 3.31
      - 0.414 !
      - 14.3
+     - 0.199
+     - 0.742
+     - 0.199
+     - 0.561
+     - 0.114
    * - ``ff_rc_low_1.8V_27C``
      - 0.772
      - 0.636
@@ -903,6 +1198,11 @@
      - 2.22
      - 0.278 !
      - 18.8
+     - 0.198
+     - 0.771
+     - 0.198
+     - 0.461
+     - 0.0756
    * - ``ff_rc_low_1.8V_125C``
      - 0.867
      - 0.358
@@ -918,6 +1218,11 @@
      - 1.19
      - 0.149 !
      - 29.7
+     - 0.198
+     - 0.865
+     - 0.198
+     - 0.165
+     - 0.0413
    * - ``ff_rc_low_1.98V_-40C``
      - 0.754
      - 1.27
@@ -933,6 +1238,11 @@
      - 3.93
      - 0.491 !
      - 16.3
+     - 0.199
+     - 0.753
+     - 0.199
+     - 0.695
+     - 0.111
    * - ``ff_rc_low_1.98V_27C``
      - 0.786
      - 0.719
@@ -948,6 +1258,11 @@
      - 2.64
      - 0.33 !
      - 21
+     - 0.198
+     - 0.785
+     - 0.198
+     - 0.587
+     - 0.0747
    * - ``ff_rc_low_1.98V_125C``
      - 0.883
      - 0.391
@@ -963,6 +1278,11 @@
      - 1.44
      - 0.179 !
      - 32
+     - 0.198
+     - 0.88
+     - 0.198
+     - 0.282
+     - 0.0386
 
 The grid has 63 points, 63 with a missed limit, 63 margins under 10 %, smallest margin offset_fraction -617.9 % at ``ff_1.98V_-40C``. The margins of each point, in % of each limit, are below (! marks one under 10 %).
 

@@ -267,7 +267,9 @@ def test_point_explains_its_figures():
     assert run.returncode == 0, run.stderr
     notes = dict(line.split(": ", 1) for line in run.stdout.split("\n\n")[1].splitlines())
     groups = {f"offset_{name}_mv" for name in predict.GROUPS}
-    assert notes.keys() == {"k_paper", "k_odd", "inversion", "full_scale_mv", "offset_fraction", *groups}
+    loop = {"vr", "vxr", "vor_mv", "k_servo", "vcm_servo", "replica_n1", "replica_output_mv", "k_replica", "k_held",
+            "vcl", "clamp_over_threshold", "clamp_distance", "loop_slope"}
+    assert notes.keys() == {"k_paper", "k_odd", "inversion", "full_scale_mv", "offset_fraction", *groups, *loop}
     assert "in 1/V" in notes["k_paper"] and "in 1/V" in notes["k_odd"] and "without unit" in notes["inversion"]
     assert "without unit" in notes["offset_fraction"] and all("in mV" in notes[name] for name in groups)
 

@@ -462,6 +462,36 @@ def spread(diode, parts, terms, vr):
     return {group: math.sqrt(value) for group, value in variances.items()}
 
 
+def _solved(cell, point, folder):
+    """The PNP, one unit of the core and of the reference string, the core's resistances and its solved nodes."""
+    equations.check_range(point.vdd, point.temp)
+    try:
+        if cell.ratio != pnp_fit.RATIO:
+            raise FitError(f"the PNP fit holds the 1 to {pnp_fit.RATIO} difference, the cell has 1 to {cell.ratio}")
+        diode = pnp(folder, cell.pnp, point)
+        unit_model = f"{cell.resistor}_{cell.width:.2f}".replace(".", "p")
+        core_unit = equations.load(folder, sizes.Load(unit_model, cell.width, cell.core_length, 1), point)
+        reference_unit = equations.load(folder, sizes.Load(unit_model, cell.width, cell.reference_length, 1), point)
+    except FitError as error:
+        raise DesignError(f"{point.name}: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise DesignError(f"{point.name}: a fit table that lacks or garbles {error}") from None
+    parts = Parts(cell.r0_top * core_unit.resistance, cell.r0_bottom * core_unit.resistance,
+                  cell.r1 * core_unit.resistance, cell.string * reference_unit.resistance)
+    try:
+        core = solve_draw(diode, parts)
+    except (FitError, DesignError) as error:
+        raise DesignError(f"{point.name}: {error}") from None
+    return diode, core_unit, reference_unit, parts, core
+
+
+def reference(cell, point, folder):
+    """The mirrors' current I, one unit of the reference string in Ohm and VR at POINT, without the amplifier
+    and the spread: what the gain loop's references are taken from."""
+    _, _, unit, _, core = _solved(cell, point, folder)
+    return core.current, unit.resistance, core.vr
+
+
 def build(cell, point, folder):
     """The bandgap cell at POINT from its sizes and the fits.
 
@@ -473,15 +503,9 @@ def build(cell, point, folder):
     in the device whose gate is the lower of tr and tc. VR's sigma is split by device group, each term moved by
     its own sigma through the core's solver; the tail, the second stage and the start-up are left out.
     """
-    equations.check_range(point.vdd, point.temp)
     vdd, temp = point.vdd, point.temp
+    diode, core_unit, reference_unit, parts, core = _solved(cell, point, folder)
     try:
-        if cell.ratio != pnp_fit.RATIO:
-            raise FitError(f"the PNP fit holds the 1 to {pnp_fit.RATIO} difference, the cell has 1 to {cell.ratio}")
-        diode = pnp(folder, cell.pnp, point)
-        unit_model = f"{cell.resistor}_{cell.width:.2f}".replace(".", "p")
-        core_unit = equations.load(folder, sizes.Load(unit_model, cell.width, cell.core_length, 1), point)
-        reference_unit = equations.load(folder, sizes.Load(unit_model, cell.width, cell.reference_length, 1), point)
         mirror, tail, pair, load = (law(folder, device, point)
                                     for device in (cell.mirror, cell.tail, cell.pair, cell.load))
         startup_tail, startup_pair = law(folder, cell.startup_tail, point), law(folder, cell.startup_pair, point)
@@ -489,13 +513,6 @@ def build(cell, point, folder):
         raise DesignError(f"{point.name}: {error}") from None
     except (KeyError, TypeError) as error:
         raise DesignError(f"{point.name}: a fit table that lacks or garbles {error}") from None
-
-    parts = Parts(cell.r0_top * core_unit.resistance, cell.r0_bottom * core_unit.resistance,
-                  cell.r1 * core_unit.resistance, cell.string * reference_unit.resistance)
-    try:
-        core = solve_draw(diode, parts)
-    except (FitError, DesignError) as error:
-        raise DesignError(f"{point.name}: {error}") from None
     vr = core.vr
     vxr = vr * cell.lower / cell.string
     vor = vxr * cell.bottom / (cell.chain + cell.bottom)

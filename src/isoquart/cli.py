@@ -185,6 +185,14 @@ def _servo_cores(args, design, points, design_targets, derate):
     return cores
 
 
+def _loops(args, design, cores):
+    """The gain loop around each of CORES, its references from --targets and its bandgap from --bandgap-sizes."""
+    from . import bandgap, loop
+
+    refs, cell = loop.references(args.targets), bandgap.design(args.bandgap_sizes)
+    return [loop.build(core, design, args.fits, refs, cell, args.tables) for core in cores]
+
+
 def _predict(args):
     from . import equations, predict
 
@@ -201,7 +209,8 @@ def _predict(args):
         else:
             cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate, _rail(args))
                      for point in points]
-        rows = [(core.point, *predict.figures(core)) for core in cores]
+        rows = [(core.point, *predict.all_figures(core, found))
+                for core, found in zip(cores, _loops(args, design, cores))]
         missed = sum(1 for *_, misses in rows if misses)
         margin_rows = predict.margin_rows(cores, design.replica.n if design.replica else 1)
         short = predict.margin_short(margin_rows, design_targets.margin)
@@ -215,8 +224,9 @@ def _predict(args):
         print(predict.margin_table(margin_rows, design_targets.margin))
         print(f"predict: {summary}")
         if args.rst:
-            Path(args.rst).write_text(f".. Written by `isoquart predict --grid` from {args.sizes}, {args.fits} and "
-                                      f"{args.tables}. Do not edit by hand.\n\n{predict.rst_table(rows, least)}\n"
+            Path(args.rst).write_text(f".. Written by `isoquart predict --grid` from {args.sizes}, {args.targets}, "
+                                      f"{args.bandgap_sizes}, {args.fits} and {args.tables}. Do not edit by hand."
+                                      f"\n\n{predict.rst_table(rows, least)}\n"
                                       f"The grid has {summary.replace(least[0], f'``{least[0]}``')}. The margins "
                                       f"of each point, in % of each limit, "
                                       f"are below (! marks one under {100 * design_targets.margin:g} %).\n\n"
@@ -224,12 +234,12 @@ def _predict(args):
         if args.check:
             known = predict.listed(args.pending)
             failing = [item for item in short if item[1] not in known]
-            failing_points = [point for point, _, misses in rows if set(misses) - known]
+            failing_points = [(point, sorted(set(misses) - known)) for point, _, misses in rows if set(misses) - known]
             for point, name, value in short:
                 mark = "listed miss" if name in known else "miss"
                 print(f"predict: {mark}: {name} margin {100 * value:+.1f} % at {point}", file=sys.stderr)
-            for point in failing_points:
-                print(f"predict: miss: {point.name} misses a limit", file=sys.stderr)
+            for point, names in failing_points:
+                print(f"predict: miss: {point.name} misses a limit ({', '.join(names)})", file=sys.stderr)
             return 1 if failing or failing_points else 0
         return 0
     if args.servo:
@@ -239,12 +249,14 @@ def _predict(args):
         print("isoquart: predict needs --corner NAME (a corner or a grid point) or --grid", file=sys.stderr)
         return 2
     point = equations.at(equations.corner(args.limits, args.corner), args.vdd, args.temp)
-    core = equations.build(_design(args), point, args.fits, design_targets, args.tables, derate, _rail(args))
-    found, misses = predict.figures(core)
+    design = _design(args)
+    core = equations.build(design, point, args.fits, design_targets, args.tables, derate, _rail(args))
+    found, misses = predict.all_figures(core, _loops(args, design, [core])[0])
     print(predict.text(point, found, misses, core.k_target))
     if args.rst:
         Path(args.rst).write_text(f".. Written by `isoquart predict --corner {args.corner}` from {args.sizes}, "
-                                  f"{args.fits} and {args.tables}. Do not edit by hand.\n\n"
+                                  f"{args.targets}, {args.bandgap_sizes}, {args.fits} and {args.tables}. "
+                                  "Do not edit by hand.\n\n"
                                   + predict.rst_point(point, found, misses))
     return 0
 
@@ -298,6 +310,8 @@ def _k_check(args):
         return 2
     design_targets = equations.targets(args.targets)
     design = sizes.load(args.sizes)
+    if args.replica:
+        return _replica_check(args, design, design_targets, netlist)
     if args.margins:
         from . import margincheck
 
@@ -349,6 +363,40 @@ def _k_check(args):
     missed = [row.point.name for row in rows if abs(row.error_pct) > kcheck.LIMIT_PCT]
     print(f"k-check: {len(rows)} points, past {kcheck.LIMIT_PCT:g} %: {', '.join(missed) or 'none'}")
     return 0
+
+
+def _replica_check(args, design, design_targets, netlist):
+    from . import bandgap, equations, loop, margincheck, replicacheck
+
+    replica_netlist = Path(args.replica_netlist)
+    if not replica_netlist.is_file():
+        print(f"isoquart: no replica netlist at {replica_netlist}; `make netlists` writes it", file=sys.stderr)
+        return 2
+    derate = equations.peak_error(args.derate)
+    cores = [equations.build(design, point, args.fits, design_targets, args.tables, derate)
+             for point in equations.grid(args.limits)]
+    chosen = margincheck.weakest(cores, design.replica.n if design.replica else 1)
+    for value, name, core in chosen:
+        print(f"{core.point.name}: smallest margin {100 * value:+.1f} % ({name})")
+    rows = replicacheck.run(design, [core.point for _, _, core in chosen], args.fits, design_targets,
+                            netlist.resolve(), replica_netlist.resolve(), loop.references(args.targets),
+                            bandgap.design(args.bandgap_sizes), args.runs, jobs=args.jobs, progress=True,
+                            table_folder=args.tables, derate=derate)
+    pairs = replicacheck.pairs(rows)
+    for row in rows:
+        print(f"{row.point.name} {row.figure} tool = {row.tool:.5g} ngspice = {row.sim:.5g} "
+              f"distance = {row.error_pct:+.2f} %{'  MISS' if row.missed else ''}")
+    for pair in pairs:
+        print(f"{pair.point.name} rn1 - core node tool = {pair.node_tool * 1e3:+.2f} mV ngspice = "
+              f"{pair.node_sim * 1e3:+.2f} mV, replica K over core K tool = {pair.k_tool * 100:+.2f} % ngspice = "
+              f"{pair.k_sim * 100:+.2f} %{'  MISS' if pair.missed else ''}")
+    if args.rst:
+        Path(args.rst).write_text(f".. Written by `isoquart k-check --replica` from {args.netlist} and "
+                                  f"{args.replica_netlist}. Do not edit by hand.\n\n" + replicacheck.table(rows)
+                                  + "\n" + replicacheck.pair_table(pairs))
+    missed = [row for row in rows if row.missed] + [pair for pair in pairs if pair.missed]
+    print(f"k-check: {len(rows)} figures and {len(pairs)} replica pairs, {len(missed)} past their limits")
+    return 1 if missed else 0
 
 
 def _plot(args):
@@ -500,6 +548,13 @@ def parser():
     command.add_argument("--margins", action="store_true",
                          help="compare the sizing's nodes, current, bandwidth and K peak at the three weakest grid "
                               "points")
+    command.add_argument("--replica", action="store_true",
+                         help="compare the replica's lowest input node and K with the core's at the loop's vcm and "
+                              "drive, by the tool and ngspice, at the three weakest grid points")
+    command.add_argument("--replica-netlist", default="build/netlist/replica.spice",
+                         help="with --replica, the replica netlist (make netlists)")
+    command.add_argument("--bandgap-sizes", default="design/bandgap.toml",
+                         help="with --replica, the bandgap's sizes, whose current sets the servo's levels")
     command.add_argument("--write", help="with --peak, write the derate file here")
     command.add_argument("--runs", default="build/k-check", help="run folders")
     command.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")

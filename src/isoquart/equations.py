@@ -236,6 +236,25 @@ def pair_current(device, va, vb):
     return lambda vds: device.current(va, vds) + device.current(vb, vds)
 
 
+def conductance(device, vgs, vds, step=1e-3):
+    """dId/dVds of one device, a central difference."""
+    return (device.current(vgs, vds + step) - device.current(vgs, vds - step)) / (2 * step)
+
+
+def diode_voltage(device, current, where="diode"):
+    """Vgs of DEVICE with its drain on its gate at CURRENT, by bisection from 0.05 V to 2 V."""
+    low, high = 0.05, 2.0
+    if not device.current(low, low) < current < device.current(high, high):
+        raise DesignError(f"{where}: {current:.4g} A is outside the diode's current from {low:g} to {high:g} V")
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        if device.current(middle, middle) < current:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 MOS_TERMS = ("vt", "kprime", "theta", "lambda", "cgate_per_w", "cdrain_per_w", "vt_tangent")
 
 
@@ -728,6 +747,39 @@ class Core:
                 return middle, vcm_peak, k_peak
         return high if f_high == 0 else 0.5 * (low + high), vcm_peak, k_peak
 
+    def output_slope(self, vcm, vx, vy):
+        """d(outp - outn)/d(vcm) with the differential inputs held, by the small-signal chain.
+
+        An input node moves by -R1 (gm_a + gm_b) / (1 + R1 (gds_a + gds_b)) per volt of vcm, and an output
+        node by -R5 (gm_a dn_a + gm_b dn_b) / (1 + R5 (gds_a + gds_b)) of its two gates' moves.
+        """
+        xp, xn, yp, yn = vcm + vx / 2, vcm - vx / 2, vcm + vy / 2, vcm - vy / 2
+        n = self.nodes(vcm, vx, vy)
+        first, second = self.input_device, self.output_device
+        r1, r5 = self.input_load.resistance, self.output_load.resistance
+        moves = []
+        for node, gates in zip(n[:4], ((xp, yp), (xn, yn), (xp, yn), (xn, yp))):
+            gm = sum(first.gm(gate, node) for gate in gates)
+            gds = sum(conductance(first, gate, node) for gate in gates)
+            moves.append(-r1 * gm / (1 + r1 * gds))
+        outputs = []
+        for out, pair in ((n[4], (2, 3)), (n[5], (0, 1))):
+            drive = sum(second.gm(n[i], out) * moves[i] for i in pair)
+            gds = sum(conductance(second, n[i], out) for i in pair)
+            outputs.append(-r5 * drive / (1 + r5 * gds))
+        return outputs[0] - outputs[1]
+
+
+@dataclass
+class Replica(Core):
+    """The replica at 1/n of the core, as the gain loop drives it: xp and yp at vcm + drive/2, xn and yn at
+    vcm - drive/2. Its K is its output over drive^2, and its lock is where that meets the servo's target."""
+    drive: float = 0.0  # V, vxr
+
+    def k(self, vcm, amplitude=None):
+        a = amplitude or self.drive
+        return self.output(vcm, a, a) / (a * a)
+
 
 PEAK_FILE = "design/peak_error.toml"
 PEAK_WRITER = "isoquart k-check --peak"
@@ -767,3 +819,25 @@ def build(sizes, point, fit_folder, design_targets, table_folder=tables.FOLDER, 
         raise SizesError(f"the sizes have no cell {error}") from None
     return Core(point, input_device, output_device, input_load, output_load, load_cap, design_targets,
                 input_law, output_law, derate, sizes.k_target, rail)
+
+
+def build_replica(sizes, point, fit_folder, design_targets, drive, table_folder=tables.FOLDER, rail=None):
+    """The replica of the sizes at POINT, driven at DRIVE on both ports; RAIL feeds its input loads as the
+    core's."""
+    check_range(point.vdd, point.temp)
+    replica = sizes.replica
+    if replica is None:
+        raise SizesError("the sizes have no [replica]")
+    if not drive > 0:
+        raise DesignError(f"{point.name}: the replica's drive must be positive, found {drive!r}")
+    try:
+        input_law = mos(fit_folder, replica.input_device, point)
+        output_law = mos(fit_folder, replica.output_device, point)
+        input_device = channel(table_folder, replica.input_device, point)
+        output_device = channel(table_folder, replica.output_device, point)
+        input_load = load(fit_folder, replica.input_load, point)
+        output_load = load(fit_folder, replica.output_load, point)
+    except (FitError, TableError) as error:
+        raise DesignError(f"{point.name}: {error}") from None
+    return Replica(point, input_device, output_device, input_load, output_load, 0.0, design_targets, input_law,
+                   output_law, 0.0, sizes.k_target, rail, drive=drive)

@@ -48,12 +48,46 @@ def figures(core):
     return found, misses
 
 
+def loop_figures(loop):
+    """The gain loop's figures at its point, with the names of the limits it misses: the servo's levels from
+    the bandgap, the replica's lock at vor'/vxr^2, its nodes and output there, the core's K there, the clamp's
+    distance and the loop's slope."""
+    levels, replica, core = loop.levels, loop.replica, loop.core
+    vcm, vcm_peak, k_peak = loop.lock()
+    rest = loop.rest()
+    nodes = replica.nodes(rest, levels.vxr, levels.vxr)
+    found = {"vr": levels.vr, "vxr": levels.vxr, "vor_mv": levels.vor * 1e3, "k_servo": levels.k}
+    if vcm is not None:
+        found["vcm_servo"] = vcm
+    found.update(replica_k_peak=k_peak, replica_vcm_peak=vcm_peak,
+                 **{f"replica_n{i}": nodes[i - 1] for i in range(1, 5)},
+                 replica_outp=nodes[4], replica_outn=nodes[5], replica_output_mv=(nodes[4] - nodes[5]) * 1e3,
+                 k_replica=replica.k(rest), k_held=core.k(rest), vcl=levels.vcl,
+                 clamp_over_threshold=levels.vcl - core.output_device.vt, clamp_distance=loop.clamp_distance(rest),
+                 loop_slope=replica.output_slope(rest, levels.vxr, levels.vxr))
+    misses = ["vcm_servo"] if vcm is None else []
+    if loop.clamp_on(rest):
+        misses.append("clamp_distance")
+    return found, misses
+
+
+def all_figures(core, loop):
+    """The core's figures and the loop's together, with every missed limit."""
+    found, misses = figures(core)
+    more, missed = loop_figures(loop)
+    return {**found, **more}, misses + missed
+
+
 UNITS = {"vcm": "V", "vcm_peak": "V", "k_peak": "1/V", "k_margin_pct": "%", "k_paper": "1/V",
          "k_odd": "1/V", "lowest_input_node": "V", "input_threshold_margin": "V", "input_saturation_margin": "V",
          "lowest_output_node": "V", "output_saturation_margin": "V", "swing_low": "V", "swing_high": "V",
          "pole_input_mhz": "MHz", "pole_output_mhz": "MHz", "bw_mhz": "MHz", "idd_ua": "uA",
          "offset_3sigma_mv": "mV", "full_scale_mv": "mV", "offset_fraction": "",
-         **{f"offset_{name}_mv": "mV" for name in GROUPS}, "inversion": ""}
+         **{f"offset_{name}_mv": "mV" for name in GROUPS}, "inversion": "",
+         "vr": "V", "vxr": "V", "vor_mv": "mV", "k_servo": "1/V", "vcm_servo": "V", "replica_k_peak": "1/V",
+         "replica_vcm_peak": "V", **{f"replica_n{i}": "V" for i in range(1, 5)}, "replica_outp": "V",
+         "replica_outn": "V", "replica_output_mv": "mV", "k_replica": "1/V", "k_held": "1/V", "vcl": "V",
+         "clamp_over_threshold": "V", "clamp_distance": "V", "loop_slope": "V/V"}
 
 # figures whose name alone does not say what they are
 NOTES = {"k_paper": "K in 1/V in the paper's form 8 R5 K5 (R1 K1 Vov1)^2, from the fitted square law at vcm",
@@ -65,19 +99,39 @@ NOTES = {"k_paper": "K in 1/V in the paper's form 8 R5 K5 (R1 K1 Vov1)^2, from t
          **{f"offset_{name}_mv": f"3 sigma output offset in mV from the mismatch of the {name.replace('_', ' ')} "
                                  f"alone" for name in GROUPS},
          "inversion": "inversion coefficient of the input devices at zero input and vcm, a ratio without unit: "
-                      "their drain current over 2 n (2 kprime) (W/L) (kT/q)^2, near 1 in moderate inversion"}
+                      "their drain current over 2 n (2 kprime) (W/L) (kT/q)^2, near 1 in moderate inversion",
+         "vr": "the bandgap's VR in V from its mirror current I, as predict --bandgap gives it",
+         "vxr": "the replica's drive rp - rn in V, a share of I through units of the bandgap's string "
+                "([references] of the targets)",
+         "vor_mv": "the servo's target refp - refn (vor') in mV, a share of I through units of the string",
+         "k_servo": "the servo's own K target vor'/vxr^2 in 1/V, which the loop holds in place of the sizes' k_target",
+         "vcm_servo": "the loop's vcm in V, where the replica's K at the drive vxr meets k_servo on the rising side; "
+                      "the replica's figures are taken there, or at the replica's K peak where it never meets it",
+         "replica_n1": "the replica's input node of xp and yp in V (rn1, the lowest), both ports at +vxr",
+         "replica_output_mv": "the replica's routp - routn in mV, which the loop holds at vor'",
+         "k_replica": "the replica's K in 1/V, routp - routn over vxr^2",
+         "k_held": "the core's four-point K at full scale in 1/V at the loop's vcm",
+         "vcl": "the clamp level in V: Vgs of the clamp's diode at its share of I plus its units times that current",
+         "clamp_over_threshold": "vcl over the output-device threshold in V, meant to be the node margin",
+         "clamp_distance": "rn1 - vcl in V; the clamp is off where it exceeds the clamp error plus the loop ripple",
+         "loop_slope": "d(routp - routn)/d(vcm) in V/V at the loop's vcm, the replica's factor of the DC loop gain"}
 
 # every figure that can miss a limit has a column
 GRID_COLUMNS = ("vcm", "k_peak", "k_margin_pct", "k_paper", "lowest_input_node", "input_threshold_margin",
                 "input_saturation_margin", "output_saturation_margin", "swing_high", "bw_mhz", "idd_ua",
-                "offset_3sigma_mv", "offset_fraction", "inversion")
+                "offset_3sigma_mv", "offset_fraction", "inversion", "k_servo", "vcm_servo", "k_held",
+                "clamp_distance", "loop_slope")
 HEADERS = {"vcm": "vcm (V)", "k_peak": "K peak (1/V)", "k_margin_pct": "lock margin (%)",
            "k_paper": "K paper form (1/V)", "lowest_input_node": "lowest input node (V)",
            "input_threshold_margin": "threshold margin (V)", "input_saturation_margin": "saturation margin (V)",
            "output_saturation_margin": "output margin (V)", "swing_high": "swing top (V)",
            "bw_mhz": "bandwidth (MHz)", "idd_ua": "core idd (uA)", "offset_3sigma_mv": "offset 3 sigma (mV)",
            "offset_fraction": "offset fraction",
-           "inversion": "inversion"}
+           "inversion": "inversion", "k_servo": "servo K (1/V)", "vcm_servo": "loop vcm (V)",
+           "k_held": "core K at loop vcm (1/V)", "clamp_distance": "rn1 - vcl (V)", "loop_slope": "loop slope (V/V)"}
+
+
+UNREACHABLE = ("vcm", "vcm_servo")  # a vcm that no K target is met at
 
 
 def legend(names):
@@ -96,11 +150,15 @@ def text(point, found, misses, k_target):
              f"k_target = {k_target:g} 1/V (held by the gain loop at vcm)"]
     if "vcm" in misses:
         lines.append("vcm = none, K never reaches the target  MISS")
+    if "vcm_servo" in misses:
+        lines.append("vcm_servo = none, the replica's K never reaches k_servo  MISS")
     for name, value in found.items():
         mark = "  MISS" if name in misses else ""
         lines.append(f"{name} = {value:.4g} {UNITS[name]}{mark}".rstrip())
     if all(f"offset_{name}_mv" in found for name in GROUPS):
         lines.append(f"offset_largest_group = {largest_group(found)}")
+    if "clamp_distance" in found:
+        lines.append(f"clamp = {'on  MISS' if 'clamp_distance' in misses else 'off'}")
     notes = legend(found)
     return "\n".join(lines) + (f"\n\n{notes}" if notes else "")
 
@@ -110,8 +168,8 @@ def rst_point(point, found, misses):
     lines = [f"Figures at ``{point.name}`` ({point.process}, res and cap {point.passives}, {point.vdd:g} V, "
              f"{point.temp:g} C).", "", ".. list-table::", "   :header-rows: 1", "",
              "   * - figure", "     - value", "     - unit"]
-    if "vcm" in misses:
-        lines += ["   * - vcm", "     - unreachable !", "     - V"]
+    lines += [line for name in UNREACHABLE if name in misses
+              for line in (f"   * - {name}", "     - unreachable !", "     - V")]
     for name, value in found.items():
         lines += [f"   * - {name}", f"     - {value:.4g}{' !' if name in misses else ''}", f"     - {UNITS[name]}"]
     return "\n".join(lines) + "\n"
@@ -131,7 +189,7 @@ def table(rows, least=None):
         cells = [point.name + _marked(point, least)]
         for name in GRID_COLUMNS:
             value = found.get(name)
-            if name == "vcm" and value is None and name in misses:
+            if name in UNREACHABLE and value is None and name in misses:
                 cells.append("unreachable!")
             else:
                 cells.append("-" if value is None else f"{value:.3g}{'!' if name in misses else ''}")
@@ -148,10 +206,9 @@ def rst_table(rows, least=None):
     lines += [f"   {'*' if i == 0 else ' '} - {name}" for i, name in enumerate(header)]
     for point, found, misses in rows:
         name = f"``{point.name}``" + _marked(point, least)
-        cells = [name] + ["-" if found.get(column) is None else
+        cells = [name] + ["unreachable !" if column in UNREACHABLE and column in misses else
+                          "-" if found.get(column) is None else
                           f"{found[column]:.3g}{' !' if column in misses else ''}" for column in GRID_COLUMNS]
-        if "vcm" in misses:
-            cells[1] = "unreachable !"
         lines += [f"   {'*' if i == 0 else ' '} - {cell}" for i, cell in enumerate(cells)]
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,160 @@
+import dataclasses
+import subprocess
+import sys
+
+import pytest
+
+from isoquart import bandgap, equations, loop, predict, sizes
+from isoquart.equations import DesignError, Mos
+
+from conftest import ROOT
+
+LIMITS = ROOT / "signoff" / "multiplier.limits.toml"
+SIZES = ROOT / "design" / "sizes.toml"
+FITS = ROOT / "design" / "fits"
+TARGETS = ROOT / "design" / "multiplier.toml"
+BANDGAP = ROOT / "design" / "bandgap.toml"
+GOOD = """[references]
+drive_current = 0.4583333
+drive_units = 4
+shift_current = 0.875
+shift_units = 0.08333333
+clamp_current = 0.125
+clamp_units = 10
+clamp_fingers = 16
+"""
+
+
+def _loop(name):
+    design, targets = sizes.load(SIZES), equations.targets(TARGETS)
+    core = equations.build(design, equations.corner(LIMITS, name), FITS, targets)
+    return loop.build(core, design, FITS, loop.references(TARGETS), bandgap.design(BANDGAP))
+
+
+# REFERENCES
+def test_references_read(tmp_path):
+    path = tmp_path / "targets.toml"
+    path.write_text(GOOD)
+    refs = loop.references(path)
+    assert refs.drive_units == 4 and refs.clamp_fingers == 16 and isinstance(refs.clamp_fingers, int)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("kit = 'sky130A'\n", "no \\[references\\] table"),
+    (GOOD.replace("clamp_units = 10", "clamp_units = 0"), "clamp_units must be a positive number"),
+    (GOOD.replace("drive_units = 4", "drive_units = true"), "drive_units must be a positive number"),
+    (GOOD.replace("shift_units = 0.08333333\n", ""), "shift_units must be a positive number, found None"),
+    (GOOD.replace("clamp_fingers = 16", "clamp_fingers = 16.5"), "clamp_fingers must be a whole number"),
+    (GOOD + "clamp_gain = 2\n", "unknown key references.clamp_gain"),
+    (GOOD.replace("= 4\n", "= 4\n[\n"), "not valid TOML"),
+])
+def test_garbled_references_fail(tmp_path, text, message):
+    path = tmp_path / "targets.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match=message):
+        loop.references(path)
+
+
+def test_servo_k_from_the_ratios_by_hand():
+    refs = loop.references(TARGETS)
+    current, unit = 4e-6, 27e3
+    # by hand: vxr = (11/24) 4 uA x 4 x 27 kOhm = 0.198 V, vor' = (10.5/12) 4 uA x 27 kOhm / 12 = 7.875 mV,
+    # K = 7.875 mV / 0.198^2 V^2 = 0.20087 per volt
+    assert refs.vxr(current, unit) == pytest.approx(0.198, rel=1e-6)
+    assert refs.vor(current, unit) == pytest.approx(7.875e-3, rel=1e-6)
+    assert refs.k(current, unit) == pytest.approx(0.20087, rel=1e-4)
+
+
+def test_servo_levels_are_shares_of_vr():
+    # VR is I through 1 + 4 + (2 parallel with 25) = 6.852 units, so vxr = 0.2676 VR and vor' = 0.01064 VR
+    levels = _loop("tt").levels
+    assert levels.vr == pytest.approx(levels.current * levels.unit * 6.852, rel=1e-4)
+    assert levels.vxr / levels.vr == pytest.approx(0.2676, rel=1e-3)
+    assert levels.vor / levels.vr == pytest.approx(0.01064, rel=1e-3)
+    assert levels.k == pytest.approx(loop.references(TARGETS).k(levels.current, levels.unit), rel=1e-12)
+
+
+def test_clamp_level_by_hand():
+    levels = _loop("tt").levels
+    assert levels.vcl == pytest.approx(levels.diode + 10 * levels.unit * levels.current / 8, rel=1e-12)
+
+
+def test_diode_of_a_square_law_by_hand():
+    # 1 uA into K = 100 uA/V^2 with vt 0.5 V: Vgs = 0.5 + sqrt(1 / 100) = 0.6 V
+    device = Mos(1.0, 1.0, 1, 0.5, 1e-4, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+    assert equations.diode_voltage(device, 1e-6) == pytest.approx(0.6, abs=1e-9)
+    with pytest.raises(DesignError, match="outside the diode's current"):
+        equations.diode_voltage(device, 1.0)
+
+
+# THE REPLICA
+def test_replica_nodes_are_the_cores_at_equal_drive():
+    found = _loop("ss_hot_low")
+    vcm, vxr = found.lock()[0], found.levels.vxr
+    assert found.replica.nodes(vcm, vxr, vxr) == pytest.approx(found.core.nodes(vcm, vxr, vxr), abs=1e-9)
+
+
+def test_replica_holds_the_servo_target_at_its_lock():
+    found = _loop("tt")
+    vcm, vcm_peak, _ = found.lock()
+    vxr = found.levels.vxr
+    assert vcm < vcm_peak
+    assert found.replica.output(vcm, vxr, vxr) == pytest.approx(found.levels.vor, rel=1e-6)
+
+
+def test_replica_short_of_the_target_rests_at_its_peak():
+    found = _loop("tt")
+    short = loop.Loop(found.core, found.replica, dataclasses.replace(found.levels, vor=1.0))
+    figures, misses = predict.loop_figures(short)
+    assert short.lock()[0] is None and "vcm_servo" in misses and "vcm_servo" not in figures
+    assert short.rest() == figures["replica_vcm_peak"]
+
+
+# LOOP SLOPE
+@pytest.mark.parametrize("name", ["tt", "ss_hot_low", "ff_cold_high"])
+def test_loop_slope_against_a_difference_of_k(name):
+    found = _loop(name)
+    vcm, vxr, step = found.lock()[0], found.levels.vxr, 2e-3
+    difference = vxr ** 2 * (found.replica.k(vcm + step) - found.replica.k(vcm - step)) / (2 * step)
+    assert found.replica.output_slope(vcm, vxr, vxr) == pytest.approx(difference, rel=2e-3)
+
+
+# CLAMP STATE
+def _clamped(found, distance):
+    """FOUND with vcl moved so that rn1 - vcl is DISTANCE at the lock."""
+    rn1 = found.clamp_distance() + found.levels.vcl
+    return loop.Loop(found.core, found.replica, dataclasses.replace(found.levels, vcl=rn1 - distance))
+
+
+@pytest.mark.parametrize("shift, on", [(1e-4, False), (-1e-4, True)])
+def test_clamp_just_past_its_allowance(shift, on):
+    found = _loop("ss_hot_low")
+    moved = _clamped(found, found.allowance + shift)
+    assert found.allowance == pytest.approx(0.025)
+    assert moved.clamp_distance() == pytest.approx(found.allowance + shift, abs=1e-12)
+    assert moved.clamp_on() is on
+    figures, misses = predict.loop_figures(moved)
+    assert ("clamp_distance" in misses) is on
+    text = predict.text(found.point, figures, misses, found.core.k_target)
+    assert ("clamp = on  MISS" if on else "clamp = off") in text
+
+
+def test_clamp_on_with_rn1_under_vcl():
+    found = _loop("ss_hot_low")
+    assert _clamped(found, -0.01).clamp_on() and not found.clamp_on()
+
+
+def _run(*words):
+    return subprocess.run([sys.executable, "-m", "isoquart.cli", *words], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("units, fails", [(10, False), (14, True)])
+def test_grid_check_fails_where_the_clamp_is_on(tmp_path, units, fails):
+    # 4 more units raise vcl by about 55 mV at ss, 1.62 V and 125 C, where rn1 clears it by 41 mV
+    path = tmp_path / "multiplier.toml"
+    path.write_text(TARGETS.read_text().replace("clamp_units = 10 ", f"clamp_units = {units} "))
+    run = _run("predict", "--grid", "--check", "--corner", "ss_hot_low", "--targets", str(path))
+    assert run.returncode == (1 if fails else 0), run.stderr
+    assert ("miss: ss_1.62V_125C misses a limit (clamp_distance)" in run.stderr) is fails
+    row = next(line for line in run.stdout.splitlines() if line.startswith("ss_1.62V_125C"))
+    assert ("clamp_distance" in row.split(" | ")[-1]) is fails
