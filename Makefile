@@ -149,13 +149,16 @@ pictures-bandgap: $(ISOQUART) $(BUILD)/netlist/bandgap.spice
 	    --out $(PICTURES)/bandgap_vr.png
 
 # GENERATED TABLES AND PICTURES OF THE NOTES
-docs: pictures $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netlist/bandgap.spice tables
+docs: pictures $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netlist/replica.spice \
+	$(BUILD)/netlist/bandgap.spice tables
 	$(ISOQUART) fit-report --out doc/fit_tables.rst
 	$(ISOQUART) k-check --peak --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-peak \
 	    --rst doc/k_check_peak.rst --write design/peak_error.toml
 	$(ISOQUART) predict --grid --rst doc/predict_grid.rst > $(BUILD)/predict_grid.txt
 	$(ISOQUART) k-check --margins --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-margins \
 	    --rst doc/sizing_check.rst
+	$(ISOQUART) k-check --replica --netlist $(BUILD)/netlist/multiplier_core.spice \
+	    --replica-netlist $(BUILD)/netlist/replica.spice --runs $(BUILD)/k-replica --rst doc/replica_check.rst
 	$(ISOQUART) k-check --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check --rst doc/k_check.rst
 	$(ISOQUART) k-check --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-between \
 	    --temp -20 --temp 76 --rst doc/k_check_between.rst

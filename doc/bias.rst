@@ -446,7 +446,7 @@ Replica
 
 The replica is an exact fraction of the core (finding T1): each replica
 device is one finger of the matching n-finger core device and each replica
-load is n core loads in series, with n = 2 at the searched sizes
+load is n core loads in series, with n = 4 at the searched sizes
 (design/sizes.toml). xschem/replica.sch is drawn from the sizes. It has no
 MIM load and is to be placed at the ends of the core's device rows, so that
 it matches the core that it stands for. It has no layout yet.
@@ -507,6 +507,86 @@ the loop ripple, so that a comparator that trips early cannot take vcm from
 the loop or make it hunt. The clamp must be off at every grid point in
 normal operation.
 
+The loop in the tool
+--------------------
+
+`isoquart predict` gives the gain loop at any point beside the core's
+figures. The servo's references are shares of the bandgap's mirror current
+I through units of the bandgap's reference string (res_high_po_0p69, L 57
+um), so each is a ratio of VR, which is I through 6.852 units. The shares
+and unit counts are kept in the [references] table of the targets
+(design/multiplier.toml) until the servo's own sizes file holds them, and I
+is the bandgap's current as `isoquart predict --bandgap` solves it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - level
+     - taken from
+     - share of VR
+   * - vxr (rp - rn)
+     - 11/24 of I through 4 units
+     - 0.2676
+   * - vor' (refp - refn)
+     - 10.5/12 of I through 12 units in parallel
+     - 0.01064
+   * - vcl
+     - Vgs of 16 output-device fingers at I/8, plus 10 units at I/8
+     - none, it follows the threshold
+
+The servo's own K target is therefore vor'/vxr^2 = 0.1486/VR, 0.1979 per
+volt at tt and 0.1976 to 0.1996 per volt over the grid, 0.2 to 1.2 % under
+the sizes' target of 0.2 per volt. The loop's vcm is where the replica's K
+at the drive vxr (its output over vxr^2) meets that target on the rising
+side. It sits 0.1 to 2.3 mV below the vcm that holds the core at the sizes'
+target, and the core's four-point K there is within 0.09 % of the servo's
+target at every grid point. At the loop's vcm, predict gives the replica's
+input nodes (rn1, the node of xp and yp, is the lowest), its outputs, vcl,
+rn1 - vcl and the loop's slope d(routp - routn)/d(vcm). The slope is the
+replica's factor of the DC loop gain for the crossover calculation, taken
+by the small-signal chain of each device's gm and gds. It runs from 0.039
+V/V (ff, res low, 1.98 V, 125 C) to 0.139 V/V (ss, res high, 1.62 V,
+-40 C).
+
+The clamp is off where rn1 clears vcl by more than the clamp error and the
+loop ripple of the targets (25 mV together), and `isoquart predict --grid
+--check` (CI: make sizes-check) fails at a point where it would be on. At
+the committed sizes it is off at every grid point, and rn1 - vcl is least
+at ss, 1.62 V and 125 C (41 mV). vcl sits 0.144 to 0.161 V above the
+output-device threshold over the grid, against the intended 0.15 V. These
+figures come from `isoquart predict --grid` at the commit of this note
+(the grid table of the equations note holds the servo's K, the loop's vcm,
+the core's K there, rn1 - vcl and the slope).
+
+`isoquart k-check --replica` holds the tool's loop against ngspice at the
+three weakest grid points of the sizing check (finding T1). One deck
+drives the replica netlist at the tool's loop vcm and vxr and at 5 mV of
+vcm either side for the slope, the core netlist at the four full-scale sign
+pairs at that vcm, and the clamp leg (10 units and the 16-finger diode) fed
+with the tool's I/8. The leg therefore checks the diode and the units, not
+the bandgap's current. `make docs` writes the table below. The one here
+comes from the same command run with two jobs at the commit of this note,
+and tests/test_replica_check.py repeats it.
+
+.. include:: replica_check.rst
+
+The replica's node and K agree with ngspice within 0.5 and 1.5 %, the
+core's as closely, the slope within 1.6 % and vcl within 2.4 mV. ngspice
+puts rn1 0.7 mV above to 2.5 mV below the core's lowest full-scale node and
+the replica's K within 0.08 % of the core's, exactly as the tool does, so
+the exact-fraction replica stands for the core at these points.
+
+The shares are width ratios, and not every leg holds its ratio. In one
+power-up transient of the prototype servo at tt (the flat stand-in of the
+whole block, which is not committed), the drive's current was its share of
+the mirrors' current within 0.2 %, the shift's sink carried 2.0 % under its
+share, and the clamp level's pfet of W 3 um carried 20 % over its share.
+vor' therefore read 2.3 % under the tool's figure and vcl 36 mV over it
+(0.726 against 0.690 V). Given that run's own vxr and routp - routn, the
+tool puts the loop's vcm and rn1 within 0.1 mV of it. The tool will take
+these currents from the servo's devices once their sizes file exists.
+
 Checks
 ------
 
@@ -535,6 +615,11 @@ Checks
      - Not built yet. Closed-loop K over the 40 mismatch samples at tt and
        ff_cold_high, taken at the chop-averaged vcm if chopping is used.
    * - clamp state
-     - Not built yet. The clamp is off at every grid point.
+     - The tool's clamp is off at every grid point, and `isoquart predict
+       --grid --check` (CI: make sizes-check) fails where it would be on.
+       The clamp itself is not built yet.
+   * - replica against the core (T1)
+     - `isoquart k-check --replica` and tests/test_replica_check.py, on the
+       replica and core schematics at the three weakest grid points.
    * - DRC and LVS
      - The bandgap passes; the replica has no layout yet.

@@ -414,7 +414,8 @@ the chopping and the startup bench.
        operation. A comparator that trips 10 to 20 mV early then takes vcm
        away from the loop or makes the loop hunt. Mismatch runs only at tt,
        where the headroom is ample, and the early trip would not show there.
-     - the node budget is raised; the clamp is not built yet
+     - the node budget is raised and the tool holds the clamp off at every
+       grid point; the clamp is not built yet
      - The clamp level stays. The node budget is raised above it by the 3
        sigma error of the comparator and of its threshold reference plus the
        loop ripple. The clamp must be off at every grid point. The sizing
@@ -490,10 +491,13 @@ has run a comparison of its own, the last column says so.
        those sizes, and at tt, vcm 0.85 V and both ports at +0.2 V its
        outputs and n1 agree with the core's in ngspice
        (tests/test_combiners.py). The supply margin counts the replica as
-       the core's current over n. Not built yet: the replica's layout and
-       the closed loop, which will add K at the 28 K points (the k_floor and
-       k_ceiling rows and both spread goals) and the tool test of the
-       replica's and the core's nodes and K against ngspice.
+       the core's current over n. `isoquart k-check --replica`
+       (tests/test_replica_check.py) holds the tool's replica node, K and
+       loop slope and the core's node and K against ngspice at the three
+       weakest grid points, at the loop's vcm and drive (the bias note).
+       Not built yet: the replica's layout and the closed loop, which will
+       add K at the 28 K points (the k_floor and k_ceiling rows and both
+       spread goals).
    * - T2
      - The offset row was to take its 40 samples at tt only, where the
        offset is smallest. At the hand sizes the tool's 3 sigma is 8.5 mV

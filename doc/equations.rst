@@ -439,7 +439,8 @@ point misses the offset fraction's limit of 0.1 (marked !), from 0.115 at
 ss, 1.62 V and 125 C to 0.598 at ff, 1.98 V and -40 C, a listed miss. The
 supply current in the first table is that of the core alone, without the
 replica and the bias, while the supply margin counts them. At the hand
-sizes (commit fff4f66) 15 points missed a limit.
+sizes (commit fff4f66) 15 points missed a limit. The last five columns are
+the gain loop's (the bias note, The loop in the tool).
 
 .. include:: predict_grid.rst
 

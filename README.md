@@ -62,13 +62,13 @@ The drain-current tables that the tool's node solver reads are built into build/
 | `isoquart fit` | fits every device from ngspice sweeps into design/fits, and sweeps the drain-current tables of nfet_01v8 and nfet_01v8_lvt into build/tables |
 | `isoquart fit --tables-only` | builds only the drain-current tables (what `make tables` runs) |
 | `isoquart predict --corner NAME [--vdd V] [--temp T] [--rst FILE]` | the design equations at one point, where NAME is a corner of the specification or a grid point named as the grid prints it (for example tt_1.62V_-40C); a point moved by --vdd or --temp is named after its own supply and temperature as the grid names it (ss_cold_low at 85 C is ss_1.62V_85C) |
-| `isoquart predict --grid [--corner NAME] [--rst FILE] [--check [--pending FILE]] [--k K]` | the same over every corner, supply and temperature with missed limits and every margin of the sizing marked and the point of the smallest margin named with that margin, or only the rows of one corner's process and res and cap corner; --check fails where a limit is missed or a margin is held by less than 10 %, except a shortfall of the offset fraction while signoff/pending (or --pending FILE) lists the offset_fraction row, which it prints as a listed miss; --k puts another K target in place of the sizes' own |
+| `isoquart predict --grid [--corner NAME] [--rst FILE] [--check [--pending FILE]] [--k K]` | the same over every corner, supply and temperature with missed limits and every margin of the sizing marked and the point of the smallest margin named with that margin, or only the rows of one corner's process and res and cap corner; --check fails where a limit is missed (the headroom clamp on among them) or a margin is held by less than 10 %, except a shortfall of the offset fraction while signoff/pending (or --pending FILE) lists the offset_fraction row, which it prints as a listed miss; --k puts another K target in place of the sizes' own |
 | `isoquart predict ... --rail V [--rail-dropout V] [--rail-error V]` | the same with the input loads on a regulated rail of V volts in place of vdd (the dynamic-range study's rail lever), which falls out of regulation by its dropout below vdd (0.15 V by default) and whose 3 sigma error (0.05 V by default) comes off the lowest input node's headroom |
 | `isoquart predict --grid --servo [--rail-dropout V] [--rail-error V]` | the dynamic-range study's level servo: at each point the input loads return to the lowest rail, up to its dropout below vdd, at which the lowest input node holds both its margins by 10 %; each point's rail is printed with its state (in regulation or at its dropout) |
 | `isoquart predict --bandgap [--corner NAME] [--vdd V] [--temp T]` | the bandgap cell of design/bandgap.toml from the fits at one point (tt by default): VR, vxr, vor and the K they give, the mirror current, the headrooms of the amplifier, its drain side, the start-up comparator and the mirror at vr, the amplifier's offset, and VR's sigma over mismatch in all and by device group (amplifier pair, amplifier load, mirrors, core resistors, reference string, PNPs) from the fitted mismatch terms |
 | `isoquart predict --bandgap --grid [--corner NAME]` | the same at every process and res and cap corner of the specification at 1.62 and 1.98 V and -40, 27 and 125 C, with each negative headroom and the least one marked; fails on a negative headroom |
 | `isoquart size [--jobs N] [--rst FILE] [--check] [--start FILE] [--targets FILE] [--out FILE]` | searches the core's sizes and the largest K target for which every margin holds by 10 % at every grid point, and writes design/sizes.toml with the replica's sizes and the smallest margins; where no size holds the offset fraction's margin, it writes the sizes of the least fraction that hold every other margin by 10 % and prints the fraction's miss; --start refines from the sizes of FILE as well as from the start grid; --check only compares; a progress line goes to stderr at the start and after each refinement |
-| `isoquart k-check [--temp T ...] [--peak] [--margins]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, with --peak the K peak at the 1.62 V, 125 C grid points, and with --margins the sizing's nodes, current, bandwidth, linearity and K peak at the three weakest grid points |
+| `isoquart k-check [--temp T ...] [--peak] [--margins] [--replica]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, with --peak the K peak at the 1.62 V, 125 C grid points, with --margins the sizing's nodes, current, bandwidth, linearity and K peak at the three weakest grid points, and with --replica the replica's lowest input node, K and loop slope against the core's node and K and the clamp level at those points, each at the loop's vcm and drive (finding T1); --replica fails on a figure past its limit |
 | `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml, sets the core's MIM loads and draws the bandgap schematics from design/bandgap.toml, or with --check lists the stale ones |
 | `isoquart bandgap-check [--offset-mv MV] [--samples N] [--rst FILE]` | runs benches/bandgap.sp on the bandgap netlist at every corner and at both supply and temperature extremes, then at the cold corners with the amplifier's 3 sigma offset (the tool's by default) in both signs, and from both branches at 0.5 V with the PNPs off, with and without the start-up; --samples adds VR over mismatch at tt; fails where an offset run settles later than 20 us or the start-up leaves VR away from its typical value; a progress line goes to stderr now and then, and the last line is `bandgap-check: N runs, M with a miss` |
 | `isoquart bandgap-spread [--corner NAME] [--samples N] [--group G ...] [--rst FILE]` | VR over N mismatch samples (40 by default, seeds 1 to N) on the bandgap netlist with the mismatch of one device group at a time (amplifier pair, amplifier load, mirrors, core resistors, reference string, PNPs, the rest, and every device), beside the tool's sigma of each group; fails where a group's sigma lies more than 20 % from the samples' or the whole cell spreads wider than the bandgap_vr_mismatch row allows; at tt its 320 runs took 7 minutes with 4 jobs on a machine of 8 cores shared with other runs |
@@ -88,6 +88,8 @@ Besides the solved K, predict prints three figures that are not limits:
 | inversion | none (a ratio) | the inversion coefficient of the input devices at zero input, their drain current over 2 n (2 kprime) (W/L) (kT/q)^2, near 1 in moderate inversion |
 
 Predict prints the same explanations under its figures.
+
+Predict also gives the gain loop at every point. The servo's references are shares of the bandgap's mirror current I through units of its reference string, read from the [references] table of design/multiplier.toml until the servo's own sizes file holds them, and I comes from the bandgap of design/bandgap.toml as `predict --bandgap` solves it. From them predict takes the replica's drive vxr, the target vor' and the servo's own K target vor'/vxr^2, and the clamp level vcl. The loop's vcm is where the replica's K at the drive vxr meets that target on the rising side. There predict gives the replica's four input nodes (rn1 the lowest), its outputs, its K, the core's K, rn1 - vcl and the loop's slope d(routp - routn)/d(vcm), the replica's factor of the DC loop gain. The clamp is off where rn1 clears vcl by more than the clamp error and the loop ripple of design/multiplier.toml, and the grid check fails where it would be on.
 
 Progress of the ngspice runs goes to stderr. On a terminal it is one line that counts up, and into a log it is whole lines, about ten in each batch of runs and the last.
 
