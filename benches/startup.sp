@@ -13,7 +13,7 @@ eyn yn vss vcm vss 1
 .control
 * PROBES
 * the bandgap's start-up hold, which ties vcm to its precharge while high
-set hold = xdut.hold
+set hold = xdut.xbias.hold
 
 * RAMP OF 1 US
 tran 20n 41u uic

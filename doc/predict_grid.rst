@@ -41,7 +41,7 @@
      - 0.199
      - 0.731
      - 0.199
-     - 0.421
+     - 0.417
      - 0.13
    * - ``tt_1.62V_27C``
      - 0.748
@@ -61,7 +61,7 @@
      - 0.198
      - 0.747
      - 0.198
-     - 0.346
+     - 0.343
      - 0.089
    * - ``tt_1.62V_125C``
      - 0.81
@@ -81,7 +81,7 @@
      - 0.198
      - 0.809
      - 0.198
-     - 0.133
+     - 0.131
      - 0.0543
    * - ``tt_1.8V_-40C``
      - 0.739
@@ -101,7 +101,7 @@
      - 0.199
      - 0.739
      - 0.199
-     - 0.567
+     - 0.563
      - 0.127
    * - ``tt_1.8V_27C``
      - 0.758
@@ -121,7 +121,7 @@
      - 0.198
      - 0.757
      - 0.198
-     - 0.487
+     - 0.484
      - 0.088
    * - ``tt_1.8V_125C``
      - 0.823
@@ -141,7 +141,7 @@
      - 0.198
      - 0.821
      - 0.198
-     - 0.261
+     - 0.259
      - 0.047
    * - ``tt_1.98V_-40C``
      - 0.749
@@ -161,7 +161,7 @@
      - 0.199
      - 0.749
      - 0.199
-     - 0.705
+     - 0.7
      - 0.124
    * - ``tt_1.98V_27C``
      - 0.77
@@ -181,7 +181,7 @@
      - 0.198
      - 0.769
      - 0.198
-     - 0.618
+     - 0.614
      - 0.0863
    * - ``tt_1.98V_125C``
      - 0.837
@@ -201,7 +201,7 @@
      - 0.198
      - 0.835
      - 0.198
-     - 0.385
+     - 0.383
      - 0.0477
    * - ``ss_1.62V_-40C``
      - 0.761
@@ -221,7 +221,7 @@
      - 0.199
      - 0.761
      - 0.199
-     - 0.369
+     - 0.364
      - 0.121
    * - ``ss_1.62V_27C``
      - 0.785
@@ -241,7 +241,7 @@
      - 0.198
      - 0.784
      - 0.198
-     - 0.277
+     - 0.274
      - 0.0797
    * - ``ss_1.62V_125C``
      - 0.857
@@ -261,7 +261,7 @@
      - 0.198
      - 0.855
      - 0.198
-     - 0.0412
+     - 0.0392
      - 0.0601
    * - ``ss_1.8V_-40C``
      - 0.77
@@ -281,7 +281,7 @@
      - 0.199
      - 0.769
      - 0.199
-     - 0.514
+     - 0.509
      - 0.119
    * - ``ss_1.8V_27C``
      - 0.795
@@ -301,7 +301,7 @@
      - 0.198
      - 0.794
      - 0.198
-     - 0.417
+     - 0.413
      - 0.0796
    * - ``ss_1.8V_125C``
      - 0.877
@@ -321,7 +321,7 @@
      - 0.198
      - 0.875
      - 0.198
-     - 0.144
+     - 0.142
      - 0.0451
    * - ``ss_1.98V_-40C``
      - 0.78
@@ -341,7 +341,7 @@
      - 0.199
      - 0.779
      - 0.199
-     - 0.65
+     - 0.645
      - 0.115
    * - ``ss_1.98V_27C``
      - 0.807
@@ -361,7 +361,7 @@
      - 0.198
      - 0.806
      - 0.198
-     - 0.545
+     - 0.542
      - 0.0786
    * - ``ss_1.98V_125C``
      - 0.891
@@ -381,7 +381,7 @@
      - 0.198
      - 0.889
      - 0.198
-     - 0.263
+     - 0.261
      - 0.0407
    * - ``ff_1.62V_-40C``
      - 0.702
@@ -401,7 +401,7 @@
      - 0.199
      - 0.702
      - 0.199
-     - 0.469
+     - 0.465
      - 0.139
    * - ``ff_1.62V_27C``
      - 0.714
@@ -421,7 +421,7 @@
      - 0.198
      - 0.713
      - 0.198
-     - 0.407
+     - 0.403
      - 0.0976
    * - ``ff_1.62V_125C``
      - 0.765
@@ -441,7 +441,7 @@
      - 0.198
      - 0.763
      - 0.198
-     - 0.224
+     - 0.222
      - 0.0554
    * - ``ff_1.8V_-40C``
      - 0.71
@@ -461,7 +461,7 @@
      - 0.199
      - 0.71
      - 0.199
-     - 0.616
+     - 0.612
      - 0.136
    * - ``ff_1.8V_27C``
      - 0.724
@@ -481,7 +481,7 @@
      - 0.198
      - 0.723
      - 0.198
-     - 0.549
+     - 0.545
      - 0.096
    * - ``ff_1.8V_125C``
      - 0.776
@@ -501,7 +501,7 @@
      - 0.198
      - 0.774
      - 0.198
-     - 0.36
+     - 0.358
      - 0.0541
    * - ``ff_1.98V_-40C`` (smallest margin, offset_fraction)
      - 0.72
@@ -521,7 +521,7 @@
      - 0.199
      - 0.719
      - 0.199
-     - 0.754
+     - 0.75
      - 0.132
    * - ``ff_1.98V_27C``
      - 0.735
@@ -541,7 +541,7 @@
      - 0.198
      - 0.734
      - 0.198
-     - 0.682
+     - 0.678
      - 0.0938
    * - ``ff_1.98V_125C``
      - 0.79
@@ -561,7 +561,7 @@
      - 0.198
      - 0.788
      - 0.198
-     - 0.483
+     - 0.481
      - 0.0551
    * - ``sf_1.62V_-40C``
      - 0.699
@@ -581,7 +581,7 @@
      - 0.2
      - 0.699
      - 0.2
-     - 0.462
+     - 0.458
      - 0.13
    * - ``sf_1.62V_27C``
      - 0.715
@@ -601,7 +601,7 @@
      - 0.198
      - 0.715
      - 0.198
-     - 0.389
+     - 0.385
      - 0.0899
    * - ``sf_1.62V_125C``
      - 0.777
@@ -621,7 +621,7 @@
      - 0.198
      - 0.775
      - 0.198
-     - 0.176
+     - 0.174
      - 0.0512
    * - ``sf_1.8V_-40C``
      - 0.707
@@ -641,7 +641,7 @@
      - 0.2
      - 0.707
      - 0.2
-     - 0.607
+     - 0.603
      - 0.128
    * - ``sf_1.8V_27C``
      - 0.725
@@ -661,7 +661,7 @@
      - 0.198
      - 0.725
      - 0.198
-     - 0.529
+     - 0.525
      - 0.0888
    * - ``sf_1.8V_125C``
      - 0.788
@@ -681,7 +681,7 @@
      - 0.198
      - 0.787
      - 0.198
-     - 0.308
+     - 0.306
      - 0.0479
    * - ``sf_1.98V_-40C``
      - 0.717
@@ -701,7 +701,7 @@
      - 0.2
      - 0.717
      - 0.2
-     - 0.744
+     - 0.739
      - 0.125
    * - ``sf_1.98V_27C``
      - 0.738
@@ -721,7 +721,7 @@
      - 0.198
      - 0.737
      - 0.198
-     - 0.658
+     - 0.655
      - 0.0871
    * - ``sf_1.98V_125C``
      - 0.803
@@ -741,7 +741,7 @@
      - 0.198
      - 0.801
      - 0.198
-     - 0.43
+     - 0.428
      - 0.0493
    * - ``fs_1.62V_-40C``
      - 0.763
@@ -761,7 +761,7 @@
      - 0.199
      - 0.762
      - 0.199
-     - 0.381
+     - 0.376
      - 0.129
    * - ``fs_1.62V_27C``
      - 0.781
@@ -781,7 +781,7 @@
      - 0.198
      - 0.78
      - 0.198
-     - 0.304
+     - 0.301
      - 0.0877
    * - ``fs_1.62V_125C``
      - 0.843
@@ -801,7 +801,7 @@
      - 0.198
      - 0.841
      - 0.197
-     - 0.0932
+     - 0.0911
      - 0.0589
    * - ``fs_1.8V_-40C``
      - 0.771
@@ -821,7 +821,7 @@
      - 0.199
      - 0.77
      - 0.199
-     - 0.527
+     - 0.523
      - 0.127
    * - ``fs_1.8V_27C``
      - 0.79
@@ -841,7 +841,7 @@
      - 0.198
      - 0.789
      - 0.198
-     - 0.446
+     - 0.443
      - 0.087
    * - ``fs_1.8V_125C``
      - 0.858
@@ -861,7 +861,7 @@
      - 0.198
      - 0.856
      - 0.198
-     - 0.213
+     - 0.211
      - 0.0469
    * - ``fs_1.98V_-40C``
      - 0.781
@@ -881,7 +881,7 @@
      - 0.199
      - 0.78
      - 0.199
-     - 0.666
+     - 0.661
      - 0.123
    * - ``fs_1.98V_27C``
      - 0.802
@@ -901,7 +901,7 @@
      - 0.198
      - 0.801
      - 0.198
-     - 0.578
+     - 0.574
      - 0.0853
    * - ``fs_1.98V_125C``
      - 0.872
@@ -921,7 +921,7 @@
      - 0.198
      - 0.87
      - 0.198
-     - 0.338
+     - 0.336
      - 0.0461
    * - ``ss_rc_high_1.62V_-40C``
      - 0.736
@@ -941,7 +941,7 @@
      - 0.199
      - 0.736
      - 0.199
-     - 0.411
+     - 0.406
      - 0.139
    * - ``ss_rc_high_1.62V_27C``
      - 0.748
@@ -961,7 +961,7 @@
      - 0.198
      - 0.747
      - 0.198
-     - 0.345
+     - 0.342
      - 0.0977
    * - ``ss_rc_high_1.62V_125C``
      - 0.796
@@ -981,7 +981,7 @@
      - 0.198
      - 0.794
      - 0.198
-     - 0.163
+     - 0.161
      - 0.0593
    * - ``ss_rc_high_1.8V_-40C``
      - 0.744
@@ -1001,7 +1001,7 @@
      - 0.199
      - 0.743
      - 0.199
-     - 0.559
+     - 0.554
      - 0.136
    * - ``ss_rc_high_1.8V_27C``
      - 0.757
@@ -1021,7 +1021,7 @@
      - 0.198
      - 0.756
      - 0.198
-     - 0.489
+     - 0.485
      - 0.0967
    * - ``ss_rc_high_1.8V_125C``
      - 0.806
@@ -1041,7 +1041,7 @@
      - 0.198
      - 0.804
      - 0.198
-     - 0.299
+     - 0.297
      - 0.0542
    * - ``ss_rc_high_1.98V_-40C``
      - 0.753
@@ -1061,7 +1061,7 @@
      - 0.199
      - 0.752
      - 0.199
-     - 0.698
+     - 0.694
      - 0.133
    * - ``ss_rc_high_1.98V_27C``
      - 0.768
@@ -1081,7 +1081,7 @@
      - 0.198
      - 0.767
      - 0.198
-     - 0.622
+     - 0.618
      - 0.0947
    * - ``ss_rc_high_1.98V_125C``
      - 0.819
@@ -1101,7 +1101,7 @@
      - 0.198
      - 0.817
      - 0.198
-     - 0.426
+     - 0.424
      - 0.0553
    * - ``ff_rc_low_1.62V_-40C``
      - 0.733
@@ -1121,7 +1121,7 @@
      - 0.199
      - 0.733
      - 0.199
-     - 0.418
+     - 0.414
      - 0.117
    * - ``ff_rc_low_1.62V_27C``
      - 0.761
@@ -1141,7 +1141,7 @@
      - 0.198
      - 0.76
      - 0.198
-     - 0.323
+     - 0.32
      - 0.076
    * - ``ff_rc_low_1.62V_125C``
      - 0.847
@@ -1161,7 +1161,7 @@
      - 0.198
      - 0.845
      - 0.198
-     - 0.0609
+     - 0.0588
      - 0.0538
    * - ``ff_rc_low_1.8V_-40C``
      - 0.742
@@ -1181,7 +1181,7 @@
      - 0.199
      - 0.742
      - 0.199
-     - 0.561
+     - 0.557
      - 0.114
    * - ``ff_rc_low_1.8V_27C``
      - 0.772
@@ -1201,7 +1201,7 @@
      - 0.198
      - 0.771
      - 0.198
-     - 0.461
+     - 0.457
      - 0.0756
    * - ``ff_rc_low_1.8V_125C``
      - 0.867
@@ -1221,7 +1221,7 @@
      - 0.198
      - 0.865
      - 0.198
-     - 0.165
+     - 0.163
      - 0.0413
    * - ``ff_rc_low_1.98V_-40C``
      - 0.754
@@ -1241,7 +1241,7 @@
      - 0.199
      - 0.753
      - 0.199
-     - 0.695
+     - 0.69
      - 0.111
    * - ``ff_rc_low_1.98V_27C``
      - 0.786
@@ -1261,7 +1261,7 @@
      - 0.198
      - 0.785
      - 0.198
-     - 0.587
+     - 0.583
      - 0.0747
    * - ``ff_rc_low_1.98V_125C``
      - 0.883
@@ -1281,7 +1281,7 @@
      - 0.198
      - 0.88
      - 0.198
-     - 0.282
+     - 0.28
      - 0.0386
 
 The grid has 63 points, 63 with a missed limit, 63 margins under 10 %, smallest margin offset_fraction -617.9 % at ``ff_1.98V_-40C``. The margins of each point, in % of each limit, are below (! marks one under 10 %).

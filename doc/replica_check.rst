@@ -48,9 +48,9 @@
    * - ``ff_1.98V_-40C``
      - 0.7195
      - vcl (V)
-     - 0.7164
-     - 0.7186
-     - -0.31 %
+     - 0.7207
+     - 0.7231
+     - -0.33 %
      - 1 %
    * - ``ss_1.62V_125C``
      - 0.8551
@@ -90,9 +90,9 @@
    * - ``ss_1.62V_125C``
      - 0.8551
      - vcl (V)
-     - 0.6413
-     - 0.639
-     - +0.37 %
+     - 0.6434
+     - 0.6409
+     - +0.39 %
      - 1 %
    * - ``ss_rc_high_1.62V_125C``
      - 0.7940
@@ -132,9 +132,9 @@
    * - ``ss_rc_high_1.62V_125C``
      - 0.7940
      - vcl (V)
-     - 0.6337
-     - 0.6313
-     - +0.37 %
+     - 0.6358
+     - 0.6333
+     - +0.39 %
      - 1 %
 
 .. list-table::

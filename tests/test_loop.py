@@ -76,7 +76,7 @@ def test_servo_levels_are_shares_of_vr():
 
 def test_clamp_level_by_hand():
     levels = _loop("tt").levels
-    assert levels.vcl == pytest.approx(levels.diode + 10 * levels.unit * levels.current / 8, rel=1e-12)
+    assert levels.vcl == pytest.approx(levels.diode + 2 * levels.unit * levels.current * 16 / 24, rel=1e-6)
 
 
 def test_diode_of_a_square_law_by_hand():
@@ -148,11 +148,11 @@ def _run(*words):
     return subprocess.run([sys.executable, "-m", "isoquart.cli", *words], cwd=ROOT, capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("units, fails", [(10, False), (14, True)])
+@pytest.mark.parametrize("units, fails", [(2, False), (3, True)])
 def test_grid_check_fails_where_the_clamp_is_on(tmp_path, units, fails):
-    # 4 more units raise vcl by about 55 mV at ss, 1.62 V and 125 C, where rn1 clears it by 41 mV
+    # one more unit raises vcl by about 70 mV at ss, 1.62 V and 125 C, where rn1 clears it by 39 mV
     path = tmp_path / "multiplier.toml"
-    path.write_text(TARGETS.read_text().replace("clamp_units = 10 ", f"clamp_units = {units} "))
+    path.write_text(TARGETS.read_text().replace("clamp_units = 2 ", f"clamp_units = {units} "))
     run = _run("predict", "--grid", "--check", "--corner", "ss_hot_low", "--targets", str(path))
     assert run.returncode == (1 if fails else 0), run.stderr
     assert ("miss: ss_1.62V_125C misses a limit (clamp_distance)" in run.stderr) is fails

@@ -16,7 +16,7 @@ CLAMP = '{name = "XNCR", group = "headroom clamp", model = "nfet_01v8", pins = [
 LOOP = '{name = "XCL", group = "loop capacitor and hold", model = "cap_mim_m3_1", pins = ["vcm", "vss"], w = 22, l = 22'
 UNIT = '{name = "XRO11", group = "reference shift", model = "res_high_po_0p69", pins = ["refp", "refn", "vss"], l = 57}'
 PORTS = {
-    "servo": ["vdd", "vss", "pbias", "hold", "vcm", "rp", "rn", "routp", "routn", "rn1"],
+    "servo": ["vdd", "vss", "pbias", "hold", "vcm", "vo", "rp", "rn", "routp", "routn", "rn1"],
     "bias": ["vdd", "vss", "vcm", "rp", "rn", "routp", "routn", "rn1"],
     "multiplier": ["vdd", "vss", "xp", "xn", "yp", "yn", "outp", "outn", "vcm"],
 }
@@ -25,7 +25,7 @@ TOP = {
                    "XREPLICA": ("replica", ["rp", "rn", "rp", "rn", "routp", "routn", "rn1", "vdd", "vss"]),
                    "XBIAS": ("bias", ["vdd", "vss", "vcm", "rp", "rn", "routp", "routn", "rn1"])},
     "bias": {"XBANDGAP": ("bandgap", ["vdd", "vss", "vr", "vxr", "vor", "pbias", "hold"]),
-             "XSERVO": ("servo", PORTS["servo"])},
+             "XSERVO": ("servo", [net if net != "vo" else "vcm" for net in PORTS["servo"]])},
 }
 
 
@@ -127,15 +127,15 @@ def test_only_kit_devices_below_the_multiplier(circuits):
 
 
 def test_size_change_reaches_the_netlist(tmp_path, monkeypatch):
-    text = DESIGN.replace(CLAMP + ", l = 3.67, fingers = 16}", CLAMP + ", l = 3.67, fingers = 12}")
+    text = DESIGN.replace(CLAMP + ", l = 3.67, fingers = 96}", CLAMP + ", l = 3.67, fingers = 72}")
     text = text.replace(f"    {UNIT},\n", "").replace(LOOP + ", units = 1}", LOOP + ", units = 2}")
-    assert text.count("\n") == DESIGN.count("\n") - 1 and "fingers = 12" in text and "units = 2" in text
+    assert text.count("\n") == DESIGN.count("\n") - 1 and "fingers = 72" in text and "units = 2" in text
     command = _copy(tmp_path, monkeypatch, text)
     assert main(command) == 0
     circuit = _netlist(Path("xschem").resolve(), "servo")["servo"]
     instances = {i.name: i for i in circuit.instances}
-    assert "XRO11" not in instances and len(instances) == 85
-    assert instances["XNCR"].params["m"] == 12 and instances["XCL"].params["m"] == 2
+    assert "XRO11" not in instances and len(instances) == 77
+    assert instances["XNCR"].params["m"] == 72 and instances["XCL"].params["m"] == 2
 
 
 # REFUSED SIZES
@@ -162,9 +162,9 @@ def test_smallest_sizes_pass():
     (CLAMP + ", l = 3.67", CLAMP + ", l = -3.67", "device XNCR.l: must be positive"),
     (CLAMP, CLAMP.replace("w = 0.5", 'w = "0.5"'), "device XNCR.w: expected a number, found '0.5'"),
     (CLAMP, CLAMP.replace(", w = 0.5", ""), "no device XNCR.w"),
-    ("fingers = 16", "fingers = 0", "device XNCR.fingers: expected a whole number"),
-    ("fingers = 16", "fingers = 1.5", "device XNCR.fingers: expected a whole number"),
-    ("fingers = 16", "fingers = 16, nf = 2", "device XNCR: unknown key 'nf'"),
+    ("fingers = 96", "fingers = 0", "device XNCR.fingers: expected a whole number"),
+    ("fingers = 96", "fingers = 1.5", "device XNCR.fingers: expected a whole number"),
+    ("fingers = 96", "fingers = 96, nf = 2", "device XNCR: unknown key 'nf'"),
     (CLAMP, CLAMP.replace("nfet_01v8", "nfet_03v3_nvt"), "device XNCR.model: 'nfet_03v3_nvt' is not one of"),
     (CLAMP, CLAMP.replace('"vcr", "vcr", "vss", "vss"', '"vcr", "vcr", "vss"'),
      r"device XNCR.pins: expected 4 nets \(d g s b\), found \['vcr', 'vcr', 'vss'\]"),
@@ -216,7 +216,7 @@ def test_missing_sizes_refused_by_the_command(tmp_path, monkeypatch, capsys):
 def test_check_reports_stale(tmp_path, monkeypatch, capsys):
     command = _copy(tmp_path, monkeypatch, DESIGN)
     assert main(command + ["--check"]) == 0
-    Path("design/servo.toml").write_text(DESIGN.replace("fingers = 16", "fingers = 12"))
+    Path("design/servo.toml").write_text(DESIGN.replace("fingers = 96", "fingers = 72"))
     before = (Path("xschem") / "servo.sch").read_text()
     capsys.readouterr()
     assert main(command + ["--check"]) == 1

@@ -19,9 +19,10 @@ N 740 -40 740 -20 {}
 N 740 200 740 220 {}
 N 560 30 600 30 {}
 N 560 60 600 60 {}
-N 800 60 840 60 {}
-N 800 90 840 90 {}
-N 800 120 840 120 {}
+N 800 45 840 45 {}
+N 800 75 840 75 {}
+N 800 105 840 105 {}
+N 800 135 840 135 {}
 N 560 90 600 90 {}
 N 560 120 600 120 {}
 N 560 150 600 150 {}
@@ -48,9 +49,10 @@ C {lab_pin.sym} 740 -40 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 220 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 30 0 0 {name=l10 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 560 60 0 0 {name=l11 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 840 60 0 1 {name=l12 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 840 90 0 1 {name=l13 sig_type=std_logic lab=rp}
-C {lab_pin.sym} 840 120 0 1 {name=l14 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 560 90 0 0 {name=l15 sig_type=std_logic lab=routp}
-C {lab_pin.sym} 560 120 0 0 {name=l16 sig_type=std_logic lab=routn}
-C {lab_pin.sym} 560 150 0 0 {name=l17 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 840 45 0 1 {name=l12 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 840 75 0 1 {name=l13 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 840 105 0 1 {name=l14 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 840 135 0 1 {name=l15 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 560 90 0 0 {name=l16 sig_type=std_logic lab=routp}
+C {lab_pin.sym} 560 120 0 0 {name=l17 sig_type=std_logic lab=routn}
+C {lab_pin.sym} 560 150 0 0 {name=l18 sig_type=std_logic lab=rn1}

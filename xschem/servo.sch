@@ -318,43 +318,37 @@ N 4450 30 4450 80 {}
 N 4420 30 4450 30 {}
 N 4400 250 4400 260 {}
 N 4400 260 4400 270 {}
-N 4400 330 4400 340 {}
-N 4400 340 4400 350 {}
-N 4400 410 4400 420 {}
-N 4400 420 4400 430 {}
-N 4400 490 4400 500 {}
-N 4400 500 4400 510 {}
-N 4400 570 4400 580 {}
-N 4400 580 4400 590 {}
-N 4400 650 4400 660 {}
-N 4400 660 4400 670 {}
-N 4400 730 4400 740 {}
-N 4400 740 4400 750 {}
-N 4400 810 4400 820 {}
-N 4400 820 4400 830 {}
-N 4400 890 4400 900 {}
-N 4400 900 4400 910 {}
 N 4400 170 4400 190 {}
-N 4400 970 4400 990 {}
+N 4400 330 4400 350 {}
 N 4420 220 4440 220 {}
 N 4420 300 4440 300 {}
-N 4420 380 4440 380 {}
-N 4420 460 4440 460 {}
-N 4420 540 4440 540 {}
-N 4420 620 4440 620 {}
-N 4420 700 4440 700 {}
-N 4420 780 4440 780 {}
-N 4420 860 4440 860 {}
-N 4420 940 4440 940 {}
 N 4440 220 4440 300 {}
-N 4440 300 4440 380 {}
-N 4440 380 4440 460 {}
-N 4440 460 4440 540 {}
-N 4440 540 4440 620 {}
-N 4440 620 4440 700 {}
-N 4440 700 4440 780 {}
-N 4440 780 4440 860 {}
-N 4440 860 4440 940 {}
+N 4420 430 4420 450 {}
+N 4360 480 4380 480 {}
+N 4360 430 4360 480 {}
+N 4360 430 4420 430 {}
+N 4420 510 4420 530 {}
+N 4420 480 4450 480 {}
+N 4450 480 4450 530 {}
+N 4420 530 4450 530 {}
+N 4420 670 4420 690 {}
+N 4340 640 4380 640 {}
+N 4420 590 4420 610 {}
+N 4420 640 4450 640 {}
+N 4450 590 4450 640 {}
+N 4420 590 4450 590 {}
+N 4420 830 4420 850 {}
+N 4340 800 4380 800 {}
+N 4420 750 4420 770 {}
+N 4420 800 4450 800 {}
+N 4450 750 4450 800 {}
+N 4420 750 4450 750 {}
+N 4420 990 4420 1010 {}
+N 4340 960 4380 960 {}
+N 4420 910 4420 930 {}
+N 4420 960 4450 960 {}
+N 4450 910 4450 960 {}
+N 4420 910 4450 910 {}
 N 4420 1070 4420 1090 {}
 N 4360 1120 4380 1120 {}
 N 4360 1070 4360 1120 {}
@@ -363,18 +357,18 @@ N 4420 1150 4420 1170 {}
 N 4420 1120 4450 1120 {}
 N 4450 1120 4450 1170 {}
 N 4420 1170 4450 1170 {}
-N 4420 1310 4420 1330 {}
-N 4340 1280 4380 1280 {}
 N 4420 1230 4420 1250 {}
+N 4340 1280 4380 1280 {}
+N 4420 1310 4420 1330 {}
 N 4420 1280 4450 1280 {}
-N 4450 1230 4450 1280 {}
-N 4420 1230 4450 1230 {}
-N 4860 110 4860 130 {}
-N 4780 80 4820 80 {}
+N 4450 1280 4450 1330 {}
+N 4420 1330 4450 1330 {}
 N 4860 30 4860 50 {}
+N 4780 80 4820 80 {}
+N 4860 110 4860 130 {}
 N 4860 80 4890 80 {}
-N 4890 30 4890 80 {}
-N 4860 30 4890 30 {}
+N 4890 80 4890 130 {}
+N 4860 130 4890 130 {}
 N 4860 270 4860 290 {}
 N 4780 240 4820 240 {}
 N 4860 190 4860 210 {}
@@ -382,51 +376,26 @@ N 4860 240 4890 240 {}
 N 4890 190 4890 240 {}
 N 4860 190 4890 190 {}
 N 4860 350 4860 370 {}
-N 4800 400 4820 400 {}
-N 4800 350 4800 400 {}
-N 4800 350 4860 350 {}
+N 4780 400 4820 400 {}
 N 4860 430 4860 450 {}
-N 4860 400 4890 400 {}
-N 4890 400 4890 450 {}
-N 4860 450 4890 450 {}
+N 4860 400 4900 400 {}
 N 4860 510 4860 530 {}
 N 4780 560 4820 560 {}
 N 4860 590 4860 610 {}
 N 4860 560 4890 560 {}
 N 4890 560 4890 610 {}
 N 4860 610 4890 610 {}
-N 4860 670 4860 690 {}
-N 4780 720 4820 720 {}
-N 4860 750 4860 770 {}
-N 4860 720 4890 720 {}
-N 4890 720 4890 770 {}
-N 4860 770 4890 770 {}
-N 4860 910 4860 930 {}
-N 4780 880 4820 880 {}
-N 4860 830 4860 850 {}
-N 4860 880 4890 880 {}
-N 4890 830 4890 880 {}
-N 4860 830 4890 830 {}
-N 4860 990 4860 1010 {}
-N 4780 1040 4820 1040 {}
-N 4860 1070 4860 1090 {}
-N 4860 1040 4900 1040 {}
-N 4860 1150 4860 1170 {}
-N 4780 1200 4820 1200 {}
-N 4860 1230 4860 1250 {}
-N 4860 1200 4890 1200 {}
-N 4890 1200 4890 1250 {}
-N 4860 1250 4890 1250 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=pbias}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=hold}
 C {opin.sym} -400 160 0 0 {name=p5 lab=vcm}
-C {opin.sym} -400 200 0 0 {name=p6 lab=rp}
-C {opin.sym} -400 240 0 0 {name=p7 lab=rn}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=routp}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=routn}
-C {ipin.sym} -400 360 0 0 {name=p10 lab=rn1}
+C {opin.sym} -400 200 0 0 {name=p6 lab=vo}
+C {opin.sym} -400 240 0 0 {name=p7 lab=rp}
+C {opin.sym} -400 280 0 0 {name=p8 lab=rn}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=routp}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=routn}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=rn1}
 C {sky130_fd_pr/pfet_01v8.sym} 0 80 0 0 {name=PB
 L=12
 W=24
@@ -575,14 +544,14 @@ C {lab_pin.sym} 380 1120 0 0 {name=l27 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 460 1170 0 1 {name=l28 sig_type=std_logic lab=nxd}
 C {lab_pin.sym} 500 1120 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 440 1280 0 0 {name=NXD
-L=4
-W=6
+L=16
+W=8
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -610,14 +579,14 @@ C {lab_pin.sym} 820 80 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 900 130 0 1 {name=l35 sig_type=std_logic lab=nxs}
 C {lab_pin.sym} 940 80 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 880 240 0 0 {name=NX
-L=4
-W=6
+L=16
+W=8
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -1081,7 +1050,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3540 610 0 1 {name=l136 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3540 610 0 1 {name=l136 sig_type=std_logic lab=vo}
 C {lab_pin.sym} 3460 560 0 0 {name=l137 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3540 510 0 1 {name=l138 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 3580 560 0 1 {name=l139 sig_type=std_logic lab=vdd}
@@ -1117,7 +1086,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3540 830 0 1 {name=l144 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3540 830 0 1 {name=l144 sig_type=std_logic lab=vo}
 C {lab_pin.sym} 3460 880 0 0 {name=l145 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3540 930 0 1 {name=l146 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 3580 880 0 1 {name=l147 sig_type=std_logic lab=vss}
@@ -1216,13 +1185,13 @@ C {lab_pin.sym} 3980 510 0 1 {name=l163 sig_type=std_logic lab=vpre}
 C {lab_pin.sym} 4010 610 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 80 0 0 {name=PCR
 L=12
-W=3
+W=16
 nf=1
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -1241,75 +1210,27 @@ L=57
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4400 380 2 0 {name=RCR2
-L=57
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4400 460 2 0 {name=RCR3
-L=57
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4400 540 2 0 {name=RCR4
-L=57
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4400 620 2 0 {name=RCR5
-L=57
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4400 700 2 0 {name=RCR6
-L=57
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4400 780 2 0 {name=RCR7
-L=57
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4400 860 2 0 {name=RCR8
-L=57
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4400 940 2 0 {name=RCR9
-L=57
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
 C {lab_pin.sym} 4400 260 0 0 {name=l168 sig_type=std_logic lab=rc1}
-C {lab_pin.sym} 4400 340 0 0 {name=l169 sig_type=std_logic lab=rc2}
-C {lab_pin.sym} 4400 420 0 0 {name=l170 sig_type=std_logic lab=rc3}
-C {lab_pin.sym} 4400 500 0 0 {name=l171 sig_type=std_logic lab=rc4}
-C {lab_pin.sym} 4400 580 0 0 {name=l172 sig_type=std_logic lab=rc5}
-C {lab_pin.sym} 4400 660 0 0 {name=l173 sig_type=std_logic lab=rc6}
-C {lab_pin.sym} 4400 740 0 0 {name=l174 sig_type=std_logic lab=rc7}
-C {lab_pin.sym} 4400 820 0 0 {name=l175 sig_type=std_logic lab=rc8}
-C {lab_pin.sym} 4400 900 0 0 {name=l176 sig_type=std_logic lab=rc9}
-C {lab_pin.sym} 4400 170 0 1 {name=l177 sig_type=std_logic lab=vcl}
-C {lab_pin.sym} 4400 990 0 1 {name=l178 sig_type=std_logic lab=vcr}
-C {lab_pin.sym} 4440 940 0 1 {name=l179 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1120 0 0 {name=NCR
+C {lab_pin.sym} 4400 170 0 1 {name=l169 sig_type=std_logic lab=vcl}
+C {lab_pin.sym} 4400 350 0 1 {name=l170 sig_type=std_logic lab=vcr}
+C {lab_pin.sym} 4440 300 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 480 0 0 {name=NCR
 L=3.67
 W=0.5
 nf=1
-mult=16
+mult=96
 ad=0.0725
 pd=0.79
-as=0.0815625
-ps=0.88875
+as=0.0740104
+ps=0.806458
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4420 1070 0 1 {name=l180 sig_type=std_logic lab=vcr}
-C {lab_pin.sym} 4450 1170 0 1 {name=l181 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 1280 0 0 {name=PQT
+C {lab_pin.sym} 4420 430 0 1 {name=l172 sig_type=std_logic lab=vcr}
+C {lab_pin.sym} 4450 530 0 1 {name=l173 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 640 0 0 {name=PQT
 L=12
 W=6
 nf=1
@@ -1323,10 +1244,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4420 1330 0 1 {name=l182 sig_type=std_logic lab=qs}
-C {lab_pin.sym} 4340 1280 0 0 {name=l183 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 4450 1230 0 1 {name=l184 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4840 80 0 0 {name=PQ1
+C {lab_pin.sym} 4420 690 0 1 {name=l174 sig_type=std_logic lab=qs}
+C {lab_pin.sym} 4340 640 0 0 {name=l175 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 4450 590 0 1 {name=l176 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 800 0 0 {name=PQ1
 L=4
 W=8
 nf=1
@@ -1340,10 +1261,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 4860 130 0 1 {name=l185 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 4780 80 0 0 {name=l186 sig_type=std_logic lab=rn1}
-C {lab_pin.sym} 4890 30 0 1 {name=l187 sig_type=std_logic lab=qs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4840 240 0 0 {name=PQ2
+C {lab_pin.sym} 4420 850 0 1 {name=l177 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 4340 800 0 0 {name=l178 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 4450 750 0 1 {name=l179 sig_type=std_logic lab=qs}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 960 0 0 {name=PQ2
 L=4
 W=8
 nf=1
@@ -1357,10 +1278,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 4860 290 0 1 {name=l188 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 4780 240 0 0 {name=l189 sig_type=std_logic lab=vcl}
-C {lab_pin.sym} 4890 190 0 1 {name=l190 sig_type=std_logic lab=qs}
-C {sky130_fd_pr/nfet_01v8.sym} 4840 400 0 0 {name=NQ1
+C {lab_pin.sym} 4420 1010 0 1 {name=l180 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 4340 960 0 0 {name=l181 sig_type=std_logic lab=vcl}
+C {lab_pin.sym} 4450 910 0 1 {name=l182 sig_type=std_logic lab=qs}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1120 0 0 {name=NQ1
 L=4
 W=2
 nf=1
@@ -1374,9 +1295,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4860 350 0 1 {name=l191 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 4890 450 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4840 560 0 0 {name=NQ2
+C {lab_pin.sym} 4420 1070 0 1 {name=l183 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 4450 1170 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1280 0 0 {name=NQ2
 L=4
 W=2
 nf=1
@@ -1390,10 +1311,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4860 510 0 1 {name=l193 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 4780 560 0 0 {name=l194 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 4890 610 0 1 {name=l195 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4840 720 0 0 {name=NI
+C {lab_pin.sym} 4420 1230 0 1 {name=l185 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 4340 1280 0 0 {name=l186 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 4450 1330 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4840 80 0 0 {name=NI
 L=1
 W=2
 nf=1
@@ -1407,10 +1328,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4860 670 0 1 {name=l196 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 4780 720 0 0 {name=l197 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 4890 770 0 1 {name=l198 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4840 880 0 0 {name=PI
+C {lab_pin.sym} 4860 30 0 1 {name=l188 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 4780 80 0 0 {name=l189 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 4890 130 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4840 240 0 0 {name=PI
 L=12
 W=6
 nf=1
@@ -1424,10 +1345,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4860 930 0 1 {name=l199 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 4780 880 0 0 {name=l200 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 4890 830 0 1 {name=l201 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4840 1040 0 0 {name=NK
+C {lab_pin.sym} 4860 290 0 1 {name=l191 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 4780 240 0 0 {name=l192 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 4890 190 0 1 {name=l193 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4840 400 0 0 {name=NK
 L=2
 W=4
 nf=1
@@ -1441,11 +1362,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4860 990 0 1 {name=l202 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 4780 1040 0 0 {name=l203 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 4860 1090 0 1 {name=l204 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 4900 1040 0 1 {name=l205 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4840 1200 0 0 {name=NKS
+C {lab_pin.sym} 4860 350 0 1 {name=l194 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 4780 400 0 0 {name=l195 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 4860 450 0 1 {name=l196 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 4900 400 0 1 {name=l197 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4840 560 0 0 {name=NKS
 L=4
 W=24
 nf=1
@@ -1459,6 +1380,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4860 1150 0 1 {name=l206 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 4780 1200 0 0 {name=l207 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 4890 1250 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4860 510 0 1 {name=l198 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 4780 560 0 0 {name=l199 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 4890 610 0 1 {name=l200 sig_type=std_logic lab=vss}

@@ -17,9 +17,9 @@ PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+) dir=(\w+)\}", re.M)
 
 # PORTS OF THE CELLS
 CELLS = {
-    "servo": (["vdd", "vss", "pbias", "hold", "vcm", "rp", "rn", "routp", "routn", "rn1"],
-              {"pbias": "in", "hold": "in", "vcm": "out", "rp": "out", "rn": "out", "routp": "in", "routn": "in",
-               "rn1": "in"}),
+    "servo": (["vdd", "vss", "pbias", "hold", "vcm", "vo", "rp", "rn", "routp", "routn", "rn1"],
+              {"pbias": "in", "hold": "in", "vcm": "out", "vo": "out", "rp": "out", "rn": "out", "routp": "in",
+               "routn": "in", "rn1": "in"}),
     "bias": (["vdd", "vss", "vcm", "rp", "rn", "routp", "routn", "rn1"],
              {"vcm": "out", "rp": "out", "rn": "out", "routp": "in", "routn": "in", "rn1": "in"}),
     "multiplier": (["vdd", "vss", "xp", "xn", "yp", "yn", "outp", "outn", "vcm"],
@@ -310,8 +310,8 @@ def _port_entries(cell):
 
 
 def bias(symbols):
-    """The bandgap and the gain servo, pbias and hold wired across; the bandgap's references vr, vxr and vor are
-    not used by the servo."""
+    """The bandgap and the gain servo, pbias and hold wired across and the amplifier's output vo on vcm; the
+    bandgap's references vr, vxr and vor are not used by the servo."""
     sheet = Sheet()
     _ports(sheet, -400, -200, _port_entries("bias"))
     sheet.text("bandgap", 0, -260)
@@ -319,7 +319,9 @@ def bias(symbols):
               {net: net for net in ("vdd", "vss", "vr", "vxr", "vor", "pbias", "hold")})
     sheet.text("gain servo", 600, -260)
     servo_y = symbols["bandgap"]["pbias"][1] - symbols["servo"]["pbias"][1]
-    _instance(sheet, "servo", "XSERVO", 700, servo_y, symbols["servo"], {net: net for net in CELLS["servo"][0]})
+    # the amplifier's output vo joins vcm here; the loop bench opens the loop between them
+    nets = {net: net for net in CELLS["servo"][0]} | {"vo": "vcm"}
+    _instance(sheet, "servo", "XSERVO", 700, servo_y, symbols["servo"], nets)
     for net in ("pbias", "hold"):
         start = (100 + symbols["bandgap"][net][0] + 40, symbols["bandgap"][net][1])
         end = (700 + symbols["servo"][net][0] - 40, servo_y + symbols["servo"][net][1])
