@@ -18,10 +18,12 @@ the isoquart sizing tool* (section Gain servo and PNP reference), with the
 rules of the second reading in *Design review findings*.
 
 The bandgap with its start-up and the references is built (cell bandgap,
-below), laid out and signed off on its own rows. The replica has its
-schematic. The error amplifier, the headroom clamp, the loop capacitor and
-the chopping are not designed yet, and the sections on them give the
-requirements that they must meet.
+below), laid out and signed off on its own rows. The gain servo (error
+amplifier, replica drive, reference shift, loop capacitor, precharge and
+headroom clamp) is designed and drawn as the cell servo, and the cell bias
+joins it to the bandgap. Its design, the loop's dynamics and the figures of
+the whole block are in the multiplier note. The servo and the replica are
+not laid out yet, and the chopping is not designed.
 
 Connections
 -----------
@@ -341,10 +343,13 @@ turns the second stage on.
   VEB, which moves from 0.84 V at -40 C to 0.51 V at 125 C.
 - **Hold.** hold stays high while the start-up is active and for a delay
   after it releases: a pfet_01v8 (W 0.42 um, L 20 um) on pbias charges an
-  nfet_01v8 capacitor (W 20 um, L 20 um), which the active start-up
-  discharges. The gain loop will hold vcm low while hold is high. The
-  delay is 3.4 times the first cell's, because the compensated loop
-  overshoots after the start-up releases and settles in up to 12.5 us.
+  nfet_01v8 capacitor (W 20 um, L 14 um), which the active start-up
+  discharges. The gain servo holds vcm at its precharge level while hold
+  is high. The delay is 2.4 times the first cell's, because the compensated
+  loop overshoots after the start-up releases and settles in up to 12.5 us.
+  A capacitor 20 um long (3.4 times) let hold fall 19 to 23 us after the
+  ramp at ss and fs, 1.98 V and 125 C, in exploratory runs of the whole
+  block, past the 20 us of the multiplier's startup row.
 - **Offset.** The amplifier's offset enters the PTAT term divided by the
   tap share. At ff_cold_high, +2.59 mV (the tool's 3 sigma there, in the
   sign that lowers the current) moves VR from 0.7444 to 0.7259 V (Bandgap
@@ -418,11 +423,12 @@ Misses of the bandgap
 - **VR's spread against our aim.** 1.15 % at tt and 1.03 % at ss_hot_low
   on the schematic meet the 1.5 % limit and miss the 0.7 % aim (Spread
   over mismatch, above).
-- **Hold against VR.** hold falls with VR at 96.5 to 108.2 % of its final
-  value, where the first cell's fell at 100.0 %, because the compensated
-  loop still rings when hold falls at the cold corners of 1.62 V. A longer
-  delay costs the gain loop's start-up time, since hold already falls 9 to
-  18 us after the ramp in exploratory runs that are not kept.
+- **Hold against VR.** hold falls before VR has settled at some points
+  (Bandgap bench tables), because the compensated loop still rings when
+  hold falls at the cold corners of 1.62 V. A longer delay costs the gain
+  loop's start-up time: in the sign-off run hold falls 6.2 to 13.9 us
+  after the start of the 1 us ramp at the nine corners, and the
+  multiplier's vcm settles at most 1.8 us later.
 - **Start-up time.** VR settles up to 12.5 us after a 1 us ramp on the
   schematic and 13.6 us on the extracted cell, where the first cell settled
   in 3.3 and 3.7 us. The startup row asks vcm within 1 % 20 us after the
@@ -454,45 +460,61 @@ it matches the core that it stands for. It has no layout yet.
 Error amplifier and loop
 ------------------------
 
+The requirements below were set before the servo was designed. The last
+column gives what the servo of the multiplier note reaches on the
+schematic in the sign-off run.
+
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 22 26 26 26
 
    * - quantity
      - requirement
      - basis
+     - reached
    * - amplifier input
      - folded cascode
      - the replica's outputs sit close to vdd at ss_cold_low
+     - two nfet_01v8 pairs summed in a folded cascode
    * - dominant pole
      - one, at vcm, set by a MIM loop capacitor beside the bandgap
      - single-pole loop
+     - one MIM of 22 by 22 um at vcm
    * - crossover
      - well below 1 MHz
      - a slow loop, with room for chopping a decade above it
+     - 142 to 633 kHz at five corners
    * - DC loop gain
      - 40 dB or more
      - leaves about 2 % of K in the spread budget
+     - 49.5 to 69.4 dB at five corners, phase margin 85 to 88 degrees
    * - lock point
      - on the rising side of K(vcm) at every grid point, and kept there
        under full-scale inputs
      - the loop is unstable on the falling side
+     - the precharge starts the loop below its lock; vcm holds within
+       0.0005 % through the full-scale sweeps of the dc bench
    * - offset of replica and amplifier together
      - 0.4 mV sigma or less, referred to the amplifier's input
      - 5 % of a vor of 8 mV, from the k_mismatch row
+     - about 1.5 mV sigma (k_mismatch 0.198 at tt), so chopping is needed
    * - current
      - the bandgap, the error amplifier, the clamp and the chop clock
        together under 60 uA
      - the block's supply current budget
+     - 47.6 to 50.5 uA for the bandgap and the servo (tt, ff_cold_high,
+       ff_hot_high; exploratory transients of the bias cell, not kept)
 
 The offsets of the replica and the amplifier enter K directly, as
 K = (vor - Vos) / (vxr vyr). A replica matched like the core gives about
 3 mV sigma, about seven times the limit above. Area cannot close the gap, because a
 larger replica finger enlarges the core's input device with it and loads
-the input pole near 700 MHz. We therefore expect to chop the replica and
-amplifier inputs together, a decade above the loop crossover, and the
-choice must be made when the bias is designed. If chopping is used, the
-chop clock generator is part of this cell, and the dc bench takes K at the
+the input pole near 700 MHz. The loop closed without chopping confirms it
+(the multiplier note, Mismatch and chopping): the replica and the servo
+each spread K by about 14 % sigma at tt. The replica's and the amplifier's
+inputs are therefore to be chopped together, a decade above the loop
+crossover (at least 6.3 MHz for the fastest corner). The chop clock
+generator will be part of this cell, and the dc bench will take K at the
 vcm averaged over settled chop phases, because a DC sweep holds the
 choppers in one phase.
 
@@ -506,6 +528,14 @@ by the 3 sigma error of the comparator and of its threshold reference plus
 the loop ripple, so that a comparator that trips early cannot take vcm from
 the loop or make it hunt. The clamp must be off at every grid point in
 normal operation.
+
+The clamp is built in the servo (the multiplier note). Its level vcl is the
+Vgs of a 96-finger copy of the output device at 16/24 of I plus two units,
+and its comparator is a pfet_01v8_lvt pair whose second stage switches a
+sink of 2I onto vcm. The benches do not print the clamp's state. In the
+startup runs of the sign-off run, vcm settles 0.1 to 3.3 mV under the
+tool's loop vcm at the nine corners, where a clamp that pulled vcm from
+the loop would leave it lower.
 
 The loop in the tool
 --------------------
@@ -532,7 +562,8 @@ is the bandgap's current as `isoquart predict --bandgap` solves it.
      - 10.5/12 of I through 12 units in parallel
      - 0.01064
    * - vcl
-     - Vgs of 16 output-device fingers at I/8, plus 10 units at I/8
+     - Vgs of 96 output-device fingers at 16/24 of I, plus 2 units at that
+       current
      - none, it follows the threshold
 
 The servo's own K target is therefore vor'/vxr^2 = 0.1486/VR, 0.1979 per
@@ -553,7 +584,7 @@ The clamp is off where rn1 clears vcl by more than the clamp error and the
 loop ripple of the targets (25 mV together), and `isoquart predict --grid
 --check` (CI: make sizes-check) fails at a point where it would be on. At
 the committed sizes it is off at every grid point, and rn1 - vcl is least
-at ss, 1.62 V and 125 C (41 mV). vcl sits 0.144 to 0.161 V above the
+at ss, 1.62 V and 125 C (39 mV). vcl sits 0.146 to 0.164 V above the
 output-device threshold over the grid, against the intended 0.15 V. These
 figures come from `isoquart predict --grid` at the commit of this note
 (the grid table of the equations note holds the servo's K, the loop's vcm,
@@ -563,29 +594,33 @@ the core's K there, rn1 - vcl and the slope).
 three weakest grid points of the sizing check (finding T1). One deck
 drives the replica netlist at the tool's loop vcm and vxr and at 5 mV of
 vcm either side for the slope, the core netlist at the four full-scale sign
-pairs at that vcm, and the clamp leg (10 units and the 16-finger diode) fed
-with the tool's I/8. The leg therefore checks the diode and the units, not
-the bandgap's current. `make docs` writes the table below. The one here
-comes from the same command run with two jobs at the commit of this note,
-and tests/test_replica_check.py repeats it.
+pairs at that vcm, and the clamp leg (2 units and the 96-finger diode) fed
+with the tool's 16/24 of I. The leg therefore checks the diode and the
+units, not the bandgap's current. `make docs` writes the table below. The
+one here comes from the same command run with three jobs at the commit of
+this note, and tests/test_replica_check.py repeats it.
 
 .. include:: replica_check.rst
 
 The replica's node and K agree with ngspice within 0.5 and 1.5 %, the
-core's as closely, the slope within 1.6 % and vcl within 2.4 mV. ngspice
+core's as closely, the slope within 1.6 % and vcl within 2.5 mV. ngspice
 puts rn1 0.7 mV above to 2.5 mV below the core's lowest full-scale node and
 the replica's K within 0.08 % of the core's, exactly as the tool does, so
 the exact-fraction replica stands for the core at these points.
 
 The shares are width ratios, and not every leg holds its ratio. In one
-power-up transient of the prototype servo at tt (the flat stand-in of the
-whole block, which is not committed), the drive's current was its share of
-the mirrors' current within 0.2 %, the shift's sink carried 2.0 % under its
-share, and the clamp level's pfet of W 3 um carried 20 % over its share.
-vor' therefore read 2.3 % under the tool's figure and vcl 36 mV over it
-(0.726 against 0.690 V). Given that run's own vxr and routp - routn, the
-tool puts the loop's vcm and rn1 within 0.1 mV of it. The tool will take
-these currents from the servo's devices once their sizes file exists.
+power-up transient of a flat stand-in of the whole block at tt (not
+committed), the drive's current was its share of the mirrors' current
+within 0.2 %, the shift's sink carried 2.0 % under its share, and a first
+clamp leg, a pfet of W 3 um, carried 20 % over its share, which put vcl 36
+mV over the tool's level. Given that run's own vxr and routp - routn, the
+tool puts the loop's vcm and rn1 within 0.1 mV of it. The clamp leg is now
+a pfet of W 16 um, which carries 1.3 to 2.2 % over its share at tt,
+ss_hot_low, ff_cold_high and sf_hot_low (operating points of the committed
+netlist, exploratory, not kept). vor' still reads about 2 % under the
+tool's figure, so the sign-off run's K at tt, 0.1934 per volt, lies 2.3 %
+under the tool's 0.1979. The tool takes every leg's current as its width
+ratio, not from the servo's devices in design/servo.toml.
 
 Checks
 ------
@@ -606,20 +641,28 @@ Checks
      - `isoquart predict --bandgap --grid` in CI, and tests/test_bandgap.py
        against ngspice at 1.62 V, -40 C and 125 C.
    * - startup bench
-     - Not built yet. It runs on vcm at every corner of the specification
-       and also at every K point, including res low at 125 C and 1.62 V.
+     - benches/startup.sp, the startup row of the sign-off run on the
+       multiplier's schematic at the nine corners; `isoquart
+       startup-check` (make docs) at the 28 K points and at the cold
+       corners with the bandgap amplifier's 3 sigma offset in both signs.
    * - k_floor and k_ceiling
-     - Not built yet. The K figure of a point fails when the DC vcm of the
-       dc bench differs from the settled vcm of the startup bench.
+     - benches/dc.sp in the sign-off run, on the schematic, at the 28 K
+       points. K is withheld where vcm moves more than 1 % from its settled
+       value during the sweeps, and the settled vcm is that of the same
+       run's power-up, not of a separate startup run.
    * - k_mismatch
-     - Not built yet. Closed-loop K over the 40 mismatch samples at tt and
-       ff_cold_high, taken at the chop-averaged vcm if chopping is used.
+     - benches/dc.sp over 40 samples at tt and ff_cold_high in the sign-off
+       run (stretch row), without chopping.
+   * - loop gain, phase margin and crossover
+     - benches/loop.sp in the sign-off run (stretch rows), and
+       tests/test_loop_bench.py against a stand-in loop worked by hand.
    * - clamp state
      - The tool's clamp is off at every grid point, and `isoquart predict
        --grid --check` (CI: make sizes-check) fails where it would be on.
-       The clamp itself is not built yet.
+       No bench prints the clamp's state in ngspice.
    * - replica against the core (T1)
      - `isoquart k-check --replica` and tests/test_replica_check.py, on the
        replica and core schematics at the three weakest grid points.
    * - DRC and LVS
-     - The bandgap passes; the replica has no layout yet.
+     - The bandgap passes; the servo, the replica and the multiplier have
+       no layout yet.

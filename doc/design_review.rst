@@ -23,7 +23,8 @@ State of the project
 
 The repository holds the two combiner cells (input_combiner and
 output_combiner), the bandgap cell with its start-up and references (laid
-out, the bias note), the schematics of the multiplier core and of its replica,
+out, the bias note), the schematics of the multiplier core, of its replica,
+of the gain servo and of the multiplier as a whole (the multiplier note),
 the device and passive fits (design/fits, described in the fits note), the
 design equations (described in the equations note) and the sizing search
 (described in the sizing note). The node solver of the tool reads
@@ -85,7 +86,10 @@ device group against 40 samples at tt and ff_cold_high, and the fraction
 over 40 samples at the nine corners of its row on the core schematic),
 tests/test_predict.py, tests/test_equations.py and tests/test_offset_spread.py
 cover parts of U1, and the sizing's margins and the study's table of
-levers (the sizing note, Dynamic range) cover parts of U2 and U3.
+levers (the sizing note, Dynamic range) cover parts of U2 and U3. The
+sign-off run measures the multiplier's rows on its schematic with the loop
+closed (dc, startup and loop benches), which covers parts of S3, S4, T1, T2,
+T3 and cases 1 to 3 of the second reading.
 
 The failing cases of R1 to R9, S1 to S5 and U1 to U5 are the review's figures. They
 were worked by hand from the kit's model files, and a few were also
@@ -342,10 +346,17 @@ Findings
      - A headroom clamp acts on the replica's lowest input node, vcm is held
        low until VR settles, and the DC benches compare their vcm with the
        settled vcm of the startup bench.
-     - Not built yet. The bias cell with the bandgap, replica and gain loop,
-       and the startup bench will add the startup row and the vcm comparison
-       in the dc bench. Cases 2 and 3 of the second reading below add rules
-       to this fix.
+     - The servo's headroom clamp watches the replica's rn1 and sinks 2I from
+       vcm below vcl, about 0.15 V over the output threshold; vcm is held at
+       a precharge level below its lock until hold falls (the multiplier
+       note). The startup row of the sign-off run, on the schematic at the
+       nine corners, settles within 14.04 us. benches/dc.sp withholds K
+       where vcm moves more than 1 % from the settled vcm of the same run's
+       power-up, which stands for the startup bench's (ngspice's own DC
+       operating point of the block is ambiguous through the bandgap's
+       start-up, so the dc bench takes its state from a transient). Not
+       built yet: the clamp's state printed by a bench, and the layout.
+       Cases 2 and 3 of the second reading below add rules to this fix.
    * - S4
      - The loop writes the replica and amplifier offsets into K, as
        K = (vor - Vos) / (vxr vyr). With vor near 30 mV and Vos near 3 mV
@@ -355,10 +366,11 @@ Findings
      - The replica and amplifier inputs are chopped together a decade above
        the loop crossover, or their area is sized to the budget. The
        closed-loop K is measured over the 40 mismatch samples.
-     - Not built yet. The bias cell with the bandgap, replica and gain loop,
-       and the startup bench will add the k_mismatch row (sigma over mean, a
-       stretch row). Case 1 of the second reading below closes the area
-       route and leaves chopping.
+     - The loop is closed without chopping, and the k_mismatch row of the
+       sign-off run gives 0.198 at tt and 0.305 at ff_cold_high against
+       0.05 (the multiplier note, Mismatch and chopping). Not built yet: the
+       chopping. Case 1 of the second reading below closes the area route
+       and leaves chopping.
    * - S5
      - Strings of eight core load units 2.85 um wide take about 7,400 um2
        for the replica loads alone, above the 5,000 um2 area row.
@@ -374,8 +386,8 @@ Second reading of the revised plan
 
 A second reading of the revised plan found four cases in the gain loop and
 its start-up. Each case carries a rule that the part must keep when it is
-built. Case 4 is run on the bandgap. Cases 1 and 2 wait for the gain loop,
-the chopping and the startup bench.
+built. Case 4 is run on the bandgap. Cases 2 and 3 are run on the
+multiplier's schematic, and case 1 waits for the chopping.
 
 .. list-table:: Cases of the second reading
    :header-rows: 1
@@ -394,7 +406,9 @@ the chopping and the startup bench.
        close the gap and only chopping is left. No port, cell or current
        budget provides a chop clock, and a DC sweep holds the choppers in
        one phase.
-     - not built yet
+     - the loop is closed without chopping: k_mismatch is 0.198 at tt and
+       0.305 at ff_cold_high on the schematic (sign-off run), so chopping
+       is decided and not built yet
      - Chopping is decided when the bias is designed. The chop clock
        generator is part of the bias cell and of its current budget. The dc
        bench takes K at the vcm averaged over settled chop phases.
@@ -404,7 +418,11 @@ the chopping and the startup bench.
        not, and start-up is therefore not run there at all. A DC solution
        can land on either side of the K(vcm) peak, and the spread goals
        could pass while the real block settles on the falling side.
-     - not built yet
+     - the startup bench runs at the nine corners in the sign-off run and at
+       the K points in `isoquart startup-check`; the dc bench takes its
+       state from a power-up transient, because ngspice's DC operating point
+       of the block is ambiguous, and withholds K where vcm moves 1 % from
+       the settled vcm of that power-up
      - The startup bench also runs at every K point. The K figure of a point
        fails when its DC vcm differs from the settled vcm of the startup
        bench.
@@ -415,7 +433,9 @@ the chopping and the startup bench.
        away from the loop or makes the loop hunt. Mismatch runs only at tt,
        where the headroom is ample, and the early trip would not show there.
      - the node budget is raised and the tool holds the clamp off at every
-       grid point; the clamp is not built yet
+       grid point, with rn1 39 mV over vcl at the least (ss, 1.62 V,
+       125 C); the clamp is built in the servo, and no bench prints its
+       state yet
      - The clamp level stays. The node budget is raised above it by the 3
        sigma error of the comparator and of its threshold reference plus the
        loop ripple. The clamp must be off at every grid point. The sizing
@@ -428,8 +448,9 @@ the chopping and the startup bench.
        both branches near 0.5 V the parallel resistors carry the current and
        the amplifier's offset decides where the cell rests. VR then stays
        low and vcm is held low for good.
-     - the bandgap's start-up is built and run; the vcm start-up waits for
-       the gain loop
+     - the bandgap's start-up is built and run; the vcm start-up at the cold
+       corners with the amplifier's offset is run by `isoquart
+       startup-check`
      - The start-up stays active until the PNPs themselves conduct. The
        startup bench runs at the cold corners with the bandgap amplifier's 3
        sigma offset applied in both signs. The bandgap's start-up compares
@@ -495,9 +516,11 @@ has run a comparison of its own, the last column says so.
        (tests/test_replica_check.py) holds the tool's replica node, K and
        loop slope and the core's node and K against ngspice at the three
        weakest grid points, at the loop's vcm and drive (the bias note).
-       Not built yet: the replica's layout and the closed loop, which will
-       add K at the 28 K points (the k_floor and k_ceiling rows and both
-       spread goals).
+       With the loop closed, K of the whole block over the 28 K points spans
+       0.1911 to 0.2017 per volt on the schematic against 0.1934 at tt
+       (the k_floor and k_ceiling rows of the sign-off run). Not built yet:
+       the replica's layout, and both spread goals, which take the rows on
+       the extraction.
    * - T2
      - The offset row was to take its 40 samples at tt only, where the
        offset is smallest. At the hand sizes the tool's 3 sigma is 8.5 mV
@@ -531,9 +554,10 @@ has run a comparison of its own, the last column says so.
        1.19 and 1.17 at the first searched sizes, and holds 10 mV at 3
        sigma by 42.6 % at every grid point, the least at ff, 1.98 V and
        -40 C; the 200 samples give 4.33 mV at 3 sigma there, inside 9 mV,
-       which the same test checks. Not built yet: the offset row of the
-       sign-off run over 40 samples at all nine corners, which needs the dc
-       bench.
+       which the same test checks. The offset row of the sign-off run over
+       40 samples at all nine corners, on the multiplier's schematic with
+       its loop closed, gives at most -4.27 to +4.18 mV at ff_cold_high.
+       Not built yet: the row on the extraction.
    * - T3
      - No replica area closes the K mismatch. With the device sigma divided
        by the root of eight and load strings 0.69 um wide, the stacked
@@ -550,8 +574,11 @@ has run a comparison of its own, the last column says so.
        demodulated by their product and the error amplifier's input is
        chopped too. The chop clock runs a decade above the loop crossover,
        and its generator is part of the bias cell and of the current budget.
-     - Not built yet. The closed loop and its chopping will add the
-       k_mismatch row at tt and ff_cold_high.
+     - The loop is closed without chopping. k_mismatch is 0.198 at tt and
+       0.305 at ff_cold_high on the schematic (sign-off run), and the
+       replica and the servo each spread K by about 14 % sigma at tt in an
+       exploratory split by group (the multiplier note), so chopping is
+       still needed. Not built yet: the chopping.
    * - T4
      - At the hand sizes the tool put the peak of K(vcm) 4.5 to 7.7 % above
        the peak that ngspice finds at the 1.62 V, 125 C grid points. At ss

@@ -177,7 +177,7 @@ def test_smallest_sizes_pass():
     (LOOP, LOOP.replace("w = 22", "w = 30.5"), "device XCL.w: 30.5 um lies outside the 2 to 30 um"),
     (LOOP, LOOP.replace("l = 22", "l = 1.9"), "device XCL.l: 1.9 um lies outside the 2 to 30 um"),
     (LOOP + ", units = 1", LOOP + ", units = 0", "device XCL.units: expected a whole number"),
-    ('pins = ["rc9", "vcr", "vss"]', 'pins = ["rc9", "vcrr", "vss"]', "net vcrr reaches only one pin, of XRCR9"),
+    ('pins = ["rc1", "vcr", "vss"]', 'pins = ["rc1", "vcrr", "vss"]', "net vcrr reaches only one pin, of XRCR1"),
     ('pins = ["q1", "rn1", "qs", "qs"]', 'pins = ["q1", "rn2", "qs", "qs"]', "port rn1 reaches no device"),
     ('kit = "sky130A"', 'kit = "nokit"', "kit: 'nokit' is not one of sky130A"),
     ('kit = "sky130A"\n', "", "no kit"),

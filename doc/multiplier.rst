@@ -1,0 +1,305 @@
+Multiplier
+==========
+
+The multiplier is the block that the specification signs off. It holds the
+core (multiplier_core), its replica at one quarter of the core's current and
+the bias cell, which holds the bandgap and the gain servo. The servo drives
+vcm, the input common mode of the core and of the replica, so that the
+replica's output meets a target that is a ratio of VR. The loop holds K
+near 0.19 per volt at every corner, supply and temperature. The core does not
+load vcm, which is a gate-only reference for the circuits that drive the
+inputs.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - xp, xn
+     - input
+     - port x, differential, +-200 mV full scale around vcm
+   * - yp, yn
+     - input
+     - port y, as x
+   * - outp, outn
+     - output
+     - differential product, a 100 fF MIM load on each
+   * - vcm
+     - output
+     - input common mode set by the gain loop, to be loaded by gates only
+
+The cells are drawn by `isoquart schematic`: the core and the replica from
+design/sizes.toml, the bandgap from design/bandgap.toml, and the servo from
+the hand-chosen sizes of design/servo.toml. xschem/bias.sch joins the
+bandgap and the servo, and xschem/multiplier.sch joins the core, the
+replica and the bias. No cell holds an ideal element. None of the new cells
+is laid out yet, so the sign-off run measures the multiplier's rows on its
+schematic (the ROW/schematic items) and keeps each row open until the
+layout exists.
+
+Gain servo
+----------
+
+Every level of the servo is a share of the bandgap's mirror current I
+(about 4 uA) through units of the bandgap's reference string
+(res_high_po_0p69, L 57 um), so each is a ratio of VR, which is I through
+6.852 units. The resistor corner cancels in the ratios.
+
+.. list-table:: Parts of the servo (xschem/servo.sch)
+   :header-rows: 1
+   :widths: 22 78
+
+   * - part
+     - design
+   * - replica drive
+     - A cascoded pfet_01v8 source of 11/24 of I feeds rp, four units run
+       from rp to rn with vcm at their middle, and a cascoded nfet_01v8
+       sink (W 8 um, L 16 um, mirrored from a matched pfet leg) takes the
+       same current out of rn. The replica is driven at rp on xp and yp and
+       at rn on xn and yn, so vxr = rp - rn is 0.2676 of VR, about 0.2 V.
+       Both ends are cascoded, because the amplifier must supply any
+       difference of the two currents. In a first try without the cascodes
+       the difference reached 20 to 35 nA at the hot corners and read as
+       about 1 mV at the amplifier's input, 13 % of the target.
+   * - reference shift
+     - A string hung from vdd (two units, then twelve in parallel) carries
+       10.5/12 of I into a cascoded sink, so refp - refn = vor' is 0.01064
+       of VR, about 7.8 mV, near the replica's output common mode.
+   * - error amplifier
+     - A folded cascode with two nfet_01v8 pairs (W 20 um, L 4 um each
+       device, 2 uA per device), one on the replica's outputs and one on
+       refp and refn, summed in the folded branches. Its output vo drives
+       vcm. The fold sources and the cascode mirror take their headroom from
+       resistor-biased cascodes (7 units to vdd and 6 units to vss).
+   * - loop capacitor
+     - One cap_mim_m3_1 of 22 by 22 um at vcm (about 1 pF), with the
+       replica's gates (about 0.8 pF through the drive string), the one
+       dominant pole of the loop.
+   * - precharge
+     - While the bandgap's hold is high, an nfet_01v8 switch ties vcm to
+       vpre, the Vgs of one core input finger at I/2, so that the loop
+       starts a little below its lock and on the rising side of K(vcm).
+   * - headroom clamp
+     - A pfet_01v8_lvt comparator (W 8 um, L 4 um) watches the replica's
+       lowest input node rn1 against vcl, the Vgs of a 96-finger copy of the
+       output device at 16/24 of I plus two units, which sits 0.146 to
+       0.164 V above the output-device threshold over the grid (the tool).
+       Below vcl, a second stage switches a sink of 2I onto vcm, which
+       overrides the amplifier's largest output current.
+
+The loop holds K = vor' / vxr^2 = 0.1486 / VR, so its target is a ratio of
+units over VR, as the architecture asks. The tool gives 0.1976 to 0.1996
+per volt over the grid, and the sign-off run 0.1934 per volt at tt, because
+the shift's sink carries 2 % under its width ratio (the bias note, The loop
+in the tool).
+
+Loop dynamics
+-------------
+
+The loop is opened at vcm by benches/loop.sp, which holds the bandgap, the
+servo and the replica and places a voltage source and a current source
+between the amplifier's output vo and vcm, which the bias cell joins. Two ac
+runs (voltage injection, then current injection) give the loop gain by
+Middlebrook's combination. The bench's measurement is held against a
+stand-in loop worked by hand in tests/test_loop_bench.py (a transconductor
+of 50 uS with 1 Gohm into 1 pF and a replica of slope 0.1 with a pole at 5
+MHz: 74.0 dB, 787 kHz and 81 degrees, matched within 0.05 dB, 1 % and 0.5
+degree).
+
+.. list-table:: Opened loop on the schematic (sign-off run, stretch rows loop_gain, loop_phase_margin and loop_crossover)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - corner
+     - gain at 10 Hz (dB)
+     - crossover (kHz)
+     - phase margin (deg)
+     - hand crossover (kHz)
+   * - tt
+     - 62.5
+     - 343
+     - 86.9
+     - 375
+   * - sf_hot_low (slowest)
+     - 49.5
+     - 144
+     - 88.1
+     - not worked
+   * - ss_hot_low_rc_high
+     - 51.9
+     - 142
+     - 87.9
+     - not worked
+   * - ff_cold_high
+     - 69.4
+     - 618
+     - 85.4
+     - 686
+   * - ff_cold_high_rc_low (fastest)
+     - 67.6
+     - 633
+     - 85.8
+     - not worked
+
+The hand crossover is gm S / (2 pi C). gm is the pair device's
+transconductance at the operating point of ngspice (46.8 uS at tt, 56.0 uS
+at ff_cold_high). S is the replica's slope d(routp - routn)/d(vcm), from a
+DC sweep of the replica cell alone 5 mV either side of the loop's vcm at
+its drive (0.0846 at tt, 0.1287 at ff_cold_high; the tool gives 0.0880 and
+0.1322). C is 1.68 pF: the MIM's 0.955 pF (22 um less its dw of 0.15 um,
+squared, at 2 fF/um2), the replica's 24 input fingers, whose gates ngspice
+puts at 0.67 pF together and which the drive string joins to vcm well
+below its 5 MHz corner, and about 50 fF of wiring, drains and resistor
+bodies by estimate. The hand figure reads 9 % and 11 % over the ac run,
+which is within the spread of the capacitance estimate. The dominant pole
+sits at the crossover over the DC gain, about 260 Hz at tt, and the next
+pole, at the replica's inputs behind the drive string, lies above 5 MHz, so
+the phase margin stays above 84 degrees at every corner measured. The
+operating-point figures come from one op run of the committed netlist at
+each corner, and S from a DC sweep of the replica netlist, both exploratory
+and not kept.
+
+At four of the five corners ngspice found the loop bench's operating point
+only by its transient fallback (the sign-off run notes it). Its vcm there
+agrees with the vcm of the start-up transient within 1 mV. At fs_cold_high
+the operating point of ngspice holds the bandgap's start-up active (hold
+high), so the loop is not measured there.
+
+Start-up
+--------
+
+The bandgap's hold keeps vcm at the precharge level until VR has settled,
+and vcm settles within 1.8 us after hold falls (0.2 us at tt) after the 1
+us ramp. The hold delay's capacitor is
+now 14 um long (was 20 um), because at 1.98 V and 125 C hold fell 19 to
+23 us after the ramp with the longer one, past the 20 us of the startup row
+in exploratory runs. The startup row of the sign-off run (benches/startup.sp
+on the schematic) gives at most 14.04 us after the 1 us ramp (ss_hot_low)
+and at most 4.23 us after the 100 us ramp (ss_hot_low_rc_high) at the nine
+corners. Hold falls 6.2 to 13.9 us after the start of the 1 us ramp, and
+during the 100 us ramp.
+
+DC figures and the K spread
+---------------------------
+
+ngspice's own DC operating point of the block is not unique: the bandgap
+start-up's delay node has no defined DC level at 1.8 and 1.98 V, and op
+returns it at 0.73 to 0.84 V with hold high at ff_hot_high and
+fs_cold_high, where vcm then sits at the precharge level whatever .nodeset
+is given. benches/dc.sp therefore takes the block's state from a power-up
+transient (1 us ramp) and runs the four sweeps as staircases in the same
+transient after 30 us (21 points each, 200 ns per step). The core does not
+load vcm, so the loop holds vcm through the sweeps. The post script
+(`python -m isoquart.dcbench`) takes K as the four-point K of the
+full-scale corners, linearity against the end-point line of each sweep,
+and the offset at zero input. It withholds K where vcm moves more than 1 %
+from its settled value during the sweeps, so a K point can't pass on a
+state that is not the settled one (case 2 of the second reading). In this
+bench the settled vcm is the same run's, at the end of the power-up, not a
+separate run of the startup bench.
+
+.. list-table:: dc bench on the schematic (sign-off run)
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - row
+     - figure
+     - where
+   * - supply_current
+     - 400 to 755 uA
+     - largest at ff_cold_high_rc_low
+   * - linearity
+     - 0.025 to 0.93 %
+     - largest at ff_cold_high
+   * - k_typical
+     - 0.1934 per volt
+     - tt
+   * - k_floor and k_ceiling
+     - 0.1911 to 0.2017 per volt, 0.988 to 1.043 of typical
+     - 28 K points; least at fs_cold_high, -40 C, 1.62 V, most at
+       sf_hot_low, -40 C, 1.62 V
+   * - offset, mean plus or minus 3 sigma of 40 samples
+     - -0.87 to +0.80 mV (ss_hot_low) up to -4.27 to +4.18 mV
+       (ff_cold_high)
+     - nine corners
+   * - offset_fraction, as above
+     - 0.110 to 0.120 (ss_hot_low) up to 0.661 to 0.692 (ff_cold_high)
+     - nine corners, against 0.1
+   * - k_mismatch, sigma over mean of 40 samples
+     - 0.198 at tt, 0.305 at ff_cold_high
+     - against 0.05
+
+The K spread over the 28 K points is 5.5 % from least to most, within the
+goals of 0.7 and 1.3 of typical. No K point withheld its K.
+
+Mismatch and chopping
+---------------------
+
+The loop writes the replica's and the amplifier's offsets into K, as K =
+(vor' - Vos) / vxr^2, and vor' is only 7.8 mV. 40 samples at tt of a flat
+stand-in of the block (exploratory, with the same core, replica and servo
+devices as the committed cells but for the clamp leg, not kept), with the
+mismatch of one group at a time, split the spread of K as follows:
+
+.. list-table:: Closed-loop K over mismatch at tt by group (exploratory, 20 samples a group, 40 with all)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - mismatch on
+     - K, sigma over mean
+     - the group's offset at the loop's input
+   * - replica
+     - 14.4 %
+     - about 1.1 mV sigma
+   * - servo (amplifier, drive and shift)
+     - 13.8 %
+     - 1.00 mV sigma (refp - refn against routp - routn)
+   * - bandgap
+     - 0.8 %
+     - through VR
+   * - core's input combiners
+     - 0.3 %
+     - none, the core is outside the loop
+   * - every device
+     - 18.9 % (30.6 % at ff_cold_high)
+     - 
+
+The sign-off run's k_mismatch, 0.198 at tt and 0.305 at ff_cold_high,
+agrees. The k_mismatch row asks for 0.05, so each of the replica and the
+amplifier alone would need about a third of its offset, which is nine times
+its area. A replica finger cannot grow without growing the core's device
+with it (case 1 of the second reading), and the amplifier's pairs would
+need about 1,300 um2 each. Chopping of the replica's x and y references and
+of the amplifier's input is therefore still needed, as the architecture
+plans (finding T3), and it is the next step of the bias. The closed loop
+also widens the offset over full scale: at ff_cold_high the core alone gave
+0.632 and the multiplier gives 0.692, because each sample's K moves with the
+replica's and the amplifier's offsets.
+
+Misses
+------
+
+- **offset_fraction** is unmet at every corner but by 10 to 20 % at the
+  hot, low-supply corners, and by up to 6.9 times at ff_cold_high (the
+  pending row).
+- **k_mismatch** is 0.198 at tt and 0.305 at ff_cold_high against 0.05
+  (stretch row), until chopping is built.
+- **Operating point.** ngspice's DC operating point of the whole block is
+  ambiguous through the bandgap's start-up, so the dc bench takes its state
+  from a transient, and the loop bench's operating point converged only by
+  ngspice's transient fallback at four corners and landed in the start-up's
+  hold state at fs_cold_high.
+- **The clamp's pfet leg.** A first leg of W 3 um carried 18 to 24 % over
+  its width ratio of I, which put vcl 36 mV above the tool's level. The leg
+  is now W 16 um and carries 1.3 to 2.2 % over its ratio. The tool still
+  takes every leg's current as its width ratio.
+- **Not run:** the layout of the servo, the replica and the multiplier,
+  the thd, ac and predict benches, the port delay match, and the corner
+  crossings. An early run of the startup bench on the flat stand-in, with
+  the first clamp leg, found the clamp cycling every 2 us at ss with res
+  low, 1.62 V and 125 C, a point outside the grid.
