@@ -155,7 +155,7 @@ pictures-bandgap: $(ISOQUART) $(BUILD)/netlist/bandgap.spice
 
 # GENERATED TABLES AND PICTURES OF THE NOTES
 docs: pictures $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netlist/replica.spice \
-	$(BUILD)/netlist/bandgap.spice tables
+	$(BUILD)/netlist/bandgap.spice $(BUILD)/netlist/multiplier.spice tables
 	$(ISOQUART) fit-report --out doc/fit_tables.rst
 	$(ISOQUART) k-check --peak --netlist $(BUILD)/netlist/multiplier_core.spice --runs $(BUILD)/k-check-peak \
 	    --rst doc/k_check_peak.rst --write design/peak_error.toml
@@ -172,6 +172,8 @@ docs: pictures $(ISOQUART) $(BUILD)/netlist/multiplier_core.spice $(BUILD)/netli
 	    > $(BUILD)/bandgap_spread_tt.txt
 	$(ISOQUART) bandgap-spread --corner ss_hot_low --group every --runs $(BUILD)/bandgap-spread \
 	    --rst doc/bandgap_spread_ss_hot_low.rst > $(BUILD)/bandgap_spread_ss_hot_low.txt
+	$(ISOQUART) startup-check --runs $(BUILD)/startup-check --jobs 3 --rst doc/startup_check.rst \
+	    > $(BUILD)/startup_check.txt || { tail -1 $(BUILD)/startup_check.txt; exit 1; }
 	$(ISOQUART) k-check --sizes tests/cases/moderate_inversion.toml --netlist tests/cases/moderate_inversion_core.spice \
 	    --runs $(BUILD)/k-check-moderate --rst doc/k_check_moderate.rst
 	$(MAKE) offset-spread

@@ -587,6 +587,35 @@ vor' therefore read 2.3 % under the tool's figure and vcl 36 mV over it
 tool puts the loop's vcm and rn1 within 0.1 mV of it. The tool will take
 these currents from the servo's devices once their sizes file exists.
 
+Start-up of the multiplier
+--------------------------
+
+The sign-off's startup row runs benches/startup.sp at the nine corners.
+`isoquart startup-check` runs the same bench on the multiplier's schematic
+netlist at the 28 K points of the k_floor row (each process and res and cap
+corner at 1.62 and 1.98 V and at -40 and 125 C), and at the four cold
+corners with the bandgap amplifier's 3 sigma offset from the tool
+(2.590 mV) in both signs. The offset source is placed between the bandgap
+core's tb and the amplifier's input in a copy of the netlist, so no
+committed cell holds it. The command fails where vcm settles later than the
+row's 20 us, ends under 0.3 V, or a run fails. `make docs` writes the table
+below, and the one here comes from that command at the commit of this note.
+Its 36 runs took 1 min 40 s with 3 jobs on a machine of 8 cores shared with
+other runs.
+
+.. include:: startup_check.rst
+
+No run misses. vcm settles 5.41 to 16.32 us after the 1 us ramp and at
+most 5.19 us after the 100 us ramp. The slowest points are those of slow
+nfets at 1.98 V and 125 C (16.32 us at ss, 16.04 us at ss with res and cap
+high), where the bandgap's hold also falls last. vcm settles from 0.1 us
+before to 3.1 us after hold falls, so the bandgap's delay sets most of the
+start-up time. The offset moves vcm by +1.7 to +2.1 mV and -1.6 to
+-1.9 mV and the settling by at most 0.11 us. At ss_1.98V_125C,
+tt_1.62V_-40C and ff_rc_low_1.98V_125C, `isoquart predict --corner` puts
+the loop's vcm at 0.8914, 0.7308 and 0.8827 V, 0.2 to 0.8 % above the
+settled vcm of the table.
+
 Checks
 ------
 
@@ -606,8 +635,11 @@ Checks
      - `isoquart predict --bandgap --grid` in CI, and tests/test_bandgap.py
        against ngspice at 1.62 V, -40 C and 125 C.
    * - startup bench
-     - Not built yet. It runs on vcm at every corner of the specification
-       and also at every K point, including res low at 125 C and 1.62 V.
+     - benches/startup.sp, the startup row at the nine corners.
+       `isoquart startup-check` (make docs) runs it on the schematic at
+       every K point, including res low at 125 C and 1.62 V, and at the
+       cold corners with the bandgap amplifier's 3 sigma offset in both
+       signs.
    * - k_floor and k_ceiling
      - Not built yet. The K figure of a point fails when the DC vcm of the
        dc bench differs from the settled vcm of the startup bench.

@@ -80,6 +80,13 @@ def cold_corners(limits_path):
     return [corner for corner in equations.corners(limits_path) if corner.temp == min(AT_TEMPS)]
 
 
+def tool_offset_mv(limits_path, sizes_path=DESIGN, fits="design/fits"):
+    """The tool's largest 3 sigma offset of the amplifier at the cold corners."""
+    cell = bandgap.design(sizes_path)
+    return max(bandgap.build(cell, point, fits).figures()["amp_offset_3sigma_mv"]
+               for point in cold_corners(limits_path))
+
+
 def _run(name, values, point, offset_mv):
     settle = values["settle_us"]
     if len(settle) != len(RAMPS_US):

@@ -582,6 +582,20 @@ def parser():
     command.add_argument("--rst", help="also write the tables here")
     command.set_defaults(run=_bandgap_check)
 
+    command = commands.add_parser("startup-check", help="the multiplier's start-up at every K point, and at the cold "
+                                  "corners with the bandgap amplifier's offset", formatter_class=formatter)
+    command.add_argument("--netlist", default="build/netlist/multiplier.spice", help="the multiplier netlist")
+    command.add_argument("--offset-mv", type=float,
+                         help="the bandgap amplifier's 3 sigma offset, applied in both signs at the cold corners; "
+                              "default: the tool's largest at those corners")
+    command.add_argument("--limits", default=LIMITS, help="the locked specification, for its points and limit")
+    command.add_argument("--runs", default="build/startup-check", help="run folders")
+    command.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs")
+    command.add_argument("--fits", default="design/fits", help="the fit tables, for the tool's offset")
+    command.add_argument("--bandgap-sizes", default="design/bandgap.toml", help="the bandgap's sizes")
+    command.add_argument("--rst", help="also write the tables here")
+    command.set_defaults(run=_startup_check)
+
     command = commands.add_parser("bandgap-spread", help="VR over mismatch samples with the mismatch of one device "
                                   "group at a time, against the tool's split", formatter_class=formatter)
     command.add_argument("--netlist", default="build/netlist/bandgap.spice", help="the bandgap netlist")
@@ -664,12 +678,10 @@ def parser():
 
 
 def _bandgap_check(args):
-    from . import bandgap, bandgapcheck
+    from . import bandgapcheck
 
     if args.offset_mv is None:
-        cell = bandgap.design(args.bandgap_sizes)
-        args.offset_mv = max(bandgap.build(cell, point, args.fits).figures()["amp_offset_3sigma_mv"]
-                             for point in bandgapcheck.cold_corners(args.limits))
+        args.offset_mv = bandgapcheck.tool_offset_mv(args.limits, args.bandgap_sizes, args.fits)
     if args.offset_mv <= 0:
         raise DesignError("the offset must be a positive 3 sigma figure in mV")
     if not Path(args.netlist).is_file():
@@ -693,6 +705,31 @@ def _bandgap_check(args):
         print(f"miss: from the stuck state at {stuck.point.name} VR ends at {stuck.vr:.4f} V", file=sys.stderr)
     print(f"bandgap-check: {len(runs) + len(stucks) + len(samples)} runs, {len(late) + len(lost)} with a miss")
     return 1 if late or lost else 0
+
+
+def _startup_check(args):
+    from . import bandgapcheck, startupcheck
+
+    if args.offset_mv is None:
+        args.offset_mv = bandgapcheck.tool_offset_mv(args.limits, args.bandgap_sizes, args.fits)
+    if args.offset_mv <= 0:
+        raise DesignError("the offset must be a positive 3 sigma figure in mV")
+    if args.jobs < 1:
+        raise DesignError(f"--jobs {args.jobs}: one job at least")
+    if not Path(args.netlist).is_file():
+        raise SweepError(f"{args.netlist}: no netlist (make netlists)")
+    limit = startupcheck.limit_us(args.limits)
+    found = startupcheck.cases(args.netlist, args.limits, Path(args.runs), args.offset_mv)
+    print(f"startup-check: {len(found)} runs, {args.jobs} at a time, offset {args.offset_mv:.3f} mV",
+          file=sys.stderr)
+    runs = startupcheck.run(found, Path(args.runs) / "runs", jobs=args.jobs)
+    if args.rst:
+        Path(args.rst).write_text(startupcheck.rst(args.line, args.netlist, runs, args.offset_mv, limit))
+    for run in runs:
+        print(startupcheck.line(run, limit))
+    missed = [run for run in runs if run.misses(limit)]
+    print(f"startup-check: {len(runs)} runs, {len(missed)} with a miss")
+    return 1 if missed else 0
 
 
 def _spread_groups(args, known, netlist_name):

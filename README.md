@@ -74,6 +74,7 @@ The drain-current tables that the tool's node solver reads are built into build/
 | `isoquart k-check [--temp T ...] [--peak] [--margins] [--replica]` | the tool's K against ngspice on the core netlist at every corner, at the corners' own temperatures or at the temperatures given, with --peak the K peak at the 1.62 V, 125 C grid points, with --margins the sizing's nodes, current, bandwidth, linearity and K peak at the three weakest grid points, and with --replica the replica's lowest input node, K and loop slope against the core's node and K and the clamp level at those points, each at the loop's vcm and drive (finding T1); --replica fails on a figure past its limit |
 | `isoquart schematic [--check]` | draws the combiner and replica schematics from design/sizes.toml, sets the core's MIM loads, draws the bandgap schematics from design/bandgap.toml and the servo, bias and multiplier schematics from design/servo.toml, or with --check lists the stale ones |
 | `isoquart bandgap-check [--offset-mv MV] [--samples N] [--rst FILE]` | runs benches/bandgap.sp on the bandgap netlist at every corner and at both supply and temperature extremes, then at the cold corners with the amplifier's 3 sigma offset (the tool's by default) in both signs, and from both branches at 0.5 V with the PNPs off, with and without the start-up; --samples adds VR over mismatch at tt; fails where an offset run settles later than 20 us or the start-up leaves VR away from its typical value; a progress line goes to stderr now and then, and the last line is `bandgap-check: N runs, M with a miss` |
+| `isoquart startup-check [--offset-mv MV] [--runs DIR] [--jobs N] [--rst FILE]` | runs benches/startup.sp on the multiplier netlist at every K point of the k_floor row (28 points) and at the cold corners with the bandgap amplifier's 3 sigma offset (the tool's by default) in both signs, placed in a copy of the netlist; prints one line a run and fails where vcm settles later than the startup row's 20 us after either ramp, ends under 0.3 V, or a run fails; the last line is `startup-check: N runs, M with a miss`, and its 36 runs took 1 min 40 s with 3 jobs |
 | `isoquart bandgap-spread [--corner NAME] [--samples N] [--group G ...] [--rst FILE]` | VR over N mismatch samples (40 by default, seeds 1 to N) on the bandgap netlist with the mismatch of one device group at a time (amplifier pair, amplifier load, mirrors, core resistors, reference string, PNPs, the rest, and every device), beside the tool's sigma of each group; fails where a group's sigma lies more than 20 % from the samples' or the whole cell spreads wider than the bandgap_vr_mismatch row allows; at tt its 320 runs took 7 minutes with 4 jobs on a machine of 8 cores shared with other runs |
 | `isoquart offset-spread --corner NAME [--group G ...]` or `--corners`, with `[--samples N] [--rst FILE]` | the core's offset over its full-scale output K a^2 over N mismatch samples (40 by default) in one deck of N cores at the tool's lock vcm, at zero input and at the four full-scale sign pairs; with --corner, the mismatch of one device group at a time (input devices, input loads, output devices, output loads, the rest, and every device) beside the tool's sigma of each group, failing where a group lies more than 20 % from the samples; with --corners, all mismatch at the corners of the offset_fraction row, failing where mean plus or minus three sigma passes its limits; at tt its 6 decks of 40 samples took 18 s with 3 jobs, and the 9 corners 19 s |
 | `isoquart fit-report` | the fit tables of doc/fits.rst |
