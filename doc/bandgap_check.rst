@@ -17,10 +17,10 @@
      - +0.00
      - 0.2019
      - 8.076
-     - 17.8
+     - 17.7
      - 7.50
      - 2.62
-     - 99.6
+     - 101.9
    * - tt_1.62V_-40C
      - 0.7446
      - -0.33
@@ -29,34 +29,34 @@
      - 16.9
      - 11.52
      - 1.73
-     - 99.0
+     - 130.3
    * - tt_1.62V_125C
      - 0.7445
      - -0.34
      - 0.2012
      - 8.049
-     - 15.6
+     - 15.5
      - 8.11
      - 3.88
-     - 99.9
+     - 99.6
    * - tt_1.98V_-40C
      - 0.7448
-     - -0.30
+     - -0.31
      - 0.2013
      - 8.052
      - 18.9
      - 7.74
      - 1.77
-     - 99.5
+     - 101.4
    * - tt_1.98V_125C
      - 0.7448
      - -0.31
      - 0.2013
-     - 8.052
+     - 8.051
      - 16.5
      - 5.12
      - 3.92
-     - 100.0
+     - 99.8
    * - ss_cold_low
      - 0.7450
      - -0.28
@@ -65,31 +65,31 @@
      - 17.0
      - 12.54
      - 1.73
-     - 100.0
+     - 139.7
    * - ss_1.62V_125C
      - 0.7452
      - -0.25
      - 0.2014
      - 8.056
-     - 16.2
+     - 16.1
      - 9.55
      - 3.77
-     - 100.0
+     - 99.6
    * - ss_1.98V_-40C
      - 0.7452
      - -0.25
      - 0.2014
      - 8.056
-     - 17.2
+     - 17.1
      - 8.63
      - 1.73
-     - 99.3
+     - 108.6
    * - ss_1.98V_125C
      - 0.7454
      - -0.22
      - 0.2015
      - 8.058
-     - 16.6
+     - 16.5
      - 5.45
      - 3.88
      - 100.0
@@ -101,16 +101,16 @@
      - 19.2
      - 7.12
      - 1.82
-     - 99.7
+     - 98.8
    * - ff_1.62V_-40C
      - 0.7442
      - -0.39
      - 0.2011
      - 8.045
-     - 16.1
+     - 16.0
      - 10.65
      - 1.77
-     - 98.4
+     - 121.0
    * - ff_1.62V_125C
      - 0.7437
      - -0.45
@@ -119,7 +119,7 @@
      - 16.2
      - 7.27
      - 3.92
-     - 99.8
+     - 99.9
    * - ff_1.98V_125C
      - 0.7440
      - -0.41
@@ -128,16 +128,16 @@
      - 16.6
      - 4.86
      - 4.03
-     - 100.0
+     - 99.6
    * - sf_hot_low
      - 0.7435
      - -0.47
-     - 0.2009
+     - 0.2010
      - 8.038
      - 15.9
      - 8.77
      - 3.77
-     - 99.9
+     - 100.1
    * - sf_1.62V_-40C
      - 0.7430
      - -0.54
@@ -146,34 +146,34 @@
      - 18.1
      - 11.13
      - 1.77
-     - 108.2
+     - 175.3
    * - sf_1.98V_-40C
      - 0.7433
      - -0.51
      - 0.2009
      - 8.035
-     - 18.2
+     - 18.1
      - 8.07
      - 1.73
-     - 99.0
+     - 113.4
    * - sf_1.98V_125C
-     - 0.7438
+     - 0.7437
      - -0.44
      - 0.2010
      - 8.041
      - 16.2
      - 5.43
      - 3.83
-     - 100.0
+     - 99.8
    * - fs_cold_high
      - 0.7452
-     - -0.24
+     - -0.25
      - 0.2014
-     - 8.057
-     - 20.2
+     - 8.056
+     - 20.1
      - 7.74
      - 1.88
-     - 99.8
+     - 98.4
    * - fs_1.62V_-40C
      - 0.7450
      - -0.27
@@ -182,7 +182,7 @@
      - 16.9
      - 11.15
      - 5.85
-     - 98.5
+     - 102.6
    * - fs_1.62V_125C
      - 0.7425
      - -0.61
@@ -191,21 +191,21 @@
      - 15.7
      - 7.90
      - 4.08
-     - 100.0
+     - 99.6
    * - fs_1.98V_125C
      - 0.7429
      - -0.56
      - 0.2008
      - 8.031
-     - 17.3
+     - 17.2
      - 4.89
      - 4.17
-     - 100.0
+     - 99.9
    * - ss_hot_low_rc_high
      - 0.7455
      - -0.21
      - 0.2015
-     - 8.060
+     - 8.059
      - 14.3
      - 10.47
      - 4.90
@@ -215,10 +215,10 @@
      - -0.20
      - 0.2015
      - 8.060
-     - 15.0
+     - 14.2
      - 12.14
      - 2.23
-     - 103.0
+     - 149.8
    * - ss_rc_high_1.98V_-40C
      - 0.7458
      - -0.17
@@ -227,16 +227,16 @@
      - 16.8
      - 7.15
      - 2.23
-     - 99.6
+     - 108.1
    * - ss_rc_high_1.98V_125C
      - 0.7457
-     - -0.17
+     - -0.18
      - 0.2016
      - 8.062
-     - 14.7
+     - 14.6
      - 7.41
      - 5.03
-     - 100.0
+     - 99.9
    * - ff_cold_high_rc_low
      - 0.7436
      - -0.46
@@ -245,7 +245,7 @@
      - 21.9
      - 7.08
      - 1.43
-     - 99.7
+     - 96.7
    * - ff_rc_low_1.62V_-40C
      - 0.7434
      - -0.49
@@ -254,7 +254,7 @@
      - 20.7
      - 10.09
      - 1.43
-     - 96.5
+     - 113.7
    * - ff_rc_low_1.62V_125C
      - 0.7433
      - -0.50
@@ -263,16 +263,16 @@
      - 18.9
      - 9.01
      - 3.02
-     - 99.7
+     - 99.0
    * - ff_rc_low_1.98V_125C
      - 0.7436
      - -0.46
      - 0.2010
      - 8.039
-     - 19.3
+     - 19.2
      - 7.65
      - 3.12
-     - 100.0
+     - 99.6
 
 .. list-table:: Start-up at the cold corners with 2.58966 mV of amplifier offset
    :header-rows: 1
@@ -296,7 +296,7 @@
      - +2.58966
      - 0.7259
      - 7.24
-     - 1.92
+     - 1.94
    * - ff_cold_high
      - -2.58966
      - 0.7627

@@ -319,7 +319,7 @@ the third mirror, so the references cost no current of their own.
      - 28,668 um2
    * - supply current over the 29 points of bandgap-check (schematic)
      - 13.6 to 22.7 uA
-     - 14.3 to 21.9 uA
+     - 14.2 to 21.9 uA
 
 The supply current leaves the rest of the bias's 60 uA to the error
 amplifier, the clamp and the chop clock.
@@ -372,7 +372,8 @@ Bandgap figures
      - 4.86 to 12.54 us after the 1 us ramp, 1.43 to 5.85 us after the 100 us ramp
      - at most 13.64 us (ss_cold_low), 18 values from 1.53 us
    * - VR when hold falls, share of its final value
-     - 96.5 to 108.2 % at 29 points
+     - 96.7 to 175.3 % at 29 points (96.5 to 108.2 % with the delay's
+       capacitor 20 um long)
      - not measured
    * - start-up at the cold corners with the amplifier's 3 sigma offset in
        both signs
@@ -423,12 +424,16 @@ Misses of the bandgap
 - **VR's spread against our aim.** 1.15 % at tt and 1.03 % at ss_hot_low
   on the schematic meet the 1.5 % limit and miss the 0.7 % aim (Spread
   over mismatch, above).
-- **Hold against VR.** hold falls before VR has settled at some points
-  (Bandgap bench tables), because the compensated loop still rings when
-  hold falls at the cold corners of 1.62 V. A longer delay costs the gain
-  loop's start-up time: in the sign-off run hold falls 6.2 to 13.9 us
-  after the start of the 1 us ramp at the nine corners, and the
-  multiplier's vcm settles at most 1.8 us later.
+- **Hold against VR.** With the delay's capacitor 14 um long, hold falls
+  with VR at 96.7 to 175.3 % of its final value (Bandgap bench tables), the
+  most at sf, 1.62 V and -40 C, where the compensated loop still rings; with
+  20 um it fell at 96.5 to 108.2 %, but then hold fell 19 to 23 us after
+  the ramp at 1.98 V and 125 C and the multiplier's start-up missed 20 us at
+  three K points. The servo therefore starts while VR still rings at the
+  cold corners of 1.62 V. vcm still settles within 16.32 us at every K point
+  (Start-up of the multiplier, below). A release that waits for VR itself,
+  rather than a fixed delay whose length follows vdd and temperature, is
+  not designed.
 - **Start-up time.** VR settles up to 12.5 us after a 1 us ramp on the
   schematic and 13.6 us on the extracted cell, where the first cell settled
   in 3.3 and 3.7 us. The startup row asks vcm within 1 % 20 us after the

@@ -178,11 +178,18 @@ and vcm settles within 1.8 us after hold falls (0.2 us at tt) after the 1
 us ramp. The hold delay's capacitor is
 now 14 um long (was 20 um), because at 1.98 V and 125 C hold fell 19 to
 23 us after the ramp with the longer one, past the 20 us of the startup row
-in exploratory runs. The startup row of the sign-off run (benches/startup.sp
+in exploratory runs. The shorter delay lets hold fall while VR still rings
+at the cold corners of 1.62 V (VR at up to 175 % of its final value, the
+bias note), so there the loop starts on a target that is still moving. The
+startup row of the sign-off run (benches/startup.sp
 on the schematic) gives at most 14.04 us after the 1 us ramp (ss_hot_low)
 and at most 4.23 us after the 100 us ramp (ss_hot_low_rc_high) at the nine
 corners. Hold falls 6.2 to 13.9 us after the start of the 1 us ramp, and
-during the 100 us ramp.
+during the 100 us ramp. `isoquart startup-check` runs the same bench at the
+28 K points and at the cold corners with the bandgap amplifier's 3 sigma
+offset in both signs (the bias note, Start-up of the multiplier): vcm
+settles within 16.32 us after the 1 us ramp at every one of its 36 runs,
+the slowest at ss, 1.98 V and 125 C.
 
 DC figures and the K spread
 ---------------------------
@@ -300,6 +307,12 @@ Misses
   takes every leg's current as its width ratio.
 - **Not run:** the layout of the servo, the replica and the multiplier,
   the thd, ac and predict benches, the port delay match, and the corner
-  crossings. An early run of the startup bench on the flat stand-in, with
-  the first clamp leg, found the clamp cycling every 2 us at ss with res
-  low, 1.62 V and 125 C, a point outside the grid.
+  crossings.
+- **A crossing outside the grid.** At ss with res low, 1.62 V and 125 C
+  (the grid pairs res low with ff only), vcm does not settle within either
+  startup window on the committed schematic (benches/startup.sp through
+  isoquart.bench, exploratory, not kept; at 1.98 V the same crossing
+  settles in 15.6 us). An earlier run on the flat stand-in showed the
+  headroom clamp cycling every 2 us there, vcm swinging from 0.73 to 0.91
+  V. The clamp switches a fixed sink, so where the target lies beyond the
+  headroom it hunts instead of holding vcm at its level.

@@ -1,11 +1,10 @@
 """The figures of the dc bench (benches/dc.sp) from the table of samples that it writes in its run folder."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
-from . import equations
+from . import equations, spice
 
 TABLE = "dc_samples.txt"
 COLUMNS = ("sample", "sweep", "vx", "vy", "out", "vcm", "idd")
@@ -30,25 +29,10 @@ def read(path):
     """
     path = Path(path)
     try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise SampleError(f"{path}: can't read the table ({getattr(error, 'strerror', None) or error})") from None
-    if not lines:
-        raise SampleError(f"{path}: empty")
-    if tuple(lines[0].split()) != COLUMNS:
-        raise SampleError(f"{path}:1: columns {lines[0].split()}, expected {list(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(COLUMNS):
-            raise SampleError(f"{path}:{number}: {len(words)} columns, expected {len(COLUMNS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SampleError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SampleError(f"{path}:{number}: a value that is not finite")
-        rows.append(dict(zip(COLUMNS, values)))
+        table = spice.read_table(path, len(COLUMNS), header=COLUMNS)
+    except spice.SweepError as error:
+        raise SampleError(str(error)) from None
+    rows = [dict(zip(COLUMNS, values)) for values in table]
     if len(rows) != ROWS:
         raise SampleError(f"{path}: {len(rows)} rows, expected {ROWS}")
     for index, row in enumerate(rows):

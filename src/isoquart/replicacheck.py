@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from . import equations, kcheck, kit as kits, loop as loops, spice, tables
+from . import equations, kcheck, kit as kits, loop as loops, margincheck, spice, tables
 from .spice import SweepError
 
 SLOPE_STEP = 0.005  # V of vcm either side of the lock, for ngspice's slope
@@ -31,17 +31,7 @@ class Clamp:
 
 
 @dataclass(frozen=True)
-class Row:
-    point: equations.Point
-    vcm: float
-    figure: str
-    tool: float
-    sim: float
-
-    @property
-    def error_pct(self):
-        return (self.tool - self.sim) / abs(self.sim) * 100
-
+class Row(margincheck.Row):
     @property
     def missed(self):
         return not abs(self.error_pct) <= LIMITS_PCT[self.figure]

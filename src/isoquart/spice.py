@@ -79,16 +79,24 @@ def run(sweeps, root, jobs=None, progress=True, label="ngspice", whole=False):
     return folders
 
 
-def read_table(path, columns, rows=None):
-    """The numbers of a wrdata file: every line exactly COLUMNS finite numbers, and ROWS lines if given."""
+def read_table(path, columns, rows=None, header=None):
+    """The numbers of a wrdata file: every line exactly COLUMNS finite numbers, and ROWS lines if given.
+
+    With HEADER, the first line that is not blank must hold exactly those names, and it is not a row.
+    """
     path = Path(path)
     try:
         text = path.read_text()
-    except OSError as error:
-        raise SweepError(f"{path}: can't read the sweep ({error.strerror})") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SweepError(f"{path}: can't read the sweep ({getattr(error, 'strerror', None) or error})") from None
     table = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
+            continue
+        if header is not None:
+            if tuple(line.split()) != tuple(header):
+                raise SweepError(f"{path}:{number}: columns {line.split()}, expected {list(header)}")
+            header = None
             continue
         words = line.split()
         if len(words) != columns:
@@ -100,6 +108,8 @@ def read_table(path, columns, rows=None):
         if not all(math.isfinite(value) for value in values):
             raise SweepError(f"{path}:{number}: a value that is not finite")
         table.append(values)
+    if header is not None:
+        raise SweepError(f"{path}: empty")
     if not table:
         raise SweepError(f"{path}: no data")
     if rows is not None and len(table) != rows:
