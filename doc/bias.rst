@@ -540,7 +540,11 @@ and its comparator is a pfet_01v8_lvt pair whose second stage switches a
 sink of 2I onto vcm. The benches do not print the clamp's state. In the
 startup runs of the sign-off run, vcm settles 0.1 to 3.3 mV under the
 tool's loop vcm at the nine corners, where a clamp that pulled vcm from
-the loop would leave it lower.
+the loop would leave it lower. In exploratory runs of benches/startup.sp
+with two more figures (not kept), rn1 ends 49 mV over vcl at ss, 1.62 V
+and 125 C, 77 mV at ff with res low at 1.62 V and 125 C, and 172 and
+185 mV at ss with res high and at sf at 1.62 V and 125 C, and the clamp's
+sink gate sits under 10 mV at all four, so the clamp is off there.
 
 The loop in the tool
 --------------------
@@ -693,7 +697,8 @@ Checks
    * - clamp state
      - The tool's clamp is off at every grid point, and `isoquart predict
        --grid --check` (CI: make sizes-check) fails where it would be on.
-       No bench prints the clamp's state in ngspice.
+       No bench of the sign-off run prints the clamp's state; exploratory
+       startup runs find it off at the four hot points of 1.62 V.
    * - replica against the core (T1)
      - `isoquart k-check --replica` and tests/test_replica_check.py, on the
        replica and core schematics at the three weakest grid points.

@@ -434,8 +434,9 @@ multiplier's schematic, and case 1 waits for the chopping.
        where the headroom is ample, and the early trip would not show there.
      - the node budget is raised and the tool holds the clamp off at every
        grid point, with rn1 39 mV over vcl at the least (ss, 1.62 V,
-       125 C); the clamp is built in the servo, and no bench prints its
-       state yet
+       125 C); the clamp is built in the servo, no bench of the sign-off
+       run prints its state, and exploratory startup runs find it off at
+       the four hot points of 1.62 V with rn1 49 mV or more over vcl
      - The clamp level stays. The node budget is raised above it by the 3
        sigma error of the comparator and of its threshold reference plus the
        loop ripple. The clamp must be off at every grid point. The sizing

@@ -42,7 +42,7 @@ No package that the architecture names has been replaced by another so far. Each
 
 ## On a fresh machine
 
-Run the main job (installs the tool, builds every netlist, layout and drain-current table from source, then signs off). From a fresh clone it took 3.5 minutes on 8 cores:
+Run the main job (installs the tool, builds every netlist, layout and drain-current table from source, then signs off). In a clean-clone CI run on 8 cores, its install, build and sign-off steps took 19 s, 4.6 minutes and 4.5 minutes, about 9.3 minutes together; the sign-off run alone took 3.5 minutes before the multiplier's benches were added:
 
     make signoff
 
