@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from isoquart import bandgap, equations, fits, loop, margins, predict, sizes
+from isoquart import bandgap, equations, fits, loop, loop_schematic, margins, predict, sizes
 from isoquart.equations import Core, DesignError, Load, Mos, Point
 from isoquart.fits import FitError
 from isoquart.sizes import SizesError
@@ -378,7 +378,9 @@ def test_grid_table_in_step():
     derate = equations.peak_error(ROOT / "design" / "peak_error.toml")
     cores = [equations.build(design, point, FITS, targets, derate=derate) for point in equations.grid(LIMITS)]
     refs, cell = loop.references(TARGETS), bandgap.design(ROOT / "design" / "bandgap.toml")
-    rows = [(core.point, *predict.all_figures(core, loop.build(core, design, FITS, refs, cell))) for core in cores]
+    servo = loop_schematic.load(ROOT / "design" / "servo.toml")
+    rows = [(core.point, *predict.all_figures(core, loop.build(core, design, FITS, refs, cell, servo=servo)))
+            for core in cores]
     text = predict.rst_table(rows, predict.smallest(predict.margin_rows(cores, design.replica.n)))
     assert text in (ROOT / "doc" / "predict_grid.rst").read_text()
 

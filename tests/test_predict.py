@@ -4,7 +4,7 @@ import tomllib
 
 import pytest
 
-from isoquart import equations, kcheck, predict, sizes, spice
+from isoquart import equations, kcheck, loop as loops, predict, sizes, spice
 from isoquart.equations import DesignError
 from isoquart.cli import main, parser
 from isoquart.kit import KitError
@@ -237,6 +237,7 @@ def test_outside_the_root_with_every_path_given_no_hint(tmp_path):
                           str(tmp_path / "none.toml"), "--targets", str(TARGETS), "--fits", str(FITS),
                           "--tables", str(ROOT / "build" / "tables"), "--derate", str(PEAK), "--limits", str(LIMITS),
                           "--bandgap-sizes", str(ROOT / "design" / "bandgap.toml"),
+                          "--servo-sizes", str(ROOT / "design" / "servo.toml"),
                           "--pending", str(ROOT / "signoff" / "pending")],
                          cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 2 and "none.toml: can't read the sizes" in run.stderr, run.stderr
@@ -269,7 +270,13 @@ def test_point_explains_its_figures():
     groups = {f"offset_{name}_mv" for name in predict.GROUPS}
     loop = {"vr", "vxr", "vor_mv", "k_servo", "vcm_servo", "replica_n1", "replica_output_mv", "k_replica", "k_held",
             "vcl", "clamp_over_threshold", "clamp_distance", "loop_slope"}
-    assert notes.keys() == {"k_paper", "k_odd", "inversion", "full_scale_mv", "offset_fraction", *groups, *loop}
+    offsets = {*(f"loop_sigma_replica_{name}_mv" for name in loops.REPLICA_GROUPS),
+               *(f"loop_sigma_{name}_mv" for name in loops.PARTS), "loop_sigma_replica_mv", "loop_sigma_amplifier_mv",
+               "loop_sigma_mv", "k_spread_replica_pct", "k_spread_amplifier_pct", "k_spread_pct"}
+    assert notes.keys() == {"k_paper", "k_odd", "inversion", "full_scale_mv", "offset_fraction", *groups, *loop,
+                            *offsets}
+    assert all("in mV" in notes[name] for name in offsets if name.endswith("_mv"))
+    assert all("in %" in notes[name] for name in offsets if name.endswith("_pct"))
     assert "in 1/V" in notes["k_paper"] and "in 1/V" in notes["k_odd"] and "without unit" in notes["inversion"]
     assert "without unit" in notes["offset_fraction"] and all("in mV" in notes[name] for name in groups)
 

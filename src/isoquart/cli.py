@@ -188,15 +188,17 @@ def _servo_cores(args, design, points, design_targets, derate):
 
 
 def _loops(args, design, cores):
-    """The gain loop around each of CORES, its references from --targets and its bandgap from --bandgap-sizes."""
-    from . import bandgap, loop
+    """The gain loop around each of CORES, its references from --targets, its bandgap from --bandgap-sizes and its
+    amplifier from --servo-sizes."""
+    from . import bandgap, loop, loop_schematic
 
     refs, cell = loop.references(args.targets), bandgap.design(args.bandgap_sizes)
-    return [loop.build(core, design, args.fits, refs, cell, args.tables) for core in cores]
+    servo = loop_schematic.load(args.servo_sizes)
+    return [loop.build(core, design, args.fits, refs, cell, args.tables, servo=servo) for core in cores]
 
 
 def _predict(args):
-    from . import equations, predict
+    from . import equations, loop, predict
 
     if args.bandgap:
         return _predict_bandgap(args)
@@ -254,10 +256,11 @@ def _predict(args):
     design = _design(args)
     core = equations.build(design, point, args.fits, design_targets, args.tables, derate, _rail(args))
     found, misses = predict.all_figures(core, _loops(args, design, [core])[0])
-    print(predict.text(point, found, misses, core.k_target))
+    print(predict.text(point, found, misses, core.k_target, loop.k_spread_limit(args.limits)))
     if args.rst:
         Path(args.rst).write_text(f".. Written by `isoquart predict --corner {args.corner}` from {args.sizes}, "
-                                  f"{args.targets}, {args.bandgap_sizes}, {args.fits} and {args.tables}. "
+                                  f"{args.targets}, {args.bandgap_sizes}, {args.servo_sizes}, {args.fits} and "
+                                  f"{args.tables}. "
                                   "Do not edit by hand.\n\n"
                                   + predict.rst_point(point, found, misses))
     return 0
@@ -527,6 +530,8 @@ def parser():
                               "and res and cap corner at 1.62 and 1.98 V and -40, 27 and 125 C, failing on a "
                               "negative headroom")
     command.add_argument("--bandgap-sizes", default="design/bandgap.toml", help="the sizes of the bandgap cell")
+    command.add_argument("--servo-sizes", default="design/servo.toml",
+                         help="the servo's devices, for the offset of its amplifier")
     _design_options(command)
     command.set_defaults(run=_predict)
 

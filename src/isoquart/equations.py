@@ -651,6 +651,29 @@ class Core:
                 "output_devices": 4 * (r5 * slope5 * self.output_law.sigma_vt) ** 2,
                 "output_loads": 2 * ((self.vdd - out) * self.output_load.sigma) ** 2}
 
+    def error_groups(self, vcm, vx, vy):
+        """Variance of the output at the inputs VX and VY from each device group's mismatch, in V^2.
+
+        The terms of offset_groups taken device by device at the nodes of that input, so that at zero input they
+        are offset_groups' own. Driven, the two devices of a combiner carry unequal currents, and the change of
+        the output holds the change of the gain as well as the offset.
+        """
+        xp, xn, yp, yn = vcm + vx / 2, vcm - vx / 2, vcm + vy / 2, vcm - vy / 2
+        n = self.nodes(vcm, vx, vy)
+        first, second = self.input_device, self.output_device
+        r1, r5 = self.input_load.resistance, self.output_load.resistance
+        found = dict.fromkeys(("input_devices", "input_loads", "output_devices", "output_loads"), 0.0)
+        for node, gates, out in zip(n[:4], ((xp, yp), (xn, yn), (xp, yn), (xn, yp)), (n[5], n[5], n[4], n[4])):
+            to_output = r5 * second.gm(node, out)
+            for gate in gates:
+                found["input_devices"] += (to_output * r1 * first.threshold_slope(gate, node)
+                                           * self.input_law.sigma_vt) ** 2
+            found["input_loads"] += (to_output * (self.input_top - node) * self.input_load.sigma) ** 2
+            found["output_devices"] += (r5 * second.threshold_slope(node, out) * self.output_law.sigma_vt) ** 2
+        for out in n[4:]:
+            found["output_loads"] += ((self.vdd - out) * self.output_load.sigma) ** 2
+        return found
+
     def offset_sigma(self, vcm):
         """Sigma of the output at zero input from device and resistor mismatch, small-signal."""
         return math.sqrt(sum(self.offset_groups(vcm).values()))

@@ -3,8 +3,9 @@
 import math
 from dataclasses import dataclass, field
 
-from . import bandgap, equations, tables
+from . import bandgap, equations, sizes, tables
 from .equations import DesignError
+from .fits import FitError
 from .tables import TableError
 
 REFERENCE_KEYS = ("drive_current", "drive_units", "shift_current", "shift_units", "clamp_current", "clamp_units",
@@ -92,6 +93,7 @@ class Loop:
     core: equations.Core
     replica: equations.Replica
     levels: Levels
+    amplifier: dict = None  # V, sigma of the amplifier's input offset by part
     _lock: tuple = field(default=None, repr=False)
 
     @property
@@ -128,10 +130,182 @@ class Loop:
         """Whether the clamp can trip: rn1 within the clamp's error and the ripple of vcl, or under it."""
         return not self.clamp_distance(vcm) > self.allowance
 
+    def offsets(self):
+        """The replica's output error at its drive and the amplifier's input offset where the loop rests."""
+        if self.amplifier is None:
+            raise DesignError(f"{self.point.name}: the loop was built without the servo's devices")
+        vxr = self.levels.vxr
+        groups = self.replica.error_groups(self.rest(), vxr, vxr)
+        return Offsets({name: math.sqrt(value) for name, value in groups.items()}, dict(self.amplifier),
+                       self.levels.vor)
 
-def build(core, design, fit_folder, refs, cell, table_folder=tables.FOLDER):
-    """The loop around CORE: its replica from the sizes of DESIGN at the drive that the references set."""
+
+def build(core, design, fit_folder, refs, cell, table_folder=tables.FOLDER, *, servo):
+    """The loop around CORE: its replica from the sizes of DESIGN at the drive that the references set, and the
+    amplifier's offset from SERVO, the servo's devices (loop_schematic.load)."""
     point = core.point
     found = levels(refs, cell, point, fit_folder, design["output_combiner"].device, table_folder)
     replica = equations.build_replica(design, point, fit_folder, core.targets, found.vxr, table_folder, core.rail)
-    return Loop(core, replica, found)
+    amplifier = amplifier_offsets(servo, cell, point, fit_folder, found.current, table_folder)
+    return Loop(core, replica, found, amplifier)
+
+
+# OFFSETS AT THE LOOP'S INPUT
+# the servo's devices by role, as design/servo.toml names them
+ROLES = {"bias": ("XPB", "XNB"), "tails": ("XNTA", "XNTB"), "pairs": ("XNA1", "XNA2", "XNB1", "XNB2"),
+         "fold_sources": ("XPS1", "XPS2"), "mirror": ("XNM1", "XNM2"), "drive_sources": ("XPX", "XPXD"),
+         "drive_sinks": ("XNXD", "XNX")}
+PARTS = ("pairs", "fold_sources", "mirror", "drive")
+REPLICA_GROUPS = ("input_devices", "input_loads", "output_devices", "output_loads")
+
+
+def quadrature(values):
+    """The root sum of squares of sigmas, each a finite number not under zero."""
+    values = list(values)
+    if not values:
+        raise DesignError("no sigma to sum")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise DesignError(f"a sigma must be a finite number not under zero, found {value!r}")
+    return math.sqrt(sum(value * value for value in values))
+
+
+@dataclass(frozen=True)
+class Offsets:
+    """Sigmas in V of the errors that the loop writes into K = (vor' - Vos) / vxr^2: the replica's output error
+    at its drive by device group, and the amplifier's input offset by part."""
+    replica: dict
+    amplifier: dict
+    vor: float
+
+    @property
+    def replica_sigma(self):
+        return quadrature(self.replica.values())
+
+    @property
+    def amplifier_sigma(self):
+        return quadrature(self.amplifier.values())
+
+    @property
+    def sigma(self):
+        return quadrature((self.replica_sigma, self.amplifier_sigma))
+
+    def k_spread(self, sigma):
+        """K's sigma over its mean from an error of SIGMA at the amplifier's input."""
+        return sigma / self.vor
+
+
+def servo_devices(parts):
+    """The amplifier's and the drive's devices of the servo's PARTS (loop_schematic.load) as sizes.Device by
+    name; the devices of a role must be equal, because the role's mismatch is taken as that of equal devices."""
+    by_name = {part.name: part for part in parts}
+    found = {}
+    for role, names in ROLES.items():
+        for name in names:
+            part = by_name.get(name)
+            if part is None or part.kind != "mos":
+                raise DesignError(f"the servo has no MOS {name} ({role.replace('_', ' ')})")
+            found[name] = sizes.Device(part.model, part.w * part.fingers, part.l, part.fingers)
+    for role in ("pairs", "fold_sources", "mirror", "drive_sources", "drive_sinks"):
+        first, *rest = (found[name] for name in ROLES[role])
+        if any(device != first for device in rest):
+            raise DesignError(f"the {role.replace('_', ' ')} of the servo ({', '.join(ROLES[role])}) are not equal")
+    return found
+
+
+def share(reference, device):
+    """DEVICE's current over that of REFERENCE at one gate voltage: their width ratio at equal model and length."""
+    if (device.model, device.l) != (reference.model, reference.l):
+        raise DesignError(f"{device.model} of L {device.l:g} um takes no width ratio of {reference.model} of L "
+                          f"{reference.l:g} um")
+    return device.w / reference.w
+
+
+def _law(device, point, fit_folder):
+    try:
+        return bandgap.law(fit_folder, device, point)
+    except FitError as error:
+        raise DesignError(f"{point.name}: {device.model}: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise DesignError(f"{point.name}: {device.model}: the fit table lacks or garbles {error}") from None
+
+
+def transconductance(device, law, current, point, table_folder):
+    """gm of DEVICE at CURRENT in saturation: from the drain-current tables where they hold its model and length,
+    a finger wider than theirs taken as fingers of their widest width, or else from the fitted LAW under its
+    weak-inversion limit, as the bandgap's amplifier takes it.
+
+    For the amplifier's pair at tt, the law under its limit reads gm 36 % over ngspice's after power-up (the mean of
+    the pair's two devices), because the pair sits in moderate inversion, and the tables read it 6 % under.
+    """
+    try:
+        index = tables.open_tables(table_folder)
+    except TableError as error:
+        raise DesignError(f"{point.name}: {error}") from None
+    if device.model in index.index["files"] and index.lengths[0] <= device.l <= index.lengths[-1]:
+        widest = index.widths[-1]
+        fingers = device.fingers if device.finger_w <= widest else math.ceil(device.w / widest)
+        try:
+            channel = index.device(device.model, point.process, point.temp, device.l, device.w / fingers, fingers)
+            low, high = 0.0, channel.gate[0] + channel.gate[1] * (channel.gate[2] - 1)
+            if not channel.current(high, tables.THRESHOLD_DRAIN) > current:
+                raise DesignError(f"{point.name}: {device.model} carries under {current:.3g} A at its highest gate")
+            for _ in range(equations.BISECTIONS):
+                middle = 0.5 * (low + high)
+                if channel.current(middle, tables.THRESHOLD_DRAIN) < current:
+                    low = middle
+                else:
+                    high = middle
+            return channel.gm(0.5 * (low + high), tables.THRESHOLD_DRAIN)
+        except TableError as error:
+            raise DesignError(f"{point.name}: {error}") from None
+    return bandgap.transconductance(law, bandgap.gate_voltage(law, current), current, point.temp)
+
+
+def amplifier_offsets(parts, cell, point, fit_folder, current, table_folder=tables.FOLDER):
+    """Sigma in V of the servo amplifier's input offset by part at POINT, the bandgap CELL's mirrors carrying
+    CURRENT.
+
+    Each leg carries its width ratio of the mirrors' current. The pairs add the threshold and current-factor
+    mismatch of their four devices. The fold sources, the cascode mirror and the drive add their current
+    mismatch over the gm of one pair device, since the amplifier's output must carry it: a fold source's or a
+    mirror device's own, and the drive's source less its sink, the sink mirrored from a copy of the source.
+    Left out: the tails, whose currents split evenly into both folded branches, and the cascodes.
+    """
+    devices = servo_devices(parts)
+    laws = {name: _law(device, point, fit_folder) for name, device in devices.items()}
+    bias_current = current * share(cell.mirror, devices["XPB"])
+    tail = bias_current * share(devices["XNB"], devices["XNTA"])
+    other_tail = bias_current * share(devices["XNB"], devices["XNTB"])
+    fold = current * share(cell.mirror, devices["XPS1"])
+    branch = fold - (tail + other_tail) / 2
+    drive = current * share(cell.mirror, devices["XPX"])
+    if branch <= 0:
+        raise DesignError(f"{point.name}: the fold sources carry {fold:.3g} A, no more than the pairs' "
+                          f"{(tail + other_tail) / 2:.3g} A")
+
+    def leg(name, leg_current):
+        """Sigma of one device's current in A."""
+        law = laws[name]
+        gm = transconductance(devices[name], law, leg_current, point, table_folder)
+        return leg_current * math.hypot(gm / leg_current * law.sigma_vt, law.sigma_beta)
+
+    pair = laws["XNA1"]
+    gm = transconductance(devices["XNA1"], pair, tail / 2, point, table_folder)
+    return {"pairs": math.sqrt(4 * pair.sigma_vt ** 2 + 4 * (tail / 2 / gm * pair.sigma_beta) ** 2),
+            "fold_sources": math.sqrt(2) * leg("XPS1", fold) / gm,
+            "mirror": math.sqrt(2) * leg("XNM1", branch) / gm,
+            "drive": quadrature((leg("XPX", drive), leg("XPXD", drive), leg("XNX", drive), leg("XNXD", drive))) / gm}
+
+
+def k_spread_limit(limits_path, row="k_mismatch"):
+    """The largest sigma over mean of K that the specification's ROW allows."""
+    data = equations._toml(limits_path, "the specification")
+    for spec in data.get("spec", []):
+        if spec.get("name") == row:
+            value = spec.get("max")
+            if spec.get("statistic") != "sigma/mean" or isinstance(value, bool) or \
+                    not isinstance(value, (int, float)) or not value > 0:
+                raise DesignError(f"{limits_path}: the row {row} is no positive largest sigma over mean")
+            return float(value)
+    raise DesignError(f"{limits_path}: no row {row}")

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import margins
+from . import loop as loops, margins
 from .equations import DesignError, largest
 
 SPEC_BANDWIDTH = 200    # MHz
@@ -51,7 +51,7 @@ def figures(core):
 def loop_figures(loop):
     """The gain loop's figures at its point, with the names of the limits it misses: the servo's levels from
     the bandgap, the replica's lock at vor'/vxr^2, its nodes and output there, the core's K there, the clamp's
-    distance and the loop's slope."""
+    distance, the loop's slope, and the replica's and the amplifier's errors with K's spread from them."""
     levels, replica, core = loop.levels, loop.replica, loop.core
     vcm, vcm_peak, k_peak = loop.lock()
     rest = loop.rest()
@@ -65,6 +65,14 @@ def loop_figures(loop):
                  k_replica=replica.k(rest), k_held=core.k(rest), vcl=levels.vcl,
                  clamp_over_threshold=levels.vcl - core.output_device.vt, clamp_distance=loop.clamp_distance(rest),
                  loop_slope=replica.output_slope(rest, levels.vxr, levels.vxr))
+    offsets = loop.offsets()
+    found.update({f"loop_sigma_replica_{name}_mv": value * 1e3 for name, value in offsets.replica.items()})
+    found.update({f"loop_sigma_{name}_mv": value * 1e3 for name, value in offsets.amplifier.items()})
+    found.update(loop_sigma_replica_mv=offsets.replica_sigma * 1e3,
+                 loop_sigma_amplifier_mv=offsets.amplifier_sigma * 1e3, loop_sigma_mv=offsets.sigma * 1e3,
+                 k_spread_replica_pct=offsets.k_spread(offsets.replica_sigma) * 100,
+                 k_spread_amplifier_pct=offsets.k_spread(offsets.amplifier_sigma) * 100,
+                 k_spread_pct=offsets.k_spread(offsets.sigma) * 100)
     misses = ["vcm_servo"] if vcm is None else []
     if loop.clamp_on(rest):
         misses.append("clamp_distance")
@@ -87,7 +95,11 @@ UNITS = {"vcm": "V", "vcm_peak": "V", "k_peak": "1/V", "k_margin_pct": "%", "k_p
          "vr": "V", "vxr": "V", "vor_mv": "mV", "k_servo": "1/V", "vcm_servo": "V", "replica_k_peak": "1/V",
          "replica_vcm_peak": "V", **{f"replica_n{i}": "V" for i in range(1, 5)}, "replica_outp": "V",
          "replica_outn": "V", "replica_output_mv": "mV", "k_replica": "1/V", "k_held": "1/V", "vcl": "V",
-         "clamp_over_threshold": "V", "clamp_distance": "V", "loop_slope": "V/V"}
+         "clamp_over_threshold": "V", "clamp_distance": "V", "loop_slope": "V/V",
+         **{f"loop_sigma_replica_{name}_mv": "mV" for name in loops.REPLICA_GROUPS},
+         **{f"loop_sigma_{name}_mv": "mV" for name in loops.PARTS}, "loop_sigma_replica_mv": "mV",
+         "loop_sigma_amplifier_mv": "mV", "loop_sigma_mv": "mV", "k_spread_replica_pct": "%",
+         "k_spread_amplifier_pct": "%", "k_spread_pct": "%"}
 
 # figures whose name alone does not say what they are
 NOTES = {"k_paper": "K in 1/V in the paper's form 8 R5 K5 (R1 K1 Vov1)^2, from the fitted square law at vcm",
@@ -114,7 +126,24 @@ NOTES = {"k_paper": "K in 1/V in the paper's form 8 R5 K5 (R1 K1 Vov1)^2, from t
          "vcl": "the clamp level in V: Vgs of the clamp's diode at its share of I plus its units times that current",
          "clamp_over_threshold": "vcl over the output-device threshold in V, meant to be the node margin",
          "clamp_distance": "rn1 - vcl in V; the clamp is off where it exceeds the clamp error plus the loop ripple",
-         "loop_slope": "d(routp - routn)/d(vcm) in V/V at the loop's vcm, the replica's factor of the DC loop gain"}
+         "loop_slope": "d(routp - routn)/d(vcm) in V/V at the loop's vcm, the replica's factor of the DC loop gain",
+         **{f"loop_sigma_replica_{name}_mv": f"sigma in mV of the replica's routp - routn at its drive from the "
+                                             f"mismatch of its {name.replace('_', ' ')} alone"
+            for name in loops.REPLICA_GROUPS},
+         "loop_sigma_pairs_mv": "sigma in mV of the servo amplifier's input offset from the threshold and current "
+                                "factor of its two pairs",
+         **{f"loop_sigma_{name}_mv": f"sigma in mV of the amplifier's input offset from the current mismatch of "
+                                     f"{what}, over the gm of one pair device"
+            for name, what in (("fold_sources", "its fold sources"), ("mirror", "its cascode mirror"),
+                               ("drive", "the replica drive's source against its sink"))},
+         "loop_sigma_replica_mv": "sigma in mV of the replica's output error at its drive, its four groups in "
+                                  "quadrature",
+         "loop_sigma_amplifier_mv": "sigma in mV of the amplifier's input offset, its four parts in quadrature",
+         "loop_sigma_mv": "sigma in mV of the loop's error Vos against vor', the replica's and the amplifier's in "
+                          "quadrature",
+         "k_spread_replica_pct": "K's sigma over its mean in % from the replica's error alone, its sigma over vor'",
+         "k_spread_amplifier_pct": "K's sigma over its mean in % from the amplifier's offset alone",
+         "k_spread_pct": "K's sigma over its mean in % from both, without chopping"}
 
 # every figure that can miss a limit has a column
 GRID_COLUMNS = ("vcm", "k_peak", "k_margin_pct", "k_paper", "lowest_input_node", "input_threshold_margin",
@@ -144,7 +173,18 @@ def largest_group(found):
     return largest({name: found[f"offset_{name}_mv"] for name in GROUPS})
 
 
-def text(point, found, misses, k_target):
+def chopping(found, limit):
+    """Whether the loop needs chopping: the replica's or the amplifier's error alone spreads K past LIMIT, the
+    specification's largest sigma over mean of K."""
+    parts = {"replica": found["k_spread_replica_pct"], "amplifier": found["k_spread_amplifier_pct"]}
+    over = [name for name, value in parts.items() if value > 100 * limit]
+    shares = ", ".join(f"{name} {value:.3g} %" for name, value in parts.items())
+    if over:
+        return f"needed ({shares} of K; {' and '.join(over)} over {100 * limit:g} %)"
+    return f"not needed ({shares} of K, each within {100 * limit:g} %)"
+
+
+def text(point, found, misses, k_target, k_spread_limit):
     lines = [f"point = {point.name} ({point.process}, res and cap {point.passives}, {point.vdd:g} V, "
              f"{point.temp:g} C)",
              f"k_target = {k_target:g} 1/V (held by the gain loop at vcm)"]
@@ -159,6 +199,8 @@ def text(point, found, misses, k_target):
         lines.append(f"offset_largest_group = {largest_group(found)}")
     if "clamp_distance" in found:
         lines.append(f"clamp = {'on  MISS' if 'clamp_distance' in misses else 'off'}")
+    if "k_spread_replica_pct" in found:
+        lines.append(f"chopping = {chopping(found, k_spread_limit)}")
     notes = legend(found)
     return "\n".join(lines) + (f"\n\n{notes}" if notes else "")
 
