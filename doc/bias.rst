@@ -620,7 +620,9 @@ ss_hot_low, ff_cold_high and sf_hot_low (operating points of the committed
 netlist, exploratory, not kept). vor' still reads about 2 % under the
 tool's figure, so the sign-off run's K at tt, 0.1934 per volt, lies 2.3 %
 under the tool's 0.1979. The tool takes every leg's current as its width
-ratio, not from the servo's devices in design/servo.toml.
+ratio, the references' from the [references] table and, for the offset of
+the servo's amplifier (the multiplier note, Mismatch and chopping), the
+amplifier's and the drive's from the widths in design/servo.toml.
 
 Checks
 ------

@@ -281,6 +281,127 @@ also widens the offset over full scale: at ff_cold_high the core alone gave
 0.632 and the multiplier gives 0.692, because each sample's K moves with the
 replica's and the amplifier's offsets.
 
+`isoquart predict --corner NAME` gives both errors at any point of the
+grid (the figures loop_sigma_* and k_spread_*, and the line chopping). The
+replica's error is taken at its drive, both ports at vxr, from the core's
+group terms device by device. At zero input they are the core's own terms
+with each device term doubled and each load term halved, because a replica
+device has a quarter of the core device's area at the same gm times load,
+and a replica load has four times the segments at the same drop
+(tests/test_loop.py holds both). At tt the driven replica's error is 5 %
+under its error at zero input. The amplifier's offset adds the threshold
+mismatch of its two pairs and the current mismatch of its fold sources, its
+cascode mirror and the replica drive's source against its sink, each over
+the gm of one pair device. The mismatch terms are the fits' at the nearest
+fitted area, every leg carries its width ratio of I, and gm comes from the
+drain-current tables (pairs and mirror) or from the fitted law.
+
+We split K's spread at tt on the multiplier's schematic with the mismatch
+of one group at a time: a power-up transient of 30 us, then the four
+full-scale sign pairs of the core, K the four-point K (seeds 1 to 60, two
+jobs, exploratory, run folders under build/loop-split, not kept). The
+amplifier's error is read directly as (routp - routn) - (refp - refn) at
+the end of the power-up, and the replica's as K's sigma over mean times
+vor', which ngspice puts at 7.81 mV. The first 20 samples gave 12.6 % for
+the replica alone and 13.4 % (1.05 mV) for the servo alone. In open loop,
+260 samples of the replica netlist at the tool's vcm and vxr give 1.26 mV
+for the replica's error with all its mismatch and 1.11 mV with that of its
+output devices alone (exploratory, build/replica-open, not kept).
+
+.. list-table:: The loop's errors at tt, the tool (isoquart predict --corner tt) against samples (exploratory)
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - mismatch on
+     - tool, sigma (mV)
+     - tool, K sigma over mean (%)
+     - samples, sigma (mV)
+     - samples, K sigma over mean (%)
+     - samples
+   * - replica, every device
+     - 1.332
+     - 16.7
+     - 1.054
+     - 13.5
+     - 60
+   * - replica, devices
+     - 1.318
+     - 16.5
+     - 1.000
+     - 12.8
+     - 20
+   * - replica, loads
+     - 0.195
+     - 2.4
+     - 0.202
+     - 2.6
+     - 20
+   * - amplifier pairs
+     - 0.836
+     - 10.5
+     - 0.853
+     - 10.8
+     - 60
+   * - fold sources
+     - 0.476
+     - 6.0
+     - 0.496
+     - 6.4
+     - 60
+   * - cascode mirror
+     - 0.481
+     - 6.0
+     - 0.397
+     - 5.0
+     - 60
+   * - replica drive
+     - 0.347
+     - 4.3
+     - 0.273
+     - 3.5, with 0.7 through vxr in quadrature
+     - 60
+   * - servo, every device
+     - 1.130 (amplifier)
+     - 14.1
+     - 1.021
+     - 13.1
+     - 60
+   * - shift, drive and bias ratios
+     - not modelled
+     - 
+     - 
+     - 1.2
+     - 20
+   * - every device
+     - 1.747
+     - 21.9 (34.9 at ff_cold_high)
+     - 
+     - 19.8 (30.5 at ff_cold_high)
+     - 40, sign-off run
+
+The tool's K figures are its sigmas over its own vor' of 7.99 mV, and its
+figure at ff_cold_high comes from `isoquart predict --corner ff_cold_high`,
+both at the commit of this note. The pairs and the fold sources agree
+within 4 %, and the servo as a whole within 11 %. The mirror and the drive
+read 21 % and 27 % over their samples. In a power-up operating point of
+ngspice at tt (exploratory), the pair's gm for its difference current (the
+mean of its two devices) is 43.7 uS against 41.1 uS from the tables, the
+mirror carries 1.79 uA against the tool's 2.0 uA from width ratios, and the
+fits' A_vt at their largest area (W 4 um, L 4 um) lies 8 to 13 % over the
+kit's own law for these long devices. From ngspice's currents and gm and
+the kit's law, the drive's part is 0.30 mV. The tool's replica lies 6 %
+over the open-loop samples and 26 % over the closed-loop ones, just past
+the 95 % interval of 60 samples (0.89 to 1.29 mV). The tool leaves out the
+errors of vor' and vxr themselves (the shift's and the drive's current
+ratios and their strings), which spread K by 1.2 %.
+
+Chopping is needed where either part alone spreads K by more than 5 %, the
+k_mismatch row. Over the grid the tool puts the replica alone at 6.7 % (ss,
+1.62 V, 125 C) to 31.9 % (ff, 1.98 V, -40 C) and the amplifier alone at
+13.9 to 14.9 %, and the samples at tt give 13.5 % and 13.1 %. Both the
+replica and the amplifier therefore need chopping at every point of the
+grid.
+
 Misses
 ------
 
@@ -288,7 +409,12 @@ Misses
   hot, low-supply corners, and by up to 6.9 times at ff_cold_high (the
   pending row).
 - **k_mismatch** is 0.198 at tt and 0.305 at ff_cold_high against 0.05
-  (stretch row), until chopping is built.
+  (stretch row), until chopping is built. The tool gives 16.0 to 34.9 %
+  over the grid.
+- **The tool's loop errors.** The mirror's and the drive's parts read 21
+  and 27 % over 60 samples, and the replica's error 26 % over the
+  closed-loop samples at tt (6 % over the open-loop ones). The tool leaves
+  out the 1.2 % that the ratios of vor' and vxr add to K's spread.
 - **Operating point.** ngspice's DC operating point of the whole block is
   ambiguous through the bandgap's start-up, so the dc bench takes its state
   from a transient, and the loop bench's operating point converged only by
