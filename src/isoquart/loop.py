@@ -140,13 +140,15 @@ class Loop:
                        self.levels.vor)
 
 
-def build(core, design, fit_folder, refs, cell, table_folder=tables.FOLDER, *, servo):
+def build(core, design, fit_folder, refs, cell, table_folder=tables.FOLDER, *, servo=None):
     """The loop around CORE: its replica from the sizes of DESIGN at the drive that the references set, and the
-    amplifier's offset from SERVO, the servo's devices (loop_schematic.load)."""
+    amplifier's offset from SERVO, the servo's devices (loop_schematic.load); without SERVO the loop has no
+    offsets to give."""
     point = core.point
     found = levels(refs, cell, point, fit_folder, design["output_combiner"].device, table_folder)
     replica = equations.build_replica(design, point, fit_folder, core.targets, found.vxr, table_folder, core.rail)
-    amplifier = amplifier_offsets(servo, cell, point, fit_folder, found.current, table_folder)
+    amplifier = None if servo is None else amplifier_offsets(servo, cell, point, fit_folder, found.current,
+                                                              table_folder)
     return Loop(core, replica, found, amplifier)
 
 
