@@ -424,3 +424,11 @@ def test_four_point_k_by_hand_cancels_offset_and_even_terms():
     assert found == pytest.approx(k, rel=1e-12)
     # pairs swapped in sense read K with the wrong sign, so a swapped edge cannot pass
     assert equations.four_point_k(out[1, -1], out[1, 1], out[-1, -1], out[-1, 1], a) == pytest.approx(-k)
+
+
+def test_distinct_points_keep_their_first_order():
+    tt = equations.Point("tt", "tt", "typ", 1.8, 27.0)
+    moved = equations.at(tt, 1.62, 125.0)
+    again = equations.Point("tt_again", "tt", "typ", 1.8, 27.0)
+    assert equations.distinct([moved, tt, again, moved]) == [moved, tt]
+    assert equations.distinct([tt, moved, again]) == [tt, moved]

@@ -66,14 +66,9 @@ class Stuck:
 
 def points(limits_path):
     """Every corner at its own point and at both supply and temperature extremes, each point once."""
-    found, seen = [], set()
-    for corner in equations.corners(limits_path):
-        for point in [corner] + [equations.at(corner, vdd, temp) for vdd in AT_VDDS for temp in AT_TEMPS]:
-            key = (point.process, point.passives, point.vdd, point.temp)
-            if key not in seen:
-                seen.add(key)
-                found.append(point)
-    return found
+    return equations.distinct(point for corner in equations.corners(limits_path)
+                              for point in [corner] + [equations.at(corner, vdd, temp)
+                                                       for vdd in AT_VDDS for temp in AT_TEMPS])
 
 
 def cold_corners(limits_path):

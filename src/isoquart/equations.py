@@ -70,6 +70,17 @@ def at(point, vdd=None, temp=None):
     return Point(point_name(point.process, point.passives, vdd, temp), point.process, point.passives, vdd, temp)
 
 
+def distinct(points):
+    """POINTS in their order, each process, passives, supply and temperature once."""
+    found, seen = [], set()
+    for point in points:
+        key = (point.process, point.passives, point.vdd, point.temp)
+        if key not in seen:
+            seen.add(key)
+            found.append(point)
+    return found
+
+
 def corners(limits_path):
     """The corners of the locked specification."""
     data = _toml(limits_path, "the specification")

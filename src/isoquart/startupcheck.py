@@ -55,14 +55,8 @@ def k_points(limits_path):
     unknown = [name for name in names if name not in known]
     if unknown:
         raise BenchError(f"{limits_path}: row {K_ROW} names the unknown corner {unknown[0]!r}")
-    found, seen = [], set()
-    for name, vdd, temp in itertools.product(names, at["vdd"], at["temp"]):
-        point = equations.at(known[name], float(vdd), float(temp))
-        key = (point.process, point.passives, point.vdd, point.temp)
-        if key not in seen:
-            seen.add(key)
-            found.append(point)
-    return found
+    return equations.distinct(equations.at(known[name], float(vdd), float(temp))
+                              for name, vdd, temp in itertools.product(names, at["vdd"], at["temp"]))
 
 
 def _logical(lines):
