@@ -76,6 +76,13 @@ alter @vy[pwl] = [ $ysteps ]
 * POWER-UP AND SWEEPS
 tran $&tstep $&tstop uic
 linearize v(vx) v(vy) v(outp) v(outn) v(vcm) i(vdd)
+set wr_singlescale
+set wr_vecnames
+set numdgt = 10
+
+* TRACE OF VCM
+* the whole run, from which the post script takes the settling of the gain loop
+wrdata dc_vcm.txt v(vcm)
 
 * SAMPLES
 * node vectors share the table's names, so the samples are gathered under other names first
@@ -107,9 +114,6 @@ let vy = {$sampled}.table_vy
 let out = {$sampled}.table_out
 let vcm = {$sampled}.table_vcm
 let idd = {$sampled}.table_idd
-set wr_singlescale
-set wr_vecnames
-set numdgt = 10
 wrdata dc_samples.txt sweep vx vy out vcm idd
 .endc
 .end

@@ -9,9 +9,12 @@ from isoquart import bench, dcbench, equations, sizes, spice
 ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests/cases/dcbench.toml").read_text())
 NETLIST = ROOT / "build/netlist/multiplier.spice"
-NAMES = ("idd_ua", "linearity_pct", "k_per_v", "offset_mv", "offset_fraction", "vcm_v", "vcm_shift_pct")
+NAMES = ("idd_ua", "linearity_pct", "k_per_v", "offset_mv", "offset_fraction", "vcm_v", "vcm_shift_pct",
+         "vcm_settle_us")
 A = 0.2       # V, full scale of each port
 POINTS = 21
+STEP_US = 0.02  # the deck's time step
+END_US = 47.0   # the deck's power-up of 30 us and four sweeps of 21 steps of 0.2 us
 
 # the held port and its sign, by sweep
 HELD = (("vy", 1), ("vy", -1), ("vx", 1), ("vx", -1))
@@ -36,6 +39,16 @@ def table(folder, case):
     lines = ["sample sweep vx vy out vcm idd"]
     lines += [" ".join(f"{value:.12e}" for value in (index, *row)) for index, row in enumerate(rows)]
     path = Path(folder) / "dc_samples.txt"
+    path.write_text("\n".join(lines) + "\n")
+    trace(folder, lambda t: terms["vcm"] * min(t, 1.0))
+    return path
+
+
+def trace(folder, vcm, end_us=END_US):
+    """The trace of vcm written in FOLDER as the bench writes it, VCM a function of the time in us."""
+    times = [index * STEP_US for index in range(round(end_us / STEP_US) + 1)]
+    lines = ["time v(vcm)"] + [f"{t * 1e-6:.10e} {vcm(t):.10e}" for t in times]
+    path = Path(folder) / "dc_vcm.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -65,6 +78,8 @@ def test_plain_product_by_hand(tmp_path, capsys):
     assert figures["vcm_v"] == pytest.approx(0.8, rel=1e-5)
     assert figures["vcm_shift_pct"] == 0
     assert figures["linearity_pct"] < 1e-6
+    # vcm rises with vdd over the 1 us ramp and last lies 1 % under 0.8 V at 0.98 us, inside the ramp
+    assert figures["vcm_settle_us"] == 0
 
 
 def test_linearity_of_a_known_cubic_by_hand(tmp_path, capsys):
@@ -111,6 +126,73 @@ def test_vcm_shift_under_one_percent_keeps_k(tmp_path, capsys, name):
     assert figures["k_per_v"] == pytest.approx(0.2, rel=1e-9)
     assert figures["vcm_shift_pct"] == pytest.approx(0.99, rel=1e-6)
     assert "withheld" not in text
+
+
+# SETTLING OF VCM
+def settle(tmp_path, capsys, vcm, end_us=END_US):
+    table(tmp_path, "base")
+    trace(tmp_path, vcm, end_us)
+    status, figures, text = run(tmp_path, capsys)
+    assert status == 0, text
+    return figures["vcm_settle_us"]
+
+
+def limit_us():
+    rows = tomllib.loads((ROOT / "signoff/multiplier.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == "gain_loop_settling")
+
+
+@pytest.mark.parametrize("step_us", [20.9, 21.1])
+def test_settling_against_a_step_just_either_side_of_the_row(tmp_path, capsys, step_us):
+    # vcm sits at 0.7 V until STEP_US after the start, then at the settled 0.8 V: the last point outside the
+    # band is the step's last one under it, one time step before
+    figures = settle(tmp_path, capsys, lambda t: 0.7 if t < step_us - 1e-9 else 0.8)
+    assert figures == pytest.approx(step_us - STEP_US - 1, abs=1e-6)
+    assert (figures > limit_us()) == (step_us > 21)
+
+
+@pytest.mark.parametrize("ratio, outside", [(0.98995, True), (0.99005, False)])
+def test_a_late_excursion_just_past_one_percent_moves_the_settling_to_it(tmp_path, capsys, ratio, outside):
+    # settled at 5 us, then one point at 40 us at RATIO of the settled 0.8 V
+    figures = settle(tmp_path, capsys, lambda t: 0.8 * (ratio if abs(t - 40) < 1e-6 else min(t / 5, 1)))
+    expected = 39.0 if outside else 5 * 0.99 - STEP_US / 2 - 1
+    assert figures == pytest.approx(expected, abs=STEP_US)
+
+
+def test_a_hunting_vcm_settles_at_the_end_of_the_trace(tmp_path, capsys):
+    # 200 mV peak to peak with a period of 3 us around the settled 0.8 V, as the loop hunted through the clamp
+    figures = settle(tmp_path, capsys, lambda t: 0.8 + 0.1 * math.sin(2 * math.pi * t / 3) * (t > 2))
+    assert figures > END_US - 1 - 1.5
+    assert figures > limit_us()
+
+
+@pytest.mark.parametrize("how", ["missing", "header", "late start", "times fall", "short", "not a number"])
+def test_a_missing_or_garbled_trace_fails(tmp_path, capsys, how):
+    table(tmp_path, "base")
+    path = tmp_path / "dc_vcm.txt"
+    lines = path.read_text().splitlines()
+    if how == "missing":
+        path.unlink()
+    elif how == "header":
+        lines[0] = "time vcm"
+    elif how == "late start":
+        del lines[1]
+    elif how == "times fall":
+        lines[3], lines[4] = lines[4], lines[3]
+    elif how == "short":
+        trace(tmp_path, lambda t: 0.8, end_us=29.9)
+    elif how == "not a number":
+        lines[7] = lines[7].replace("e", "x", 1)
+    if how not in ("missing", "short"):
+        path.write_text("\n".join(lines) + "\n")
+    _no_figures(*run(tmp_path, capsys)[::2])
+
+
+def test_the_deck_ramps_and_powers_up_as_the_script_takes_it():
+    deck = (ROOT / "benches/dc.sp").read_text()
+    assert f"vdd vdd 0 pwl(0 0 {dcbench.RAMP_US:g}u {{vdd}})" in deck
+    assert f"let t0 = {dcbench.POWER_UP_US:g}u" in deck
+    assert "wrdata dc_vcm.txt v(vcm)" in deck
 
 
 # TABLES THAT FAIL

@@ -1,4 +1,5 @@
-"""The figures of the dc bench (benches/dc.sp) from the table of samples that it writes in its run folder."""
+"""The figures of the dc bench (benches/dc.sp) from the table of samples and the trace of vcm that it writes in
+its run folder."""
 
 import os
 import sys
@@ -8,10 +9,15 @@ from . import equations, spice
 
 TABLE = "dc_samples.txt"
 COLUMNS = ("sample", "sweep", "vx", "vy", "out", "vcm", "idd")
+TRACE = "dc_vcm.txt"
+TRACE_COLUMNS = ("time", "v(vcm)")
 POINTS = 21                # steps of each sweep
 FULL_SCALE = 0.2           # V, amplitude a of each port
 LEVEL_TOLERANCE = 1e-6     # V, of a sampled input against its step
 VCM_SHIFT_LIMIT = 1.0      # %, of the settled vcm, beyond which the K point fails
+RAMP_US = 1.0              # us, the deck's ramp of vdd from zero
+POWER_UP_US = 30.0         # us, the deck's power-up, at whose end the settled vcm is sampled
+SETTLE_BAND = 1.0          # %, of the settled vcm, within which vcm must stay once settled
 
 # x swept with y held at +a and at -a, then y swept with x held at +a and at -a
 SWEEPS = {1: ("vx", "vy", 1), 2: ("vx", "vy", -1), 3: ("vy", "vx", 1), 4: ("vy", "vx", -1)}
@@ -47,6 +53,34 @@ def read(path):
     return rows
 
 
+def read_trace(path):
+    """The trace of vcm at PATH as its times in s and its values in V, from zero through the power-up."""
+    path = Path(path)
+    try:
+        table = spice.read_table(path, len(TRACE_COLUMNS), header=TRACE_COLUMNS)
+    except spice.SweepError as error:
+        raise SampleError(str(error)) from None
+    times = [row[0] for row in table]
+    if times[0] != 0:
+        raise SampleError(f"{path}: the trace starts at {times[0]:g} s, not at zero")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SampleError(f"{path}: the trace's times do not rise")
+    if times[-1] * 1e6 < POWER_UP_US:
+        raise SampleError(f"{path}: the trace ends at {times[-1] * 1e6:g} us, before the power-up's "
+                          f"{POWER_UP_US:g} us")
+    return times, [row[1] for row in table]
+
+
+def settling_us(times, values, settled):
+    """The time after the ramp from which vcm stays within SETTLE_BAND of SETTLED to the end of the trace.
+
+    The last point outside the band counts, so a vcm that is outside at the end settles at the end of the trace.
+    """
+    band = SETTLE_BAND / 100 * settled
+    last = max((time for time, value in zip(times, values) if abs(value - settled) > band), default=0.0)
+    return max(last * 1e6 - RAMP_US, 0.0)
+
+
 def _sweep(index):
     return (index + POINTS - 1) // POINTS
 
@@ -60,11 +94,13 @@ def _levels(index):
     return {swept: FULL_SCALE * (2 * step / (POINTS - 1) - 1), held: sign * FULL_SCALE}
 
 
-def measure(rows):
-    """The figures of ROWS (see read) by name, and the plain lines that say why a figure is withheld.
+def measure(rows, trace):
+    """The figures of ROWS (see read) and TRACE (see read_trace) by name, and the plain lines that say why a
+    figure is withheld.
 
     Each full-scale sign pair is sampled twice, at the end of an x sweep and of a y sweep, and K takes the
-    mean of both. K is withheld where vcm moves more than VCM_SHIFT_LIMIT from its settled value.
+    mean of both. K is withheld where vcm moves more than VCM_SHIFT_LIMIT from its settled value. The
+    settling of vcm is taken against the same settled value, through the power-up and the sweeps.
     """
     zero = rows[0]
     sweeps = {number: rows[1 + (number - 1) * POINTS:1 + number * POINTS] for number in SWEEPS}
@@ -90,7 +126,8 @@ def measure(rows):
     shift = max(abs(row["vcm"] - vcm) for sweep in sweeps.values() for row in sweep) / vcm * 100
     figures = {"idd_ua": max(row["idd"] for sweep in sweeps.values() for row in sweep) * 1e6,
                "linearity_pct": linearity, "k_per_v": k, "offset_mv": zero["out"] * 1e3,
-               "offset_fraction": zero["out"] / (k * FULL_SCALE ** 2), "vcm_v": vcm, "vcm_shift_pct": shift}
+               "offset_fraction": zero["out"] / (k * FULL_SCALE ** 2), "vcm_v": vcm, "vcm_shift_pct": shift,
+               "vcm_settle_us": settling_us(*trace, vcm)}
     notes = []
     if shift > VCM_SHIFT_LIMIT:
         del figures["k_per_v"]
@@ -107,7 +144,7 @@ def main(argv=None):
         print("dcbench: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures, notes = measure(read(Path(folder) / TABLE))
+        figures, notes = measure(read(Path(folder) / TABLE), read_trace(Path(folder) / TRACE))
     except (SampleError, equations.DesignError) as error:
         print(f"dcbench: {error}", file=sys.stderr)
         return 1
