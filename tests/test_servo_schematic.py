@@ -134,7 +134,7 @@ def test_size_change_reaches_the_netlist(tmp_path, monkeypatch):
     assert main(command) == 0
     circuit = _netlist(Path("xschem").resolve(), "servo")["servo"]
     instances = {i.name: i for i in circuit.instances}
-    assert "XRO11" not in instances and len(instances) == 77
+    assert "XRO11" not in instances and len(instances) == 75
     assert instances["XNCR"].params["m"] == 72 and instances["XCL"].params["m"] == 2
 
 
@@ -178,7 +178,7 @@ def test_smallest_sizes_pass():
     (LOOP, LOOP.replace("l = 22", "l = 1.9"), "device XCL.l: 1.9 um lies outside the 2 to 30 um"),
     (LOOP + ", units = 1", LOOP + ", units = 0", "device XCL.units: expected a whole number"),
     ('pins = ["rc1", "vcr", "vss"]', 'pins = ["rc1", "vcrr", "vss"]', "net vcrr reaches only one pin, of XRCR1"),
-    ('pins = ["q1", "rn1", "qs", "qs"]', 'pins = ["q1", "rn2", "qs", "qs"]', "port rn1 reaches no device"),
+    ('pins = ["c1", "rn1", "qs", "qs"]', 'pins = ["c1", "rn2", "qs", "qs"]', "port rn1 reaches no device"),
     ('kit = "sky130A"', 'kit = "nokit"', "kit: 'nokit' is not one of sky130A"),
     ('kit = "sky130A"\n', "", "no kit"),
     ('kit = "sky130A"', 'kit = "sky130A"\nports = []', r"unknown key 'ports' \(known: kit, device\)"),

@@ -364,27 +364,19 @@ N 4420 1280 4450 1280 {}
 N 4450 1280 4450 1330 {}
 N 4420 1330 4450 1330 {}
 N 4860 30 4860 50 {}
-N 4780 80 4820 80 {}
+N 4800 80 4820 80 {}
+N 4800 30 4800 80 {}
+N 4800 30 4860 30 {}
 N 4860 110 4860 130 {}
 N 4860 80 4890 80 {}
 N 4890 80 4890 130 {}
 N 4860 130 4890 130 {}
-N 4860 270 4860 290 {}
-N 4780 240 4820 240 {}
 N 4860 190 4860 210 {}
+N 4780 240 4820 240 {}
+N 4860 270 4860 290 {}
 N 4860 240 4890 240 {}
-N 4890 190 4890 240 {}
-N 4860 190 4890 190 {}
-N 4860 350 4860 370 {}
-N 4780 400 4820 400 {}
-N 4860 430 4860 450 {}
-N 4860 400 4900 400 {}
-N 4860 510 4860 530 {}
-N 4780 560 4820 560 {}
-N 4860 590 4860 610 {}
-N 4860 560 4890 560 {}
-N 4890 560 4890 610 {}
-N 4860 610 4890 610 {}
+N 4890 240 4890 290 {}
+N 4860 290 4890 290 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=pbias}
@@ -1261,7 +1253,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 4420 850 0 1 {name=l177 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 4420 850 0 1 {name=l177 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 4340 800 0 0 {name=l178 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 4450 750 0 1 {name=l179 sig_type=std_logic lab=qs}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 960 0 0 {name=PQ2
@@ -1278,7 +1270,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 4420 1010 0 1 {name=l180 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 4420 1010 0 1 {name=l180 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 4340 960 0 0 {name=l181 sig_type=std_logic lab=vcl}
 C {lab_pin.sym} 4450 910 0 1 {name=l182 sig_type=std_logic lab=qs}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 1120 0 0 {name=NQ1
@@ -1314,72 +1306,36 @@ spiceprefix=X
 C {lab_pin.sym} 4420 1230 0 1 {name=l185 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 4340 1280 0 0 {name=l186 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 4450 1330 0 1 {name=l187 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4840 80 0 0 {name=NI
+C {sky130_fd_pr/nfet_01v8.sym} 4840 80 0 0 {name=ND
 L=1
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4860 30 0 1 {name=l188 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 4780 80 0 0 {name=l189 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 4890 130 0 1 {name=l190 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4840 240 0 0 {name=PI
-L=12
-W=6
+C {lab_pin.sym} 4860 30 0 1 {name=l188 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 4890 130 0 1 {name=l189 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4840 240 0 0 {name=NK
+L=1
+W=1
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 4860 290 0 1 {name=l191 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 4780 240 0 0 {name=l192 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 4890 190 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4840 400 0 0 {name=NK
-L=2
-W=4
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4860 350 0 1 {name=l194 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 4780 400 0 0 {name=l195 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 4860 450 0 1 {name=l196 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 4900 400 0 1 {name=l197 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4840 560 0 0 {name=NKS
-L=4
-W=24
-nf=1
-mult=1
-ad=6.96
-pd=48.58
-as=6.96
-ps=48.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 4860 510 0 1 {name=l198 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 4780 560 0 0 {name=l199 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 4890 610 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4860 190 0 1 {name=l190 sig_type=std_logic lab=routn}
+C {lab_pin.sym} 4780 240 0 0 {name=l191 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 4890 290 0 1 {name=l192 sig_type=std_logic lab=vss}
