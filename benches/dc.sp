@@ -75,14 +75,15 @@ alter @vy[pwl] = [ $ysteps ]
 
 * POWER-UP AND SWEEPS
 tran $&tstep $&tstop uic
-linearize v(vx) v(vy) v(outp) v(outn) v(vcm) i(vdd)
+linearize v(vx) v(vy) v(outp) v(outn) v(vcm) i(vdd) v(xdut.xbias.xservo.c1)
 set wr_singlescale
 set wr_vecnames
 set numdgt = 10
 
-* TRACE OF VCM
-* the whole run, from which the post script takes the settling of the gain loop
-wrdata dc_vcm.txt v(vcm)
+* TRACES OF VCM AND OF THE CLAMP
+* the whole run, from which the post script takes the settling of the gain loop and the state of the headroom
+* clamp, whose output device's gate is the schematic's net c1 of the servo
+wrdata dc_vcm.txt v(vcm) v(xdut.xbias.xservo.c1)
 
 * SAMPLES
 * node vectors share the table's names, so the samples are gathered under other names first

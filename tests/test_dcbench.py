@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests/cases/dcbench.toml").read_text())
 NETLIST = ROOT / "build/netlist/multiplier.spice"
 NAMES = ("idd_ua", "linearity_pct", "k_per_v", "offset_mv", "offset_fraction", "vcm_v", "vcm_shift_pct",
-         "vcm_settle_us")
+         "vcm_settle_us", "clamp_gate_v")
 A = 0.2       # V, full scale of each port
 POINTS = 21
 STEP_US = 0.02  # the deck's time step
@@ -44,10 +44,11 @@ def table(folder, case):
     return path
 
 
-def trace(folder, vcm, end_us=END_US):
-    """The trace of vcm written in FOLDER as the bench writes it, VCM a function of the time in us."""
+def trace(folder, vcm, end_us=END_US, gate=lambda t: 0.02):
+    """The traces written in FOLDER as the bench writes them, VCM and the clamp's GATE functions of the time in us."""
     times = [index * STEP_US for index in range(round(end_us / STEP_US) + 1)]
-    lines = ["time v(vcm)"] + [f"{t * 1e-6:.10e} {vcm(t):.10e}" for t in times]
+    lines = ["time v(vcm) v(xdut.xbias.xservo.c1)"]
+    lines += [f"{t * 1e-6:.10e} {vcm(t):.10e} {gate(t):.10e}" for t in times]
     path = Path(folder) / "dc_vcm.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -80,6 +81,7 @@ def test_plain_product_by_hand(tmp_path, capsys):
     assert figures["linearity_pct"] < 1e-6
     # vcm rises with vdd over the 1 us ramp and last lies 1 % under 0.8 V at 0.98 us, inside the ramp
     assert figures["vcm_settle_us"] == 0
+    assert figures["clamp_gate_v"] == pytest.approx(0.02, rel=1e-9)
 
 
 def test_linearity_of_a_known_cubic_by_hand(tmp_path, capsys):
@@ -166,7 +168,29 @@ def test_a_hunting_vcm_settles_at_the_end_of_the_trace(tmp_path, capsys):
     assert figures > limit_us()
 
 
-@pytest.mark.parametrize("how", ["missing", "header", "late start", "times fall", "short", "not a number"])
+# STATE OF THE CLAMP
+def gate(tmp_path, capsys, function):
+    table(tmp_path, "base")
+    trace(tmp_path, lambda t: 0.8 * min(t, 1.0), gate=function)
+    status, figures, text = run(tmp_path, capsys)
+    assert status == 0, text
+    return figures["clamp_gate_v"]
+
+
+@pytest.mark.parametrize("first, last", [(0.45, 0.05), (0.05, 0.45)])
+def test_the_highest_gate_after_the_power_up_in_either_order(tmp_path, capsys, first, last):
+    # FIRST through the first sweep (30 to 34.2 us), LAST through the rest
+    assert gate(tmp_path, capsys, lambda t: 0.0 if t < 30 else first if t < 34.2 else last) == max(first, last)
+
+
+@pytest.mark.parametrize("end_us, counted", [(29.98, False), (30.0, True)])
+def test_a_gate_high_during_the_power_up_is_left_out(tmp_path, capsys, end_us, counted):
+    # the gate sits at 0.6 V up to END_US and at 0.01 V after it; the power-up ends at 30 us
+    assert gate(tmp_path, capsys, lambda t: 0.6 if t <= end_us + 1e-9 else 0.01) == (0.6 if counted else 0.01)
+
+
+@pytest.mark.parametrize("how", ["missing", "header", "late start", "times fall", "short", "not a number",
+                                 "missing column"])
 def test_a_missing_or_garbled_trace_fails(tmp_path, capsys, how):
     table(tmp_path, "base")
     path = tmp_path / "dc_vcm.txt"
@@ -183,6 +207,8 @@ def test_a_missing_or_garbled_trace_fails(tmp_path, capsys, how):
         trace(tmp_path, lambda t: 0.8, end_us=29.9)
     elif how == "not a number":
         lines[7] = lines[7].replace("e", "x", 1)
+    elif how == "missing column":
+        lines[9] = " ".join(lines[9].split()[:2])
     if how not in ("missing", "short"):
         path.write_text("\n".join(lines) + "\n")
     _no_figures(*run(tmp_path, capsys)[::2])
@@ -192,7 +218,7 @@ def test_the_deck_ramps_and_powers_up_as_the_script_takes_it():
     deck = (ROOT / "benches/dc.sp").read_text()
     assert f"vdd vdd 0 pwl(0 0 {dcbench.RAMP_US:g}u {{vdd}})" in deck
     assert f"let t0 = {dcbench.POWER_UP_US:g}u" in deck
-    assert "wrdata dc_vcm.txt v(vcm)" in deck
+    assert f"wrdata dc_vcm.txt {' '.join(dcbench.TRACE_COLUMNS[1:])}" in deck
 
 
 # TABLES THAT FAIL
@@ -273,3 +299,12 @@ def test_deck_at_tt_prints_sane_figures(tmp_path, capsys):
     assert figures["vcm_shift_pct"] < 1
     # no mismatch, so the offset is only what the solver leaves
     assert abs(figures["offset_mv"]) < 0.01
+    # the headroom clamp is off at tt: its output device's gate stays far under the 0.36 V or more at which it
+    # sinks 13 nA (the clamp's transfer in the bias note)
+    assert figures["clamp_gate_v"] < 0.2
+
+    # a second simulation of the settling: the startup bench's 1 us ramp on the same netlist, whose final vcm is
+    # taken 41 us after the start where the dc bench takes its own at 30 us; both step by 20 ns
+    startup = bench.deck((ROOT / "benches/startup.sp").read_text(), NETLIST, point)
+    values = bench.run({"startup_tt": startup}, tmp_path / "startup", ("settle_us",), progress=False)["startup_tt"]
+    assert figures["vcm_settle_us"] == pytest.approx(values["settle_us"][0], abs=0.1)

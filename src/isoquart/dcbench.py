@@ -1,5 +1,5 @@
-"""The figures of the dc bench (benches/dc.sp) from the table of samples and the trace of vcm that it writes in
-its run folder."""
+"""The figures of the dc bench (benches/dc.sp) from the table of samples and the traces of vcm and of the
+headroom clamp that it writes in its run folder."""
 
 import os
 import sys
@@ -10,7 +10,7 @@ from . import equations, spice
 TABLE = "dc_samples.txt"
 COLUMNS = ("sample", "sweep", "vx", "vy", "out", "vcm", "idd")
 TRACE = "dc_vcm.txt"
-TRACE_COLUMNS = ("time", "v(vcm)")
+TRACE_COLUMNS = ("time", "v(vcm)", "v(xdut.xbias.xservo.c1)")
 POINTS = 21                # steps of each sweep
 FULL_SCALE = 0.2           # V, amplitude a of each port
 LEVEL_TOLERANCE = 1e-6     # V, of a sampled input against its step
@@ -54,7 +54,7 @@ def read(path):
 
 
 def read_trace(path):
-    """The trace of vcm at PATH as its times in s and its values in V, from zero through the power-up."""
+    """The traces at PATH as their times in s, vcm and the clamp's gate in V, from zero through the power-up."""
     path = Path(path)
     try:
         table = spice.read_table(path, len(TRACE_COLUMNS), header=TRACE_COLUMNS)
@@ -65,10 +65,10 @@ def read_trace(path):
         raise SampleError(f"{path}: the trace starts at {times[0]:g} s, not at zero")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise SampleError(f"{path}: the trace's times do not rise")
-    if times[-1] * 1e6 < POWER_UP_US:
+    if times[-1] < _power_up():
         raise SampleError(f"{path}: the trace ends at {times[-1] * 1e6:g} us, before the power-up's "
                           f"{POWER_UP_US:g} us")
-    return times, [row[1] for row in table]
+    return times, [row[1] for row in table], [row[2] for row in table]
 
 
 def settling_us(times, values, settled):
@@ -79,6 +79,16 @@ def settling_us(times, values, settled):
     band = SETTLE_BAND / 100 * settled
     last = max((time for time, value in zip(times, values) if abs(value - settled) > band), default=0.0)
     return max(last * 1e6 - RAMP_US, 0.0)
+
+
+def clamp_gate(times, gates):
+    """The highest gate of the clamp's output device from the end of the power-up to the end of the trace."""
+    return max(gate for time, gate in zip(times, gates) if time >= _power_up())
+
+
+def _power_up():
+    """The end of the power-up in s, a little early so that the deck's own point at it counts."""
+    return POWER_UP_US * 1e-6 * (1 - 1e-9)
 
 
 def _sweep(index):
@@ -100,7 +110,8 @@ def measure(rows, trace):
 
     Each full-scale sign pair is sampled twice, at the end of an x sweep and of a y sweep, and K takes the
     mean of both. K is withheld where vcm moves more than VCM_SHIFT_LIMIT from its settled value. The
-    settling of vcm is taken against the same settled value, through the power-up and the sweeps.
+    settling of vcm is taken against the same settled value, through the power-up and the sweeps, and the
+    clamp's gate over the sweeps tells whether the headroom clamp acts (it sinks under 1 nA below about 0.2 V).
     """
     zero = rows[0]
     sweeps = {number: rows[1 + (number - 1) * POINTS:1 + number * POINTS] for number in SWEEPS}
@@ -127,7 +138,7 @@ def measure(rows, trace):
     figures = {"idd_ua": max(row["idd"] for sweep in sweeps.values() for row in sweep) * 1e6,
                "linearity_pct": linearity, "k_per_v": k, "offset_mv": zero["out"] * 1e3,
                "offset_fraction": zero["out"] / (k * FULL_SCALE ** 2), "vcm_v": vcm, "vcm_shift_pct": shift,
-               "vcm_settle_us": settling_us(*trace, vcm)}
+               "vcm_settle_us": settling_us(*trace[:2], vcm), "clamp_gate_v": clamp_gate(trace[0], trace[2])}
     notes = []
     if shift > VCM_SHIFT_LIMIT:
         del figures["k_per_v"]
