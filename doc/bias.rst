@@ -47,7 +47,8 @@ Connections
      - vcm +- vxr/2 on the x port and vcm +- vyr/2 on the y port.
    * - replica outputs
      - input
-     - Read by the error amplifier against vor.
+     - Read by the error amplifier against vor; routn also takes the
+       headroom clamp's current.
    * - replica's lowest input node
      - input
      - Watched by the headroom clamp.
@@ -430,7 +431,7 @@ Misses of the bandgap
   20 um it fell at 96.5 to 108.2 %, but then hold fell 19 to 23 us after
   the ramp at 1.98 V and 125 C and the multiplier's start-up missed 20 us at
   three K points. The servo therefore starts while VR still rings at the
-  cold corners of 1.62 V. vcm still settles within 16.32 us at every K point
+  cold corners of 1.62 V. vcm still settles within 16.34 us at every K point
   (Start-up of the multiplier, below). A release that waits for VR itself,
   rather than a fixed delay whose length follows vdd and temperature, is
   not designed.
@@ -488,11 +489,11 @@ schematic in the sign-off run.
    * - crossover
      - well below 1 MHz
      - a slow loop, with room for chopping a decade above it
-     - 142 to 633 kHz at five corners
+     - 142 to 627 kHz at five corners
    * - DC loop gain
      - 40 dB or more
      - leaves about 2 % of K in the spread budget
-     - 49.5 to 69.4 dB at five corners, phase margin 85 to 88 degrees
+     - 49.4 to 69.4 dB at five corners, phase margin 86 to 89 degrees
    * - lock point
      - on the rising side of K(vcm) at every grid point, and kept there
        under full-scale inputs
@@ -508,7 +509,9 @@ schematic in the sign-off run.
        together under 60 uA
      - the block's supply current budget
      - 47.6 to 50.5 uA for the bandgap and the servo (tt, ff_cold_high,
-       ff_hot_high; exploratory transients of the bias cell, not kept)
+       ff_hot_high; exploratory transients of the bias cell, not kept),
+       measured before the headroom clamp lost its second stage, whose leg
+       carried 6/24 of I (about 1 uA); not measured since
 
 The offsets of the replica and the amplifier enter K directly, as
 K = (vor - Vos) / (vxr vyr). A replica matched like the core gives about
@@ -526,25 +529,36 @@ choppers in one phase.
 Headroom clamp
 --------------
 
-A comparator watches the replica's lowest input node and pulls the
-amplifier down when that node falls below the output-device threshold plus
-0.15 V. This level stays. The node budget of the sizing is raised above it
-by the 3 sigma error of the comparator and of its threshold reference plus
-the loop ripple, so that a comparator that trips early cannot take vcm from
-the loop or make it hunt. The clamp must be off at every grid point in
-normal operation.
+The clamp watches the replica's lowest input node rn1 against vcl, the
+output-device threshold plus about 0.15 V (the node margin of the sizing,
+finding R1), and pulls the amplifier down in proportion to how far rn1
+falls under vcl. It acts through the amplifier's own input: a pair
+compares rn1 with vcl, only the part of its current that flows while rn1 is
+under vcl is mirrored, and that current, sunk out of the replica's output
+routn, raises routp - routn as the amplifier reads it. The amplifier then
+lowers vcm until the two balance, so wherever the clamp acts, vcm comes to
+rest, with 71 to 78 degrees of phase margin at the points run. The
+multiplier note (Headroom clamp and settling) gives the devices, the
+clamp's transfer, the loop's phase margin while it acts and the runs below.
 
-The clamp is built in the servo (the multiplier note). Its level vcl is the
-Vgs of a 96-finger copy of the output device at 16/24 of I plus two units,
-and its comparator is a pfet_01v8_lvt pair whose second stage switches a
-sink of 2I onto vcm. The benches do not print the clamp's state. In the
-startup runs of the sign-off run, vcm settles 0.1 to 3.3 mV under the
-tool's loop vcm at the nine corners, where a clamp that pulled vcm from
-the loop would leave it lower. In exploratory runs of benches/startup.sp
-with two more figures (not kept), rn1 ends 49 mV over vcl at ss, 1.62 V
-and 125 C, 77 mV at ff with res low at 1.62 V and 125 C, and 172 and
-185 mV at ss with res high and at sf at 1.62 V and 125 C, and the clamp's
-sink gate sits under 10 mV at all four, so the clamp is off there.
+The clamp level stays, and the node budget of the sizing sits above it by
+the 3 sigma error of the comparator and of its threshold reference plus the
+loop ripple. The clamp is therefore off at every grid point without
+mismatch (the tool, below) and at the nine corners (rn1 at least 49 mV
+over vcl, at ss_hot_low). It is not off over mismatch: without chopping,
+the replica's and the amplifier's offsets move the lock point's rn1 by about
+65 mV sigma at ss_hot_low, and no level above K's peak, about 0.2 V under
+vcl there, clears that spread. With the seeds of the sign-off run the clamp
+acts in 16 of 40 samples at ss_hot_low, in 10 to 40 of 40 at the three
+crossings of 1.62 V and 125 C with res and cap low, and in no sample at the
+other eight corners. It also acts without mismatch at crossings of res and
+cap low with tt, fs and ss at 1.62 V and 125 C, and with ss from 85 C and
+at 1.7 and 1.8 V. Every one of these runs settles, and the sign-off row
+gain_loop_settling holds all 40 samples at the nine corners and the three
+crossings within 4.52 to 14.98 us. Where the clamp acts, it and not the
+loop's target sets K: 0.167 per volt at ss with res and cap low, 1.62 V
+and 125 C. The dc bench prints the gate of the clamp's output device
+(clamp_gate_v), which stays under 0.2 V while the clamp sinks under 1 nA.
 
 The loop in the tool
 --------------------
@@ -645,19 +659,18 @@ corners with the bandgap amplifier's 3 sigma offset from the tool
 core's tb and the amplifier's input in a copy of the netlist, so no
 committed cell holds it. The command fails where vcm settles later than the
 row's 20 us, ends under 0.3 V, or a run fails. `make docs` writes the table
-below, and the one here comes from that command at the commit of this note.
-Its 36 runs took 1 min 40 s with 3 jobs on a machine of 8 cores shared with
-other runs.
+below, and the one here comes from that command with 6 jobs at the commit
+of this note. Its 36 runs took 26 s on a machine of 8 cores.
 
 .. include:: startup_check.rst
 
-No run misses. vcm settles 5.41 to 16.32 us after the 1 us ramp and at
-most 5.19 us after the 100 us ramp. The slowest points are those of slow
-nfets at 1.98 V and 125 C (16.32 us at ss, 16.04 us at ss with res and cap
+No run misses. vcm settles 5.36 to 16.34 us after the 1 us ramp and at
+most 5.16 us after the 100 us ramp. The slowest points are those of slow
+nfets at 1.98 V and 125 C (16.34 us at ss, 16.04 us at ss with res and cap
 high), where the bandgap's hold also falls last. vcm settles from 0.1 us
 before to 3.1 us after hold falls, so the bandgap's delay sets most of the
 start-up time. The offset moves vcm by +1.7 to +2.1 mV and -1.6 to
--1.9 mV and the settling by at most 0.11 us. At ss_1.98V_125C,
+-1.9 mV and the settling by at most 0.07 us. At ss_1.98V_125C,
 tt_1.62V_-40C and ff_rc_low_1.98V_125C, `isoquart predict --corner` puts
 the loop's vcm at 0.8914, 0.7308 and 0.8827 V, 0.2 to 0.8 % above the
 settled vcm of the table.
@@ -699,8 +712,15 @@ Checks
    * - clamp state
      - The tool's clamp is off at every grid point, and `isoquart predict
        --grid --check` (CI: make sizes-check) fails where it would be on.
-       No bench of the sign-off run prints the clamp's state; exploratory
-       startup runs find it off at the four hot points of 1.62 V.
+       benches/dc.sp prints the gate of the clamp's output device
+       (clamp_gate_v) in every run of the sign-off; exploratory startup runs
+       count the samples in which the clamp acts (the multiplier note).
+   * - settling of the loop over mismatch
+     - the row gain_loop_settling of the sign-off run: benches/dc.sp over
+       40 samples at the nine corners and at three crossings of 1.62 V and
+       125 C with res and cap low; the post script's settling and clamp
+       figures are held against hand traces and the settling against the
+       startup bench at tt in tests/test_dcbench.py.
    * - replica against the core (T1)
      - `isoquart k-check --replica` and tests/test_replica_check.py, on the
        replica and core schematics at the three weakest grid points.

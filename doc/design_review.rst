@@ -89,7 +89,9 @@ cover parts of U1, and the sizing's margins and the study's table of
 levers (the sizing note, Dynamic range) cover parts of U2 and U3. The
 sign-off run measures the multiplier's rows on its schematic with the loop
 closed (dc, startup and loop benches), which covers parts of S3, S4, T1, T2,
-T3 and cases 1 to 3 of the second reading.
+T3 and cases 1 to 3 of the second reading; its row gain_loop_settling holds
+the loop's settling over 40 mismatch samples at every corner and at three
+crossings of 1.62 V and 125 C with res and cap low.
 
 The failing cases of R1 to R9, S1 to S5 and U1 to U5 are the review's figures. They
 were worked by hand from the kit's model files, and a few were also
@@ -346,16 +348,18 @@ Findings
      - A headroom clamp acts on the replica's lowest input node, vcm is held
        low until VR settles, and the DC benches compare their vcm with the
        settled vcm of the startup bench.
-     - The servo's headroom clamp watches the replica's rn1 and sinks 2I from
-       vcm below vcl, about 0.15 V over the output threshold; vcm is held at
-       a precharge level below its lock until hold falls (the multiplier
-       note). The startup row of the sign-off run, on the schematic at the
-       nine corners, settles within 14.04 us. benches/dc.sp withholds K
+     - The servo's headroom clamp watches the replica's rn1 and, below vcl,
+       about 0.15 V over the output threshold, sinks a current in proportion
+       out of the replica's output, which the amplifier reads as a higher K;
+       vcm is held at a precharge level below its lock until hold falls (the
+       multiplier note). The startup row of the sign-off run, on the
+       schematic at the nine corners and three crossings, settles within
+       14.03 us. benches/dc.sp withholds K
        where vcm moves more than 1 % from the settled vcm of the same run's
        power-up, which stands for the startup bench's (ngspice's own DC
        operating point of the block is ambiguous through the bandgap's
-       start-up, so the dc bench takes its state from a transient). Not
-       built yet: the clamp's state printed by a bench, and the layout.
+       start-up, so the dc bench takes its state from a transient). The dc
+       bench prints the clamp's gate. Not built yet: the layout.
        Cases 2 and 3 of the second reading below add rules to this fix.
    * - S4
      - The loop writes the replica and amplifier offsets into K, as
@@ -432,17 +436,22 @@ multiplier's schematic, and case 1 waits for the chopping.
        operation. A comparator that trips 10 to 20 mV early then takes vcm
        away from the loop or makes the loop hunt. Mismatch runs only at tt,
        where the headroom is ample, and the early trip would not show there.
-     - the node budget is raised and the tool holds the clamp off at every
-       grid point, with rn1 39 mV over vcl at the least (ss, 1.62 V,
-       125 C); the clamp is built in the servo, no bench of the sign-off
-       run prints its state, and exploratory startup runs find it off at
-       the four hot points of 1.62 V with rn1 49 mV or more over vcl
+     - the tool holds the clamp off at every grid point (rn1 39 mV over vcl
+       at the least, ss, 1.62 V, 125 C), and it is off at the nine corners
+       without mismatch; unchopped offsets spread the lock point's rn1 by
+       about 65 mV sigma, so it acts in 16 of 40 samples at ss_hot_low and
+       at crossings of res and cap low at 1.62 V and 125 C, where vcm rests;
+       the dc bench prints its gate, and the row gain_loop_settling holds
+       all 40 samples at the nine corners and three crossings within
+       14.98 us (the multiplier note, Headroom clamp and settling)
      - The clamp level stays. The node budget is raised above it by the 3
        sigma error of the comparator and of its threshold reference plus the
        loop ripple. The clamp must be off at every grid point. The sizing
        budgets 20 mV of clamp error and 5 mV of ripple, so the node must
        clear the output threshold by 0.175 V, and the search holds that by
-       79 % at every grid point.
+       79 % at every grid point. The clamp acts in proportion through the
+       amplifier's input and never switches a fixed current, so wherever it
+       trips vcm comes to rest.
    * - 4
      - A start-up that only removes the zero-current state can leave the
        low-voltage bandgap with its PNPs off. At -40 C VEB is 0.84 V. With

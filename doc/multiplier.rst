@@ -6,9 +6,12 @@ core (multiplier_core), its replica at one quarter of the core's current and
 the bias cell, which holds the bandgap and the gain servo. The servo drives
 vcm, the input common mode of the core and of the replica, so that the
 replica's output meets a target that is a ratio of VR. The loop holds K
-near 0.19 per volt at every corner, supply and temperature. The core does not
-load vcm, which is a gate-only reference for the circuits that drive the
-inputs.
+near 0.19 per volt at every corner, supply and temperature of the grid
+without mismatch. Where the lock point would take the replica's lowest input
+node under the headroom clamp's level, the clamp holds vcm there instead and
+K is lower: at ss with res and cap low, 1.62 V and 125 C, 0.167 per volt
+(Headroom clamp and settling, below). The core does not load vcm, which is a
+gate-only reference for the circuits that drive the inputs.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -85,12 +88,15 @@ Every level of the servo is a share of the bandgap's mirror current I
        vpre, the Vgs of one core input finger at I/2, so that the loop
        starts a little below its lock and on the rising side of K(vcm).
    * - headroom clamp
-     - A pfet_01v8_lvt comparator (W 8 um, L 4 um) watches the replica's
-       lowest input node rn1 against vcl, the Vgs of a 96-finger copy of the
-       output device at 16/24 of I plus two units, which sits 0.146 to
-       0.164 V above the output-device threshold over the grid (the tool).
-       Below vcl, a second stage switches a sink of 2I onto vcm, which
-       overrides the amplifier's largest output current.
+     - A pfet_01v8_lvt pair (W 8 um, L 4 um) on a tail of 6/24 of I
+       compares the replica's lowest input node rn1 with vcl, the Vgs of a
+       96-finger copy of the output device at 16/24 of I plus two units,
+       which sits 0.146 to 0.164 V above the output-device threshold over
+       the grid (the tool). The vcl side's current, mirrored, is taken from
+       the rn1 side's, and only the rest, which flows only while rn1 is
+       under vcl, reaches a diode (W 1 um, L 1 um) whose mirror sinks it out
+       of routn. That raises routp - routn as the amplifier reads it, so the
+       amplifier itself lowers vcm until the two balance.
 
 The loop holds K = vor' / vxr^2 = 0.1486 / VR, so its target is a ratio of
 units over VR, as the architecture asks. The tool gives 0.1976 to 0.1996
@@ -122,28 +128,28 @@ degree).
      - hand crossover (kHz)
    * - tt
      - 62.5
-     - 343
-     - 86.9
+     - 341
+     - 86.8
      - 375
    * - sf_hot_low (slowest)
-     - 49.5
-     - 144
-     - 88.1
+     - 49.4
+     - 146
+     - 88.4
      - not worked
    * - ss_hot_low_rc_high
-     - 51.9
+     - 52.0
      - 142
-     - 87.9
+     - 88.2
      - not worked
    * - ff_cold_high
      - 69.4
-     - 618
-     - 85.4
+     - 614
+     - 86.0
      - 686
    * - ff_cold_high_rc_low (fastest)
      - 67.6
-     - 633
-     - 85.8
+     - 627
+     - 86.2
      - not worked
 
 The hand crossover is gm S / (2 pi C). gm is the pair device's
@@ -155,11 +161,11 @@ its drive (0.0846 at tt, 0.1287 at ff_cold_high; the tool gives 0.0880 and
 squared, at 2 fF/um2), the replica's 24 input fingers, whose gates ngspice
 puts at 0.67 pF together and which the drive string joins to vcm well
 below its 5 MHz corner, and about 50 fF of wiring, drains and resistor
-bodies by estimate. The hand figure reads 9 % and 11 % over the ac run,
+bodies by estimate. The hand figure reads 10 % and 12 % over the ac run,
 which is within the spread of the capacitance estimate. The dominant pole
 sits at the crossover over the DC gain, about 260 Hz at tt, and the next
 pole, at the replica's inputs behind the drive string, lies above 5 MHz, so
-the phase margin stays above 84 degrees at every corner measured. The
+the phase margin stays above 85 degrees at every corner measured. The
 operating-point figures come from one op run of the committed netlist at
 each corner, and S from a DC sweep of the replica netlist, both exploratory
 and not kept.
@@ -182,13 +188,14 @@ in exploratory runs. The shorter delay lets hold fall while VR still rings
 at the cold corners of 1.62 V (VR at up to 175 % of its final value, the
 bias note), so there the loop starts on a target that is still moving. The
 startup row of the sign-off run (benches/startup.sp
-on the schematic) gives at most 14.04 us after the 1 us ramp (ss_hot_low)
+on the schematic) gives at most 14.03 us after the 1 us ramp (ss_hot_low)
 and at most 4.23 us after the 100 us ramp (ss_hot_low_rc_high) at the nine
-corners. Hold falls 6.2 to 13.9 us after the start of the 1 us ramp, and
+corners, and at most 12.50 us at the three crossings of 1.62 V and 125 C
+with res and cap low that the sign-off run adds (ss). Hold falls 6.2 to 13.9 us after the start of the 1 us ramp, and
 during the 100 us ramp. `isoquart startup-check` runs the same bench at the
 28 K points and at the cold corners with the bandgap amplifier's 3 sigma
 offset in both signs (the bias note, Start-up of the multiplier): vcm
-settles within 16.32 us after the 1 us ramp at every one of its 36 runs,
+settles within 16.34 us after the 1 us ramp at every one of its 36 runs,
 the slowest at ss, 1.98 V and 125 C.
 
 DC figures and the K spread
@@ -218,7 +225,7 @@ separate run of the startup bench.
      - figure
      - where
    * - supply_current
-     - 400 to 755 uA
+     - 399 to 754 uA
      - largest at ff_cold_high_rc_low
    * - linearity
      - 0.025 to 0.93 %
@@ -231,11 +238,11 @@ separate run of the startup bench.
      - 28 K points; least at fs_cold_high, -40 C, 1.62 V, most at
        sf_hot_low, -40 C, 1.62 V
    * - offset, mean plus or minus 3 sigma of 40 samples
-     - -0.87 to +0.80 mV (ss_hot_low) up to -4.27 to +4.18 mV
+     - -0.86 to +0.78 mV (ss_hot_low) up to -4.27 to +4.18 mV
        (ff_cold_high)
      - nine corners
    * - offset_fraction, as above
-     - 0.110 to 0.120 (ss_hot_low) up to 0.661 to 0.692 (ff_cold_high)
+     - 0.106 to 0.116 (ss_hot_low) up to 0.661 to 0.692 (ff_cold_high)
      - nine corners, against 0.1
    * - k_mismatch, sigma over mean of 40 samples
      - 0.198 at tt, 0.305 at ff_cold_high
@@ -243,6 +250,140 @@ separate run of the startup bench.
 
 The K spread over the 28 K points is 5.5 % from least to most, within the
 goals of 0.7 and 1.3 of typical. No K point withheld its K.
+
+Headroom clamp and settling
+---------------------------
+
+The clamp keeps vcm on the rising side of K(vcm), and it acts through the
+loop's own input: its current out of routn adds to routp - routn, so the
+amplifier balances the two and vcm comes to rest, never a switch against
+the amplifier's output. Its transfer, from a DC sweep of rn1 against vcl
+with the loop opened (bandgap and servo of the committed netlist at tt,
+1.8 V and 27 C, at ss and at tt with res and cap low, 1.62 V and 125 C,
+and at ff, 1.98 V and -40 C; exploratory, not kept): under 0.14 nA while
+rn1 is 10 mV or more above vcl, 13 to 16 nA at vcl and 74 to 100 nA 10 mV
+under it. 200 mV under it the first three points give 0.92 to 1.03 uA,
+against the tail of the pair, 0.99 to 1.15 uA in the same runs, which is
+the hand figure of its largest current. At ff, 1.98 V and -40 C a 40 us
+transient of the same bench settles at 0.99 uA 150 mV under vcl, the
+current of the clamp's output device, where ngspice's DC operating point
+of the bench reads 4.4 uA out of routn that no device's current matches, so
+the sweep's deep end is not quoted there. Its gate, the servo's node c1, stays under 0.2 V while
+it sinks under 1 nA, and reads 0.36 V or more from 13 nA; the dc bench
+prints its highest value over the sweeps as clamp_gate_v. Through the
+replica's output load, 6.53 kOhm at tt (ngspice, the kit's model), the
+whole tail moves routp - routn by 6.9 mV, 0.88 of vor', so the clamp can
+hold vcm wherever the replica's output at the clamp level exceeds 12 % of
+vor', that is for a target up to about eight times the replica's K there.
+
+Opened at vcm where the clamp acts (benches/loop.sp on the committed
+netlist, 1.62 V and 125 C with res and cap low, exploratory), the loop
+crosses over at 634 to 743 kHz with a phase margin of 71 to 78 degrees (tt
+74.7, fs 77.4, ss 78.2, ss at 85 C 70.8). A mirror of twice the diode's
+width doubles the clamp's reach but leaves 52 degrees at ss with res low at
+85 C, so the mirror stays at one to one.
+
+The lock point moves with the replica's and the amplifier's offsets, which
+are not chopped yet. With the clamp's sink held off, rn1 ends 90 mV under to
+172 mV over vcl over 40 samples at ss_hot_low (startup bench, seeds 1 to 40
+as the sign-off run sets them, exploratory), about 65 mV sigma. No level
+above K's peak, whose rn1 lies near 0.39 to 0.45 V and about 0.2 V under vcl
+at the hot points of 1.62 V (DC sweeps of the replica alone at its drive,
+exploratory), can clear that, so the clamp acts in part of the samples
+and holds vcm there. Runs of the startup bench with the same seeds on the
+committed netlist (exploratory, 60 us each) give:
+
+.. list-table:: The clamp over 40 mismatch samples (startup bench, exploratory)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - corner
+     - samples with the clamp's gate over 0.2 V
+     - least rn1 - vcl (mV)
+     - largest settling (us)
+   * - ss_hot_low
+     - 16
+     - -25.4
+     - 14.72
+   * - tt, 1.62 V, 125 C, res and cap low
+     - 23
+     - -41.4
+     - 12.52
+   * - ss, 1.62 V, 125 C, res and cap low
+     - 40
+     - -63.2
+     - 14.28
+   * - ff, 1.62 V, 125 C, res and cap low
+     - 10
+     - -19.8
+     - 10.56
+   * - the other eight corners
+     - 0
+     - 8.4 (ss_hot_low_rc_high)
+     - 15.00 (ss_hot_low_rc_high)
+
+In every one of these 480 runs vcm moves under 6 uV peak to peak over the
+last 20 us. The sign-off row gain_loop_settling runs the same 40 samples
+at the nine corners and the three crossings through the dc bench, and every
+sample settles within 4.52 to 14.98 us (sign-off run). Where the clamp
+holds vcm, K is set by the clamp and not by the loop's target. Since the
+samples that reach the clamp are those whose offsets push vcm up, the clamp
+pulls their K down towards typical: at ss_hot_low the 40 samples give K of
+0.153 to 0.233 per volt, 11.5 % sigma over mean (`signoff sim` of the dc
+bench, exploratory).
+
+Without mismatch the clamp is off at the nine corners, with rn1 at least
+49 mV over vcl (ss_hot_low; startup runs, exploratory), and it acts at
+some crossings of the passives with the transistors at the hot end of low
+supply. There vcm settles, as below (startup bench, exploratory, except the
+three crossings of the sign-off run):
+
+.. list-table:: Crossings at the hot end of low supply, without mismatch
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - point
+     - rn1 - vcl (mV)
+     - settling after the 1 us ramp (us)
+     - K (1/V)
+   * - tt, res and cap low, 1.62 V, 125 C (sign-off run)
+     - -0.8
+     - 11.28
+     - 0.1900
+   * - ss, res and cap low, 1.62 V, 125 C (sign-off run)
+     - -23.4
+     - 12.50
+     - 0.1667
+   * - ff, res and cap low, 1.62 V, 125 C (sign-off run)
+     - +76.5
+     - 9.99
+     - 0.1928
+   * - fs, res and cap low, 1.62 V, 125 C
+     - -8.3
+     - 11.32
+     - not run
+   * - sf, res and cap low, 1.62 V, 125 C
+     - +18.1
+     - 11.42
+     - not run
+   * - ss, res and cap low, 1.62 V, 85 C
+     - -0.2
+     - 11.86
+     - not run
+   * - ss, res and cap low, 1.7 V, 125 C
+     - -15.5
+     - 12.84
+     - not run
+   * - ss, res and cap low, 1.8 V, 125 C
+     - -6.0
+     - 13.66
+     - not run
+
+The K of the three sign-off crossings is the dc bench's at the nominal
+point (`signoff sim`, exploratory); the sign-off's K rows do not run there.
+At ss with res and cap low K is 0.862 of typical, inside the goals' 0.7 to
+1.3, because the clamp holds vcm 20 mV under the 0.936 V at which the
+loop would meet its target.
 
 Mismatch and chopping
 ---------------------
@@ -412,9 +553,9 @@ grid.
 Misses
 ------
 
-- **offset_fraction** is unmet at every corner but by 10 to 20 % at the
-  hot, low-supply corners, and by up to 6.9 times at ff_cold_high (the
-  pending row).
+- **offset_fraction** is unmet at every corner: by 16 % at ss_hot_low, by
+  53 and 55 % at sf_hot_low and ss_hot_low_rc_high, and by up to 6.9 times
+  at ff_cold_high (the pending row).
 - **k_mismatch** is 0.198 at tt and 0.305 at ff_cold_high against 0.05
   (stretch row), until chopping is built. The tool gives 16.0 to 34.9 %
   over the grid.
@@ -431,14 +572,17 @@ Misses
   its width ratio of I, which put vcl 36 mV above the tool's level. The leg
   is now W 16 um and carries 1.3 to 2.2 % over its ratio. The tool still
   takes every leg's current as its width ratio.
+- **The clamp sets K in part of the samples.** Without chopping, the lock
+  point's spread over mismatch is larger than any margin that keeps the
+  clamp's level above K's peak, so the clamp holds vcm in 16 of 40 samples
+  at ss_hot_low and in 10 to 40 of 40 at the three crossings of the
+  sign-off run, and at some crossings without mismatch, where K is lower
+  than the loop's target (0.167 per volt at ss with res and cap low, 1.62 V
+  and 125 C). The tool's grid check holds the clamp off at nominal points
+  only, and the tool does not give K where the clamp holds vcm.
+- **The clamp's reach.** Its whole current moves the amplifier's reading by
+  0.88 of vor' at tt, so it holds vcm on the rising side only while the
+  replica's output at its level exceeds 12 % of vor'.
 - **Not run:** the layout of the servo, the replica and the multiplier,
   the thd, ac and predict benches, the port delay match, and the corner
-  crossings.
-- **A crossing outside the grid.** At ss with res low, 1.62 V and 125 C
-  (the grid pairs res low with ff only), vcm does not settle within either
-  startup window on the committed schematic (benches/startup.sp through
-  isoquart.bench, exploratory, not kept; at 1.98 V the same crossing
-  settles in 15.6 us). An earlier run on the flat stand-in showed the
-  headroom clamp cycling every 2 us there, vcm swinging from 0.73 to 0.91
-  V. The clamp switches a fixed sink, so where the target lies beyond the
-  headroom it hunts instead of holding vcm at its level.
+  crossings other than those of the table above.

@@ -2,7 +2,7 @@
 
 We build a quarter-square four-quadrant analog multiplier on sky130, the phase detector of a clock-recovery loop, and isoquart, the Python tool that sizes it. The core is the parallel structure of Hsiao and Wu, six combiners joined as in Parallel Structure for CMOS Four-Quadrant Analog Multipliers, Section II.A. Each combiner is a pair of nfet_01v8 or nfet_01v8_lvt devices in parallel into one res_high_po load, and the multiplication constant, the node limits and the minimum supply of the design follow Section II.B of the same paper. Four input combiners form the squares of the port sums and differences, and two output combiners subtract them, so the differential output is the product of the two ports. The tool is meant to be trusted from 1.62 to 1.98 V and from -40 to 125 C.
 
-The two combiners and the bandgap are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, at any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, with the drain current of every device taken from tables swept in ngspice (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The sizing search chooses the core's sizes (doc/sizing.rst). The tool splits the core's offset over its full-scale output by device group, `isoquart offset-spread` holds that split and the offset_fraction row's corners against mismatch samples of the core schematic, and the dynamic-range study of doc/sizing.rst finds that row out of reach with the core's levers: at the chosen sizes its offset, mean plus or minus 3 sigma over 40 samples, reaches 0.32 and 0.63 of its full-scale output at tt and ff_cold_high, against 0.1, so the core cannot yet serve as the phase detector. The replica of the core, which the gain loop drives, has its schematic too, and so have the gain servo (error amplifier, replica drive, reference shift, loop capacitor, precharge and headroom clamp, from hand-chosen sizes), the bias (bandgap and servo) and the multiplier as a whole (doc/multiplier.rst). The sign-off run measures the multiplier's supply, linearity, offset, start-up and K rows on its schematic with the loop closed (benches/dc.sp, benches/startup.sp) and the opened loop's gain, phase margin and crossover (benches/loop.sp); the loop holds K within 0.988 to 1.043 of its typical 0.193 per volt over the 28 K points, and without chopping the replica's and the amplifier's offsets spread K by 20 to 31 % sigma over mismatch. The bandgap gives VR and the references vxr and vor, and its own rows bandgap_vr, bandgap_settle and bandgap_vr_mismatch (VR's spread over 40 mismatch samples at tt and ss_hot_low) are measured on its extracted layout by benches/bandgap.sp (doc/bias.rst). `isoquart predict --bandgap` splits VR's spread over mismatch by device group from the fitted mismatch terms, and `isoquart bandgap-spread` holds that split against samples with the mismatch of one group at a time. The chopping of the replica and the amplifier, the thd, ac and predict benches, and the layout of the servo, the replica, the core and the whole block follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
+The two combiners and the bandgap are built so far, from schematic to layout, and go through DRC, LVS and extraction in the sign-off run. Every device that the block uses is fitted from ngspice sweeps of the kit at each corner and temperature (design/fits, described in doc/fits.rst). The design equations predict the core's operating point, multiplication constant, node limits, bandwidth, current and offset at any corner, at any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, with the drain current of every device taken from tables swept in ngspice (doc/equations.rst), and the core's schematic joins the six combiners with their MIM loads. The sizing search chooses the core's sizes (doc/sizing.rst). The tool splits the core's offset over its full-scale output by device group, `isoquart offset-spread` holds that split and the offset_fraction row's corners against mismatch samples of the core schematic, and the dynamic-range study of doc/sizing.rst finds that row out of reach with the core's levers: at the chosen sizes its offset, mean plus or minus 3 sigma over 40 samples, reaches 0.32 and 0.63 of its full-scale output at tt and ff_cold_high, against 0.1, so the core cannot yet serve as the phase detector. The replica of the core, which the gain loop drives, has its schematic too, and so have the gain servo (error amplifier, replica drive, reference shift, loop capacitor, precharge and headroom clamp, from hand-chosen sizes), the bias (bandgap and servo) and the multiplier as a whole (doc/multiplier.rst). The sign-off run measures the multiplier's supply, linearity, offset, start-up and K rows on its schematic with the loop closed (benches/dc.sp, benches/startup.sp), the loop's settling in every one of 40 mismatch samples at every corner and at three crossings of 1.62 V and 125 C with res and cap low (benches/dc.sp), and the opened loop's gain, phase margin and crossover (benches/loop.sp); the loop holds K within 0.988 to 1.043 of its typical 0.193 per volt over the 28 K points, the headroom clamp holds vcm at rest where the lock point would lie under its level (K 0.167 per volt at ss with res and cap low, 1.62 V and 125 C), and without chopping the replica's and the amplifier's offsets spread K by 20 to 31 % sigma over mismatch. The bandgap gives VR and the references vxr and vor, and its own rows bandgap_vr, bandgap_settle and bandgap_vr_mismatch (VR's spread over 40 mismatch samples at tt and ss_hot_low) are measured on its extracted layout by benches/bandgap.sp (doc/bias.rst). `isoquart predict --bandgap` splits VR's spread over mismatch by device group from the fitted mismatch terms, and `isoquart bandgap-spread` holds that split against samples with the mismatch of one group at a time. The chopping of the replica and the amplifier, the thd, ac and predict benches, and the layout of the servo, the replica, the core and the whole block follow. Every figure of the specification that is not met yet is listed in signoff/pending with its reason.
 
 ## Cells
 
