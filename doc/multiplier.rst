@@ -25,7 +25,13 @@ gate-only reference for the circuits that drive the inputs.
      - 1.62 to 1.98 V
    * - xp, xn
      - input
-     - port x, differential, +-200 mV full scale around vcm
+     - port x, differential, +-200 mV full scale around vcm. Each line is
+       driven from a source resistance of 50 ohm or less, the drive for
+       which the bandwidth row and the port delay are specified, since the
+       inputs are gates. The port's common mode must equal vcm: K moves
+       steeply with any difference (the K against vcm picture of the
+       equations note), so the K rows hold only with the inputs centred on
+       vcm.
    * - yp, yn
      - input
      - port y, as x
@@ -584,5 +590,6 @@ Misses
   0.88 of vor' at tt, so it holds vcm on the rising side only while the
   replica's output at its level exceeds 12 % of vor'.
 - **Not run:** the layout of the servo, the replica and the multiplier,
-  the thd, ac and predict benches, the port delay match, and the corner
-  crossings other than those of the table above.
+  the thd, ac and predict benches (the ac bench is to drive each input line
+  from 50 ohm, the drive of the Ports table), the port delay match, and the
+  corner crossings other than those of the table above.
