@@ -42,13 +42,13 @@ No package that the architecture names has been replaced by another so far. Each
 
 ## On a fresh machine
 
-Run the main job (installs the tool, builds every netlist, layout and drain-current table from source, then signs off). In a clean-clone CI run on 8 cores, its install, build and sign-off steps took 19 s, 4.6 minutes and 4.5 minutes, about 9.3 minutes together; the sign-off run alone took 3.5 minutes before the multiplier's benches were added:
+Run the main job (installs the tool, builds every netlist, layout and drain-current table from source, then signs off). In a clean-clone CI run on 8 cores at the commit that added the row gain_loop_settling and its three crossing corners, its install, build and sign-off steps took 12 s, 1.9 minutes and 3.1 minutes, about 5.2 minutes together:
 
     make signoff
 
 Today it ends in SIGNOFF OPEN, with fail and error lines above it. This is expected while the block is being built. Every figure of the specification that is not met yet is listed with its reason in signoff/pending, which CI prints at its end, and SIGNOFF OPEN says that everything that failed is on that list. Only SIGNOFF PASS signs the block off.
 
-Run the tests (installs the tool with numpy, pytest and matplotlib, builds the drain-current tables and the netlists, then runs them). From a fresh clone they took 8.9 minutes on 8 cores:
+Run the tests (installs the tool with numpy, pytest and matplotlib, builds the drain-current tables and the netlists, then runs them). From a fresh clone they took 8.9 minutes on 8 cores when last timed alone; in the same CI run, with the tables and netlists already built, the tests took 3.9 minutes:
 
     make test
 
