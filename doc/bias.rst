@@ -508,10 +508,10 @@ schematic in the sign-off run.
      - the bandgap, the error amplifier, the clamp and the chop clock
        together under 60 uA
      - the block's supply current budget
-     - 47.6 to 50.5 uA for the bandgap and the servo (tt, ff_cold_high,
-       ff_hot_high; exploratory transients of the bias cell, not kept),
-       measured before the headroom clamp lost its second stage, whose leg
-       carried 6/24 of I (about 1 uA); not measured since
+     - 45.9 to 54.5 uA for the bandgap and the servo, 40 us after a 1 us
+       ramp, with the replica on its own supply (tt, ff_cold_high,
+       ff_hot_high, ss_hot_low, and ss with res and cap low at 1.62 V and
+       125 C, where the clamp acts; exploratory transients, not kept)
 
 The offsets of the replica and the amplifier enter K directly, as
 K = (vor - Vos) / (vxr vyr). A replica matched like the core gives about
