@@ -197,7 +197,8 @@ startup row of the sign-off run (benches/startup.sp
 on the schematic) gives at most 14.03 us after the 1 us ramp (ss_hot_low)
 and at most 4.23 us after the 100 us ramp (ss_hot_low_rc_high) at the nine
 corners, and at most 12.50 us at the three crossings of 1.62 V and 125 C
-with res and cap low that the sign-off run adds (ss). Hold falls 6.2 to 13.9 us after the start of the 1 us ramp, and
+with res and cap low that the sign-off run adds (ss). Hold falls 6.2 to
+13.9 us after the start of the 1 us ramp, and
 during the 100 us ramp. `isoquart startup-check` runs the same bench at the
 28 K points and at the cold corners with the bandgap amplifier's 3 sigma
 offset in both signs (the bias note, Start-up of the multiplier): vcm
@@ -274,9 +275,10 @@ the hand figure of its largest current. At ff, 1.98 V and -40 C a 40 us
 transient of the same bench settles at 0.99 uA 150 mV under vcl, the
 current of the clamp's output device, where ngspice's DC operating point
 of the bench reads 4.4 uA out of routn that no device's current matches, so
-the sweep's deep end is not quoted there. Its gate, the servo's node c1, stays under 0.2 V while
-it sinks under 1 nA, and reads 0.36 V or more from 13 nA; the dc bench
-prints its highest value over the sweeps as clamp_gate_v. Through the
+the sweep's deep end is not quoted there. Its gate, the servo's node c1,
+stays under 0.2 V while it sinks under 1 nA, and reads 0.36 V or more from
+13 nA; the dc bench prints its highest value over the sweeps as
+clamp_gate_v. Through the
 replica's output load, 6.53 kOhm at tt (ngspice, the kit's model), the
 whole tail moves routp - routn by 6.9 mV, 0.88 of vor', so the clamp can
 hold vcm wherever the replica's output at the clamp level exceeds 12 % of
@@ -332,17 +334,18 @@ In every one of these 480 runs vcm moves under 6 uV peak to peak over the
 last 20 us. The sign-off row gain_loop_settling runs the same 40 samples
 at the nine corners and the three crossings through the dc bench, and every
 sample settles within 4.52 to 14.98 us (sign-off run). Where the clamp
-holds vcm, K is set by the clamp and not by the loop's target. Since the
-samples that reach the clamp are those whose offsets push vcm up, the clamp
-pulls their K down towards typical: at ss_hot_low the 40 samples give K of
-0.153 to 0.233 per volt, 11.5 % sigma over mean (`signoff sim` of the dc
-bench, exploratory).
+holds vcm, K is set by the clamp and not by the loop's target. At
+ss_hot_low the 40 samples give K of 0.153 to 0.233 per volt, 11.5 % sigma
+over mean (`signoff sim` of the dc bench, exploratory); which of them the
+clamp holds was not read against K.
 
 Without mismatch the clamp is off at the nine corners, with rn1 at least
 49 mV over vcl (ss_hot_low; startup runs, exploratory), and it acts at
 some crossings of the passives with the transistors at the hot end of low
-supply. There vcm settles, as below (startup bench, exploratory, except the
-three crossings of the sign-off run):
+supply. There vcm settles, as below: rn1 - vcl and the settling from
+exploratory runs of the startup bench (at the three corners that the
+sign-off run adds, its startup row gives the same settling), and K from the
+dc bench by `signoff sim` at those three (exploratory).
 
 .. list-table:: Crossings at the hot end of low supply, without mismatch
    :header-rows: 1
@@ -352,15 +355,15 @@ three crossings of the sign-off run):
      - rn1 - vcl (mV)
      - settling after the 1 us ramp (us)
      - K (1/V)
-   * - tt, res and cap low, 1.62 V, 125 C (sign-off run)
+   * - tt, res and cap low, 1.62 V, 125 C (a sign-off corner)
      - -0.8
      - 11.28
      - 0.1900
-   * - ss, res and cap low, 1.62 V, 125 C (sign-off run)
+   * - ss, res and cap low, 1.62 V, 125 C (a sign-off corner)
      - -23.4
      - 12.50
      - 0.1667
-   * - ff, res and cap low, 1.62 V, 125 C (sign-off run)
+   * - ff, res and cap low, 1.62 V, 125 C (a sign-off corner)
      - +76.5
      - 9.99
      - 0.1928
@@ -385,11 +388,11 @@ three crossings of the sign-off run):
      - 13.66
      - not run
 
-The K of the three sign-off crossings is the dc bench's at the nominal
-point (`signoff sim`, exploratory); the sign-off's K rows do not run there.
-At ss with res and cap low K is 0.862 of typical, inside the goals' 0.7 to
-1.3, because the clamp holds vcm 20 mV under the 0.936 V at which the
-loop would meet its target.
+The sign-off's K rows do not run at the three added corners. At ss with
+res and cap low K is 0.862 of typical, inside the goals' 0.7 to 1.3. It is
+low because the clamp holds vcm 20 mV under the 0.936 V at which the loop
+would meet its target (startup runs with and without the clamp's sink,
+exploratory).
 
 Mismatch and chopping
 ---------------------
