@@ -17,6 +17,14 @@ CELLS = ("input_combiner", "output_combiner")
 NETLISTS = CELLS + ("multiplier_core", "replica")
 
 
+def row_max(config, name):
+    """The max of the sign-off row NAME in the configuration CONFIG (a path under the project's root)."""
+    rows = tomllib.loads((ROOT / config).read_text())["spec"]
+    found = [row["max"] for row in rows if row["name"] == name]
+    assert len(found) == 1, f"{config}: {len(found)} rows named {name}"
+    return found[0]
+
+
 def build_netlists(folder):
     """Netlist the combiners and the core with xschem into FOLDER/netlist, as `make netlists` does."""
     (Path.home() / ".xschem").mkdir(exist_ok=True)

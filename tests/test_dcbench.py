@@ -6,6 +6,8 @@ import pytest
 
 from isoquart import bench, dcbench, equations, sizes, spice
 
+from conftest import row_max
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests/cases/dcbench.toml").read_text())
 NETLIST = ROOT / "build/netlist/multiplier.spice"
@@ -140,8 +142,7 @@ def settle(tmp_path, capsys, vcm, end_us=END_US):
 
 
 def limit_us():
-    rows = tomllib.loads((ROOT / "signoff/multiplier.toml").read_text())["spec"]
-    return next(row["max"] for row in rows if row["name"] == "gain_loop_settling")
+    return row_max("signoff/multiplier.toml", "gain_loop_settling")
 
 
 @pytest.mark.parametrize("step_us", [20.9, 21.1])

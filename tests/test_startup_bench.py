@@ -1,12 +1,10 @@
-import tomllib
-
 import pytest
 
 from isoquart import bench, equations
 from isoquart.bench import BenchError
 from isoquart.spice import SweepError
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, row_max
 
 BENCH = ROOT / "benches" / "startup.sp"
 STANDIN = CASES / "startup_standin.spice"
@@ -18,8 +16,7 @@ STEP_US = 0.06  # a little over the longer ramp's output step
 
 
 def limit_us():
-    rows = tomllib.loads((ROOT / "signoff" / "multiplier.limits.toml").read_text())["spec"]
-    return next(row["max"] for row in rows if row["name"] == "startup")
+    return row_max("signoff/multiplier.limits.toml", "startup")
 
 
 def run(tmp_path, netlist=STANDIN, **params):
